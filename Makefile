@@ -1,0 +1,41 @@
+# Coquel: forwarded-clock PLL IP on IHP SG13G2.
+#   make loop    the main job: the closed loop on transistors at tt, settle cycles and the
+#                lock-transient plot (docs/img/lock_tt.png); sets itself up first
+#   make test    the tests: measurement tests, then signoff on signoff/coquel.toml, whole
+# Both do all set-up on a fresh machine (apt packages, the Python venv).
+SHELL := /bin/bash
+PY := .venv/bin/python
+CORNER ?= tt
+
+.PHONY: setup loop test pytest signoff vco vco-drift tb clean
+
+setup: .venv/.done
+
+.venv/.done: requirements.txt scripts/setup.sh
+	bash scripts/setup.sh
+	touch $@
+
+loop: setup
+	$(PY) benches/loop.py --local $(CORNER) --plot docs/img/lock_$(CORNER).png
+
+vco: setup
+	$(PY) benches/vco.py --local $(CORNER)
+
+# the held-code drift run (outside CI, recorded in docs/vco.md): tt, ss and ff processes
+vco-drift: setup
+	$(PY) benches/vco_drift.py
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	signoff run signoff/coquel.toml
+
+test: pytest signoff
+
+# one block deck at one corner while designing: make tb DECK=tb_cp CORNER=slow
+tb: setup
+	$(PY) scripts/tb.py $(DECK) --corner $(CORNER)
+
+clean:
+	rm -rf build

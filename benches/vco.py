@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+"""The VCO bench `vco`: tuning curves of all 16 bands, range, overlap, Kvco, reach, the
+divider's ratio at the top of every band, and the fixed MIM's share of the tank.
+
+    benches/vco.py                    # under signoff: SIGNOFF_HEADER / _NETLIST / _DIR
+    benches/vco.py --local tt         # design run from circuits/ at a named corner
+    benches/vco.py --local slow --bands 0,7,15
+
+The deck is the oscillator (vco_core, vco_bank, coil) on its real loads: the first
+div2_cml (the divider chain div2_cml -> div2_cml -> cml2cmos -> div8_tspc behind it, its
+output loaded by two inverters standing for the PFD and tap-divider inputs) and out_buf
+into 200 fF a side, all biased by the bias block. One transient per band: a strong
+current kick into one tank side starts the oscillator at once; vctrl, driven through
+1 kOhm standing for the loop filter's output, holds the window's top long enough for the
+divider to make two fb rising edges after its reset is released, then steps down a
+staircase whose source runs ahead of the window (to 0 V at the last level), so that the
+varactor's control, which lags it, spans 0.3 V to vdd - 0.3 V within the short holds.
+The time step is 1/50 of the band's highest expected period.
+
+The frequency of each level is read from the tank (whole cycles in the last part of each
+hold). Its control voltage is read at the varactor itself: the mean over the same cycles
+of the varactor gate DC minus the well/S/D node's offset from its bias, averaged over
+both segments. In steady state that equals vctrl; during the short holds it is the value
+the varactor actually sees, so the holds need not wait out the varactor's bias RC
+(~1.5 ns). Kvco, reach and the window's ends are read on the curve through these samples.
+
+One more short run at code 8 with a known cmim across the tank gives the tank's whole
+capacitance from the frequency pull, and so the fixed MIM's share (the fixed cap_cmim of
+vco_core between outp and outn, sized from the netlist at the corner's cap_carea).
+
+Prints "name = number" lines; exits non-zero if any simulation or measurement fails.
+"""
+import argparse
+import os
+import re
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+import numpy as np  # noqa: E402
+
+from coquel import measure as M  # noqa: E402
+from coquel import vco_measure as VM  # noqa: E402
+from coquel.spice import Context, SpiceError  # noqa: E402
+
+CELLS = ["vco_core", "vco_bank", "coil", "div2_cml", "cml2cmos", "div8_tspc", "out_buf", "bias", "ota"]
+F_CENTRE = 7.84e9       # code 7/8 at mid-rail, tt
+LSB = 0.0108            # nominal step a code, for the time step and hold lengths only
+T_REL = 1.0e-9          # divider reset released, after the chain's start-up (AC coupling, duty loop)
+T_SETTLE = 1.5e-9       # the kick has died out and the tank has its amplitude
+HOLD = 0.9e-9           # each lower level
+MEAS = 0.65e-9          # the measured end of each lower level
+DRIVE = 1.7             # the lower levels step DRIVE times faster than the window's
+                        # span needs (never below 0 V): the varactor's bias RC (~1 ns)
+                        # makes its control lag vctrl's source, and the measured control
+                        # must reach 0.3 V
+X_SIDE = 6.0            # the known extra cmim (um) of the MIM-share run, at code 8
+MIM_CODE = 8
+
+
+def f_nominal(band):
+    return F_CENTRE * (1 + LSB) ** (7.5 - band)
+
+
+def corner_shift(header_text):
+    """Expected frequency factor of the corner's MIM (+-10 % moves every band ~-+3.5 %)."""
+    m = re.search(r"cornerCAP\.lib['\"]?\s+cap_([a-z]+)", header_text)
+    return {"wcs": 0.965, "bcs": 1.04}.get(m.group(1) if m else "typ", 1.0)
+
+
+def schedule(band, vdd, nlev, shift=1.0):
+    """(source levels high to low, top hold, time step, stop time)."""
+    span = (vdd - 0.6) / (nlev - 1)
+    levels = np.array([vdd - 0.3] + [max(vdd - 0.3 - k * DRIVE * span, 0.0) for k in range(1, nlev)])
+    f_lo = 0.95 * shift * f_nominal(band)         # lowest top-of-band frequency expected
+    t_top = T_REL + 1.5 * 32 / f_lo + 0.6e-9      # fb rises ~16 cycles after release, falls and rises
+                                                  # again 16 and 32 later; ~0.2-0.5 ns of chain delay
+    tstep = 1 / (50 * 1.06 * shift * f_nominal(band))   # 1/50 of the shortest period expected
+    tstop = t_top + (nlev - 1) * HOLD
+    return levels, t_top, tstep, tstop
+
+
+def check_cells(netlist_text):
+    missing = [c for c in CELLS if not re.search(rf"^\.subckt\s+{c}\b", netlist_text, re.M | re.I)]
+    if missing:
+        raise SpiceError("the netlist has no subcircuit for " + ", ".join(missing))
+
+
+def deck_body(vdd, band, pwl, tstep, tstop, extra=""):
+    bits = [(band >> k) & 1 for k in range(4)]
+    code = "\n".join(f"vb{k} b{k}s 0 {bits[k] * vdd}\nrb{k} b{k}s b{k} 1k" for k in range(4))
+    return f"""
+vsup vdd 0 {vdd}
+ven ens 0 {vdd}
+ren ens en 1k
+vrst rsts 0 PWL(0 0 {T_REL:.4g} 0 {T_REL + 50e-12:.4g} {vdd})
+rrst rsts rstb 1k
+vcs vcs 0 PWL({pwl})
+rcs vcs vctrl 1k
+{code}
+
+* bias block; the pump's leg sinks into a diode like its user's
+xbias vdd 0 en iref ib_vco ib_div1 ib_div2 ib_c2c ib_buf vmid bias
+.subckt ldiode d vss
+XM d d vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+.ends ldiode
+xlcp iref 0 ldiode
+
+* the oscillator
+xvco vdd 0 tankp tankn vctrl ib_vco en vco_core
+xbank tankp tankn vdd 0 b0 b1 b2 b3 vco_bank
+xcoil tankp tankn vdd coil
+Cw_tkp tankp 0 4f         $ wire estimate: tank to the divider and buffer inputs, ~30 um
+Cw_tkn tankn 0 4f         $ wire estimate: tank to the divider and buffer inputs, ~30 um
+Cw_vctrl vctrl 0 20f      $ wire estimate: pump/filter to the varactors, ~150 um
+ikick 0 tankp PULSE(0 3m 20p 10p 10p 80p 1)
+{extra}
+
+* divider chain behind the first /2 (each /2 seeded as its own noise would: .ic on the master)
+xd1 vdd 0 tankp tankn d1p d1n ib_div1 en div2_cml
+xd2 vdd 0 d1p d1n d2p d2n ib_div2 en div2_cml
+xc2c vdd 0 d2p d2n c4 ib_c2c en cml2cmos
+xdiv8 vdd 0 c4 fb rstb div8_tspc
+.ic v(xd1.mp)={vdd} v(xd1.mn)={vdd - 0.4:.4g} v(xd2.mp)={vdd} v(xd2.mn)={vdd - 0.4:.4g}
+Cw_d1p d1p 0 3f           $ wire estimate: first /2 to the second, ~25 um
+Cw_d1n d1n 0 3f           $ wire estimate: first /2 to the second, ~25 um
+Cw_c4 c4 0 4f             $ wire estimate: cml2cmos to the /8, ~30 um
+Cw_fb fb 0 8f             $ wire estimate: /8 output to the pfd and tap divider, ~60 um
+XLP1 fbl fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLN1 fbl fb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLP2 fbm fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLN2 fbm fb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output buffer into 200 fF a side
+xbuf vdd 0 tankp tankn bop bon ib_buf en out_buf
+XCBP bop 0 cap_cmim w=11.49u l=11.49u
+XCBN bon 0 cap_cmim w=11.49u l=11.49u
+
+.options method=trap
+.save v(tankp) v(tankn) v(fb) v(xvco.gp) v(xvco.gn) v(xvco.sap) v(xvco.san) v(xvco.sbp) v(xvco.sbn) v(xvco.vba) v(xvco.vbb)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {tstep:.4g} {tstop + 20e-12:.4g} 0 {tstep:.4g}
+wrdata out.txt v(tankp) v(tankn) v(fb) v(xvco.gp) v(xvco.gn) v(xvco.sap) v(xvco.san) v(xvco.sbp) v(xvco.sbn) v(xvco.vba) v(xvco.vbb)
+.endc
+"""
+
+
+def control_seen(D):
+    """The control voltage the varactor sees: gate DC minus the well node's offset."""
+    g = (D["v(xvco.gp)"] + D["v(xvco.gn)"]) / 2
+    ua = g - ((D["v(xvco.sap)"] + D["v(xvco.san)"]) / 2 - D["v(xvco.vba)"])
+    ub = g - ((D["v(xvco.sbp)"] + D["v(xvco.sbn)"]) / 2 - D["v(xvco.vbb)"])
+    return (ua + ub) / 2
+
+
+def run_band(ctx, band, nlev, shift):
+    vdd = ctx.vdd
+    levels, t_top, tstep, tstop = schedule(band, vdd, nlev, shift)
+    pts = [(0.0, levels[0])]
+    for i, lv in enumerate(levels[1:]):
+        ts = t_top + i * HOLD
+        pts += [(ts, levels[i]), (ts + 30e-12, lv)]
+    pwl = " ".join(f"{a:.5g} {b:.5g}" for a, b in pts)
+    text = ctx.deck(f"vco bench, band {band}, corner {ctx.corner}", deck_body(vdd, band, pwl, tstep, tstop))
+    d = ctx.run(f"vco_b{band}", text, outputs=("out.txt",))
+    D = M.read_wrdata(os.path.join(d, "out.txt"), names=["v(tankp)", "v(tankn)", "v(fb)"])
+    t = D["time"]
+    vd = D["v(tankp)"] - D["v(tankn)"]
+    u = control_seen(D)
+    samples = []
+    f0, u0 = VM.level_sample(t, vd, T_SETTLE, t_top, u)
+    samples.append((u0, f0))
+    for i in range(1, nlev):
+        te = t_top + i * HOLD
+        samples.append(tuple(reversed(VM.level_sample(t, vd, te - MEAS, te, u))))
+    fmax = max(f for _, f in samples)
+    if tstep * fmax * 50 > 1.0 + 1e-9:
+        raise M.MeasureError(f"band {band}: time step {tstep:.3g} s is over 1/50 of the {fmax / 1e9:.3f} GHz period")
+    counts = VM.division_ratios(t, vd, D["v(fb)"], vdd / 2, T_REL, t_top)
+    curve = VM.TuningCurve([s[0] for s in samples], [s[1] for s in samples], reach_out=0.5)
+    print(f"# band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in samples)
+          + f"; fb ratios {[round(c, 3) for c in counts]}; {ctx.last_wall:.1f} s", file=sys.stderr)
+    return curve, counts, ctx.last_wall
+
+
+def run_mim(ctx, carea, shift):
+    vdd = ctx.vdd
+    _, _, tstep, _ = schedule(MIM_CODE, vdd, 2, shift)
+    tstop = 5e-9
+    extra = f"XCX tankp tankn cap_cmim w={X_SIDE}u l={X_SIDE}u    $ the known extra capacitance"
+    text = ctx.deck(f"vco bench, MIM share, code {MIM_CODE}, corner {ctx.corner}",
+                    deck_body(vdd, MIM_CODE, f"0 {vdd / 2:.5g}", tstep, tstop, extra))
+    d = ctx.run("vco_mim", text, outputs=("out.txt",))
+    D = M.read_wrdata(os.path.join(d, "out.txt"), names=["v(tankp)", "v(tankn)"])
+    f1, _ = VM.level_sample(D["time"], D["v(tankp)"] - D["v(tankn)"], 2.5e-9, tstop)
+    c_x = VM.cmim_capacitance(X_SIDE, X_SIDE, carea, temp=ctx.temp)
+    return f1, c_x, ctx.last_wall
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--local", metavar="CORNER", help="design run from circuits/ at tt, slow or fast")
+    ap.add_argument("--bands", help="comma-separated bands (design runs only; default all 16)")
+    ap.add_argument("--levels", type=int, default=5, help="staircase levels (default 5)")
+    a = ap.parse_args()
+    t_start = time.time()
+    ctx = Context.local(a.local, workdir=os.path.join(ROOT, "build", "vco", a.local)) if a.local else Context.from_env()
+    with open(ctx.netlist) as f:
+        net = f.read()
+    with open(ctx.header) as f:
+        hdr = f.read()
+    check_cells(net)
+    bands = [int(b) for b in a.bands.split(",")] if a.bands else list(range(16))
+    if a.bands and not a.local:
+        sys.exit("vco.py: --bands is for design runs (--local) only")
+    vdd = ctx.vdd
+    vmid, vlo, vhi = vdd / 2, 0.3, vdd - 0.3
+    shift = corner_shift(hdr)
+    failures = []
+    res = {}
+    for b in bands:
+        try:
+            curve, counts, wall = run_band(ctx, b, a.levels, shift)
+            res[b] = dict(curve=curve, counts=counts, wall=wall,
+                          f_lo=curve.freq(vlo), f_hi=curve.freq(vhi), f_mid=curve.freq(vmid),
+                          kvco=curve.kvco(vmid), peak=curve.kvco_peak())
+        except (SpiceError, M.MeasureError, OSError) as e:
+            failures.append(f"band {b}: {e}")
+            print(f"# band {b} failed: {e}", file=sys.stderr)
+
+    if res:
+        with open(os.path.join(ctx.workdir, "vco_curves.csv"), "w") as f:
+            f.write("corner,vdd,band,control_v,freq_hz\n")
+            for b in sorted(res):
+                for v, fr in zip(res[b]["curve"].v, res[b]["curve"].f):
+                    f.write(f"{ctx.corner},{vdd:.4g},{b},{v:.5f},{fr:.6e}\n")
+
+    def out(name, value):
+        print(f"{name} = {value:.6g}")
+
+    for b in bands:
+        if b in res:
+            r = res[b]
+            out(f"f_lo_ghz_b{b}", r["f_lo"] / 1e9)
+            out(f"f_mid_ghz_b{b}", r["f_mid"] / 1e9)
+            out(f"f_hi_ghz_b{b}", r["f_hi"] / 1e9)
+            out(f"kvco_mhz_per_v_b{b}", r["kvco"] / 1e6)
+            out(f"v_kvco_peak_b{b}", r["peak"][0])
+            ok = int(len(r["counts"]) > 0 and all(abs(c - 32) < 0.5 for c in r["counts"]))
+            out(f"div_ok_b{b}", ok)
+            if not ok:
+                failures.append(f"band {b}: fb periods of {[round(c, 2) for c in r['counts']]} tank cycles, not 32")
+    got = sorted(res)
+    if len(got) >= 2 and got == list(range(got[0], got[-1] + 1)):
+        try:
+            fm = [res[b]["f_mid"] for b in got]
+            steps = VM.band_steps(fm)
+            reach, flat = [], []
+            for b, s in zip(got, steps):
+                up, dn = VM.reach_steps(res[b]["f_mid"], res[b]["f_hi"], res[b]["f_lo"], s)
+                out(f"reach_up_steps_b{b}", up)
+                out(f"reach_dn_steps_b{b}", dn)
+                out(f"step_pct_b{b}", 100 * s / res[b]["f_mid"])
+                reach += [up, dn]
+                dev = VM.kvco_spread(res[b]["curve"], vmid, 0.9 * s)
+                out(f"kvco_spread_pct_b{b}", 100 * dev)
+                flat.append(-dev)
+            out("reach_min_steps", VM.worst(reach)[0])
+            out("kvco_spread_max_pct", -100 * VM.worst(flat)[0])
+            ov, k = VM.overlap_min([res[b]["f_lo"] for b in got], [res[b]["f_hi"] for b in got], fm)
+            if got == list(range(16)):
+                out("overlap_min_pct", ov)
+                lo, hi = VM.band_range([res[b]["f_lo"] for b in got], [res[b]["f_hi"] for b in got])
+                out("f_low_ghz", lo / 1e9)
+                out("f_high_ghz", hi / 1e9)
+            else:
+                print(f"# smallest overlap over bands {got[0]}-{got[-1]}: {ov:.1f} % (pair {got[k]}/{got[k] + 1})")
+        except M.MeasureError as e:
+            failures.append(f"band figures: {e}")
+    if all(b in res for b in bands) and len(bands) == 16:
+        out("div_ratio_min", min(min(res[b]["counts"]) for b in bands))
+        out("div_ratio_max", max(max(res[b]["counts"]) for b in bands))
+    if MIM_CODE in res:
+        try:
+            carea = VM.corner_carea(hdr)
+            sizes = VM.parse_fixed_mim(net)
+            c_mim = sum(VM.cmim_capacitance(w, l, carea, temp=ctx.temp) for w, l in sizes)
+            f1, c_x, _ = run_mim(ctx, carea, shift)
+            frac, c_tot = VM.mim_fraction(res[MIM_CODE]["f_mid"], f1, c_x, c_mim)
+            out("mim_fraction_pct", 100 * frac)
+            out("tank_c_diff_ff", c_tot * 1e15)
+            out("mim_c_diff_ff", c_mim * 1e15)
+        except (SpiceError, M.MeasureError, OSError) as e:
+            failures.append(f"MIM share: {e}")
+    out("vco_wall_s", time.time() - t_start)
+    if failures:
+        for f in failures:
+            print(f"# FAILED {f}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Held-code drift of the VCO: does the loop stay inside the control window when the band
+code was chosen at another temperature and supply? (A make-style run outside CI, recorded
+in the oscillator's design page.)
+
+    benches/vco_drift.py                      # tt, ss and ff; two ngspice runs at a time
+    benches/vco_drift.py --process ss
+
+For each process corner (tt with typical R and C, ss with R/C wcs, ff with R/C bcs) the
+oscillator deck of the VCO bench (benches/vco.py: the same loads, divider chain, bias
+block and control staircase) runs at the four ends of temperature (-40, 125 C) and supply
+(1.14, 1.26 V). A first pass runs band 7 at each end; the bands whose mid-rail frequency,
+scaled from band 7 by the typical band ratios, can be chosen for a target in 7.68-8.0 GHz
+at some end are then run at every end.
+
+For each target frequency across 7.68-8.0 GHz (5 MHz apart) and each pair of ends (A, B),
+A != B: the band search at A holds vctrl at mid-rail (vdd_A / 2) and counts the /128 tap
+over 256 logic cycles, one count being 1/256 of the frequency; it keeps the band whose
+count is nearest 256. Counts are whole numbers, so any band within one count of the
+nearest may be kept: every such band is taken. At B the loop needs the control voltage
+v at which that band makes the target; its margin to the window (0.3 V to vdd_B - 0.3 V)
+is printed in the band's steps (from its mid-rail neighbours at B) and in volts, each the
+worst over targets, pairs and kept bands. The pull needed from mid-rail at B (leftover
+plus drift, in steps) is set against the reach of the band at B to say whether the reach
+covers it (margin >= 0).
+
+Prints "name = number" lines; writes build/vco_drift/drift.csv; exits non-zero if a run
+or measurement fails.
+"""
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import numpy as np  # noqa: E402
+
+import vco  # noqa: E402  (the VCO bench: deck, staircase and readout)
+from coquel import measure as M  # noqa: E402
+from coquel import vco_measure as VM  # noqa: E402
+from coquel.spice import Context, SpiceError  # noqa: E402
+
+PROCESSES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+ENDS = [(-40, 1.14), (-40, 1.26), (125, 1.14), (125, 1.26)]
+TARGETS = np.arange(7.68e9, 8.0e9 + 1, 5e6)
+COUNT = 1 / 256                      # one tap count, as a share of the frequency
+# band ratios f_mid(b) / f_mid(7) of the typical design, for choosing which bands to run
+RATIO = (1 + vco.LSB) ** (7 - np.arange(16))
+
+
+def context(proc, temp, vdd):
+    rc = PROCESSES[proc]
+    tag = f"{proc}_{'m' if temp < 0 else ''}{abs(temp)}C_{vdd:.2f}V"
+    return Context.local("tt", workdir=os.path.join(ROOT, "build", "vco_drift", tag),
+                         process=proc, vdd=vdd, temp=temp, res=rc, cap=rc)
+
+
+def curve_at(job):
+    proc, temp, vdd, band = job
+    ctx = context(proc, temp, vdd)
+    with open(ctx.header) as f:
+        shift = vco.corner_shift(f.read())
+    curve, _, wall = vco.run_band(ctx, band, 5, shift)
+    return job, curve
+
+
+def solve_v(curve, f_t, vlo, vhi):
+    """Control voltage in [vlo, vhi] at which the curve makes f_t (bisection on the first
+    bracketing interval of a fine scan); None when f_t is outside the curve's span there."""
+    xs = np.linspace(vlo, vhi, 121)
+    d = np.array([curve.freq(x) for x in xs]) - f_t
+    if np.any(d == 0):
+        return float(xs[np.nonzero(d == 0)[0][0]])
+    k = np.nonzero(np.sign(d[:-1]) != np.sign(d[1:]))[0]
+    if k.size == 0:
+        return None
+    a, b = xs[k[0]], xs[k[0] + 1]
+    for _ in range(40):
+        m = (a + b) / 2
+        if np.sign(curve.freq(m) - f_t) == np.sign(curve.freq(a) - f_t):
+            a = m
+        else:
+            b = m
+    return (a + b) / 2
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--process", choices=sorted(PROCESSES), action="append", help="default: all three")
+    a = ap.parse_args()
+    procs = a.process or ["tt", "ss", "ff"]
+    t0 = time.time()
+    failures = []
+    rows = []
+    os.makedirs(os.path.join(ROOT, "build", "vco_drift"), exist_ok=True)
+    summary = {}
+    for proc in procs:
+        curves = {}
+        # first pass: band 7 at each end
+        with ThreadPoolExecutor(2) as ex:
+            for job, c in ex.map(curve_at, [(proc, t, v, 7) for t, v in ENDS]):
+                curves[job] = c
+        need = set()
+        for t, v in ENDS:
+            f7 = curves[(proc, t, v, 7)].freq(v / 2)
+            fm = f7 * RATIO
+            for b in range(16):
+                if 7.68e9 * (1 - 1.6 * vco.LSB) <= fm[b] <= 8.0e9 * (1 + 1.6 * vco.LSB):
+                    need.add(b)
+        # neighbours give each kept band its step at mid-rail
+        run = sorted({n for b in need for n in (b - 1, b, b + 1) if 0 <= n <= 15})
+        jobs = [(proc, t, v, b) for t, v in ENDS for b in run if (proc, t, v, b) not in curves]
+        try:
+            with ThreadPoolExecutor(2) as ex:
+                for job, c in ex.map(curve_at, jobs):
+                    curves[job] = c
+        except (SpiceError, M.MeasureError) as e:
+            failures.append(f"{proc}: {e}")
+            continue
+        worst_v, worst_s, worst_where, worst_v_where = np.inf, np.inf, None, None
+        pull_max, drift_max = 0.0, 0.0
+        for b in sorted(need):
+            for t, v in ENDS:
+                c = curves[(proc, t, v, b)]
+                fmid = [curves[(proc, t, v, n)].freq(v / 2) for n in run]
+                steps = VM.band_steps(fmid)
+                step = steps[run.index(b)]
+                for t2, v2 in ENDS:
+                    if (t2, v2) == (t, v):
+                        continue
+                    drift = abs(curves[(proc, t2, v2, b)].freq(v2 / 2) - c.freq(v / 2)) / step
+                    drift_max = max(drift_max, drift)
+        for tA, vA in ENDS:
+            fA = {b: curves[(proc, tA, vA, b)].freq(vA / 2) for b in run}
+            for f_t in TARGETS:
+                dist = {b: abs(fA[b] / f_t - 1) / COUNT for b in run}
+                best = min(dist.values())
+                kept = [b for b in run if dist[b] <= best + 1.0]
+                if not kept:
+                    failures.append(f"{proc}: no band near {f_t / 1e9:.3f} GHz at {tA} C {vA} V")
+                    continue
+                for tB, vB in ENDS:
+                    if (tB, vB) == (tA, vA):
+                        continue
+                    fmidB = [curves[(proc, tB, vB, n)].freq(vB / 2) for n in run]
+                    stepsB = VM.band_steps(fmidB)
+                    for b in kept:
+                        c = curves[(proc, tB, vB, b)]
+                        step = stepsB[run.index(b)]
+                        lo, hi = 0.3, vB - 0.3
+                        f_lo, f_hi, f_mid = c.freq(lo), c.freq(hi), c.freq(vB / 2)
+                        m_steps = min(f_hi - f_t, f_t - f_lo) / step
+                        pull = abs(f_t - f_mid) / step
+                        pull_max = max(pull_max, pull)
+                        vsol = solve_v(c, f_t, lo, hi)
+                        m_v = min(vsol - lo, hi - vsol) if vsol is not None else -np.inf
+                        rows.append((proc, tA, vA, tB, vB, f_t, b, vsol if vsol is not None else float("nan"), m_v, m_steps, pull))
+                        if m_steps < worst_s:
+                            worst_s, worst_where = m_steps, (tA, vA, tB, vB, f_t, b)
+                        if m_v < worst_v:
+                            worst_v, worst_v_where = m_v, (tA, vA, tB, vB, f_t, b)
+        summary[proc] = (worst_s, worst_v, worst_where, worst_v_where, pull_max, drift_max, sorted(need))
+    with open(os.path.join(ROOT, "build", "vco_drift", "drift.csv"), "w") as f:
+        f.write("process,temp_a,vdd_a,temp_b,vdd_b,target_hz,band,v_at_b,margin_v,margin_steps,pull_steps\n")
+        for r in rows:
+            f.write(",".join(f"{x:.6g}" if isinstance(x, float) else str(x) for x in r) + "\n")
+    for proc, (ws, wv, where, where_v, pull, drift, need) in summary.items():
+        print(f"drift_margin_min_steps_{proc} = {ws:.4g}")
+        print(f"drift_margin_min_v_{proc} = {wv:.4g}")
+        print(f"drift_pull_max_steps_{proc} = {pull:.4g}")
+        print(f"drift_mid_rail_max_steps_{proc} = {drift:.4g}")
+        print(f"drift_covered_{proc} = {int(ws >= 0)}")
+        for what, w in (("in steps", where), ("in volts", where_v)):
+            tA, vA, tB, vB, f_t, b = w
+            print(f"# {proc}: bands {need}; worst {what}: band {b}, target {f_t / 1e9:.3f} GHz, "
+                  f"chosen at {tA} C {vA} V, run at {tB} C {vB} V")
+    print(f"drift_wall_s = {time.time() - t0:.1f}")
+    if failures:
+        for f in failures:
+            print(f"# FAILED {f}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

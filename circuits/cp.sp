@@ -1,0 +1,98 @@
+* cp: the Coquel charge pump. Current-steering and cascoded, with the ota as a replica
+* amplifier: the current of each side is steered either to out or to a dump node, and
+* the dump node is held at vctrl (out) by the loop below, so that every source sees the
+* same drain voltage whichever way it is steered.
+* Ports: vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid
+*   up/upb, dn/dnb  complementary CMOS pairs from the pfd (up high: source into out;
+*                   dn high: sink from out)
+*   iref            sinks I_R (~60 uA) into the diode XMN0
+*   b1 b2 b3        band bits: Icp = Icp0 (1 + 0.066 b1 + 0.135 b2 + 0.28 b3), Icp0 ~360 uA
+*   hold            high: the hold gates in the out paths open (the pump stops) and a
+*                   transmission gate ties out to vmid; low: normal. The currents keep
+*                   flowing into the dump node while hold is high, so the replica loop
+*                   stays settled for the wake.
+* Icp is set by the pMOS side: 6 I_R through XMNL1 -> XMPD -> XMPS (+ legs b1-b3); XMNL1
+* works at XMN0's Vds (cascode XMNLC, biased by the replica stack XMNX/XMN0R) and XMPD at
+* XMPS's Vsd (wide-swing cascode XMPDC), so that the ratio holds over the corners.
+* The nMOS side is half fixed (XMNS and its legs, mirrored from iref) and half trim (XMNT,
+* gate vtr). Replica loop: the ota compares dump with out and drives vtr; at DC no current
+* leaves the dump node, so Iup = Idn there, at dump = out. A single-sided pulse moves the
+* dump node (Icp * t / 4.7 pF) and, through the loop's proportional path (Rz), the trim
+* current: in lock up and dn overlap and the dump node stays quiet.
+* Loop: integrator at the dump node (XCD) times the ota into Rz + Cc (zero ~1/(Rz Cc));
+* crossover 10-92 MHz, phase margin 55-96 deg over the corners, the crossings and the
+* control window (ac loop gain, loop broken at the ota's input).
+* Supply current ~0.61 mA at code 0, ~0.79 mA at code 7 (tt operating point), the ota
+* included, I_R (drawn by the bias block) not.
+.subckt cp vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid
+
+* bias from iref
+XMN0 iref iref vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u    $ I_R diode; the unit of every nMOS mirror here (L = 0.5 u)
+XMNL1 nl0 iref vss vss sg13_lv_nmos w=8.1u l=0.5u ng=2 as=2.754p ad=1.539p ps=17.56u pd=8.86u    $ feeds the pMOS reference: ~30 uA, sized so that Icp0 ~360 uA
+XMNLC vgpm ncb nl0 vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u    $ cascode: holds XMNL1 at XMN0's Vds (the kit's nMOS output conductance is high); L = 0.5 u
+XMPLX ncb vcp vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ ~25 uA into the stack below; a leg of XMPW, not of vgpm, so there is no zero-current state
+XMNX ncb ncb n0r vss sg13_lv_nmos w=8.5u l=0.5u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u    $ diode at XMNLC's density: ncb = Viref + Vgs(XMNLC)
+XMN0R n0r n0r vss vss sg13_lv_nmos w=5.5u l=0.5u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u    $ replica of XMN0 at its density (4 uA/um)
+XMPD pd2 vgpm vdd vdd sg13_lv_pmos w=12.5u l=0.2u ng=3 as=3p ad=3p ps=18.11u pd=18.11u    $ pMOS reference diode (vgpm, through XMPDC) for XMPS, legs, XMPL3, XMPB0, XMPLX
+XMPDC vgpm vcp pd2 vdd sg13_lv_pmos w=13.8u l=0.13u ng=3 as=3.312p ad=3.312p ps=19.84u pd=19.84u    $ wide-swing cascode: XMPD works at XMPS's Vsd (same density as XMPC)
+XMNL2 vcp iref vss vss sg13_lv_nmos w=7.5u l=0.5u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u    $ ~30 uA into the pMOS cascode-bias diode
+XMPW vcp vcp vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ narrow diode: vcp = vdd - ~0.6 V, leaves ~0.13 V across XMPS
+XMPL3 vcn vgpm vdd vdd sg13_lv_pmos w=7u l=0.2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u    $ ~20 uA into the nMOS cascode-bias diode
+XMNW vcn vcn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ narrow diode: vcn ~0.7 V, leaves ~0.17 V across XMNS
+XMPB0 ibo vgpm vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ ~50-55 uA (I_R) into the ota's bias diode
+XCBP vcp vdd cap_cmim w=20u l=20u                                                                    $ 0.6 pF: holds the cascode gate against the switching edges
+XCBN vcn vss cap_cmim w=20u l=20u                                                                    $ 0.6 pF: likewise for the nMOS cascode gate
+
+* pMOS side: sets Icp
+XMPS ps vgpm vdd vdd sg13_lv_pmos w=150u l=0.2u ng=30 as=30p ad=28.5p ps=172u pd=161.4u    $ 6 I_R = 360 uA; wide for a low Vdsat (window top = vdd - 0.3 V)
+XMPL_1 ps pg1 vdd vdd sg13_lv_pmos w=11.4u l=0.2u ng=2 as=3.876p ad=2.166p ps=24.16u pd=12.16u    $ b1 leg: 0.066 Icp0
+XMPG_1 pg1 b1 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b1 high: leg gate to vgpm (pass)
+XMPU_1 pg1 b1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b1 low: leg gate to vdd (off)
+XMPL_2 ps pg2 vdd vdd sg13_lv_pmos w=23.3u l=0.2u ng=4 as=6.175p ad=4.427p ps=37.07u pd=24.82u    $ b2 leg: 0.135 Icp0
+XMPG_2 pg2 b2 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b2 pass
+XMPU_2 pg2 b2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b2 off
+XMPL_3 ps pg3 vdd vdd sg13_lv_pmos w=48.3u l=0.2u ng=10 as=10.63p ad=9.177p ps=62.36u pd=52.1u    $ b3 leg: 0.28 Icp0
+XMPG_3 pg3 b3 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 pass
+XMPU_3 pg3 b3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 off
+XMPC pc vcp ps vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u    $ cascode, wide: ~0.15 V of Vdsat at 530 uA (code 7)
+XMPO op upb pc vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u    $ up switch to out; small to limit its channel charge
+XMPH out hold op vdd sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u    $ pMOS half of the up-path hold gate, on while hold is low; wide (static gate) for a small drop
+XMPHN out holdb op vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ nMOS half of the up-path hold gate: conducts where XMPH cannot (out near 0.3 V)
+XMPX dump up pc vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u    $ steers the up current to the dump node; matched to XMPO
+
+* nMOS side: half fixed, half trim
+XMNS ns iref vss vss sg13_lv_nmos w=53u l=0.5u ng=11 as=10.79p ad=10.79p ps=62.3u pd=62.3u    $ ~0.5 Icp0 from iref (the trim makes up the rest)
+XMNL_1 nl1 iref vss vss sg13_lv_nmos w=8.05u l=0.5u ng=2 as=2.737p ad=1.53p ps=17.46u pd=8.81u    $ b1 leg, sized like its pMOS leg: the trim current does not change with the code
+XMNE_1 ns b1 nl1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ b1 drain switch (a drain switch leaves the leg's Vgs alone)
+XMNL_2 nl2 iref vss vss sg13_lv_nmos w=16.4u l=0.5u ng=3 as=3.936p ad=3.936p ps=23.31u pd=23.31u    $ b2 leg
+XMNE_2 ns b2 nl2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ b2 drain switch
+XMNL_3 nl3 iref vss vss sg13_lv_nmos w=34.2u l=0.5u ng=7 as=7.231p ad=7.231p ps=42.05u pd=42.05u    $ b3 leg
+XMNE_3 ns b3 nl3 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ b3 drain switch
+XMNT ns vtr vss vss sg13_lv_nmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u    $ trim, ~180 uA: a large share keeps vtr within ~0.1 V over the window
+XMNC nc vcn ns vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u    $ cascode, wide: ~0.15 V of Vdsat (window bottom = 0.3 V)
+XMNO on dn nc vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ dn switch to out; small to limit its channel charge
+XMNH out holdb on vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u    $ nMOS half of the dn-path hold gate, on while hold is low
+XMNHP out hold on vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u    $ pMOS half of the dn-path hold gate: conducts where XMNH cannot (out near vdd - 0.3 V)
+XMND dump dnb nc vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ steers the dn current to the dump node; matched to XMNO
+
+XMDL1 vss dn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ dummy gate load: dn sees the gate load upb sees
+XMDL2 vss dnb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ dummy gate load on dnb
+
+* replica loop
+XA vdd vss dump out vtr ibo ota                                                                      $ dump above out -> vtr up -> more trim current out of dump
+XRZ vtr z vss rppd w=1u l=26u                                                                        $ Rz ~6.8 kOhm: the loop's zero with Cc
+XCC z vss cap_cmim w=56u l=56u                                                                       $ Cc 4.7 pF: zero ~5 MHz, below the 10-92 MHz crossover
+XCD dump vss cap_cmim w=56u l=56u                                                                    $ Cd 4.7 pF: the dump node's hold; with Rz sets the crossover
+
+* hold
+XMIN holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ hold inverter
+XMIP holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTN out hold vmid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ transmission gate out - vmid, ~1 kOhm: small beside the filter's 10 kOhm
+XMTP out holdb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* wire estimates
+Cw_ps ps vss 5f          $ wire estimate: XMPS, legs and cascode, ~40 um
+Cw_ns ns vss 5f          $ wire estimate: XMNS, legs, trim and cascode, ~40 um
+Cw_dump dump vss 4f      $ wire estimate: dump switches, Cd and the ota input, ~30 um
+Cw_vtr vtr vss 2f        $ wire estimate: ota output to the trim gate and Rz
+.ends cp

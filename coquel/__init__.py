@@ -1,0 +1,1 @@
+"""Coquel: measurement and bench code for the forwarded-clock PLL IP."""
