@@ -21,9 +21,9 @@ loop: setup
 vco: setup
 	$(PY) benches/vco.py --local $(CORNER)
 
-# the held-code drift run (outside CI, recorded in docs/vco.md): tt, ss and ff processes
+# the held-code drift run (design run; signoff runs it as the command bench vco_drift): tt, ss and ff
 vco-drift: setup
-	$(PY) benches/vco_drift.py
+	$(PY) benches/vco_drift.py --local
 
 pytest: setup
 	$(PY) -m pytest -q tests

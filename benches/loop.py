@@ -157,7 +157,7 @@ class Loop:
         fb = m.crossings(t, d["v(xpll.fb)"], half, "rising")
         rf = m.crossings(t, d["v(xpll.refb)"], half, "rising")
         fb = fb[fb > 6e-9]
-        if fb.size < 2 or rf.size < 2:
+        if fb.size < 1 or rf.size < 1:
             raise m.MeasureError(f"phase pass: {fb.size} feedback and {rf.size} reference edges after 6 ns")
         # shift the reference so that some reference edge at the pfd lies LATE before fb[0]
         # (the reference path is the same in every pass, so its edges move by tdref)

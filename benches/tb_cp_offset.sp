@@ -10,9 +10,10 @@
 * and the ripple decays through about the filter's own resistance; 1 kOhm there moves the
 * result by < 1 ps).
 * With the phase held, the charge the pump leaves in the filter each reference cycle
-* settles as the replica loop settles (~25 cycles at slow); it is taken as the integral of
-* the ammeter's current over the last 6 cycles of a segment, divided by 6, and the phase
-* error t(fb) - t(ref) is measured at the pfd's inputs (50 % crossings).
+* settles as the replica loop settles (~25 cycles at slow); it is taken as the charge
+* through the ammeter over the last 6 cycles of a segment (from the charge meter below),
+* divided by 6, and the phase error t(fb) - t(ref) is measured at the pfd's inputs (50 %
+* crossings).
 * For each point (code, vctrl):
 *   run 1: fb's source at the last point's offset, 12 cycles: a first guess of the zero
 *          from the charge and the code's nominal Icp;
@@ -70,6 +71,13 @@ Vb3 vb3 0 0
 Rb3 vb3 b3 1k
 XCP vdd 0 up upb dn dnb out iref b1 b2 b3 hold vmid cp
 Vmeas out vc 0
+* charge meter (bench instrument, outside the cells): the ammeter's current into 1 pF, so
+* the charge between two instants is 1 pF times the step of v(qi); the simulator's own
+* integration conserves it exactly, where a .meas integral of the large, cancelling up and
+* dn pulses between coarse time points is off by ~1 fC a window
+Fq 0 qi Vmeas 1
+Cq qi 0 1p
+Rq qi 0 1T
 
 * vctrl: loop filter, window comparators, oscillator control input (stand-in), wire
 Xlpf vc 0 lpf
@@ -156,7 +164,13 @@ while k < npts
   tran 2p $&ts1 0 10p
   let q1 = 1e99
   let p1 = 1e99
-  meas tran q1 integ i(vmeas) from=$&ta1 to=$&tb1
+  let q1a = 1e99
+  let q1b = 1e99
+  meas tran q1a find v(qi) at=$&ta1
+  meas tran q1b find v(qi) at=$&tb1
+  if q1a < 1e98 & q1b < 1e98
+    let q1 = 1e-12*(q1b - q1a)
+  end
   meas tran p1 trig v(ref) val=$&vh td=$&ta1 rise=1 targ v(fb) val=$&vh td=$&ta1 rise=1
   if q1 > 1e98 | p1 > 1e98
     let ptbad = 1
@@ -182,9 +196,21 @@ while k < npts
   let pb = 1e99
   let qc = 1e99
   let pc = 1e99
-  meas tran qb integ i(vmeas) from=$&tab to=$&tbb
+  let qba = 1e99
+  let qbb = 1e99
+  let qca = 1e99
+  let qcb = 1e99
+  meas tran qba find v(qi) at=$&tab
+  meas tran qbb find v(qi) at=$&tbb
+  meas tran qca find v(qi) at=$&tac
+  meas tran qcb find v(qi) at=$&tbc
+  if qba < 1e98 & qbb < 1e98
+    let qb = 1e-12*(qbb - qba)
+  end
+  if qca < 1e98 & qcb < 1e98
+    let qc = 1e-12*(qcb - qca)
+  end
   meas tran pb trig v(ref) val=$&vh td=$&tab rise=1 targ v(fb) val=$&vh td=$&tab rise=1
-  meas tran qc integ i(vmeas) from=$&tac to=$&tbc
   meas tran pc trig v(ref) val=$&vh td=$&tac rise=1 targ v(fb) val=$&vh td=$&tac rise=1
   if qb > 1e98 | pb > 1e98 | qc > 1e98 | pc > 1e98
     let ptbad = 1

@@ -8,13 +8,17 @@
 * its master latch, as its own noise would seed it.
 * en rises at 1 ns (1 kOhm source); 10 uA, 20 ps current pulses into one tank side every
 * 0.5 ns stand for the noise that starts a real oscillator (0.2 fC each, negligible
-* against the tank's ~0.4 pC once it runs). vctrl = vdd/2 through
+* against the tank's ~0.8 pC once it runs). vctrl = vdd/2 through
 * 10 kOhm (the loop filter's resistor). The band code drives b0-b3 through 1 kOhm.
 * Time step 2.2 ps: 1/50 of the period at 9.1 GHz, above any band's top at any corner.
+* Each code runs 60 ns from the operating point with en low (the slow corner's wake is
+* ~40-50 ns: the 300-unit tail gate charges from I_R); figures are read in 56-60 ns.
 * Figures: wake time (en edge to 90 % of the settled differential peak: the tail's gate
-* charging from I_R, then the oscillation's growth), peak swing a
-* side, frequency at codes 7 and 8 and their geometric mean, the tail current, the
-* oscillator's supply current and power, and the replica's two varactor biases.
+* charging from I_R, then the oscillation's growth), peak swing a side, frequency at codes
+* 7 and 8 and their geometric mean, the tail current, the oscillator's supply current and
+* power, and the replica's three varactor biases; then the same start-up at code 15 (every
+* bank switch on: the most loss, the least gm margin) and code 0 (every switch off: the
+* highest frequency, the divider's hardest input), with their swing and frequency.
 .include corners/tt.sp
 .include ../circuits/ota.sp
 .include ../circuits/bias.sp
@@ -73,26 +77,27 @@ Cw_d2p d2p 0 3f        $ wire estimate: second /2 to cml2cmos, ~25 um
 Cw_d2n d2n 0 3f        $ wire estimate: second /2 to cml2cmos, ~25 um
 
 .options method=trap
-.save v(tankp) v(tankn) v(vddv) v(ibv) v(xvco.vba) v(xvco.vbb) i(vvco) @n.xvco.xmt.nsg13_lv_nmos[ids]
+.save v(tankp) v(tankn) v(vddv) v(ibv) v(xvco.vba) v(xvco.vbb) v(xvco.vbc) i(vvco) @n.xvco.xmt.nsg13_lv_nmos[ids]
 .control
 set num_threads=1
 let vdd_v = 0
 * ---- code 7: start-up from the en edge, then the settled oscillation
-tran 2.2p 28n 0 2.2p
+tran 2.2p 60n 0 2.2p
 let vdd_v = v(vddv)[0]
 let vd = v(tankp) - v(tankn)
-meas tran vdpk MAX vd FROM=25n TO=28n
-meas tran vdmin MIN vd FROM=25n TO=28n
-meas tran vpmax MAX v(tankp) FROM=25n TO=28n
-meas tran vpmin MIN v(tankp) FROM=25n TO=28n
+meas tran vdpk MAX vd FROM=57n TO=60n
+meas tran vdmin MIN vd FROM=57n TO=60n
+meas tran vpmax MAX v(tankp) FROM=57n TO=60n
+meas tran vpmin MIN v(tankp) FROM=57n TO=60n
 let lvl = 0.9*vdpk
 meas tran t90 WHEN vd=$&lvl RISE=1
-meas tran ta WHEN vd=0 RISE=5 FROM=24n
-meas tran tb WHEN vd=0 RISE=25 FROM=24n
-meas tran ivco AVG i(vvco) FROM=25n TO=28n
-meas tran itail AVG @n.xvco.xmt.nsg13_lv_nmos[ids] FROM=25n TO=28n
-meas tran vba_v AVG v(xvco.vba) FROM=25n TO=28n
-meas tran vbb_v AVG v(xvco.vbb) FROM=25n TO=28n
+meas tran ta WHEN vd=0 RISE=5 FROM=56n
+meas tran tb WHEN vd=0 RISE=25 FROM=56n
+meas tran ivco AVG i(vvco) FROM=57n TO=60n
+meas tran itail AVG @n.xvco.xmt.nsg13_lv_nmos[ids] FROM=57n TO=60n
+meas tran vba_v AVG v(xvco.vba) FROM=57n TO=60n
+meas tran vbb_v AVG v(xvco.vbb) FROM=57n TO=60n
+meas tran vbc_v AVG v(xvco.vbc) FROM=57n TO=60n
 let wake_ns = (t90 - 1e-9)*1e9
 let swing_pk_side_v = (vpmax - vpmin)/2
 let swing_pk_diff_v = (vdpk - vdmin)/2
@@ -102,23 +107,62 @@ let vco_idd_ma = -ivco*1e3
 let vco_power_mw = -ivco*vdd_v*1e3
 let vba_bias_v = vba_v
 let vbb_bias_v = vbb_v
-print wake_ns swing_pk_side_v swing_pk_diff_v f7_ghz tail_ma vco_idd_ma vco_power_mw vba_bias_v vbb_bias_v
+let vbc_bias_v = vbc_v
+print wake_ns swing_pk_side_v swing_pk_diff_v f7_ghz tail_ma vco_idd_ma vco_power_mw vba_bias_v vbb_bias_v vbc_bias_v
 * ---- code 8: bit 3 on, bits 0-2 off
 reset
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = 0
 alter vb3 dc = $&vdd_v
-tran 2.2p 28n 0 2.2p
+tran 2.2p 60n 0 2.2p
 let vd = v(tankp) - v(tankn)
-meas tran ta8 WHEN vd=0 RISE=5 FROM=24n
-meas tran tb8 WHEN vd=0 RISE=25 FROM=24n
-meas tran vp8max MAX v(tankp) FROM=25n TO=28n
-meas tran vp8min MIN v(tankp) FROM=25n TO=28n
+meas tran ta8 WHEN vd=0 RISE=5 FROM=56n
+meas tran tb8 WHEN vd=0 RISE=25 FROM=56n
+meas tran vp8max MAX v(tankp) FROM=57n TO=60n
+meas tran vp8min MIN v(tankp) FROM=57n TO=60n
 let f8_ghz = 20/(tb8 - ta8)/1e9
 let swing8_pk_side_v = (vp8max - vp8min)/2
 let f_mid_ghz = sqrt(tran1.f7_ghz*f8_ghz)
 let step78_pct = 100*(tran1.f7_ghz/f8_ghz - 1)
 print f8_ghz swing8_pk_side_v f_mid_ghz step78_pct
+* ---- code 15: every switch on, start-up from the en edge
+reset
+alter vb0 dc = $&vdd_v
+alter vb1 dc = $&vdd_v
+alter vb2 dc = $&vdd_v
+alter vb3 dc = $&vdd_v
+tran 2.2p 60n 0 2.2p
+let vd = v(tankp) - v(tankn)
+meas tran vd15pk MAX vd FROM=57n TO=60n
+let lvl15 = 0.9*vd15pk
+meas tran t15 WHEN vd=$&lvl15 RISE=1
+meas tran ta15 WHEN vd=0 RISE=5 FROM=56n
+meas tran tb15 WHEN vd=0 RISE=25 FROM=56n
+meas tran vp15max MAX v(tankp) FROM=57n TO=60n
+meas tran vp15min MIN v(tankp) FROM=57n TO=60n
+let wake15_ns = (t15 - 1e-9)*1e9
+let f15_ghz = 20/(tb15 - ta15)/1e9
+let swing15_pk_side_v = (vp15max - vp15min)/2
+print wake15_ns f15_ghz swing15_pk_side_v
+* ---- code 0: every switch off, start-up from the en edge
+reset
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+tran 2.2p 60n 0 2.2p
+let vd = v(tankp) - v(tankn)
+meas tran vd0pk MAX vd FROM=57n TO=60n
+let lvl0 = 0.9*vd0pk
+meas tran t0 WHEN vd=$&lvl0 RISE=1
+meas tran ta0 WHEN vd=0 RISE=5 FROM=56n
+meas tran tb0 WHEN vd=0 RISE=25 FROM=56n
+meas tran vp0max MAX v(tankp) FROM=57n TO=60n
+meas tran vp0min MIN v(tankp) FROM=57n TO=60n
+let wake0_ns = (t0 - 1e-9)*1e9
+let f0_ghz = 20/(tb0 - ta0)/1e9
+let swing0_pk_side_v = (vp0max - vp0min)/2
+print wake0_ns f0_ghz swing0_pk_side_v
 .endc
 .end

@@ -10,23 +10,25 @@ The deck is the oscillator (vco_core, vco_bank, coil) on its real loads: the fir
 div2_cml (the divider chain div2_cml -> div2_cml -> cml2cmos -> div8_tspc behind it, its
 output loaded by two inverters standing for the PFD and tap-divider inputs) and out_buf
 into 200 fF a side, all biased by the bias block. One transient per band: a strong
-current kick into one tank side starts the oscillator at once; vctrl, driven through
-1 kOhm standing for the loop filter's output, holds the window's top long enough for the
-divider to make two fb rising edges after its reset is released, then steps down a
-staircase whose source runs ahead of the window (to 0 V at the last level), so that the
-varactor's control, which lags it, spans 0.3 V to vdd - 0.3 V within the short holds.
-The time step is 1/50 of the band's highest expected period.
+current kick into one tank side brings the tank near its final swing at once; vctrl,
+driven through 1 kOhm standing for the loop filter's output, holds the window's top long
+enough for the divider to make two fb rising edges after its reset is released, then
+steps down a staircase whose source runs ahead of the window (to 0 V at the last level),
+so that the varactor's control, which lags it, spans 0.3 V to vdd - 0.3 V within the
+short holds. The time step is 1/50 of the band's highest expected period.
 
 The frequency of each level is read from the tank (whole cycles in the last part of each
 hold). Its control voltage is read at the varactor itself: the mean over the same cycles
-of the varactor gate DC minus the well/S/D node's offset from its bias, averaged over
-both segments. In steady state that equals vctrl; during the short holds it is the value
-the varactor actually sees, so the holds need not wait out the varactor's bias RC
-(~1.5 ns). Kvco, reach and the window's ends are read on the curve through these samples.
+of the varactors' common gate node minus each segment's well/S/D offset from its bias,
+averaged over the segments (coquel.vco_measure.varactor_control). In steady state that
+equals vctrl; during the short holds it is the value the varactor actually sees, so the
+holds need not wait out the wells' bias RC (~14 ns). Kvco, reach and the window's ends
+are read on the curve through these samples.
 
-One more short run at code 8 with a known cmim across the tank gives the tank's whole
-capacitance from the frequency pull, and so the fixed MIM's share (the fixed cap_cmim of
-vco_core between outp and outn, sized from the netlist at the corner's cap_carea).
+The fixed MIM's share: band 8 runs once more, the same staircase with a known cmim
+across the tank, and both frequencies are read on their curves at mid-rail; the pull
+gives the tank's whole capacitance, and so the share of the fixed cap_cmim of vco_core
+between outp and outn (sized from the netlist at the corner's cap_carea).
 
 Prints "name = number" lines; exits non-zero if any simulation or measurement fails.
 """
@@ -58,6 +60,9 @@ DRIVE = 1.7             # the lower levels step DRIVE times faster than the wind
                         # must reach 0.3 V
 X_SIDE = 6.0            # the known extra cmim (um) of the MIM-share run, at code 8
 MIM_CODE = 8
+KICK = "10m"            # 10 mA for 80 ps into one side: ~0.25 V a side at once in the 0.5 nH tank
+SEGMENTS = "abc"        # the varactor's segments in vco_core: wells s?p/s?n at bias vb?
+NODES = ["v(xvco.gc)"] + [n for k in SEGMENTS for n in (f"v(xvco.s{k}p)", f"v(xvco.s{k}n)", f"v(xvco.vb{k})")]
 
 
 def f_nominal(band):
@@ -115,7 +120,7 @@ xcoil tankp tankn vdd coil
 Cw_tkp tankp 0 4f         $ wire estimate: tank to the divider and buffer inputs, ~30 um
 Cw_tkn tankn 0 4f         $ wire estimate: tank to the divider and buffer inputs, ~30 um
 Cw_vctrl vctrl 0 20f      $ wire estimate: pump/filter to the varactors, ~150 um
-ikick 0 tankp PULSE(0 3m 20p 10p 10p 80p 1)
+ikick 0 tankp PULSE(0 {KICK} 20p 10p 10p 80p 1)
 {extra}
 
 * divider chain behind the first /2 (each /2 seeded as its own noise would: .ic on the master)
@@ -139,26 +144,24 @@ XCBP bop 0 cap_cmim w=11.49u l=11.49u
 XCBN bon 0 cap_cmim w=11.49u l=11.49u
 
 .options method=trap
-.save v(tankp) v(tankn) v(fb) v(xvco.gp) v(xvco.gn) v(xvco.sap) v(xvco.san) v(xvco.sbp) v(xvco.sbn) v(xvco.vba) v(xvco.vbb)
+.save v(tankp) v(tankn) v(fb) {" ".join(NODES)}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {tstep:.4g} {tstop + 20e-12:.4g} 0 {tstep:.4g}
-wrdata out.txt v(tankp) v(tankn) v(fb) v(xvco.gp) v(xvco.gn) v(xvco.sap) v(xvco.san) v(xvco.sbp) v(xvco.sbn) v(xvco.vba) v(xvco.vbb)
+wrdata out.txt v(tankp) v(tankn) v(fb) {" ".join(NODES)}
 .endc
 """
 
 
 def control_seen(D):
-    """The control voltage the varactor sees: gate DC minus the well node's offset."""
-    g = (D["v(xvco.gp)"] + D["v(xvco.gn)"]) / 2
-    ua = g - ((D["v(xvco.sap)"] + D["v(xvco.san)"]) / 2 - D["v(xvco.vba)"])
-    ub = g - ((D["v(xvco.sbp)"] + D["v(xvco.sbn)"]) / 2 - D["v(xvco.vbb)"])
-    return (ua + ub) / 2
+    """The control voltage the varactor sees: gate node minus the wells' offset from bias."""
+    segs = [(D[f"v(xvco.s{k}p)"], D[f"v(xvco.s{k}n)"], D[f"v(xvco.vb{k})"]) for k in SEGMENTS]
+    return VM.varactor_control(D["v(xvco.gc)"], segs)
 
 
-def run_band(ctx, band, nlev, shift):
+def run_band(ctx, band, nlev, shift, extra="", name=None):
     vdd = ctx.vdd
     levels, t_top, tstep, tstop = schedule(band, vdd, nlev, shift)
     pts = [(0.0, levels[0])]
@@ -166,9 +169,9 @@ def run_band(ctx, band, nlev, shift):
         ts = t_top + i * HOLD
         pts += [(ts, levels[i]), (ts + 30e-12, lv)]
     pwl = " ".join(f"{a:.5g} {b:.5g}" for a, b in pts)
-    text = ctx.deck(f"vco bench, band {band}, corner {ctx.corner}", deck_body(vdd, band, pwl, tstep, tstop))
-    d = ctx.run(f"vco_b{band}", text, outputs=("out.txt",))
-    D = M.read_wrdata(os.path.join(d, "out.txt"), names=["v(tankp)", "v(tankn)", "v(fb)"])
+    text = ctx.deck(f"vco bench, band {band}, corner {ctx.corner}", deck_body(vdd, band, pwl, tstep, tstop, extra))
+    d = ctx.run(name or f"vco_b{band}", text, outputs=("out.txt",))
+    D = M.read_wrdata(os.path.join(d, "out.txt"), names=["v(tankp)", "v(tankn)", "v(fb)"] + NODES)
     t = D["time"]
     vd = D["v(tankp)"] - D["v(tankn)"]
     u = control_seen(D)
@@ -188,18 +191,11 @@ def run_band(ctx, band, nlev, shift):
     return curve, counts, ctx.last_wall
 
 
-def run_mim(ctx, carea, shift):
-    vdd = ctx.vdd
-    _, _, tstep, _ = schedule(MIM_CODE, vdd, 2, shift)
-    tstop = 5e-9
+def run_mim(ctx, nlev, shift):
+    """Band MIM_CODE's staircase once more with the known cmim across the tank: its curve."""
     extra = f"XCX tankp tankn cap_cmim w={X_SIDE}u l={X_SIDE}u    $ the known extra capacitance"
-    text = ctx.deck(f"vco bench, MIM share, code {MIM_CODE}, corner {ctx.corner}",
-                    deck_body(vdd, MIM_CODE, f"0 {vdd / 2:.5g}", tstep, tstop, extra))
-    d = ctx.run("vco_mim", text, outputs=("out.txt",))
-    D = M.read_wrdata(os.path.join(d, "out.txt"), names=["v(tankp)", "v(tankn)"])
-    f1, _ = VM.level_sample(D["time"], D["v(tankp)"] - D["v(tankn)"], 2.5e-9, tstop)
-    c_x = VM.cmim_capacitance(X_SIDE, X_SIDE, carea, temp=ctx.temp)
-    return f1, c_x, ctx.last_wall
+    curve, _, wall = run_band(ctx, MIM_CODE, nlev, shift, extra=extra, name="vco_mim")
+    return curve, wall
 
 
 def main():
@@ -290,8 +286,9 @@ def main():
             carea = VM.corner_carea(hdr)
             sizes = VM.parse_fixed_mim(net)
             c_mim = sum(VM.cmim_capacitance(w, l, carea, temp=ctx.temp) for w, l in sizes)
-            f1, c_x, _ = run_mim(ctx, carea, shift)
-            frac, c_tot = VM.mim_fraction(res[MIM_CODE]["f_mid"], f1, c_x, c_mim)
+            curve1, _ = run_mim(ctx, a.levels, shift)
+            c_x = VM.cmim_capacitance(X_SIDE, X_SIDE, carea, temp=ctx.temp)
+            frac, c_tot = VM.mim_fraction(res[MIM_CODE]["f_mid"], curve1.freq(vmid), c_x, c_mim)
             out("mim_fraction_pct", 100 * frac)
             out("tank_c_diff_ff", c_tot * 1e15)
             out("mim_c_diff_ff", c_mim * 1e15)

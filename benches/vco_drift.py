@@ -1,10 +1,17 @@
 #!/usr/bin/env python3
 """Held-code drift of the VCO: does the loop stay inside the control window when the band
-code was chosen at another temperature and supply? (A make-style run outside CI, recorded
-in the oscillator's design page.)
+code was chosen at another temperature and supply? (Command bench `vco_drift`; the row
+drift_reach of the project's configuration holds its worst margin at least 0.)
 
-    benches/vco_drift.py                      # tt, ss and ff; two ngspice runs at a time
-    benches/vco_drift.py --process ss
+    benches/vco_drift.py                      # under signoff: this corner's process and R/C
+    benches/vco_drift.py --local              # design run: tt, ss and ff, two ngspice runs at a time
+    benches/vco_drift.py --local --process ss
+
+Under signoff it reads SIGNOFF_HEADER and SIGNOFF_NETLIST and moves the header's .temp and
+.param vdd to each end (the corner's process and R/C stay), one ngspice run at a time; it
+prints margin_min_steps, margin_min_v, pull_max_steps, mid_rail_max_steps, covered and
+drift_wall_s. With --local it builds the headers from circuits/ and prints the same
+figures with the process as a suffix.
 
 For each process corner (tt with typical R and C, ss with R/C wcs, ff with R/C bcs) the
 oscillator deck of the VCO bench (benches/vco.py: the same loads, divider chain, bias
@@ -52,9 +59,14 @@ COUNT = 1 / 256                      # one tap count, as a share of the frequenc
 RATIO = (1 + vco.LSB) ** (7 - np.arange(16))
 
 
+BASE = None          # under signoff: the corner's context, moved to each end by Context.at
+
+
 def context(proc, temp, vdd):
-    rc = PROCESSES[proc]
     tag = f"{proc}_{'m' if temp < 0 else ''}{abs(temp)}C_{vdd:.2f}V"
+    if BASE is not None:
+        return BASE.at(temp, vdd, os.path.join(BASE.workdir, tag))
+    rc = PROCESSES[proc]
     return Context.local("tt", workdir=os.path.join(ROOT, "build", "vco_drift", tag),
                          process=proc, vdd=vdd, temp=temp, res=rc, cap=rc)
 
@@ -90,18 +102,37 @@ def solve_v(curve, f_t, vlo, vhi):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--process", choices=sorted(PROCESSES), action="append", help="default: all three")
+    ap.add_argument("--local", action="store_true", help="design run from circuits/ (default: under signoff)")
+    ap.add_argument("--process", choices=sorted(PROCESSES), action="append",
+                    help="with --local; default all three")
     a = ap.parse_args()
-    procs = a.process or ["tt", "ss", "ff"]
+    global BASE
+    workers = 2
+    if a.local:
+        procs = a.process or ["tt", "ss", "ff"]
+        out_dir = os.path.join(ROOT, "build", "vco_drift")
+    else:
+        if a.process:
+            sys.exit("vco_drift.py: --process is for design runs (--local) only")
+        try:
+            BASE = Context.from_env()
+        except SpiceError as e:
+            print(f"vco_drift: FAILED: {e}", file=sys.stderr)
+            sys.exit(1)
+        proc = os.environ.get("SIGNOFF_PROCESS", "")
+        if proc not in PROCESSES:
+            print(f"vco_drift: FAILED: SIGNOFF_PROCESS is {proc!r}, not one of {sorted(PROCESSES)}", file=sys.stderr)
+            sys.exit(1)
+        procs, workers, out_dir = [proc], 1, BASE.workdir
     t0 = time.time()
     failures = []
     rows = []
-    os.makedirs(os.path.join(ROOT, "build", "vco_drift"), exist_ok=True)
+    os.makedirs(out_dir, exist_ok=True)
     summary = {}
     for proc in procs:
         curves = {}
         # first pass: band 7 at each end
-        with ThreadPoolExecutor(2) as ex:
+        with ThreadPoolExecutor(workers) as ex:
             for job, c in ex.map(curve_at, [(proc, t, v, 7) for t, v in ENDS]):
                 curves[job] = c
         need = set()
@@ -115,7 +146,7 @@ def main():
         run = sorted({n for b in need for n in (b - 1, b, b + 1) if 0 <= n <= 15})
         jobs = [(proc, t, v, b) for t, v in ENDS for b in run if (proc, t, v, b) not in curves]
         try:
-            with ThreadPoolExecutor(2) as ex:
+            with ThreadPoolExecutor(workers) as ex:
                 for job, c in ex.map(curve_at, jobs):
                     curves[job] = c
         except (SpiceError, M.MeasureError) as e:
@@ -164,16 +195,23 @@ def main():
                         if m_v < worst_v:
                             worst_v, worst_v_where = m_v, (tA, vA, tB, vB, f_t, b)
         summary[proc] = (worst_s, worst_v, worst_where, worst_v_where, pull_max, drift_max, sorted(need))
-    with open(os.path.join(ROOT, "build", "vco_drift", "drift.csv"), "w") as f:
+    with open(os.path.join(out_dir, "drift.csv"), "w") as f:
         f.write("process,temp_a,vdd_a,temp_b,vdd_b,target_hz,band,v_at_b,margin_v,margin_steps,pull_steps\n")
         for r in rows:
             f.write(",".join(f"{x:.6g}" if isinstance(x, float) else str(x) for x in r) + "\n")
     for proc, (ws, wv, where, where_v, pull, drift, need) in summary.items():
-        print(f"drift_margin_min_steps_{proc} = {ws:.4g}")
-        print(f"drift_margin_min_v_{proc} = {wv:.4g}")
-        print(f"drift_pull_max_steps_{proc} = {pull:.4g}")
-        print(f"drift_mid_rail_max_steps_{proc} = {drift:.4g}")
-        print(f"drift_covered_{proc} = {int(ws >= 0)}")
+        sfx = f"_{proc}" if a.local else ""
+        if not np.isfinite(ws):
+            failures.append(f"{proc}: no margin was found")
+            continue
+        print(f"margin_min_steps{sfx} = {ws:.4g}")
+        if np.isfinite(wv):
+            print(f"margin_min_v{sfx} = {wv:.4g}")
+        else:   # some target lies outside the window: margin_min_steps is negative too
+            print(f"# {proc}: some target is outside the control window at the other end")
+        print(f"pull_max_steps{sfx} = {pull:.4g}")
+        print(f"mid_rail_max_steps{sfx} = {drift:.4g}")
+        print(f"covered{sfx} = {int(ws >= 0)}")
         for what, w in (("in steps", where), ("in volts", where_v)):
             tA, vA, tB, vB, f_t, b = w
             print(f"# {proc}: bands {need}; worst {what}: band {b}, target {f_t / 1e9:.3f} GHz, "

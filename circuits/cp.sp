@@ -7,10 +7,11 @@
 *                   dn high: sink from out)
 *   iref            sinks I_R (~60 uA) into the diode XMN0
 *   b1 b2 b3        band bits: Icp = Icp0 (1 + 0.066 b1 + 0.135 b2 + 0.28 b3), Icp0 ~360 uA
-*   hold            high: the hold gates in the out paths open (the pump stops) and a
-*                   transmission gate ties out to vmid; low: normal. The currents keep
-*                   flowing into the dump node while hold is high, so the replica loop
-*                   stays settled for the wake.
+*   hold            high: both out switches are held off at their gates (gpo high, gno
+*                   low), so the pump puts no charge either way into out, and a
+*                   transmission gate ties out to vmid; low: normal. With the pfd in reset
+*                   (as it is whenever hold is high) both currents keep flowing into the
+*                   dump node, so the replica loop stays settled for the wake.
 * Icp is set by the pMOS side: 6 I_R through XMNL1 -> XMPD -> XMPS (+ legs b1-b3); XMNL1
 * works at XMN0's Vds (cascode XMNLC, biased by the replica stack XMNX/XMN0R) and XMPD at
 * XMPS's Vsd (wide-swing cascode XMPDC), so that the ratio holds over the corners.
@@ -19,11 +20,17 @@
 * leaves the dump node, so Iup = Idn there, at dump = out. A single-sided pulse moves the
 * dump node (Icp * t / 4.7 pF) and, through the loop's proportional path (Rz), the trim
 * current: in lock up and dn overlap and the dump node stays quiet.
+* Static offset in lock: nothing sits in series with the out switches (hold acts at their
+* gates through the drivers XDPO/XDNO, and the always-on drivers XDPX/XDNX are built alike),
+* so the charge the switches' edges put into out is balanced by the sizes of XMPO and XMNO;
+* the pfd + pump offset is within 4.6 ps over codes 0, 8, 15 and the window at tt, slow and
+* fast (tb_cp_offset).
 * Loop: integrator at the dump node (XCD) times the ota into Rz + Cc (zero ~1/(Rz Cc));
 * crossover 10-92 MHz, phase margin 55-96 deg over the corners, the crossings and the
-* control window (ac loop gain, loop broken at the ota's input).
-* Supply current ~0.61 mA at code 0, ~0.79 mA at code 7 (tt operating point), the ota
-* included, I_R (drawn by the bias block) not.
+* control window (ac loop gain, loop broken at the ota's input; measured with the former
+* single-stage ota, whose input pairs and tails the folded cascode keeps).
+* Supply current ~0.68 mA at code 0 (tb_cp, tt), the ota included, I_R (drawn by the bias
+* block) not.
 .subckt cp vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid
 
 * bias from iref
@@ -55,10 +62,8 @@ XMPL_3 ps pg3 vdd vdd sg13_lv_pmos w=48.3u l=0.2u ng=10 as=10.63p ad=9.177p ps=6
 XMPG_3 pg3 b3 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 pass
 XMPU_3 pg3 b3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 off
 XMPC pc vcp ps vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u    $ cascode, wide: ~0.15 V of Vdsat at 530 uA (code 7)
-XMPO op upb pc vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u    $ up switch to out; small to limit its channel charge
-XMPH out hold op vdd sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u    $ pMOS half of the up-path hold gate, on while hold is low; wide (static gate) for a small drop
-XMPHN out holdb op vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ nMOS half of the up-path hold gate: conducts where XMPH cannot (out near 0.3 V)
-XMPX dump up pc vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u    $ steers the up current to the dump node; matched to XMPO
+XMPO out gpo pc vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u    $ up switch, straight to out (no series device): the out and dump paths see the same devices
+XMPX dump gpx pc vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u    $ steers the up current to the dump node; matched to XMPO (22 um: the width whose channel charge balanced the dn side's in lock)
 
 * nMOS side: half fixed, half trim
 XMNS ns iref vss vss sg13_lv_nmos w=53u l=0.5u ng=11 as=10.79p ad=10.79p ps=62.3u pd=62.3u    $ ~0.5 Icp0 from iref (the trim makes up the rest)
@@ -70,13 +75,26 @@ XMNL_3 nl3 iref vss vss sg13_lv_nmos w=34.2u l=0.5u ng=7 as=7.231p ad=7.231p ps=
 XMNE_3 ns b3 nl3 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ b3 drain switch
 XMNT ns vtr vss vss sg13_lv_nmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u    $ trim, ~180 uA: a large share keeps vtr within ~0.1 V over the window
 XMNC nc vcn ns vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u    $ cascode, wide: ~0.15 V of Vdsat (window bottom = 0.3 V)
-XMNO on dn nc vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ dn switch to out; small to limit its channel charge
-XMNH out holdb on vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u    $ nMOS half of the dn-path hold gate, on while hold is low
-XMNHP out hold on vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u    $ pMOS half of the dn-path hold gate: conducts where XMNH cannot (out near vdd - 0.3 V)
-XMND dump dnb nc vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ steers the dn current to the dump node; matched to XMNO
+XMNO out gno nc vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u    $ dn switch, straight to out: no series hold gate, so out and dump paths match
+XMND dump gnx nc vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u    $ steers the dn current to the dump node; matched to XMNO (16 um: turns on within the up switch's time)
 
-XMDL1 vss dn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ dummy gate load: dn sees the gate load upb sees
-XMDL2 vss dnb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ dummy gate load on dnb
+* switch gate drivers: hold acts here, not in series with out. Each switch gate has its own
+* gate of the same strength, so the four switch edges keep their timing; every pfd output
+* sees ~20 um of gate (10 + 10 on up/upb, 4 + 16 on dn/dnb).
+XDPO1 gpo up spo vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ gpo = NAND(up, holdb): XMPO on while up is high and hold low; 10 um drives the 22 um switch gate (~30 fF) fast beside the ~250 ps pulses
+XDPO2 spo holdb vss vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ series nMOS of the NAND: hold high keeps XMPO off
+XDPO3 gpo up vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ NAND pull-up from up
+XDPO4 gpo holdb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ NAND pull-up from holdb (hold high: gpo high)
+XDPX1 gpx upb spx vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ gpx = NOT upb, built like the NAND above so both switch gates move alike
+XDPX2 spx vdd vss vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ always-on series device: the same pull-down stack as gpo's
+XDPX3 gpx upb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ pull-up, as XDPO3
+XDNO1 gno dnb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ gno = NOR(dnb, hold): XMNO on while dn is high and hold low
+XDNO2 gno hold vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ hold high: gno low, XMNO off
+XDNO3 gno dnb sno vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ series pMOS of the NOR, 4 x the nMOS for a like edge through the stack
+XDNO4 sno hold vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ series pMOS from hold
+XDNX1 gnx dn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ gnx = NOT dn, built like the NOR above
+XDNX3 gnx dn snx vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ pull-up, as XDNO3
+XDNX4 snx vss vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ always-on series device: the same pull-up stack as gno's
 
 * replica loop
 XA vdd vss dump out vtr ibo ota                                                                      $ dump above out -> vtr up -> more trim current out of dump
@@ -85,10 +103,10 @@ XCC z vss cap_cmim w=56u l=56u                                                  
 XCD dump vss cap_cmim w=56u l=56u                                                                    $ Cd 4.7 pF: the dump node's hold; with Rz sets the crossover
 
 * hold
-XMIN holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ hold inverter
-XMIP holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ hold inverter (hold is static: a small inverter drives ~28 um of gate)
+XMIP holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ its pull-up, 2 x the nMOS
 XMTN out hold vmid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ transmission gate out - vmid, ~1 kOhm: small beside the filter's 10 kOhm
-XMTP out holdb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMTP out holdb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ pMOS half of that gate: conducts near the top of the window
 
 * wire estimates
 Cw_ps ps vss 5f          $ wire estimate: XMPS, legs and cascode, ~40 um

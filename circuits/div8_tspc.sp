@@ -54,7 +54,7 @@ XP4_3 q3b y3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XN4_3 q3b q2b j3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN5_3 j3 y3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-XON out q3b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ out inverter: fb into the pfd and the tap /4 (~15 fF with the route)
-XOP out q3b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ p/n = 2 for equal edges
+XON out q3b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ out inverter: fb into the pfd, the tap /4 and ~60 um of route; sized as ref_buf's output, which drives the same loads, so the pfd sees ref and fb edges alike
+XOP out q3b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ p/n = 2 for equal edges
 Cwout out vss 1f    $ wire estimate: local (the route to the loads is the top's)
 .ends div8_tspc

@@ -70,6 +70,21 @@ class Context:
                         f.write(g.read() + "\n")
         return cls(tag, float(c["vdd"]), float(c["temp"]), hdr, net, workdir)
 
+    def at(self, temp, vdd, workdir):
+        """The same process, R/C and cells at another temperature and supply: this header
+        with its .temp and .param vdd lines replaced (both must be there, once each)."""
+        with open(self.header) as f:
+            text = f.read()
+        text, nt = re.subn(r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}", text, flags=re.M)
+        text, nv = re.subn(r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}", text, flags=re.M)
+        if nt != 1 or nv != 1:
+            raise SpiceError(f"{self.header}: {nt} .temp and {nv} .param vdd lines; need one of each")
+        os.makedirs(workdir, exist_ok=True)
+        hdr = os.path.join(workdir, "header.spice")
+        with open(hdr, "w") as f:
+            f.write(text)
+        return Context(f"{self.corner}_{temp:g}C_{vdd:g}V", float(vdd), float(temp), hdr, self.netlist, workdir)
+
     def deck(self, title, body, includes=()):
         """A whole deck: title, the corner's header, the cells, other includes, then body."""
         lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]

@@ -12,7 +12,7 @@ import numpy as np
 from coquel.measure import MeasureError, crossings
 
 __all__ = [
-    "MeasureError", "cycle_window", "level_sample", "TuningCurve", "kvco_spread", "band_steps",
+    "MeasureError", "cycle_window", "level_sample", "varactor_control", "TuningCurve", "kvco_spread", "band_steps",
     "overlaps", "overlap_min", "band_range", "reach_steps", "worst", "division_ratios",
     "mim_fraction", "cmim_capacitance", "parse_fixed_mim", "corner_carea",
 ]
@@ -73,6 +73,34 @@ def level_sample(t, vd, t0, t1, u=None, min_cycles=3):
         return f, None
     t2, u = _check(t, u)
     return f, _mean_over(t2, u, ta, tb)
+
+
+def varactor_control(gate, segments):
+    """Control voltage the varactor sees, sample by sample.
+
+    gate is the varactors' common gate node (DC at vctrl through an rppd); segments lists,
+    for each varactor segment, (well_p, well_n, bias): the well/S/D nodes on the two tank
+    sides and the replica bias they sit at through rppd. A segment's control is the gate
+    minus its wells' mean offset from their bias (a well pushed up by dv looks like the
+    gate pushed down by dv); the varactor's control is the mean over the segments. In
+    steady state it equals vctrl.
+    """
+    if not segments:
+        raise MeasureError("no varactor segments")
+    g = np.asarray(gate, dtype=float)
+    if g.ndim != 1 or g.size < 1:
+        raise MeasureError("the gate node must be a 1-D array")
+    _finite("varactor gate", g)
+    us = []
+    for seg in segments:
+        if len(seg) != 3:
+            raise MeasureError("each segment needs (well_p, well_n, bias)")
+        wp, wn, b = (np.asarray(x, dtype=float) for x in seg)
+        if not (wp.shape == wn.shape == b.shape == g.shape):
+            raise MeasureError("varactor node arrays differ in length")
+        _finite("varactor wells", wp, wn, b)
+        us.append(g - ((wp + wn) / 2 - b))
+    return np.mean(us, axis=0)
 
 
 class TuningCurve:

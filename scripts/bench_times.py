@@ -3,8 +3,8 @@
 
     scripts/bench_times.py build/signoff/coquel
 
-Each bench prints its own wall time as a figure (vco: vco_wall_s; loop: bench_wall_s for
-all its passes, loop_wall_s for the closed-loop pass). A bench or corner whose log is
+Each bench prints its own wall time as a figure (vco: vco_wall_s; vco_drift: drift_wall_s;
+loop: bench_wall_s for all its passes, loop_wall_s for the closed-loop pass). A bench or corner whose log is
 missing, or has no such line, is an error (exit 1), never a blank.
 """
 import glob
@@ -12,8 +12,9 @@ import os
 import re
 import sys
 
-WALL = {"vco": ["vco_wall_s"], "loop": ["bench_wall_s", "loop_wall_s"]}
-BUDGET_MIN = {"vco": 4, "loop": 14}   # the design review's CI-time budgets, minutes a corner
+WALL = {"vco": ["vco_wall_s"], "vco_drift": ["drift_wall_s"], "loop": ["bench_wall_s", "loop_wall_s"]}
+# the architecture's CI-time budgets, minutes a corner (the drift bench has none)
+BUDGET_MIN = {"vco": 4, "loop": 14}
 
 
 def main(run):
@@ -39,8 +40,9 @@ def main(run):
                 continue
             total = vals[names[0]]
             extra = "".join(f", {n} {vals[n] / 60:.1f} min" for n in names[1:])
-            mark = "" if total <= 60 * BUDGET_MIN[bench] else f"  (over the {BUDGET_MIN[bench]} min budget)"
-            print(f"{bench:5s} {corner:5s} {total / 60:5.1f} min{extra}{mark}")
+            budget = BUDGET_MIN.get(bench)
+            mark = "" if budget is None or total <= 60 * budget else f"  (over the {budget} min budget)"
+            print(f"{bench:9s} {corner:5s} {total / 60:5.1f} min{extra}{mark}")
     return bad
 
 

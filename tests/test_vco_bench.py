@@ -43,6 +43,37 @@ def test_level_sample_bad_windows():
         vm.level_sample(t, bad, 1e-9, 4e-9)
 
 
+# ---- the control the varactor sees ------------------------------------------------------
+
+def test_varactor_control_known():
+    t = np.linspace(0, 1e-9, 101)
+    g = np.full_like(t, 0.60)
+    ripple = 0.3 * np.sin(2 * np.pi * 8e9 * t)
+    # segment a: wells 20 mV above their bias (pushed up); segment b: 40 mV below
+    a = (0.99 + 0.02 + ripple, 0.99 + 0.02 - ripple, np.full_like(t, 0.99))
+    b = (1.05 - 0.04 + ripple, 1.05 - 0.04 - ripple, np.full_like(t, 1.05))
+    u = vm.varactor_control(g, [a, b])
+    assert np.allclose(u, 0.60 - (0.02 - 0.04) / 2)                 # 0.61 V: the mean of 0.58 and 0.64
+    assert np.allclose(vm.varactor_control(g, [a]), 0.58)          # a well pushed up reads as a lower control
+    assert np.allclose(vm.varactor_control(g, [b]), 0.64)
+    assert not np.allclose(vm.varactor_control(g, [a]), 0.62)      # sign of the offset matters
+
+
+def test_varactor_control_bad_input():
+    g = np.full(10, 0.6)
+    seg = (np.full(10, 1.0), np.full(10, 1.0), np.full(10, 1.0))
+    with pytest.raises(MeasureError):
+        vm.varactor_control(g, [])
+    with pytest.raises(MeasureError):
+        vm.varactor_control(g, [(np.full(9, 1.0), seg[1], seg[2])])   # lengths differ
+    with pytest.raises(MeasureError):
+        vm.varactor_control(g, [seg[:2]])                            # no bias
+    bad = np.full(10, 1.0)
+    bad[4] = np.nan
+    with pytest.raises(MeasureError):
+        vm.varactor_control(g, [(bad, seg[1], seg[2])])
+
+
 # ---- tuning curve: f(v), Kvco, peak --------------------------------------------------
 
 def quad(v, f0=7.84e9, k=350e6, c=-200e6):

@@ -1,0 +1,40 @@
+"""Context.at: a corner's header moved to another temperature and supply."""
+import os
+
+import pytest
+
+from coquel.spice import Context, SpiceError
+
+HEADER = """* slow
+.lib /kit/cornerMOSlv.lib mos_ss
+.option seed=1
+.temp 125
+.param vdd=1.14
+"""
+
+
+def make(tmp_path, text):
+    h = tmp_path / "header.spice"
+    h.write_text(text)
+    n = tmp_path / "cells.spice"
+    n.write_text("* cells\n")
+    return Context("slow", 1.14, 125, str(h), str(n), str(tmp_path / "w"))
+
+
+def test_moves_temp_and_vdd_keeps_the_rest(tmp_path):
+    c = make(tmp_path, HEADER).at(-40, 1.26, str(tmp_path / "end"))
+    text = open(c.header).read()
+    assert ".temp -40\n" in text and ".param vdd=1.26\n" in text
+    assert "125" not in text and "1.14" not in text
+    assert ".lib /kit/cornerMOSlv.lib mos_ss" in text and ".option seed=1" in text
+    assert (c.temp, c.vdd) == (-40.0, 1.26)
+    assert c.netlist == str(tmp_path / "cells.spice")
+    assert os.path.dirname(c.header) == str(tmp_path / "end")
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".temp 125\n", ""),
+                                  HEADER.replace(".param vdd=1.14\n", ""),
+                                  HEADER + ".temp 27\n"])
+def test_header_without_one_temp_and_one_vdd_fails(tmp_path, text):
+    with pytest.raises(SpiceError):
+        make(tmp_path, text).at(27, 1.2, str(tmp_path / "end"))

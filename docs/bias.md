@@ -49,6 +49,9 @@ vdd - 0.3 V against I_R, worst over the six legs.
 
 | run | I_R (uA) | I_R / 60 uA | vmid - vdd/2 (mV) | x - vmid (mV) | start-up (ns) | overshoot (%) | compliance min / max (%) | off current (nA) | own power (uW) |
 |---|---|---|---|---|---|---|---|---|---|
+| tb_bias tt, ota with complementary folded cascode | 60.17 | 1.003 | -0.0006 | 0.94 | 83.9 | 0.001 | -2.84 / +1.04 | 4.8 | 254 |
+| tb_bias slow, same | 50.94 | 0.849 | -0.0005 | 0.82 | 98.7 | 0.001 | -2.83 / +0.88 | 5.6 | 240 |
+| tb_bias fast, same | 70.85 | 1.181 | -0.0006 | 1.20 | 69.6 | 0.004 | -3.09 / +1.18 | 4.1 | 281 |
 | tb_bias tt | 60.22 | 1.004 | -0.0005 | 1.48 | 64.9 | 3.8 | -2.84 / +1.04 | 5.2 | 216 |
 | tb_bias slow | 50.91 | 0.848 | -0.0005 | 0.41 | 80.1 | 3.4 | -2.83 / +0.88 | 15.0 | 200 |
 | tb_bias fast | 71.13 | 1.185 | -0.0006 | 3.68 | 48.8 | 3.7 | -3.08 / +1.20 | 4.2 | 242 |
@@ -56,6 +59,13 @@ vdd - 0.3 V against I_R, worst over the six legs.
 | tb_bias ff_hot_lowv | 62.53 | 1.042 | -0.0004 | 3.60 | 52.1 | 3.4 | -3.12 / +0.90 | 228 | 265 |
 | tb_bias tt_rc_wcs | 54.81 | 0.913 | | | 69.1 | | -2.75 / +1.05 | | |
 | tb_bias tt_rc_bcs | 66.83 | 1.114 | | | 60.7 | | -2.97 / +1.03 | | |
+
+The first three rows are the present design, whose ota (shared with the pump) is the
+folded cascode with a complementary input pair of the pump's design page; the others
+were run with the first ota (a single-stage complementary pair) and are kept as their
+record, not rerun. The new ota's loop settles without overshoot, ~15-20 ns slower. The
+V-to-I loop's AC gain and phase margin above were measured with the first ota and were
+not rerun.
 
 The loads are copies of the users' input diodes (the pump's 15 um / 0.5 um on `iref`,
 out_buf's 4 um / 0.5 um on `ib_buf`) or, for users not yet drawn, the ota's. The pump's

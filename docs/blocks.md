@@ -38,7 +38,7 @@ Bias outputs and their users: `iref` -> cp, `ib_vco` -> vco_core, `ib_div1` and
 | block | ports (in order) | targets |
 |---|---|---|
 | coil | p n ct | differential pi model of the tank coil, Q = 10 at 7.84 GHz by series R, substrate shunt per side; the kit has no inductor model, so it is an L-R-C model outside any drawn block |
-| vco_core | vdd vss outp outn vctrl ibias en | nMOS cross-coupled pair, plain nMOS tail ~4 mA (mirrored from ibias), centre tap at vdd through the coil. Fixed cap_cmim >= 55 % of the tank at mid-band. Inversion-mode pMOS varactor, AC-coupled through cmim, well and S/D biased through rppd from a replica of mid-rail + |Vtp| so its C-V transition sits at mid-rail; 2-3 segments at staggered bias. Higher vctrl, higher frequency. Reach >= +-1 bank step around mid-rail at every corner (~2.4 steps at tt), plus the drift of temperature and supply at a held code (see "Held code" below). Kvco ~300-375 MHz/V at mid-rail. f = 7.84 GHz at code 7/8 and vctrl = vdd/2 at tt |
+| vco_core | vdd vss outp outn vctrl ibias en | nMOS cross-coupled pair, nMOS tail (mirrored from ibias, degenerated; ~9 mA at tt as built: the 0.5 nH coil that raises the fixed MIM's share needs it, see the oscillator's design page), centre tap at vdd through the coil. Fixed cap_cmim >= 55 % of the tank at mid-band. Inversion-mode pMOS varactor, AC-coupled through cmim, well and S/D biased through rppd from a replica of mid-rail + |Vtp| so its C-V transition sits at mid-rail; 2-3 segments at staggered bias. Higher vctrl, higher frequency. Reach >= +-1 bank step around mid-rail at every corner (~2.4 steps at tt), plus the drift of temperature and supply at a held code (see "Held code" below). Kvco ~300-375 MHz/V at mid-rail planned (380-394 MHz/V at bands 7/8 at tt as built). f = 7.84 GHz at code 7/8 and vctrl = vdd/2 at tt |
 | vco_bank | p n vdd vss b0 b1 b2 b3 | 4-bit binary bank, LSB ~1.1 % of frequency; each bit cmim - nMOS switch - cmim between p and n, switch nodes biased through rppd; code up (bit high = switch on) -> frequency down |
 | div2_cml | vdd vss inp inn outp outn ibias en | static CML /2, input AC-coupled through cmim with an rppd bias (both instances); load on the tank <= ~15 fF a side; divides every frequency the VCO makes at every corner: at least 8.5 GHz at slow, and the fast corner's top band (~9.2 GHz) at fast. Tail from I_R, rppd loads (swing = I*R follows the supply only). Output drives the next div2_cml (or cml2cmos) |
 | cml2cmos | vdd vss inp inn out ibias en | CML 1.9-2.3 GHz in, rail-to-rail out, duty 50 +- 5 %, drives div8_tspc's clk |

@@ -10,41 +10,59 @@ and the phase detector its DR-8.
 Every figure below comes from the schematic (kit devices with junction areas and the
 cells' wire estimates, no extraction), from the deck named beside it, run with
 `scripts/tb.py` at the corner named. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
-125 C, res/cap wcs), fast (ff, 1.26 V, -40 C, res/cap bcs); crossings run once:
-ss_cold (ss, 1.14 V, -40 C, res/cap wcs) and ff_hot_lowv (ff, 1.14 V, 125 C, res/cap
-bcs). Cell sizes: cp 45 MOS + ota 13 MOS, 1 rppd, 4 cap_cmim; pfd 34 MOS; ref_buf 4 MOS.
+125 C, res/cap wcs), fast (ff, 1.26 V, -40 C, res/cap bcs). The crossings ss_cold (ss,
+1.14 V, -40 C, res/cap wcs) and ff_hot_lowv (ff, 1.14 V, 125 C, res/cap bcs) were run
+with tb_cp, tb_pfd and tb_cp_offset on the present cells; the other decks' crossings were
+run on the cells before the static-offset rework only, and are not quoted. Cell sizes: cp 55 MOS + ota 21 MOS, 1 rppd, 4 cap_cmim;
+pfd 38 MOS; ref_buf 4 MOS (cp + pfd + ota: 114 MOS, against 94 before the static-offset
+rework of "Static offset in lock" below).
 
 ## ota (circuits/ota.sp)
 
-**Topology.** One stage, complementary input. An nMOS pair (tail 30 uA) with a pMOS
-mirror load and a pMOS pair (tail 30 uA) with an nMOS mirror load drive the same output
-node, so their transconductances add: the nMOS pair carries the top of the input range,
-the pMOS pair the bottom. ibias sinks I_R into a diode (XMB0); a 30 uA leg biases the
-pMOS tail. No compensation inside: the user's load is the dominant pole.
+**Topology.** Folded cascode with a complementary input pair. The nMOS pair (tail
+I_R/2) folds into the top folding nodes (pMOS sources XMT1/XMT2 at 1.25 x its tail, pMOS
+cascodes XMC1/XMC2); the pMOS pair (tail I_R/2) folds into the bottom nodes (a wide-swing
+cascode nMOS mirror XMM1/XMM2 with cascodes XMD1/XMD2, gates on c1). The two pairs'
+transconductances add in one cascoded output branch, and neither pair's saturation
+depends on the output level (their drains sit ~0.2 V from the rails), so the gain holds
+over the whole window with out anywhere in ~0.45-0.85 V. Every current scales with
+ibias (60 uA from the pump, ~25 uA from the bias block). No compensation inside: the
+user's load is the dominant pole.
 
 | devices | size | why |
 |---|---|---|
-| XMN1/2 (nMOS pair) | 4 / 0.25 um | moderate inversion; L = 0.25 um keeps Vtn ~0.3 V (this kit's nMOS reaches ~0.2 V at 1 um), so the pair stays saturated with out at ~0.6 V up to vcm = vdd - 0.3 V |
+| XMN1/2 (nMOS pair) | 4 / 0.25 um | moderate inversion; L = 0.25 um keeps Vtn ~0.3 V (this kit's long nMOS reaches ~0.2 V) |
 | XMP1/2 (pMOS pair) | 8 / 0.25 um, 2 fingers | twice the nMOS width for a like gm |
-| XMN3/4, XMP3/4 (loads) | 8 / 2 um, 4 / 2 um | long for output resistance |
-| XMB0, XMTN, XMB1 | 8 / 1, 4 / 1, 4 / 1 um | I_R diode and two half-I_R legs |
-| XMB2, XMTP | 16 / 1 um | pMOS bias diode and tail, wide for a low Vdsat |
+| XMT1/2 (folding sources) | 20 / 1 um | 1.25 x the pMOS reference: above the nMOS pair's whole tail, the cascodes never starve |
+| XMC1/2, XMD1/2 (cascodes) | 8 / 0.5 um, 4 / 0.5 um | output resistance; L = 0.5 um |
+| XMM1/2 (mirror) | 6 / 1 um | wide-swing cascode mirror, gates on c1 |
+| XMB0, XMB1, XMB3, XMTN | 8, 4, 2, 4 / 1 um | I_R diode and its I_R/2, I_R/4, I_R/2 legs |
+| XMB2, XMTP, XMB4 | 16, 16, 8 / 1 um | pMOS reference diode, pMOS tail, cascode-bias leg |
+| XMBP, XMBN | 2 / 1 um, 1 / 2 um | narrow diodes for the cascode gates (vbpc ~vdd - 0.7 V, vbnc ~0.7 V) |
 
 **Figures** (tb_ota: out held at 0.6 V by a DC-only fixture, 1 pF load, vcm 0.3 V to
-vdd - 0.3 V in 9 points; power includes the 60 uA of ibias):
+vdd - 0.3 V in 9 points; power includes the 60 uA of ibias; schematic):
 
-| corner | gain mid (dB) | gain at 0.3 V | gain at vdd - 0.3 V | max offset (mV) | UGF mid (MHz) | PM mid (deg) | power (uW) |
+| corner | gain min (dB) | gain at 0.3 V / mid / vdd - 0.3 V (dB) | max offset (mV) | UGF mid (MHz) | UGF min (MHz) | PM mid (deg) | power (uW) |
 |---|---|---|---|---|---|---|---|
-| tt | 25.6 | 25.3 | 18.5 | 5.6 | 55.5 | 75.7 | 173 |
-| slow | 24.3 | 23.8 | 14.6 | 29.5 | 41.4 | 75.6 | 156 |
-| fast | 26.3 | 25.5 | 16.5 | 6.0 | 69.1 | 76.1 | 192 |
-| ss_cold | 27.2 | 26.0 | 23.2 | 9.6 | 51.4 | 72.8 | 144 |
-| ff_hot_lowv | 23.7 | 18.8 | 12.6 | 11.2 | 48.7 | 76.9 | 171 |
+| tt | 39.8 | 39.8 / 47.5 / 44.6 | 1.33 | 59.1 | 32.9 | 81.6 | 261 |
+| slow | 37.5 | 37.5 / 43.4 / 41.0 | 2.32 | 44.3 | 27.3 | 82.0 | 240 |
+| fast | 41.1 | 41.1 / 49.2 / 46.5 | 1.50 | 73.7 | 39.4 | 81.3 | 287 |
 
-The offset is systematic: the input that holds out at 0.6 V where the one working pair's
-own resting level is elsewhere (largest at vdd - 0.3 V, where only the nMOS pair works).
-The gain is modest (single stage; this kit's nMOS has gm/gds ~25-50 at any length); in
-the pump it needs little (below), in the bias block it sets I_R to within ~offset/vmid.
+Against the single-stage ota it replaces (18.5 dB at tt and 14.6 dB at slow at vcm =
+vdd - 0.3 V, offset up to 29.5 mV at slow, 13 MOS; see "cp: up/dn mismatch near 5 % at
+the window's ends at slow"), the gain at the window's ends rose by ~20-25 dB for 8 more
+devices and ~75 uA more supply current at I_R = 60 uA (tb_ota power 261 against 173 uW at
+tt). In the pump it pays for itself: with the single-stage ota on the
+reworked pump and pfd, tb_cp_offset gave up to -21.5 ps at slow and +13.9 ps at fast (at
+vctrl = vdd - 0.3 V; see "cp: the single-stage ota left up to 21 ps of static offset at
+the window's top"), against 4.62 and 2.44 ps with this one. Crossings (ss_cold, ff_hot_lowv)
+not rerun on this version.
+
+In the bias block (ibias ~25 uA there; tb_bias, schematic): I_R = 60.17 uA at tt, 50.94
+slow, 70.85 fast (60.22, 50.91, 71.13 with the single-stage ota); start-up 83.9 ns tt,
+98.7 slow, 69.6 fast (64.9, 80.1, 48.8 before), overshoot under 0.01 % (3.4-3.8 %
+before); the bias block's own power 254 uW at tt (216 before).
 
 ## cp (circuits/cp.sp)
 
@@ -53,50 +71,56 @@ to a dump node:
 
 - pMOS side: XMPS (6 I_R) plus the b1-b3 legs (gate-switched: an nMOS pass to vgpm or a
   pMOS pull-up to vdd, so a leg's drain sees nothing extra), cascode XMPC, then the
-  switch pair XMPO (upb, to out) / XMPX (up, to dump). The pMOS side sets Icp.
+  switch pair XMPO (gate gpo, to out) / XMPX (gate gpx, to dump). The pMOS side sets Icp.
 - nMOS side: half fixed (XMNS and legs sized like the pMOS legs, mirrored from iref),
-  half trim (XMNT, gate vtr), cascode XMNC, switch pair XMNO (dn, to out) / XMND (dnb,
-  to dump).
+  half trim (XMNT, gate vtr), cascode XMNC, switch pair XMNO (gate gno, to out) / XMND
+  (gate gnx, to dump).
+- Switch gate drivers: gpo = NAND(up, holdb), gpx = NOT upb, gno = NOR(dnb, hold),
+  gnx = NOT dn. gpx and gnx are built as the same gate stacks as gpo and gno (with one
+  always-on series device each), so the four switch gates move alike. Nothing sits in
+  series with a switch: the out and dump paths see the same devices.
 - Replica loop: the ota compares dump with out and drives vtr. At DC no current leaves
   the dump node, so the two sides are equal at dump = out, and each source sees the same
   drain voltage whichever way it is steered. The loop is an integrator (Cd 4.7 pF on the
   dump node) times the ota into Rz (6.8 kOhm rppd) + Cc (4.7 pF): a zero at ~5 MHz. The
-  trim carries ~180 uA, so vtr moves by less than ~0.1 V over the window and stays where
-  the ota keeps gain (0.53-0.69 V over the corners at mid-rail).
+  trim carries ~180 uA, so vtr moves by less than ~0.1 V over the window.
 - Bias: XMNL1 feeds the pMOS reference diode XMPD; XMNL1 works at XMN0's Vds (its
   cascode XMNLC is biased by the replica stack XMPLX/XMNX/XMN0R) and XMPD at XMPS's Vsd
   (wide-swing cascode XMPDC), so 6 I_R holds over corners. The stack's feed comes off
   vcp (XMNL2 -> XMPW), not off vgpm: there is no zero-current state. Cascode gates vcp,
   vcn come from narrow diodes, each with 0.6 pF of cap_cmim against the switching edges.
-- Hold: a transmission gate in each out path (XMPH/XMPHN, XMNH/XMNHP) opens, and the
-  transmission gate XMTN/XMTP ties out to vmid. The currents keep flowing into the dump
-  node, so the replica loop is settled at the wake.
-- dn and dnb carry dummy gates (XMDL1/2) so that the pfd sees the same load on both
-  pairs (its ref -> up and fb -> dn delays then match).
+- Hold: hold high forces gpo high and gno low, so both out switches are off and the
+  pump puts no charge either way into out; the transmission gate XMTN/XMTP ties out to
+  vmid. With the pfd in reset (as it is whenever hold is high) both currents keep
+  flowing into the dump node, so the replica loop is settled at the wake.
 
 | devices | size | why |
 |---|---|---|
 | XMPS | 150 / 0.2 um, 30 fingers | 360 uA at ~0.13 V of Vsd (window top vdd - 0.3 V) |
 | XMPL_1/2/3 | 11.4, 23.3, 48.3 / 0.2 um | 0.066, 0.135, 0.28 of XMPS |
 | XMPC | 160 / 0.13 um | ~0.15 V of Vdsat at 530 uA (code 7) |
-| XMPO, XMPX | 24 / 0.13 um | switches: small for channel charge, ~40 fF of gate for the pfd |
-| XMPH + XMPHN | 96 + 16 um | hold gate: static gate, wide for a small drop at both ends |
+| XMPO, XMPX | 22 / 0.13 um, 4 fingers | switches; the width at which the up side's edge charge balances the dn side's in lock |
 | XMNS, XMNT | 53 / 0.5, 7 / 0.5 um | fixed half, trim half |
 | XMNL_1/2/3 | 8.05, 16.4, 34.2 / 0.5 um | sized so the trim current does not change with the code |
 | XMNC | 64 / 0.13 um | ~0.15 V of Vdsat (window bottom 0.3 V) |
-| XMNO, XMND | 8 / 0.13 um | switches |
-| XMNH + XMNHP | 32 + 48 um | hold gate |
+| XMNO, XMND | 16 / 0.13 um, 2 fingers | switches; turn on within the up switch's time |
+| XDPO1-4, XDPX1-3 | 10 / 0.13 um | gpo, gpx: each drives a 22 um switch gate (~30 fF), fast beside the ~250 ps pulses |
+| XDNO1-4, XDNX1,3,4 | 4 / 0.13 um (nMOS), 16 / 0.13 um (pMOS) | gno, gnx: the pMOS stack 4 x the nMOS for a like edge |
 | XMN0 | 15 / 0.5 um | I_R diode, unit of the nMOS mirrors |
 | XCD, XCC, XRZ | 4.7 pF, 4.7 pF, 6.8 kOhm | replica loop: hold of the dump node, zero, crossover |
 
-**Replica loop.** AC loop gain with the loop broken at the ota's input (a design deck
-on a copy of the cell with the dump node brought out; not kept), vctrl at five points
-over the window: crossover 29-55 MHz at tt, 10-27 MHz slow, 37-92 MHz fast, 42-64 MHz
-ss_cold, 16-32 MHz ff_hot_lowv; phase margin 55-96 deg everywhere. A single-sided pulse
-moves the dump node by Icp t / 4.7 pF and the trim current through Rz: the dn-only
-windows of tb_cp (0.4 and 1.2 ns) give an Idn above Icp by up to 11 % at tt, 4 % at
-slow and 22 % at fast (printed, not used). In lock up
-and dn overlap and the dump node stays quiet.
+Every pfd output sees ~20 um of driver gate (up: XDPO1 + XDPO3, upb: XDPX1 + XDPX3, dn:
+XDNX1 + XDNX3, dnb: XDNO1 + XDNO3), so the pfd's four outputs carry like loads.
+
+**Replica loop.** The AC loop gain (loop broken at the ota's input; a design deck, not
+kept) was measured with the single-stage ota: crossover 10-92 MHz and phase margin
+55-96 deg over the corners, the crossings and the window. It was not re-measured with the
+folded-cascode ota (same input pairs and tail currents, so a like transconductance into
+Rz; the folding nodes add poles well above the crossover). A single-sided pulse moves
+the dump node by Icp t / 4.7 pF and the trim current through Rz: the dn-only windows of
+tb_cp (0.4 and 1.2 ns) give an Idn above Icp by up to 11.6 % at tt, 4.2 % at slow,
+23.6 % at fast, 15.7 % at ss_cold and 5.2 % at ff_hot_lowv (printed, not used). In lock up and dn overlap and the dump node stays
+quiet.
 
 **Figures** (tb_cp: out held at vctrl through 50 Ohm with the loop filter (lpf.sp), the
 window comparators (vwin.sp) and a varactor-gate stand-in on it; up/upb/dn/dnb as real
@@ -106,78 +130,114 @@ windows, both by the difference of the two widths. Droop: Icp against Icp at vdd
 Switching charge: what a 0.4 ns both-on window leaves beside (Iup - Idn) w. Hold: with
 the holding source lifted and hold high, the largest move of out from vmid while the
 windows run, and its offset at the end. Power: idle, code 0, the 60 uA iref source
-included.)
+included. Schematic.)
 
 | corner | Icp at vdd/2 (uA) | mismatch max (%) | droop at 0.3 V (%) | droop at vdd - 0.3 V (%) | switching charge max (fC) | Icp code 7 / code 0 | hold: out - vmid max / end (mV) | power (uW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 366.6 | 1.13 | +0.87 | -3.44 | 1.45 | 1.471 | 15.2 / 0.01 | 806 |
-| slow | 365.0 | 3.36 | +0.89 | -4.36 | 3.39 | 1.454 | 17.0 / 0.01 | 744 |
-| fast | 371.8 | 2.79 | +0.95 | -4.10 | 5.74 | 1.482 | 13.0 / 0.01 | 884 |
-| ss_cold | 338.4 | 1.59 | +1.21 | -2.58 | 3.19 | 1.438 | 21.6 / -0.01 | 698 |
-| ff_hot_lowv | 387.7 | 2.63 | +0.82 | -4.33 | 2.49 | 1.474 | 10.0 / -0.01 | 806 |
+| tt | 368.6 | 0.24 | +0.44 | -3.51 | 1.23 | 1.478 | 5.2 / 0.00 | 885 |
+| slow | 367.1 | 0.31 | +0.38 | -4.41 | 1.63 | 1.463 | 6.4 / -0.01 | 814 |
+| fast | 372.8 | 0.48 | +0.63 | -3.28 | 1.68 | 1.488 | 4.0 / 0.00 | 976 |
+| ss_cold | 341.5 | 0.23 | +0.41 | -2.71 | 0.87 | 1.452 | 8.6 / -0.00 | 771 |
+| ff_hot_lowv | 389.3 | 0.37 | +0.52 | -3.81 | 1.49 | 1.477 | 3.8 / -0.00 | 883 |
 
 DR-5 (up = dn within 5 % and droop under 5 % over 0.3 V to vdd - 0.3 V at slow and fast):
-met at every corner and both crossings above; the worst are slow's 3.36 % (at 0.3 V)
-and 4.36 % (at vdd - 0.3 V).
+met at tt, slow, fast and both crossings; the worst are fast's 0.48 % mismatch and slow's
+-4.41 % droop (at vdd - 0.3 V). Before this rework (single-stage ota, series hold gates)
+the worst were 3.36 % and -4.36 %, both at slow.
 
-Icp by code at vdd/2, tt (tb_cp): 366.6, 391.5, 417.1, 441.2, 469.9, 493.2, 517.0, 539.4
-uA for codes 0-7 (b1 the LSB), ratios 1, 1.068, 1.138, 1.203, 1.282, 1.345, 1.410, 1.471
+Icp by code at vdd/2, tt (tb_cp): 368.6, 393.9, 419.8, 444.3, 473.5, 497.4, 521.6, 544.9
+uA for codes 0-7 (b1 the LSB), ratios 1, 1.068, 1.139, 1.205, 1.285, 1.349, 1.415, 1.478
 against 1, 1.066, 1.135, 1.201, 1.280, 1.346, 1.415, 1.481 wanted.
 
-Switching charge as a static phase offset (charge / Icp): at most 4 ps at tt and 16 ps
-at fast (at vdd - 0.3 V); in mid-window 1-4 ps.
+Power: 885 uW at tt in tb_cp includes the 72 uW of the iref source; the cell with its ota
+draws ~0.68 mA at code 0 (tt).
 
-Power: 806 uW at tt in tb_cp includes the 72 uW of the iref source; the cell with its ota
-draws ~0.61 mA at code 0 and ~0.79 mA at code 7 (tt operating point).
+### Static offset in lock
+
+tb_cp_offset (the real ref_buf, pfd, cp with its ota, lpf and vwin, and a stand-in of the
+oscillator's control input; ref and fb from 50-Ohm sources with 30 ps edges at 245 MHz;
+vctrl held near the point through 10 kOhm): the phase t(fb) - t(ref) at the pfd's inputs
+at which the pump leaves zero net charge a cycle, which is where a loop locks; the charge
+comes from a charge meter on the pump's ammeter (1 pF fed by a current-controlled source
+in the bench), over the last 6 cycles of two segments 6 ps apart. Schematic.
+
+| corner | code 8: 0.3 V / vdd/2 / vdd - 0.3 V (ps) | code 0 (ps) | code 15 (ps) | max abs (ps) | charge at zero phase, max abs (fC) | wall (s) |
+|---|---|---|---|---|---|---|
+| tt | +0.35 / -1.42 / -3.44 | +0.80 / -1.29 / -3.15 | -0.06 / -1.55 / -3.58 | 3.58 | 1.75 | 343 |
+| slow | -2.91 / -1.92 / -4.19 | -1.74 / -1.60 / -4.62 | -3.31 / -2.19 / -3.94 | 4.62 | 1.77 | 341 |
+| fast | +2.31 / -0.27 / -2.34 | +2.44 / -0.56 / -1.97 | +1.98 / -0.24 / -2.41 | 2.44 | 1.19 | 334 |
+| ss_cold | -4.81 / -4.82 / -5.49 | -3.39 / -4.36 / -5.46 | -5.53 / -5.08 / -5.37 | 5.53 | 2.59 | 355 |
+| ff_hot_lowv | +1.76 / -0.46 / -4.16 | +2.21 / -0.99 / -4.61 | +1.63 / -0.30 / -3.88 | 4.61 | 1.95 | 337 |
+
+Aim |offset| <= 5 ps everywhere (the lock line is 20 ps): met at tt, slow and fast, the
+largest 4.62 ps (slow, code 0, vdd - 0.3 V), and at ff_hot_lowv (4.61 ps); missed by
+0.5 ps at ss_cold, where all nine points sit at -3.4 to -5.5 ps (largest 5.53 ps, code 15,
+0.3 V). The slope of charge
+against phase that the deck sees near zero (printed as cp_off_pN_gain_ua) is 326-557 uA,
+near each code's Icp. The same deck (with its former charge measure, a .meas integral of
+the ammeter's current, good to ~1 fC a cycle, ~3 ps) on the cells before this rework
+(series hold gates, single-stage ota, the pfd's former output stage) gave -25.0 to
+-61.3 ps at tt (see "cp: series hold gates made the pump lock 25-61 ps off"). The former
+charge measure also misread the rework at fast (6.2 ps at code 0, 0.3 V, where a
+three-segment run with 40 cycles a segment, 0 / 5 / 10 ps, gives a zero at +2.8 ps and
+the present deck +2.4 ps); see "cp: the offset deck's charge integral misread the pump
+by ~1 fC a cycle". With the pfd's former output stage on the reworked pump the deck gives
+at most 1.75 ps at tt, 4.13 ps at slow and 5.47 ps at fast (see "pfd: the
+transmission-gate output stage left 5.5 ps of static offset at fast").
 
 ## pfd (circuits/pfd.sp)
 
-**Topology.** Tri-state, rising-edge, with a NAND reset: rst = NAND(NAND(up, dn), rstb).
+**Topology.** Tri-state, rising-edge, with a NAND reset: rst = NAND(NAND(cu, cd), rstb).
 Each side is a dynamic edge cell: a precharge node a (pMOS pair in series: input low and
 no reset), an evaluate node b (pulled low by the input edge through two nMOS while a is
-high), a weak always-on pull-up on b, and an output stage: c = inverter of b; upb = c
-through an inverter, up = c through an always-on transmission gate, so up and upb cross
-together. rst clears a, b returns high, the outputs fall; a stays low while the input
-stays high, so a reset that ends with the input high leaves no stale pulse. The reset
-loop itself (two NANDs, clearing of a and b, output stage) is the reset-path delay that
-removes the dead zone; no separate delay line. rstb low holds rst high.
+high), a weak always-on pull-up on b, and an output stage with one driver per output:
+c = inverter of b, upb = inverter of c; e = b through an always-on transmission gate,
+up = inverter of e, the up and upb drivers of one size. So up and upb (dn and dnb) have
+like edges into the pump's like gate loads. rst clears a, b returns high, the outputs
+fall; a stays low while the input stays high, so a reset that ends with the input high
+leaves no stale pulse. The reset loop itself (two NANDs, clearing of a and b, output
+stage) is the reset-path delay that removes the dead zone; no separate delay line. rstb
+low holds rst high.
 
 | devices | size | why |
 |---|---|---|
 | XMP1/XMP2 | 1 / 0.13 um | precharge of a |
 | XMN1 | 1.5 / 0.13 um | reset clears a: sized for a short reset loop |
 | XMP3 | 3 / 0.13 um | pulls b high once a is cleared |
-| XMN2/XMN3 | 1 / 0.13 um | evaluate on the input edge |
+| XMN2/XMN3 | 4 / 0.13 um | evaluate on the input edge: a fast fall of b, so the edge cell adds little delay spread |
 | XMK | 0.15 / 0.5 um | weak pull-up: one DC state for b |
-| XMI1 (c) | 6 / 3 um | drives upb's inverter and up through the gate |
-| XMI2 (upb, dnb) | 6 / 3 um | ~40 fF of pump switch gate |
-| XMT (gate to up, dn) | 3 / 1.5 um | matches the inverter's delay |
+| XMI1 (c) | 3 / 1.5 um | drives only upb's inverter and the reset NAND |
+| XMT (gate b -> e) | 2 / 1 um | one stage of delay like XMI1, without inverting |
+| XMI2 (upb, dnb), XMI3 (up, dn) | 6 / 3 um | ~20 um of the pump's gate drivers each |
 | XMA1-4, XMB1-4 | 0.5-2 um | the two reset NANDs |
 
 **Figures** (tb_pfd: ref and fb from 50-Ohm pulse sources with 30 ps edges at 245 MHz,
 each through a ref_buf; outputs into the real cp with its out held at vdd/2 and the loop
 filter; fb late by dt, 15 points from -1 ns to +1 ns; widths in the fifth cycle at
-vdd/2; delays from the source to the output at vdd/2):
+vdd/2; delays from the source to the output at vdd/2; schematic):
 
 | corner | reset pulse (ps) | net at dt = -10 / 0 / +10 ps | max abs(net - dt), abs(dt) <= 200 ps (ps) | ref -> up / fb -> dn (ps) | up/upb, dn/dnb skew (ps) | power (uW) |
 |---|---|---|---|---|---|---|
-| tt | 210.6 | -14.0 / -3.2 / +7.6 | 6.0 | 243.4 / 240.5 | 7.4, 7.1 | 145 |
-| slow | 295.9 | -14.9 / -4.0 / +6.9 | 7.2 | 341.6 / 337.7 | 10.8, 10.0 | 105 |
-| fast | 155.8 | -14.1 / -3.4 / +7.5 | 5.9 | 182.0 / 179.3 | 6.1, 7.1 | 166 |
-| ss_cold | 285.0 | -13.9 / -3.2 / +7.8 | 5.3 | 331.1 / 327.9 | 7.8, 7.3 | 109 |
-| ff_hot_lowv | 199.3 | -15.1 / -4.0 / +6.6 | 7.5 | 231.5 / 227.5 | 9.9, 10.6 | 137 |
+| tt | 250.6 | -6.5 / +3.9 / +14.3 | 5.4 | 186.3 / 186.4 | 3.9, 0.8 | 202 |
+| slow | 347.8 | -5.3 / +5.2 / +15.7 | 7.1 | 260.3 / 260.5 | 4.7, 0.4 | 150 |
+| fast | 180.6 | -7.5 / +3.0 / +13.5 | 4.9 | 139.9 / 140.0 | 2.3, -0.3 | 231 |
+| ss_cold | 334.9 | -5.2 / +5.3 / +15.8 | 6.7 | 248.2 / 248.7 | 3.1, -1.3 | 157 |
+| ff_hot_lowv | 226.5 | -7.1 / +3.5 / +14.1 | 5.7 | 177.2 / 177.2 | 2.8, 0.0 | 190 |
 
-No dead zone: the net width (up - dn) follows dt through zero, 10.8-10.9 ps of net width
-per 10 ps of dt around zero over the corners, with a fixed offset of 3-4 ps (the
-residual of ref -> up against fb -> dn). Over -1 ns to +1 ns at tt: net = dt - 8.7 ps at -1 ns and dt + 1.7 ps at
-+1 ns (tb_pfd, tt).
+No dead zone: the net width (up - dn) follows dt through zero, 10.4-10.5 ps of net width
+per 10 ps of dt around zero at tt, slow and fast, with a fixed offset of 3-5 ps of the
+pfd alone; in the loop that offset and the pump's edge charges together set the static
+offset (tb_cp_offset above, within a few ps). Over -1 ns to +1 ns at tt: net = dt +
+1.8 ps at -1 ns and dt + 5.8 ps at +1 ns. The reset pulse is ~40-50 ps longer than with
+the former output stage (up through a transmission gate only: 211 ps tt, 296 slow, 156
+fast), from the extra stage in the reset loop.
 
 DR-8 (tb_pfd, second run: rstb low over cycles 2-6 with ref and fb edges arriving, fb
 0.3 ns late, released 0.5 ns after the ref edge of cycle 6 while ref is high): up and dn
-stayed below 0.8 mV and upb, dnb above vdd - 0.1 mV from 0.5 ns after rstb fell to the end
-of cycle 6, at every corner and both crossings (largest: 0.79 mV, fast); no pulse at
-release; the first up pulse after release (cycle 7) was 498 ps at tt (dt + reset), 579 ps
-slow, 446 ps fast, 568 ps ss_cold, 486 ps ff_hot_lowv.
+stayed below 1 mV (largest 0.97 mV, fast) and upb, dnb above vdd - 0.25 mV from 0.5 ns
+after rstb fell to the end of cycle 6, at tt, slow, fast and both crossings; no pulse at
+release; the first up pulse after release (cycle 7) was 547 ps at tt (dt + reset), 643 ps
+slow, 478 ps fast, 630 ps ss_cold, 523 ps ff_hot_lowv.
 
 ## ref_buf (circuits/ref_buf.sp)
 
@@ -186,46 +246,69 @@ on the 50-Ohm source; the second drives the pfd's ref input, the logic divider's
 and ~8 fF of wire with edges like the divider's on the fb side.
 
 **Figures** (tb_ref_buf: 50-Ohm source, 30 ps edges, 245 MHz; loads: the real pfd's ref
-input, a stand-in of the div4_tspc clock input (two 1 um nMOS and one 2 um pMOS gate;
-the cell does not exist yet), 8 fF of wire):
+input, a stand-in of the div4_tspc clock input (two 1 um nMOS and one 2 um pMOS gate),
+8 fF of wire; schematic):
 
 | corner | delay rise / fall (ps) | out rise / fall, 20-80 % (ps) | duty (%) | power (uW) |
 |---|---|---|---|---|
-| tt | 69.9 / 72.7 | 32.6 / 30.7 | 50.07 | 15.0 |
-| slow | 97.0 / 98.9 | 44.5 / 42.8 | 50.05 | 13.2 |
-| fast | 53.3 / 54.3 | 24.3 / 23.6 | 50.02 | 17.0 |
-| ss_cold | 91.4 / 94.9 | 39.2 / 38.2 | 50.08 | 13.3 |
-| ff_hot_lowv | 66.3 / 66.1 | 31.7 / 31.5 | 50.00 | 13.9 |
+| tt | 73.4 / 77.6 | 39.0 / 35.4 | 50.10 | 17.1 |
+| slow | 101.6 / 105.7 | 52.9 / 49.3 | 50.10 | 15.0 |
+| fast | 55.8 / 57.9 | 28.6 / 27.3 | 50.05 | 19.4 |
 
-The buffer's delay is a fixed shift of the reference; what matters to the loop is that
-the pfd's two inputs see like edges and like loads (tb_pfd drives both through a
-ref_buf).
+The pfd's ref input is heavier than before (evaluate devices of 4 um, was 1 um): the
+edges are ~5 ps slower at tt than the 32.6 / 30.7 ps they were. The buffer's delay is a
+fixed shift of the reference; what matters to the loop is that the pfd's two inputs see
+like edges and like loads (tb_pfd and tb_cp_offset drive both through a ref_buf). The
+crossings were not rerun with this load.
 
 ## What was run, and what was not
 
-Run (schematic, scripts/tb.py, one ngspice at a time): tb_ota, tb_cp, tb_pfd and
-tb_ref_buf at tt, slow and fast and at both crossings (ss_cold, ff_hot_lowv). Wall time
-of one run on one core: tb_cp 67-104 s, tb_pfd 46-51 s, tb_ref_buf ~1.5 s, tb_ota <1 s.
+Run (schematic, scripts/tb.py, at most two ngspice at a time, one thread each) on the
+cells as they stand: tb_cp_offset, tb_cp, tb_pfd, tb_ota, tb_ref_buf and tb_bias (the
+bias block with this ota) at tt, slow and fast; benches/behav/tb_loop_swap1.sp at tt.
+Design runs, not kept as decks: copies of tb_cp_offset with the pfd's former output stage
+(tt, slow, fast) and with the single-stage ota (slow, fast); one point of tb_cp_offset
+(code 0, 0.3 V, fast) with its waveforms written out, and a three-segment version of it.
+Wall time of one run on one core: tb_cp_offset 334-343 s, tb_cp 83-84 s, tb_pfd 55-57 s,
+tb_loop_swap1 194 s, tb_bias ~6 s, tb_ref_buf ~1.5 s, tb_ota < 1 s.
 
-Not run: the passives-against-transistors crossing (tt devices with res/cap wcs and
-bcs); mismatch (Monte Carlo) on the pump's up/dn match and the ota's offset; the pump with
-the real pfd in lock (the loop and spur benches cover it); the div4_tspc's real clock
-input on ref_buf (stand-in above); noise. The varactor load on vctrl in tb_cp is a
-stand-in (a pMOS gate, 10 um x 1 um).
+Loop swap 1 (benches/behav/tb_loop_swap1.sp, tt; ref_buf, pfd, cp, lpf, bias and the tap
+divider on transistors, oscillator and /32 behavioural, code 8, started 100 ps late at
+vctrl 0.707 V; time errors at the pfd's inputs): within 20 ps from cycle 8
+(settle_cycles = 8 of 62), -5.1 ps at the last cycle (mean of the last ten -5.5 ps,
+still moving towards zero by ~0.15 ps a cycle); up and dn pulses in lock 250 and 252 ps.
+On the cells before this rework the same deck settled to -48 ps and never within the
+20 ps line.
+
+Crossings (ss_cold, ff_hot_lowv) run on this version: tb_cp, tb_pfd, tb_cp_offset
+(wall time 88-89, 63-67 and 337-355 s).
+
+Not run on this version: the crossings of tb_ota, tb_ref_buf and tb_bias, and the
+passives-against-transistors crossing of every deck; the replica loop's AC loop gain
+with the folded-cascode ota; the whole transistor loop (tb_loop); mismatch (Monte Carlo)
+on the pump's up/dn match, the ota's offset and the static offset in lock; the
+div4_tspc's real clock input on ref_buf (stand-in above); noise. The varactor load on
+vctrl in tb_cp is a stand-in (a pMOS gate, 10 um x 1 um).
 
 ## Open points
 
-- The ota's gain at vcm = vdd - 0.3 V is 12.6-18.5 dB over the corners and crossings
-  (ff_hot_lowv lowest); in the pump it leaves the dump node up to ~40 mV from vctrl at
-  the window's ends, which is where the pump's 2.6-3.4 % mismatch at slow, fast and
-  ff_hot_lowv comes from. A folded-cascode ota would remove it, at ~8 more devices.
-- The pump's Icp at vdd/2 moves from 338 uA (ss_cold) to 388 uA (ff_hot_lowv) for a
-  fixed I_R, and 365-372 uA over tt, slow, fast.
+- The static offset in lock is at most 3.58 ps at tt, 4.62 ps at slow, 2.44 ps at fast
+  and 4.61 ps at ff_hot_lowv, but 5.53 ps at ss_cold (tb_cp_offset), where every point
+  leans negative (-3.4 to -5.5 ps). The offsets lean negative at tt and slow too (largest
+  at vctrl = vdd - 0.3 V) and spread both ways only at fast. The switch widths (XMPO/XMPX
+  against XMNO/XMND) move all points together: a centring step of ~+1.5 ps would bring
+  ss_cold inside 5 ps and leave fast's 0.3 V points near +4 ps. Not tried. Mismatch will
+  add to it, not measured.
+- The pump's Icp at vdd/2 is 367-373 uA over tt, slow and fast for a fixed I_R, and
+  341 uA (ss_cold) to 389 uA (ff_hot_lowv) at the crossings (tb_cp).
 - The dn-side trim responds to single-sided pulses through the loop's proportional path
-  (11 % more Idn at tt and 22 % at fast, averaged over 0.4-1.2 ns of a dn-only pulse); in
-  lock the pulses overlap and this does not act, in acquisition it adds gain to dn
-  pulses only, growing with their length. A slower replica loop (larger Cc and Cd) would
-  shrink it; not measured in a loop.
-- With hold high and up pulses still arriving, out moves by 10-22 mV for a few ns (the
-  switch node's charge through the open hold gate); the pfd is held in reset whenever
-  hold is high, so no such pulses arrive in use.
+  (11.6 % more Idn at tt and 23.6 % at fast, averaged over 0.4-1.2 ns of a dn-only
+  pulse); in lock the pulses overlap and this does not act, in acquisition it adds gain
+  to dn pulses only, growing with their length. A slower replica loop (larger Cc and Cd)
+  would shrink it; not measured in a loop.
+- The pfd's reset pulse grew by 40-50 ps with the two-driver output stage (250 ps at tt,
+  348 ps at slow): more time with both currents on in lock (spur and noise are the spur
+  and model benches' to show).
+- cp + pfd + ota went from 94 to 114 MOS (the ota from 13 to 21, used twice in the loop:
+  pump and bias block), so the whole transistor loop carries 28 more devices; the swap
+  deck ran in 194 s at tt (~173 s on the former cells).

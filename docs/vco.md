@@ -1,19 +1,22 @@
 # Coquel oscillator: vco_core, vco_bank, coil
 
-The LC oscillator of Coquel: an nMOS cross-coupled pair on a plain nMOS tail, a fixed MIM
-resonator capacitance, a 4-bit binary band bank and a two-segment inversion-mode pMOS
-varactor, on a centre-tapped coil of Q = 10. The contract is the analog blocks' interface
-page (section "Ports and targets"); the plan is the architecture document (sections
-"Blocks and ports" and "Budgets: Tuning range"); the faults it answers are the design
-review's DR-1 (reach around mid-rail), DR-2 (varactor transition at mid-rail), DR-3
-(Kvco flat over the lock region) and DR-4 (the divider at the top of every band).
+The LC oscillator of Coquel: an nMOS cross-coupled pair on a degenerated nMOS tail, a
+fixed MIM resonator capacitance that holds more than half of the tank, a 4-bit binary
+band bank and a three-segment inversion-mode pMOS varactor, on a centre-tapped coil of
+Q = 10. The contract is the analog blocks' interface page (section "Ports and targets");
+the plan is the architecture document (sections "Blocks and ports" and "Budgets: Tuning
+range"); the faults it answers are the design review's DR-1 (reach around mid-rail), DR-2
+(varactor transition at mid-rail), DR-3 (Kvco flat over the lock region) and DR-4 (the
+divider at the top of every band).
 
 Every figure below comes from the schematic (transistor level, junction areas and wire
 estimates, no extraction) and names the run that made it. The corners are tt (tt, 1.2 V,
 27 C), slow (ss, 1.14 V, 125 C, R/C wcs) and fast (ff, 1.26 V, -40 C, R/C bcs). "vco
 bench" is `benches/vco.py --local CORNER` (the command bench `vco` that signoff runs);
 tb_vco_core and tb_vco_bank run through `scripts/tb.py`; the held-code drift is
-`benches/vco_drift.py`.
+`benches/vco_drift.py --local` (a design run over tt, ss and ff); signoff runs the same
+bench as the command bench `vco_drift`, one process corner a corner, and holds its worst
+margin in steps to the project's row drift_reach (at least 0).
 
 ![Tuning curves of the 16 bands at tt](img/vco_tuning_tt.png)
 
@@ -24,55 +27,63 @@ the curve through them, drawn by `scripts/plot_vco.py` from the bench's vco_curv
 
 ```
            vdd (coil centre tap)                      the tank: outp / outn
-            |                                          coil (pi model, Q = 10)
+            |                                          coil (pi model, Q = 10, 0.5 nH)
    outp ----+---- outn      fixed MIM: XCM1, XCM2 (cap_cmim, outp-outn, anti-parallel)
      |   XM1 XM2   |        bank: 4 bits of cmim - nMOS switch - cmim, outp-outn
-     +--X       X--+        varactor: 2 segments x 2 pMOS, both terminals AC-coupled
-          tail              out_buf and the first div2_cml load the tank
-           |
-          XMT (73 units, ~4.3 mA) <- XMD (I_R from the bias block) via XRF/XCF
+     +--X       X--+        varactor: 3 segments x 2 pMOS, gates on gc (AC ground),
+          tail                        each well AC-coupled to one tank side
+           |                out_buf and the first div2_cml load the tank
+          XMT (300 units) - XRT (~6.4 Ohm) ; gate from XMD (I_R) via XRF/XCF
 ```
 
-- **Pair and tail.** XM1/XM2 cross-coupled on the tank; XMT mirrors the bias block's
-  R-tracking I_R (sunk into XMD) by 73. en low: XMOFF grounds the tail gate, the tank
-  sits at vdd through the coil and no current flows in the core.
-- **Fixed resonator.** XCM1 and XCM2, two 8.6 um x 8.6 um cmim in anti-parallel across
-  the tank (225 fF at tt), set the band centre with the coil.
-- **Band bank (vco_bank).** Bit k is cmim (side 4.15 um x ~sqrt(2)^k) - nMOS switch
-  (9 um x 2^k) - cmim from p to n. The switch nodes are biased through 20 kOhm rppd from
-  the bit's inverse: at vss when on (full Vgs), at vdd when off (junctions reverse-biased,
-  and the switch stays off through the ~0.35 V that the cmim couple onto its nodes).
-  Code up (bit high = switch on), frequency down.
-- **Varactor.** Inversion-mode sg13_lv_pmos, L = 0.2 um, 2 segments x 2 devices of 22 um.
-  Each device's well and S/D take one tank side through a cmim (14 um x 14 um) and sit at
-  the segment's bias vba or vbb through 5 kOhm rppd; its gate takes the other tank side
-  through a cmim (13 um x 13 um, shared by both segments) and sits at vctrl through
-  2.5 kOhm rppd. Each device thus sees ~75 % of the differential swing, which spreads its
-  large-signal C-V step over the whole control window. Higher vctrl, less inversion, less capacitance,
-  higher frequency.
-- **Replica.** An rppd divider makes vdd/2 - 0.07 V and vdd/2 + 0.07 V; a pMOS source
-  follower on each (10 um x 0.2 um, the varactor's length, ~20 uA from a 10 kOhm rppd)
-  adds |Vgs| ~0.4 V: vba and vbb are listed under tb_vco_core below.
-  The varactor's large-signal C-V step sits at V_SG ~ the follower's |Vgs|, so it stays
-  at mid-rail as the supply and |Vtp| move; the two levels ~0.1 V apart stagger the
-  segments.
-- **Coil.** Two 0.2667 nH halves with k = 0.5 (0.80 nH differential), 1.97 Ohm each
-  (Q = 10 at 7.84 GHz), 15 fF of oxide and 200 Ohm of substrate at each end.
+- **Pair and tail.** XM1/XM2 cross-coupled on the tank; XMT (300 units of XMD's size)
+  takes its gate from the diode XMD, into which the bias block sinks the R-tracking I_R,
+  and is degenerated by XRT: the degeneration narrows the spread of the tail current
+  over the corners (the slow corner needs the current to start band 15, the fast corner
+  needs none of its extra swing). en low: XMOFF grounds the tail gate, the tank sits at
+  vdd through the coil and no current flows in the core.
+- **Fixed resonator.** XCM1 and XCM2, two 12.56 um x 12.56 um cmim in anti-parallel
+  across the tank (477 fF at tt), set the band centre with the coil and hold 58.6 % of
+  the tank at code 8 (tt).
+- **Band bank (vco_bank).** Bit k is cmim - nMOS switch - cmim from p to n. The switch
+  nodes are biased through rppd from the bit's inverse: at vss when on (full Vgs), at vdd
+  when off (junctions reverse-biased, least off-state capacitance). The bias rppd scale
+  as 1/2^k: an off bit's nodes swing and its rppd dissipate in proportion to its weight,
+  so every band sees about the same loss and swing (band 0 no longer swings ~1.5x band
+  15, which cost the varactor reach at the top of the range). Code up (bit high = switch
+  on), frequency down.
+- **Varactor.** Inversion-mode sg13_lv_pmos, L = 0.2 um, three segments of two 40 um
+  devices. All six gates sit on one node gc, DC at vctrl through XRG and at AC ground
+  (the two tank sides drive it in antiphase). Each device's well and S/D take one tank
+  side through a 26 um cmim (~1 pF, ~7x the device) and sit at its segment's replica
+  bias vba, vbb or vbc through 12.5 kOhm rppd. Each device sees ~90 % of one side's
+  swing, which spreads its large-signal C-V step over about the control window and no
+  more. Higher vctrl, less inversion, less capacitance, higher frequency.
+- **Replica.** An rppd divider makes three taps near 0.55, 0.62 and 0.69 vdd; a pMOS
+  source follower on each (10 um x 0.2 um, the varactor's length, a few uA from a 61 kOhm
+  pull-up) adds |Vgs|, so each bias is tap + |Vtp| and each segment's C-V step sits at
+  vctrl = bias - ~0.45 V: the middle segment at mid-rail, the outer two ~0.06 V either
+  side, at every corner (the biases are listed under tb_vco_core below).
+- **Coil.** Two 0.1667 nH halves with k = 0.5 (0.50 nH differential), 1.23 Ohm each
+  (Q = 10 at 7.84 GHz), 9.4 fF of oxide and 200 Ohm of substrate at each end.
 
 ## Sizes and why
 
 | device | size | why |
 |---|---|---|
-| coil L | 0.80 nH differential | 0.47 V peak a side at mid-band at tt (0.33 V slow, 0.60 V fast) with the ~4.3 mA tail; a smaller L raises the MIM share but lowers the swing and needs more gm at slow band 15 |
-| XM1, XM2 | 32 um / 0.13 um, 16 fingers | gm ~10 mS at slow (1.75 mA each): starts band 15 at slow, where every switch is on and the coil's Q is 8.8 (tank ~230 Ohm differential); each um adds ~1.8 fF across the tank |
-| XMT / XMD | 73 x (2 um / 0.3 um) | 4.3 mA at tt from I_R ~60 uA (3.5 mA slow, 5.25 mA fast; tb_vco_core); L = 0.3 um for output resistance at ~0.4 V of drain |
-| XRF, XCF | 2.2 kOhm, 0.15 pF | with the tail's gate, filter the bias line above ~100 MHz and keep the tail node's 2nd harmonic off the mirror |
-| XCM1, XCM2 | 2 x 8.6 um x 8.6 um | sets f = 7.84 GHz between bands 7 and 8 at mid-rail (tt) |
-| bank cmim | 4.15, 5.81, 8.18, 11.52 um square | LSB ~1.03 % at mid-band; the upper bits slightly above sqrt(2) a bit so each steps 2x the one below (ratios 2.01, 4.04, 8.04, tb_vco_bank tt) |
-| bank switches | 9, 18, 36, 72 um / 0.13 um | same on-state Q for every bit (~21-27 at tt, ~15 at slow); off-state adds 34 fF across the tank |
-| varactor | 4 x 22 um / 0.2 um | reach >= 1.1 steps either side of mid-rail at every corner and band (DR-1 with the held-code drift); L = 0.2 um keeps its Q ~10-25 on the kit's RF model |
-| varactor coupling | 14 um (well), 13 um (gate) cmim | several times the varactor: it sees ~75 % of the differential swing; the gate node small enough to follow vctrl in ~1 ns |
-| bias rppd | 2.5 kOhm (gate), 5 kOhm (well) | small enough for bias settling in ~1-1.5 ns and for little thermal noise, large enough to cost the tank only a few % of its Q |
+| coil L | 0.50 nH differential | a larger tank for the same frequency, so the loads that do not scale with it (divider and buffer inputs, wires, the coil's oxide) take a smaller share and the fixed MIM a larger one; the gm and the current that start band 15 grow as 1/L |
+| XM1, XM2 | 36 um / 0.13 um, 18 fingers | starts band 15 at slow (every switch on, coil Q ~9 there: the worst loss) with gm/G ~1.13 (small-signal admittance of the tank with the tail on and off, design run, slow, code 15, schematic); each um adds ~2 fF across the tank |
+| XMT / XMD | 300 x (2 um / 0.3 um) | ~9 mA at tt from I_R ~60 uA (tb_vco_core); L = 0.3 um for output resistance at ~0.3 V of drain |
+| XRT | rppd 50 um x 1 um, ~6.4 Ohm | ~57 mV of degeneration at tt: the tail follows I_R by ~1.3x over the corners instead of ~1.55x |
+| XRF, XCF | 2.2 kOhm, 0.15 pF | with the tail's gate (~2.5 pF in all), filter the bias line above ~30 MHz and keep the tail node's 2nd harmonic off the mirror |
+| XCM1, XCM2 | 2 x 12.56 um x 12.56 um | sets code 7/8 at mid-rail to 7.83 GHz at tt (vco bench) |
+| bank cmim | 5.24, 7.33, 10.31, 14.57 um square | LSB ~1.0 % at mid-band; sides ~1.40-1.41x a bit: the bits weigh 1.97, 3.90 and 7.53 LSB (tb_vco_bank, tt), bit 3 light, which makes the 7-8 step the smallest |
+| bank switches | 6.5, 13, 26, 86 um / 0.13 um | bits 0-2 (off at code 8, where their off-state capacitance counts against the MIM's share) at on-state Q ~15; bit 3, on in bands 8-15, at Q ~27, since its loss weighs on band 15 at slow |
+| bank bias rppd | ~2.8, 1.4, 0.72, 0.42 kOhm | scaled 1/2^k: the tank's loss (and swing) about the same in every band |
+| varactor | 6 x 40 um / 0.2 um | reach >= 1 step either side of mid-rail in every band at every corner (least: 1.04 steps, slow band 0, up); L = 0.2 um keeps its Q ~10-25 on the kit's RF model |
+| varactor coupling | 26 um cmim (~1 pF) | ~7x the device: the well follows ~90 % of its tank side; a branch tunes as the square of that share, so a larger coupling needs less varactor for the same reach |
+| XRG | ~2 kOhm | gate node DC from vctrl; with the gates (~0.5 pF) ~1 ns, far above the loop's time scale |
+| well bias rppd | 12.5 kOhm | ~2 % of the tank's loss; with the well node (~1.1 pF) ~14 ns |
 
 ## Measured figures
 
@@ -80,149 +91,187 @@ the curve through them, drawn by `scripts/plot_vco.py` from the bench's vco_curv
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| f_low_ghz (lowest in window) | 7.185 | 6.929 | 7.429 | max 7.68 |
-| f_high_ghz (highest in window) | 8.622 | 8.449 | 8.790 | min 8.0 |
-| overlap_min_pct | 137.6 | 133.0 | 144.9 | min 30 |
-| reach_min_steps (all bands, up and down) | 1.13 | 1.10 | 1.17 | >= 1 (design) |
-| Kvco at mid-rail, bands 7 / 8 (MHz/V) | 389 / 392 | 488 / 493 | 334 / 336 | ~300-375 (design) |
-| Kvco at mid-rail, band 0 .. band 15 (MHz/V) | 403 .. 375 | 465 .. 511 | 358 .. 313 | |
-| kvco_spread_max_pct: largest Kvco change over mid-rail +- 0.9 step, any band | 21.1 (band 0; band 7: 12.2) | 19.4 | 19.2 | +-20 (design) |
-| v_kvco_peak, band 0 .. band 15 (V) | 0.53 .. 0.60 | 0.49 .. 0.59 | 0.54 .. 0.65 | mid-rail 0.60 / 0.57 / 0.63 |
-| step at mid-band (bands 7, 8) | 1.03 %, 1.01 % | 1.12 %, 1.10 % | 0.95 %, 0.93 % | ~1.1 % |
+| f_low_ghz (lowest in window) | 7.167 | 6.900 | 7.429 | max 7.68 (margin 7.2 / 11.3 / 3.4 %) |
+| f_high_ghz (highest in window) | 8.691 | 8.425 | 8.953 | min 8.0 (margin 8.6 / 5.3 / 11.9 %) |
+| overlap_min_pct | 133.6 | 112.6 | 165.0 | min 30 |
+| reach_min_steps (all bands, up and down) | 1.17 (band 0 up) | 1.04 (band 0 up) | 1.29 (band 15 down) | >= 1 (design) |
+| Kvco at mid-rail, bands 7 / 8 (MHz/V) | 394 / 380 | 463 / 426 | 380 / 374 | ~300-375 (design) |
+| Kvco at mid-rail, band 0 .. band 15 (MHz/V) | 477 .. 316 | 489 .. 390 | 483 .. 299 | |
+| kvco_spread_max_pct: largest Kvco change over mid-rail +- 0.9 step, any band | 16.6 (band 15; band 7: 10.3) | 33.6 (band 15; band 7: 18.7) | 13.8 (band 1; band 7: 8.5) | +-20 (design) |
+| v_kvco_peak, band 0 .. band 15 (V) | 0.60 .. 0.61 | 0.55 .. 0.59 | 0.66 .. 0.66 | mid-rail 0.60 / 0.57 / 0.63 |
+| step at mid-band (bands 7, 8; mean of the steps either side) | 0.96 %, 0.94 % | 1.01 %, 0.99 % | 0.90 %, 0.88 % | ~1.1 % |
 | div_ok, all 16 bands | 1 | 1 | 1 | 1 |
-| div_ratio_min .. max (fb period in tank cycles) | 32.06 .. 32.08 | 32.09 .. 32.18 | 32.03 .. 32.05 | 32 |
-| mim_fraction_pct (code 8, mid-rail) | 44.2 | 47.2 | 41.5 | >= 55 (design) |
-| tank capacitance, differential (fF) | 508 | 524 | 488 | |
-| vco_wall_s | 207 | 202 | 199 | <= 240 |
+| div_ratio_min .. max (fb period in tank cycles) | 32.05 .. 32.08 | 32.09 .. 32.14 | 32.02 .. 32.05 | 32 |
+| mim_fraction_pct (code 8, mid-rail) | 58.6 | 61.2 | 55.7 | >= 55 (design) |
+| tank capacitance, differential (fF) | 815 | 857 | 772 | |
+| fixed MIM, differential (fF) | 477 | 525 | 430 | |
+| vco_wall_s | 206 | 202 | 230 | <= 240 |
 
 The fb period reads slightly over 32 because the chain's delay still grows a little after
-its start-up (0.06-0.18 of a tank cycle over the period); a slipped cycle would read 31
-or 33.
+its start-up (a slipped cycle would read 31 or 33). The bench ran twice at each corner,
+before and after the OTA (in the bias block) and the /8 divider changed in their own files; every
+figure above repeated to the digits shown, and vco_wall_s read 203 / 198 / 209 s the first
+time (the second, 206 / 202 / 230 s, with the machine busier).
 
 Per band at tt (vco bench, tt, schematic):
 
 | band | f at 0.3 V | f at 0.6 V | f at 0.9 V (GHz) | step | Kvco at 0.6 V (MHz/V) | peak at (V) | Kvco spread over +-0.9 step | reach up / down (steps) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 8.390 | 8.512 | 8.622 | 1.14 % | 403 | 0.53 | 21 % | 1.13 / 1.25 |
-| 1 | 8.294 | 8.414 | 8.524 | 1.15 % | 401 | 0.53 | 20 % | 1.14 / 1.25 |
-| 2 | 8.200 | 8.319 | 8.429 | 1.13 % | 400 | 0.54 | 18 % | 1.17 / 1.27 |
-| 3 | 8.109 | 8.227 | 8.337 | 1.11 % | 397 | 0.55 | 17 % | 1.19 / 1.29 |
-| 4 | 8.018 | 8.135 | 8.245 | 1.10 % | 398 | 0.56 | 16 % | 1.23 / 1.32 |
-| 5 | 7.932 | 8.049 | 8.158 | 1.07 % | 394 | 0.56 | 14 % | 1.27 / 1.36 |
-| 6 | 7.848 | 7.963 | 8.073 | 1.05 % | 392 | 0.57 | 13 % | 1.31 / 1.39 |
-| 7 | 7.767 | 7.882 | 7.990 | 1.03 % | 389 | 0.58 | 12 % | 1.34 / 1.41 |
-| 8 | 7.686 | 7.801 | 7.911 | 1.01 % | 392 | 0.58 | 11 % | 1.38 / 1.46 |
-| 9 | 7.610 | 7.724 | 7.832 | 1.00 % | 389 | 0.58 | 10 % | 1.41 / 1.47 |
-| 10 | 7.534 | 7.647 | 7.755 | 0.98 % | 387 | 0.59 | 10 % | 1.44 / 1.50 |
-| 11 | 7.461 | 7.573 | 7.680 | 0.98 % | 384 | 0.59 | 9 % | 1.45 / 1.51 |
-| 12 | 7.387 | 7.498 | 7.606 | 0.96 % | 384 | 0.59 | 9 % | 1.49 / 1.54 |
-| 13 | 7.319 | 7.428 | 7.535 | 0.94 % | 381 | 0.60 | 8 % | 1.53 / 1.58 |
-| 14 | 7.250 | 7.359 | 7.465 | 0.92 % | 379 | 0.60 | 6 % | 1.57 / 1.61 |
-| 15 | 7.185 | 7.293 | 7.398 | 0.91 % | 375 | 0.60 | 6 % | 1.59 / 1.63 |
+| 0 | 8.422 | 8.557 | 8.691 | 1.33 % | 477 | 0.60 | 17 % | 1.17 / 1.19 |
+| 1 | 8.312 | 8.444 | 8.574 | 1.30 % | 465 | 0.61 | 17 % | 1.18 / 1.20 |
+| 2 | 8.211 | 8.338 | 8.464 | 1.27 % | 451 | 0.61 | 16 % | 1.20 / 1.21 |
+| 3 | 8.109 | 8.233 | 8.355 | 1.21 % | 439 | 0.61 | 16 % | 1.23 / 1.24 |
+| 4 | 8.018 | 8.138 | 8.258 | 1.18 % | 427 | 0.61 | 15 % | 1.24 / 1.25 |
+| 5 | 7.923 | 8.040 | 8.156 | 1.18 % | 416 | 0.61 | 16 % | 1.22 / 1.23 |
+| 6 | 7.835 | 7.948 | 8.061 | 1.15 % | 403 | 0.61 | 16 % | 1.23 / 1.23 |
+| 7 | 7.746 | 7.856 | 7.966 | 0.96 % | 394 | 0.61 | 10 % | 1.45 / 1.45 |
+| 8 | 7.690 | 7.797 | 7.903 | 0.94 % | 380 | 0.61 | 10 % | 1.45 / 1.46 |
+| 9 | 7.607 | 7.710 | 7.813 | 1.09 % | 369 | 0.61 | 16 % | 1.23 / 1.23 |
+| 10 | 7.528 | 7.629 | 7.730 | 1.06 % | 361 | 0.60 | 16 % | 1.24 / 1.24 |
+| 11 | 7.450 | 7.548 | 7.646 | 1.02 % | 351 | 0.61 | 16 % | 1.27 / 1.27 |
+| 12 | 7.379 | 7.475 | 7.570 | 1.00 % | 341 | 0.61 | 15 % | 1.27 / 1.28 |
+| 13 | 7.305 | 7.398 | 7.491 | 1.00 % | 333 | 0.61 | 16 % | 1.25 / 1.25 |
+| 14 | 7.237 | 7.327 | 7.417 | 0.98 % | 325 | 0.61 | 16 % | 1.26 / 1.26 |
+| 15 | 7.167 | 7.255 | 7.343 | 0.99 % | 316 | 0.61 | 17 % | 1.22 / 1.22 |
 
-At slow and fast (vco bench, slow and fast, schematic): f at mid-rail 8.335 GHz (band 0)
-to 7.048 GHz (band 15) at slow, 8.683 to 7.528 GHz at fast; reach up / down 1.10 / 1.21
-(band 0) to 1.83 / 1.75 (band 15) at slow, 1.17 / 1.29 to 1.54 / 1.57 at fast. Every
+At slow and fast (vco bench, slow and fast, schematic): f at mid-rail 8.305 GHz (band 0)
+to 6.986 GHz (band 15) at slow, 8.800 to 7.521 GHz at fast; reach up / down 1.04 / 1.09
+(band 0) to 1.32 / 1.19 (band 15) at slow, 1.38 / 1.33 to 1.32 / 1.29 at fast. Every
 band of every corner divides by 32 at the top of its window.
 
-Reach in steps falls towards band 0: the step grows as f^2 (a fixed bank capacitance in a
-smaller tank) while Kvco in MHz/V stays nearly flat across the bands, because the tank's
-swing, and with it the width of the varactor's large-signal C-V step, grows towards band
-0, where the bank's switches load it least. Band 0 at tt also has the largest Kvco spread
-(21 % over mid-rail +- 0.9 step, against the +-20 % planned), its transition sitting
-0.07 V below mid-rail.
+The step between bands 7 and 8 (the MSB against bits 0-2) is the smallest of the range:
+0.76 % at tt (7.856 to 7.797 GHz), against 0.94-1.33 % elsewhere; bands 7 and 8 thus
+read the most reach in steps (1.45). Reach in steps is otherwise nearly the same in every
+band (1.17-1.28 at tt): the bank's levelled loss keeps the swing, and with it the width
+of the varactor's large-signal C-V step, about the same from band 0 to band 15. Kvco in
+MHz/V still rises towards band 0 (a fixed varactor swing in a smaller tank), 1.51x from
+band 15 to band 0 at tt.
+
+The slow corner's Kvco changes by up to 34 % over mid-rail +- 0.9 step (band 15; 19 % in
+band 7), against the +-20 % planned: the tank swings least there (0.28 V a side in band
+15, tb_vco_core at slow), so the varactor's large-signal C-V step is least smeared and
+Kvco peaks at mid-rail (the peak sits at 0.55-0.59 V, mid-rail 0.57 V).
 
 ### The oscillator deck (tb_vco_core, schematic)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| wake: en edge to 90 % of the settled swing (ns) | 9.7 | 17.8 | 7.7 |
-| peak swing a side, code 7 / code 8 (V) | 0.473 / 0.456 | 0.333 / 0.316 | 0.604 / 0.587 |
-| f at code 7, code 8, mid-rail (GHz) | 7.879, 7.798 | 7.661, 7.576 | 8.083, 8.007 |
-| geometric mean of codes 7 and 8 (GHz) | 7.838 | 7.619 | 8.045 |
-| tail current (mA) | 4.32 | 3.50 | 5.25 |
-| oscillator supply current (mA) / power (mW) | 4.38 / 5.25 | 3.55 / 4.04 | 5.32 / 6.70 |
-| replica biases vba / vbb (V) | 0.992 / 1.090 | 0.943 / 1.030 | 1.015 / 1.124 |
+| wake, code 7: en edge to 90 % of the settled swing (ns) | 21.8 | 38.9 | 18.7 |
+| wake, code 15 / code 0 (ns) | 22.4 / 21.5 | 48.2 / 28.5 | 18.4 / 18.3 |
+| peak swing a side, code 7 / code 8 (V) | 0.512 / 0.519 | 0.330 / 0.361 | 0.623 / 0.620 |
+| peak swing a side, code 15 / code 0 (V) | 0.501 / 0.548 | 0.281 / 0.442 | 0.630 / 0.625 |
+| f at code 7, code 8, mid-rail (GHz) | 7.853, 7.794 | 7.590, 7.529 | 8.107, 8.052 |
+| geometric mean of codes 7 and 8 (GHz) | 7.823 | 7.560 | 8.079 |
+| f at code 15 / code 0, mid-rail (GHz) | 7.253 / 8.551 | 6.986 / 8.301 | 7.518 / 8.790 |
+| tail current (mA) | 9.12 | 7.91 | 10.30 |
+| oscillator supply current (mA) / power (mW) | 9.15 / 10.98 | 7.94 / 9.05 | 10.35 / 13.04 |
+| replica biases vba / vbb / vbc (V) | 1.017 / 1.084 / 1.142 | 0.950 / 1.011 / 1.065 | 1.053 / 1.128 / 1.194 |
 
-The crossings, once (tb_vco_core, schematic; code 7 / 8 at mid-rail):
+The crossings, once (tb_vco_core, schematic; mid-rail):
 
-| crossing | wake (ns) | swing a side (V) | f code 7 / 8 (GHz) | tail (mA) | vba / vbb (V) |
-|---|---|---|---|---|---|
-| ss, 1.14 V, -40 C, R/C wcs | 12.4 | 0.369 | 7.669 / 7.583 | 3.51 | 1.017 / 1.101 |
-| ff, 1.14 V, 125 C, R/C bcs | 9.0 | 0.490 | 8.105 / 8.028 | 4.54 | 0.873 / 0.966 |
-| tt, 1.2 V, 27 C, R/C wcs | 12.1 | 0.406 | 7.631 / 7.548 | 3.96 | 0.988 / 1.086 |
-| tt, 1.2 V, 27 C, R/C bcs | 8.3 | 0.551 | 8.149 / 8.071 | 4.75 | 0.997 / 1.093 |
+| crossing | wake code 7 / 15 / 0 (ns) | swing a side code 7 / 15 / 0 (V) | f code 7 / 8 (GHz) | tail (mA) | supply (mA) | vba / vbb / vbc (V) |
+|---|---|---|---|---|---|---|
+| ss, 1.14 V, -40 C, R/C wcs | 26.2 / 28.2 / 24.5 | 0.384 / 0.359 / 0.446 | 7.599 / 7.540 | 7.20 | 7.23 | 1.056 / 1.108 / 1.132 |
+| ff, 1.14 V, 125 C, R/C bcs | 22.2 / 21.9 / 21.7 | 0.547 / 0.546 / 0.574 | 8.133 / 8.074 | 10.36 | 10.40 | 0.868 / 0.933 / 0.995 |
 
-Every crossing starts and holds its swing. At slow and cold the upper segment's bias
-(1.10 V) comes within 40 mV of the 1.14 V supply, where its follower runs short of
-current; at fast and hot both biases fall by ~0.12 V with |Vtp|, as the replica intends.
+Every corner and crossing starts in band 15 and in band 0 and holds its swing. At slow
+and cold the upper segment's bias (1.132 V) sits 8 mV below the 1.14 V supply, where its
+follower has run out of headroom (the three biases crowd to 52 and 24 mV apart against
+67 and 58 mV at tt); at fast and hot all three fall by ~0.15 V with |Vtp|, as the replica
+intends.
 
-The swing runs from 0.33 V a side (slow) to 0.60 V (fast): with the tail set by I_R,
-which rises as the rppd falls, the fast corner drives the pair's gates to ~vdd + 0.6 V.
+The wake is set first by I_R charging the tail's gate (300 units and XCF, ~2.5 pF) from
+vss, where en low holds it (~15-25 ns), then by the growth of the oscillation from the
+deck's stand-in for noise (10 uA, 20 ps current pulses every 0.5 ns, far below the tank's
+thermal noise, so the growth part reads long). The slowest, 48 ns in band 15 at slow,
+sits just inside the ~50 ns that the architecture's relock budget gives the wake; code
+7, the highest of the bands that slow can choose (1-7, drift run), wakes in 39 ns. The oscillator now draws
+7.9-10.4 mA against the first design's 3.6-5.3 mA: the interface page's "~4 mA" tail is
+no longer true (see "What was run and what was not").
 
-The wake is set by I_R charging the tail's gate (~0.75 pF) from vss, where en low holds
-it, then by the growth of the oscillation from noise (stood for by 10 uA,
-20 ps current pulses every 0.5 ns): 18 ns at slow, within the ~50 ns that the
-architecture's relock budget gives the wake.
+The swing runs from 0.28 V a side (slow, band 15) to 0.63 V (fast): the tail follows
+I_R, which rises as the rppd falls, by ~1.3x over the corners, and the fast tank loses
+least.
 
 ### The bank (tb_vco_bank, schematic, 7.84 GHz)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| all bits off, differential (fF) | 33.6 | 34.7 | 32.4 |
-| bit steps b0, b1, b2, b3 (fF) | 10.5, 21.1, 42.3, 84.3 | 11.6, 23.4, 46.9, 93.3 | 9.3, 18.8, 37.7, 75.1 |
-| ratios to b0 | 2.01, 4.04, 8.04 | 2.01, 4.03, 8.02 | 2.02, 4.05, 8.06 |
-| all on (fF), on/off ratio | 191.8, 5.7 | 209.9, 6.0 | 173.2, 5.3 |
-| Q: all off, b0..b3 alone, all on | 25, 27, 25, 23, 21, 22 | 29, 24, 20, 17, 15, 15 | 22, 27, 27, 26, 26, 29 |
+| all bits off, differential (fF) | 37.6 | 37.6 | 38.0 |
+| bit steps b0, b1, b2, b3 (fF) | 18.4, 36.3, 71.7, 138.5 | 20.1, 39.8, 78.6, 153.1 | 16.4, 32.3, 63.9, 123.1 |
+| ratios to b0 | 1.97, 3.90, 7.53 | 1.97, 3.90, 7.60 | 1.97, 3.90, 7.52 |
+| all on (fF), on/off ratio | 302.5, 8.0 | 329.3, 8.8 | 273.6, 7.2 |
+| Q of the bank alone: code 0, 1, 2, 4, 8, 15 | 1.0, 1.5, 2.0, 3.1, 5.9, 12.7 | 1.0, 1.6, 2.1, 3.0, 5.5, 8.5 | 0.9, 1.4, 1.9, 3.0, 5.7, 16.8 |
 
-## The fixed MIM's share of the tank (an open problem)
+The bank's own Q is low on purpose at the low codes: the off bits' bias rppd dissipate
+in proportion to their weight, so the bank adds at band 0 about the loss that the coil's
+lower Q and the on switches add at band 15 (the tank's loss and swing the same in every
+band). Bit 3 weighs 7.5 LSB: the step between bands 7 and 8 is ~0.75 of the others.
+
+## The fixed MIM's share of the tank
 
 The architecture asks for fixed cap_cmim >= 55 % of the tank at mid-band. The vco bench
-measures 44.2 % at tt, 47.2 % at slow and 41.5 % at fast (code 8, mid-rail, from the pull
-of a known 6 um x 6 um cmim across the tank; vco bench, schematic): the row is not met.
+measures it at code 8 and mid-rail from the pull of a known 6 um x 6 um cmim across the
+tank (band 8's staircase run once more with it; both curves read at mid-rail): 58.6 % at
+tt, 61.2 % at slow and 55.7 % at fast (477, 525 and 430 fF of fixed MIM in tanks of 815,
+857 and 772 fF; vco bench, schematic). The fast corner reads least because its cmim are
+10 % below typical (cap bcs) while the MOS capacitances are not.
 
-Where the rest of the 508 fF tank (tt) sits: the bank 118 fF at code 8 (84 fF switched in,
-34 fF of off-state switches; tb_vco_bank, tt); the varactor branch ~100 fF and the pair
-~60 fF (from the frequency pull with the varactors removed and with the pair halved, in
-design runs of the oscillator at tt, code 8, schematic; such pulls do not add exactly);
-the loads (first div2_cml, out_buf) ~10 fF, the coil's own oxide ~8 fF and the wire
-estimates ~11 fF (their values). The bank's switched-in part follows from 16 bands of
-~1.05 %; the varactor's from a reach of more than one step at band 0 of every corner
-(below); the pair's from starting band 15 at slow. What would move the share, with its
-cost: a smaller coil (~0.6 nH) with a ~6 mA tail and a wider pair (roughly +8 points by
-the budget above, +1.9 mW); a coil of higher Q, so that a narrower pair starts band 15 at
-slow; a varactor of a better C ratio than the 0.2 um device (a longer one has it, at a Q
-that the kit's RF model puts at 3-6). None is taken here: each changes a budget that
-another block or the specification holds.
+Where the rest of the tank sits (design runs of the oscillator at fast, code 8, mid-rail,
+schematic, on the 0.6 nH precursor of this design and scaled by 1.2; such pulls do not add
+exactly): the bank ~150 fF at code 8 (bit 3 switched in and the off-state of bits 0-2),
+the varactor branch ~95 fF, the pair ~70 fF, the loads (first div2_cml, out_buf), the
+coil's oxide and the wire estimates ~25 fF. The bank's switched-in part follows from 16
+bands of ~1 %; the varactor's from a reach of one step at band 0 of the slow corner; the
+pair's from starting band 15 at slow. What moved the share from the first design's
+41.5-47.2 % is in the note "vco_core: the fixed MIM held less than half of the tank":
+the varactor's gates at AC ground with a large coupling cmim (a branch that tunes more
+for its capacitance), a smaller coil, and a bank whose loss is the same in every band.
+Past this point each lever costs the start-up margin of band 15 at slow at about the same
+rate (~1 fF of tank at fast for 1 % of gm/G), and a larger tail current raises the pair's
+mean capacitance with the swing as much as its gm saves.
 
 ## Held-code drift (DR-1)
 
 The band search chooses its code with vctrl at mid-rail at one temperature and supply;
 the loop must then find the target inside the control window at another. The drift run
-(`benches/vco_drift.py`, schematic; 708 s) runs the vco bench's deck at the four ends of
-temperature (-40, 125 C) and supply (1.14, 1.26 V) for each process corner (tt with R/C
-typ, ss with R/C wcs, ff with R/C bcs), for every band that can be chosen for a target in
-7.68-8.0 GHz there (tt: bands 4-11, ss: 2-8, ff: 7-13) and their neighbours. For targets
-5 MHz apart over 7.68-8.0 GHz and every pair of ends (A chooses, B runs), it keeps every
-band within one tap count (1/256) of the nearest count to 256 at A, and at B finds the
-control voltage that makes the target and its margin to the window.
+(`benches/vco_drift.py`, schematic; 726 s, two ngspice runs at a time) runs the vco
+bench's deck at the four ends of temperature (-40, 125 C) and supply (1.14, 1.26 V) for
+each process corner (tt with R/C typ, ss with R/C wcs, ff with R/C bcs), for every band
+that can be chosen for a target in 7.68-8.0 GHz there (tt: bands 4-10, ss: 1-7, ff:
+7-14) and their neighbours. For targets 5 MHz apart over 7.68-8.0 GHz and every pair of
+ends (A chooses, B runs), it keeps every band within one tap count (1/256) of the nearest
+count to 256 at A, and at B finds the control voltage that makes the target and its
+margin to the window.
 
 | process | worst margin in steps | its case | worst margin in volts | its case | largest pull from mid-rail (leftover + drift) | largest drift of a held band at mid-rail | reach covers it |
 |---|---|---|---|---|---|---|---|
-| tt | 0.45 step | band 5, 7.98 GHz, chosen at -40 C 1.26 V, run at -40 C 1.14 V (vctrl 0.395 V) | 0.095 V | the same | 0.87 step | 0.20 step | yes |
-| ss | 0.50 step | band 4, 8.00 GHz, chosen at -40 C 1.14 V, run at 125 C 1.26 V (vctrl 0.819 V) | 0.106 V | band 3, 7.96 GHz, chosen at 125 C 1.26 V, run at -40 C 1.14 V (vctrl 0.406 V) | 0.82 step | 0.18 step | yes |
-| ff | 0.40 step | band 8, 7.96 GHz, chosen at -40 C 1.26 V, run at 125 C 1.14 V (vctrl 0.384 V) | 0.084 V | the same | 0.98 step | 0.28 step | yes |
+| tt | 0.36 step | band 9, 7.775 GHz, chosen at -40 C 1.14 V, run at 125 C 1.26 V (vctrl 0.847 V) | 0.100 V | band 6, 7.880 GHz, chosen at -40 C 1.26 V, run at 125 C 1.14 V (vctrl 0.400 V) | 1.01 step | 0.21 step | yes |
+| ss | 0.39 step | band 5, 7.855 GHz, chosen at -40 C 1.14 V, run at 125 C 1.26 V (vctrl 0.839 V) | 0.106 V | band 5, 7.855 GHz, chosen at -40 C 1.14 V, run at 125 C 1.14 V (vctrl 0.734 V) | 0.87 step | 0.23 step | yes |
+| ff | 0.25 step | band 12, 7.690 GHz, chosen at -40 C 1.26 V, run at 125 C 1.14 V (vctrl 0.362 V) | 0.062 V | the same | 1.08 step | 0.33 step | yes |
 
 (drift run, schematic; every figure is the worst over the targets, pairs of ends and kept
-bands.) The worst cases in volts run at 1.14 V, where the window is narrowest
-(0.3-0.84 V), and pull downward. The reach covers the search's leftover plus the held-code
-drift with at least 0.40 step (84 mV) to spare. That margin is not spare varactor: band 0, where
-a step is largest, has the least reach (1.10 steps up at slow, vco bench), and the
-architecture asks +-1 step at every corner; the varactor was widened from 18 um to 22 um
-a device when band 0 read 0.96 step (note "vco_core: band 0 reached less than one step
-above mid-rail"), which raised Kvco at mid-band
-from ~350 to ~390 MHz/V at tt (above the ~300-375 MHz/V planned: the pump's current is
-set from the measured Kvco) and cost the fixed MIM ~3 points of share.
+bands.) Under signoff (`signoff sim signoff/coquel.toml vco_drift --corner fast`, one
+ngspice run at a time, 499 s) the ff figures repeat: margin_min_steps 0.2497,
+margin_min_v 0.0617 V, pull_max_steps 1.08, mid_rail_max_steps 0.329. The reach covers the search's leftover plus the held-code drift at every process
+corner with at least 0.25 step (62 mV) to spare; the ff case runs at 1.14 V and 125 C,
+where the window is narrowest (0.3-0.84 V), and pulls downward. The pull needed exceeds
+one step at tt and ff (1.01 and 1.08 steps): the reach the vco bench measures at the
+three corners (least 1.17 at tt, 1.29 at fast) covers it, but a design with a reach of
+just 1.0 step would not.
+
+## History: the first design's figures
+
+The first design (coil 0.80 nH, pair 2 x 32 um on a 73-unit tail of ~4.3 mA at tt, fixed
+MIM 2 x 8.6 um, bank of 4.15-11.52 um cmim on 9-72 um switches with 20 kOhm bias rppd,
+varactors 4 x 22 um with their gates AC-coupled to the opposite tank side) read, on the
+vco bench (schematic): mim_fraction_pct 44.2 / 47.2 / 41.5 (tt / slow / fast), tank
+508 / 524 / 488 fF; f_low 7.185 / 6.929 / 7.429 GHz, f_high 8.622 / 8.449 / 8.790 GHz;
+overlap_min 138 / 133 / 145 %; reach_min 1.13 / 1.10 / 1.17 steps; Kvco at bands 7 / 8
+389 / 392 MHz/V at tt; kvco_spread_max 21.1 / 19.4 / 19.2 %; tb_vco_core (schematic):
+oscillator supply current 4.38 / 3.55 / 5.32 mA, swing 0.47 / 0.33 / 0.60 V a side at
+code 7. The note "vco_core: the fixed MIM held less than half of the tank" gives the
+cause and the fix.
 
 ## Design notes
 
@@ -230,26 +279,47 @@ Design failures and their fixes are kept as notes (docs/notes, titles): "coil: c
 halves wired against each other", "vco_core: band 15 did not start at the slow corner",
 "vco_core: Kvco peaked with the varactor gates on vctrl", "vco_core: varactor length and
 the kit's RF (NQS) model", "vco_core: band 0 reached less than one step above mid-rail",
-"vco bench: the control staircase read Kvco against the wrong voltage" and "vco bench:
-divider ratio read as 33, 34 or 17 at a correct division".
+"vco_core: the fixed MIM held less than half of the tank", "vco_core: slow-corner
+start-up on the kit's RF model", "vco bench: the control staircase read Kvco against the
+wrong voltage" and "vco bench: divider ratio read as 33, 34 or 17 at a correct division".
 
-The varactors and the pair use the kit's standard MOS model. The kit's RF model
-(rfmode=1, non-quasi-static channel) gives the L = 0.2 um varactor a Q of ~10-25 at 8 GHz,
-which the standard model does not show; the varactor's length was chosen on the RF model,
-and band 15 at slow still starts on it (design run, slow, schematic). The committed netlist
-does not use it: its extra nodes double the oscillator's simulation time and would put the
-VCO bench past its 4-minute budget. On it the tank (design runs, tt, code 7 and 8,
-schematic) swings ~11 % less, runs ~2 % higher, has ~7 % more Kvco and a fixed MIM share
-~3 points higher than on the standard model: the committed figures above are on the
-standard model.
+## The kit's RF model: start-up at slow (an open problem)
+
+The varactors and the pair use the kit's standard MOS model in every run above. The
+kit's RF model (rfmode=1: a non-quasi-static channel and per-finger parasitics) gives the
+L = 0.2 um varactor a Q of ~10-25 at 8 GHz, which the standard model does not show; the
+committed netlist does not use it, since its extra nodes double the oscillator's
+simulation time and would put the vco bench past its 4-minute budget.
+
+On the RF model (varactors and pair; design runs of the oscillator at slow, schematic),
+this design does not start at the slow corner: the tank's small-signal admittance with
+the tail on and off gives gm/G = 0.95 at code 15, 0.97 at code 7, 1.00 at code 8 and
+1.04 at code 0 (1.13 at code 15 on the standard model), and a 25 mV kick decays at codes
+7 and 15 (18 to 5 mV and 18 to 8 mV over 10 ns). At tt, code 15, it starts at once. The
+first design, with 88 um of varactor against 240 um here and no loss added to the low
+bands, reads gm/G = 1.00 on the RF model at slow code 15 and its kick grows (35 to 53 mV
+over 10 ns). The note "vco_core: slow-corner start-up on the kit's RF model" gives the
+cause and what a fix costs; the figures above stand on the standard model only.
 
 ## What was run and what was not
 
-Run: the vco bench at tt, slow and fast (all 16 bands each); tb_vco_core at tt, slow,
-fast and the four crossings; tb_vco_bank at tt, slow and fast; the held-code drift run
-for tt, ss and ff; the measurement tests (tests/test_vco_bench.py, 19 passed).
-Not run: the vco bench under signoff itself (its configuration does not list the bench
-yet); the vco bench at the crossings; phase noise (no periodic noise analysis; the model
-bench estimates it from .noise and ISF runs); the bank extracted from a layout (not drawn
-yet); mismatch; the oscillator on the kit's RF model beyond the design runs named in the
-notes.
+Run (all schematic, all on the kit's standard MOS model): the vco bench at tt, slow and
+fast (all 16 bands and the MIM-share run each, twice; 203-206, 198-202 and 209-230 s); the held-code drift
+run for tt, ss and ff (726 s); tb_vco_core at tt, slow, fast and the crossings ss 1.14 V
+-40 C R/C wcs and ff 1.14 V 125 C R/C bcs (175, 169, 193, 181 and 185 s; 60 ns a code,
+codes 7, 8, 15 and 0); tb_vco_bank at tt, slow and fast (under 1 s each); the
+measurement tests (tests/test_vco_bench.py).
+
+Not run: the vco bench under signoff itself; the vco bench at the crossings;
+tb_vco_core at the two R/C-only crossings (tt with R/C wcs, tt with R/C bcs) that the
+first design also ran;
+phase noise (no periodic noise analysis; the model bench estimates it from .noise and ISF
+runs); the bank extracted from a layout (not drawn yet); mismatch; the oscillator on the
+kit's RF model beyond the start-up design runs above.
+
+Changes that other blocks and documents see: the tail current is now 7.9-10.4 mA (9.1 mA
+at tt) where the interface page says ~4 mA, so the oscillator draws ~11 mW at tt; Kvco
+at mid-band is 380-394 MHz/V at tt (above the ~300-375 MHz/V planned) and rises 1.51x
+from band 15 to band 0 at tt; the varactor's gate node is now gc (one node), with
+biases vba, vbb and vbc. The ports and the tank nodes are unchanged.
+

@@ -19,3 +19,7 @@ XMPH conducted, and the node's charge then leaked out in subthreshold, after the
 XMPH, and XMNHP (pMOS 48 um, gate hold) beside XMNH. A shortened tb_cp (three points)
 at tt then gave a switching charge of at most 1.5 fC over the window (4 ps at Icp);
 the full figures are on the pump's design page.
+
+**Later.** The series hold gates were removed altogether: they set a static phase offset
+in lock of 25-61 ps (see "cp: series hold gates made the pump lock 25-61 ps off"); hold
+now acts on the switch gates' drivers, and the out switches go straight to out.

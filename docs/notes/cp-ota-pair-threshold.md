@@ -14,3 +14,7 @@ strong reverse short-channel effect: Vt is ~0.2 V at L = 1 um and ~0.31 V at 0.2
 **Fix.** Both pairs at L = 0.25 um (widths scaled to keep the current density). tb_ota:
 >= 18.5 dB over the window at tt, 16.5 dB at fast and 14.6 dB at slow at vdd - 0.3 V,
 25-26 dB in mid-range.
+
+**Later.** The single-stage ota was replaced by a folded cascode (same input pairs, their
+drains folded into a cascoded output branch): tb_ota gives 39.8 dB at tt, 37.5 dB at slow
+and 41.1 dB at fast at the worst point of the window (schematic).

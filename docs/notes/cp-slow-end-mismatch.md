@@ -16,3 +16,8 @@ the window the sources' output conductance is high (their cascodes are close to 
 ends, fast 0.1 % / -3.0 % (shortened tb_cp, three points; the full deck's figures are in
 the pump's design page). The ota's gain at the ends of its window is the limit; a folded
 cascode ota would remove it.
+
+**Later.** The ota became a folded cascode with a complementary input pair (37.5 dB or
+more over the window at slow, tb_ota); with the pump's hold moved to the switch gates,
+tb_cp gives a mismatch of at most 0.31 % at slow and 0.48 % at fast (schematic; figures in
+the pump's design page).

@@ -13,3 +13,7 @@ switches (8 um): the same output stages see about three times the gate load on t
 **Fix.** Two dummy nMOS gates of 8 um in the pump, one on dn and one on dnb (XMDL1,
 XMDL2), so both pairs carry a like load. ref -> up 152 ps, fb -> dn 149 ps at tt; tb_pfd
 (ref and fb through ref_buf) gives a residual offset of ~3 ps at dt = 0.
+
+**Later.** The pump's switches are now driven by gate drivers of its own, which present
+~20 um of gate on each of up, upb, dn and dnb, so the dummy gates went; tb_pfd gives
+ref -> up 186.3 ps and fb -> dn 186.4 ps at tt (schematic).
