@@ -41,7 +41,8 @@ XP4_2 q2b y2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XN4_2 q2b q1b j2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN5_2 j2 y2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* stage 3: clocked by q2b; q3b toggles on each rising edge of q2b (D = q3b)
+* stage 3: clocked by q2b; q3b toggles on each rising edge of q2b (D = q3b); minimum sizes but
+* for its output stage, which drives the out inverter
 XP1_3 m3 q3b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2_3 x3 q2b m3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN1_3 x3 q3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -50,11 +51,11 @@ XP3_3 y3 q2b r3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XN2_3 y3 x3 k3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN3_3 k3 q2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNR_3 y3 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XP4_3 q3b y3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN4_3 q3b q2b j3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XN5_3 j3 y3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP4_3 q3b y3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ stage 3's output stage at stage 1's sizes: q3b drives the out inverter (6 um of gate), and its fall sets fb's rising edge
+XN4_3 q3b q2b j3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ series pull-down of q3b, as stage 1's
+XN5_3 j3 y3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-XON out q3b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ out inverter: fb into the pfd, the tap /4 and ~60 um of route; sized as ref_buf's output, which drives the same loads, so the pfd sees ref and fb edges alike
+XON out q3b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ out inverter: fb into the pfd, the tap /4 and ~60 um of route; sized as ref_buf's output, which drives the same loads: fb rises in ~48 ps (20-80 %) against ref's ~42 ps at tt
 XOP out q3b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ p/n = 2 for equal edges
 Cwout out vss 1f    $ wire estimate: local (the route to the loads is the top's)
 .ends div8_tspc

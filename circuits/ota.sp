@@ -12,8 +12,9 @@
 * out rises when inp rises. Open-loop gain ~37.5-49 dB over the window and the corners with
 * out at 0.6 V (tb_ota); the dominant pole is the user's load (~45-75 MHz unity gain into
 * 1 pF). Input offset of the schematic (out at 0.6 V): <= ~2.3 mV over the window.
-* Supply current ~150 uA beside I_R at I_R = 60 uA (tails 2 x 30 uA, folding sources
-* 2 x 37 uA, bias legs 30 + 15 + 15 uA).
+* Supply current ~165 uA beside I_R at I_R = 60 uA: folding sources 2 x 37 uA, the pMOS
+* pair's tail 30 uA, bias legs 30 + 15 + 15 uA (the nMOS pair's 30 uA tail is drawn from
+* the folding sources, not from vdd on its own).
 .subckt ota vdd vss inp inn out ibias
 * bias: nMOS reference XMB0; pMOS reference XMB2 (pb); cascode gates vbpc and vbnc
 XMB0 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u             $ diode for I_R; L = 1 um for mirror accuracy

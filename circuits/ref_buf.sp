@@ -2,7 +2,8 @@
 * rail) for the pfd's ref input and the logic clock's div4_tspc.
 * Ports: vdd vss in out. Two inverters: a small first stage (a light load on the source and
 * its line), a second stage sized like a divider output stage, so that the ref edge at the
-* pfd is alike in rise time to the fb edge from div8_tspc (~30 ps, 20-80 %, at tt).
+* pfd is alike in rise time to the fb edge from div8_tspc (42 ps against fb's 48 ps, 20-80 %,
+* at tt in the closed loop; loop bench, schematic).
 * Non-inverting: out follows in, ~70 ps later at tt (50-Ohm source included).
 .subckt ref_buf vdd vss in out
 XMN1 mid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ first inverter: ~4 fF of input gate

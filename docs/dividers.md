@@ -189,9 +189,9 @@ edge (seen at slow) moved that count by one, with clean edges (design note
 | PR, P3 | pMOS 2 um (1 um) | precharge of y, in series with the reset switch |
 | N2, N3 | nMOS 1 um (0.5 um) | evaluation of y on the rising edge |
 | NR | nMOS 0.5 um (0.3 um) | reset: holds y low |
-| P4 / N4, N5 | pMOS 2 um / nMOS 1.5 um (1 / 0.5 um) | output stage: drives the next stage's clock and its own D |
+| P4 / N4, N5 | pMOS 2 um / nMOS 1.5 um (stage 2: 1 / 0.5 um; stage 3 of div8: 2 / 1.5 um) | output stage: drives the next stage's clock and its own D; div8's stage 3 drives the 2/4 um out inverter, and its fall sets fb's rising edge |
 | RN, RP | 0.5 / 1 um | rst inverter (static) |
-| ON, OP | div8: nMOS 2 um, pMOS 4 um; div4: nMOS 1 um, pMOS 2 um | out inverter: fb into the pfd, the tap /4 and the fb route (div8), sized as ref_buf's output, which drives the same loads, so the pfd sees ref and fb edges alike (design note "loop: the fb edge twice as slow as the ref edge at the pfd"); the logic input (div4) |
+| ON, OP | div8: nMOS 2 um, pMOS 4 um; div4: nMOS 1 um, pMOS 2 um | out inverter: fb into the pfd, the tap /4 and the fb route (div8), sized as ref_buf's output, which drives the same loads; with stage 3's output stage at stage 1's sizes, fb rises at the pfd in 48 ps against ref's 42 ps at tt (66 / 58 ps at slow; loop bench, schematic; design note "loop: the fb edge twice as slow as the ref edge at the pfd"); the logic input (div4) |
 
 Stage 1 runs at the full clock rate; later stages at half or less, at minimum sizes.
 
@@ -205,9 +205,12 @@ that clk edge to out.
 
 | run | ratio | out in reset (mV) | first edge A / B | delay (ps) | power (uW) | wall |
 |---|---|---|---|---|---|---|
-| tb_div8_tspc tt, out inverter 2/4 um | 7.999 | 0.01 | 4 / 4 | 379 | 83.1 | 20 s |
-| tb_div8_tspc slow, out inverter 2/4 um | 7.998 | 0.01 | 4 / 4 | 528 | 73.6 | 20 s |
-| tb_div8_tspc fast, out inverter 2/4 um | 7.999 | 0.41 | 4 / 4 | 285 | 93.4 | 20 s |
+| tb_div8_tspc tt, out inverter 2/4 um, stage 3 output 2/1.5 um | 7.999 | 0.02 | 4 / 4 | 311 | 86.7 | 16 s |
+| tb_div8_tspc slow, the same | 7.999 | 0.01 | 4 / 4 | 430 | 76.9 | 16 s |
+| tb_div8_tspc fast, the same | 7.999 | 0.40 | 4 / 4 | 234 | 97.5 | 17 s |
+| tb_div8_tspc tt, out inverter 2/4 um only | 7.999 | 0.01 | 4 / 4 | 379 | 83.1 | 20 s |
+| tb_div8_tspc slow, out inverter 2/4 um only | 7.998 | 0.01 | 4 / 4 | 528 | 73.6 | 20 s |
+| tb_div8_tspc fast, out inverter 2/4 um only | 7.999 | 0.41 | 4 / 4 | 285 | 93.4 | 20 s |
 | tb_div8_tspc tt | 7.998 | 0.03 | 4 / 4 | 355 | 77.6 | 20 s |
 | tb_div8_tspc slow | 7.998 | 0.01 | 4 / 4 | 494 | 69.0 | 21 s |
 | tb_div8_tspc fast | 7.999 | 0.64 | 4 / 4 | 266 | 87.0 | 19 s |
@@ -216,8 +219,10 @@ that clk edge to out.
 | tb_div8_tspc tt_rc_wcs | 7.998 | 0.03 | 4 / 4 | 355 | 77.8 | 16 s |
 | tb_div8_tspc tt_rc_bcs | 7.998 | 0.03 | 4 / 4 | 355 | 77.8 | 15 s |
 
-The first three rows are the present design (out inverter nMOS 2 um, pMOS 4 um); the
-others are the first design's 1 um / 2 um out inverter, kept as its record (not rerun).
+The first three rows are the present design (out inverter nMOS 2 um, pMOS 4 um; stage 3's
+output stage pMOS 2 um, nMOS 1.5 um in series, as stage 1's); the next three had the wider
+out inverter alone; the others are the first design's 1 um / 2 um out inverter and
+minimum stage 3, kept as its record (not rerun).
 
 (7.998 rather than 8: linear interpolation of the crossings at 64 points a clock period
 over 3 out periods; the sweep's reader checks every period against 8 within 0.2.)
