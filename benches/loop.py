@@ -18,7 +18,9 @@ Prints, as "name = number": settle_cycles (the first cycle after which |t(fb) - 
 at the PFD inputs stays within 20 ps to the end of the run; cycles run + 1 if never),
 power_mw (supply power of the whole analog deck over the last 20 cycles; the reference
 source is a separate source and excluded), err_final_ps and err_spread_ps (mean and
-peak-to-peak time error over the last 10 cycles), err_first_ps, cycles_run, the preset
+peak-to-peak time error over the last 10 cycles), err_end_est_ps (where the error would
+end: a constant plus the filter's R C1 tail fitted to cycles 30 on, an extrapolation) with
+err_end_fit_rms_ps, err_first_ps, cycles_run, the preset
 (preset_code, vpre_v, f_preset_ghz) and the wall times (loop_wall_s for the closed-loop
 pass, bench_wall_s for all passes).
 
@@ -48,6 +50,8 @@ TOL = 20e-12         # lock: |time error| within 20 ps
 CYCLES = 60          # reference cycles of closed loop, at least
 STEP = 2.5e-12       # at most 1/50 of the fastest VCO period (8.0 GHz -> 2.5 ps)
 LSB = 0.011          # planned band step, a share of frequency (architecture, Budgets)
+TAIL = 10e3 * 22e-12  # the loop filter's R C1 (lpf.sp: 10 kOhm, 4 x 5.5 pF): the error's slow tail
+TAIL_FROM = 30       # the tail fit starts at this cycle (0-based), past the fast settling
 
 
 def bits(code):
@@ -178,6 +182,7 @@ class Loop:
         if err.size < CYCLES:
             raise m.MeasureError(f"only {err.size} reference cycles measured; need {CYCLES}")
         settle = m.settle_cycles(err, TOL)
+        end_est, end_rms = m.tail_end(err * 1e12, TAIL * FREF, TAIL_FROM)
         t_end = t[-1]
         t_p0 = t_end - 20 * T
         power = m.average_power(t, d["i(vsup)"], self.vdd, t_p0, t_end)
@@ -187,6 +192,8 @@ class Loop:
             "err_first_ps": err[0] * 1e12,
             "err_final_ps": float(np.mean(err[-10:])) * 1e12,
             "err_spread_ps": float(np.ptp(err[-10:])) * 1e12,
+            "err_end_est_ps": end_est,
+            "err_end_fit_rms_ps": end_rms,
             "cycles_run": err.size,
             "preset_code": code,
             "vpre_v": vpre,

@@ -3,8 +3,8 @@
 * (the reference path's edges). The real pfd drives the real cp (with its ota), whose out
 * feeds the real loop filter (lpf.sp) through a 0 V ammeter. vctrl carries what it carries
 * in the loop: the filter, the window comparators (vwin.sp) and a stand-in of the
-* oscillator's control input (vco_core: a 2.5 kOhm rppd to each varactor gate node, whose
-* ~0.32 pF of coupling cap and gates is a cmim here). A resistor from a source at the
+* oscillator's control input (vco_core: XRG, a ~2 kOhm rppd to the varactors' common gate
+* node gc, whose ~0.5 pF of gates is a cmim here). A resistor from a source at the
 * wanted vctrl holds the filter there: 1 kOhm in the first run of a point (the phase may
 * be far from the zero), 10 kOhm in the second (near the zero: vctrl stays within ~2 mV,
 * and the ripple decays through about the filter's own resistance; 1 kOhm there moves the
@@ -82,10 +82,8 @@ Rq qi 0 1T
 * vctrl: loop filter, window comparators, oscillator control input (stand-in), wire
 Xlpf vc 0 lpf
 Xwin vdd 0 vc vlo vhi vwin
-XRGP vc gp 0 rppd w=0.5u l=4.6u          $ as vco_core's XRGP: 2.5 kOhm to a varactor gate node
-XCGP gp 0 cap_cmim w=14.6u l=14.6u       $ ~0.32 pF: that node's coupling cap and gates
-XRGN vc gn 0 rppd w=0.5u l=4.6u          $ as XRGN
-XCGN gn 0 cap_cmim w=14.6u l=14.6u       $ the other gate node
+XRG vc gc 0 rppd w=0.5u l=3.8u           $ as vco_core's XRG: ~2 kOhm to the varactors' gate node
+XCG gc 0 cap_cmim w=18.3u l=18.3u        $ ~0.5 pF: the six varactor gates on that node
 Cw_vc vc 0 20f                $ wire estimate: top-level vctrl route
 Vctl vs 0 0.6
 Rhold vs vc 10k

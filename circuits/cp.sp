@@ -23,7 +23,7 @@
 * Static offset in lock: nothing sits in series with the out switches (hold acts at their
 * gates through the drivers XDPO/XDNO, and the always-on drivers XDPX/XDNX are built alike),
 * so the charge the switches' edges put into out is balanced by the sizes of XMPO and XMNO;
-* the pfd + pump offset is within 4.6 ps over codes 0, 8, 15 and the window at tt, slow and
+* the pfd + pump offset is within 4.8 ps over codes 0, 8, 15 and the window at tt, slow and
 * fast (tb_cp_offset).
 * Loop: integrator at the dump node (XCD) times the ota into Rz + Cc (zero ~1/(Rz Cc));
 * crossover 10-92 MHz, phase margin 55-96 deg over the corners, the crossings and the

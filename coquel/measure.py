@@ -158,6 +158,28 @@ def settle_cycles(errors, tol):
     return int(outside[-1]) + 2
 
 
+def tail_end(errors, tau_cycles, first):
+    """End value of a time error that still decays on a known slow tail.
+
+    Fits errors[k] = a + b exp(-k / tau_cycles) for k >= first (0-based cycles) by least
+    squares and returns (a, rms of the fit's residue). a is an extrapolation: where the
+    error would settle if the tail were the only slow part left.
+    """
+    e = np.asarray(errors, dtype=float)
+    if e.ndim != 1:
+        raise MeasureError("time errors must be a 1-D array")
+    if not np.all(np.isfinite(e)):
+        raise MeasureError("NaN in the time errors")
+    if not tau_cycles > 0:
+        raise MeasureError("the tail's time constant must be positive")
+    k = np.arange(e.size)[first:]
+    if k.size < 4:
+        raise MeasureError(f"need at least 4 cycles from cycle {first}; have {k.size}")
+    A = np.vstack([np.ones(k.size), np.exp(-k / tau_cycles)]).T
+    coef, *_ = np.linalg.lstsq(A, e[first:], rcond=None)
+    return float(coef[0]), float(np.std(e[first:] - A @ coef))
+
+
 def average_power(t, i_supply, vdd, t0, t1):
     """Mean power drawn from a supply over [t0, t1]: vdd * mean(-i), trapezoidal.
 

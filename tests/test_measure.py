@@ -128,3 +128,31 @@ def test_repeated_time_points_kept_once_and_backwards_fails():
     assert m.frequency(t, v, 0.0, min_cycles=1) == pytest.approx(1e9, rel=1e-6)
     with pytest.raises(m.MeasureError):
         m.crossings(t[::-1], v, 0.0)
+
+
+# ---- tail_end: the end value of an error on a known slow tail ----
+
+def test_tail_end_known_answer():
+    k = np.arange(61)
+    e = 2.0 + 9.0 * np.exp(-k / 54.0)          # ends at +2 ps, 11 ps at the start
+    a, rms = m.tail_end(e, 54.0, 30)
+    assert abs(a - 2.0) < 1e-9 and rms < 1e-9
+    a2, _ = m.tail_end(-e, 54.0, 30)           # sign follows the error
+    assert abs(a2 + 2.0) < 1e-9
+
+
+def test_tail_end_not_the_last_value():
+    k = np.arange(61)
+    e = -1.0 + 9.0 * np.exp(-k / 54.0)
+    a, _ = m.tail_end(e, 54.0, 30)
+    assert abs(a + 1.0) < 1e-9
+    assert e[-1] > 1.5                          # the last cycle is still ~3 ps from it
+
+
+def test_tail_end_bad_input_fails():
+    with pytest.raises(m.MeasureError):
+        m.tail_end([1.0, 2.0, 3.0], 54.0, 0)    # too few cycles
+    with pytest.raises(m.MeasureError):
+        m.tail_end(np.r_[np.ones(10), np.nan], 54.0, 0)
+    with pytest.raises(m.MeasureError):
+        m.tail_end(np.ones(20), 0.0, 0)

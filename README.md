@@ -31,29 +31,33 @@ is the analog top that the decks include.
 
 ## Results
 
-Figures of the sign-off run (`signoff run signoff/coquel.toml`, 2026-12-22, on the
+Figures of the sign-off run in CI on a clean clone (`.ci/run`, 2026-12-22, on the
 schematic: transistors with junction areas and estimated wire loads, no layout
 extracted; the standard MOS model of the kit). Rows marked (project) are the project's
 own rows in `signoff/coquel.toml`; the others are the specification's locked limits.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock_typical, lock_corners: settle_cycles (closed loop from a 100 ps error) | at most 40 | 10 | 17 | 11 |
-| power_mw (closed loop in lock, out_buf at 200 fF a side) | at most 40 at tt | 27.75 | 21.72 | 34.69 |
+| lock_typical, lock_corners: settle_cycles (closed loop from a 100 ps error) | at most 40 | 10 | 9 | 12 |
+| power_mw (closed loop in lock, out_buf at 200 fF a side) | at most 40 at tt | 27.76 | 21.72 | 34.69 |
 | range_low: f_low_ghz | at most 7.68 | 7.167 | 6.900 | 7.429 |
 | range_high: f_high_ghz | at least 8.0 | 8.691 | 8.425 | 8.953 |
 | band_overlap: overlap_min_pct | at least 30 | 133.6 | 112.6 | 165.0 |
 | mim_share: mim_fraction_pct (project) | at least 55 | 58.57 | 61.21 | 55.69 |
 | drift_reach: margin_min_steps (project) | at least 0 | 0.362 | 0.386 | 0.250 |
 
-More of the same run: the loop's final time error (mean of the last 10 cycles) +0.55 /
--5.87 / +1.79 ps with a 10-cycle spread of 1.7 / 1.6 / 1.2 ps (tt / slow / fast), from
-preset codes 7 / 4 / 11 at 0.559 / 0.496 / 0.702 V; the VCO's reach at least 1.17 /
+More of the same run: the loop's final time error (mean of the last 10 of 61 cycles)
++7.6 / +4.0 / +6.9 ps with a 10-cycle spread of 1.0 / 0.8 / 0.7 ps (tt / slow / fast),
+still falling by ~0.1 ps a cycle on the slow tail of the filter's zero (R C1 = 220 ns);
+fitted with that tail from cycle 30 on, the error would end at +1.9 / +1.8 / -0.2 ps (an
+extrapolation, err_end_est_ps, computed from the same run's waveforms), from preset codes
+7 / 4 / 11 at 0.559 / 0.496 / 0.702 V; the VCO's reach at least 1.17 /
 1.04 / 1.29 band steps either side of mid-rail in every band, Kvco 394 / 463 / 380 MHz/V
 at band 7 and mid-rail, and every band divided by 32 through the real divider chain at
 its top. Bench wall times, one core each with nine benches sharing eight cores: vco
-3.9 / 3.8 / 4.1 min, vco_drift 8.1 / 8.0 / 8.3 min, loop 9.9 / 10.1 / 10.3 min
-(closed-loop pass 8.3 / 8.2 / 8.5 min); the spec part of the run took 730 s.
+3.8 / 3.7 / 4.1 min (fast over the architecture's 4-minute budget), vco_drift 7.9 / 7.8 /
+8.3 min, loop 9.6 / 9.9 / 10.2 min (closed-loop pass 8.1 / 8.0 / 8.3 min); the spec part
+of the run took 723 s.
 
 ![Lock transient at tt](docs/img/lock_tt.png)
 

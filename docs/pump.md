@@ -56,7 +56,7 @@ devices and ~75 uA more supply current at I_R = 60 uA (tb_ota power 261 against 
 tt). In the pump it pays for itself: with the single-stage ota on the
 reworked pump and pfd, tb_cp_offset gave up to -21.5 ps at slow and +13.9 ps at fast (at
 vctrl = vdd - 0.3 V; see "cp: the single-stage ota left up to 21 ps of static offset at
-the window's top"), against 4.62 and 2.44 ps with this one. Crossings (ss_cold, ff_hot_lowv)
+the window's top"), against 4.62 and 2.44 ps with this one (both with the first vctrl stand-in). Crossings (ss_cold, ff_hot_lowv)
 not rerun on this version.
 
 In the bias block (ibias ~25 uA there; tb_bias, schematic): I_R = 60.17 uA at tt, 50.94
@@ -163,14 +163,21 @@ in the bench), over the last 6 cycles of two segments 6 ps apart. Schematic.
 
 | corner | code 8: 0.3 V / vdd/2 / vdd - 0.3 V (ps) | code 0 (ps) | code 15 (ps) | max abs (ps) | charge at zero phase, max abs (fC) | wall (s) |
 |---|---|---|---|---|---|---|
-| tt | +0.35 / -1.42 / -3.44 | +0.80 / -1.29 / -3.15 | -0.06 / -1.55 / -3.58 | 3.58 | 1.75 | 343 |
-| slow | -2.91 / -1.92 / -4.19 | -1.74 / -1.60 / -4.62 | -3.31 / -2.19 / -3.94 | 4.62 | 1.77 | 341 |
-| fast | +2.31 / -0.27 / -2.34 | +2.44 / -0.56 / -1.97 | +1.98 / -0.24 / -2.41 | 2.44 | 1.19 | 334 |
+| tt | +0.39 / -1.44 / -3.57 | +0.83 / -1.32 / -3.28 | -0.00 / -1.57 / -3.72 | 3.72 | 1.80 | 336 |
+| slow | -2.53 / -1.93 / -4.38 | -1.72 / -1.63 / -4.78 | -3.17 / -2.20 / -4.13 | 4.78 | 1.85 | 348 |
+| fast | +2.21 / -0.30 / -2.45 | +2.72 / -0.44 / -2.04 | +2.23 / -0.30 / -2.58 | 2.72 | 1.24 | 335 |
+| tt, first vctrl stand-in | +0.35 / -1.42 / -3.44 | +0.80 / -1.29 / -3.15 | -0.06 / -1.55 / -3.58 | 3.58 | 1.75 | 343 |
+| slow, first vctrl stand-in | -2.91 / -1.92 / -4.19 | -1.74 / -1.60 / -4.62 | -3.31 / -2.19 / -3.94 | 4.62 | 1.77 | 341 |
+| fast, first vctrl stand-in | +2.31 / -0.27 / -2.34 | +2.44 / -0.56 / -1.97 | +1.98 / -0.24 / -2.41 | 2.44 | 1.19 | 334 |
 | ss_cold | -4.81 / -4.82 / -5.49 | -3.39 / -4.36 / -5.46 | -5.53 / -5.08 / -5.37 | 5.53 | 2.59 | 355 |
 | ff_hot_lowv | +1.76 / -0.46 / -4.16 | +2.21 / -0.99 / -4.61 | +1.63 / -0.30 / -3.88 | 4.61 | 1.95 | 337 |
 
+The first three rows load vctrl with a stand-in of the present oscillator's control input
+(vco_core's XRG, ~2 kOhm, to ~0.5 pF of varactor gates); the rows marked "first vctrl
+stand-in", and the two crossings, with that of the first oscillator (two 2.5 kOhm rppd to
+~0.32 pF each); the crossings were not rerun with the new stand-in.
 Aim |offset| <= 5 ps everywhere (the lock line is 20 ps): met at tt, slow and fast, the
-largest 4.62 ps (slow, code 0, vdd - 0.3 V), and at ff_hot_lowv (4.61 ps); missed by
+largest 4.78 ps (slow, code 0, vdd - 0.3 V), and at ff_hot_lowv (4.61 ps); missed by
 0.5 ps at ss_cold, where all nine points sit at -3.4 to -5.5 ps (largest 5.53 ps, code 15,
 0.3 V). The slope of charge
 against phase that the deck sees near zero (printed as cp_off_pN_gain_ua) is 326-557 uA,
@@ -283,16 +290,25 @@ On the cells before this rework the same deck settled to -48 ps and never within
 Crossings (ss_cold, ff_hot_lowv) run on this version: tb_cp, tb_pfd, tb_cp_offset
 (wall time 88-89, 63-67 and 337-355 s).
 
+The whole transistor loop with this pump (loop bench in CI's sign-off run, schematic, with
+div8_tspc's fb edge matched to ref's): settles in 10 / 9 / 12 cycles to +7.6 / +4.0 / +6.9 ps
+(tt / slow / fast, mean of the last 10 of 61 cycles, still falling by ~0.1 ps a cycle on
+the slow tail of the filter's zero). That tail decays with R C1 = 10 kOhm x 22 pF =
+220 ns (54 cycles); a least-squares fit of a constant plus that one exponential to cycles
+30-60 (the loop bench's err_end_est_ps, coquel.measure.tail_end, applied to that run's
+waveforms) puts the error's end value at +1.9 / +1.8 / -0.2 ps: an extrapolation from the
+same run, not a longer run, within what tb_cp_offset reads at the nearest codes.
+
 Not run on this version: the crossings of tb_ota, tb_ref_buf and tb_bias, and the
 passives-against-transistors crossing of every deck; the replica loop's AC loop gain
-with the folded-cascode ota; the whole transistor loop (tb_loop); mismatch (Monte Carlo)
+with the folded-cascode ota; mismatch (Monte Carlo)
 on the pump's up/dn match, the ota's offset and the static offset in lock; the
 div4_tspc's real clock input on ref_buf (stand-in above); noise. The varactor load on
 vctrl in tb_cp is a stand-in (a pMOS gate, 10 um x 1 um).
 
 ## Open points
 
-- The static offset in lock is at most 3.58 ps at tt, 4.62 ps at slow, 2.44 ps at fast
+- The static offset in lock is at most 3.72 ps at tt, 4.78 ps at slow, 2.72 ps at fast
   and 4.61 ps at ff_hot_lowv, but 5.53 ps at ss_cold (tb_cp_offset), where every point
   leans negative (-3.4 to -5.5 ps). The offsets lean negative at tt and slow too (largest
   at vctrl = vdd - 0.3 V) and spread both ways only at fast. The switch widths (XMPO/XMPX

@@ -23,6 +23,8 @@ of the pump's own offset at tt.
 **Fix.** Stage 3's output stage at stage 1's sizes (pMOS 2 um, nMOS 1.5 um in series): fb
 rises in 48 ps against ref's 42 ps at tt (66 against 58 at slow). The loop settles to
 +7.6 ps at tt and +4.0 ps at slow (10 and 9 cycles; mean of the last 10 of 61 cycles),
-still falling by ~0.1 ps a cycle: the slow tail of the loop filter's zero (R C1, a few
-hundred ns) has not run out after 60 cycles. The pump and pfd offset that remains is the
-offset deck's (a few ps) plus that tail.
+still falling by ~0.1 ps a cycle: the slow tail of the loop filter's zero (R C1 = 220 ns,
+54 cycles) has not run out after 60 cycles. A fit of a constant plus that exponential to
+cycles 30-60 of CI's sign-off run (the loop bench's err_end_est_ps) puts the end value at
++1.9 / +1.8 / -0.2 ps (tt / slow / fast; an extrapolation, not a longer run), within the
+offset deck's few ps.
