@@ -50,7 +50,7 @@ More of the same run: the loop's final time error (mean of the last 10 of 61 cyc
 +7.6 / +4.0 / +6.9 ps with a 10-cycle spread of 1.0 / 0.8 / 0.7 ps (tt / slow / fast),
 still falling by ~0.1 ps a cycle on the slow tail of the filter's zero (R C1 = 220 ns);
 fitted with that tail from cycle 30 on, the error would end at +1.9 / +1.8 / -0.2 ps (an
-extrapolation, err_end_est_ps, computed from the same run's waveforms), from preset codes
+extrapolation: the loop bench's err_end_est_ps), from preset codes
 7 / 4 / 11 at 0.559 / 0.496 / 0.702 V; the VCO's reach at least 1.17 /
 1.04 / 1.29 band steps either side of mid-rail in every band, Kvco 394 / 463 / 380 MHz/V
 at band 7 and mid-rail, and every band divided by 32 through the real divider chain at
