@@ -1,6 +1,6 @@
 # Coquel: forwarded-clock PLL IP on IHP SG13G2.
 #   make loop    the main job: the closed loop on transistors at tt, settle cycles and the
-#                lock-transient plot (docs/img/lock_tt.png); sets itself up first
+#                lock-transient plot (doc/img/lock_tt.png); sets itself up first
 #   make test    the tests: measurement tests, then signoff on signoff/coquel.toml, whole
 # Both do all set-up on a fresh machine (apt packages, the Python venv).
 SHELL := /bin/bash
@@ -16,7 +16,7 @@ setup: .venv/.done
 	touch $@
 
 loop: setup
-	$(PY) benches/loop.py --local $(CORNER) --plot docs/img/lock_$(CORNER).png
+	$(PY) benches/loop.py --local $(CORNER) --plot doc/img/lock_$(CORNER).png
 
 vco: setup
 	$(PY) benches/vco.py --local $(CORNER)
@@ -28,8 +28,10 @@ vco-drift: setup
 pytest: setup
 	$(PY) -m pytest -q tests
 
+# every configuration in signoff/, each whole; the first failure still runs the rest
 signoff: setup
-	signoff run signoff/coquel.toml
+	rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  signoff run $$c || rc=1; done; exit $$rc
 
 test: pytest signoff
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Tuning-curve plot of the VCO bench: frequency against control voltage, all 16 bands.
 
-    scripts/plot_vco.py build/vco/tt/vco_curves.csv docs/img/vco_tuning_tt.png
+    scripts/plot_vco.py build/vco/tt/vco_curves.csv doc/img/vco_tuning_tt.png
 
 Reads the (band, control voltage, frequency) samples that benches/vco.py writes beside
 its runs, draws each band's samples and the curve through them (the same local quadratic

@@ -31,6 +31,16 @@ CORNERS = {
     "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
 }
 
+# The crossings, run once outside CI: slow and cold, fast and hot at low supply, and
+# passives against transistors either way.
+CROSSINGS = {
+    "ss_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_bcs": dict(process="ss", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "ff_wcs": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+}
+CORNERS.update(CROSSINGS)
+
 
 def header(process, vdd, temp, res, cap, hbt, tag):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")

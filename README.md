@@ -26,7 +26,7 @@ model, the spur bench and the drawn bank come next (see "What is open").
                  bias: beta multiplier + start-up, vmid, R-tracking currents (ota + rppd)
 ```
 
-One subcircuit a file under `circuits/` (ports in `docs/blocks.md`); `circuits/pll_analog.sp`
+One subcircuit a file under `circuits/` (ports in `doc/blocks.md`); `circuits/pll_analog.sp`
 is the analog top that the decks include.
 
 ## Results
@@ -59,19 +59,19 @@ its top. Bench wall times, one core each with nine benches sharing eight cores: 
 8.3 min, loop 9.6 / 9.9 / 10.2 min (closed-loop pass 8.1 / 8.0 / 8.3 min); the spec part
 of the run took 723 s.
 
-![Lock transient at tt](docs/img/lock_tt.png)
+![Lock transient at tt](doc/img/lock_tt.png)
 
 *The closed loop at tt (`make loop`, schematic): the control voltage and the time error
 t(fb) - t(ref) at the pfd's inputs once a reference cycle; the band is the 20 ps lock
 line.*
 
-![Tuning curves at tt](docs/img/vco_tuning_tt.png)
+![Tuning curves at tt](doc/img/vco_tuning_tt.png)
 
 *The 16 bands' tuning curves at tt (vco bench, schematic).*
 
-Block figures, each with its deck and corner, are in the design pages: `docs/vco.md`,
-`docs/pump.md`, `docs/dividers.md`, `docs/bias.md`; the design review's findings and
-their status in `docs/review.md`, the second review's cases in `doc/design_review.rst`.
+Block figures, each with its deck and corner, are in the design pages: `doc/vco.md`,
+`doc/pump.md`, `doc/dividers.md`, `doc/bias.md`; the design review's findings and
+their status in `doc/review.md`, the second review's cases in `doc/design_review.rst`.
 
 ## Two commands
 
@@ -80,7 +80,7 @@ On a fresh machine (Debian, with ngspice, the IHP SG13G2 kit under `$PDK_ROOT` a
 venv from `requirements.txt`):
 
     make loop     # the main job: the closed loop on transistors at tt; prints settle_cycles,
-                  # power and the final error, and writes docs/img/lock_tt.png
+                  # power and the final error, and writes doc/img/lock_tt.png
     make test     # the tests: the measurement tests (pytest), then signoff on
                   # signoff/coquel.toml, whole
 
@@ -120,5 +120,5 @@ Kvco varies up to 34 % over mid-rail +-0.9 step at slow against the plan's +-20 
 | `benches/behav/` | behavioural loop decks, design aids only (never signed off) |
 | `coquel/` | measurement code (edges, frequency, settling, power, tuning curves), with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `docs/` | design pages of each block, the interface contract, the review table, design notes |
+| `doc/` | design pages of each block, the interface contract, the review table, design notes |
 | `doc/design_review.rst` | cases of the second review of the plan that held, and what the design does about each |

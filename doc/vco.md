@@ -275,7 +275,7 @@ cause and the fix.
 
 ## Design notes
 
-Design failures and their fixes are kept as notes (docs/notes, titles): "coil: coupled
+Design failures and their fixes are kept as notes (doc/notes, titles): "coil: coupled
 halves wired against each other", "vco_core: band 15 did not start at the slow corner",
 "vco_core: Kvco peaked with the varactor gates on vctrl", "vco_core: varactor length and
 the kit's RF (NQS) model", "vco_core: band 0 reached less than one step above mid-rail",
