@@ -1,32 +1,8 @@
 #!/usr/bin/env python3
-"""The closed loop on transistors (command bench `loop`), and the project's main job.
+"""Closed loop on transistors
 
-Runs benches/tb_loop.sp, the whole analog top on transistors, at one corner, in passes:
-
-1. preset code: with the PFD held in reset and the control voltage preset to mid-rail,
-   the tank's frequency for a band code; the code nearest 32 x fref at mid-rail is kept
-   (the code a band search would choose at this corner);
-2. preset voltage: the same at two control voltages about mid-rail, and the voltage that
-   gives 32 x fref by the secant through them;
-3. phase: at that voltage, still open loop, the feedback edges' times at the PFD, from
-   which the reference source's delay is set so that the divider's edge comes 100 ps
-   after the reference's;
-4. the closed loop: the PFD is released just before a reference edge and the loop runs
-   at least 60 reference cycles from there, trap, at most 1/50 of a VCO period a step.
-
-Prints, as "name = number": settle_cycles (the first cycle after which |t(fb) - t(ref)|
-at the PFD inputs stays within 20 ps to the end of the run; cycles run + 1 if never),
-power_mw (supply power of the whole analog deck over the last 20 cycles; the reference
-source is a separate source and excluded), err_final_ps and err_spread_ps (mean and
-peak-to-peak time error over the last 10 cycles), err_end_est_ps (where the error would
-end: a constant plus the filter's R C1 tail fitted to cycles 30 on, an extrapolation) with
-err_end_fit_rms_ps, err_first_ps, cycles_run, the preset
-(preset_code, vpre_v, f_preset_ghz) and the wall times (loop_wall_s for the closed-loop
-pass, bench_wall_s for all passes).
-
-Under signoff it reads SIGNOFF_HEADER and SIGNOFF_NETLIST (Context.from_env); with
---local CORNER it builds both from circuits/ for design work. --plot PNG writes the lock
-transient. Exits non-zero when a simulation or a measurement fails.
+    benches/loop.py                         # under signoff
+    benches/loop.py --local tt [--late -100e-12] [--plot doc/img/lock_tt.png]
 """
 import argparse
 import os
@@ -45,27 +21,81 @@ from coquel.spice import CELLS, Context, SpiceError  # noqa: E402
 DECK = os.path.join(ROOT, "benches", "tb_loop.sp")
 FREF = 245e6
 N = 32
-LATE = 100e-12       # the divider's edge this much after the reference's at the start
+LATE = 100e-12       # the divider's edge this much after the reference's at release
 TOL = 20e-12         # lock: |time error| within 20 ps
-CYCLES = 60          # reference cycles of closed loop, at least
-STEP = 2.5e-12       # at most 1/50 of the fastest VCO period (8.0 GHz -> 2.5 ps)
-LSB = 0.011          # planned band step, a share of frequency (architecture, Budgets)
-TAIL = 10e3 * 22e-12  # the loop filter's R C1 (lpf.sp: 10 kOhm, 4 x 5.5 pF): the error's slow tail
-TAIL_FROM = 30       # the tail fit starts at this cycle (0-based), past the fast settling
+HELD = 20            # cycles the error must stay within TOL after settling
+CYCLES = 42          # reference cycles of closed loop
+T_SETTLE = 60e-9     # free run before release: the swing and the varactor wells settle
+STEP = 2.5e-12       # 1/50 of the fastest VCO period (8.0 GHz)
+POWER_CYCLES = 20
+SAVED = ["time", "v(refs)", "v(xpll.refb)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.tankp)",
+         "v(xpll.tankn)", "i(vsup)", "v(pfd_rstb)"]
 
 
 def bits(code):
     return {f"b{k}v": (code >> k) & 1 for k in range(4)}
 
 
-def deck_text(ctx, params, tstop, signoff):
-    """tb_loop.sp for this context: the corner's header, the cells, then the parameters."""
+def release_control(vdd, late, tstop):
+    """Control block: free run, then place the reference edge `late` before an fb edge.
+
+    The run stops at T_SETTLE with the pfd in reset, reads the divider's period and last
+    edge and the reference buffer's delay, moves the reference source's phase so that a
+    buffered reference edge comes `late` before a coming fb edge, releases the pfd half a
+    nanosecond before it, and resumes. The phase move happens while the pfd is in reset.
+    """
+    period = 1 / FREF
+    half = vdd / 2
+    return f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+stop when time = {T_SETTLE:.6e}
+run
+
+* read the divider's last edge and period
+meas tran fb_last when v(xpll.fb)={half:.4f} rise=last
+let fb_to = fb_last - {period / 2:.6e}
+meas tran fb_prev when v(xpll.fb)={half:.4f} rise=last to=$&fb_to
+let t_fb = fb_last - fb_prev
+let k_next = floor(({T_SETTLE:.6e} + 1e-9 - fb_last) / t_fb) + 1
+let t_ref = fb_last + k_next * t_fb - {late:.6e}
+
+* read the reference buffer's delay
+meas tran rs_last when v(refs)={half:.4f} rise=last
+let rb_from = rs_last - {period / 2:.6e}
+meas tran rb_last when v(xpll.refb)={half:.4f} rise=last from=$&rb_from
+let d_buf = rb_last - rs_last
+if d_buf < 0
+  let d_buf = d_buf + {period:.6e}
+end
+
+* move the reference's phase and release the pfd before its next edge
+let td = t_ref - d_buf
+let m_back = floor((td - {T_SETTLE:.6e}) / {period:.6e}) + 1
+let td = td - m_back * {period:.6e}
+let trel = t_ref - 0.5e-9
+let trel2 = trel + 50e-12
+alter @vrefs[pulse] = [ 0 {vdd:.4f} $&td 30p 30p {period / 2 - 30e-12:.6e} {period:.6e} ]
+alter @vpfdr[pwl] = [ 0 0 $&trel 0 $&trel2 {vdd:.4f} ]
+echo "release_t = $&trel"
+echo "fb_period_open = $&t_fb"
+resume
+wrdata loop.txt {" ".join(SAVED[1:])}
+.endc
+"""
+
+
+def deck_text(ctx, params, late, tstop):
     with open(DECK) as f:
         text = f.read()
-    out = [f"* tb_loop (benches/loop.py) at corner {ctx.corner}"]
+    out = [f"* Coquel closed loop, corner {ctx.corner}"]
     cell_lines = {f".include ../circuits/{c}.sp" for c in CELLS}
     netlist_done = False
-    for line in text.splitlines()[1:]:
+    lines = text.splitlines()[1:]
+    control_at = lines.index(".control")
+    for line in lines[:control_at]:
         s = line.strip()
         if s == ".include corners/tt.sp":
             out.append(f".include {ctx.header}")
@@ -83,161 +113,111 @@ def deck_text(ctx, params, tstop, signoff):
             out.append(f".param {mp.group(1)}={params[mp.group(1)]}")
             continue
         if s.startswith(".tran "):
-            out.append(f".tran {STEP:g} {tstop:g} 0 {STEP:g}")
+            out.append(f".tran {STEP:g} {tstop:.6e} 0 {STEP:g}")
             continue
         out.append(line)
     if not netlist_done:
         raise SpiceError("tb_loop.sp includes no cells")
-    return "\n".join(out) + "\n"
+    return "\n".join(out) + release_control(ctx.vdd, late, tstop) + ".end\n"
 
 
-class Loop:
-    def __init__(self, ctx, signoff):
-        self.ctx, self.signoff = ctx, signoff
-        self.vdd = ctx.vdd
-        self.runs = 0
-
-    def sim(self, name, params, tstop):
-        p = dict(params)
-        text = deck_text(self.ctx, p, tstop, self.signoff)
-        d = self.ctx.run(name, text, timeout=1800, outputs=("loop.txt",))
-        self.runs += 1
-        return m.read_wrdata(os.path.join(d, "loop.txt"),
-                             ["time", "v(xpll.refb)", "v(xpll.fb)", "v(xpll.tankp)", "v(xpll.tankn)", "i(vsup)"])
-
-    def open_loop(self, name, code, vpre, tstop=8e-9, tdref=0.0):
-        """PFD held in reset all run: the oscillator runs free at the preset voltage."""
-        p = dict(bits(code), vpre=f"{vpre:.6f}", tdref=f"{tdref:.6e}", trel=f"{2 * tstop:.6e}")
-        return self.sim(name, p, tstop)
-
-    def tank_freq(self, d, t0=4e-9):
-        return m.differential_frequency(d["time"], d["v(xpll.tankp)"], d["v(xpll.tankn)"], t0, d["time"][-1])
-
-    def preset(self):
-        target = N * FREF
-        vmid = self.vdd / 2
-        seen = {}
-
-        def f_at(code):
-            if code not in seen:
-                seen[code] = self.tank_freq(self.open_loop(f"preset_code{code}", code, vmid))
-            return seen[code]
-
-        code = 7
-        for _ in range(4):
-            f = f_at(code)
-            jump = int(round((f / target - 1) / LSB))   # code up, frequency down
-            nxt = min(15, max(0, code + jump))
-            if nxt == code:
-                break
-            code = nxt
-        # the nearer of the code and its neighbour on the target's side
-        f = f_at(code)
-        other = code + 1 if f > target else code - 1
-        if 0 <= other <= 15 and abs(f_at(other) - target) < abs(f - target):
-            code = other
-        f0 = f_at(code)
-        dv = 0.08
-        f1 = self.tank_freq(self.open_loop("preset_v1", code, vmid + (dv if f0 < target else -dv)))
-        v1 = vmid + (dv if f0 < target else -dv)
-        if (f1 - f0) * (v1 - vmid) <= 0:
-            raise SpiceError(f"frequency does not rise with control voltage at code {code}: "
-                             f"{f0 / 1e9:.4f} GHz at {vmid:.3f} V, {f1 / 1e9:.4f} GHz at {v1:.3f} V")
-        vpre = vmid + (target - f0) * (v1 - vmid) / (f1 - f0)
-        lo, hi = 0.3, self.vdd - 0.3
-        if not lo <= vpre <= hi:
-            raise SpiceError(f"preset voltage {vpre:.3f} V for code {code} is outside the window")
-        return code, vpre, seen
-
-    def run(self, plot=None):
-        t_all = time.time()
-        code, vpre, seen = self.preset()
-        T = 1 / FREF
-        # phase pass: open loop at the preset, reference undelayed
-        d = self.open_loop("phase", code, vpre, tstop=10.5e-9)
-        f_pre = self.tank_freq(d)
-        t = d["time"]
-        half = self.vdd / 2
-        fb = m.crossings(t, d["v(xpll.fb)"], half, "rising")
-        rf = m.crossings(t, d["v(xpll.refb)"], half, "rising")
-        fb = fb[fb > 6e-9]
-        if fb.size < 1 or rf.size < 1:
-            raise m.MeasureError(f"phase pass: {fb.size} feedback and {rf.size} reference edges after 6 ns")
-        # shift the reference so that some reference edge at the pfd lies LATE before fb[0]
-        # (the reference path is the same in every pass, so its edges move by tdref)
-        tdref = (fb[0] - LATE - rf[0]) % T
-        t_ref0 = fb[0] - LATE
-        trel = t_ref0 - 0.5e-9      # the pfd wakes just before the first reference edge
-        tstop = t_ref0 + (CYCLES + 0.6) * T
-        p = dict(bits(code), vpre=f"{vpre:.6f}", tdref=f"{tdref:.6e}", trel=f"{trel:.6e}")
-        t0 = time.time()
-        d = self.sim("closed", p, tstop)
-        wall = time.time() - t0
-        t = d["time"]
-        rf = m.crossings(t, d["v(xpll.refb)"], half, "rising")
-        fb = m.crossings(t, d["v(xpll.fb)"], half, "rising")
-        rf = rf[rf > trel]
-        fb = fb[fb > trel - T / 2]
-        tr, err = m.time_errors(rf, fb)
-        if err.size < CYCLES:
-            raise m.MeasureError(f"only {err.size} reference cycles measured; need {CYCLES}")
-        settle = m.settle_cycles(err, TOL)
-        end_est, end_rms = m.tail_end(err * 1e12, TAIL * FREF, TAIL_FROM)
-        t_end = t[-1]
-        t_p0 = t_end - 20 * T
-        power = m.average_power(t, d["i(vsup)"], self.vdd, t_p0, t_end)
-        res = {
-            "settle_cycles": settle,
-            "power_mw": power * 1e3,
-            "err_first_ps": err[0] * 1e12,
-            "err_final_ps": float(np.mean(err[-10:])) * 1e12,
-            "err_spread_ps": float(np.ptp(err[-10:])) * 1e12,
-            "err_end_est_ps": end_est,
-            "err_end_fit_rms_ps": end_rms,
-            "cycles_run": err.size,
-            "preset_code": code,
-            "vpre_v": vpre,
-            "f_preset_ghz": f_pre / 1e9,
-            "f_code_mid_ghz": seen[code] / 1e9,
-            "loop_wall_s": wall,
-            "bench_wall_s": time.time() - t_all,
-            "sim_runs": self.runs,
-        }
-        if plot:
-            lock_plot(plot, d, tr, err, res, self.ctx.corner)
-        return res
+def logged(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise m.MeasureError(f"the loop deck printed {len(found)} {name} lines; need one")
+    return float(found[0])
 
 
-def lock_plot(path, d, tr, err, res, corner):
+def closed_loop(ctx, code, vpre, late):
+    """The transistor loop from a preset code and control voltage; its data and release."""
+    period = 1 / FREF
+    tstop = T_SETTLE + 1e-9 + period + (CYCLES + 0.6) * period
+    params = dict(bits(code), vpre=f"{vpre:.6f}")
+    t0 = time.time()
+    d = ctx.run("closed", deck_text(ctx, params, late, tstop), timeout=3600, outputs=("loop.txt",))
+    wall = time.time() - t0
+    with open(os.path.join(d, "ngspice.log")) as f:
+        log = f.read()
+    data = m.read_wrdata(os.path.join(d, "loop.txt"), SAVED)
+    return data, logged(log, "release_t"), wall
+
+
+def judge(data, release, vdd, vpre):
+    """Time errors after release and the figures of the run."""
+    period = 1 / FREF
+    t = data["time"]
+    half = vdd / 2
+    rise = m.crossings(t, data["v(pfd_rstb)"], half, "rising")
+    if rise.size != 1 or abs(rise[0] - release) > 0.2e-9:
+        raise m.MeasureError(f"the pfd's release is not where the deck put it ({release:.4g} s)")
+    refs = m.crossings(t, data["v(xpll.refb)"], half, "rising")
+    fbs = m.crossings(t, data["v(xpll.fb)"], half, "rising")
+    refs = refs[refs > release]
+    fbs = fbs[fbs > release - period / 2]
+    t_ref, err = m.time_errors(refs, fbs)
+    if err.size < CYCLES:
+        raise m.MeasureError(f"only {err.size} reference cycles measured; need {CYCLES}")
+    settle = m.settle_cycles(err, TOL)
+    if settle > err.size - HELD + 1:
+        settle = err.size + 1              # not seen to hold for HELD cycles
+    f_free = m.differential_frequency(t, data["v(xpll.tankp)"], data["v(xpll.tankn)"], release - 3e-9, release)
+    t_end = t[-1]
+    in_last = t > t_end - 10 * period
+    return {
+        "t_ref": t_ref, "err": err,
+        "settle_cycles": settle,
+        "power_mw": 1e3 * m.average_power(t, data["i(vsup)"], vdd, t_end - POWER_CYCLES * period, t_end),
+        "err_first_ps": err[0] * 1e12,
+        "err_final_ps": float(np.mean(err[-10:])) * 1e12,
+        "err_spread_ps": float(np.ptp(err[-10:])) * 1e12,
+        "freq_err_ppm": (f_free / (N * FREF) - 1) * 1e6,
+        "vctrl_shift_mv": (float(np.mean(data["v(xpll.vctrl)"][in_last])) - vpre) * 1e3,
+        "cycles_run": err.size,
+    }
+
+
+def lock_plot(path, data, res, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
-    a1.plot(d["time"] * 1e9, d["v(xpll.vctrl)"] * 1e3, lw=0.8)
+    a1.plot(data["time"] * 1e9, data["v(xpll.vctrl)"] * 1e3, lw=0.8)
     a1.set_ylabel("vctrl (mV)")
-    a1.set_title(f"Closed loop on transistors, corner {corner} (schematic, tb_loop)", fontsize=9)
-    a2.plot(tr * 1e9, err * 1e12, ".-", ms=3, lw=0.8)
+    a1.set_title(f"Closed loop on transistors, corner {corner} (schematic, loop bench)", fontsize=9)
+    a2.plot(res["t_ref"] * 1e9, res["err"] * 1e12, ".-", ms=3, lw=0.8, label="transistors")
+    if "model_err" in res:
+        a2.plot(res["t_ref"] * 1e9, res["model_err"] * 1e12, "-", lw=0.8, label="model")
+        a2.legend(fontsize=7)
     a2.axhspan(-20, 20, color="0.9")
     a2.set_ylabel("t(fb) - t(ref) (ps)")
     a2.set_xlabel("time (ns)")
-    a2.text(0.98, 0.9, f"settles in {res['settle_cycles']} cycles", ha="right", va="top",
-            transform=a2.transAxes, fontsize=8)
     fig.tight_layout()
     fig.savefig(path, dpi=80)
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--local", metavar="CORNER", help="design run outside signoff: tt, slow or fast")
+    ap.add_argument("--local", metavar="CORNER", help="design run outside signoff")
+    ap.add_argument("--late", type=float, default=LATE, help="fb after ref at release, s (default 100 ps)")
+    ap.add_argument("--code", type=int, help="preset band code (design runs)")
+    ap.add_argument("--vpre", type=float, help="preset control voltage (design runs)")
     ap.add_argument("--plot", metavar="PNG", help="write the lock transient")
     a = ap.parse_args()
+    t_all = time.time()
     try:
         ctx = Context.local(a.local) if a.local else Context.from_env()
-        res = Loop(ctx, signoff=not a.local).run(plot=a.plot)
+        code, vpre = a.code, a.vpre
+        data, release, wall = closed_loop(ctx, code, vpre, a.late)
+        res = judge(data, release, ctx.vdd, vpre)
     except (SpiceError, m.MeasureError) as e:
         print(f"loop: FAILED: {e}", file=sys.stderr)
         sys.exit(1)
+    if a.plot:
+        lock_plot(a.plot, data, res, ctx.corner)
+    res.update(preset_code=code, vpre_v=vpre, loop_wall_s=wall, bench_wall_s=time.time() - t_all)
     for k, v in res.items():
+        if isinstance(v, np.ndarray):
+            continue
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
 
 

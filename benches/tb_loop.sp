@@ -1,10 +1,4 @@
-* Coquel closed loop on transistors: preset band code and control voltage, divider late
-* The whole analog top (pll_analog) on sg13_lv transistors, rppd and cap_cmim. The
-* reference enters ref_buf from a 50-ohm source with 30 ps edges; the logic's outputs
-* (enables, band code, hold, resets) come from bench sources through 1 kOhm, standing
-* for the logic's drivers; out_buf drives 200 fF a side. benches/loop.py sets the
-* parameters below for each pass (preset search, phase alignment, the closed loop); run
-* alone, this deck is the closed loop at code 7, mid-rail, with the PFD released at 10 ns.
+* Coquel closed loop on transistors
 .include corners/tt.sp
 .include ../circuits/bias.sp
 .include ../circuits/vco_core.sp
@@ -31,14 +25,14 @@
 .param vpre=0.6
 .param tdref=0
 .param tdiv=0.5n
-.param trel=10n
+.param trel=1
 
-* supply (its current gives the deck's power) and the reference source
+* supply and reference (50 Ohm, 30 ps edges)
 vsup vdd 0 {vdd}
 vrefs refs 0 pulse(0 {vdd} {tdref} 30p 30p {0.5/fref-30p} {1/fref})
 rrefs refs ref 50
 
-* the logic's outputs, each through 1 kOhm
+* logic outputs, each through 1 kOhm
 vben enb_s 0 {vdd}
 rben enb_s en_bias 1k
 vven env_s 0 {vdd}
@@ -61,7 +55,7 @@ rpfdr pfdr_s pfd_rstb 1k
 xpll vdd 0 ref en_bias en_vco hold b0 b1 b2 b3 div_rstb pfd_rstb outp outn tap clk_logic
 + vlo vhi pll_analog
 
-* loads: 200 fF a side on the forwarded clock; a logic input on each logic-bound output
+* loads: 200 fF a side, a logic input on each logic-bound output
 cloadp outp 0 200f
 cloadn outn 0 200f
 ctap tap 0 5f
@@ -69,23 +63,18 @@ cclkl clk_logic 0 5f
 cvlo vlo 0 5f
 cvhi vhi 0 5f
 
+* preset control voltage; the pfd is held in reset until trel, so it holds
 .ic v(xpll.vctrl)={vpre}
-* the dividers' master latches start in one state (a noiseless transient has nothing to
-* tip an exactly symmetric latch; each settles from there within a cycle)
+* seed the dividers' master latches, as their own noise would
 .ic v(xpll.xd1.mp)={vdd} v(xpll.xd1.mn)={vdd-0.4} v(xpll.xd2.mp)={vdd} v(xpll.xd2.mn)={vdd-0.4}
-* and the tank starts from a small differential offset (held through the operating point,
-* it leaves a current in the coil that starts the oscillation at once, as noise would
-* over a few nanoseconds)
+* start the tank from a small differential offset, as noise would over a few ns
 .ic v(xpll.tankp)={vdd+0.03} v(xpll.tankn)={vdd-0.03}
 
 .options method=trap
-.save v(xpll.refb) v(xpll.fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vsup) v(outp) v(outn)
-.tran 2.5p 260n 0 2.5p
+.save v(refs) v(xpll.refb) v(xpll.fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vsup) v(pfd_rstb)
+.tran 2.5p 300n 0 2.5p
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 run
-wrdata loop.txt v(xpll.refb) v(xpll.fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vsup)
 .endc
 .end

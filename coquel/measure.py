@@ -110,31 +110,35 @@ def differential_frequency(t, vp, vn, t0=None, t1=None, min_cycles=3):
 
 
 def time_errors(ref_edges, fb_edges):
-    """Pair each reference rising edge with the nearest feedback rising edge.
+    """Time error t(fb) - t(ref) of each reference cycle, one feedback edge to each.
 
-    Returns (ref_times, errors) with error = t(fb) - t(ref) for each reference edge that
-    has a feedback edge within half a reference period on either side. A reference edge
-    with no such partner is a missed or extra fb edge and raises MeasureError, except at
-    the very end of the run, where the fb edge may lie past the data.
+    Each reference edge owns the window from half a period before it to half a period
+    after it, and exactly one feedback edge must fall in each window: a window with two
+    (a doubled rate, a glitch) or none (a missed edge) raises MeasureError. The last
+    window may be empty where the run ends before its feedback edge. Feedback edges
+    before the first window or after the last are not judged.
     """
     r = np.asarray(ref_edges, dtype=float)
     f = np.asarray(fb_edges, dtype=float)
-    if r.size < 3 or f.size < 2:
+    if r.ndim != 1 or f.ndim != 1 or r.size < 3 or f.size < 2:
         raise MeasureError(f"too few edges: {r.size} reference, {f.size} feedback")
-    period = np.median(np.diff(r))
-    if not period > 0:
-        raise MeasureError("reference edges are not increasing")
+    if not (np.all(np.isfinite(r)) and np.all(np.isfinite(f))):
+        raise MeasureError("NaN in the edge times")
+    if np.any(np.diff(r) <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("edge times are not increasing")
+    period = float(np.median(np.diff(r)))
     refs, errs = [], []
     for i, tr in enumerate(r):
-        j = np.searchsorted(f, tr)
-        cand = [k for k in (j - 1, j) if 0 <= k < f.size]
-        best = min(cand, key=lambda k: abs(f[k] - tr)) if cand else None
-        if best is None or abs(f[best] - tr) > period / 2:
-            if i == r.size - 1:
+        inside = f[(f >= tr - period / 2) & (f < tr + period / 2)]
+        if inside.size > 1:
+            raise MeasureError(f"reference edge {i} at {tr:.4g} s has {inside.size} feedback edges "
+                               "within half a period: an extra edge or a glitch")
+        if inside.size == 0:
+            if i == r.size - 1 and f[-1] < tr + period / 2:
                 break
             raise MeasureError(f"reference edge {i} at {tr:.4g} s has no feedback edge within half a period")
         refs.append(tr)
-        errs.append(f[best] - tr)
+        errs.append(inside[0] - tr)
     return np.array(refs), np.array(errs)
 
 

@@ -1,52 +1,92 @@
 #!/usr/bin/env python3
-"""Print each command bench's wall time at each corner from a signoff run's logs.
+"""Bench wall times of a sign-off run
 
-    scripts/bench_times.py build/signoff/coquel
-
-Each bench prints its own wall time as a figure (vco: vco_wall_s; vco_drift: drift_wall_s;
-loop: bench_wall_s for all its passes, loop_wall_s for the closed-loop pass). A bench or corner whose log is
-missing, or has no such line, is an error (exit 1), never a blank.
+    scripts/bench_times.py signoff/coquel.toml build/signoff/coquel
 """
 import glob
 import os
 import re
 import sys
+import tomllib
 
-WALL = {"vco": ["vco_wall_s"], "vco_drift": ["drift_wall_s"], "loop": ["bench_wall_s", "loop_wall_s"]}
-# the architecture's CI-time budgets, minutes a corner (the drift bench has none)
-BUDGET_MIN = {"vco": 4, "loop": 14}
+WALL = re.compile(r"^bench_wall_s\s*=\s*(\S+)\s*$", re.M)
 
 
-def main(run):
-    spec = os.path.join(run, "spec")
-    bad = 0
-    for bench, names in WALL.items():
-        logs = sorted(glob.glob(os.path.join(spec, bench, "*", "command.log")))
-        if not logs:
-            print(f"{bench}: no command logs under {spec}/{bench}")
-            bad = 1
+class TimesError(RuntimeError):
+    pass
+
+
+def expected_runs(config):
+    """(bench, corner) pairs that a whole run of this configuration makes."""
+    with open(config, "rb") as f:
+        cfg = tomllib.load(f)
+    corners = []
+    for inc in [cfg.get("include")] if isinstance(cfg.get("include"), str) else cfg.get("include", []):
+        with open(inc, "rb") as f:
+            corners += [c["name"] for c in tomllib.load(f).get("corner", [])]
+    corners += [c["name"] for c in cfg.get("corner", [])]
+    if not corners:
+        raise TimesError(f"{config}: no corners")
+    runs = []
+    for bench in cfg.get("bench", []):
+        if "command" not in bench:
             continue
+        if bench.get("no_corners"):
+            runs.append((bench["name"], None))
+        else:
+            runs += [(bench["name"], c) for c in corners]
+    if not runs:
+        raise TimesError(f"{config}: no command benches")
+    return runs
+
+
+def wall_minutes(log):
+    with open(log) as f:
+        found = WALL.findall(f.read())
+    if len(found) != 1:
+        raise TimesError(f"{log}: {len(found)} bench_wall_s lines; need one")
+    try:
+        return float(found[0]) / 60
+    except ValueError:
+        raise TimesError(f"{log}: unparsed bench_wall_s {found[0]!r}")
+
+
+def collect(config, run):
+    """Rows (place, bench, corner, minutes) of the spec runs and of every fault's reruns."""
+    rows = []
+    for bench, corner in expected_runs(config):
+        folder = os.path.join(run, "spec", bench)
+        logs = sorted(glob.glob(os.path.join(folder, "*", "command.log")))
+        if corner is not None:
+            logs = [p for p in logs if os.path.basename(os.path.dirname(p)) == corner]
+        if not logs:
+            raise TimesError(f"{bench} {corner or ''}: no command log under {folder}")
         for log in logs:
-            corner = os.path.basename(os.path.dirname(log))
-            txt = open(log).read()
-            vals = {}
-            for n in names:
-                m = re.search(rf"^{n}\s*=\s*([-+0-9.eE]+)\s*$", txt, re.M)
-                if m:
-                    vals[n] = float(m.group(1))
-            if len(vals) != len(names):
-                print(f"{bench} {corner}: no wall-time figure in {log}")
-                bad = 1
-                continue
-            total = vals[names[0]]
-            extra = "".join(f", {n} {vals[n] / 60:.1f} min" for n in names[1:])
-            budget = BUDGET_MIN.get(bench)
-            mark = "" if budget is None or total <= 60 * budget else f"  (over the {budget} min budget)"
-            print(f"{bench:9s} {corner:5s} {total / 60:5.1f} min{extra}{mark}")
-    return bad
+            rows.append(("spec", bench, os.path.basename(os.path.dirname(log)), wall_minutes(log)))
+    spec_logs = {os.path.realpath(p) for p in glob.glob(os.path.join(run, "spec", "*", "*", "command.log"))}
+    for log in sorted(glob.glob(os.path.join(run, "**", "command.log"), recursive=True)):
+        if os.path.realpath(log) in spec_logs:
+            continue
+        parts = os.path.relpath(log, run).split(os.sep)
+        rows.append(("/".join(parts[:-3]) or "other", parts[-3], parts[-2], wall_minutes(log)))
+    return rows
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        rows = collect(*argv)
+    except (TimesError, OSError, tomllib.TOMLDecodeError) as e:
+        print(f"bench_times: {e}")
+        return 1
+    for place, bench, corner, minutes in rows:
+        print(f"{place:14s} {bench:10s} {corner:8s} {minutes:6.1f} min")
+    print(f"sum of bench wall times: {sum(r[3] for r in rows):.1f} bench-minutes "
+          f"({len(rows)} runs, fault reruns included)")
+    return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__)
-    sys.exit(main(sys.argv[1]))
+    sys.exit(main(sys.argv[1:]))

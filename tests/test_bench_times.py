@@ -1,49 +1,84 @@
-"""scripts/bench_times.py: each bench's wall time per corner from a signoff run's logs."""
+"""Bench wall times from a sign-off run's logs"""
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
 import bench_times  # noqa: E402
 
-LOGS = {
-    ("vco", "tt"): "f_low_ghz = 7.1\nvco_wall_s = 180\n",
-    ("vco", "slow"): "vco_wall_s = 300\n",
-    ("vco_drift", "tt"): "margin_min_steps = 0.3\ndrift_wall_s = 500\n",
-    ("loop", "tt"): "settle_cycles = 10\nbench_wall_s = 600\nloop_wall_s = 480\n",
+LIMITS = """
+[[corner]]
+name = "tt"
+[[corner]]
+name = "slow"
+[[corner]]
+name = "fast"
+"""
+
+CONFIG = """
+include = "{limits}"
+[[bench]]
+name = "vco"
+command = "x"
+[[bench]]
+name = "logic"
+command = "y"
+no_corners = "RTL"
+"""
+
+
+def setup(tmp_path, logs):
+    limits = tmp_path / "l.limits.toml"
+    limits.write_text(LIMITS)
+    config = tmp_path / "c.toml"
+    config.write_text(CONFIG.format(limits=limits))
+    run = tmp_path / "run"
+    for rel, text in logs.items():
+        p = run / rel / "command.log"
+        p.parent.mkdir(parents=True)
+        p.write_text(text)
+    return [str(config), str(run)]
+
+
+GOOD = {
+    "spec/vco/tt": "f = 1\nbench_wall_s = 180\n",
+    "spec/vco/slow": "bench_wall_s = 240\n",
+    "spec/vco/fast": "bench_wall_s = 120\n",
+    "spec/logic/tt": "bench_wall_s = 60\n",
 }
 
 
-def write(tmp_path, logs):
-    for (bench, corner), text in logs.items():
-        d = tmp_path / "spec" / bench / corner
-        d.mkdir(parents=True)
-        (d / "command.log").write_text(text)
-    return str(tmp_path)
-
-
-def test_known_times_and_budget(tmp_path, capsys):
-    assert bench_times.main(write(tmp_path, LOGS)) == 0
+def test_known_sum(tmp_path, capsys):
+    assert bench_times.main(setup(tmp_path, GOOD)) == 0
     out = capsys.readouterr().out
-    assert "vco       tt      3.0 min" in out
-    assert "vco       slow    5.0 min  (over the 4 min budget)" in out     # 300 s > 4 min
-    assert "vco_drift tt      8.3 min" in out and "vco_drift tt      8.3 min  (" not in out
-    assert "loop      tt     10.0 min, loop_wall_s 8.0 min" in out
+    assert "vco        slow        4.0 min" in out
+    assert "sum of bench wall times: 10.0 bench-minutes (4 runs" in out
 
 
-def test_missing_figure_fails(tmp_path, capsys):
-    logs = dict(LOGS)
-    logs[("loop", "tt")] = "settle_cycles = 10\nbench_wall_s = 600\n"      # no loop_wall_s
-    assert bench_times.main(write(tmp_path, logs)) == 1
-    assert "no wall-time figure" in capsys.readouterr().out
+def test_fault_reruns_are_summed(tmp_path, capsys):
+    logs = dict(GOOD)
+    logs["faults/half_r/spec/vco/tt"] = "bench_wall_s = 300\n"
+    assert bench_times.main(setup(tmp_path, logs)) == 0
+    out = capsys.readouterr().out
+    assert "faults/half_r" in out
+    assert "sum of bench wall times: 15.0 bench-minutes (5 runs" in out
+
+
+def test_missing_corner_fails(tmp_path, capsys):
+    logs = {k: v for k, v in GOOD.items() if k != "spec/vco/fast"}
+    assert bench_times.main(setup(tmp_path, logs)) == 1
+    assert "vco fast: no command log" in capsys.readouterr().out
 
 
 def test_missing_bench_fails(tmp_path, capsys):
-    logs = {k: v for k, v in LOGS.items() if k[0] != "vco_drift"}
-    assert bench_times.main(write(tmp_path, logs)) == 1
-    assert "vco_drift: no command logs" in capsys.readouterr().out
+    logs = {k: v for k, v in GOOD.items() if "logic" not in k}
+    assert bench_times.main(setup(tmp_path, logs)) == 1
+    assert "logic" in capsys.readouterr().out
 
 
-def test_garbled_value_fails(tmp_path):
-    logs = dict(LOGS)
-    logs[("vco", "tt")] = "vco_wall_s = fast\n"
-    assert bench_times.main(write(tmp_path, logs)) == 1
+def test_missing_garbled_or_doubled_figure_fails(tmp_path):
+    for k, text in enumerate(("f = 1\n", "bench_wall_s = fast\n", "bench_wall_s = 1\nbench_wall_s = 2\n")):
+        logs = dict(GOOD)
+        logs["spec/vco/tt"] = text
+        case = tmp_path / f"case{k}"
+        case.mkdir()
+        assert bench_times.main(setup(case, logs)) == 1

@@ -60,6 +60,34 @@ def test_time_errors_sign_and_pairing():
         m.time_errors(ref, np.delete(fb, 4))
 
 
+def test_time_errors_doubled_rate_fails():
+    ref = np.arange(1, 11) * 4e-9
+    fb = np.sort(np.r_[ref + 100e-12, ref + 2.1e-9])   # fb at twice the reference rate
+    with pytest.raises(m.MeasureError, match="extra edge"):
+        m.time_errors(ref, fb)
+
+
+def test_time_errors_glitch_fails():
+    ref = np.arange(1, 11) * 4e-9
+    fb = np.sort(np.r_[ref + 100e-12, ref[5] + 0.9e-9])   # one extra rising edge mid-run
+    with pytest.raises(m.MeasureError, match="extra edge"):
+        m.time_errors(ref, fb)
+    fb_early = np.sort(np.r_[ref + 100e-12, ref[5] - 1.5e-9])   # a glitch before an edge
+    with pytest.raises(m.MeasureError):
+        m.time_errors(ref, fb_early)
+
+
+def test_time_errors_end_of_run():
+    ref = np.arange(1, 11) * 4e-9
+    fb = ref[:-1] + 100e-12                    # the run stops before the last fb edge
+    tr, e = m.time_errors(ref, fb)
+    assert tr.size == 9 and np.allclose(e, 100e-12)
+    with pytest.raises(m.MeasureError):
+        m.time_errors(ref, np.r_[fb, ref[-1] + 3e-9])   # fb runs on past the last window but skipped it
+    with pytest.raises(m.MeasureError):
+        m.time_errors(ref, [np.nan, 1e-9])
+
+
 def test_settle_cycles_known():
     e = np.array([100, 80, 50, 25, 19, -5, 3, 1, 0, 0]) * 1e-12
     assert m.settle_cycles(e, 20e-12) == 5
@@ -121,11 +149,17 @@ def test_read_wrdata(tmp_path):
         m.read_wrdata(str(k))
 
 
-def test_repeated_time_points_kept_once_and_backwards_fails():
-    t = np.array([0, 1, 2, 2, 3, 4, 5, 6, 7, 8, 9]) * 0.25e-9
-    v = np.sin(2 * np.pi * 1e9 * t)
-    v[3] = v[3]  # the repeated point carries the same time
-    assert m.frequency(t, v, 0.0, min_cycles=1) == pytest.approx(1e9, rel=1e-6)
+def test_repeated_time_points_keep_the_last_sample():
+    # ngspice repeats a time point where it cuts a step; the later sample is the right one
+    t = np.r_[np.arange(0, 6), 5, np.arange(6, 21)] * 0.2e-9     # 1.0 ns appears twice
+    v = np.sin(2 * np.pi * 0.8e9 * t)
+    clean = m.crossings(np.delete(t, 5), np.delete(v, 5), 0.0, "rising")
+    v[5] = +1.0                                # the rejected sample, of the wrong sign (true: -0.95)
+    assert np.allclose(m.crossings(t, v, 0.0, "rising"), clean, atol=1e-15)
+    assert m.frequency(t, v, 0.0, min_cycles=2) == pytest.approx(0.8e9, rel=5e-3)   # coarse samples: linear interpolation
+    # keeping the first of the two would add a rising crossing
+    first = np.delete(v, 6)
+    assert m.crossings(np.delete(t, 6), first, 0.0, "rising").size == clean.size + 1
     with pytest.raises(m.MeasureError):
         m.crossings(t[::-1], v, 0.0)
 
