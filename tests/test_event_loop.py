@@ -1,0 +1,186 @@
+"""Event-driven loop: phase step, relock and the figures"""
+import math
+
+import numpy as np
+import pytest
+
+from cases import linear_params as lin
+from cases import synthetic_params as syn
+from coquel import event_loop as ev
+from coquel import loop_model as lm
+from coquel.params import load
+
+R, C1, C2, N = 10e3, 22e-12, 0.75e-12, 32
+
+
+def linear_response(step, cycles, kvco, icp, fref):
+    """Discrete-time linear loop: each cycle's error dumps Icp e onto C2, then the filter
+    relaxes in closed form and the oscillator's extra phase moves the next fb edge."""
+    period, f0 = 1 / fref, N * fref
+    ct = C1 + C2
+    tau = R * C1 * C2 / ct
+    v1 = v2 = 0.0
+    e, out = step, []
+    for _ in range(cycles):
+        out.append(e)
+        v2 += icp * e / C2
+        vm, d0 = (C1 * v1 + C2 * v2) / ct, v2 - v1
+        extra = kvco * (vm * period + C1 / ct * d0 * tau * (1 - math.exp(-period / tau)))
+        e -= extra / f0
+        d = d0 * math.exp(-period / tau)
+        v2, v1 = vm + C1 / ct * d, vm - C2 / ct * d
+    return np.array(out)
+
+
+@pytest.fixture(scope="module")
+def linear():
+    return load(lin.params())
+
+
+@pytest.fixture(scope="module")
+def synthetic():
+    return load(syn.params())
+
+
+def test_small_step_follows_the_linear_response(linear):
+    fref = float(linear.f(7, 0.6)) / N
+    for step in (5e-12, -5e-12):
+        _, errors = ev.phase_step(linear, 7, step, v_lock=0.6, cycles=80)
+        want = linear_response(step, 80, lin.KVCO, lin.ICP, fref)
+        worst = np.max(np.abs(errors - want)) / abs(step)
+        print(f"step {step * 1e12:+.0f} ps: largest difference {worst * 100:.4f} % of the step")
+        assert worst < 0.002
+        # twice the pump current would be caught
+        doubled = linear_response(step, 80, lin.KVCO, 2 * lin.ICP, fref)
+        assert np.max(np.abs(errors - doubled)) / abs(step) > 0.1
+    # a step of either sign is the mirror of the other
+    up = ev.phase_step(linear, 7, 50e-12, v_lock=0.6)[1]
+    down = ev.phase_step(linear, 7, -50e-12, v_lock=0.6)[1]
+    assert np.max(np.abs(up + down)) < 0.2e-12
+
+
+def test_phase_step_signs_and_settling(synthetic):
+    for step in (100e-12, -100e-12):
+        times, errors = ev.phase_step(synthetic, 7, step, v_lock=0.6, cycles=60)
+        settle = ev.settle_cycles(synthetic, 7, step, v_lock=0.6, cycles=60)
+        print(f"step {step * 1e12:+.0f} ps: settles in {settle} cycles, error "
+              f"{errors[0] * 1e12:+.1f} -> {errors[-1] * 1e12:+.2f} ps")
+        assert errors[0] == pytest.approx(step, abs=2e-12)
+        assert np.sign(errors[3]) == np.sign(step) and abs(errors[3]) < abs(step)
+        assert 5 <= settle <= 20
+        assert np.allclose(np.diff(times), times[1] - times[0], rtol=1e-9)
+
+
+def test_frequency_error_moves_the_error_its_way(synthetic):
+    base = ev.phase_step(synthetic, 7, 0.0, v_lock=0.6, cycles=20)[1]
+    fast = ev.phase_step(synthetic, 7, 0.0, v_lock=0.6, freq_error=+1e-3, cycles=20)[1]
+    slow = ev.phase_step(synthetic, 7, 0.0, v_lock=0.6, freq_error=-1e-3, cycles=20)[1]
+    # a fast oscillator brings fb early: negative error first
+    assert np.max(np.abs(base)) < 0.5e-12
+    print("fast:", np.round(fast[:6] * 1e12, 2), "slow:", np.round(slow[:6] * 1e12, 2))
+    assert fast[3] < -5e-12 and slow[3] > 5e-12
+    assert np.allclose(fast, -slow, atol=0.1 * np.max(np.abs(fast)))
+
+
+def test_static_offset_is_the_measured_one():
+    # a mismatched pump with offset_s = 0 still settles at zero, and offset_s moves it
+    d = syn.params()
+    for entry in d["pump"]["codes"].values():
+        entry["i_up"] = [x * 1.04 for x in entry["i_up"]]
+    for offset in (0.0, 6e-12, -6e-12):
+        d["pfd"]["offset_s"] = offset
+        _, errors = ev.phase_step(d, 7, 30e-12, v_lock=0.6, cycles=500)
+        print(f"offset {offset * 1e12:+.0f} ps: error ends at {errors[-1] * 1e12:+.3f} ps")
+        assert errors[-1] == pytest.approx(offset, abs=0.3e-12)
+
+
+def test_phase_integral_against_closed_form(synthetic):
+    # hold relaxes vctrl to vmid: with a straight curve the phase is f0 t + K dv tau (1 - e^-t/tau)
+    linear = load(lin.params())
+    loop = ev.Loop(linear, 245e6, 7, 0.9)
+    loop.hold = loop.running = True
+    loop.set_div(True)
+    loop.run(2e-6)
+    f0 = float(linear.f(7, linear.vmid))
+    tau, dv = linear.hold_tau, 0.9 - linear.vmid
+
+    def cycles(t):
+        return f0 * t + lin.KVCO * dv * tau * (1 - math.exp(-t / tau))
+
+    taps = np.array(loop.taps)
+    want = [16 + 128 * j for j in range(taps.size)]
+    worst = max(abs(cycles(t) - w) for t, w in zip(taps, want)) / f0
+    print(f"{taps.size} tap edges in hold, worst timing error {worst * 1e15:.3f} fs")
+    assert taps.size > 100 and worst < 10e-15
+
+
+def test_stale_up_drives_the_filter_in_closed_form():
+    # pfd running but the divider in reset: up stays on and a 1 uA pump charges the filter
+    icp = 1e-6
+    loop = ev.Loop(lin.params(icp=icp), 245e6, 7, 0.3)
+    loop.pump_on = True
+    loop.set_pfd(True)
+    loop.run(20e-9)
+    start = loop.t
+    v1, v2 = loop.v1, loop.v2
+    loop.run(start + 15e-9)
+    ct, h = C1 + C2, 15e-9
+    tau = R * C1 * C2 / ct
+    d_inf = icp * R * C1 / ct
+    d = d_inf + (v2 - v1 - d_inf) * math.exp(-h / tau)
+    vm = (C1 * v1 + C2 * v2) / ct + icp * h / ct
+    assert loop.up and not loop.dn
+    assert loop.v2 - v2 > 1e-3
+    assert loop.v2 == pytest.approx(vm + C1 / ct * d, abs=1e-12)
+    assert loop.v1 == pytest.approx(vm - C2 / ct * d, abs=1e-12)
+
+
+def test_phase_step_bad_input_fails(synthetic):
+    with pytest.raises(lm.ModelError):
+        ev.phase_step(synthetic, 7, 100e-12)                          # neither fref nor v
+    with pytest.raises(lm.ModelError):
+        ev.phase_step(synthetic, 7, 100e-12, fref_hz=245e6, v_lock=0.6)
+    with pytest.raises(lm.ModelError):
+        ev.phase_step(synthetic, 7, 3e-9, v_lock=0.6)                 # past half a period
+    with pytest.raises(lm.ModelError):
+        ev.phase_step(synthetic, 0, 100e-12, fref_hz=230e6)           # band 0 cannot make it
+
+
+def test_relock_from_standby(synthetic):
+    for v in (0.45, 0.75):
+        t, fb, errors = ev.relock(synthetic, 7, v_lock=v, trace=True)
+        print(f"band 7, lock voltage {v} V: relock {t * 1e6:.3f} us")
+        assert 0.3e-6 < t < 1.5e-6
+        # no fb edge is judged before the dividers restart, and the end holds
+        assert fb[0] > synthetic.vco_start
+        assert np.all(np.abs(errors[fb >= t]) <= 20e-12)
+        assert np.abs(errors[fb < t][-1]) > 20e-12
+
+
+def test_relock_that_never_settles_is_infinite():
+    # a 40 ps static offset keeps the error outside 20 ps for good
+    d = syn.params()
+    d["pfd"]["offset_s"] = 40e-12
+    assert ev.relock(d, 7, v_lock=0.6) == math.inf
+
+
+def test_relock_worst_in_both_orders(monkeypatch, synthetic):
+    region = {7: {"v_lo": 0.45, "v_hi": 0.75}, 8: {"v_lo": 0.44, "v_hi": 0.74}}
+    for slow in ((7, 0.75), (8, 0.44)):
+        def relock(p, band, v_lock, slow=slow):
+            return 1.2e-6 if (band, v_lock) == slow else 0.7e-6
+
+        monkeypatch.setattr(ev, "relock", relock)
+        fig = ev.relock_figures(synthetic, region)
+        assert fig["relock_us"] == pytest.approx(1.2) and fig["relock_at"][0::2] == slow
+
+
+def test_model_figures(synthetic):
+    fig = ev.model_figures(synthetic)
+    print("synthetic case:", {k: round(v, 4) for k, v in fig["figures"].items()}, fig["worst"])
+    assert set(fig["figures"]) == {"bw_min_mhz", "bw_max_mhz", "peaking_max_db", "jitter_ps",
+                                   "vco_pn_1mhz_dbc", "relock_us"}
+    assert all(math.isfinite(x) for x in fig["figures"].values())
+    assert fig["figures"]["relock_us"] == pytest.approx(
+        max(r["relock_s"] for r in fig["relock_rows"]) * 1e6)
+    assert len(fig["relock_rows"]) == 2 * len(fig["region"])
