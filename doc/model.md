@@ -1,0 +1,256 @@
+# Phase-domain model
+
+The model computes the loop's figures that no transistor run can give in CI time: bandwidth
+and peaking in every band, the jitter estimate, the relock time, and the plant that the
+calibration logic's testbench closes its loops around. It is plain Python on NumPy and
+SciPy under `coquel/`, and it works on one corner at a time from a parameter dictionary
+that the block benches fit at that corner.
+
+| module | contents |
+|---|---|
+| `coquel/params.py` | loading and checking the parameters, tuning curves, Kvco and pump currents |
+| `coquel/loop_model.py` | the s-domain loop, the band search, the lock region, bandwidth and peaking per band |
+| `coquel/phase_noise.py` | output phase noise by source, integrated jitter, the phase-noise plot |
+| `coquel/event_loop.py` | the event-driven loop, the phase step, relock, and `model_figures` |
+| `coquel/plant.py` | `Plant`, the analog PLL as the logic sees it |
+
+`model_figures(params)` in `coquel/event_loop.py` returns every figure of the
+specification's limits that comes from the model alone (bw_min_mhz, bw_max_mhz,
+peaking_max_db, jitter_ps, vco_pn_1mhz_dbc, relock_us), the point where each worst case
+sits, the lock region and the per-band table. From a shell:
+
+    .venv/bin/python -m coquel.event_loop PARAMS.json --plot pn.png
+
+prints the figures as `name = value`, the per-band table in Markdown and, with `--plot`,
+draws the phase noise by source at the worst band. The lock time and the monitor's figures
+(lock_us, monitor_detect_us, monitor_false_flags) come from the logic's testbench on the
+plant, not from this module.
+
+## Parameters
+
+The parameters are a JSON-able dictionary in SI units, made at one corner by the block
+benches. `load()` takes a dictionary, a JSON file or an already loaded `Params`. Every key
+is checked: a missing key, a list of the wrong length, a control-voltage list that does not
+increase, a NaN, a wrong sign or a band table that does not fall with the code raises
+`ParamError`. Nothing is ever defaulted.
+
+| key | contents |
+|---|---|
+| schema, source | 1, and what made the set (bench, run, corner, schematic or extracted) |
+| corner, vdd, temp | the corner's name, supply (V) and temperature (C) |
+| n_div, tap_div | 32 (fb = fvco / 32) and 128 (tap = fvco / 128) |
+| vmid, window.vlo, window.vhi | hold voltage and the vwin thresholds (V) |
+| bands | 16 entries {code, v, f_hz}: each band's settled tuning curve |
+| pump | {v, codes: {"0".."15": {i_up, i_dn}}}: up and dn currents against vctrl, per code |
+| pfd | reset_delay_s, offset_s (t(fb) - t(ref) at zero net charge) |
+| lpf | r_ohm, c1_f, c2_f (C2 from vctrl to vss, R in series with C1) |
+| timing | bias_settle_s, vco_start_s, hold_tau_s |
+| noise | ref_floor_dbc_hz, pump_a2_hz, vco_pn_dbc_hz, div_rad2_hz, refbuf_rad2_hz |
+
+The tuning curves are interpolated by a monotone cubic (PCHIP), so Kvco = dF/dv is
+continuous and the bandwidth moves smoothly with vctrl. The pump currents are interpolated
+linearly. Outside its table a curve is held flat, because the model never extrapolates a
+measured curve. C2 must be positive, since the event loop's filter update divides by it.
+
+## Loop gain, bandwidth and peaking
+
+The open-loop gain is
+
+    G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N exp(-s Td)
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+
+with Icp the mean of up and dn at the operating point, Kvco the slope of that band's
+tuning curve there, and Td half a reference period (the pfd samples once a cycle). The
+closed loop is H = N G / (1 + G). The bandwidth is the first frequency at which |H/N|
+falls 3 dB below its low-frequency value, and the peaking is the largest |H/N| in dB. Each
+point also carries its phase margin. A point with no phase margin is unstable, and its
+peaking is reported as infinite.
+
+Each band is evaluated at vmid (every band, whether a search can choose it or not) and at
+both ends of its lock region. At every point the reference is the one that the band locks
+there (fref = f / 32), so Td follows the band.
+
+### Lock region
+
+The lock region emulates the logic's band search for targets of 32 fref over 240-250 MHz
+(2001 references). With the control held at vmid, each trial counts the tap over 256 logic
+cycles (ref/4) and keeps its bit when the count is above 256, from the MSB down, so the
+search ends on the slowest band that still counts high. The final band and code + 1 have
+then both been counted, and the one nearer 256 is kept. Code 0 gets a window of its own,
+and code 15 has no code + 1.
+
+A window of a real count x reads either floor(x) or ceil(x), depending on the tap's phase
+at the window's start. The emulation follows every combination of the two readings over
+the windows of a search and both rules for a tie (keep the faster band, or code + 1), and
+counts every band that any of them can keep. The region of a band then runs from the
+control voltage that makes its lowest such target to the one that makes its highest. A
+target that its band cannot make inside its tuning table is an error, and each point
+records whether its voltage lies inside the vwin window.
+
+## Phase noise and jitter
+
+Every source is carried to the output phase by its own transfer, as a one-sided density
+S_phi in rad^2/Hz:
+
+| source | input | transfer to the output |
+|---|---|---|
+| reference | 2 x 10^(ref_floor_dbc_hz / 10) | \|H\|^2 |
+| reference buffer | refbuf_rad2_hz | \|H\|^2 |
+| divider | div_rad2_hz | \|H\|^2 |
+| pump | pump_a2_hz | \|Z (2 pi Kvco / s) / (1 + G)\|^2 |
+| filter resistor | 4 k T R, T the corner's temperature in kelvin | \|Z / (R + 1 / s C1)\|^2 \|(2 pi Kvco / s) / (1 + G)\|^2 |
+| oscillator | 2 x 10^(L_vco / 10) | \|1 / (1 + G)\|^2 |
+
+The SSB density is L = S_phi / 2. The jitter is integrated from 10 kHz to 100 MHz,
+sigma_phi^2 = 2 integral L df and jitter = sigma_phi / (2 pi f_out), on a log grid of
+2001 points. A noise table must cover that range, or the figure is an error. jitter_ps is
+the worst over the same points as the bandwidth, and the result names that band and
+voltage. vco_pn_1mhz_dbc is the oscillator's table read at 1 MHz. Every noise figure is an
+estimate from device noise (the .noise and ISF runs behind the tables), never from a noisy
+transient, and the plot says so in its title.
+
+`plot(params, path, band, v)` draws the six sources and their sum to a PNG (Agg), with
+the parameters' source printed beneath it.
+
+## Event-driven loop
+
+`Loop` advances the analog loop from event to event: reference edges, fb edges and pfd
+resets. Between two events the pump's current is constant, so the filter's state is
+updated exactly. With Ct = C1 + C2 and tau = R C1 C2 / Ct, the mean voltage
+(C1 v1 + C2 v2) / Ct rises by I t / Ct and the difference v2 - v1 relaxes to I R C1 / Ct
+with tau, so that
+
+    vctrl(t) = a + b t + c exp(-t / tau)
+
+over each interval. While hold is high both capacitors relax to vmid with hold_tau_s
+instead.
+
+The oscillator's phase integrates f(band, vctrl(t)) over each interval by three-point
+Gauss-Legendre quadrature, on pieces short enough that vctrl moves at most 20 mV across
+one. An fb edge is where the phase reaches its next multiple of n_div, found by Newton's
+method to 1e-9 cycles. On the synthetic parameters the relock time moves by 0.12 ps and a
+phase step's errors by less than 0.1 fs when that 20 mV is cut to 1 mV (model).
+
+The pfd is tri-state on rising edges. Ref sets up, fb sets dn, and both are cleared
+reset_delay_s after the later one. The pump's current for each pfd state is taken at
+vctrl when the state changes and held until the next change. The measured offset_s already
+contains the effect of the pump's up/dn mismatch, so the pfd sees ref shifted by offset_s
+less the offset that the model's own currents would give (reset_delay_s (dn - up) /
+min(up, dn)). The loop then settles at offset_s exactly, whatever the mismatch.
+
+The time error of each cycle is t(fb) - t(ref) of the nearest reference edge, the same
+pairing as the transistor loop bench's measurement.
+
+### Noise in the time domain
+
+With `noise=True` three seeded streams add white equivalents of the noise tables, one
+draw each reference cycle:
+
+| source | how |
+|---|---|
+| reference edge | jitter from the reference floor, the buffer and the divider, each folded into the pfd's Nyquist band (the floor gives sigma_phi^2 = L fref) |
+| pump | a constant current for one cycle, from pump_a2_hz at 1 MHz plus the filter resistor's 4 k T / R, which is its Norton current above the filter's zero |
+| oscillator | a random walk of phase with variance L(1 MHz) (1 MHz)^2 T cycles^2 a cycle, the 1/f^2 part of its table |
+
+The flicker parts of the tables are left out, because they lie far inside the loop's
+bandwidth. On the synthetic parameters (band 7 at vmid, 200 us) the fb edges jitter by
+0.145 ps rms against the ideal grid, where the estimate integrated to the pfd's Nyquist
+frequency gives 0.152 ps (model, synthetic test parameters).
+
+### Phase step
+
+`phase_step(params, band, error_s, fref_hz=... or v_lock=..., freq_error=0.0, cycles=60)`
+starts the loop with its filter settled at the voltage that makes 32 fref (1 + freq_error),
+releases the pfd half a period before the first reference edge, places the first fb edge
+at error_s, and returns each cycle's time error. You give either the reference or the lock
+voltage. To compare with a transistor run, start it from that run's measured initial phase
+and frequency error. `settle_cycles` counts the cycles until the error stays within 20 ps,
+as the loop bench does.
+
+### Relock from standby
+
+`relock(params, band, v_lock=...)` follows the architecture's wake sequence. At wake (a
+logic edge) the bias is on, the band is the kept code, vctrl is held at vmid and the pfd
+and dividers are in reset. The oscillator runs vco_start_s later, div_rstb is released on
+the next logic edge, and the first fb edge comes n_div / 2 oscillator cycles after that and
+raises the tap. hold and pfd_rstb are released on the third logic edge after the tap's
+edge (two synchroniser flops and a registered output), and the pfd waits for its next
+edges, so no stale up reaches the pump. The relock time runs from wake to the first fb edge
+after which the error stays within 20 ps. The error must then hold for 1 us before the run
+stops, and a run that has not settled after 10 us gives infinity. relock_us is the worst
+over every band that the search can choose, at both ends of its lock region.
+
+## Plant
+
+`Plant` is the analog PLL as the logic sees it, on the event loop.
+
+    plant = Plant(params, fref_hz, seed=1, noise=False)
+    plant.set_pins(t, en_bias=..., en_vco=..., hold=..., band=..., div_rstb=..., pfd_rstb=...)
+    edges = plant.tap_edges(t_until)
+    plant.force_frequency_error(t, frac)
+
+| output | meaning |
+|---|---|
+| `tap_edges(t_until)` | rising tap edges since the last call, up to t_until |
+| `vlo`, `vhi` | vctrl below window.vlo, above window.vhi |
+| `vctrl`, `f_vco` | now (f_vco is 0 while the oscillator is stopped) |
+| `phase_error_s` | t(fb) - t(ref) of the last cycle that the pfd ran, None while it is in reset |
+
+Time is in seconds and never goes back between calls. Reference edges are at k / fref.
+A pin change at time t acts after every event at t, because the logic's outputs follow
+its clock edge.
+
+| pin | behaviour |
+|---|---|
+| en_bias | the bias is ready bias_settle_s after it rises, and the pump and the oscillator need it |
+| en_vco | with the bias ready, the oscillator runs vco_start_s later, and low stops it |
+| hold | while high the pump is off and both capacitors relax to vmid with hold_tau_s |
+| band | the frequency changes at once |
+| div_rstb | while low there is no fb and no tap. After release the first fb edge comes n_div / 2 cycles later, and the tap rises on every fourth fb edge from the first |
+| pfd_rstb | while low up and dn are low. After release each side waits for its next edge |
+
+vctrl is clipped to 0 to vdd. `force_frequency_error(t, frac)` opens the loop from t
+(the pump is disconnected) and runs the oscillator at 32 fref (1 + frac). None closes the
+loop again from the filter's present state. While the pfd is in reset and the noise is off,
+the plant solves only the tap's edges over long pieces, so the search costs little.
+
+Run times on this machine, synthetic parameters, one core: the band search and lock to
+21 us in 0.1 s, and a further 200 us locked with noise in 2.1 s.
+
+## Checks
+
+`tests/test_params.py`, `tests/test_loop_model.py`, `tests/test_phase_noise.py`,
+`tests/test_event_loop.py` and `tests/test_plant.py` run in about 10 s on the synthetic
+parameters of `tests/cases/synthetic_params.py` and the straight-curve set of
+`tests/cases/linear_params.py`. They hold the model to known answers:
+
+| check | known answer |
+|---|---|
+| type-II loop, C2 = 0, no delay | bandwidth and peaking of the second-order loop (natural frequency and damping), to 1e-6 |
+| C2 and the delay | each lowers the phase margin and raises peaking and bandwidth |
+| flat and 1/f^2 densities | jitter from the closed-form integral, to 1e-5 |
+| small phase step, constant Kvco and Icp | the discrete-time linear loop, within 0.01 % of the step (twice the pump current would differ by over 10 %) |
+| filter with a stuck up | closed-form C1 and C2 voltages |
+| oscillator phase in hold | closed-form phase of an exponential control, within 0.001 fs |
+| static offset | settles at offset_s with a 4 % up/dn mismatch |
+| band search | nearer band kept, code 0's own window, code 15 with no code + 1 |
+| plant | tap at fvco / 128 in hold, no tap with div_rstb low, lock after a search, vlo and vhi on a railed loop |
+
+Every function that picks a worst (bandwidth, peaking, jitter, relock) is tested with the
+worst case in a low band and in a high band. A missing or garbled parameter, a noise table
+that does not cover the jitter band, and a band that cannot make its target each raise.
+
+On the synthetic parameters (test inputs near the typical schematic's figures, from no
+fit, so none of this is a design figure) `model_figures` gives bw_min_mhz 9.25,
+bw_max_mhz 15.57, peaking_max_db 0.89, jitter_ps 0.169, vco_pn_1mhz_dbc -111.6 and
+relock_us 1.05 (model). The design's figures come from the fitted parameters of each
+corner and are recorded in the datasheet with their run.
+
+## What the model leaves out
+
+The pfd's dead zone and its charge injection are in the model only through offset_s and
+reset_delay_s. The oscillator's amplitude settling after a band change, supply pushing and
+any spur are not modelled. vctrl is clipped at the rails rather than limited by the pump's
+compliance, beyond what the pump tables show. The time-domain noise is white (see above),
+and the relock follows the architecture's wake sequence, so the logic's own timing is
+judged by its testbench on the plant.
