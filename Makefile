@@ -7,7 +7,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: setup loop test pytest signoff vco vco-drift tb clean
+.PHONY: setup loop test pytest signoff vco vco-drift tb logic clean
 
 setup: .venv/.done
 
@@ -34,6 +34,10 @@ signoff: setup
 	  signoff run $$c || rc=1; done; exit $$rc
 
 test: pytest signoff
+
+# the logic bench: pll_ctrl closed around the plant in cocotb, and its Icarus reset test
+logic: setup
+	$(PY) benches/logic.py --local
 
 # one block deck at one corner while designing: make tb DECK=tb_cp CORNER=slow
 tb: setup

@@ -1,0 +1,242 @@
+"""The RTL's pins closed around the plant, one logic clock cycle at a time."""
+import importlib
+import importlib.util
+import os
+import sys
+
+from cocotb.triggers import ReadOnly, Timer
+from cocotb.utils import get_sim_time
+
+import logic_measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+PINS = ("en_bias", "en_vco", "hold", "band", "div_rstb", "pfd_rstb")
+FLAGS = ("lock", "lol", "cal_fail")
+CLOCK_TO_OUT = 0.4e-9   # the logic's outputs reach the analog this long after a clk edge
+RESET_CYCLES = 4
+
+CONTROL, BAND, STATUS, COUNT = 0, 1, 2, 3
+STATE_CODES = {"reset": 0, "bias": 1, "search": 2, "choose": 3, "handover": 4, "check": 5,
+               "locked": 6, "standby": 7, "cal_fail": 8}
+
+
+def plant_class():
+    """Plant from the file named in LOGIC_PLANT, else coquel.plant."""
+    path = os.environ.get("LOGIC_PLANT")
+    if path:
+        spec = importlib.util.spec_from_file_location("logic_plant", path)
+        if spec is None or not os.path.exists(path):
+            raise FileNotFoundError(f"LOGIC_PLANT names no file: {path}")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module.Plant
+    if ROOT not in sys.path:
+        sys.path.insert(0, ROOT)
+    return importlib.import_module("coquel.plant").Plant
+
+
+def fs(t):
+    return int(round(t * 1e15))
+
+
+class Loop:
+    """One run from reset: the DUT, a fresh plant and the event log of the run."""
+
+    def __init__(self, dut, params, fref, seed=1, noise=False):
+        self.dut = dut
+        self.params = params
+        self.fref = float(fref)
+        self.plant = plant_class()(params, self.fref, seed=seed, noise=noise)
+        self.period = 4.0 / self.fref
+        self.k = 0
+        self.origin = 0
+        self.pending = []
+        self.pins = {}
+        self.flags = {name: 0 for name in FLAGS}
+        self.log = []
+        self.problems = {}
+        self.standby = 0
+        self.bus = []
+        self.reads = []
+        self.reading = False
+        self.t_release = 2.0 / self.fref
+        self.released = False
+        self.railed_cycles = 0
+        self.tap_count = 0
+
+    # time
+    def clk_fs(self, k):
+        return self.origin + fs(k * self.period)
+
+    @property
+    def t(self):
+        """Plant time of the last clk rising edge."""
+        return (self.k - 1) * self.period
+
+    def since_release_us(self, t):
+        return (t - self.t_release) * 1e6
+
+    def problem(self, name, detail):
+        self.problems.setdefault(name, detail)
+
+    # bring-up
+    async def start(self):
+        dut = self.dut
+        await Timer(1, "ns")
+        dut.rst_n.value = 0
+        dut.clk.value = 0
+        dut.tap.value = 0
+        dut.vlo.value = 0
+        dut.vhi.value = 0
+        dut.standby.value = 0
+        dut.we.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        half = fs(self.period / 2)
+        for _ in range(RESET_CYCLES):
+            await Timer(half, "fs")
+            dut.clk.value = 1
+            await Timer(half, "fs")
+            dut.clk.value = 0
+        self.origin = get_sim_time("fs") + half
+        await Timer(half, "fs")
+        dut.clk.value = 1
+        self.k = 1
+        await ReadOnly()
+        self._sense(first=True)
+        self._plan()
+        return self
+
+    # one cycle
+    def _read(self, name):
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            if self.released:
+                self.problem("unknown_output", f"{name} = {value} at {self.t * 1e6:.3f} us")
+            return 0
+        return int(value)
+
+    def _sense(self, first=False):
+        t = self.t
+        pins = {name: self._read(name) for name in PINS}
+        changed = {n: v for n, v in pins.items() if first or v != self.pins.get(n)}
+        if changed:
+            self.plant.set_pins(t + CLOCK_TO_OUT, **changed)
+            for n, v in changed.items():
+                self.log.append((t, n, v))
+        self.pins = pins
+        for name in FLAGS:
+            v = self._read(name)
+            if v != self.flags[name]:
+                self.log.append((t, name, v))
+            self.flags[name] = v
+        self._invariants()
+
+    def _invariants(self):
+        p, f = self.pins, self.flags
+        t = self.t
+        if p["pfd_rstb"] and (p["hold"] or not p["div_rstb"] or not p["en_vco"]):
+            self.problem("pfd_released_early", f"pfd_rstb high with hold/div_rstb/en_vco at {t * 1e6:.3f} us")
+        if p["en_vco"] and not p["en_bias"]:
+            self.problem("vco_without_bias", f"en_vco high with en_bias low at {t * 1e6:.3f} us")
+        if f["lock"] and f["cal_fail"]:
+            self.problem("lock_and_cal_fail", f"both at {t * 1e6:.3f} us")
+        if f["lock"] and (p["hold"] or not p["pfd_rstb"]):
+            self.problem("lock_open_loop", f"lock with the loop open at {t * 1e6:.3f} us")
+        railed = self.plant.vlo or self.plant.vhi
+        self.railed_cycles = self.railed_cycles + 1 if railed else 0
+        if f["lock"] and self.railed_cycles > 256 + 8:
+            self.problem("railed_locked", f"lock with vctrl {self.plant.vctrl:.3f} V at {t * 1e6:.3f} us")
+
+    def _plan(self):
+        """Ask the plant for the tap edges up to the next edge's outputs, schedule them."""
+        t_next = self.k * self.period
+        for t in self.plant.tap_edges(t_next + CLOCK_TO_OUT):
+            self.pending.append((self.origin + fs(t), 1))
+            self.pending.append((self.origin + fs(t + 1.6 / self.fref), 0))
+        self.vlo_now = int(bool(self.plant.vlo))
+        self.vhi_now = int(bool(self.plant.vhi))
+
+    async def cycle(self):
+        dut = self.dut
+        fall = self.clk_fs(self.k - 1) + fs(self.period / 2)
+        rise = self.clk_fs(self.k)
+        self.pending.sort()
+        events = [e for e in self.pending if e[0] <= rise]
+        self.pending = [e for e in self.pending if e[0] > rise]
+        events.append((fall, None))
+        events.sort(key=lambda e: (e[0], e[1] is None))
+        now = get_sim_time("fs")
+        for at, level in events:
+            if at > now:
+                await Timer(at - now, "fs")
+                now = at
+            if level is None:
+                dut.clk.value = 0
+                self._mid_cycle()
+            else:
+                dut.tap.value = level
+                self.tap_count += level
+        if rise > now:
+            await Timer(rise - now, "fs")
+        dut.clk.value = 1
+        self.k += 1
+        await ReadOnly()
+        self._sense()
+        if self.reading:
+            self.reads.append(self._read("rdata"))
+            self.reading = False
+        self._plan()
+
+    def _mid_cycle(self):
+        dut = self.dut
+        dut.vlo.value = self.vlo_now
+        dut.vhi.value = self.vhi_now
+        dut.standby.value = self.standby
+        if not self.released and self.t + self.period / 2 >= self.t_release - 1e-15:
+            dut.rst_n.value = 1
+            self.released = True
+        if self.bus:
+            op, addr, data = self.bus.pop(0)
+            dut.addr.value = addr
+            dut.we.value = 1 if op == "w" else 0
+            dut.wdata.value = data if op == "w" else 0
+            self.reading = op == "r"
+        else:
+            dut.we.value = 0
+
+    # running
+    async def run(self, seconds=None, until=None):
+        """Run whole cycles for at most `seconds` of plant time; stop early when until() holds."""
+        cycles = int(round(seconds / self.period)) if seconds is not None else 0
+        for _ in range(cycles):
+            if until is not None and until():
+                return True
+            await self.cycle()
+        return until() if until is not None else True
+
+    async def write(self, addr, data):
+        self.bus.append(("w", addr, data))
+        await self.cycle()
+        await self.cycle()
+
+    async def read(self, addr):
+        self.bus.append(("r", addr, 0))
+        await self.cycle()
+        await self.cycle()
+        return self.reads.pop(0)
+
+    def force(self, frac):
+        """Open the loop at a frequency error from the plant's present time on (None restores)."""
+        t = self.k * self.period + CLOCK_TO_OUT
+        self.plant.force_frequency_error(t, frac)
+        self.log.append((t, "force", frac))
+        return t
+
+    # the event log
+    def first(self, name, value, after=-1.0):
+        return logic_measure.first(self.log, name, value, after)
+
+    def count(self, name, value, after=-1.0):
+        return logic_measure.count(self.log, name, value, after)

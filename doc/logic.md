@@ -1,0 +1,225 @@
+# Calibration logic: pll_ctrl
+
+pll_ctrl starts the PLL, chooses its band, hands the control voltage to the loop and then
+watches the loop for as long as it runs. It is synthesisable SystemVerilog under `rtl/`,
+one module a file, clocked by clk_logic (the reference divided by 4, 60-62.5 MHz). It
+counts the /128 tap of the feedback divider against its own clock. In lock the tap is
+exactly clk_logic, so a window of 256 clk cycles holds 256 tap edges, and every decision
+below is a comparison of such a count with 256.
+
+| module | contents |
+|---|---|
+| `pll_ctrl` | the top: ports, synchronisers, wiring |
+| `pll_seq` | the sequencer and the band search |
+| `tap_counter` | the 10-bit Gray counter, clocked by tap |
+| `tap_window` | Gray to binary, windows of 256 clk cycles back to back, the count |
+| `pll_regs` | control, band, status and count registers |
+| `sync2` | two-flop synchroniser |
+| `reset_sync` | reset synchroniser (asserts at once, releases on the second clk edge) |
+
+## Ports
+
+| port | dir | width | domain | function |
+|---|---|---|---|---|
+| clk | in | 1 | | clk_logic, ref/4 |
+| rst_n | in | 1 | asynchronous | reset, low active |
+| tap | in | 1 | its own clock | fvco/128 from the tap div4_tspc |
+| vlo, vhi | in | 1 each | asynchronous | vwin comparators: vctrl below 0.3 V, above vdd - 0.3 V |
+| standby | in | 1 | clk | standby request (ORed with the control bit) |
+| addr | in | 2 | clk | register address |
+| wdata | in | 16 | clk | write data |
+| we | in | 1 | clk | write enable |
+| rdata | out | 16 | clk | read data, combinational from addr |
+| en_bias | out | 1 | clk | bias block enable |
+| en_vco | out | 1 | clk | oscillator, dividers and output buffer enable |
+| hold | out | 1 | clk | pump off, vctrl tied to vmid |
+| band | out | 4 | clk | bank code (code up, frequency down) |
+| div_rstb | out | 1 | clk | /8 and tap /4 out of reset |
+| pfd_rstb | out | 1 | clk | pfd out of reset |
+| lock | out | 1 | clk | loop locked |
+| lol | out | 1 | clk | loss of lock, sticky |
+| cal_fail | out | 1 | clk | calibration failed |
+
+Every output is a flop, so no decode glitch reaches the analog enables and resets. The
+register port and the standby pin must be driven from clk's domain.
+
+## States
+
+| state | code | en_bias | en_vco | div_rstb | hold | pfd_rstb | leaves when |
+|---|---|---|---|---|---|---|---|
+| reset | 0 | 0 | 0 | 0 | 1 | 0 | one cycle after the reset is released |
+| bias wait | 1 | 1 | 0 | 0 | 1 | 0 | 64 cycles |
+| search | 2 | 1 | 1 | 1 | 1 | 0 | the fourth trial (or code 0's window) is counted |
+| choose | 3 | 1 | 1 | 1 | 1 | 0 | one cycle |
+| handover | 4 | 1 | 1 | stepped | stepped | stepped | 16 cycles |
+| check | 5 | 1 | 1 | 1 | 0 | 1 | two clean windows in a row, or a failed check |
+| locked | 6 | 1 | 1 | 1 | 0 | 1 | a bad window |
+| standby | 7 | 1 | 0 | 0 | 1 | 0 | the standby request falls |
+| cal_fail | 8 | 1 | 0 | 0 | 1 | 0 | a restart or a reset |
+
+lock is high in locked only, and cal_fail in cal_fail only. A restart (control register)
+goes to search from any state except reset, bias wait and standby. A standby request is
+taken in handover, check and locked. One raised in bias wait, search or choose waits until
+the band is chosen, so the kept code is always a chosen one. The bias stays on in standby
+and cal_fail, so a wake needs no bias wait.
+
+## Band search
+
+The search runs with the oscillator on, the dividers running, the pump held (hold high,
+vctrl at vmid) and the pfd in reset. It is a binary search from the top bit down. For
+each bit the trial code is the bits kept so far with this bit set. After 16 cycles of
+settling the tap is counted over one window of 256 cycles. The bit is kept when the count
+is above 256, because a higher code is a lower frequency. The four counts are stored.
+
+A binary search has always counted both its final code and code + 1 (the next band down
+in frequency), except when it ends at code 0, which is never a trial. Code 0 therefore
+gets one more window of its own. Choose takes whichever of the two codes counted nearer
+256 (the final code on a tie), which leaves the varactor at most ~0.86 step to pull. At
+code 15 there is no code + 1 and code 15 is taken.
+
+The choice fails when its own count is 3 or more away from 256. A failed choice, or a
+failed check, searches once more and then goes to cal_fail. A reference that no band can
+reach therefore ends in cal_fail after two searches. With a band override enabled the
+search is skipped, the override code is handed over directly, and the same check judges
+it.
+
+## Handover
+
+| cycle of handover | action |
+|---|---|
+| 0 | band set to the chosen code, div_rstb low (en_vco high on a wake) |
+| 8 | div_rstb high, on a clk edge, so on a reference edge |
+| 10 | hold low: the pump drives the filter, the pfd still in reset |
+| 11 | pfd_rstb high |
+| 16 | check starts, with a new window |
+
+The first fb edge comes n_div/2 oscillator cycles (~2 ns) after div_rstb rises, long
+before cycle 10. The pump is released before the pfd so that no up pulse latched while the
+pump was held can reach the filter at the release. The 8 cycles in reset cover the
+oscillator's start on a wake (~50 ns needed, 128-133 ns given).
+
+## Lock and loss-of-lock monitor
+
+The tap clocks a 10-bit Gray counter in its own domain. clk samples it through two flops
+every cycle, converts it to binary and subtracts the sample taken 256 cycles earlier.
+Windows run back to back from the last restart (each trial and each handover restarts
+them). vlo and vhi each pass through a two-flop synchroniser.
+
+| window result | rule |
+|---|---|
+| clean | \|count - 256\| of 1 or less, and vlo and vhi low at the window's end |
+| bad | \|count - 256\| of 3 or more, or vlo or vhi high at the window's end |
+
+In check, two clean windows in a row give lock. The check fails when vlo or vhi is high
+at the end of its second window or later, or when four windows pass without lock. In
+locked, a bad window sets lol, drops lock and goes back to check. If that check fails,
+the logic searches again (and goes to cal_fail if the search fails too). A railed loop is
+never locked, even when its count reads quiet. The comparators are judged at the end of a
+window because the first pump pulses after a handover kick vctrl past their thresholds for
+a few nanoseconds (design note "pll_ctrl: rail glitches at handover").
+
+In lock the count is 256 +- 1 (a tap edge can fall on either side of a sampling edge at
+each end of a window). A 1.5 % frequency error is 3.84 counts in a whole window, so it
+reads 3 or more in the first whole window after the error starts. The flag therefore
+comes within two windows and the synchroniser's few cycles, 8.6 us at 240 MHz.
+
+## Timing
+
+| step | cycles | at 240 MHz |
+|---|---|---|
+| reset synchroniser and reset state | 3 | |
+| bias wait | 64 | 1.07 us |
+| search, four trials of 16 + 256 | 1088 | 18.13 us |
+| code 0's own window (only when the search ends there) | 272 | 4.53 us |
+| choose | 1 | |
+| handover | 16 | 0.27 us |
+| check, two clean windows | 512 | 8.53 us |
+| reset to lock flag | 1683.5 | 28.06 us |
+| reset to lock flag, search ending at code 0 | 1955.5 | 32.59 us |
+| wake from standby to lock flag | 528 | 8.80 us |
+
+The cycle counts are the RTL's, counted from the release of rst_n (half a cycle before a
+clk edge), and hold whenever the loop settles within its first check window. The logic
+bench's lock_sweep case gave the same two times at 240 MHz on the synthetic test
+parameters (the code 0 time with every band shifted down by 9.4 %), run with a stand-in
+for the plant model before the model was in the project. The specification's limit for
+lock is 35 us.
+
+## Registers
+
+| addr | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0 | control | 0 | rw | 0 | standby request |
+| | | 1 | w | | restart: write 1 to search again (reads 0) |
+| | | 2 | rw | 0 | band override enable |
+| | | 7:4 | rw | 0 | band override code |
+| 1 | band | 3:0 | r | 0 | the band code in use |
+| 2 | status | 0 | r | 0 | lock |
+| | | 1 | r, w1c | 0 | lol, sticky: write 1 to clear |
+| | | 2 | r | 0 | cal_fail |
+| | | 7:4 | r | 0 | state code |
+| 3 | count | 9:0 | r | 0 | the last window's count |
+
+Unused bits read 0. The restart strobe acts one cycle after the write, so an override
+written in the same write is already in place when the search starts (design note
+"pll_ctrl: restart with a stale override"). The override is read only when a search would
+start (after the bias wait, at a restart and at a retry), so a change in lock has no
+effect until the next restart. A new
+loss of lock in the cycle of a clear wins, and the lol pin follows the status bit.
+
+## Clock domain crossings
+
+| from | to | signal | scheme | constraint for the flow |
+|---|---|---|---|---|
+| tap | clk | gray[9:0] | Gray code from a register, two flops (`u_gray_sync`) | bit-to-bit skew below one tap period (~16 ns): set_max_delay -datapath_only |
+| vwin (analog) | clk | vlo | two flops (`u_vlo_sync`) | false path to the first flop |
+| vwin (analog) | clk | vhi | two flops (`u_vhi_sync`) | false path to the first flop |
+| rst_n | clk | reset | `reset_sync`, asynchronous assert | false path into the synchroniser's reset |
+| rst_n | tap | counter reset | asynchronous assert and release | false path: released while div_rstb holds tap low |
+
+There is no other crossing. The tap counter's reset is released while the tap divider is
+still held in reset, so its release never meets a tap edge. Only one Gray bit moves per
+tap edge, and tap edges are ~16 ns apart, so a sample is either the old count or the new
+one.
+
+## Verification
+
+| bench | what | command |
+|---|---|---|
+| logic bench, closed-loop cases | cocotb on Icarus, the RTL closed around the plant model | `make logic` |
+| logic bench, reset test | Icarus, every output after reset with tap, vlo, vhi and wdata unknown | `make logic` |
+| synthesis | Yosys with read_slang, no latches, and a clean Icarus compile | `pytest tests/test_logic_synth.py` |
+
+The command bench `logic` (`benches/logic.py`) prints failures (failed checks of the
+closed-loop cases), reset_unknowns (output bits unknown at any clk edge in the 5000 cycles
+after reset) and logic_wall_s. It reads the filter's R, C1 and C2 from the lpf subcircuit
+of the cells' netlist (R from the rppd's length at 129.6 Ohm/um plus 17.5 Ohm of heads at
+2 um wide, C from the cmim sides at 1.5 fF/um2) and takes the rest of the plant's
+parameters from the synthetic test parameters. It exits non-zero when a case crashes, a
+case does not finish, a tool is missing or a result cannot be read.
+
+| case | checks |
+|---|---|
+| lock_sweep | 240-250 MHz in 1 MHz steps: lock within 35 us, the band nearest 256, the handover order, lock held a further window |
+| search_ends | a search ending at code 0 (count 255 there) and one past band 15 (257.5): lock on that band within 35 us |
+| search_ends_258 | 258.5 at band 15 and 253.5 at band 0: exactly one of lock and cal_fail, and a lock inside the control window |
+| unreachable_references | 200 MHz, 290 MHz and 0.3 % past the bands' reach at each end: cal_fail, never lock, oscillator stopped |
+| railed_loop | band override with the loop railed 0.3 % off (below vlo, above vhi): never lock, cal_fail |
+| monitor | +-1.5 % from lock at 240 MHz, starting 0.22 and 0.30 into a window: lol within 10 us, lock dropped, lol sticky and cleared by writing 1 |
+| false_flags | 200 us of lock at 245 MHz with the plant's noise on: no flag |
+| standby | from the pin and from the control bit: oscillator, dividers and pfd stopped, band kept, wake order, relock within the wake budget |
+| registers | reads in lock, control read-back, override on the chosen band (no search), override four bands off (cal_fail), restart with a fresh search |
+
+Every cycle of every case also checks that the outputs are known, that pfd_rstb is high
+only with hold low and div_rstb and en_vco high, that en_vco is high only with en_bias,
+that lock and cal_fail are never both high, and that lock never stays high over a window
+with vctrl railed.
+
+The model bench calls `model_figures(params, workdir)` in `benches/logic/logic_runner.py`
+at each corner. It runs lock_sweep (at least 11 references over 240-250 MHz), monitor
+and false_flags on that corner's parameters and returns lock_us (the worst lock time),
+monitor_detect_us (the worse of the two signs) and monitor_false_flags.
+
+The reset test was run on Icarus 13.0 and printed reset_unknowns = 0. The deliberate
+test bug for the logic (`tests/faults/logic_code0_window.patch`) removes code 0's own
+window, and the search_ends case must then fail.
