@@ -136,7 +136,7 @@ comes within two windows and the synchroniser's few cycles, 8.6 us at 240 MHz.
 | check, two clean windows | 512 | 8.53 us |
 | reset to lock flag | 1683.5 | 28.06 us |
 | reset to lock flag, search ending at code 0 | 1955.5 | 32.59 us |
-| wake from standby to lock flag | 528 | 8.80 us |
+| wake (standby request low) to lock flag | 529 | 8.82 us |
 
 The cycle counts are the RTL's, counted from the release of rst_n (half a cycle before a
 clk edge), and hold whenever the loop settles within its first check window. The logic
