@@ -63,7 +63,7 @@ def main(argv=None):
         print(f"logic: {name} {result['figures'].get(name)} (synthetic parameters)")
     print(f"failures = {result['failures']}")
     print(f"reset_unknowns = {unknowns}")
-    print(f"logic_wall_s = {time.time() - start:.1f}")
+    print(f"bench_wall_s = {time.time() - start:.1f}")
     return 0
 
 

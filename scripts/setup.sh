@@ -13,7 +13,7 @@ if [ ${#need_apt[@]} -gt 0 ]; then
   $SUDO apt-get update -qq
   $SUDO apt-get install -y -qq --no-install-recommends "${need_apt[@]}"
 fi
-for tool in ngspice signoff; do
+for tool in ngspice signoff iverilog vvp yosys; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 : "${PDK_ROOT:?setup: PDK_ROOT is not set}"

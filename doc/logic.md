@@ -192,7 +192,7 @@ one.
 
 The command bench `logic` (`benches/logic.py`) prints failures (failed checks of the
 closed-loop cases), reset_unknowns (output bits unknown at any clk edge in the 5000 cycles
-after reset) and logic_wall_s. It reads the filter's R, C1 and C2 from the lpf subcircuit
+after reset) and bench_wall_s. It reads the filter's R, C1 and C2 from the lpf subcircuit
 of the cells' netlist (R from the rppd's length at 129.6 Ohm/um plus 17.5 Ohm of heads at
 2 um wide, C from the cmim sides at 1.5 fF/um2) and takes the rest of the plant's
 parameters from the synthetic test parameters. It exits non-zero when a case crashes, a
