@@ -205,7 +205,7 @@ def smooth_curve(u, f, points=13, width=0.12, edge=0.01):
 # ---- tuning curves ------------------------------------------------------------------------
 
 TUNE_START = 1.3e-9     # the start kick has died out and the tank has its swing
-TUNE_SWEEP = 2.8e-9     # the control falls to ~0.08 V: ~3 time constants of the varactors' gate node
+TUNE_LEGS = (0.7e-9, 0.7e-9, 1.6e-9)    # the control's source steps vdd to 2/3, 1/3 and 0 of vdd
 TUNE_FROM = 1.0e-9      # the first cycle that is read
 
 
@@ -242,9 +242,10 @@ def tuning(ctx, codes=range(16), f_max=None):
     """Tuning curves f(code, control): one transient a band in one ngspice session.
 
     Each run starts from the operating point with the control at vdd and the tank kicked;
-    once the swing has settled, the control's source steps to 0 V and the varactors'
-    control follows its gate node's own RC. Every cycle gives a (control, frequency)
-    sample. Returns (bands, wall)."""
+    once the swing has settled, the control's source steps down to 0 V in three equal
+    steps and the varactors' control follows its gate node's own RC (a single step moves
+    it by ~0.15 V in the first cycle, too fast for the swing to follow). Every cycle gives
+    a (control, frequency) sample. Returns (bands, wall)."""
     codes = list(codes)
     with open(ctx.netlist) as f:
         net = f.read()
@@ -254,7 +255,12 @@ def tuning(ctx, codes=range(16), f_max=None):
     vdd = ctx.vdd
     f_max = f_max or 1.12 * 8.7e9 * expected_shift(hdr)
     tstep = 1 / (50 * f_max)
-    tstop = TUNE_START + TUNE_SWEEP
+    steps, t, level = [f"0 {vdd}"], TUNE_START, vdd
+    for k, leg in enumerate(TUNE_LEGS):
+        new = vdd * (len(TUNE_LEGS) - 1 - k) / len(TUNE_LEGS)
+        steps.append(f"{t:.4g} {level:.4g} {t + 30e-12:.4g} {new:.4g}")
+        t, level = t + leg, new
+    tstop = t
     nodes = ["v(tankp)", "v(tankn)"] + probe_nodes(probes)
     runs = []
     for code in codes:
@@ -264,7 +270,7 @@ def tuning(ctx, codes=range(16), f_max=None):
 vsup vdd 0 {vdd}
 ven ens 0 {vdd}
 ren ens en 1k
-vcs vcs 0 PWL(0 {vdd} {TUNE_START:.4g} {vdd} {TUNE_START + 30e-12:.4g} 0)
+vcs vcs 0 PWL({" ".join(steps)})
 rcs vcs vctrl 100
 {chr(10).join(f"vb{k} b{k}s 0 0{chr(10)}rb{k} b{k}s b{k} 1k" for k in range(4))}
 {oscillator(net)}
@@ -1016,87 +1022,100 @@ def output_devices(netlist, cell, outputs):
     return names
 
 
-def edge_load(net, name):
-    """Deck lines for what each edge's output drives, on the nets o0 (and o1): the next
-    stage's input and the wire, as in the chain and pfd decks."""
-    ref = lambda cell, inst, nets: instance(net, cell, inst, nets)
+def edge_load(net, name, tag):
+    """Deck lines for what each edge's output drives (the next stage's input and the
+    wire, as in the chain and pfd decks), on the nets TAG.o0 (and TAG.o1)."""
+    o0, o1 = f"{tag}o0", f"{tag}o1"
+    ref = lambda cell, inst, nets: instance(net, cell, f"x{tag}{inst}", nets)
     loads = {
-        "xd1": [ref("div2_cml", "xl", dict(vdd="vdd", vss="0", inp="o0", inn="o1", outp="l0", outn="l1",
-                                          ibias="ib_div2", en="vdd")),
-                "Cw_o0 o0 0 3f", "Cw_o1 o1 0 3f"],
-        "xd2": [ref("cml2cmos", "xl", dict(vdd="vdd", vss="0", inp="o0", inn="o1", out="l0", ibias="ib_c2c",
+        "xd1": [ref("div2_cml", "xl", dict(vdd="vdd", vss="0", inp=o0, inn=o1, outp=f"{tag}l0", outn=f"{tag}l1",
+                                          ibias=f"{tag}ibl", en="vdd")),
+                f"C{tag}w0 {o0} 0 3f", f"C{tag}w1 {o1} 0 3f"],
+        "xd2": [ref("cml2cmos", "xl", dict(vdd="vdd", vss="0", inp=o0, inn=o1, out=f"{tag}l0", ibias=f"{tag}ibl",
                                           en="vdd"))],
-        "xc2c": [ref("div8_tspc", "xl", dict(vdd="vdd", vss="0", clk="o0", out="l0", rstb="vdd")), "Cw_o0 o0 0 4f"],
-        "xdiv8": ["Cw_o0 o0 0 8f",
-                  "XLP1 l1 o0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-                  "XLN1 l1 o0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u",
-                  ref("div4_tspc", "xl", dict(vdd="vdd", vss="0", clk="o0", out="l0", rstb="vdd"))],
-        "xbr": ["Cw_o0 o0 0 8f",
-                ref("pfd", "xl", dict(vdd="vdd", vss="0", ref="o0", fb="0", rstb="vdd", up="l1", upb="l2", dn="l3",
-                                      dnb="l4")),
-                ref("div4_tspc", "xl2", dict(vdd="vdd", vss="0", clk="o0", out="l0", rstb="vdd"))],
+        "xc2c": [ref("div8_tspc", "xl", dict(vdd="vdd", vss="0", clk=o0, out=f"{tag}l0", rstb="vdd")),
+                 f"C{tag}w0 {o0} 0 4f"],
+        "xdiv8": [f"C{tag}w0 {o0} 0 8f",
+                  f"X{tag}LP1 {tag}l1 {o0} vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+                  f"X{tag}LN1 {tag}l1 {o0} 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+                  ref("div4_tspc", "xl", dict(vdd="vdd", vss="0", clk=o0, out=f"{tag}l0", rstb="vdd"))],
+        "xbr": [f"C{tag}w0 {o0} 0 8f",
+                ref("pfd", "xl", dict(vdd="vdd", vss="0", ref=o0, fb="0", rstb="vdd", up=f"{tag}l1", upb=f"{tag}l2",
+                                      dn=f"{tag}l3", dnb=f"{tag}l4")),
+                ref("div4_tspc", "xm", dict(vdd="vdd", vss="0", clk=o0, out=f"{tag}l0", rstb="vdd"))],
     }
     return loads[name]
 
 
-def edge_noise(ctx, cell, stage, tag):
-    """Timing noise of one cell's output edge: its output held at the crossing level with
-    its inputs at the levels they have at that instant and its load on it, the held
-    current's noise from the cell's devices on the output net (.noise), the node's whole
-    capacitance (.ac), and the measured slew and swing. Per edge, charge noise on the
-    node over the rise to the crossing moves the crossing by dq / (C slew). Returns (white
-    variance per edge in s^2, flicker density of the edge time in s^2/Hz at OFFSETS,
-    capacitance, wall)."""
+def edge_noises(ctx, stages):
+    """Timing noise of each stage's output edge (stages: name -> stage dict with cell,
+    slew, swing, inputs and outputs at the output's rising crossing), all in one deck.
+
+    Each cell's output is held at its crossing level with its inputs at the levels they
+    have at that instant and its load on it. .noise gives the held current's noise from
+    the cell's own devices on the output net, .ac the node's whole capacitance; per edge,
+    charge noise on the node over the rise to the crossing moves the crossing by
+    dq / (C slew). The bias block feeds every cell and load from its matched legs.
+    Returns ({name: (white variance per edge in s^2, flicker density of the edge time at
+    OFFSETS in s^2/Hz, capacitance)}, wall)."""
     with open(ctx.netlist) as f:
         net = f.read()
     vdd = ctx.vdd
-    ins, outs = EDGE_PORTS[cell]
-    ports, _ = subckt(net, cell)
-    nets = {"vdd": "vdd", "vss": "0", "ibias": "ib_div1", "en": "vdd", "rstb": "vdd"}
-    nets.update({p: f"i{k}" for k, p in enumerate(ins)})
-    nets.update({p: f"o{k}" for k, p in enumerate(outs)})
-    nets = {p: n for p, n in nets.items() if p in ports}
-    levels_in = list(stage["inputs"].values())
-    levels_out = list(stage["outputs"].values())
+    legs = ["iref", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf"]
     lines = [f"vsup vdd 0 {vdd}",
-             instance(net, "bias", "xbias", dict(vdd="vdd", vss="0", en="vdd", iref="iref", ib_vco="ib_vco",
-                                                         ib_div1="ib_div1", ib_div2="ib_div2", ib_c2c="ib_c2c",
-                                                         ib_buf="ib_buf", vmid="vmid"))]
-    lines += [f"vi{k} i{k} 0 {v:.6f}" for k, v in enumerate(levels_in)]
-    if len(outs) == 2:
-        lines += [f"vh0 o0 0 dc {levels_out[0]:.6f} ac 0.5", f"vh1 o1 0 dc {levels_out[1]:.6f} ac 0.5 180",
-                  "hs s 0 poly(2) vh0 vh1 0 0.5 -0.5"]
-    else:
-        lines += [f"vh0 o0 0 dc {levels_out[0]:.6f} ac 1", "hs s 0 vh0 1"]
-    lines.append(instance(net, cell, "xc", nets))
-    lines += edge_load(net, tag)
-    body = "\n".join(lines) + f"""
-.control
-set num_threads=1
-set filetype=ascii
-ac lin 1 {EDGE_AC:g} {EDGE_AC:g}
-let ci = abs(imag(v(s)))/(2*pi*{EDGE_AC:g})
-echo "cnode = $&ci"
-noise v(s) vh0 dec 2 1e3 {1.01 * EDGE_WHITE:g} 1
-setplot noise1
-write edge.raw
-.endc
-"""
-    d = ctx.run(f"fit_edge_{tag}", ctx.deck(f"edge noise of {cell}, corner {ctx.corner}", body), outputs=("edge.raw",))
+             instance(net, "bias", "xbias", dict(vdd="vdd", vss="0", en="vdd", vmid="vmid",
+                                                 **{leg: leg for leg in legs}))]
+    cmds = ["set filetype=ascii", f"ac lin 1 {EDGE_AC:g} {EDGE_AC:g}"]
+    order = list(stages)
+    for k, name in enumerate(order):
+        st = stages[name]
+        tag = f"e{k}"
+        ins, outs = EDGE_PORTS[st["cell"]]
+        ports, _ = subckt(net, st["cell"])
+        nets = {"vdd": "vdd", "vss": "0", "ibias": f"{tag}ib", "en": "vdd", "rstb": "vdd"}
+        nets.update({p: f"{tag}i{j}" for j, p in enumerate(ins)})
+        nets.update({p: f"{tag}o{j}" for j, p in enumerate(outs)})
+        nets = {p: n for p, n in nets.items() if p in ports}
+        lines += [f"v{tag}i{j} {tag}i{j} 0 {v:.6f}" for j, v in enumerate(st["inputs"].values())]
+        lo = list(st["outputs"].values())
+        if len(outs) == 2:
+            lines += [f"v{tag}h0 {tag}o0 0 dc {lo[0]:.6f} ac 0.5", f"v{tag}h1 {tag}o1 0 dc {lo[1]:.6f} ac 0.5 180",
+                      f"h{tag} {tag}s 0 poly(2) v{tag}h0 v{tag}h1 0 0.5 -0.5"]
+        else:
+            lines += [f"v{tag}h0 {tag}o0 0 dc {lo[0]:.6f} ac 1", f"h{tag} {tag}s 0 v{tag}h0 1"]
+        lines.append(instance(net, st["cell"], f"x{tag}", nets))
+        lines += edge_load(net, name, tag)
+        cmds += [f"let c{tag} = abs(imag(v({tag}s)))/(2*pi*{EDGE_AC:g})", f'echo "cnode {name} = $&c{tag}"']
+    # every bias input of a cell or load takes a leg of its own
+    users = sorted({n for line in lines for n in line.split() if re.fullmatch(r"e\d+ibl?", n)})
+    if len(users) > len(legs):
+        raise SpiceError(f"{len(users)} bias users in the edge deck for {len(legs)} bias legs")
+    lines += [f"v{u} {leg} {u} 0" for u, leg in zip(users, legs)]
+    for k, name in enumerate(order):
+        tag = f"e{k}"
+        cmds += [f"noise v({tag}s) v{tag}h0 dec 2 1e3 {1.01 * EDGE_WHITE:g} 1", f"setplot noise{2 * k + 1}",
+                 f"write {name}.raw", "setplot ac1"]
+    body = ("\n".join(lines) + "\n.options gminsteps=0 noopiter\n.control\nset num_threads=1\n" + "\n".join(cmds)
+            + "\n.endc\n")
+    d = ctx.run("fit_edges", ctx.deck(f"edge noise of the dividers and the reference buffer, corner {ctx.corner}",
+                                      body), outputs=tuple(f"{n}.raw" for n in order))
     with open(os.path.join(d, "ngspice.log")) as f:
-        m = re.search(r"^cnode = ([-+0-9.eE]+)\s*$", f.read(), re.M)
-    if not m:
-        raise MeasureError(f"{cell}: the output capacitance was not printed")
-    cap = float(m.group(1))
-    _, vec = read_raw(os.path.join(d, "edge.raw"))
-    keep = {f"xc.{n}" for n in output_devices(net, cell, outs)}
-    dev = {k: s for k, s in device_noise(vec).items() if source_group(k) in keep}
-    if not dev:
-        raise MeasureError(f"{cell}: no noise from the devices on its output")
-    freq = vec["frequency"]
-    density = np.sum(list(dev.values()), axis=0)
-    res = edge_jitter(freq, density, cap, stage["slew"], stage["swing"])
-    return res + (cap, ctx.last_wall)
+        log = f.read()
+    out = {}
+    for k, name in enumerate(order):
+        st = stages[name]
+        m = re.search(rf"^cnode {name} = ([-+0-9.eE]+)\s*$", log, re.M)
+        if not m:
+            raise MeasureError(f"{name}: the output capacitance was not printed")
+        cap = float(m.group(1))
+        _, vec = read_raw(os.path.join(d, f"{name}.raw"))
+        keep = {f"xe{k}.{n}" for n in output_devices(net, st["cell"], EDGE_PORTS[st["cell"]][1])}
+        dev = {key: s for key, s in device_noise(vec).items() if source_group(key) in keep}
+        if not dev:
+            raise MeasureError(f"{name}: no noise from the devices on its output")
+        s2, fl = edge_jitter(vec["frequency"], np.sum(list(dev.values()), axis=0), cap, st["slew"], st["swing"])
+        out[name] = (s2, fl, cap)
+    return out, ctx.last_wall
 
 
 def edge_jitter(freq, density, cap, slew, swing):
@@ -1439,17 +1458,19 @@ def dump_current(freq, v_density, cap, duty):
 PARTS = ("passives", "tuning", "pump", "pfd", "bias", "hold", "start", "chain", "isf", "noise")
 
 
-def lock_point(bands, vdd, target):
+def lock_point(bands, vdd, target, window=(0.3, None)):
     """The band a search would choose at mid-rail (its frequency there nearest the
-    target) and the control voltage that makes the target in it."""
+    target) and the control voltage inside the window that makes the target in it."""
+    lo, hi = window[0], window[1] if window[1] is not None else vdd - 0.3
     mid = [(abs(np.interp(vdd / 2, b["v"], b["f_hz"]) - target), b) for b in bands]
     band = min(mid, key=lambda m: m[0])[1]
-    f = np.asarray(band["f_hz"])
+    v = np.linspace(lo, hi, 61)
+    f = np.interp(v, band["v"], band["f_hz"])
     if np.any(np.diff(f) <= 0):
-        raise MeasureError(f"band {band['code']}'s frequency does not rise with the control")
+        raise MeasureError(f"band {band['code']}'s frequency does not rise with the control inside the window")
     if not f[0] <= target <= f[-1]:
-        raise MeasureError(f"band {band['code']} does not reach {target / 1e9:.4f} GHz")
-    return band["code"], float(np.interp(target, f, band["v"]))
+        raise MeasureError(f"band {band['code']} does not reach {target / 1e9:.4f} GHz inside the window")
+    return band["code"], float(np.interp(target, f, v))
 
 
 def kvco(band, v):
@@ -1548,18 +1569,15 @@ def fit_corner(ctx, parts=PARTS, log=print):
         code, v, pfd_run = need("code", "v", "pfd")
         r = divider_chain(ctx, code, v, target)
         fig["div_ratio"] = r["ratio"]
-        sigma2, flick = 0.0, 0.0
-        for name, stage in r["stages"].items():
-            s2, fl, cap, _ = edge_noise(ctx, stage["cell"], stage, name)
+        stages = dict(r["stages"])
+        stages["xbr"] = {"cell": "ref_buf", "slew": pfd_run["ref_slew"], "swing": pfd_run["ref_swing"],
+                         "inputs": {"in": pfd_run["ref_in"]}, "outputs": {"out": vdd / 2}}
+        edges, _ = edge_noises(ctx, stages)
+        for name, (s2, _, _) in edges.items():
             fig[f"edge_jitter_fs_{name}"] = np.sqrt(s2) * 1e15
-            sigma2, flick = sigma2 + s2, flick + fl
-        div = edge_phase_noise(r["f_fb"], sigma2, flick)
-        half = vdd / 2
-        ref_stage = {"cell": "ref_buf", "slew": pfd_run["ref_slew"], "swing": pfd_run["ref_swing"],
-                     "inputs": {"in": pfd_run["ref_in"]}, "outputs": {"out": half}}
-        s2, fl, _, _ = edge_noise(ctx, "ref_buf", ref_stage, "xbr")
-        fig["edge_jitter_fs_ref_buf"] = np.sqrt(s2) * 1e15
-        ref = edge_phase_noise(F_REF, s2, fl)
+        chain = [edges[name] for name in r["stages"]]
+        div = edge_phase_noise(r["f_fb"], sum(e[0] for e in chain), sum(e[1] for e in chain))
+        ref = edge_phase_noise(F_REF, edges["xbr"][0], edges["xbr"][1])
         p["noise"]["div_rad2_hz"] = {"f_hz": OFFSETS.tolist(), "psd": div.tolist()}
         p["noise"]["refbuf_rad2_hz"] = {"f_hz": OFFSETS.tolist(), "psd": ref.tolist()}
 
@@ -1579,7 +1597,7 @@ def fit_corner(ctx, parts=PARTS, log=print):
         lin = log_interp(OFFSETS, r["offsets"], r["l"])
         p["noise"]["vco_pn_dbc_hz"] = {"f_hz": OFFSETS.tolist(), "l": I.dbc(lin).tolist()}
         fig["vco_pn_1mhz_dbc"] = float(I.dbc(log_interp(1e6, r["offsets"], r["l"])))
-        state["vco_groups"] = {g: float(I.dbc(log_interp(1e6, r["offsets"], l))) for g, l in r["groups"].items()}
+        state["vco_noise"] = r
 
     for name, fn in (("passives", passives_part), ("tuning", tuning_part), ("pump", pump_part), ("pfd", pfd_part),
                      ("bias", bias_part), ("hold", hold_part), ("start", start_part), ("chain", chain_part),

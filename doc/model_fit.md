@@ -1,0 +1,256 @@
+# Model parameters from block simulations
+
+The phase-domain model runs on one parameter set per corner, and the model bench makes
+that set from the corner's own transistor simulations. `benches/model.py` is a short
+driver over `coquel/fit.py`, which builds each deck from the cells' ports, runs ngspice
+and reads the results; `coquel/isf.py` holds the oscillator's phase-noise arithmetic.
+Every figure below comes from the schematic (junction areas and wire estimates, no
+extraction) and from the model bench unless another run is named. Phase noise and
+jitter figures are estimates from simulated sensitivities and device noise: ngspice has
+no periodic noise analysis and its devices are silent in transient.
+
+## Running it
+
+    benches/model.py --local tt                  # design run at a corner of scripts/tb.py
+    benches/model.py --local slow --parts passives,tuning,pump
+    benches/model.py --local tt --plot doc/img/vco_pn_tt.png
+
+Under signoff the bench reads `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` and needs every
+analog leaf in its cell list. It writes `params.json` (the layout the model's loader
+reads) to its run folder, `build/model/CORNER/` in a design run, and prints `name =
+number` lines. It exits non-zero when any simulation or readout fails, and then writes
+no `params.json`. The parts run in this order, each after those it needs:
+
+| part | decks | gives |
+|---|---|---|
+| passives | `fit_passives` | `lpf`, `window` |
+| tuning | `fit_tuning` | `bands`, Kvco, the lock band and control |
+| pump | `fit_pump` | `pump` |
+| pfd | `fit_pfd` | `pfd`, ref_buf's output edge |
+| bias | `fit_bias` | `timing.bias_settle_s`, `vmid` |
+| hold | `fit_hold` | `timing.hold_tau_s` |
+| start | `fit_start` | `timing.vco_start_s` |
+| chain | `fit_chain`, `fit_edges` | `noise.div_rad2_hz`, `noise.refbuf_rad2_hz` |
+| isf | `fit_isf` | the oscillator's ISF |
+| noise | `fit_pump_noise`, `fit_vco_noise` | `noise.pump_a2_hz`, `noise.vco_pn_dbc_hz` |
+
+The lock band is the code whose frequency at mid-rail is nearest 32 x 245 MHz, and the
+lock control the voltage inside the window that gives 7.84 GHz in it. The pfd, start,
+chain, isf and noise parts run there.
+
+The loop bench calls `fit.pump(ctx)` for its own model, and `fit.tuning`, `fit.pfd_lock`
+and the other parts can be called alone in the same way.
+
+## Results
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| R / C1 / C2 (kOhm / pF / pF) | 9.988 / 22.01 / 0.748 | 11.20 / 24.21 / 0.822 | 8.909 / 19.81 / 0.675 |
+| vlo / vhi thresholds (V) | 0.307 / 0.898 | 0.291 / 0.849 | 0.323 / 0.945 |
+| vmid (V) | 0.600 | 0.570 | 0.630 |
+| Kvco at mid-rail, band 0 / 7 / 8 / 15 (MHz/V) | 473 / 390 / 375 / 314 | 493 / 488 / 440 / 448 | 484 / 378 / 372 / 306 |
+| lock band, lock control (V) | 7, 0.546 | 4, 0.481 | 11, 0.702 |
+| largest scatter of a band's samples about its curve (%) | 0.008 | 0.014 | 0.009 |
+| up / dn at mid-rail, code 0 (uA) | 373.4 / 373.5 | 316.5 / 316.6 | 445.1 / 444.9 |
+| up / dn at mid-rail, code 8 (uA) | 480.1 / 480.1 | 405.6 / 405.7 | 573.8 / 573.4 |
+| up / dn at mid-rail, code 15 (uA) | 552.4 / 552.5 | 465.3 / 465.7 | 661.6 / 660.9 |
+| both-on time at zero phase error (ps) | 249.1 | 346.3 | 179.6 |
+| static offset t(fb) - t(ref) (ps) | +3.24 | -0.47 | +0.44 |
+| bias settling (ns) | 84 | 98 | 71 |
+| start to 90 % of the swing (ns) | 21.0 | 33.7 | 18.3 |
+| hold time constant (us) | 0.469 | 0.592 | 0.368 |
+| divider ratio (tank cycles a fb period) | 32.05 | 32.11 | 32.02 |
+| edge jitter, first /2, second /2, cml2cmos, /8, ref_buf (fs rms) | 59, 143, 50, 71, 97 | 102, 238, 88, 118, 150 | 42, 104, 33, 21, 49 |
+| ISF rms / mean (rad/fC) | 4.22e-4 / 5.2e-6 | 6.00e-4 / 4.3e-6 | 3.42e-4 / -5.3e-6 |
+| pump current noise at 1 MHz (A^2/Hz) | 3.4e-26 | 1.4e-25 | 1.2e-26 |
+| oscillator L at 1 MHz (dBc/Hz) | -116.4 | -111.9 | -109.4 |
+| oscillator L at 10 kHz / 100 MHz (dBc/Hz) | -69.6 / -156.6 | -62.9 / -152.5 | -51.7 / -158.7 |
+| divider chain's L at fb, 1 kHz / 1 MHz (dBc/Hz) | -129.2 / -153.7 | -124.9 / -149.3 | -122.8 / -158.1 |
+| ref_buf's L at its output, 1 kHz / 1 MHz (dBc/Hz) | -126.0 / -154.6 | -122.7 / -151.2 | -132.1 / -160.7 |
+
+(Model bench, design runs `--local tt`, `slow`, `fast`, schematic. L of a noise density
+is S/2 in dB.)
+
+![ISF and phase noise by source at tt](img/vco_pn_tt.png)
+
+*The oscillator's ISF (kicks and the fitted series) and its phase noise by source at tt
+(model bench, schematic; an estimate from device noise).*
+
+## How each parameter is measured
+
+### Tuning curves
+
+The oscillator (vco_core, vco_bank, coil and the bias block) drives its real loads at
+the tank: the first div2_cml and out_buf into 200 fF a side. One transient a band, all
+16 in one ngspice session, at 50 steps of the fastest expected cycle. Each run starts
+from the operating point with the control at vdd, a 10 mA, 80 ps kick brings the swing
+up at once, and after 1.3 ns the control's source steps down to 0 V in three equal steps
+(0.7, 0.7 and 1.6 ns). Every tank cycle from 1.0 ns on is a sample: its frequency from its
+two rising zero crossings, and the control the varactors see, averaged over the cycle.
+That control is each varactor's gate less its well's offset from its own bias, found in
+the netlist (a pMOS with drain, source and bulk on one node, and the rppd that biases
+it), so the wells' ~14 ns bias RC needs no waiting. A quadratic through the six nearest
+samples at each of 13 even points gives the curve, and a band whose samples scatter by
+more than 0.02 % of f about it fails.
+
+The curves span about 0.15-0.2 V to vdd; the model holds them flat outside. The bands
+agree with the VCO bench within 0.1 % in frequency at 0.3 V, mid-rail and vdd - 0.3 V at
+tt and slow. Both are short runs, and both read ~0.15 % high against a settled
+oscillator (see "What is not covered").
+
+### Pump
+
+Up and dn current against the control from 0 V to vdd in 13 steps, for codes 0, 2, ...
+14 (the legs follow bits 1-3, so code 2k + 1 copies code 2k). The pump takes its iref
+and vmid from the bias block, its up/upb and dn/dnb through 150 Ohm with 40 ps edges, and
+its output is held at the control through 50 Ohm over the loop filter and the
+oscillator's control input. up is a .dc sweep with up on and dn off, the current into
+out. up less dn comes from transients that start at the operating point with both
+switches off, where the replica loop is settled as in lock: two both-on windows of 0.3
+and 1.0 ns, and the difference of their charges (from a charge meter on the output's
+ammeter) over the difference of their widths. That is measured at both rails, the next
+grid point in from each and mid-rail, where the replica loop runs out of range, and read
+between them. The currents are the settled ones: the charge the switches' edges put into
+the filter is in the pfd's offset.
+
+### PFD
+
+The pfd drives the pump at the lock code and control, with the filter, the window
+comparators and the oscillator's control input on vctrl, held at the control through
+10 kOhm. ref and fb each come from a 50 Ohm source with 30 ps edges through a ref_buf.
+fb's source runs 5 ps before ref's for 10 cycles, then 5 ps after it for 8. Over the last
+4 cycles of each part the bench reads t(fb) - t(ref) at the pfd's inputs, the charge into
+the filter per cycle, and the time both up and dn are above mid-rail. `offset_s` is the
+phase where the line through the two charges crosses zero, `reset_delay_s` the both-on
+time read on the line through the two at zero phase error.
+
+### Loop filter and window
+
+R, C1 and C2 come from the impedance of the lpf cell alone from 10 kHz to 10 GHz,
+1/Z = s C2 + s C1 / (1 + s R C1), fitted by least squares (the fit fails beyond 2 %).
+The window's thresholds are where vlo and vhi cross mid-rail as vctrl is swept down from
+and up from mid-rail.
+
+### Timing
+
+`bias_settle_s`: en_bias rises through 1 kOhm with every bias output sourcing into its
+own user (pump, oscillator, both /2, cml2cmos, out_buf) through a 0 V ammeter, en_vco low
+and hold high as in the bias wait. It is the last time any of the six currents is
+outside 1 % of its final value, which must itself have settled.
+
+`vco_start_s`: with the bias settled, en_vco rises and enables the oscillator and its
+loads. No initial condition starts the tank. Instead 0.1 fC kicks every 0.5 ns with
+seeded random signs stand in for its thermal noise (about sqrt(kT C) for ~2 pF a side).
+The time is the first cycle whose half peak-to-peak reaches 90 % of the swing averaged
+over the run's last 3 ns, which must be within 1 % of that over the 3 ns before. This
+run uses 12 steps a cycle, enough for the envelope.
+
+`hold_tau_s`: the pump with hold high and both switches off, the filter, the window
+comparators and the oscillator's control input on vctrl, which starts 0.25 V above
+mid-rail. The time constant is a straight line through log|vctrl - vmid| while the
+deviation falls from 60 % to 5 %.
+
+### Pump noise
+
+Between the pfd's pulses both currents flow into the pump's dump node, where the
+replica loop moves the trim current until their difference is just the dump capacitor's
+current. For the time both switches are on (the both-on time each reference cycle) the
+same difference flows into the filter. The bench reads the dump node's voltage noise
+with both switches off and the output held at the lock control, and turns it into that
+difference current with the dump node's capacitance from .ac at 1 GHz (4.8 pF at tt).
+The density is that current's times the both-on share of a cycle. Below the replica
+loop's crossover it is far under the two sources' own noise, which is what the loop
+does: holding the replica amplifier instead would read ~1.4e-21 A^2/Hz at 100 MHz rising as
+1/f (see the note on the pump's noise).
+
+### Divider and reference buffer noise
+
+A transient of the oscillator at the lock band with the whole chain (div2_cml,
+div2_cml, cml2cmos, div8_tspc and fb's loads), the /8 released once the tank runs, gives
+each stage's output edge: the slew and swing at its rising crossing, and the levels of
+its inputs then; it also checks that fb's period is 32 tank cycles. The pfd run gives
+ref_buf's. In one further deck each cell's output is held at its crossing level with its
+inputs at those levels and its load on it. .noise gives the held current's noise from
+the cell's own devices on the output net, and .ac the node's whole capacitance C. Over
+the time t the edge takes to reach its crossing (half its swing over its slew), white
+noise S puts S t / 2 of charge variance on the node, and the crossing moves by the
+charge over C times the slew; a slow current i moves it by i t / (C slew). One edge of
+each stage lies on fb's path each fb period, so the chain's phase noise at fb is
+(2 pi f_fb)^2 (2 sigma^2 / f_fb + S_t,slow) summed over the stages, and ref_buf's the same
+at 245 MHz. Only each cell's output node counts: the internal stages of div8_tspc and
+ref_buf's first inverter are left out.
+
+### The oscillator's phase noise
+
+The ISF comes from one transient at the lock band and control, 200 steps a cycle: after
+2 ns, 20 kicks of 10 fC (4 ps triangles into tankp, about 6 mV on a side) every 4 cycles,
+at phases spread evenly over a cycle and taken in pairs half a cycle apart. The rising
+and falling zero crossings of the tank's differential voltage are fitted as a drift (a
+polynomial of degree 8 in the half-cycle count) plus a step at each kick, leaving out
+the two cycles after each kick and any crossing under the kick itself. A step's
+sensitivity is -2 pi step / (period charge), in rad/C, and a Fourier series to the 5th
+harmonic through the 20 samples is the ISF s(theta) for charge into tankp. By the tank's
+symmetry, charge into tankn sees s(theta + 1/2).
+
+The tank is then frozen at 10 phases of a cycle from the same run (both sides held by
+sources) and .noise gives, for every device, the noise of the current into each side and
+into both together, from ~0.8 kHz to the carrier. For each device, signed amplitudes
+into the two sides follow from the three densities (the side with more noise keeps its
+sign through the cycle, the other takes the sign of the cross density). Then
+
+    L(df) = sum over devices of [ (mean over the cycle of y(df))^2
+                                 + mean of y^2 at the carrier - (mean of y at the carrier)^2 ] / (2 (2 pi df)^2),
+    y = s(theta) a_p + s(theta + 1/2) a_n,
+
+which is Hajimiri and Lee's time-varying result: white noise through the ISF's rms, and
+slow noise (flicker, and the tail's noise near DC) through its mean. The devices of the
+oscillator, its bank, coil, bias block and loads count; the loop filter's and the bench's
+own resistors do not (the model adds the filter's).
+
+The single-run steps were checked against a deck holding a second, unkicked copy of the
+oscillator at tt (band 7, 0.589 V): every kick's step agrees within 4 fs, 3 % of the
+largest (design run, schematic). The ISF's rms, 4.2e11 rad/C at tt, is close to
+1 / (2 C_diff A_diff sqrt(2)) = 4.3e11 rad/C for the tank's 815 fF and 1.0 V of
+differential swing. At fast the tail mirror's flicker (vco_core's XMD, mirrored 300
+times) and the bias block's, upconverted through the ISF's mean, set L up to ~10 MHz.
+
+## Run time
+
+| part | tt | slow | fast |
+|---|---|---|---|
+| passives | 1.3 | 1.4 | 0.9 |
+| tuning | 67.7 | 69.7 | 65.9 |
+| pump | 13.2 | 14.2 | 11.5 |
+| pfd | 9.2 | 7.7 | 7.9 |
+| bias | 2.5 | 2.8 | 2.6 |
+| hold | 1.8 | 1.5 | 1.5 |
+| start | 14.3 | 13.1 | 23.9 |
+| chain | 12.1 | 10.9 | 11.0 |
+| isf | 37.6 | 39.1 | 30.2 |
+| noise | 13.4 | 10.6 | 16.4 |
+| whole bench (`model_wall_s`) | 174.2 | 172.0 | 172.7 |
+
+(Seconds, one ngspice at a time on one thread, on a machine with a load average of 5-6
+from other work; each run shared it with one other model bench run. The tuning curves
+and the kicks take 60 % of the time.)
+
+## What is not covered
+
+- The tuning curves come from 4.3 ns runs and read ~0.15 % (~0.15 of a band step) high
+  against a settled oscillator at tt, because the tail's bias settles over ~20 ns once
+  the tank swings (note "short tuning runs read the bands ~0.15 % high"). The lock
+  control is ~35 mV low at tt for that reason.
+- Above the window at slow, the top of each curve bends down (samples from the first
+  nanoseconds of the run); no settled run checks it.
+- The ISF's steps are read two cycles after each kick; slower amplitude-to-phase paths
+  (the tail's bias, ~20 ns) fall into the fitted drift and are not counted.
+- The frozen .noise runs hold only the tank: capacitively coupled nodes (the varactor
+  wells, the dividers' clock gates, the bank's switch nodes) sit at their DC bias, not
+  at their instantaneous values.
+- The pump's noise credits the replica loop's suppression and assumes the trim does not
+  move within a both-on pulse.
+- Only the output node of each divider cell and of ref_buf is counted for edge noise.
+- The pfd's offset and reset time are read at the lock code and control only; the
+  mismatch of the pump's currents at the other codes and voltages is in `pump`.
+- None of this has run on an extracted layout, on the kit's RF MOS model or at the
+  crossings.
