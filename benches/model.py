@@ -64,7 +64,10 @@ def main():
 
     # the fit
     log = lambda msg: print(msg, file=sys.stderr, flush=True)
-    params, fig, walls, failures, state = fit.fit_corner(ctx, parts, log=log)
+    try:
+        params, fig, walls, failures, state = fit.fit_corner(ctx, parts, log=log)
+    except SpiceError as e:
+        sys.exit(f"model: {e}")
     if a.plot and "vco_noise" in state:
         plot(a.plot, state, ctx.corner)
     if params is not None:

@@ -14,7 +14,6 @@ from coquel.spice import SpiceError
 F_REF = 245e6
 N_DIV = 32
 TAP_DIV = 128
-KT = 1.380649e-23
 CELLS = ["bias", "ota", "vco_core", "vco_bank", "coil", "div2_cml", "cml2cmos", "div8_tspc", "div4_tspc",
          "ref_buf", "pfd", "cp", "lpf", "vwin", "out_buf"]
 
@@ -171,37 +170,6 @@ def per_cycle(t, vd, u, t0, t1):
     return np.diff(at) / np.diff(x), 1.0 / np.diff(x)
 
 
-def smooth_curve(u, f, points=13, width=0.12, edge=0.01):
-    """A band's tuning curve on an even grid over the span of its samples: a local
-    quadratic fit around each grid point (Gaussian weights, `width` V). Fails when the
-    samples cover less than half the span or the fit's residue is over 0.02 % of f."""
-    u = np.asarray(u, dtype=float)
-    f = np.asarray(f, dtype=float)
-    if u.shape != f.shape or u.ndim != 1 or u.size < 8:
-        raise MeasureError("a tuning curve needs at least 8 (control, frequency) samples")
-    M._check(np.arange(u.size, dtype=float), u)
-    if np.any(f <= 0) or not np.all(np.isfinite(f)):
-        raise MeasureError("a frequency is not positive")
-    lo, hi = u.min() + edge, u.max() - edge
-    if not hi > lo:
-        raise MeasureError("the samples span no control range")
-    grid = np.linspace(lo, hi, points)
-    out = []
-    for g in grid:
-        w = np.exp(-0.5 * ((u - g) / width) ** 2)
-        if w.sum() < 3:
-            raise MeasureError(f"too few samples near {g:.3f} V")
-        c = np.polyfit(u - g, f, 2, w=np.sqrt(w))
-        out.append(c[2])
-    out = np.array(out)
-    res = f - np.interp(u, grid, out)
-    inside = (u >= lo) & (u <= hi)
-    rel = np.sqrt(np.mean((res[inside] / f[inside]) ** 2))
-    if rel > 2e-4:
-        raise MeasureError(f"the tuning curve's samples scatter by {100 * rel:.3f} % about it")
-    return grid, out, rel
-
-
 # ---- tuning curves ------------------------------------------------------------------------
 
 TUNE_START = 1.3e-9     # the start kick has died out and the tank has its swing
@@ -312,7 +280,7 @@ ISF_FIRST = 2.0e-9      # the first kick, once the start kick's disturbance has 
 ISF_CHARGE = 10e-15     # ~6 mV on a tank side of ~1.6 pF: small beside a ~0.5 V swing
 ISF_WIDTH = 4e-12
 ISF_HARMONICS = 5
-ISF_SKIP = 2            # crossings left out after each kick while its amplitude settles
+ISF_SKIP = 2            # cycles left out after each kick while its amplitude settles
 ISF_DEGREE = 8          # the run's own drift: the gate node still settles from the start
 FROZEN = 10             # phases at which the tank is frozen for .noise
 
@@ -550,7 +518,7 @@ def pump_diff_voltages(v):
     return np.asarray(v)[[0, 1, len(v) // 2, -2, -1]]
 
 
-def pump_bench(net, vdd, extra=""):
+def pump_bench(net, vdd):
     """The pump with its bias from the bias block, its output held through 50 Ohm at the
     control voltage (vs) over the loop filter and the oscillator's control input, with a 0 V ammeter (vmeas) and a charge meter (qi, 1 V
     for 1 pC) on its output. up/upb and dn/dnb come through 150 Ohm (the pfd's output
@@ -593,7 +561,6 @@ rctl vs vc 50
 XRG vc gc 0 rppd w=0.5u l=3.8u           $ the oscillator's control input: ~2 kOhm to the varactors' gates
 XCG gc 0 cap_cmim w=18.3u l=18.3u        $ ~0.5 pF: the varactors' gates
 Cw_vc vc 0 20f                $ wire estimate: top-level vctrl route
-{extra}
 .options method=trap gminsteps=0 noopiter
 """
 
@@ -623,8 +590,8 @@ def pump(ctx, codes=range(0, 16, 2)):
     d = ctx.run("fit_pump", ctx.deck(f"pump currents, corner {ctx.corner}", body), outputs=outs)
     out = {"v": v.tolist(), "codes": {}}
     for code in codes:
-        up = M.read_wrdata(os.path.join(d, f"up{code}.txt"), names=["i(vmeas)"])
-        i_up = pump_up_current(up["v-sweep"] if "v-sweep" in up else up[next(iter(up))], up["i(vmeas)"], v)
+        up = M.read_wrdata(os.path.join(d, f"up{code}.txt"), names=["v-sweep", "i(vmeas)"])
+        i_up = pump_up_current(up["v-sweep"], up["i(vmeas)"], v)
         diff = []
         for j in range(vd.size):
             on = M.read_wrdata(os.path.join(d, f"on{code}_{j}.txt"), names=["v(qi)"])
@@ -1349,8 +1316,8 @@ wrdata up.txt v(vhi)
                 outputs=("zf.txt", "down.txt", "up.txt"))
     zf = M.read_wrdata(os.path.join(d, "zf.txt"), names=["real(v(z))", "imag(v(z))"])
     r, c1, c2 = filter_values(zf["frequency"], zf["real(v(z))"] + 1j * zf["imag(v(z))"])
-    down = M.read_wrdata(os.path.join(d, "down.txt"), names=["v(vlo)"])
-    up = M.read_wrdata(os.path.join(d, "up.txt"), names=["v(vhi)"])
+    down = M.read_wrdata(os.path.join(d, "down.txt"), names=["v-sweep", "v(vlo)"])
+    up = M.read_wrdata(os.path.join(d, "up.txt"), names=["v-sweep", "v(vhi)"])
     vlo = threshold(down["v-sweep"], down["v(vlo)"], vdd)
     vhi = threshold(up["v-sweep"], up["v(vhi)"], vdd)
     return {"r_ohm": r, "c1_f": c1, "c2_f": c2}, {"vlo": vlo, "vhi": vhi}, ctx.last_wall
@@ -1493,6 +1460,11 @@ def fit_corner(ctx, parts=PARTS, log=print):
     figures, walls, failures); params is None unless every part ran."""
     vdd = ctx.vdd
     target = N_DIV * F_REF
+    with open(ctx.netlist) as f:
+        net = f.read()
+    missing = [c for c in CELLS if not re.search(rf"^\.subckt\s+{c}\b", net, re.M | re.I)]
+    if missing:
+        raise SpiceError("the netlist has no subcircuit for " + ", ".join(missing))
     p = {"schema": 1, "source": f"benches/model.py at corner {ctx.corner} in {ctx.workdir}, schematic",
          "corner": ctx.corner, "vdd": vdd, "temp": ctx.temp, "n_div": N_DIV, "tap_div": TAP_DIV,
          "noise": {"ref_floor_dbc_hz": -150.0}}

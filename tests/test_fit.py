@@ -353,3 +353,29 @@ def test_isf_readout_recovers_a_sinusoidal_sensitivity():
     assert r2["isf"].b[0] == pytest.approx(amp / 2, rel=2e-2)       # the charge counts
     with pytest.raises(MeasureError):
         fit.isf_readout(t, np.full_like(t, 1.2), np.full_like(t, 1.2), times, charge)
+
+
+# ---- the bench ---------------------------------------------------------------------------------
+
+def test_fit_corner_needs_every_cell(tmp_path):
+    from coquel.spice import Context
+    hdr = tmp_path / "header.spice"
+    hdr.write_text("* corner\n.temp 27\n.param vdd=1.2\n")
+    net = tmp_path / "cells.spice"
+    net.write_text(NET)
+    ctx = Context("tt", 1.2, 27.0, str(hdr), str(net), str(tmp_path / "run"))
+    with pytest.raises(SpiceError, match="no subcircuit for bias"):
+        fit.fit_corner(ctx, log=lambda m: None)
+
+
+def test_bench_without_signoff_or_a_corner_fails():
+    import subprocess
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    p = subprocess.run([sys.executable, os.path.join(root, "benches", "model.py")], env=env,
+                       capture_output=True, text=True, timeout=60)
+    assert p.returncode != 0
+    assert "SIGNOFF_HEADER" in p.stderr
+    p = subprocess.run([sys.executable, os.path.join(root, "benches", "model.py"), "--parts", "pump"], env=env,
+                       capture_output=True, text=True, timeout=60)
+    assert p.returncode != 0

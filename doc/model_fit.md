@@ -252,5 +252,8 @@ and the kicks take 60 % of the time.)
 - Only the output node of each divider cell and of ref_buf is counted for edge noise.
 - The pfd's offset and reset time are read at the lock code and control only; the
   mismatch of the pump's currents at the other codes and voltages is in `pump`.
-- None of this has run on an extracted layout, on the kit's RF MOS model or at the
-  crossings.
+- None of this has run on an extracted layout or on the kit's RF MOS model. Of the
+  crossings, only ss_bcs (ss, 1.14 V, 125 C, R/C bcs) has run, once: every part ran,
+  with lock band 12 at 0.605 V, fb at 32.03 tank cycles, a start of 23.3 ns, L at 1 MHz of
+  -114.6 dBc/Hz and the second /2's edge jitter at 260 fs, in 182 s (model bench
+  `--local ss_bcs`, schematic).
