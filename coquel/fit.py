@@ -747,9 +747,9 @@ def pfd_readout(data, vdd, t0, per, tb):
     fb = M.crossings(t, data["v(fb)"], half, "rising")
     phase, charge, both = [], [], []
     for end in (tb, tb + PFD_SECOND * per):
-        start = end - PFD_READ * per
-        r = ref[(ref > start) & (ref < end)]
-        if r.size < PFD_READ - 1:
+        start = end - (PFD_READ + 0.5) * per
+        r = ref[(ref > start) & (ref < end - 0.5 * per)]
+        if r.size != PFD_READ:
             raise MeasureError(f"{r.size} ref edges in {start:.4g}..{end:.4g} s")
         phase.append(float(np.mean(edge_pairs(r, fb, per))))
         a, b = r[0] - 1e-9, r[0] - 1e-9 + (r.size) * per
@@ -772,14 +772,14 @@ def pfd_readout(data, vdd, t0, per, tb):
 
 
 def slew_at(t, v, at):
-    """Slope (V/s) of v at the time `at`: a straight line through the six samples around it."""
+    """Slope (V/s) of v at the time `at`: the cubic through the two samples on each side."""
     i = np.searchsorted(t, at)
-    if i < 3 or i > t.size - 3:
+    if i < 2 or i > t.size - 2:
         raise MeasureError("a crossing at the end of the data")
-    c = np.polyfit(t[i - 3:i + 3] - at, v[i - 3:i + 3], 1)
-    if not np.isfinite(c[0]) or c[0] == 0:
+    c = np.polyfit(t[i - 2:i + 2] - at, v[i - 2:i + 2], 3)
+    if not np.isfinite(c[2]) or c[2] == 0:
         raise MeasureError("no slope at the crossing")
-    return abs(float(c[0]))
+    return abs(float(c[2]))
 
 
 def settled_swing(t, v, t0):
@@ -1180,14 +1180,23 @@ wrdata bias.txt {" ".join(f"i(va_{o})" for o in BIAS_OUTPUTS)} v(vmid)
 """
     d = ctx.run("fit_bias", ctx.deck(f"bias settling, corner {ctx.corner}", body), outputs=("bias.txt",))
     data = M.read_wrdata(os.path.join(d, "bias.txt"), names=[f"i(va_{o})" for o in BIAS_OUTPUTS] + ["v(vmid)"])
-    worst = 0.0
-    for o in BIAS_OUTPUTS:
-        ts, final = settle_time(data["time"], data[f"i(va_{o})"], BIAS_EN)
-        if not final > 1e-6:
-            raise MeasureError(f"bias output {o} carries {final:.3g} A: not sourcing into its user")
-        worst = max(worst, ts)
+    worst = slowest_settle(data["time"], {o: data[f"i(va_{o})"] for o in BIAS_OUTPUTS}, BIAS_EN)
     _, vmid = settle_time(data["time"], data["v(vmid)"], 0.0)
     return worst, vmid, ctx.last_wall
+
+
+def slowest_settle(t, currents, t0, least=1e-6):
+    """The latest settling time (1 %) over several bias currents, each of which must end
+    sourcing at least `least` into its user."""
+    if not currents:
+        raise MeasureError("no bias currents")
+    worst = 0.0
+    for name, i in currents.items():
+        ts, final = settle_time(t, i, t0)
+        if not final > least:
+            raise MeasureError(f"bias output {name} carries {final:.3g} A: not sourcing into its user")
+        worst = max(worst, ts)
+    return worst
 
 
 def exp_tau(t, y, y_final, hi=0.6, lo=0.05):

@@ -200,7 +200,7 @@ def test_overlap_edge_pairs_and_zero_crossing():
 def test_slew_and_swing():
     t = np.linspace(0, 1e-9, 1001)
     v = 0.6 + 0.6 * np.tanh((t - 0.5e-9) / 40e-12)
-    assert fit.slew_at(t, v, 0.5e-9) == pytest.approx(0.6 / 40e-12, rel=5e-3)
+    assert fit.slew_at(t, v, 0.5e-9) == pytest.approx(0.6 / 40e-12, rel=1e-3)
     assert fit.slew_at(t, v, 0.5e-9) != pytest.approx(1.2 / 40e-12, rel=0.1)
     assert fit.settled_swing(t, v, 0.0) == pytest.approx(1.2, rel=1e-3)
     with pytest.raises(MeasureError):
@@ -379,3 +379,76 @@ def test_bench_without_signoff_or_a_corner_fails():
     p = subprocess.run([sys.executable, os.path.join(root, "benches", "model.py"), "--parts", "pump"], env=env,
                        capture_output=True, text=True, timeout=60)
     assert p.returncode != 0
+
+
+def test_slowest_settle_both_orders():
+    t = np.linspace(0, 2e-6, 20001)
+    fast = 60e-6 * (1 - np.exp(-t / 10e-9))
+    slow = 60e-6 * (1 - np.exp(-t / 40e-9))
+    a = fit.slowest_settle(t, {"a": fast, "b": slow}, 0.0)
+    b = fit.slowest_settle(t, {"b": slow, "a": fast}, 0.0)
+    assert a == b == pytest.approx(40e-9 * np.log(100), rel=1e-2)
+    with pytest.raises(MeasureError):
+        fit.slowest_settle(t, {"a": fast, "dead": np.full_like(t, 1e-9)}, 0.0)
+    with pytest.raises(MeasureError):
+        fit.slowest_settle(t, {}, 0.0)
+
+
+def test_noise_kicks_are_seeded():
+    assert fit.noise_kicks(5e-9) == fit.noise_kicks(5e-9)
+    assert fit.noise_kicks(5e-9, seed=2) != fit.noise_kicks(5e-9)
+
+
+def chain_data(ratio=32, vdd=1.2):
+    """A tank at 7.84 GHz and its divided outputs, fb at the tank over `ratio`."""
+    f0 = 7.84e9
+    t = np.arange(0, 9e-9, 1 / (25 * f0))
+    ph = 2 * np.pi * f0 * t
+    sq = lambda n: np.tanh(3 * np.sin(ph / n))
+    d = {"time": t, "v(tankp)": 1.2 + 0.5 * np.sin(ph), "v(tankn)": 1.2 - 0.5 * np.sin(ph),
+         "v(d1p)": 0.9 + 0.3 * sq(2), "v(d1n)": 0.9 - 0.3 * sq(2), "v(d2p)": 0.9 + 0.3 * sq(4),
+         "v(d2n)": 0.9 - 0.3 * sq(4), "v(c4)": vdd / 2 * (1 + sq(4)), "v(fb)": vdd / 2 * (1 + sq(ratio))}
+    return d
+
+
+def test_chain_readout_ratio_and_edges():
+    print("chain readout: fb at 32 tank cycles; a wrong ratio fails")
+    r = fit.chain_readout(chain_data(), 1.2)
+    assert r["ratio"] == pytest.approx(32, abs=0.05)
+    assert r["f_fb"] == pytest.approx(7.84e9 / 32, rel=1e-3)
+    st = r["stages"]["xd1"]
+    assert st["slew"] == pytest.approx(0.6 * 3 * np.pi * 7.84e9, rel=0.02)   # vd's slope at its crossing
+    assert set(st["inputs"]) == {"tankp", "tankn"} and abs(st["outputs"]["d1p"] - st["outputs"]["d1n"]) < 1e-3
+    with pytest.raises(MeasureError):
+        fit.chain_readout(chain_data(ratio=16), 1.2)
+
+
+def test_pfd_readout_known_offset_and_reset():
+    print("pfd readout: zero-charge phase and both-on time from a synthetic run")
+    vdd, per, t0 = 1.2, 1 / 245e6, 1e-9
+    tb = t0 + fit.PFD_FIRST * per
+    t = np.arange(0, tb + fit.PFD_SECOND * per + 0.5e-9, 2e-12)
+    offset, reset, gain = 2e-12, 250e-12, 450e-6
+    # ref and fb with 30 ps ramps; up and dn reset together a both-on time after the later edge
+    ref, fb, up, dn, q = (np.zeros_like(t) for _ in range(5))
+    acc = 0.0
+    for k in range(int((t[-1] - t0) / per) + 1):
+        tr = t0 + k * per
+        phase = -5e-12 if tr < tb else 5e-12
+        tf = tr + phase
+        ref += vdd * np.clip((t - tr) / 30e-12, 0, 1) * (t < tr + per / 2)
+        fb += vdd * np.clip((t - tf) / 30e-12, 0, 1) * (t < tf + per / 2)
+        end = max(tr, tf) + reset
+        up[(t >= tr) & (t < end)] = vdd
+        dn[(t >= tf) & (t < end)] = vdd
+        acc += gain * (phase - offset)
+        q[t >= end] = acc * 1e12
+    data = {"time": t, "v(ref)": ref, "v(fb)": fb, "v(up)": up, "v(dn)": dn, "v(qi)": q,
+            "v(rin)": ref.copy()}
+    r = fit.pfd_readout(data, vdd, t0, per, tb)
+    assert r["offset_s"] == pytest.approx(offset, abs=0.2e-12)
+    assert r["reset_delay_s"] == pytest.approx(reset, abs=3e-12)
+    assert r["gain_a"] == pytest.approx(gain, rel=0.05)
+    data["v(qi)"] = -q
+    with pytest.raises(MeasureError):
+        fit.pfd_readout(data, vdd, t0, per, tb)
