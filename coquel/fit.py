@@ -677,8 +677,7 @@ def pfd_lock(ctx, code, vctrl, fref=F_REF):
     """The pfd and pump at one code and control voltage with fb a few ps either side of
     ref: the static offset (t(fb) - t(ref) where the pump's net charge a cycle is zero)
     and the time both outputs are on at zero phase error. ref and fb each come from a
-    50 Ohm source with 30 ps edges through a ref_buf. Returns a dict (with ref_buf's
-    output edge for its noise)."""
+    50 Ohm source with 30 ps edges through a ref_buf. Returns a dict."""
     with open(ctx.netlist) as f:
         net = f.read()
     vdd = ctx.vdd
@@ -730,11 +729,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p {tstop:.6g} 0 40p
-wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(qi) v(rin)
+wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(qi)
 .endc
 """
     d = ctx.run("fit_pfd", ctx.deck(f"pfd and pump in lock, code {code}, corner {ctx.corner}", body), outputs=("pfd.txt",))
-    data = M.read_wrdata(os.path.join(d, "pfd.txt"), names=["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(qi)", "v(rin)"])
+    data = M.read_wrdata(os.path.join(d, "pfd.txt"), names=["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(qi)"])
     res = pfd_readout(data, vdd, t0, per, tb)
     res["wall"] = ctx.last_wall
     return res
@@ -762,13 +761,8 @@ def pfd_readout(data, vdd, t0, per, tb):
     if not slope > 0:
         raise MeasureError(f"the pump's charge falls as fb comes later ({slope:.3g} C/s): a later fb must give more up")
     reset = both[0] + (both[1] - both[0]) * (0 - phase[0]) / (phase[1] - phase[0])
-    # ref_buf's output edge, for its noise
-    rise = ref[ref > t0 + 2 * per]
-    slews = [slew_at(t, data["v(ref)"], x) for x in rise[:3]]
-    rin = float(np.interp(rise[0], t, data["v(rin)"]))
-    swing = settled_swing(t, data["v(ref)"], t0 + 2 * per)
     return {"offset_s": float(offset), "reset_delay_s": float(reset), "phases": phase, "charges": charge,
-            "gain_a": float(slope), "ref_slew": float(np.mean(slews)), "ref_swing": swing, "ref_in": rin}
+            "gain_a": float(slope)}
 
 
 def slew_at(t, v, at):
@@ -955,6 +949,40 @@ def chain_readout(data, vdd):
                         "inputs": {n: float(np.interp(at, t, data[f"v({n})"])) for n in ins},
                         "outputs": {n: float(np.interp(at, t, data[f"v({n})"])) for n in outs}}
     return {"ratio": float(np.mean(ratio)), "stages": stages, "f_fb": float(1 / (fb[-1] - fb[-2]))}
+
+
+def refbuf_edge(ctx, fref=F_REF):
+    """ref_buf's first output edge from a 50 Ohm source with 30 ps edges, loaded by the
+    pfd's ref input, the logic clock's divider and the wire, at 1 ps steps: a stage dict
+    for its noise."""
+    with open(ctx.netlist) as f:
+        net = f.read()
+    vdd = ctx.vdd
+    per = 1 / fref
+    body = f"""
+vsup vdd 0 {vdd}
+vr sr 0 PULSE(0 {vdd} 0.5n 30p 30p {per / 2 - 30e-12:.6g} {per:.6g})
+rr sr rin 50
+{instance(net, "ref_buf", "xbr", dict(vdd="vdd", vss="0", **{"in": "rin"}, out="ref"))}
+{chr(10).join(edge_load(net, "xbr", ""))}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 1.2n 0 1p
+wrdata refbuf.txt v(rin) v(o0)
+.endc
+"""
+    body = body.replace(" o0 ", " ref ").replace("(o0)", "(ref)")
+    d = ctx.run("fit_refbuf", ctx.deck(f"ref_buf edge, corner {ctx.corner}", body), outputs=("refbuf.txt",))
+    data = M.read_wrdata(os.path.join(d, "refbuf.txt"), names=["v(rin)", "v(ref)"])
+    t, v = data["time"], data["v(ref)"]
+    x = M.crossings(t, v, vdd / 2, "rising")
+    if x.size != 1:
+        raise MeasureError(f"{x.size} rising edges of ref_buf's output; need 1")
+    return {"cell": "ref_buf", "slew": slew_at(t, v, x[0]), "swing": settled_swing(t, v, 0.0),
+            "inputs": {"in": float(np.interp(x[0], t, data["v(rin)"]))}, "outputs": {"out": vdd / 2}}
 
 
 # ---- edge noise of the dividers and the reference buffer -------------------------------------------
@@ -1547,12 +1575,11 @@ def fit_corner(ctx, parts=PARTS, log=print):
         fig.update(vco_start_ns=r["start_s"] * 1e9, vco_swing_v=r["swing"])
 
     def chain_part():
-        code, v, pfd_run = need("code", "v", "pfd")
+        code, v = need("code", "v")
         r = divider_chain(ctx, code, v, target)
         fig["div_ratio"] = r["ratio"]
         stages = dict(r["stages"])
-        stages["xbr"] = {"cell": "ref_buf", "slew": pfd_run["ref_slew"], "swing": pfd_run["ref_swing"],
-                         "inputs": {"in": pfd_run["ref_in"]}, "outputs": {"out": vdd / 2}}
+        stages["xbr"] = refbuf_edge(ctx)
         edges, _ = edge_noises(ctx, stages)
         for name, (s2, _, _) in edges.items():
             fig[f"edge_jitter_fs_{name}"] = np.sqrt(s2) * 1e15
