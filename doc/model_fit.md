@@ -3,11 +3,11 @@
 The phase-domain model runs on one parameter set per corner, and the model bench makes
 that set from the corner's own transistor simulations. `benches/model.py` is a short
 driver over `coquel/fit.py`, which builds each deck from the cells' ports, runs ngspice
-and reads the results; `coquel/isf.py` holds the oscillator's phase-noise arithmetic.
+and reads the results. `coquel/isf.py` holds the oscillator's phase-noise arithmetic.
 Every figure below comes from the schematic (junction areas and wire estimates, no
 extraction) and from the model bench unless another run is named. Phase noise and
-jitter figures are estimates from simulated sensitivities and device noise: ngspice has
-no periodic noise analysis and its devices are silent in transient.
+jitter figures are estimates from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Running it
 
@@ -15,8 +15,8 @@ no periodic noise analysis and its devices are silent in transient.
     benches/model.py --local slow --parts passives,tuning,pump
     benches/model.py --local tt --plot doc/img/vco_pn_tt.png
 
-Under signoff the bench reads `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` and needs every
-analog leaf in its cell list. It writes `params.json` (the layout the model's loader
+Under signoff the bench reads `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`, and you must
+list every analog leaf in its cell list. It writes `params.json` (the layout the model's loader
 reads) to its run folder, `build/model/CORNER/` in a design run, and prints `name =
 number` lines. It exits non-zero when any simulation or readout fails, and then writes
 no `params.json`. The parts run in this order, each after those it needs:
@@ -26,11 +26,11 @@ no `params.json`. The parts run in this order, each after those it needs:
 | passives | `fit_passives` | `lpf`, `window` |
 | tuning | `fit_tuning` | `bands`, Kvco, the lock band and control |
 | pump | `fit_pump` | `pump` |
-| pfd | `fit_pfd` | `pfd`, ref_buf's output edge |
+| pfd | `fit_pfd` | `pfd` |
 | bias | `fit_bias` | `timing.bias_settle_s`, `vmid` |
 | hold | `fit_hold` | `timing.hold_tau_s` |
 | start | `fit_start` | `timing.vco_start_s` |
-| chain | `fit_chain`, `fit_edges` | `noise.div_rad2_hz`, `noise.refbuf_rad2_hz` |
+| chain | `fit_chain`, `fit_refbuf`, `fit_edges` | `noise.div_rad2_hz`, `noise.refbuf_rad2_hz` |
 | isf | `fit_isf` | the oscillator's ISF |
 | noise | `fit_pump_noise`, `fit_vco_noise` | `noise.pump_a2_hz`, `noise.vco_pn_dbc_hz` |
 
@@ -38,8 +38,8 @@ The lock band is the code whose frequency at mid-rail is nearest 32 x 245 MHz, a
 lock control the voltage inside the window that gives 7.84 GHz in it. The pfd, start,
 chain, isf and noise parts run there.
 
-The loop bench calls `fit.pump(ctx)` for its own model, and `fit.tuning`, `fit.pfd_lock`
-and the other parts can be called alone in the same way.
+The loop bench calls `fit.pump(ctx)` for its own model. You can call `fit.tuning`,
+`fit.pfd_lock` and the other parts alone in the same way.
 
 ## Results
 
@@ -60,13 +60,13 @@ and the other parts can be called alone in the same way.
 | start to 90 % of the swing (ns) | 21.0 | 33.7 | 18.3 |
 | hold time constant (us) | 0.469 | 0.592 | 0.368 |
 | divider ratio (tank cycles a fb period) | 32.05 | 32.11 | 32.02 |
-| edge jitter, first /2, second /2, cml2cmos, /8, ref_buf (fs rms) | 59, 143, 50, 71, 97 | 102, 238, 88, 118, 150 | 42, 104, 33, 21, 49 |
+| edge jitter, first /2, second /2, cml2cmos, /8, ref_buf (fs rms) | 59, 145, 49, 69, 50 | 95, 235, 87, 116, 86 | 42, 103, 31, 20, 31 |
 | ISF rms / mean (rad/fC) | 4.22e-4 / 5.2e-6 | 6.00e-4 / 4.3e-6 | 3.42e-4 / -5.3e-6 |
 | pump current noise at 1 MHz (A^2/Hz) | 3.4e-26 | 1.4e-25 | 1.2e-26 |
 | oscillator L at 1 MHz (dBc/Hz) | -116.4 | -111.9 | -109.4 |
 | oscillator L at 10 kHz / 100 MHz (dBc/Hz) | -69.6 / -156.6 | -62.9 / -152.5 | -51.7 / -158.7 |
-| divider chain's L at fb, 1 kHz / 1 MHz (dBc/Hz) | -129.2 / -153.7 | -124.9 / -149.3 | -122.8 / -158.1 |
-| ref_buf's L at its output, 1 kHz / 1 MHz (dBc/Hz) | -126.0 / -154.6 | -122.7 / -151.2 | -132.1 / -160.7 |
+| divider chain's L at fb, 1 kHz / 1 MHz (dBc/Hz) | -129.3 / -153.8 | -125.0 / -149.5 | -123.4 / -158.2 |
+| ref_buf's L at its output, 1 kHz / 1 MHz (dBc/Hz) | -133.8 / -161.8 | -129.3 / -157.2 | -137.9 / -165.9 |
 
 (Model bench, design runs `--local tt`, `slow`, `fast`, schematic. L of a noise density
 is S/2 in dB.)
@@ -168,8 +168,10 @@ does: holding the replica amplifier instead would read ~1.4e-21 A^2/Hz at 100 MH
 A transient of the oscillator at the lock band with the whole chain (div2_cml,
 div2_cml, cml2cmos, div8_tspc and fb's loads), the /8 released once the tank runs, gives
 each stage's output edge: the slew and swing at its rising crossing, and the levels of
-its inputs then; it also checks that fb's period is 32 tank cycles. The pfd run gives
-ref_buf's. In one further deck each cell's output is held at its crossing level with its
+its inputs then; it also checks that fb's period is 32 tank cycles. A short run of
+ref_buf alone (50 Ohm source with 30 ps edges, its pfd and logic-clock loads, 1 ps
+steps) gives ref_buf's. The slew is the slope at the crossing of the cubic through the
+two samples on each side. In one further deck each cell's output is held at its crossing level with its
 inputs at those levels and its load on it. .noise gives the held current's noise from
 the cell's own devices on the output net, and .ac the node's whole capacitance C. Over
 the time t the edge takes to reach its crossing (half its swing over its slew), white
@@ -218,21 +220,23 @@ times) and the bias block's, upconverted through the ISF's mean, set L up to ~10
 
 | part | tt | slow | fast |
 |---|---|---|---|
-| passives | 1.3 | 1.4 | 0.9 |
-| tuning | 67.7 | 69.7 | 65.9 |
-| pump | 13.2 | 14.2 | 11.5 |
-| pfd | 9.2 | 7.7 | 7.9 |
-| bias | 2.5 | 2.8 | 2.6 |
-| hold | 1.8 | 1.5 | 1.5 |
-| start | 14.3 | 13.1 | 23.9 |
-| chain | 12.1 | 10.9 | 11.0 |
-| isf | 37.6 | 39.1 | 30.2 |
-| noise | 13.4 | 10.6 | 16.4 |
-| whole bench (`model_wall_s`) | 174.2 | 172.0 | 172.7 |
+| passives | 1.2 | 1.2 | 1.3 |
+| tuning | 69.6 | 65.1 | 75.7 |
+| pump | 19.8 | 15.6 | 13.7 |
+| pfd | 11.5 | 12.2 | 14.6 |
+| bias | 4.0 | 3.9 | 5.0 |
+| hold | 2.4 | 1.6 | 2.4 |
+| start | 16.0 | 17.9 | 39.0 |
+| chain | 14.7 | 18.6 | 19.8 |
+| isf | 36.4 | 42.6 | 48.3 |
+| noise | 15.8 | 13.2 | 21.3 |
+| whole bench (`model_wall_s`) | 192.7 | 191.8 | 241.1 |
 
-(Seconds, one ngspice at a time on one thread, on a machine with a load average of 5-6
-from other work; each run shared it with one other model bench run. The tuning curves
-and the kicks take 60 % of the time.)
+(Seconds, one ngspice at a time on one thread, in the last runs of the bench as
+committed; the machine carried a load average of 5.7-6.8 from other work, tt and slow
+ran side by side and fast alone. Earlier runs of the same parts took 172-176 s a corner
+with fast's start at 24 s, so the spread is the machine's. The tuning curves and the
+kicks take 55-60 % of the time.)
 
 ## What is not covered
 
