@@ -48,7 +48,7 @@ The loop bench calls `fit.pump(ctx)` for its own model. You can call `fit.tuning
 | R / C1 / C2 (kOhm / pF / pF) | 9.988 / 22.01 / 0.748 | 11.20 / 24.21 / 0.822 | 8.909 / 19.81 / 0.675 |
 | vlo / vhi thresholds (V) | 0.307 / 0.898 | 0.291 / 0.849 | 0.323 / 0.945 |
 | vmid (V) | 0.600 | 0.570 | 0.630 |
-| Kvco at mid-rail, band 0 / 7 / 8 / 15 (MHz/V) | 473 / 390 / 375 / 314 | 493 / 488 / 440 / 448 | 484 / 378 / 372 / 306 |
+| Kvco at mid-rail, band 0 / 7 / 8 / 15 (MHz/V) | 473 / 390 / 375 / 314 | 493 / 488 / 440 / 448 | 484 / 378 / 372 / 297 |
 | lock band, lock control (V) | 7, 0.546 | 4, 0.481 | 11, 0.702 |
 | largest scatter of a band's samples about its curve (%) | 0.008 | 0.014 | 0.009 |
 | up / dn at mid-rail, code 0 (uA) | 373.4 / 373.5 | 316.5 / 316.6 | 445.1 / 444.9 |
