@@ -259,5 +259,5 @@ kicks take 55-60 % of the time.)
 - None of this has run on an extracted layout or on the kit's RF MOS model. Of the
   crossings, only ss_bcs (ss, 1.14 V, 125 C, R/C bcs) has run, once: every part ran,
   with lock band 12 at 0.605 V, fb at 32.03 tank cycles, a start of 23.3 ns, L at 1 MHz of
-  -114.6 dBc/Hz and the second /2's edge jitter at 260 fs, in 182 s (model bench
+  -114.6 dBc/Hz and the second /2's edge jitter at 245 fs, in 189 s (model bench
   `--local ss_bcs`, schematic).
