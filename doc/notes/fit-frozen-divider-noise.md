@@ -17,5 +17,6 @@ real edge passes through each stage in turn.
 they have at that instant of the divider-chain transient, and only the cell's own devices
 on the output net count. The held current's noise over the time the edge takes to reach
 the crossing, over the node's whole capacitance (cell and load, from .ac) times the slew,
-gives each edge's jitter: 50-145 fs for the chain's stages and ~95 fs for ref_buf at tt.
+gives each edge's jitter: 49-145 fs for the chain's stages and 50 fs for ref_buf at tt
+(model bench, schematic).
 The internal stages of div8_tspc and ref_buf's first inverter are not counted.

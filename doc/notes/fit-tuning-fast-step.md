@@ -13,5 +13,5 @@ those cycles are not on the settled curve. At slow the swing settles slowest.
 
 **Fix.** The source steps down in three equal steps (vdd to 2/3, 1/3 and 0 of vdd, after
 0.7, 0.7 and 1.6 ns), so the control moves at most ~0.06 V a cycle. Every band at tt,
-slow and fast then scatters by at most 0.011 % about its curve (tuning part, design runs,
+slow and fast then scatters by at most 0.014 % about its curve (tuning part, design runs,
 schematic). The sweep now ends ~0.15-0.2 V above 0 V instead of ~0.08 V.
