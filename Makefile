@@ -16,7 +16,7 @@ setup: .venv/.done
 	touch $@
 
 loop: setup
-	$(PY) benches/loop.py --local $(CORNER) --plot doc/img/lock_$(CORNER).png
+	$(PY) benches/model.py --loop --local $(CORNER) --lock-plot doc/img/lock_$(CORNER).png
 
 vco: setup
 	$(PY) benches/vco.py --local $(CORNER)

@@ -54,6 +54,8 @@ class Loop:
         p = load(params)
         self.p = p
         self.fref, self.period = fref_hz, 1.0 / fref_hz
+        p.curve(band)
+        p.icp(band, vctrl)
         self.band = band
         self.t = t0
         self.v1 = self.v2 = float(vctrl)

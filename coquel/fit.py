@@ -206,6 +206,20 @@ def smooth_curve(u, f, points=13, near=6, edge=0.005):
     return grid, out, rel
 
 
+def rising_part(v, f, v_top):
+    """The curve up to its highest frequency. Above the control window the frequency may
+    fall again (the varactor is spent and the swing grows); that part is dropped. A curve
+    that peaks inside the window does not tune and is an error."""
+    v, f = np.asarray(v, dtype=float), np.asarray(f, dtype=float)
+    peak = int(np.argmax(f))
+    if v[peak] < v_top:
+        raise MeasureError(f"the frequency peaks at {v[peak]:.3f} V, inside the control window")
+    v, f = v[:peak + 1], f[:peak + 1]
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("the frequency does not rise with the control below its peak")
+    return v, f
+
+
 def tuning(ctx, codes=range(16), f_max=None):
     """Tuning curves f(code, control): one transient a band in one ngspice session.
 
@@ -262,6 +276,7 @@ set wr_vecnames
         t = data["time"]
         us, fs = per_cycle(t, data["v(tankp)"] - data["v(tankn)"], control_seen(data, probes), TUNE_FROM, t[-1])
         v, fv, rel = smooth_curve(us, fs)
+        v, fv = rising_part(v, fv, vdd - 0.3)
         bands.append({"code": code, "v": v.tolist(), "f_hz": fv.tolist(), "scatter": rel})
     top = max(max(b["f_hz"]) for b in bands)
     if tstep * top * 50 > 1 + 1e-9:
@@ -507,6 +522,7 @@ set num_threads=1
 # ---- the pump ---------------------------------------------------------------------------------
 
 PUMP_POINTS = 13
+LEAK = 1e-6              # a current this far below zero at a rail is leakage
 PUMP_W1, PUMP_W2 = 0.3e-9, 1.0e-9
 PUMP_T1, PUMP_T2 = 0.3e-9, 1.3e-9     # both-on windows after the operating point
 PUMP_STOP = 3.0e-9
@@ -597,6 +613,9 @@ def pump(ctx, codes=range(0, 16, 2)):
             on = M.read_wrdata(os.path.join(d, f"on{code}_{j}.txt"), names=["v(qi)"])
             diff.append(both_on_difference(on["time"], on["v(qi)"]))
         i_dn = i_up - np.interp(v, vd, diff)
+
+        # read leakage at a rail as no current: a source cannot push past its rail
+        i_up, i_dn = (np.where((x < 0) & (x > -LEAK), 0.0, x) for x in (i_up, i_dn))
         for c in (code, code + 1):
             out["codes"][str(c)] = {"i_up": i_up.tolist(), "i_dn": i_dn.tolist()}
     return out, ctx.last_wall

@@ -101,7 +101,7 @@ def loop_point(params, band, v):
 def lock_voltage(params, band, f_target):
     """Control voltage at which a band makes f_target; an error if its curve cannot."""
     p = load(params)
-    curve = p.tuning[band]
+    curve = p.curve(band)
     lo, hi = curve.lo, curve.hi
     if not curve(lo) <= f_target <= curve(hi):
         raise ModelError(f"band {band} cannot make {f_target / 1e9:.5f} GHz within "

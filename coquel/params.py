@@ -115,21 +115,29 @@ class Linear:
 class Params:
     """A checked parameter dict with its interpolation helpers."""
 
-    def __init__(self, raw):
+    def __init__(self, raw, partial=False):
         self.raw = raw
-        check(raw, self)
+        check(raw, self, partial)
+
+    def curve(self, band):
+        curve = self.tuning[_code(band)]
+        if curve is None:
+            raise ParamError(f"band {band} has no tuning curve in these parameters")
+        return curve
 
     def f(self, band, v):
         """Oscillator frequency (Hz) of a band at control voltage v."""
-        return self.tuning[_code(band)].many(v)
+        return self.curve(band).many(v)
 
     def kvco(self, band, v):
         """dF/dv of a band's tuning curve (Hz/V)."""
-        return self.tuning[_code(band)].derivative(v)
+        return self.curve(band).derivative(v)
 
     def icp(self, code, v):
         """Pump (up, dn) currents (A) at a band code and control voltage."""
         code = _code(code)
+        if self.i_up[code] is None:
+            raise ParamError(f"code {code} has no pump table in these parameters")
         return self.i_up[code](float(v)), self.i_dn[code](float(v))
 
     def icp_mean(self, code, v):
@@ -143,8 +151,11 @@ def _code(band):
     return int(band)
 
 
-def load(source):
-    """A Params from a dict, a JSON file's path, or a Params (returned as is)."""
+def load(source, partial=False):
+    """A Params from a dict, a JSON file's path, or a Params (returned as is).
+
+    partial=True takes parameters for one operating point: any bands and pump codes, and
+    no timing or noise tables (the loop bench's own fit for its phase step)."""
     if isinstance(source, Params):
         return source
     if isinstance(source, (str, os.PathLike)):
@@ -155,13 +166,13 @@ def load(source):
                 raw = json.load(f)
             except json.JSONDecodeError as e:
                 raise ParamError(f"{source}: not JSON ({e})")
-        return Params(raw)
+        return Params(raw, partial)
     if isinstance(source, dict):
-        return Params(source)
+        return Params(source, partial)
     raise ParamError(f"parameters must be a dict or a JSON file, not {type(source).__name__}")
 
 
-def check(raw, into):
+def check(raw, into, partial=False):
     """Check every key of a parameter dict and build the curves on `into`."""
     if _get(raw, "schema", "params") != 1:
         raise ParamError(f"params.schema must be 1, is {raw['schema']!r}")
@@ -193,7 +204,7 @@ def check(raw, into):
 
     # build the tuning curves
     bands = _get(raw, "bands", "params")
-    if not isinstance(bands, list) or len(bands) != BAND_COUNT:
+    if not isinstance(bands, list) or not bands or (len(bands) != BAND_COUNT and not partial):
         raise ParamError(f"params.bands must list {BAND_COUNT} bands")
     by_code = {}
     for i, b in enumerate(bands):
@@ -206,8 +217,8 @@ def check(raw, into):
         if not np.all(np.diff(f) > 0):
             raise ParamError(f"{where}.f_hz must rise with v (higher control, higher frequency)")
         by_code[code] = Curve(v, f)
-    into.tuning = [by_code[k] for k in range(BAND_COUNT)]
-    at_mid = [c(into.vmid) for c in into.tuning]
+    into.tuning = [by_code.get(k) for k in range(BAND_COUNT)]
+    at_mid = [c(into.vmid) for c in into.tuning if c is not None]
     if not all(a > b for a, b in zip(at_mid, at_mid[1:])):
         raise ParamError("band frequency at vmid must fall as the code rises")
 
@@ -216,7 +227,13 @@ def check(raw, into):
     pv = _increasing(_array(pump, "v", "params.pump"), "params.pump.v")
     codes = _get(pump, "codes", "params.pump")
     into.i_up, into.i_dn = [], []
+    if partial and not codes:
+        raise ParamError("params.pump.codes lists no code")
     for k in range(BAND_COUNT):
+        if partial and str(k) not in codes:
+            into.i_up.append(None)
+            into.i_dn.append(None)
+            continue
         entry = _get(codes, str(k), "params.pump.codes")
         where = f"params.pump.codes.{k}"
         up = _array(entry, "i_up", where, len(pv), "0+")
@@ -234,6 +251,9 @@ def check(raw, into):
     into.r = _number(lpf, "r_ohm", "params.lpf", "+")
     into.c1 = _number(lpf, "c1_f", "params.lpf", "+")
     into.c2 = _number(lpf, "c2_f", "params.lpf", "+")
+    if partial and "timing" not in raw and "noise" not in raw:
+        into.bias_settle = into.vco_start = into.hold_tau = into.ref_floor = into.noise = None
+        return into
     timing = _get(raw, "timing", "params")
     into.bias_settle = _number(timing, "bias_settle_s", "params.timing", "+")
     into.vco_start = _number(timing, "vco_start_s", "params.timing", "+")

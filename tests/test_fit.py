@@ -452,3 +452,19 @@ def test_pfd_readout_known_offset_and_reset():
     data["v(qi)"] = -q
     with pytest.raises(MeasureError):
         fit.pfd_readout(data, vdd, t0, per, tb)
+
+
+def test_rising_part_drops_the_fall_above_the_window():
+    v = np.linspace(0.2, 1.1, 10)
+    f = 8e9 + 1e8 * v - 2e8 * np.clip(v - 1.0, 0, None) * 5
+    vk, fk = fit.rising_part(v, f, 0.84)
+    assert vk[-1] == pytest.approx(1.0) and vk.size == 9 and np.all(np.diff(fk) > 0)
+    assert fit.rising_part(v, 8e9 + 1e8 * v, 0.84)[0].size == 10       # a rising curve is kept whole
+
+
+def test_rising_part_peak_inside_the_window_fails():
+    v = np.linspace(0.2, 1.1, 10)
+    with pytest.raises(fit.MeasureError):
+        fit.rising_part(v, 8e9 - 1e8 * (v - 0.6) ** 2, 0.84)         # peaks at 0.6 V
+    with pytest.raises(fit.MeasureError):
+        fit.rising_part(v, 8e9 + 1e8 * np.sin(20 * v), 0.84)          # wobbles below its peak

@@ -148,3 +148,22 @@ def test_band_code_out_of_range_fails(raw):
             p.f(code, 0.6)
         with pytest.raises(ParamError):
             p.icp(code, 0.6)
+
+
+def test_partial_parameters_for_one_operating_point():
+    raw = syn.params()
+    raw["bands"] = [b for b in raw["bands"] if b["code"] == 7]
+    raw["pump"]["codes"] = {"7": raw["pump"]["codes"]["7"]}
+    del raw["timing"], raw["noise"]
+    with pytest.raises(ParamError):
+        load(raw)
+    p = load(raw, partial=True)
+    assert p.f(7, 0.6) == pytest.approx(syn.tuning_curve(7, 0.6), rel=1e-6)
+    assert p.icp(7, 0.6)[0] > 0
+    with pytest.raises(ParamError):
+        p.f(6, 0.6)
+    with pytest.raises(ParamError):
+        p.icp(8, 0.6)
+    raw["bands"] = []
+    with pytest.raises(ParamError):
+        load(raw, partial=True)
