@@ -21,8 +21,9 @@ LATE = 100e-12         # the divider's edge this much after the reference's at r
 TOL = 20e-12           # lock: |time error| within 20 ps
 HELD = 20              # cycles the error must then stay within TOL
 CYCLES = 36            # reference cycles of closed loop
-T_SETTLE = 45e-9       # free run before release: swing, tail bias and varactor wells settle
-FB_PERIODS = 4         # divider periods that give the settled frequency
+T_SETTLE = 60e-9       # free run before release: swing, tail bias, varactor wells and vctrl settle
+TANK_CYCLES = 64       # oscillator cycles that give the settled period
+EDGE_HALF = 15e-12     # the reference source's 30 ps edge reaches half swing this late
 STEP = 2.5e-12         # 1/50 of the fastest VCO period (8.0 GHz)
 POWER_CYCLES = 20
 SAVED = ["time", "v(refs)", "v(xpll.refb)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.tankp)",
@@ -66,8 +67,9 @@ def preset(ctx, fref=FREF, log=print):
 def release_control(vdd, late, period_guess):
     """Control block: free run, then match the reference to the oscillator and release.
 
-    The run stops at T_SETTLE with the pfd in reset, reads the divider's settled period
-    and last edge and the reference buffer's delay, gives the reference source that period
+    The run stops at T_SETTLE with the pfd in reset, reads the oscillator's settled period,
+    the divider's last edge and the reference buffer's delay, gives the reference source
+    32 oscillator periods
     and a phase that puts a buffered reference edge `late` before a coming fb edge,
     releases the pfd half a nanosecond before that edge, and resumes. The reference's
     period and phase change while the pfd is in reset.
@@ -81,11 +83,13 @@ set wr_vecnames
 stop when time = {T_SETTLE:.6e}
 run
 
-* read the divider's settled period and last edge
+* read the oscillator's settled period and the divider's last edge
+let vtank = v(xpll.tankp) - v(xpll.tankn)
+meas tran tk_last when vtank=0 rise=last
+let tk_to = tk_last - {(TANK_CYCLES - 0.5) / N * period_guess:.6e}
+meas tran tk_first when vtank=0 rise=last to=$&tk_to
+let t_fb = {N} * (tk_last - tk_first) / {TANK_CYCLES}
 meas tran fb_last when v(xpll.fb)={half:.4f} rise=last
-let fb_to = fb_last - {(FB_PERIODS - 0.5) * period_guess:.6e}
-meas tran fb_first when v(xpll.fb)={half:.4f} rise=last to=$&fb_to
-let t_fb = (fb_last - fb_first) / {FB_PERIODS}
 let k_next = floor(({T_SETTLE:.6e} + 1e-9 - fb_last) / t_fb) + 1
 let t_ref = fb_last + k_next * t_fb - {late:.6e}
 
@@ -99,7 +103,7 @@ if d_buf < 0
 end
 
 * give the reference the oscillator's period and the phase, then release the pfd
-let td = t_ref - d_buf
+let td = t_ref - d_buf - {EDGE_HALF:.3e}
 let m_back = floor((td - {T_SETTLE:.6e}) / t_fb) + 1
 let td = td - m_back * t_fb
 let width = t_fb / 2 - 30e-12
