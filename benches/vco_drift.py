@@ -1,38 +1,8 @@
 #!/usr/bin/env python3
-"""Held-code drift of the VCO: does the loop stay inside the control window when the band
-code was chosen at another temperature and supply? (Command bench `vco_drift`; the row
-drift_reach of the project's configuration holds its worst margin at least 0.)
+"""Held-code drift of the oscillator
 
     benches/vco_drift.py                      # under signoff: this corner's process and R/C
-    benches/vco_drift.py --local              # design run: tt, ss and ff, two ngspice runs at a time
-    benches/vco_drift.py --local --process ss
-
-Under signoff it reads SIGNOFF_HEADER and SIGNOFF_NETLIST and moves the header's .temp and
-.param vdd to each end (the corner's process and R/C stay), one ngspice run at a time; it
-prints margin_min_steps, margin_min_v, pull_max_steps, mid_rail_max_steps, covered and
-drift_wall_s. With --local it builds the headers from circuits/ and prints the same
-figures with the process as a suffix.
-
-For each process corner (tt with typical R and C, ss with R/C wcs, ff with R/C bcs) the
-oscillator deck of the VCO bench (benches/vco.py: the same loads, divider chain, bias
-block and control staircase) runs at the four ends of temperature (-40, 125 C) and supply
-(1.14, 1.26 V). A first pass runs band 7 at each end; the bands whose mid-rail frequency,
-scaled from band 7 by the typical band ratios, can be chosen for a target in 7.68-8.0 GHz
-at some end are then run at every end.
-
-For each target frequency across 7.68-8.0 GHz (5 MHz apart) and each pair of ends (A, B),
-A != B: the band search at A holds vctrl at mid-rail (vdd_A / 2) and counts the /128 tap
-over 256 logic cycles, one count being 1/256 of the frequency; it keeps the band whose
-count is nearest 256. Counts are whole numbers, so any band within one count of the
-nearest may be kept: every such band is taken. At B the loop needs the control voltage
-v at which that band makes the target; its margin to the window (0.3 V to vdd_B - 0.3 V)
-is printed in the band's steps (from its mid-rail neighbours at B) and in volts, each the
-worst over targets, pairs and kept bands. The pull needed from mid-rail at B (leftover
-plus drift, in steps) is set against the reach of the band at B to say whether the reach
-covers it (margin >= 0).
-
-Prints "name = number" lines; writes build/vco_drift/drift.csv; exits non-zero if a run
-or measurement fails.
+    benches/vco_drift.py --local [--process ss]
 """
 import argparse
 import os
@@ -46,7 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import numpy as np  # noqa: E402
 
-import vco  # noqa: E402  (the VCO bench: deck, staircase and readout)
+from coquel import fit  # noqa: E402  (the tank-only tuning runs)
 from coquel import measure as M  # noqa: E402
 from coquel import vco_measure as VM  # noqa: E402
 from coquel.spice import Context, SpiceError  # noqa: E402
@@ -56,7 +26,8 @@ ENDS = [(-40, 1.14), (-40, 1.26), (125, 1.14), (125, 1.26)]
 TARGETS = np.arange(7.68e9, 8.0e9 + 1, 5e6)
 COUNT = 1 / 256                      # one tap count, as a share of the frequency
 # band ratios f_mid(b) / f_mid(7) of the typical design, for choosing which bands to run
-RATIO = (1 + vco.LSB) ** (7 - np.arange(16))
+STEP_GUESS = 0.0108
+RATIO = (1 + STEP_GUESS) ** (7 - np.arange(16))
 
 
 BASE = None          # under signoff: the corner's context, moved to each end by Context.at
@@ -71,13 +42,11 @@ def context(proc, temp, vdd):
                          process=proc, vdd=vdd, temp=temp, res=rc, cap=rc)
 
 
-def curve_at(job):
-    proc, temp, vdd, band = job
+def curves_at(proc, temp, vdd, bands):
+    """Tuning curves of some bands at one end, from one tank-only run of each."""
     ctx = context(proc, temp, vdd)
-    with open(ctx.header) as f:
-        shift = vco.corner_shift(f.read())
-    curve, _, wall = vco.run_band(ctx, band, 5, shift)
-    return job, curve
+    found, _ = fit.tuning(ctx, codes=list(bands))
+    return {(proc, temp, vdd, b["code"]): VM.TuningCurve(b["v"], b["f_hz"]) for b in found}
 
 
 def solve_v(curve, f_t, vlo, vhi):
@@ -133,22 +102,22 @@ def main():
         curves = {}
         # first pass: band 7 at each end
         with ThreadPoolExecutor(workers) as ex:
-            for job, c in ex.map(curve_at, [(proc, t, v, 7) for t, v in ENDS]):
-                curves[job] = c
+            for found in ex.map(lambda end: curves_at(proc, end[0], end[1], [7]), ENDS):
+                curves.update(found)
         need = set()
         for t, v in ENDS:
             f7 = curves[(proc, t, v, 7)].freq(v / 2)
             fm = f7 * RATIO
             for b in range(16):
-                if 7.68e9 * (1 - 1.6 * vco.LSB) <= fm[b] <= 8.0e9 * (1 + 1.6 * vco.LSB):
+                if 7.68e9 * (1 - 1.6 * STEP_GUESS) <= fm[b] <= 8.0e9 * (1 + 1.6 * STEP_GUESS):
                     need.add(b)
         # neighbours give each kept band its step at mid-rail
         run = sorted({n for b in need for n in (b - 1, b, b + 1) if 0 <= n <= 15})
-        jobs = [(proc, t, v, b) for t, v in ENDS for b in run if (proc, t, v, b) not in curves]
+        jobs = [(t, v, [b for b in run if (proc, t, v, b) not in curves]) for t, v in ENDS]
         try:
             with ThreadPoolExecutor(workers) as ex:
-                for job, c in ex.map(curve_at, jobs):
-                    curves[job] = c
+                for found in ex.map(lambda job: curves_at(proc, *job), jobs):
+                    curves.update(found)
         except (SpiceError, M.MeasureError) as e:
             failures.append(f"{proc}: {e}")
             continue
@@ -216,7 +185,7 @@ def main():
             tA, vA, tB, vB, f_t, b = w
             print(f"# {proc}: bands {need}; worst {what}: band {b}, target {f_t / 1e9:.3f} GHz, "
                   f"chosen at {tA} C {vA} V, run at {tB} C {vB} V")
-    print(f"drift_wall_s = {time.time() - t0:.1f}")
+    print(f"bench_wall_s = {time.time() - t0:.1f}")
     if failures:
         for f in failures:
             print(f"# FAILED {f}", file=sys.stderr)
