@@ -294,7 +294,7 @@ def main():
             out("mim_c_diff_ff", c_mim * 1e15)
         except (SpiceError, M.MeasureError, OSError) as e:
             failures.append(f"MIM share: {e}")
-    out("vco_wall_s", time.time() - t_start)
+    out("bench_wall_s", time.time() - t_start)
     if failures:
         for f in failures:
             print(f"# FAILED {f}", file=sys.stderr)

@@ -105,12 +105,12 @@ the curve through them, drawn by `scripts/plot_vco.py` from the bench's vco_curv
 | mim_fraction_pct (code 8, mid-rail) | 58.6 | 61.2 | 55.7 | >= 55 (design) |
 | tank capacitance, differential (fF) | 815 | 857 | 772 | |
 | fixed MIM, differential (fF) | 477 | 525 | 430 | |
-| vco_wall_s | 206 | 202 | 230 | <= 240 |
+| bench_wall_s | 206 | 202 | 230 | <= 240 |
 
 The fb period reads slightly over 32 because the chain's delay still grows a little after
 its start-up (a slipped cycle would read 31 or 33). The bench ran twice at each corner,
 before and after the OTA (in the bias block) and the /8 divider changed in their own files; every
-figure above repeated to the digits shown, and vco_wall_s read 203 / 198 / 209 s the first
+figure above repeated to the digits shown, and bench_wall_s read 203 / 198 / 209 s the first
 time (the second, 206 / 202 / 230 s, with the machine busier).
 
 Per band at tt (vco bench, tt, schematic):
