@@ -56,17 +56,17 @@ def plot(path, state, corner):
     fig.savefig(path, dpi=80)
 
 
-def loop_bench(ctx, late, plot_path, log):
+def loop_bench(ctx, late, plot_path, log, cycles=closed_loop.CYCLES):
     """The closed loop on transistors from the band search's preset, and the model on the
     loop's own fit after the same step."""
     t_all = time.time()
     code, vpre, curves = closed_loop.preset(ctx, log=log)
     log(f"# loop: preset band {code} at {vpre:.4f} V; transistor deck")
-    data, release, period, wall = closed_loop.run(ctx, code, vpre, late)
-    res = closed_loop.judge(data, release, period, ctx.vdd, vpre)
+    data, release, period, wall = closed_loop.run(ctx, code, vpre, late, cycles)
+    res = closed_loop.judge(data, release, period, ctx.vdd, vpre, cycles)
     f_settled = closed_loop.N / period * (1 + res["freq_err_ppm"] * 1e-6)
     params, walls = closed_loop.own_params(ctx, code, curves[code], vpre, f_settled, log=log)
-    res["model_err"] = closed_loop.model_step(params, code, period, res["err"][0], res["freq_err_ppm"] * 1e-6)
+    res["model_err"] = closed_loop.model_step(params, code, period, res["err"][0], res["freq_err_ppm"] * 1e-6, cycles)
     res["model_error_pct"] = closed_loop.agreement_pct(res["err"], res["model_err"], res["err"][0])
     res["model_settle_cycles"] = measure.settle_cycles(res["model_err"], closed_loop.TOL)
     if plot_path:
@@ -89,6 +89,8 @@ def main():
     ap.add_argument("--loop", action="store_true", help="the loop bench in place of the model bench")
     ap.add_argument("--late", type=float, default=closed_loop.LATE, help="loop: fb after ref at release (s)")
     ap.add_argument("--lock-plot", metavar="PNG", help="loop: write the lock transient with the model")
+    ap.add_argument("--cycles", type=int, default=closed_loop.CYCLES,
+                    help=f"loop, design runs only: reference cycles of closed loop (default {closed_loop.CYCLES})")
     a = ap.parse_args()
     t0 = time.time()
 
@@ -101,9 +103,11 @@ def main():
     except SpiceError as e:
         sys.exit(f"model: {e}")
     log = lambda msg: print(msg, file=sys.stderr, flush=True)
+    if a.cycles != closed_loop.CYCLES and not (a.loop and a.local):
+        sys.exit("model: --cycles is for design runs of the loop (--loop --local)")
     if a.loop:
         try:
-            loop_bench(ctx, a.late, a.lock_plot, log)
+            loop_bench(ctx, a.late, a.lock_plot, log, a.cycles)
         except (SpiceError, measure.MeasureError, ModelError, ParamError, OSError) as e:
             sys.exit(f"loop: {e}")
         return

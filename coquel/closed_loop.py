@@ -159,10 +159,10 @@ def logged(log, name):
     return float(found[0])
 
 
-def run(ctx, code, vpre, late=LATE):
+def run(ctx, code, vpre, late=LATE, cycles=CYCLES):
     """The transistor loop from a preset; (data, release time, reference period, wall)."""
     period = 1 / FREF
-    tstop = T_SETTLE + 1e-9 + 1.02 * period * (CYCLES + 1.6)
+    tstop = T_SETTLE + 1e-9 + 1.02 * period * (cycles + 1.6)
     params = dict(bits(code), vpre=f"{vpre:.6f}", fref=f"{FREF:.6e}")
     t0 = time.time()
     d = ctx.run("closed", deck_text(ctx, params, late, tstop), timeout=3600, outputs=("loop.txt",))
@@ -178,7 +178,7 @@ def run(ctx, code, vpre, late=LATE):
     return data, logged(text, "release_t"), ref_period, wall
 
 
-def judge(data, release, period, vdd, vpre):
+def judge(data, release, period, vdd, vpre, cycles=CYCLES):
     """Time errors after release and the figures of the run."""
     t = data["time"]
     half = vdd / 2
@@ -190,10 +190,10 @@ def judge(data, release, period, vdd, vpre):
     refs = refs[refs > release]
     fbs = fbs[fbs > release - period / 2]
     t_ref, err = m.time_errors(refs, fbs)
-    if err.size < CYCLES:
-        raise m.MeasureError(f"only {err.size} reference cycles measured; need {CYCLES}")
-    err = err[:CYCLES]
-    t_ref = t_ref[:CYCLES]
+    if err.size < cycles:
+        raise m.MeasureError(f"only {err.size} reference cycles measured; need {cycles}")
+    err = err[:cycles]
+    t_ref = t_ref[:cycles]
     settle = m.settle_cycles(err, TOL)
     if settle > err.size - HELD + 1:
         settle = err.size + 1              # not seen to hold for HELD cycles
@@ -243,9 +243,9 @@ def own_params(ctx, code, band, vpre, f_settled, log=print):
     return load(raw, partial=True), walls
 
 
-def model_step(params, code, period, err0, freq_err):
+def model_step(params, code, period, err0, freq_err, cycles=CYCLES):
     """The model's time errors after the transistor run's own first error and frequency error."""
-    _, err = phase_step(params, code, err0, fref_hz=1 / period, freq_error=freq_err, cycles=CYCLES)
+    _, err = phase_step(params, code, err0, fref_hz=1 / period, freq_error=freq_err, cycles=cycles)
     return err
 
 
