@@ -1,36 +1,21 @@
 #!/usr/bin/env python3
-"""The VCO bench `vco`: tuning curves of all 16 bands, range, overlap, Kvco, reach, the
-divider's ratio at the top of every band, and the fixed MIM's share of the tank.
+"""VCO bench
 
     benches/vco.py                    # under signoff: SIGNOFF_HEADER / _NETLIST / _DIR
     benches/vco.py --local tt         # design run from circuits/ at a named corner
     benches/vco.py --local slow --bands 0,7,15
+    benches/vco.py --local tt --vdd 1.14 --bands 7
 
-The deck is the oscillator (vco_core, vco_bank, coil) on its real loads: the first
-div2_cml (the divider chain div2_cml -> div2_cml -> cml2cmos -> div8_tspc behind it, its
-output loaded by two inverters standing for the PFD and tap-divider inputs) and out_buf
-into 200 fF a side, all biased by the bias block. One transient per band: a strong
-current kick into one tank side brings the tank near its final swing at once; vctrl,
-driven through 1 kOhm standing for the loop filter's output, holds the window's top long
-enough for the divider to make two fb rising edges after its reset is released, then
-steps down a staircase whose source runs ahead of the window (to 0 V at the last level),
-so that the varactor's control, which lags it, spans 0.3 V to vdd - 0.3 V within the
-short holds. The time step is 1/50 of the band's highest expected period.
-
-The frequency of each level is read from the tank (whole cycles in the last part of each
-hold). Its control voltage is read at the varactor itself: the mean over the same cycles
-of the varactors' common gate node minus each segment's well/S/D offset from its bias,
-averaged over the segments (coquel.vco_measure.varactor_control). In steady state that
-equals vctrl; during the short holds it is the value the varactor actually sees, so the
-holds need not wait out the wells' bias RC (~14 ns). Kvco, reach and the window's ends
-are read on the curve through these samples.
-
-The fixed MIM's share: band 8 runs once more, the same staircase with a known cmim
-across the tank, and both frequencies are read on their curves at mid-rail; the pull
-gives the tank's whole capacitance, and so the share of the fixed cap_cmim of vco_core
-between outp and outn (sized from the netlist at the corner's cap_carea).
-
-Prints "name = number" lines; exits non-zero if any simulation or measurement fails.
+One transient a band: the oscillator on its real loads and the real divider chain, all
+biased by the bias block. A short kick into one tank side leaves the tank below its
+settled swing. The control, through 1 kOhm, is railed at vdd while the divider's reset
+is released, long enough for two fb edges, then steps down a staircase from vdd - 0.3 V
+whose source runs ahead of the window, so that the varactor's lagging control spans the
+window within the short holds. Frequencies are read from whole tank cycles and the
+control at the varactor itself (its gate node less each well's offset from its bias).
+Band 8 runs once more with a known cmim across the tank for the fixed MIM's share.
+A band that does not divide by 32 with the control railed, or whose swing decays over
+the railed level, fails the bench.
 """
 import argparse
 import os
@@ -50,6 +35,7 @@ from coquel.spice import Context, SpiceError  # noqa: E402
 CELLS = ["vco_core", "vco_bank", "coil", "div2_cml", "cml2cmos", "div8_tspc", "out_buf", "bias", "ota"]
 F_CENTRE = 7.84e9       # code 7/8 at mid-rail, tt
 LSB = 0.0108            # nominal step a code, for the time step and hold lengths only
+F_TOP = 1.06            # the railed control's frequency over the band's nominal, at most
 T_REL = 1.0e-9          # divider reset released, after the chain's start-up (AC coupling, duty loop)
 T_SETTLE = 1.5e-9       # the kick has died out and the tank has its amplitude
 HOLD = 0.9e-9           # each lower level
@@ -60,9 +46,13 @@ DRIVE = 1.7             # the lower levels step DRIVE times faster than the wind
                         # must reach 0.3 V
 X_SIDE = 6.0            # the known extra cmim (um) of the MIM-share run, at code 8
 MIM_CODE = 8
-KICK = "10m"            # 10 mA for 80 ps into one side: ~0.25 V a side at once in the 0.5 nH tank
+KICK = "10m"            # 10 mA for 80 ps into one side: below the settled swing, so a band
+                        # that holds its swing is seen to hold it and not to ring down
+GROWTH_MIN = 0.9        # late over early swing at the railed control; below it the band decays
+WINDOW = 1.0e-9         # the early and late swing windows of the railed level
 SEGMENTS = "abc"        # the varactor's segments in vco_core: wells s?p/s?n at bias vb?
 NODES = ["v(xvco.gc)"] + [n for k in SEGMENTS for n in (f"v(xvco.s{k}p)", f"v(xvco.s{k}n)", f"v(xvco.vb{k})")]
+STRESS = ["v(xvco.tail)", "v(xvco.ts)"] + [f"v(xbank.{x}{k})" for k in range(4) for x in "xy"] + [f"v(b{k})" for k in range(4)]
 
 
 def f_nominal(band):
@@ -76,14 +66,16 @@ def corner_shift(header_text):
 
 
 def schedule(band, vdd, nlev, shift=1.0):
-    """(source levels high to low, top hold, time step, stop time)."""
+    """(source levels high to low, top hold, time step, stop time). The first level
+    rails the control at vdd for the divider's check; the staircase follows it."""
     span = (vdd - 0.6) / (nlev - 1)
-    levels = np.array([vdd - 0.3] + [max(vdd - 0.3 - k * DRIVE * span, 0.0) for k in range(1, nlev)])
+    stair = [vdd - 0.3] + [max(vdd - 0.3 - k * DRIVE * span, 0.0) for k in range(1, nlev)]
+    levels = np.array([vdd] + stair)
     f_lo = 0.95 * shift * f_nominal(band)         # lowest top-of-band frequency expected
     t_top = T_REL + 1.5 * 32 / f_lo + 0.6e-9      # fb rises ~16 cycles after release, falls and rises
                                                   # again 16 and 32 later; ~0.2-0.5 ns of chain delay
-    tstep = 1 / (50 * 1.06 * shift * f_nominal(band))   # 1/50 of the shortest period expected
-    tstop = t_top + (nlev - 1) * HOLD
+    tstep = 1 / (50 * F_TOP * shift * f_nominal(band))   # 1/50 of the shortest period expected
+    tstop = t_top + nlev * HOLD
     return levels, t_top, tstep, tstop
 
 
@@ -144,13 +136,13 @@ XCBP bop 0 cap_cmim w=11.49u l=11.49u
 XCBN bon 0 cap_cmim w=11.49u l=11.49u
 
 .options method=trap
-.save v(tankp) v(tankn) v(fb) {" ".join(NODES)}
+.save v(tankp) v(tankn) v(fb) {" ".join(NODES + STRESS)}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {tstep:.4g} {tstop + 20e-12:.4g} 0 {tstep:.4g}
-wrdata out.txt v(tankp) v(tankn) v(fb) {" ".join(NODES)}
+wrdata out.txt v(tankp) v(tankn) v(fb) {" ".join(NODES + STRESS)}
 .endc
 """
 
@@ -171,31 +163,40 @@ def run_band(ctx, band, nlev, shift, extra="", name=None):
     pwl = " ".join(f"{a:.5g} {b:.5g}" for a, b in pts)
     text = ctx.deck(f"vco bench, band {band}, corner {ctx.corner}", deck_body(vdd, band, pwl, tstep, tstop, extra))
     d = ctx.run(name or f"vco_b{band}", text, outputs=("out.txt",))
-    D = M.read_wrdata(os.path.join(d, "out.txt"), names=["v(tankp)", "v(tankn)", "v(fb)"] + NODES)
+    D = M.read_wrdata(os.path.join(d, "out.txt"), names=["v(tankp)", "v(tankn)", "v(fb)"] + NODES + STRESS)
     t = D["time"]
     vd = D["v(tankp)"] - D["v(tankn)"]
     u = control_seen(D)
+    f_top, _ = VM.level_sample(t, vd, T_SETTLE, t_top, u)
     samples = []
-    f0, u0 = VM.level_sample(t, vd, T_SETTLE, t_top, u)
-    samples.append((u0, f0))
-    for i in range(1, nlev):
+    swings = [VM.swing(t, vd, t_top - WINDOW, t_top)]
+    for i in range(1, len(levels)):
         te = t_top + i * HOLD
         samples.append(tuple(reversed(VM.level_sample(t, vd, te - MEAS, te, u))))
-    fmax = max(f for _, f in samples)
+        swings.append(VM.swing(t, vd, te - MEAS, te))
+    fmax = max([f_top] + [f for _, f in samples])
     if tstep * fmax * 50 > 1.0 + 1e-9:
         raise M.MeasureError(f"band {band}: time step {tstep:.3g} s is over 1/50 of the {fmax / 1e9:.3f} GHz period")
     counts = VM.division_ratios(t, vd, D["v(fb)"], vdd / 2, T_REL, t_top)
+    grow = VM.growth(t, vd, (T_SETTLE, T_SETTLE + WINDOW), (t_top - WINDOW, t_top))
     curve = VM.TuningCurve([s[0] for s in samples], [s[1] for s in samples], reach_out=0.5)
-    print(f"# band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in samples)
-          + f"; fb ratios {[round(c, 3) for c in counts]}; {ctx.last_wall:.1f} s", file=sys.stderr)
-    return curve, counts, ctx.last_wall
+    print(f"# band {band}: railed {f_top / 1e9:.4f} GHz; " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in samples)
+          + f"; fb ratios {[round(float(c), 3) for c in counts]}; swing {min(swings):.3f} V, growth {grow:.3f}"
+          + f"; {ctx.last_wall:.1f} s", file=sys.stderr)
+    late = t >= T_SETTLE
+    tail, ts = D["v(xvco.tail)"][late], D["v(xvco.ts)"][late]
+    vds_pair = max(np.max(np.abs(D[n][late] - tail)) for n in ("v(tankp)", "v(tankn)"))
+    vds_tail = float(np.max(np.abs(tail - ts)))
+    vgd_bank = max(np.max(np.abs(D[f"v(xbank.{x}{k})"][late] - D[f"v(b{k})"][late])) for k in range(4) for x in "xy")
+    return dict(curve=curve, counts=counts, wall=ctx.last_wall, f_top=f_top, swing=min(swings), growth=grow,
+                vds_pair=float(vds_pair), vds_tail=vds_tail, vgd_bank=float(vgd_bank))
 
 
 def run_mim(ctx, nlev, shift):
     """Band MIM_CODE's staircase once more with the known cmim across the tank: its curve."""
     extra = f"XCX tankp tankn cap_cmim w={X_SIDE}u l={X_SIDE}u    $ the known extra capacitance"
-    curve, _, wall = run_band(ctx, MIM_CODE, nlev, shift, extra=extra, name="vco_mim")
-    return curve, wall
+    r = run_band(ctx, MIM_CODE, nlev, shift, extra=extra, name="vco_mim")
+    return r["curve"], r["wall"]
 
 
 def main():
@@ -203,9 +204,17 @@ def main():
     ap.add_argument("--local", metavar="CORNER", help="design run from circuits/ at tt, slow or fast")
     ap.add_argument("--bands", help="comma-separated bands (design runs only; default all 16)")
     ap.add_argument("--levels", type=int, default=5, help="staircase levels (default 5)")
+    ap.add_argument("--vdd", type=float, help="design runs only: the corner at another supply")
     a = ap.parse_args()
     t_start = time.time()
-    ctx = Context.local(a.local, workdir=os.path.join(ROOT, "build", "vco", a.local)) if a.local else Context.from_env()
+    if a.vdd and not a.local:
+        sys.exit("vco.py: --vdd is for design runs (--local) only")
+    if a.local:
+        tag = a.local + (f"_{a.vdd:g}V" if a.vdd else "")
+        extra = {"vdd": a.vdd} if a.vdd else {}
+        ctx = Context.local(a.local, workdir=os.path.join(ROOT, "build", "vco", tag), **extra)
+    else:
+        ctx = Context.from_env()
     with open(ctx.netlist) as f:
         net = f.read()
     with open(ctx.header) as f:
@@ -221,10 +230,11 @@ def main():
     res = {}
     for b in bands:
         try:
-            curve, counts, wall = run_band(ctx, b, a.levels, shift)
-            res[b] = dict(curve=curve, counts=counts, wall=wall,
-                          f_lo=curve.freq(vlo), f_hi=curve.freq(vhi), f_mid=curve.freq(vmid),
-                          kvco=curve.kvco(vmid), peak=curve.kvco_peak())
+            r = run_band(ctx, b, a.levels, shift)
+            curve = r["curve"]
+            r.update(f_lo=curve.freq(vlo), f_hi=curve.freq(vhi), f_mid=curve.freq(vmid),
+                     kvco=curve.kvco(vmid), peak=curve.kvco_peak())
+            res[b] = r
         except (SpiceError, M.MeasureError, OSError) as e:
             failures.append(f"band {b}: {e}")
             print(f"# band {b} failed: {e}", file=sys.stderr)
@@ -247,10 +257,16 @@ def main():
             out(f"f_hi_ghz_b{b}", r["f_hi"] / 1e9)
             out(f"kvco_mhz_per_v_b{b}", r["kvco"] / 1e6)
             out(f"v_kvco_peak_b{b}", r["peak"][0])
+            out(f"f_top_ghz_b{b}", r["f_top"] / 1e9)
             ok = int(len(r["counts"]) > 0 and all(abs(c - 32) < 0.5 for c in r["counts"]))
             out(f"div_ok_b{b}", ok)
             if not ok:
-                failures.append(f"band {b}: fb periods of {[round(c, 2) for c in r['counts']]} tank cycles, not 32")
+                failures.append(f"band {b}: fb periods of {[round(float(c), 2) for c in r['counts']]} tank cycles "
+                                f"at vctrl = vdd, not 32")
+            out(f"swing_v_b{b}", r["swing"])
+            out(f"growth_b{b}", r["growth"])
+            if not r["growth"] >= GROWTH_MIN:
+                failures.append(f"band {b}: the swing decays (growth {r['growth']:.3f} < {GROWTH_MIN})")
     got = sorted(res)
     if len(got) >= 2 and got == list(range(got[0], got[-1] + 1)):
         try:
@@ -278,7 +294,14 @@ def main():
                 print(f"# smallest overlap over bands {got[0]}-{got[-1]}: {ov:.1f} % (pair {got[k]}/{got[k] + 1})")
         except M.MeasureError as e:
             failures.append(f"band figures: {e}")
+    if res:
+        out("vds_pair_max_v", max(res[b]["vds_pair"] for b in res))
+        out("vds_tail_max_v", max(res[b]["vds_tail"] for b in res))
+        out("vgd_bank_switch_max_v", max(res[b]["vgd_bank"] for b in res))
+        out("swing_min_v", min(res[b]["swing"] for b in res))
+        out("growth_min", min(res[b]["growth"] for b in res))
     if all(b in res for b in bands) and len(bands) == 16:
+        out("div_ok", int(all(all(abs(c - 32) < 0.5 for c in res[b]["counts"]) and res[b]["counts"] for b in bands)))
         out("div_ratio_min", min(min(res[b]["counts"]) for b in bands))
         out("div_ratio_max", max(max(res[b]["counts"]) for b in bands))
     if MIM_CODE in res:

@@ -14,7 +14,7 @@ from coquel.measure import MeasureError, crossings
 __all__ = [
     "MeasureError", "cycle_window", "level_sample", "varactor_control", "TuningCurve", "kvco_spread", "band_steps",
     "overlaps", "overlap_min", "band_range", "reach_steps", "worst", "division_ratios",
-    "mim_fraction", "cmim_capacitance", "parse_fixed_mim", "corner_carea",
+    "mim_fraction", "cmim_capacitance", "parse_fixed_mim", "corner_carea", "loop_gain", "swing", "growth",
 ]
 
 
@@ -342,3 +342,63 @@ def corner_carea(header_text):
         except ValueError:
             raise MeasureError(f"cap_carea of {sec} is not a product of numbers: {p.group(1)}")
     return val
+
+
+def loop_gain(f, y_on, y_off):
+    """Small-signal loop gain of the oscillator from the tank's differential admittance.
+
+    f is the AC sweep (Hz, rising); y_on and y_off are the complex admittances across the
+    tank with the tail on and off. The tank resonates with the tail on where Im(y_on)
+    crosses zero going up; there the pair's negative conductance over the tank's own,
+    (G_off - G_on) / G_off, is the loop gain (above 1 the oscillator starts). Returns
+    (gain, resonance in Hz, G_off in S, G_on in S).
+    """
+    f = np.asarray(f, dtype=float)
+    y_on = np.asarray(y_on, dtype=complex)
+    y_off = np.asarray(y_off, dtype=complex)
+    if f.ndim != 1 or f.size < 3 or y_on.shape != f.shape or y_off.shape != f.shape:
+        raise MeasureError("the sweep and both admittances must be 1-D arrays of one length >= 3")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y_on)) and np.all(np.isfinite(y_off))):
+        raise MeasureError("NaN or infinite admittance samples")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("the sweep is not strictly rising")
+    b = y_on.imag
+    k = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+    if k.size != 1:
+        raise MeasureError(f"{k.size} resonances in {f[0] / 1e9:.3f}..{f[-1] / 1e9:.3f} GHz with the tail on; need one")
+    i = int(k[0])
+    x = -b[i] / (b[i + 1] - b[i])
+    f0 = f[i] + x * (f[i + 1] - f[i])
+    g_on = y_on.real[i] + x * (y_on.real[i + 1] - y_on.real[i])
+    g_off = y_off.real[i] + x * (y_off.real[i + 1] - y_off.real[i])
+    if not g_off > 0:
+        raise MeasureError(f"the tank's own conductance at {f0 / 1e9:.3f} GHz is not positive ({g_off:.3g} S)")
+    return float((g_off - g_on) / g_off), float(f0), float(g_off), float(g_on)
+
+
+def swing(t, vd, t0, t1, min_cycles=3):
+    """Peak amplitude of the differential tank voltage over the whole cycles in [t0, t1]:
+    half of each cycle's peak-to-peak, averaged over the cycles (V)."""
+    t, vd = _check(t, vd)
+    ta, tb, n = cycle_window(t, vd, t0, t1, min_cycles)
+    x = crossings(t, vd, 0.0, "rising")
+    x = x[(x >= ta) & (x <= tb)]
+    amps = []
+    for a, b in zip(x[:-1], x[1:]):
+        sel = (t >= a) & (t <= b)
+        if np.count_nonzero(sel) < 4:
+            raise MeasureError(f"fewer than 4 samples in the cycle at {a:g} s")
+        amps.append((vd[sel].max() - vd[sel].min()) / 2)
+    return float(np.mean(amps))
+
+
+def growth(t, vd, early, late, min_cycles=3):
+    """Ratio of the swing in the `late` window to the swing in the `early` one (each a
+    (t0, t1) pair, early before late): below 1 the oscillation decays."""
+    if not (len(early) == 2 and len(late) == 2 and early[0] < early[1] <= late[0] < late[1]):
+        raise MeasureError("growth needs an early window that ends before the late one starts")
+    a0 = swing(t, vd, early[0], early[1], min_cycles)
+    a1 = swing(t, vd, late[0], late[1], min_cycles)
+    if not a0 > 0:
+        raise MeasureError("no swing in the early window")
+    return a1 / a0

@@ -7,7 +7,7 @@ import pytest
 from coquel import vco_measure as vm
 from coquel.measure import MeasureError
 
-KIT_CAP = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib"
+KIT_CAP = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib")
 
 
 def tank(f, t, amp=0.8):
@@ -137,6 +137,23 @@ def test_kvco_spread_known():
         vm.kvco_spread(vm.TuningCurve(v, 2 * 7.8e9 - f), 0.6, df)     # falling curve
     with pytest.raises(MeasureError):
         vm.kvco_spread(c, 0.6, -df)
+
+
+def asymmetric(v, side):
+    """Kvco = 400 MHz/V (1 + 1.5 x + 2.5 x^2), x = v - 0.6, mirrored about mid-rail when
+    side is -1: steep on one side of mid-rail and flat-ish on the other."""
+    x = side * (v - 0.6)
+    return 7.8e9 + side * 400e6 * (x + 0.75 * x ** 2 + 2.5 / 3 * x ** 3)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_kvco_spread_asymmetric_both_sides(side):
+    v = np.linspace(0.3, 0.9, 13)
+    c = vm.TuningCurve(v, asymmetric(v, side))
+    df = 400e6 * 0.17667                                    # the flat side's frequency change in 0.2 V
+    # the steep side sets it: Kvco reaches 1.29x mid-rail's within df (0.20 on the flat side)
+    assert vm.kvco_spread(c, 0.6, df) == pytest.approx(0.294, abs=0.015)
+    assert vm.kvco_spread(c, 0.6, df / 4) == pytest.approx(0.065, abs=0.015)
 
 
 # ---- bands: steps, overlap, range, reach ---------------------------------------------
@@ -319,8 +336,9 @@ XCC outp sap cap_cmim w=14u l=14u       $ coupling, not fixed
         vm.parse_fixed_mim(net.replace("XCM1 outp outn", "XCM1 outp q").replace("XCM2 outn outp", "XCM2 q outp"))
 
 
-@pytest.mark.skipif(not os.path.exists(KIT_CAP), reason="the kit's cornerCAP.lib is not installed")
 def test_corner_carea_from_the_kit():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: the kit cannot be read"
+    assert os.path.exists(KIT_CAP), f"the kit's cornerCAP.lib is not at {KIT_CAP}"
     hdr = f".lib {KIT_CAP} cap_%s\n"
     assert vm.corner_carea(hdr % "typ") == pytest.approx(1.5e-15)
     assert vm.corner_carea(hdr % "wcs") == pytest.approx(1.65e-15)
@@ -331,3 +349,92 @@ def test_corner_carea_from_the_kit():
         vm.corner_carea(hdr % "nosuch")
     with pytest.raises(MeasureError):
         vm.corner_carea("* no cap library here\n")
+
+
+# ---- swing and growth of the tank ---------------------------------------------------------
+
+def test_swing_known_amplitude():
+    t = np.linspace(0, 3e-9, 30001)
+    assert vm.swing(t, tank(7.84e9, t, amp=1.2), 1e-9, 3e-9) == pytest.approx(1.2, rel=2e-3)
+    assert vm.swing(t, tank(7.84e9, t, amp=0.6) + 0.1, 1e-9, 3e-9) == pytest.approx(0.6, rel=2e-3)
+
+
+def test_growth_decay_and_rise():
+    t = np.linspace(0, 8e-9, 80001)
+    tau = 5e-9
+    decaying = np.exp(-t / tau) * tank(7.84e9, t, amp=1.0)
+    g = vm.growth(t, decaying, (1e-9, 2e-9), (6e-9, 7e-9))
+    assert g == pytest.approx(np.exp(-5e-9 / tau), rel=0.02)          # 0.37: a ring-down
+    rising = np.exp(t / tau) * tank(7.84e9, t, amp=0.1)
+    assert vm.growth(t, rising, (1e-9, 2e-9), (6e-9, 7e-9)) == pytest.approx(np.exp(5e-9 / tau), rel=0.02)
+    steady = tank(7.84e9, t, amp=0.5)
+    assert vm.growth(t, steady, (1e-9, 2e-9), (6e-9, 7e-9)) == pytest.approx(1.0, abs=0.01)
+
+
+def test_growth_and_swing_bad_input():
+    t = np.linspace(0, 8e-9, 80001)
+    vd = tank(7.84e9, t)
+    with pytest.raises(MeasureError):
+        vm.growth(t, vd, (6e-9, 7e-9), (1e-9, 2e-9))                  # windows swapped
+    with pytest.raises(MeasureError):
+        vm.growth(t, np.zeros_like(t), (1e-9, 2e-9), (6e-9, 7e-9))    # no oscillation
+    with pytest.raises(MeasureError):
+        vm.swing(t, vd, 7e-9, 9e-9)                                   # past the data
+    bad = vd.copy()
+    bad[500] = np.inf
+    with pytest.raises(MeasureError):
+        vm.swing(t, bad, 1e-9, 2e-9)
+
+
+# ---- loop gain from the tank admittance -----------------------------------------------------
+
+def admittance(f, g, c, l):
+    w = 2 * np.pi * f
+    return g + 1j * (w * c - 1 / (w * l))
+
+
+def test_loop_gain_known_tank():
+    f = np.linspace(5.5e9, 10.5e9, 201)
+    off = admittance(f, 8e-3, 0.82e-12, 0.5e-9)
+    on = admittance(f, 8e-3 - 12e-3, 0.85e-12, 0.5e-9)             # the pair: -12 mS and 30 fF
+    g, f0, g_off, g_on = vm.loop_gain(f, on, off)
+    assert g == pytest.approx(1.5, rel=1e-6)
+    assert f0 == pytest.approx(1 / (2 * np.pi * np.sqrt(0.5e-9 * 0.85e-12)), rel=2e-4)
+    assert (g_off, g_on) == (pytest.approx(8e-3), pytest.approx(-4e-3))
+
+
+def test_loop_gain_reads_the_conductance_at_the_resonance_with_the_tail_on():
+    f = np.linspace(5.5e9, 10.5e9, 201)
+    w0 = 2 * np.pi * 7.8e9
+    # the tank's own loss rises with frequency: read at the tail-on resonance, not the off one
+    off = admittance(f, 8e-3, 0.82e-12, 0.5e-9) + 1e-3 * (2 * np.pi * f / w0 - 1)
+    on = admittance(f, 8e-3 - 12e-3, 0.95e-12, 0.5e-9) + 1e-3 * (2 * np.pi * f / w0 - 1)
+    g, f0, g_off, _ = vm.loop_gain(f, on, off)
+    assert g_off == pytest.approx(8e-3 + 1e-3 * (f0 / 7.8e9 - 1), rel=1e-4)
+    assert g == pytest.approx(12e-3 / g_off, rel=1e-4)
+
+
+def test_loop_gain_on_and_off_swapped_reads_below_zero():
+    f = np.linspace(5.5e9, 10.5e9, 201)
+    off = admittance(f, 8e-3, 0.82e-12, 0.5e-9)
+    on = admittance(f, 4e-3, 0.82e-12, 0.5e-9)
+    assert vm.loop_gain(f, on, off)[0] == pytest.approx(0.5)
+    assert vm.loop_gain(f, off, on)[0] == pytest.approx(-1.0)
+
+
+def test_loop_gain_bad_input():
+    f = np.linspace(5.5e9, 10.5e9, 201)
+    off = admittance(f, 8e-3, 0.82e-12, 0.5e-9)
+    on = admittance(f, -4e-3, 0.85e-12, 0.5e-9)
+    with pytest.raises(MeasureError):
+        vm.loop_gain(f[:-1], on, off)                                   # lengths differ
+    with pytest.raises(MeasureError):
+        vm.loop_gain(f[::-1], on[::-1], off[::-1])                      # falling sweep
+    with pytest.raises(MeasureError):
+        vm.loop_gain(f, admittance(f, -4e-3, 0.85e-12, 5e-9), off)     # no resonance in the sweep
+    with pytest.raises(MeasureError):
+        vm.loop_gain(f, on, admittance(f, -1e-3, 0.82e-12, 0.5e-9))    # the tank alone is not lossy
+    bad = on.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError):
+        vm.loop_gain(f, bad, off)
