@@ -8,8 +8,8 @@ XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * couple the clock in and bias its gates from MD
-XCCP inp ckp cap_cmim w=5.5u l=5.5u    $ 46 fF, ~3x the clock gate: ~75 % of the input reaches it and the source sees ~13 fF
-XCCN inn ckn cap_cmim w=5.5u l=5.5u
+XCCP inp ckp cap_cmim w=7u l=7u    $ 74 fF, ~4x the clock gate: ~80 % of the input reaches it; the source sees ~15 fF at tt
+XCCN inn ckn cap_cmim w=7u l=7u
 XRBP ckp ibias vss rppd w=0.5u l=40u    $ 21 kOhm, no DC current: high-pass corner ~0.12 GHz
 XRBN ckn ibias vss rppd w=0.5u l=40u
 CwIP inp vss 1.5f    $ wire estimate
@@ -22,8 +22,8 @@ XMCT aM ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd
 XMCH hM ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMDP mn outn aM vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u    $ ~10 uA/um: low Vgs lifts aM to ~0.28 V at slow, so the clock device leaves deep triode and steers on a small clock
 XMDN mp outp aM vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-XMLP mn mp hM vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    $ gm R 1.39 at balance at ss_bcs, 1.51 slow; 5.5 um loses the second stage at ss_bcs, 6.5 um caps slow below 10 GHz
-XMLN mp mn hM vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMLP mn mp hM vss sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u    $ gm R ~1.45 at balance at ss_bcs: 6 um lets the second stage lock into a free-running mode there, 7 um drops fmax at slow below 9.6 GHz
+XMLN mp mn hM vss sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u
 XRMP vdd mp vss rppd w=1u l=5.36u    $ 1458 Ohm: 0.34 V a side at balance at tt
 XRMN vdd mn vss rppd w=1u l=5.36u
 CwMP mp vss 1.5f    $ wire estimate
@@ -34,8 +34,8 @@ XSCT aS ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd
 XSCH hS ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XSDP outn mp aS vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XSDN outp mn aS vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-XSLP outn outp hS vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XSLN outp outn hS vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XSLP outn outp hS vss sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u
+XSLN outp outn hS vss sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u
 XRSP vdd outp vss rppd w=1u l=5.36u
 XRSN vdd outn vss rppd w=1u l=5.36u
 CwSP outp vss 1.5f    $ wire estimate
