@@ -4,6 +4,8 @@
     benches/div_fmax.py tb_div2_cml --corner slow --ghz 6.8:12:0.2
     benches/div_fmax.py tb_div2_cml --corner tt --ghz 1,2,4,6.8
     benches/div_fmax.py tb_div8_tspc --corner slow --ghz 1:5:0.1
+    benches/div_fmax.py tb_div2_cml --corner ss_bcs --ghz 7:9.6:0.4 --set seed=0 --set kick=20u
+    benches/div_fmax.py tb_div2_cml --corner slow --ghz 8.7 --amps 0.05:0.35:0.025
 
 The deck is run once for each frequency, with its `.param fin=` line set, through
 scripts/tb.py (so each run is a plain deck run at the chosen corner, in its own folder
@@ -15,6 +17,10 @@ Figures printed:
     fmax_ghz       the highest tested frequency at and below which every tested point divides
     fmin_ghz       the lowest tested frequency (printed only when it divides)
     fail_above_ghz the lowest tested frequency that fails (printed when one does)
+With --amps the deck's `.param amp=` (peak a side, V) is swept at each frequency instead, and
+    amin_mv_F      the least tested amplitude at and above which every tested amplitude
+                   divides at F MHz (none if the largest one fails)
+is printed for each frequency. --set NAME=VALUE sets any other `.param NAME=` line.
 A point whose deck measures failed (a divider that stops dividing leaves no output edge where
 the deck looks for one) is judged from its waveform file; any other error fails the sweep
 (exit 1), as does a lowest point that does not divide: a check that cannot run never reads
@@ -34,6 +40,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from coquel.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import tb  # noqa: E402
 
 # For each deck: its waveform file, the window start (s), and the stages checked as
 # (input column, output column, ratio, least output swing peak-to-peak in V).
@@ -117,12 +126,39 @@ def fmax(points):
     return best, fail
 
 
+def set_param(text, name, value):
+    """The deck text with its one `.param NAME=...` line set to value."""
+    if not re.fullmatch(r"[A-Za-z_]\w*", name):
+        raise MeasureError(f"bad parameter name {name!r}")
+    value = f"{value:.6g}" if isinstance(value, (int, float)) else str(value)
+    if not re.fullmatch(r"[-+0-9.eE]+[a-zA-Z]*", value):
+        raise MeasureError(f"bad value {value!r} for {name}")
+    new, n = re.subn(rf"(?im)^(\s*\.param\s+{name}\s*=\s*)\S+", lambda mo: f"{mo.group(1)}{value}", text)
+    if n != 1:
+        raise MeasureError(f"the deck has {n} '.param {name}=' lines; need exactly one")
+    return new
+
+
 def set_fin(text, fin):
     """The deck text with its `.param fin=...` line set to fin (Hz)."""
-    new, n = re.subn(r"(?im)^(\s*\.param\s+fin\s*=\s*)\S+", lambda mo: f"{mo.group(1)}{fin:.6g}", text)
-    if n != 1:
-        raise MeasureError(f"the deck has {n} '.param fin=' lines; need exactly one")
-    return new
+    return set_param(text, "fin", float(fin))
+
+
+def least_amplitude(points):
+    """points: {amplitude: divides (bool)}. The least tested amplitude at and above which
+    every tested amplitude divides. A sweep whose largest amplitude fails has no figure:
+    MeasureError."""
+    if not points:
+        raise MeasureError("no points")
+    amps = sorted(points, reverse=True)
+    if not points[amps[0]]:
+        raise MeasureError(f"the largest amplitude {amps[0]:g} does not divide")
+    least = amps[0]
+    for a in amps:
+        if not points[a]:
+            break
+        least = a
+    return least
 
 
 def absolute_includes(text, base):
@@ -185,11 +221,15 @@ def check_point(deck, data_path):
     return [division(t, cols[a], cols[b], r, t0, sw) for a, b, r, sw in spec["stages"]]
 
 
-def run_point(deck, corner_args, ghz, tag_corner):
+def run_point(deck, corner_args, ghz, tag_corner, params=()):
     src = os.path.join(ROOT, "benches", deck + ".sp")
     with open(src) as f:
-        text = absolute_includes(set_fin(f.read(), ghz * 1e9), os.path.dirname(src))
-    tag = f"fmax_{tag_corner}_f{ghz:.3f}".replace(".", "p")
+        text = set_fin(f.read(), ghz * 1e9)
+    for name, value in params:
+        text = set_param(text, name, value)
+    text = absolute_includes(text, os.path.dirname(src))
+    extra = "".join(f"_{n}{v}" for n, v in params)
+    tag = f"fmax_{tag_corner}_f{ghz:.3f}{extra}".replace(".", "p")
     with tempfile.TemporaryDirectory() as d:
         path = os.path.join(d, deck + ".sp")
         with open(path, "w") as f:
@@ -211,11 +251,13 @@ def run_point(deck, corner_args, ghz, tag_corner):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("deck", choices=sorted(DECKS))
-    ap.add_argument("--corner", default="tt", choices=["tt", "slow", "fast"])
+    ap.add_argument("--corner", default="tt", choices=sorted(tb.CORNERS))
     for k in ("process", "vdd", "temp", "res", "cap"):
         ap.add_argument(f"--{k}")
     ap.add_argument("--tag", help="name of a custom corner (with --process etc.)")
     ap.add_argument("--ghz", required=True, help="frequencies: '1,2,4' or 'start:stop:step' (GHz)")
+    ap.add_argument("--amps", help="amplitudes (V peak a side): '0.1,0.2' or 'start:stop:step'")
+    ap.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="another .param of the deck")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     a = ap.parse_args()
     corner_args = ["--corner", a.corner]
@@ -226,33 +268,53 @@ def main():
             corner_args += [f"--{k}", v]
             custom = True
     tag_corner = (a.tag or "custom") if custom else a.corner
+    params = []
+    for item in a.set:
+        name, _, value = item.partition("=")
+        if not value or name in ("fin", "amp"):
+            sys.exit(f"div_fmax: bad --set {item!r}")
+        params.append((name, value))
     ghzs = parse_ghz(a.ghz)
+    amps = parse_ghz(a.amps) if a.amps else [None]
+    jobs = [(g, am) for g in ghzs for am in amps]
+
+    def one(job):
+        g, am = job
+        p = params + ([("amp", f"{am:g}")] if am is not None else [])
+        return run_point(a.deck, corner_args, g, tag_corner, p)
+
     with ThreadPoolExecutor(max(1, a.jobs)) as ex:
-        results = list(ex.map(lambda g: run_point(a.deck, corner_args, g, tag_corner), ghzs))
+        results = list(ex.map(one, jobs))
     points, bad = {}, False
-    for ghz, res, err in results:
+    for (ghz, am), (_, res, err) in zip(jobs, results):
+        where = f"{ghz:7.3f} GHz" + (f", {1000 * am:4.0f} mV" if am is not None else "")
         if res is None:
-            print(f"  {ghz:7.3f} GHz: {err}")
+            print(f"  {where}: {err}")
             bad = True
             continue
         ok = all(r.ok for r in res)
-        points[ghz] = ok
+        points[(ghz, am)] = ok
         desc = "; ".join(f"stage {i + 1}: ratio {r.ratio:.3f}, worst {r.worst:.3f}, swing {1000 * r.swing:.0f} mV"
                          for i, r in enumerate(res))
-        print(f"  {ghz:7.3f} GHz: {'divides' if ok else 'FAILS'}  ({desc})")
+        print(f"  {where}: {'divides' if ok else 'FAILS'}  ({desc})")
     if bad:
         print("div_fmax: a run failed or could not be measured; no figure")
         sys.exit(1)
     try:
-        best, fail = fmax(points)
+        if a.amps:
+            for g in ghzs:
+                least = least_amplitude({am: points[(g, am)] for am in amps})
+                print(f"amin_mv_{g * 1000:.0f} = {1000 * least:g}")
+        else:
+            by_f = {g: points[(g, None)] for g in ghzs}
+            best, fail = fmax(by_f)
+            print(f"fmin_ghz = {min(by_f):g}")
+            print(f"fmax_ghz = {best:g}")
+            if fail is not None:
+                print(f"fail_above_ghz = {fail:g}")
     except MeasureError as e:
         print(f"div_fmax: {e}; no figure")
         sys.exit(1)
-    print(f"fmin_ghz = {min(points):g}")
-    print(f"fmax_ghz = {best:g}")
-    if fail is not None:
-        print(f"fail_above_ghz = {fail:g}")
-
 
 if __name__ == "__main__":
     main()

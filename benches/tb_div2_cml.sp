@@ -9,6 +9,8 @@
 * Copy X1B: the same block with en low, on its own source, supply and bias copy.
 * Each block has its own supply source. The simulator has no noise, so the dividers'
 * masters are seeded (.ic): a divider at its balanced operating point would stay there.
+* The start check runs with seed=0 and kick=20u: both stages start balanced, and a 0.4 fC
+* kick into each output at 1 ns stands for noise.
 * Figures (window: from 3 ns to the end, after the AC coupling has settled):
 *   div1_ratio, div2_ratio   mean output period / mean input period of X1 and of X2 (2 when
 *                            dividing)
@@ -27,6 +29,8 @@
 .param fin=7.84e9
 .param amp=0.35
 .param rs=50
+.param seed=0.4
+.param kick=0
 .csparam fin={fin}
 .csparam vsup={vdd}
 .csparam rs={rs}
@@ -78,7 +82,11 @@ Cw_c4 c4 0 4f       $ wire estimate: cml2cmos to the /8, as the top level
 X4 vdd4 0 c4 fb vdd4 div8_tspc
 Cw_fb fb 0 8f       $ wire estimate: /8 output route, as the top level
 
-.ic v(x1.mp)={vdd} v(x1.mn)={vdd-0.4} v(x2.mp)={vdd} v(x2.mn)={vdd-0.4}
+.ic v(x1.mp)={vdd} v(x1.mn)={vdd-seed} v(x2.mp)={vdd} v(x2.mn)={vdd-seed}
+
+* start without a seed: seed=0 with a small kick
+ik1 0 d1p PULSE(0 {kick} 1n 5p 5p 20p 1)
+ik2 0 d2p PULSE(0 {kick} 1n 5p 5p 20p 1)
 .options method=trap gminsteps=0
 
 .control

@@ -7,8 +7,9 @@
 * ibias of each block from the real bias block (ib_div1, ib_div2, ib_c2c); its other legs
 * sink into diode-connected nMOS like their users'.
 * div_rstb is low until 2 ns (the CML stages settle), then released.
-* Two runs in one deck: fin = 7.84 GHz (the centre) and fin = 8.5 GHz (the top that the
-* slow corner must divide); each prints, with the frequency in MHz as suffix:
+* Four runs in one deck: fin = 7.0 GHz (below the slowest band at slow), 7.84 GHz (the
+* centre), 8.7 GHz and 9.2 GHz (the tops at ss_bcs and fast); each prints, with the
+* frequency in MHz as suffix:
 *   chain_ratio_F     input cycles counted over 3 fb periods (the time between fb rising
 *                     edges 2 and 5 in source periods, to the nearest whole cycle), / 3:
 *                     32 when the chain divides, 31.67 or 32.33 for a cycle lost or gained
@@ -74,10 +75,12 @@ XLP vddl tap vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u
 .control
 set num_threads=1
 let vh = vsup / 2
-let nf = 2
-let fins = vector(2)
-let fins[0] = 7.84e9
-let fins[1] = 8.5e9
+let nf = 4
+let fins = vector(4)
+let fins[0] = 7.0e9
+let fins[1] = 7.84e9
+let fins[2] = 8.7e9
+let fins[3] = 9.2e9
 let k = 0
 while k lt nf
   let f = fins[k]

@@ -22,8 +22,8 @@ XMCT aM ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd
 XMCH hM ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMDP mn outn aM vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u    $ ~10 uA/um: low Vgs lifts aM to ~0.28 V at slow, so the clock device leaves deep triode and steers on a small clock
 XMDN mp outp aM vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-XMLP mn mp hM vss sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u    $ gm R ~1.45 at balance at ss_bcs: 6 um lets the second stage lock into a free-running mode there, 7 um drops fmax at slow below 9.6 GHz
-XMLN mp mn hM vss sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u
+XMLP mn mp hM vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u    $ 7 um, not less: with a weaker hold the second stage can start free-running at ss_bcs and stay there
+XMLN mp mn hM vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
 XRMP vdd mp vss rppd w=1u l=5.36u    $ 1458 Ohm: 0.34 V a side at balance at tt
 XRMN vdd mn vss rppd w=1u l=5.36u
 CwMP mp vss 1.5f    $ wire estimate
@@ -34,8 +34,8 @@ XSCT aS ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd
 XSCH hS ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XSDP outn mp aS vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XSDN outp mn aS vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-XSLP outn outp hS vss sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u
-XSLN outp outn hS vss sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u
+XSLP outn outp hS vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+XSLN outp outn hS vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
 XRSP vdd outp vss rppd w=1u l=5.36u
 XRSN vdd outn vss rppd w=1u l=5.36u
 CwSP outp vss 1.5f    $ wire estimate
