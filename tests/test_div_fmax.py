@@ -189,3 +189,38 @@ def test_absolute_includes_keeps_the_corner_line():
     assert out[2] == ".lib /abs/x.lib tt"
     assert out[3] == ".INCLUDE $PDK/y.sp"
     assert out[4] == "R1 a b 1"
+
+
+def test_set_param_sets_only_its_own_line():
+    deck = "* x\n.param fin=7.84e9\n.param seed=0.4\n.param kick=0\n.param seedling=3\n"
+    out = dm.set_param(dm.set_param(deck, "seed", "0"), "kick", "20u")
+    assert ".param seed=0\n" in out and ".param kick=20u\n" in out
+    assert ".param seedling=3" in out and ".param fin=7.84e9" in out
+    assert ".param amp=0.2" in dm.set_param(".param amp=0.35\n", "amp", 0.2)
+    with pytest.raises(MeasureError):        # absent
+        dm.set_param(deck, "amp", "0.2")
+    with pytest.raises(MeasureError):        # twice
+        dm.set_param(deck + ".param kick=1\n", "kick", "0")
+    with pytest.raises(MeasureError):        # garbled value
+        dm.set_param(deck, "kick", "20u; .end")
+    with pytest.raises(MeasureError):        # garbled name
+        dm.set_param(deck, "ki.ck", "0")
+
+
+def test_least_amplitude_contiguous_from_the_top_in_any_order():
+    pts = {0.05: False, 0.1: True, 0.15: False, 0.2: True, 0.25: True, 0.35: True}
+    assert dm.least_amplitude(pts) == 0.2
+    assert dm.least_amplitude(dict(reversed(list(pts.items())))) == 0.2
+    assert dm.least_amplitude({0.1: True, 0.3: True}) == 0.1
+    assert dm.least_amplitude({0.3: True, 0.1: True}) == 0.1
+    assert dm.least_amplitude({0.1: False, 0.3: True}) == 0.3
+    with pytest.raises(MeasureError):        # the largest fails: no figure
+        dm.least_amplitude({0.1: True, 0.3: False})
+    with pytest.raises(MeasureError):
+        dm.least_amplitude({})
+
+
+def test_every_corner_and_crossing_is_offered():
+    for c in ("tt", "slow", "fast", "ss_cold", "ff_hot", "ss_bcs", "ff_wcs"):
+        assert c in dm.tb.CORNERS
+    assert "nokit" not in dm.tb.CORNERS
