@@ -88,7 +88,7 @@ while k lt nf
   alter @vsp[sin] = [ $&vsup $&amp $&f 0 0 0 ]
   alter @vsn[sin] = [ $&vsup $&amp $&f 0 0 180 ]
   let tstep = 1 / (50 * f)
-  let tstop = 2.5e-9 + 190 / f
+  let tstop = 2.5e-9 + 210 / f
   tran $&tstep $&tstop 0 $&tstep
   meas tran tf1 when v(fb)=$&vh rise=2
   meas tran tf4 when v(fb)=$&vh rise=5

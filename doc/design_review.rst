@@ -51,3 +51,31 @@ band chosen cold at high supply and run hot at low supply, where the window is n
 at every corner and the row drift_reach holds it (met, 0.25 step of margin at the worst
 corner). Not covered: mismatch, the kit's RF MOS model, ageing, and a drawn and extracted
 bank (the row will run on the extracted bank once it is drawn).
+
+2. The divider chain stops at slow devices with fast passives
+-------------------------------------------------------------
+
+**The case.** At the ss_bcs crossing (ss, 1.14 V, 125 C, rppd and cap_cmim bcs) the VCO
+bench gave no fb edge in bands 0 to 9, with the tank swinging 1.1 V differential. The
+second div2_cml was the cause. The rppd corner raises I_R by 22 % against slow while the
+loads fall by 18 %, so the latches run at a higher current density with less hold gain,
+and the second stage's clock (the first stage's output) is about half the first stage's.
+It then oscillates on its own near its clock's rate instead of dividing. A seeded dividing
+state decayed into that mode, and a start from balance locked into it.
+
+**What the design does.** div2_cml has 12 um track pairs, 7 um hold pairs and 74 fF
+coupling caps at the same currents (design note "div2_cml: the second stage free-runs at
+slow devices with fast passives"). The divider deck has a start check without a seed, and
+the divider sweep runs at every corner and crossing.
+
+**Test.** ``benches/div_fmax.py tb_div2_cml`` at each corner and crossing, seeded and with
+``--set seed=0 --set kick=20u``; ``tb_divchain`` (real bias block) at 7.0, 7.84, 8.7 and
+9.2 GHz at each corner and crossing; ``benches/vco.py --local ss_bcs`` (schematic).
+
+**Status.** Every frequency from 7.0 to 9.4 GHz divides from a balanced start at every
+corner and crossing but slow (7.0 to 8.8 GHz there), and ``tb_divchain`` counts 32 and 128
+at ss_bcs at all four frequencies. Not met: fmax of the first stage at slow is 9.0 GHz
+and at ss_cold 9.4 GHz, below the 9.5 GHz target. The VCO bench at ss_bcs counts 32 in
+bands 4 to 15. In bands 0 to 3 its window ends before the second fb edge, although fb's
+first two edges in its waveforms are 32.06-32.07 tank cycles apart (design note
+"div8_tspc: the first fb edge comes late after a kicked start").
