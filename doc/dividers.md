@@ -117,7 +117,7 @@ covered at every corner.
 | run | fmax (GHz) | first failing point (GHz) | stage that fails first | wall |
 |---|---|---|---|---|
 | ss_bcs | 10.4 (top of the sweep) | none | | 166 s |
-| slow | **9.0** | 9.2 | first | 168 s |
+| slow | **9.0** | 9.2 | both (first stage 0.45 of a period off) | 168 s |
 | tt | 10.2 | 10.4 | second (one period 0.215 off) | 198 s |
 | fast | 10.4 (top of the sweep) | none | | 175 s |
 | ss_cold | **9.4** | 9.6 | both | 187 s |
