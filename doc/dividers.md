@@ -151,11 +151,12 @@ corner's fmax. The oscillator's smallest swing at each corner must exceed it.
 | fast | 100 | 10.4 | 250 | 172 s |
 | ss_cold | 200 | 9.4 | 300 | 166 s |
 | ff_hot | 150 | 10.4 | 350 | 150 s |
-| ff_wcs | ? | 10.2 | ? | |
+| ff_wcs | 200 | 10.2 | 350 | 165 s |
 
-Amplitudes were tested in 50 mV steps. At slow the least swing at 8.7 GHz is 300 mV,
-so a tank that swings 0.35 V a side leaves 50 mV, and the slowest corner's tank must not
-swing less than that. In the VCO bench at ss_bcs the tank swings ~0.55 V a side.
+Amplitudes were tested in 50 mV steps. A least swing of 350 mV at fmax means that only
+the sweep's own 0.35 V divides there. At slow a tank swinging 0.35 V a side has 50 mV over
+the least swing at 8.7 GHz, the thinnest margin of the table. In the VCO bench at ss_bcs
+the tank swings ~0.55 V a side.
 
 ## cml2cmos
 
