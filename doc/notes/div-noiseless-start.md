@@ -25,3 +25,8 @@ unstable and rounding alone can start it: tb_div2_cml without the seed divided i
 stages at tt (7.84 GHz), but at slow only the first stage had started by the end of the
 6 ns run (the second read 1.25; at 9.4 GHz, 1.46). The seed is what makes the start prompt
 and deterministic.
+
+A seeded run only shows that the dividing state holds. At ss_bcs the former sizes held it
+when seeded but, started balanced, the second stage locked into a free-running mode
+(design note "div2_cml: the second stage free-runs at slow devices with fast passives"),
+so `tb_div2_cml` also runs unseeded with a small kick (`--set seed=0 --set kick=20u`).
