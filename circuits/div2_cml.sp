@@ -10,8 +10,8 @@ XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * couple the clock in and bias its gates from MD
 XCCP inp ckp cap_cmim w=7u l=7u    $ 74 fF, ~4x the clock gate: ~80 % of the input reaches it; the source sees ~15 fF at tt
 XCCN inn ckn cap_cmim w=7u l=7u
-XRBP ckp ibias vss rppd w=0.5u l=40u    $ 21 kOhm, no DC current: high-pass corner ~0.12 GHz
-XRBN ckn ibias vss rppd w=0.5u l=40u
+XRBP ckp ibias vss rppd w=0.5u l=10u    $ 5.3 kOhm, no DC current: the bias settles in ~0.5 ns after a start, so the second stage divides within ~1 ns
+XRBN ckn ibias vss rppd w=0.5u l=10u
 CwIP inp vss 1.5f    $ wire estimate
 CwIN inn vss 1.5f
 
