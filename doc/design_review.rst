@@ -78,4 +78,4 @@ at ss_bcs at all four frequencies. Not met: fmax of the first stage at slow is 9
 and at ss_cold 9.4 GHz, below the 9.5 GHz target. The VCO bench at ss_bcs counts 32 in
 bands 4 to 15. In bands 0 to 3 its window ends before the second fb edge, although fb's
 first two edges in its waveforms are 32.06-32.07 tank cycles apart (design note
-"div8_tspc: the first fb edge comes late after a kicked start").
+"div2_cml: the first fb edge comes late after a kicked start").

@@ -55,7 +55,7 @@ devices with fast passives").
 ## div2_cml
 
 **Topology.** A static CML divide-by-2 of two CML latches in a loop with rppd loads. The
-input is AC-coupled through cap_cmim, and each clock gate is biased through a 21 kOhm rppd
+input is AC-coupled through cap_cmim, and each clock gate is biased through a 5.3 kOhm rppd
 from the block's own I_R diode MD, so one cell takes the tank (DC at vdd) and the first
 stage's outputs alike. The clock transistors are the latches' tails, with their sources on
 vss and their gates at MD's voltage, so at balance each mirrors 4.5 I_R. A tail source
@@ -77,7 +77,7 @@ oscillation frequency, so the same sizes set the highest input frequency at slow
 |---|---|---|
 | XMD | nMOS 0.889 um | I_R diode at the clock devices' L; W = Wck / 4.5, so each clock device carries 4.5 I_R at balance (270 uA at tt) |
 | XCCP, XCCN | cap_cmim 7 x 7 um (74 fF) | ~4x the clock gate: ~80 % of the input reaches it in both stages (75 % at 5.5 um); the second stage's clock is the one that is short at ss_bcs |
-| XRBP, XRBN | rppd 0.5 x 40 um (21 kOhm) | clock bias from MD, no DC current; high-pass corner ~0.1 GHz |
+| XRBP, XRBN | rppd 0.5 x 10 um (5.3 kOhm) | clock bias from MD, no DC current; settles in ~0.5 ns after a start (21 kOhm took ~2 ns with these caps and delayed fb's first edge, design note "div2_cml: the first fb edge comes late after a kicked start"); high-pass corner ~0.3 GHz |
 | XMCT, XMCH, XSCT, XSCH | nMOS 4 um, 2 fingers | clock devices and tails; their gates are the load the tank sees |
 | XMDP/N, XSDP/N | nMOS 12 um, 4 fingers | track pairs at ~10 uA/um: the low Vgs lifts the tail node to ~0.28 V at slow (0.21 V with 5 um), so the clock devices leave deep triode and steer on a small clock |
 | XMLP/N, XSLP/N | nMOS 7 um, 2 fingers | hold pairs: 6.5 um failed the start check at ss_bcs at every point from 7.0 to 9.4 GHz; a wider hold lowers fmax at slow (6.5 um 9.6 GHz, 7 um 9.0 GHz, seeded) |
@@ -447,7 +447,7 @@ Bands 0 to 3 are the bench's miss, not the chain's. Their top frequencies are re
 as the mean over 2.5-7.2 ns, and their fb ratios from the first two fb edges in the
 bench's own waveforms. The chain's first fb edge comes 23 to 27 tank cycles after
 div_rstb rises, and the bench's window ends 0.07 to 0.34 ns before the second edge
-(design note "div8_tspc: the first fb edge comes late after a kicked start"). The bench
+(design note "div2_cml: the first fb edge comes late after a kicked start"). The bench
 printed 127 % as the smallest overlap over bands 4 to 15. With the former sizes no band
 from 0 to 9 gave an fb edge at all.
 
