@@ -30,7 +30,9 @@ bench band 11 fell into the mode after the kick that starts the tank.
   failed at ss_bcs, and at 7.5 um fmax at slow fell further.
 - Coupling caps 46 to 74 fF: ~80 % of the clock reaches the gates in both stages.
 
-The start check (`div_fmax.py tb_div2_cml --set seed=0 --set kick=20u`) now divides from
-7.0 to 9.4 GHz at ss_bcs, and the seeded sweep reaches 10.4 GHz there. The stronger hold
-lowers the first stage's own oscillation frequency, so fmax at slow is below the 9.5 GHz
-target (the design page gives the figure). The tank sees ~15 fF instead of ~13.7 fF at tt.
+The start check (`div_fmax.py tb_div2_cml --set seed=0 --set kick=20u`) then divided
+from 7.0 to 9.4 GHz at ss_bcs, and the seeded sweep reached 10.4 GHz there. The stronger
+hold lowers the first stage's own oscillation frequency: with 21 kOhm clock bias
+resistors fmax at slow was 9.0 GHz. The 5.3 kOhm resistors that a later fix brought in
+(design note "div2_cml: the first fb edge comes late after a kicked start") raised it to
+9.8 GHz. The design page has the figures of the present sizes.
