@@ -65,17 +65,17 @@ state decayed into that mode, and a start from balance locked into it.
 
 **What the design does.** div2_cml has 12 um track pairs, 7 um hold pairs and 74 fF
 coupling caps at the same currents (design note "div2_cml: the second stage free-runs at
-slow devices with fast passives"). The divider deck has a start check without a seed, and
-the divider sweep runs at every corner and crossing.
+slow devices with fast passives"), and 5.3 kOhm clock bias resistors so that it starts
+within ~1 ns of the tank (design note "div2_cml: the first fb edge comes late after a
+kicked start"). The divider deck has a start check without a seed, and the divider sweep
+runs at every corner and crossing.
 
 **Test.** ``benches/div_fmax.py tb_div2_cml`` at each corner and crossing, seeded and with
 ``--set seed=0 --set kick=20u``; ``tb_divchain`` (real bias block) at 7.0, 7.84, 8.7 and
-9.2 GHz at each corner and crossing; ``benches/vco.py --local ss_bcs`` (schematic).
+9.2 GHz; ``benches/vco.py --local ss_bcs`` and ``--local slow`` (schematic).
 
-**Status.** Every frequency from 7.0 to 9.4 GHz divides from a balanced start at every
-corner and crossing but slow (7.0 to 8.8 GHz there), and ``tb_divchain`` counts 32 and 128
-at ss_bcs at all four frequencies. Not met: fmax of the first stage at slow is 9.0 GHz
-and at ss_cold 9.4 GHz, below the 9.5 GHz target. The VCO bench at ss_bcs counts 32 in
-bands 4 to 15. In bands 0 to 3 its window ends before the second fb edge, although fb's
-first two edges in its waveforms are 32.06-32.07 tank cycles apart (design note
-"div2_cml: the first fb edge comes late after a kicked start").
+**Status.** Met on the schematic at the corners run: the VCO bench divides every band by
+32 at ss_bcs and at slow, the seeded sweep reaches at least 9.8 GHz at every corner and
+crossing, and the start check divides from 7.0 to 9.4 GHz at every corner and crossing
+(dividers page). Not yet rerun with the present design: the VCO bench at tt, fast and
+the other crossings.
