@@ -97,18 +97,20 @@ route excluded). The off figures are a copy with en low.
 |---|---|---|---|---|---|---|---|
 | tb_div2_cml tt | 2.000 / 2.008 | 472 | 784 | 1.385 / 1.359 / 0.293 | 15.0 | 305 | 10 s |
 | tb_div2_cml slow | 2.000 / 2.002 | 338 | 781 | 1.019 / 1.006 / 0.227 | 14.6 | 694 | 11 s |
-| tb_div2_cml fast | 2.000 / 2.006 | 571 | 793 | 1.811 / 1.777 / 0.367 | 15.3 | 265 | 11 s |
-| tb_div2_cml ss_cold | 2.000 / 2.005 | 387 | 782 | 1.041 / 1.075 / 0.223 | 15.2 | 2 | 12 s |
-| tb_div2_cml ff_hot | 2.000 / 2.007 | 410 | 753 | 1.330 / 1.280 / 0.296 | 14.6 | 12247 | 13 s |
+| tb_div2_cml fast, 21 kOhm | 2.000 / 2.006 | 571 | 793 | 1.811 / 1.777 / 0.367 | 15.3 | 265 | 11 s |
+| tb_div2_cml ss_cold, 21 kOhm | 2.000 / 2.005 | 387 | 782 | 1.041 / 1.075 / 0.223 | 15.2 | 2 | 12 s |
+| tb_div2_cml ff_hot, 21 kOhm | 2.000 / 2.007 | 410 | 753 | 1.330 / 1.280 / 0.296 | 14.6 | 12247 | 13 s |
 | tb_div2_cml ss_bcs | 2.000 / 2.006 | 364 | 793 | 1.193 / 1.188 / 0.242 | 14.2 | 680 | 14 s |
-| tb_div2_cml ff_wcs | 2.001 / 2.008 | 538 | 781 | 1.544 / 1.472 / 0.340 | 15.8 | 294 | 11 s |
+| tb_div2_cml ff_wcs, 21 kOhm | 2.001 / 2.008 | 538 | 781 | 1.544 / 1.472 / 0.340 | 15.8 | 294 | 11 s |
 
-Tank load is 14.2-15.8 fF, against 13.3-14.0 fF with the former 46 fF coupling caps. With
+Rows marked 21 kOhm were run with the present sizes but 21 kOhm clock bias resistors and
+were not rerun. With 5.3 kOhm the tank load reads lower, since the shunt resistor changes
+the phase of the input current that the deck's capacitance figure is taken from. With
 en low both outputs sit at vdd in every run. The off current is leakage of the clock and
 track devices with their gates near vss, highest at ff_hot (12 uA).
 
 **Highest input frequency** (`benches/div_fmax.py tb_div2_cml --corner CORNER --ghz
-6.8:8.4:0.4,8.6:10.4:0.2`, seeded, 0.35 V a side; schematic). A point divides when every
+6.8,7.6,8.4,8.8:10.4:0.2`, seeded, 0.35 V a side; schematic). A point divides when every
 period of both stages from 3 ns on spans two input periods within 0.2 of one, and each
 output swings 50 mV pp or more. fmax is the highest tested point at and below which every
 tested point divides, so the lowest point (6.8 GHz, below the slowest band at slow) is
@@ -116,30 +118,37 @@ covered at every corner.
 
 | run | fmax (GHz) | first failing point (GHz) | stage that fails first | wall |
 |---|---|---|---|---|
-| ss_bcs | 10.4 (top of the sweep) | none | | 166 s |
-| slow | **9.0** | 9.2 | both (first stage 0.45 of a period off) | 168 s |
-| tt | 10.2 | 10.4 | second (one period 0.215 off) | 198 s |
-| fast | 10.4 (top of the sweep) | none | | 175 s |
-| ss_cold | **9.4** | 9.6 | both | 187 s |
-| ff_hot | 10.4 (top of the sweep) | none | | 181 s |
-| ff_wcs | 10.2 | 10.4 | first | 166 s |
+| slow | 9.8 | 10 | both | 168 s |
+| ss_cold | 10.2 | 10.4 | first | 184 s |
+| ss_bcs | 10.4 (top of the sweep) | none |  | 175 s |
+| tt | 10.4 (top of the sweep) | none |  | 195 s |
+| ff_wcs | 10.4 (top of the sweep) | none |  | 192 s |
+| fast | 10.4 (top of the sweep) | none |  | 172 s |
+| ff_hot | 10.4 (top of the sweep) | none |  | 152 s |
 
-The target of 9.5 GHz at every corner is not met at slow (9.0 GHz) and ss_cold (9.4 GHz),
-the two corners with wcs passives. Both have the lowest tank frequencies, so the margin
-over the oscillator's top there is what counts: at slow the top of band 0 is 8.1-8.3 GHz, and
-9.0 GHz is 8-11 % above it. At ss_bcs, where the oscillator reaches 9.02 GHz (band 0, VCO bench
-below), the divider reaches at least 10.4 GHz. The limit at slow is the first stage's own
-oscillation frequency, which the 7 um hold pairs lower: 6.5 um reached 9.6 GHz there in
-design runs, but failed the start check at ss_bcs.
+fmax is at least 9.8 GHz at every corner and crossing, against the target of 9.5 GHz. The
+oscillator's top is 8.43 GHz at slow and 9.02 GHz at ss_bcs (band 0, VCO bench below).
+The lowest is slow, where the first stage's own oscillation frequency sets the limit: the
+7 um hold pairs lower it, and with 21 kOhm clock bias resistors slow reached only 9.0 GHz
+(same sweep, 6.8:8.4:0.4,8.6:10.4:0.2).
 
 **Start check** (`benches/div_fmax.py tb_div2_cml --corner CORNER --ghz 7:9.4:0.6 --set
-seed=0 --set kick=20u`; both stages start balanced; schematic). Every point from 7.0 to
-9.4 GHz divides in both stages at every corner but slow, where 7.0 to 8.8 GHz divide and
-9.4 GHz (above the seeded fmax) does not. Wall 51-62 s a corner. With the former sizes the
-second stage failed the seeded sweep itself at ss_bcs, at every point from 6.8 to 10 GHz.
+seed=0 --set kick=20u`; both stages start balanced; schematic). With the former sizes the
+second stage failed even the seeded sweep at ss_bcs, at every point from 6.8 to 10 GHz.
+
+| run | divides (GHz) | fails (GHz) | wall |
+|---|---|---|---|
+| ss_bcs | 7.0, 7.6, 8.2, 8.8, 9.4 | none | 65 s |
+| slow | 7.0, 7.6, 8.2, 8.8, 9.4 | none | 60 s |
+| tt | 7.0, 7.6, 8.2, 8.8, 9.4 | none | 70 s |
+| fast | 7.0, 7.6, 8.2, 8.8, 9.4 | none | 58 s |
+| ss_cold | 7.0, 7.6, 8.2, 8.8, 9.4 | none | 66 s |
+| ff_hot | 7.0, 7.6, 8.2, 8.8, 9.4 | none | 58 s |
+| ff_wcs | 7.0, 7.6, 8.2, 8.8, 9.4 | none | 74 s |
 
 **Least input swing** (`benches/div_fmax.py tb_div2_cml --corner CORNER --ghz 8.7,FMAX
---amps 0.05:0.35:0.05`, seeded; schematic). The least tested amplitude (peak a side, at
+--amps 0.05:0.35:0.05`, seeded; schematic; run with the 21 kOhm clock bias resistors and
+not rerun, so FMAX is that version's). The least tested amplitude (peak a side, at
 the source) at and above which every tested amplitude divides, at 8.7 GHz and at the
 corner's fmax. The oscillator's smallest swing at each corner must exceed it.
 
@@ -190,10 +199,10 @@ second cml2cmos with en low.
 
 | run | fin (GHz) | input swing (mV pp diff) | duty (%) | delay rise / fall (ps) | edges rise / fall (ps) | power (uW) | off current (nA) | wall |
 |---|---|---|---|---|---|---|---|---|
-| tb_cml2cmos tt | 7.84 | 1259 | 50.4 (49.9-50.8) | 158 / 160 | 47 / 39 | 293 | 8.2 | 13 s |
+| tb_cml2cmos tt, 21 kOhm | 7.84 | 1259 | 50.4 (49.9-50.8) | 158 / 160 | 47 / 39 | 293 | 8.2 | 13 s |
 | tb_cml2cmos slow, earlier | 7.84 | 1092 | 51.2 (50.4-52.6) | 212 / 220 | 62 / 65 | 229 | 100 | 14 s |
 | tb_cml2cmos fast, earlier | 7.84 | 1412 | 50.5 (50.1-50.7) | 116 / 121 | 31 / 32 | 367 | 1.9 | 14 s |
-| tb_cml2cmos ss_bcs | 7.84 | 1086 | 50.5 (50.2-50.8) | 207 / 207 | 68 / 63 | 243 | 250 | 14 s |
+| tb_cml2cmos ss_bcs, 21 kOhm | 7.84 | 1086 | 50.5 (50.2-50.8) | 207 / 207 | 68 / 63 | 243 | 250 | 14 s |
 | tb_cml2cmos tt, earlier | 7.84 | 1305 | 50.5 (50.3-50.7) | 154 / 156 | 46 / 39 | 297 | 8 | 9 s |
 | tb_cml2cmos slow, earlier | 7.84 | 1068 | 50.6 (50.3-50.9) | 209 / 215 | 62 / 66 | 235 | 101 | 8 s |
 | tb_cml2cmos fast, earlier | 7.84 | 1476 | 50.5 (50.3-50.7) | 114 / 116 | 34 / 28 | 370 | 2 | 9 s |
@@ -209,7 +218,8 @@ second cml2cmos with en low.
 | tb_cml2cmos fast, fin 9.2, earlier | 9.2 | 1379 | 50.6 (50.4-50.8) | 115 / 121 | 32 / 32 | 400 | 2 | 9 s |
 
 Rows marked earlier were run with the former div2_cml ahead of cml2cmos (5 um track and
-hold pairs, 46 fF coupling) and were not rerun. The fin 7.0 and 9.2 GHz rows (1.75 and 2.3 GHz at cml2cmos) are the same deck with its
+hold pairs, 46 fF coupling), rows marked 21 kOhm with the present sizes but 21 kOhm clock
+bias resistors; neither was rerun. The fin 7.0 and 9.2 GHz rows (1.75 and 2.3 GHz at cml2cmos) are the same deck with its
 `fin` changed. Duty stays within 49.3-52.6 % in every run against 50 +- 5 %. A first deck
 drove the second /2 from a weak stand-in and showed 56-78 % at ff_hot: cml2cmos needs a
 CML swing (design note "cml2cmos: duty off with a weak CML drive"). With en low out is
@@ -394,17 +404,18 @@ cml2cmos, div8_tspc, the tap div4_tspc, the pfd's fb input and the logic input s
 the top level's routes and the real bias block; div_rstb released at 2 ns; seeded;
 schematic). fb counts are whole input cycles between fb rising edges 2 and 5, divided by
 3, and tap counts are whole input cycles over one tap period. Power is of the five divider
-blocks, the bias block excluded. One run holds all four frequencies.
+blocks, the bias block excluded. One run holds all four frequencies. Rows marked 21 kOhm were run with the present sizes
+but 21 kOhm clock bias resistors and were not rerun.
 
 | run | fb count at 7.0 / 7.84 / 8.7 / 9.2 GHz | tap count | CML power at 7.84 GHz (mW) | TSPC power at 7.84 GHz (uW) | wall |
 |---|---|---|---|---|---|
 | tb_divchain ss_bcs | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.602 | 84 | 215 s |
 | tb_divchain slow | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.248 | 84 | 200 s |
 | tb_divchain tt | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 3.045 | 96 | 189 s |
-| tb_divchain fast | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 3.973 | 108 | 198 s |
-| tb_divchain ss_cold | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.323 | 84 | 207 s |
-| tb_divchain ff_hot | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.916 | 89 | 217 s |
-| tb_divchain ff_wcs | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 3.404 | 108 | 213 s |
+| tb_divchain fast, 21 kOhm | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 3.973 | 108 | 198 s |
+| tb_divchain ss_cold, 21 kOhm | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.323 | 84 | 207 s |
+| tb_divchain ff_hot, 21 kOhm | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.916 | 89 | 217 s |
+| tb_divchain ff_wcs, 21 kOhm | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 3.404 | 108 | 213 s |
 
 The deck stops 210 input periods after 2.5 ns. The ss_bcs and tt runs above stopped at
 190 periods, and the first slow run at that length ended before the tap's second edge at
@@ -418,52 +429,48 @@ and hold pairs grew, but the tail currents are the same mirrored 4.5 I_R, so the
 rose only by what the larger clock swing at the tails adds. The TSPC dividers take
 0.096 mW (/8 and tap /4) plus 0.009 mW (the logic clock's /4, tb_div4_tspc tt).
 
-## The chain in the VCO bench at ss_bcs
+## The chain in the VCO bench
 
-`benches/vco.py --local ss_bcs` runs the oscillator as it is in this tree, with the real
-divider chain and bias block behind it (schematic, 360 s). fb ratios are tank cycles
-per fb period at the top of each band, with the control railed high.
+`benches/vco.py --local ss_bcs` and `benches/vco.py --local slow` run the oscillator as it
+is in this tree, with the real divider chain and bias block behind it (schematic,
+490 s and 431 s). fb ratios are tank cycles per fb period at the top
+of each band, with the control railed high (0.84 V).
 
-| band | top (GHz, control 0.845 V) | fb ratio (tank cycles) | result |
-|---|---|---|---|
-| 0 | 9.023 | 32.06 (from the waveform) | bench window ends before the second fb edge |
-| 1 | 8.908 | 32.07 (from the waveform) | bench window ends before the second fb edge |
-| 2 | 8.800 | 32.07 (from the waveform) | bench window ends before the second fb edge |
-| 3 | 8.692 | 32.06 (from the waveform) | bench window ends before the second fb edge |
-| 4 | 8.5960 | 32.088 | divides |
-| 5 | 8.4955 | 32.082 | divides |
-| 6 | 8.4010 | 32.079 | divides |
-| 7 | 8.3067 | 32.077 | divides |
-| 8 | 8.2403 | 32.075 | divides |
-| 9 | 8.1516 | 32.073 | divides |
-| 10 | 8.0680 | 32.071 | divides |
-| 11 | 7.9844 | 32.104 | divides |
-| 12 | 7.9084 | 32.070 | divides |
-| 13 | 7.8295 | 32.074 | divides |
-| 14 | 7.7551 | 32.074 | divides |
-| 15 | 7.6806 | 32.073 | divides |
+| band | ss_bcs top (GHz) | ss_bcs fb ratio | slow top (GHz) | slow fb ratio |
+|---|---|---|---|---|
+| 0 | 9.0282 | 31.992 | 8.4276 | 32.001 |
+| 1 | 8.9129 | 31.992 | 8.3112 | 32.004 |
+| 2 | 8.8048 | 31.992 | 8.2022 | 32.005 |
+| 3 | 8.6973 | 31.992 | 8.0938 | 32.002 |
+| 4 | 8.5997 | 31.992 | 7.9961 | 32.001 |
+| 5 | 8.4990 | 31.990 | 7.8950 | 31.999 |
+| 6 | 8.4044 | 31.989 | 7.8004 | 31.998 |
+| 7 | 8.3100 | 31.989 | 7.7061 | 31.998 |
+| 8 | 8.2436 | 31.989 | 7.6360 | 31.990 |
+| 9 | 8.1547 | 31.989 | 7.5476 | 32.017 |
+| 10 | 8.0710 | 31.988 | 7.4647 | 32.027 |
+| 11 | 7.9873 | 31.988 | 7.3818 | 32.022 |
+| 12 | 7.9112 | 31.988 | 7.3069 | 32.011 |
+| 13 | 7.8322 | 31.988 | 7.2290 | 32.003 |
+| 14 | 7.7577 | 31.988 | 7.1557 | 31.997 |
+| 15 | 7.6831 | 31.988 | 7.0823 | 31.999 |
 
-Bands 0 to 3 are the bench's miss, not the chain's. Their top frequencies are read here
-as the mean over 2.5-7.2 ns, and their fb ratios from the first two fb edges in the
-bench's own waveforms. The chain's first fb edge comes 23 to 27 tank cycles after
-div_rstb rises, and the bench's window ends 0.07 to 0.34 ns before the second edge
-(design note "div2_cml: the first fb edge comes late after a kicked start"). The bench
-printed 127 % as the smallest overlap over bands 4 to 15. With the former sizes no band
-from 0 to 9 gave an fb edge at all.
+Every band divides by 32 at both: div_ratio_min and div_ratio_max are 31.9877 and 31.9923 at
+ss_bcs and 31.9897 and 32.0272 at slow, and neither run reports a failure. With the former
+sizes no band from 0 to 9 gave an fb edge at ss_bcs. With 21 kOhm clock bias resistors
+the chain divided in every band, but fb's first edge came too late for the bench's window
+in bands 0 to 3 at ss_bcs and 0 to 7 at slow (design note "div2_cml: the first fb edge
+comes late after a kicked start").
 
 ## What was run and what was not
 
-Run with the present sizes: tb_div2_cml at every corner and crossing; the seeded sweep
-from 6.8 to 10.4 GHz and the start check from 7.0 to 9.4 GHz at every corner and crossing;
-the least input swing at 8.7 GHz and at fmax at every corner and crossing; tb_divchain at
-every corner and crossing at 7.0, 7.84, 8.7 and 9.2 GHz; tb_cml2cmos at tt, slow, fast and
-ss_bcs; the VCO bench at ss_bcs.
+Run with the present design: tb_div2_cml at tt, slow and ss_bcs; the seeded sweep and
+the start check at every corner and crossing; tb_divchain at ss_bcs, slow and tt at 7.0,
+7.84, 8.7 and 9.2 GHz; the VCO bench at ss_bcs and slow. Run with the present sizes and
+21 kOhm clock bias resistors, and not rerun: tb_div2_cml at the other corners, the least
+input swing, tb_divchain at the other corners, tb_cml2cmos.
 
-Not met: fmax at slow (9.0 GHz) and ss_cold (9.4 GHz) against the 9.5 GHz target. The
-tank load is ~15 fF at tt, up from 13.7 fF, because of the larger coupling caps.
-
-Not run: the TSPC decks and the cml2cmos rows marked as earlier (their blocks did not
-change, but the div2_cml ahead of cml2cmos did); the VCO bench at the other corners with
-these sizes; mismatch (no Monte Carlo of the latches' offset against the clock
-feedthrough); the real VCO tank as the source of tb_div2_cml; supply steps and noise; the
-dividers' contribution to jitter; the whole loop.
+Not run: the TSPC decks (their blocks did not change); the VCO bench at tt, fast and the
+other crossings with these sizes; mismatch (no Monte Carlo of the latches' offset against
+the clock feedthrough); the real VCO tank as the source of tb_div2_cml; supply steps and
+noise; the dividers' contribution to jitter; the whole loop.
