@@ -127,7 +127,7 @@ covered at every corner.
 | ff_hot | 10.4 (top of the sweep) | none |  | 152 s |
 
 fmax is at least 9.8 GHz at every corner and crossing, against the target of 9.5 GHz. The
-oscillator's top is 8.43 GHz at slow and 9.02 GHz at ss_bcs (band 0, VCO bench below).
+oscillator's top is 8.43 GHz at slow and 9.03 GHz at ss_bcs (band 0, VCO bench below).
 The lowest is slow, where the first stage's own oscillation frequency sets the limit: the
 7 um hold pairs lower it, and with 21 kOhm clock bias resistors slow reached only 9.0 GHz
 (same sweep, 6.8:8.4:0.4,8.6:10.4:0.2).
@@ -163,9 +163,10 @@ corner's fmax. The oscillator's smallest swing at each corner must exceed it.
 | ff_wcs | 200 | 10.2 | 350 | 165 s |
 
 Amplitudes were tested in 50 mV steps. A least swing of 350 mV at fmax means that only
-the sweep's own 0.35 V divides there. At slow a tank swinging 0.35 V a side has 50 mV over
-the least swing at 8.7 GHz, the thinnest margin of the table. In the VCO bench at ss_bcs
-the tank swings ~0.55 V a side.
+the sweep's own 0.35 V divides there. With the present design (5.3 kOhm clock bias) the
+least swing at 8.7 GHz is 200 mV at slow and at ss_bcs (`--ghz 8.7 --amps
+0.05:0.35:0.05`, 75 s a corner), so a tank swinging 0.35 V a side has 150 mV of margin
+at both. In the VCO bench at ss_bcs the tank swings ~0.55 V a side.
 
 ## cml2cmos
 
