@@ -8,7 +8,7 @@ XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * couple the clock in and bias its gates from MD
-XCCP inp ckp cap_cmim w=7u l=7u    $ 74 fF, ~4x the clock gate: ~80 % of the input reaches it; the source sees ~15 fF at tt
+XCCP inp ckp cap_cmim w=7u l=7u    $ 74 fF, ~4x the clock gate: ~80 % of the input reaches it; the source sees ~14 fF at tt
 XCCN inn ckn cap_cmim w=7u l=7u
 XRBP ckp ibias vss rppd w=0.5u l=10u    $ 5.3 kOhm, no DC current: the bias settles in ~0.5 ns after a start, so the second stage divides within ~1 ns
 XRBN ckn ibias vss rppd w=0.5u l=10u

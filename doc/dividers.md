@@ -95,12 +95,12 @@ route excluded). The off figures are a copy with en low.
 
 | run | div1 / div2 ratio | outp swing (mV pp) | outp mean (mV) | X1 / X2 / cml2cmos power (mW) | tank load (fF) | off current (nA) | wall |
 |---|---|---|---|---|---|---|---|
-| tb_div2_cml tt | 2.000 / 2.008 | 472 | 784 | 1.385 / 1.359 / 0.293 | 15.0 | 305 | 10 s |
-| tb_div2_cml slow | 2.000 / 2.002 | 338 | 781 | 1.019 / 1.006 / 0.227 | 14.6 | 694 | 11 s |
+| tb_div2_cml tt | 2.000 / 2.000 | 454 | 780 | 1.392 / 1.377 / 0.293 | 14.1 | 334 | 13 s |
+| tb_div2_cml slow | 2.000 / 2.000 | 328 | 778 | 1.024 / 1.010 / 0.230 | 13.6 | 767 | 13 s |
 | tb_div2_cml fast, 21 kOhm | 2.000 / 2.006 | 571 | 793 | 1.811 / 1.777 / 0.367 | 15.3 | 265 | 11 s |
 | tb_div2_cml ss_cold, 21 kOhm | 2.000 / 2.005 | 387 | 782 | 1.041 / 1.075 / 0.223 | 15.2 | 2 | 12 s |
 | tb_div2_cml ff_hot, 21 kOhm | 2.000 / 2.007 | 410 | 753 | 1.330 / 1.280 / 0.296 | 14.6 | 12247 | 13 s |
-| tb_div2_cml ss_bcs | 2.000 / 2.006 | 364 | 793 | 1.193 / 1.188 / 0.242 | 14.2 | 680 | 14 s |
+| tb_div2_cml ss_bcs | 2.000 / 2.000 | 347 | 791 | 1.196 / 1.188 / 0.243 | 13.4 | 755 | 10 s |
 | tb_div2_cml ff_wcs, 21 kOhm | 2.001 / 2.008 | 538 | 781 | 1.544 / 1.472 / 0.340 | 15.8 | 294 | 11 s |
 
 Rows marked 21 kOhm were run with the present sizes but 21 kOhm clock bias resistors and
@@ -127,7 +127,7 @@ covered at every corner.
 | ff_hot | 10.4 (top of the sweep) | none |  | 152 s |
 
 fmax is at least 9.8 GHz at every corner and crossing, against the target of 9.5 GHz. The
-oscillator's top is 8.43 GHz at slow and 9.03 GHz at ss_bcs (band 0, VCO bench below).
+oscillator's top is 8.43 GHz at slow and 9.02 GHz at ss_bcs (band 0, VCO bench below).
 The lowest is slow, where the first stage's own oscillation frequency sets the limit: the
 7 um hold pairs lower it, and with 21 kOhm clock bias resistors slow reached only 9.0 GHz
 (same sweep, 6.8:8.4:0.4,8.6:10.4:0.2).
@@ -406,25 +406,24 @@ the top level's routes and the real bias block; div_rstb released at 2 ns; seede
 schematic). fb counts are whole input cycles between fb rising edges 2 and 5, divided by
 3, and tap counts are whole input cycles over one tap period. Power is of the five divider
 blocks, the bias block excluded. One run holds all four frequencies. Rows marked 21 kOhm were run with the present sizes
+but 21 kOhm clock bias resistors and were not rerun. Rows marked 21 kOhm were run with the present sizes
 but 21 kOhm clock bias resistors and were not rerun.
 
 | run | fb count at 7.0 / 7.84 / 8.7 / 9.2 GHz | tap count | CML power at 7.84 GHz (mW) | TSPC power at 7.84 GHz (uW) | wall |
 |---|---|---|---|---|---|
-| tb_divchain ss_bcs | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.602 | 84 | 215 s |
-| tb_divchain slow | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.248 | 84 | 200 s |
-| tb_divchain tt | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 3.045 | 96 | 189 s |
+| tb_divchain ss_bcs | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.603 | 84 | 228 s |
+| tb_divchain slow | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.253 | 84 | 206 s |
+| tb_divchain tt | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 3.053 | 95 | 206 s |
 | tb_divchain fast, 21 kOhm | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 3.973 | 108 | 198 s |
 | tb_divchain ss_cold, 21 kOhm | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.323 | 84 | 207 s |
 | tb_divchain ff_hot, 21 kOhm | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 2.916 | 89 | 217 s |
 | tb_divchain ff_wcs, 21 kOhm | 32 / 32 / 32 / 32 | 128 / 128 / 128 / 128 | 3.404 | 108 | 213 s |
 
-The deck stops 210 input periods after 2.5 ns. The ss_bcs and tt runs above stopped at
-190 periods, and the first slow run at that length ended before the tap's second edge at
-9.2 GHz, so the slow row is its rerun at 210 periods. At slow the chain counts 32 at
-9.2 GHz, above the sweep's 9.0 GHz: tb_divchain counts fb over three periods only, where
-the sweep checks every period of both stages.
+The deck stops 210 input periods after 2.5 ns. At 190 periods an earlier slow run ended
+before the tap's second edge at 9.2 GHz. The ss_bcs, slow and tt rows are of the present
+design at 210 periods, and the rows marked 21 kOhm stopped at 210 periods too.
 
-**Power against the budget** (tt): the two div2_cml and cml2cmos take 3.045 mW (tb_divchain
+**Power against the budget** (tt): the two div2_cml and cml2cmos take 3.053 mW (tb_divchain
 tt, 7.84 GHz), against 2.91 mW with the former sizes (+5 %) and ~3.6 mW in the budget. The track
 and hold pairs grew, but the tail currents are the same mirrored 4.5 I_R, so the power
 rose only by what the larger clock swing at the tails adds. The TSPC dividers take
