@@ -80,7 +80,7 @@ oscillation frequency, so the same sizes set the highest input frequency at slow
 | XRBP, XRBN | rppd 0.5 x 10 um (5.3 kOhm) | clock bias from MD, no DC current; settles in ~0.5 ns after a start (21 kOhm took ~2 ns with these caps and delayed fb's first edge, design note "div2_cml: the first fb edge comes late after a kicked start"); high-pass corner ~0.3 GHz |
 | XMCT, XMCH, XSCT, XSCH | nMOS 4 um, 2 fingers | clock devices and tails; their gates are the load the tank sees |
 | XMDP/N, XSDP/N | nMOS 12 um, 4 fingers | track pairs at ~10 uA/um: the low Vgs lifts the tail node to ~0.28 V at slow (0.21 V with 5 um), so the clock devices leave deep triode and steer on a small clock |
-| XMLP/N, XSLP/N | nMOS 7 um, 2 fingers | hold pairs: 6.5 um failed the start check at ss_bcs at every point from 7.0 to 9.4 GHz; a wider hold lowers fmax at slow (with 21 kOhm clock bias: 6.5 um 9.6 GHz, 7 um 9.0 GHz) |
+| XMLP/N, XSLP/N | nMOS 7 um, 2 fingers | hold pairs: 6.5 um failed the start check at ss_bcs at every point from 7.0 to 9.4 GHz (21 kOhm clock bias); a wider hold lowers fmax at slow (with 21 kOhm clock bias: 6.5 um 9.6 GHz, 7 um 9.0 GHz) |
 | XRMP/N, XRSP/N | rppd 1 x 5.36 um (1458 Ohm) | 0.34 V a side at balance at tt |
 | XMEN | nMOS 2 um | en low: takes the bias leg's I_R at ~20 mV, so the tails are off |
 | XMIP, XMIN | 1 / 0.5 um | enb inverter |
