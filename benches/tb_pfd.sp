@@ -16,7 +16,9 @@
 * Figures: pfd_pN_* per point, pfd_reset_ps, pfd_lin_err_max_ps (|net - dt| over
 * |dt| <= 200 ps), pfd_net_p10_ps and pfd_net_m10_ps (net width at dt = +-10 ps),
 * pfd_delay_ref_up_ps, pfd_delay_fb_dn_ps, pfd_skew_up_ps, pfd_skew_dn_ps,
-* pfd_dr8_up_max_mv, pfd_dr8_dn_max_mv, pfd_dr8_upb_min_mv, pfd_dr8_dnb_min_mv,
+* pfd_dead_zone_ps (offset of the negative branch of net against dt less that of the positive
+* branch, at 10 and 20 ps either side: a dead zone reads positive, extra gain near zero
+* negative), pfd_dr8_up_max_mv, pfd_dr8_dn_max_mv, pfd_dr8_upb_min_mv, pfd_dr8_dnb_min_mv,
 * pfd_wake_up_ps, pfd_power_uw (dt = 0).
 .include corners/tt.sp
 .include ../circuits/ref_buf.sp
@@ -164,11 +166,16 @@ end
 let pfd_lin_err_max_ps = 1e12*vecmax(linw)
 let pfd_net_p10_ps = 1e12*netv[8]
 let pfd_net_m10_ps = 1e12*netv[6]
+* dead zone: the two branches' offsets from net = dt, at 10 and 20 ps either side
+let bpos = 0.5*(netv[8] - dts[8] + netv[9] - dts[9])
+let bneg = 0.5*(netv[6] - dts[6] + netv[5] - dts[5])
+let pfd_dead_zone_ps = 1e12*(bneg - bpos)
 if bad = 0
   echo "pfd_reset_ps = $&pfd_reset_ps"
   echo "pfd_lin_err_max_ps = $&pfd_lin_err_max_ps"
   echo "pfd_net_p10_ps = $&pfd_net_p10_ps"
   echo "pfd_net_m10_ps = $&pfd_net_m10_ps"
+  echo "pfd_dead_zone_ps = $&pfd_dead_zone_ps"
   echo "pfd_delay_ref_up_ps = $&pfd_delay_ref_up_ps"
   echo "pfd_delay_fb_dn_ps = $&pfd_delay_fb_dn_ps"
   echo "pfd_skew_up_ps = $&pfd_skew_up_ps"

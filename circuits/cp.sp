@@ -31,19 +31,19 @@
 * single-stage ota, whose input pairs and tails the folded cascode keeps).
 * Supply current ~0.68 mA at code 0 (tb_cp, tt), the ota included, I_R (drawn by the bias
 * block) not.
-.subckt cp vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid
+.subckt cp vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid icp_units=6 leg_scale=1
 
 * bias from iref
 XMN0 iref iref vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u    $ I_R diode; the unit of every nMOS mirror here (L = 0.5 u)
-XMNL1 nl0 iref vss vss sg13_lv_nmos w=8.1u l=0.5u ng=2 as=2.754p ad=1.539p ps=17.56u pd=8.86u    $ feeds the pMOS reference: ~30 uA, sized so that Icp0 ~360 uA
+XMNL1 nl0 iref vss vss sg13_lv_nmos l=0.5u ng=2 w={8.1u*icp_units/6} as={2.754p*icp_units/6} ad={1.539p*icp_units/6} ps={16.2u*icp_units/6+1.36u} pd={8.1u*icp_units/6+0.76u}    $ sets Icp0: icp_units x I_R through the pMOS reference (6: 360 uA)
 XMNLC vgpm ncb nl0 vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u    $ cascode: holds XMNL1 at XMN0's Vds (the kit's nMOS output conductance is high); L = 0.5 u
-XMPLX ncb vcp vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ ~25 uA into the stack below; a leg of XMPW, not of vgpm, so there is no zero-current state
+XMPLX ncb vcp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u    $ ~25 uA into the stack below; a leg of XMPW, not of vgpm, so there is no zero-current state
 XMNX ncb ncb n0r vss sg13_lv_nmos w=8.5u l=0.5u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u    $ diode at XMNLC's density: ncb = Viref + Vgs(XMNLC)
 XMN0R n0r n0r vss vss sg13_lv_nmos w=5.5u l=0.5u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u    $ replica of XMN0 at its density (4 uA/um)
 XMPD pd2 vgpm vdd vdd sg13_lv_pmos w=12.5u l=0.2u ng=3 as=3p ad=3p ps=18.11u pd=18.11u    $ pMOS reference diode (vgpm, through XMPDC) for XMPS, legs, XMPL3, XMPB0, XMPLX
-XMPDC vgpm vcp pd2 vdd sg13_lv_pmos w=13.8u l=0.13u ng=3 as=3.312p ad=3.312p ps=19.84u pd=19.84u    $ wide-swing cascode: XMPD works at XMPS's Vsd (same density as XMPC)
+XMPDC vgpm vcp pd2 vdd sg13_lv_pmos w=20.7u l=0.13u ng=3 as=4.968p ad=4.968p ps=29.04u pd=29.04u    $ wide-swing cascode: XMPD works at XMPS's Vsd (same density as XMPC)
 XMNL2 vcp iref vss vss sg13_lv_nmos w=7.5u l=0.5u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u    $ ~30 uA into the pMOS cascode-bias diode
-XMPW vcp vcp vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ narrow diode: vcp = vdd - ~0.6 V, leaves ~0.13 V across XMPS
+XMPW vcp vcp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u    $ narrow diode: sets vcp, so XMPC stays saturated at the window's top with every leg on
 XMPL3 vcn vgpm vdd vdd sg13_lv_pmos w=7u l=0.2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u    $ ~20 uA into the nMOS cascode-bias diode
 XMNW vcn vcn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ narrow diode: vcn ~0.7 V, leaves ~0.17 V across XMNS
 XMPB0 ibo vgpm vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ ~50-55 uA (I_R) into the ota's bias diode
@@ -52,28 +52,28 @@ XCBN vcn vss cap_cmim w=20u l=20u                                               
 
 * pMOS side: sets Icp
 XMPS ps vgpm vdd vdd sg13_lv_pmos w=150u l=0.2u ng=30 as=30p ad=28.5p ps=172u pd=161.4u    $ 6 I_R = 360 uA; wide for a low Vdsat (window top = vdd - 0.3 V)
-XMPL_1 ps pg1 vdd vdd sg13_lv_pmos w=11.4u l=0.2u ng=2 as=3.876p ad=2.166p ps=24.16u pd=12.16u    $ b1 leg: 0.066 Icp0
+XMPL_1 ps pg1 vdd vdd sg13_lv_pmos l=0.2u ng=2 w={11.4u*leg_scale} as={3.876p*leg_scale} ad={2.166p*leg_scale} ps={22.8u*leg_scale+1.36u} pd={11.4u*leg_scale+0.76u}    $ b1 leg: 0.066 Icp0 at leg_scale = 1
 XMPG_1 pg1 b1 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b1 high: leg gate to vgpm (pass)
 XMPU_1 pg1 b1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b1 low: leg gate to vdd (off)
-XMPL_2 ps pg2 vdd vdd sg13_lv_pmos w=23.3u l=0.2u ng=4 as=6.175p ad=4.427p ps=37.07u pd=24.82u    $ b2 leg: 0.135 Icp0
+XMPL_2 ps pg2 vdd vdd sg13_lv_pmos l=0.2u ng=4 w={23.3u*leg_scale} as={6.1745p*leg_scale} ad={4.427p*leg_scale} ps={34.95u*leg_scale+2.12u} pd={23.3u*leg_scale+1.52u}    $ b2 leg: 0.135 Icp0 at leg_scale = 1
 XMPG_2 pg2 b2 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b2 pass
 XMPU_2 pg2 b2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b2 off
-XMPL_3 ps pg3 vdd vdd sg13_lv_pmos w=48.3u l=0.2u ng=10 as=10.63p ad=9.177p ps=62.36u pd=52.1u    $ b3 leg: 0.28 Icp0
+XMPL_3 ps pg3 vdd vdd sg13_lv_pmos l=0.2u ng=10 w={48.3u*leg_scale} as={10.626p*leg_scale} ad={9.177p*leg_scale} ps={57.96u*leg_scale+4.4u} pd={48.3u*leg_scale+3.8u}    $ b3 leg: 0.28 Icp0 at leg_scale = 1
 XMPG_3 pg3 b3 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 pass
 XMPU_3 pg3 b3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 off
-XMPC pc vcp ps vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u    $ cascode, wide: ~0.15 V of Vdsat at 530 uA (code 7)
+XMPC pc vcp ps vdd sg13_lv_pmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u    $ cascode, wide for a low Vdsat at 690 uA (every leg on, 1.3 x today's Icp)
 XMPO out gpo pc vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u    $ up switch, straight to out (no series device): the out and dump paths see the same devices
 XMPX dump gpx pc vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u    $ steers the up current to the dump node; matched to XMPO (22 um: the width whose channel charge balanced the dn side's in lock)
 
 * nMOS side: half fixed, half trim
-XMNS ns iref vss vss sg13_lv_nmos w=53u l=0.5u ng=11 as=10.79p ad=10.79p ps=62.3u pd=62.3u    $ ~0.5 Icp0 from iref (the trim makes up the rest)
-XMNL_1 nl1 iref vss vss sg13_lv_nmos w=8.05u l=0.5u ng=2 as=2.737p ad=1.53p ps=17.46u pd=8.81u    $ b1 leg, sized like its pMOS leg: the trim current does not change with the code
+XMNS ns iref vss vss sg13_lv_nmos l=0.5u ng=11 w={53u*icp_units/6} as={10.793p*icp_units/6} ad={10.793p*icp_units/6} ps={57.818u*icp_units/6+4.48u} pd={57.818u*icp_units/6+4.48u}    $ fixed half of the dn current, follows icp_units
+XMNL_1 nl1 iref vss vss sg13_lv_nmos l=0.5u ng=2 w={8.05u*icp_units*leg_scale/6} as={2.737p*icp_units*leg_scale/6} ad={1.5295p*icp_units*leg_scale/6} ps={16.1u*icp_units*leg_scale/6+1.36u} pd={8.05u*icp_units*leg_scale/6+0.76u}    $ dn side of the b1 leg: follows icp_units and leg_scale
 XMNE_1 ns b1 nl1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ b1 drain switch (a drain switch leaves the leg's Vgs alone)
-XMNL_2 nl2 iref vss vss sg13_lv_nmos w=16.4u l=0.5u ng=3 as=3.936p ad=3.936p ps=23.31u pd=23.31u    $ b2 leg
+XMNL_2 nl2 iref vss vss sg13_lv_nmos l=0.5u ng=3 w={16.4u*icp_units*leg_scale/6} as={3.936p*icp_units*leg_scale/6} ad={3.936p*icp_units*leg_scale/6} ps={21.867u*icp_units*leg_scale/6+1.44u} pd={21.867u*icp_units*leg_scale/6+1.44u}    $ dn side of the b2 leg
 XMNE_2 ns b2 nl2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ b2 drain switch
-XMNL_3 nl3 iref vss vss sg13_lv_nmos w=34.2u l=0.5u ng=7 as=7.231p ad=7.231p ps=42.05u pd=42.05u    $ b3 leg
+XMNL_3 nl3 iref vss vss sg13_lv_nmos l=0.5u ng=7 w={34.2u*icp_units*leg_scale/6} as={7.2309p*icp_units*leg_scale/6} ad={7.2309p*icp_units*leg_scale/6} ps={39.086u*icp_units*leg_scale/6+2.96u} pd={39.086u*icp_units*leg_scale/6+2.96u}    $ dn side of the b3 leg
 XMNE_3 ns b3 nl3 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ b3 drain switch
-XMNT ns vtr vss vss sg13_lv_nmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u    $ trim, ~180 uA: a large share keeps vtr within ~0.1 V over the window
+XMNT ns vtr vss vss sg13_lv_nmos l=0.5u ng=1 w={7u*icp_units/6} as={2.38p*icp_units/6} ad={2.38p*icp_units/6} ps={14u*icp_units/6+0.68u} pd={14u*icp_units/6+0.68u}    $ trim half of the dn current, follows icp_units
 XMNC nc vcn ns vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u    $ cascode, wide: ~0.15 V of Vdsat (window bottom = 0.3 V)
 XMNO out gno nc vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u    $ dn switch, straight to out: no series hold gate, so out and dump paths match
 XMND dump gnx nc vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u    $ steers the dn current to the dump node; matched to XMNO (16 um: turns on within the up switch's time)

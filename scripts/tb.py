@@ -73,6 +73,18 @@ def localise(text, corner_file, base=BENCHES):
     return "\n".join(out) + "\n"
 
 
+def set_param(text, item):
+    """Replace the value of the deck's line `.param NAME=VALUE`; a name that the deck does
+    not set on a line of its own fails."""
+    if "=" not in item:
+        sys.exit(f"tb.py: --param {item}: not NAME=VALUE")
+    name, value = item.split("=", 1)
+    pattern = re.compile(rf"^(\.param\s+{re.escape(name)}\s*=\s*)(\S+)\s*$", re.M | re.I)
+    if len(pattern.findall(text)) != 1:
+        sys.exit(f"tb.py: the deck has no line of its own '.param {name}=...'")
+    return pattern.sub(lambda m: m.group(1) + value, text)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("deck", help="tb_BLOCK, or a path to a deck under benches/")
@@ -80,6 +92,8 @@ def main():
     for k in ("process", "vdd", "temp", "res", "cap", "hbt"):
         ap.add_argument(f"--{k}")
     ap.add_argument("--tag", help="run folder name (default: the corner's)")
+    ap.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                    help="set a deck's own .param line NAME=... to VALUE (the deck must have one)")
     ap.add_argument("--timeout", type=int, default=3600, help="seconds before the run is stopped and failed")
     a = ap.parse_args()
 
@@ -95,6 +109,8 @@ def main():
             c[k] = type(c[k])(v)
             custom = True
     tag = a.tag or (a.corner if not custom else "custom")
+    if a.param and not a.tag:
+        tag += "_" + "_".join(p.replace("=", "") for p in a.param)
     run = os.path.join(ROOT, "build", "tb", name, tag)
     if os.path.isdir(run):
         shutil.rmtree(run)
@@ -104,6 +120,8 @@ def main():
         f.write(header(tag=tag, **c))
     with open(src) as f:
         text = f.read()
+    for item in a.param:
+        text = set_param(text, item)
     with open(os.path.join(run, name + ".sp"), "w") as f:
         f.write(localise(text, corner_file, os.path.dirname(os.path.abspath(src))))
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")

@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from coquel.measure import MeasureError
+from coquel.pfd_slide import slide
+
+VDD = 1.2
+PERIOD = 4e-9
+STEP = 1e-12
+
+
+def render(offset, cycles, reset=200e-12, delay=250e-12, blind=None, drop=(), widen=1.0):
+    """A detector on a 1 ps grid: ref every PERIOD, fb at PERIOD * (1 + offset). It loses
+    an edge arriving within `blind` (default: its reset) of the edge that completed a
+    pair; `drop` lists ref edges (by index) it never sees; `widen` stretches up's end."""
+    blind = reset if blind is None else blind
+    n = int(cycles * PERIOD / STEP)
+    t = np.arange(n) * STEP
+    ref_edges = np.arange(2, cycles + 2) * PERIOD + 0.3e-9
+    fb_edges = np.arange(2, cycles + 2) * PERIOD * (1 + offset) + 0.31e-9
+    ref = ((t % PERIOD) < PERIOD / 2).astype(float)
+    fb = (((t - 0.01e-9) % (PERIOD * (1 + offset))) < PERIOD * (1 + offset) / 2).astype(float)
+    events = sorted([(e, 1, k) for k, e in enumerate(ref_edges)] + [(e, -1, k) for k, e in enumerate(fb_edges)])
+    up_on, dn_on = [], []
+    state, start, blind_end = 0, 0.0, -1.0
+    for e, sign, k in events:
+        if e < blind_end or (sign == 1 and k in drop):
+            continue
+        if state == -sign:
+            if state == 1:
+                up_on.append((start, e + reset + (widen - 1) * (e - start)))
+                dn_on.append((e, e + reset))
+            else:
+                dn_on.append((start, e + reset))
+                up_on.append((e, e + reset))
+            state, blind_end = 0, e + blind
+        elif state == 0:
+            state, start = sign, e
+    up = np.zeros(n)
+    dn = np.zeros(n)
+    for spans, wave in ((up_on, up), (dn_on, dn)):
+        for a, b in spans:
+            wave[(t >= a + delay) & (t < b + delay)] = 1.0
+    shift = int(0.3e-9 / STEP)
+    ref = np.roll(ref, shift)
+    fb = np.roll(fb, shift)
+    return t, VDD * ref, VDD * fb, VDD * up, VDD * dn
+
+
+def test_ideal_detector_reads_clean_both_ways():
+    for offset in (0.02, -0.02):
+        print(f"slide offset {offset}")
+        r = slide(*render(offset, 70), VDD)
+        assert r["dev_max_pct"] < 0.5
+        assert r["reset"] == pytest.approx(200e-12, abs=3e-12)
+        assert r["delay"] == pytest.approx(250e-12, abs=3e-12)
+        assert r["cycles_slipped"] > 1.0
+        sign = np.sign(np.mean(r["mean_measured"]))
+        assert sign == (1 if offset > 0 else -1)
+        swing = np.abs(r["mean_measured"])
+        assert swing.max() > 0.85 and swing.min() < 0.15
+
+
+def test_edge_lost_after_the_reset_is_large():
+    print("detector blind for 480 ps after a pair")
+    r = slide(*render(0.02, 70, blind=480e-12), VDD)
+    assert r["dev_max_pct"] > 50
+
+
+def test_dropped_edge_early_or_late():
+    for k in (10, 50):
+        print(f"ref edge {k} dropped")
+        r = slide(*render(0.02, 70, drop=(k,)), VDD)
+        assert r["dev_max_pct"] > 20
+        first = int(np.flatnonzero(np.abs(r["deviation"]) > 0.2)[0])
+        assert abs(first - (k - 1)) <= 1
+
+
+def test_swapped_outputs_fail():
+    print("up and dn swapped")
+    t, ref, fb, up, dn = render(0.02, 70)
+    r = slide(t, ref, fb, dn, up, VDD)
+    assert r["dev_max_pct"] > 50
+
+
+def test_doubled_up_pulses_fail():
+    print("up pulses twice as wide")
+    r = slide(*render(0.02, 70, widen=2.0), VDD)
+    assert r["dev_max_pct"] > 20
+
+
+def test_missing_or_garbled_input_fails():
+    print("flat, short and reversed inputs")
+    t, ref, fb, up, dn = render(0.02, 30)
+    with pytest.raises(MeasureError):
+        slide(t, ref, fb, np.zeros_like(up), dn, VDD)
+    with pytest.raises(MeasureError):
+        slide(t, ref, np.zeros_like(fb), up, dn, VDD)
+    with pytest.raises(MeasureError):
+        slide(t[:2000], ref[:2000], fb[:2000], up[:2000], dn[:2000], VDD)
+    with pytest.raises(MeasureError):
+        slide(t[::-1], ref, fb, up, dn, VDD)

@@ -1,0 +1,24 @@
+# pfd: the dynamic cell lost a reference edge half a nanosecond after a reset
+
+**Run.** A step deck (design aid, not kept) on the dynamic precharge pfd at tt, schematic:
+ref and fb through a ref_buf each, fb aligned for four cycles and then late by T - d, so
+that an up pulse of nearly a period is reset by the fb edge and the next ref edge comes
+d later. d was stepped from 250 to 700 ps, and the mean of up and dn over the last two
+cycles was read.
+
+**What it showed.** Every ref edge that came 500 ps or less after the resetting fb edge
+was lost, and the detector went on with dn pulses of d plus its reset instead of up
+pulses of nearly a period. From 550 ps on, the ref edge was seen. Sliding the phase over
+whole cycles gives the same loss once a slip (the mean output over a beat was 0.39 of a
+period against 0.5).
+
+**Cause.** The dynamic cell could not see a new edge until its precharge node was
+recharged, and that waited for the whole reset loop (NAND, NAND, clearing of both nodes,
+the output stage) and then for the input's own low phase. The cell was blind for about
+twice its 250 ps reset.
+
+**Fix.** The pfd is now a static NAND-gate tri-state detector whose reset frees the set
+gate of a side whose input has already fallen, without waiting for that side's latch.
+The same step deck then loses edges only up to 300 ps and sees them from 350 ps at tt.
+The phase slide (benches/pfd_slide.py) compares every cycle with the ideal detector on the
+same edges, whose only blind time is its reset (both outputs on).
