@@ -37,13 +37,13 @@
 XMN0 iref iref vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u    $ I_R diode; the unit of every nMOS mirror here (L = 0.5 u)
 XMNL1 nl0 iref vss vss sg13_lv_nmos l=0.5u ng=2 w={8.1u*icp_units/6} as={2.754p*icp_units/6} ad={1.539p*icp_units/6} ps={16.2u*icp_units/6+1.36u} pd={8.1u*icp_units/6+0.76u}    $ sets Icp0: icp_units x I_R through the pMOS reference (6: 360 uA)
 XMNLC vgpm ncb nl0 vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u    $ cascode: holds XMNL1 at XMN0's Vds (the kit's nMOS output conductance is high); L = 0.5 u
-XMPLX ncb vcp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u    $ ~25 uA into the stack below; a leg of XMPW, not of vgpm, so there is no zero-current state
+XMPLX ncb vcp vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u    $ ~25 uA into the stack below; a leg of XMPW, not of vgpm, so there is no zero-current state
 XMNX ncb ncb n0r vss sg13_lv_nmos w=8.5u l=0.5u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u    $ diode at XMNLC's density: ncb = Viref + Vgs(XMNLC)
 XMN0R n0r n0r vss vss sg13_lv_nmos w=5.5u l=0.5u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u    $ replica of XMN0 at its density (4 uA/um)
 XMPD pd2 vgpm vdd vdd sg13_lv_pmos w=12.5u l=0.2u ng=3 as=3p ad=3p ps=18.11u pd=18.11u    $ pMOS reference diode (vgpm, through XMPDC) for XMPS, legs, XMPL3, XMPB0, XMPLX
-XMPDC vgpm vcp pd2 vdd sg13_lv_pmos w=20.7u l=0.13u ng=3 as=4.968p ad=4.968p ps=29.04u pd=29.04u    $ wide-swing cascode: XMPD works at XMPS's Vsd (same density as XMPC)
+XMPDC vgpm vcp pd2 vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u    $ wide-swing cascode: XMPD works at XMPS's Vsd (same density as XMPC)
 XMNL2 vcp iref vss vss sg13_lv_nmos w=7.5u l=0.5u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u    $ ~30 uA into the pMOS cascode-bias diode
-XMPW vcp vcp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u    $ narrow diode: sets vcp, so XMPC stays saturated at the window's top with every leg on
+XMPW vcp vcp vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u    $ narrow diode: sets vcp, so XMPC stays saturated at the window's top with every leg on
 XMPL3 vcn vgpm vdd vdd sg13_lv_pmos w=7u l=0.2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u    $ ~20 uA into the nMOS cascode-bias diode
 XMNW vcn vcn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ narrow diode: vcn ~0.7 V, leaves ~0.17 V across XMNS
 XMPB0 ibo vgpm vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ ~50-55 uA (I_R) into the ota's bias diode
@@ -61,9 +61,9 @@ XMPU_2 pg2 b2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMPL_3 ps pg3 vdd vdd sg13_lv_pmos l=0.2u ng=10 w={48.3u*leg_scale} as={10.626p*leg_scale} ad={9.177p*leg_scale} ps={57.96u*leg_scale+4.4u} pd={48.3u*leg_scale+3.8u}    $ b3 leg: 0.28 Icp0 at leg_scale = 1
 XMPG_3 pg3 b3 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 pass
 XMPU_3 pg3 b3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 off
-XMPC pc vcp ps vdd sg13_lv_pmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u    $ cascode, wide for a low Vdsat at 690 uA (every leg on, 1.3 x today's Icp)
-XMPO out gpo pc vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u    $ up switch, straight to out (no series device): the out and dump paths see the same devices
-XMPX dump gpx pc vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u    $ steers the up current to the dump node; matched to XMPO (22 um: the width whose channel charge balanced the dn side's in lock)
+XMPC pc vcp ps vdd sg13_lv_pmos w=360u l=0.13u ng=72 as=69.9p ad=68.4p ps=398u pd=387.4u    $ cascode, wide for a low Vdsat at 690 uA (every leg on, 1.3 x today's Icp)
+XMPO out gpo pc vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u    $ up switch, straight to out (no series device): the out and dump paths see the same devices
+XMPX dump gpx pc vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u    $ steers the up current to the dump node; matched to XMPO (22 um: the width whose channel charge balanced the dn side's in lock)
 
 * nMOS side: half fixed, half trim
 XMNS ns iref vss vss sg13_lv_nmos l=0.5u ng=11 w={53u*icp_units/6} as={10.793p*icp_units/6} ad={10.793p*icp_units/6} ps={57.818u*icp_units/6+4.48u} pd={57.818u*icp_units/6+4.48u}    $ fixed half of the dn current, follows icp_units

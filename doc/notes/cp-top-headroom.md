@@ -1,0 +1,24 @@
+# cp: the up current drooped 6.8 % at the window's top with every leg on
+
+**Run.** tb_cp at the fast-hot crossing at low supply (ff, 1.14 V, 125 C, passives bcs),
+schematic, with every leg on (b1-b3 high).
+
+**What it showed.** Iup fell by 6.8 % from vctrl = vdd/2 to vdd - 0.3 V, against 5 % at
+most. At code 0 the same sweep stayed within 3.5 %.
+
+**Cause.** At the window's top the up path has 0.3 V for the source XMPS, the cascode XMPC
+and the switch XMPO. An operating point at that corner with every leg on (547 uA) gave
+113 mV across XMPS, 92 mV across XMPC and 68 mV across the 22 um switch. With its gate
+at vcp = vdd - 0.49 V, XMPC needed more than 92 mV and was in triode.
+
+**Fix.** The switch drop and the cascode's overdrive were cut, and vcp was raised by the
+same amount:
+
+- XMPO and XMPX 30 um (from 22 um), which takes 20 mV off the switch;
+- XMPC 360 um (from 160 um), and its reference cascode XMPDC 30 um to keep the density;
+- the vcp diode XMPW and its leg XMPLX 3.2 um (from 1.6 um).
+
+The same operating point then gives 118, 114 and 39 mV (40 um switches; 30 um were
+chosen to keep the static offset in lock within 5 ps), and tb_cp at that crossing gives
+-4.57 % with every leg on. The figures at every corner, and with the total current
+raised by 30 %, are on the pump's design page.
