@@ -17,8 +17,13 @@ recharged, and that waited for the whole reset loop (NAND, NAND, clearing of bot
 the output stage) and then for the input's own low phase. The cell was blind for about
 twice its 250 ps reset.
 
-**Fix.** The pfd is now a static NAND-gate tri-state detector whose reset frees the set
-gate of a side whose input has already fallen, without waiting for that side's latch.
-The same step deck then loses edges only up to 300 ps and sees them from 350 ps at tt.
-The phase slide (benches/pfd_slide.py) compares every cycle with the ideal detector on the
-same edges, whose only blind time is its reset (both outputs on).
+**Fix.** The pfd is now a static NAND-gate tri-state detector. Its reset frees the set
+gate of a side whose input has already fallen at once, without waiting for that side's
+latch, and the outputs are stretched after the reset loop rather than inside it. The
+phase slide (benches/pfd_slide.py, fb 1 % fast and 1 % slow over 110 cycles each)
+compares every cycle with the ideal detector on the same edges and finds no edge lost
+after the reset at tt or slow (worst deviation of a cycle 14.4 % and 16.0 % of a period,
+from edges that arrive while both outputs are on). Two earlier static versions were no
+better than the dynamic cell: a pair of NAND flip-flops with a delayed clear (780 ps
+from the edge to the clear's release at tt) and a latch detector whose outputs and
+input gate both waited for the latch (500-550 ps blind at tt).
