@@ -1,36 +1,7 @@
-* cp: the Coquel charge pump. Current-steering and cascoded, with the ota as a replica
-* amplifier: the current of each side is steered either to out or to a dump node, and
-* the dump node is held at vctrl (out) by the loop below, so that every source sees the
-* same drain voltage whichever way it is steered.
-* Ports: vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid
-*   up/upb, dn/dnb  complementary CMOS pairs from the pfd (up high: source into out;
-*                   dn high: sink from out)
-*   iref            sinks I_R (~60 uA) into the diode XMN0
-*   b1 b2 b3        band bits: Icp = Icp0 (1 + 0.066 b1 + 0.135 b2 + 0.28 b3), Icp0 ~360 uA
-*   hold            high: both out switches are held off at their gates (gpo high, gno
-*                   low), so the pump puts no charge either way into out, and a
-*                   transmission gate ties out to vmid; low: normal. With the pfd in reset
-*                   (as it is whenever hold is high) both currents keep flowing into the
-*                   dump node, so the replica loop stays settled for the wake.
-* Icp is set by the pMOS side: 6 I_R through XMNL1 -> XMPD -> XMPS (+ legs b1-b3); XMNL1
-* works at XMN0's Vds (cascode XMNLC, biased by the replica stack XMNX/XMN0R) and XMPD at
-* XMPS's Vsd (wide-swing cascode XMPDC), so that the ratio holds over the corners.
-* The nMOS side is half fixed (XMNS and its legs, mirrored from iref) and half trim (XMNT,
-* gate vtr). Replica loop: the ota compares dump with out and drives vtr; at DC no current
-* leaves the dump node, so Iup = Idn there, at dump = out. A single-sided pulse moves the
-* dump node (Icp * t / 4.7 pF) and, through the loop's proportional path (Rz), the trim
-* current: in lock up and dn overlap and the dump node stays quiet.
-* Static offset in lock: nothing sits in series with the out switches (hold acts at their
-* gates through the drivers XDPO/XDNO, and the always-on drivers XDPX/XDNX are built alike),
-* so the charge the switches' edges put into out is balanced by the sizes of XMPO and XMNO;
-* the pfd + pump offset is within 4.8 ps over codes 0, 8, 15 and the window at tt, slow and
-* fast (tb_cp_offset).
-* Loop: integrator at the dump node (XCD) times the ota into Rz + Cc (zero ~1/(Rz Cc));
-* crossover 10-92 MHz, phase margin 55-96 deg over the corners, the crossings and the
-* control window (ac loop gain, loop broken at the ota's input; measured with the former
-* single-stage ota, whose input pairs and tails the folded cascode keeps).
-* Supply current ~0.68 mA at code 0 (tb_cp, tt), the ota included, I_R (drawn by the bias
-* block) not.
+* Coquel charge pump
+* icp_units sets Icp0 in units of I_R and leg_scale the weight of the b1-b3 legs. XMPS,
+* XMPC and the up switches are sized for every leg on at icp_units = 7.8, 1.3 times the
+* present current, so the loop's re-centring can raise either.
 .subckt cp vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid icp_units=6 leg_scale=1
 
 * bias from iref
@@ -51,7 +22,7 @@ XCBP vcp vdd cap_cmim w=20u l=20u                                               
 XCBN vcn vss cap_cmim w=20u l=20u                                                                    $ 0.6 pF: likewise for the nMOS cascode gate
 
 * pMOS side: sets Icp
-XMPS ps vgpm vdd vdd sg13_lv_pmos w=150u l=0.2u ng=30 as=30p ad=28.5p ps=172u pd=161.4u    $ 6 I_R = 360 uA; wide for a low Vdsat (window top = vdd - 0.3 V)
+XMPS ps vgpm vdd vdd sg13_lv_pmos w=150u l=0.2u ng=30 as=30p ad=28.5p ps=172u pd=161.4u    $ mirrors the reference: icp_units x I_R; wide for a low Vdsat (window top = vdd - 0.3 V)
 XMPL_1 ps pg1 vdd vdd sg13_lv_pmos l=0.2u ng=2 w={11.4u*leg_scale} as={3.876p*leg_scale} ad={2.166p*leg_scale} ps={22.8u*leg_scale+1.36u} pd={11.4u*leg_scale+0.76u}    $ b1 leg: 0.066 Icp0 at leg_scale = 1
 XMPG_1 pg1 b1 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b1 high: leg gate to vgpm (pass)
 XMPU_1 pg1 b1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b1 low: leg gate to vdd (off)
@@ -62,8 +33,8 @@ XMPL_3 ps pg3 vdd vdd sg13_lv_pmos l=0.2u ng=10 w={48.3u*leg_scale} as={10.626p*
 XMPG_3 pg3 b3 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 pass
 XMPU_3 pg3 b3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 off
 XMPC pc vcp ps vdd sg13_lv_pmos w=360u l=0.13u ng=72 as=69.9p ad=68.4p ps=398u pd=387.4u    $ cascode, wide for a low Vdsat at 690 uA (every leg on, 1.3 x today's Icp)
-XMPO out gpo pc vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u    $ up switch, straight to out (no series device): the out and dump paths see the same devices
-XMPX dump gpx pc vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u    $ steers the up current to the dump node; matched to XMPO (22 um: the width whose channel charge balanced the dn side's in lock)
+XMPO out gpo pc vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u    $ up switch, straight to out; 30 um for ~40-50 mV of drop at the window's top, and its edge charge sets the static offset
+XMPX dump gpx pc vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u    $ steers the up current to the dump node; matched to XMPO
 
 * nMOS side: half fixed, half trim
 XMNS ns iref vss vss sg13_lv_nmos l=0.5u ng=11 w={53u*icp_units/6} as={10.793p*icp_units/6} ad={10.793p*icp_units/6} ps={57.818u*icp_units/6+4.48u} pd={57.818u*icp_units/6+4.48u}    $ fixed half of the dn current, follows icp_units
@@ -81,7 +52,7 @@ XMND dump gnx nc vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u
 * switch gate drivers: hold acts here, not in series with out. Each switch gate has its own
 * gate of the same strength, so the four switch edges keep their timing; every pfd output
 * sees ~20 um of gate (10 + 10 on up/upb, 4 + 16 on dn/dnb).
-XDPO1 gpo up spo vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ gpo = NAND(up, holdb): XMPO on while up is high and hold low; 10 um drives the 22 um switch gate (~30 fF) fast beside the ~250 ps pulses
+XDPO1 gpo up spo vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ gpo = NAND(up, holdb): XMPO on while up is high and hold low; 10 um drives the switch gate fast beside the pulses
 XDPO2 spo holdb vss vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ series nMOS of the NAND: hold high keeps XMPO off
 XDPO3 gpo up vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ NAND pull-up from up
 XDPO4 gpo holdb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ NAND pull-up from holdb (hold high: gpo high)
