@@ -86,7 +86,8 @@ venv from `requirements.txt`):
 
 `make loop CORNER=slow` runs another corner; `make vco CORNER=tt` the VCO bench alone;
 `make vco-drift` the held-code drift over tt, ss and ff;
-`make tb DECK=tb_cp CORNER=slow` one block deck.
+`make tb DECK=tb_cp CORNER=slow` one block deck; `benches/pfd_slide.py --corner slow` the
+phase detector's slide over more than a cycle of phase either way.
 
 ## Sign-off
 
