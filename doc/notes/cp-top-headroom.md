@@ -18,7 +18,10 @@ same amount:
 - XMPC 360 um (from 160 um), and its reference cascode XMPDC 30 um to keep the density;
 - the vcp diode XMPW and its leg XMPLX 3.2 um (from 1.6 um).
 
-The same operating point then gives 118, 114 and 39 mV (40 um switches; 30 um were
-chosen to keep the static offset in lock within 5 ps), and tb_cp at that crossing gives
--4.57 % with every leg on. The figures at every corner, and with the total current
-raised by 30 %, are on the pump's design page.
+The same operating point then gives 118, 114 and 39 mV across the three (with 40 um
+switches; 30 um were kept because wider switches pull the static offset at the window's
+top negative, see "cp: the static offset spread past 5 ps with the static pfd and the
+wider up switches"). tb_cp with every leg on then gives -4.57 % at ff_hot, -4.81 % at
+ss_cold and -4.97 % at fast, but -5.20 % at slow (ss, 1.14 V, 125 C), so the slow corner
+still misses by 0.2 %. The figures at every corner that was run, and with the total
+current raised by 30 %, are on the pump's design page.
