@@ -22,6 +22,8 @@ The same operating point then gives 118, 114 and 39 mV across the three (with 40
 switches; 30 um were kept because wider switches pull the static offset at the window's
 top negative, see "cp: the static offset spread past 5 ps with the static pfd and the
 wider up switches"). tb_cp with every leg on then gives -4.57 % at ff_hot, -4.81 % at
-ss_cold and -4.97 % at fast, but -5.20 % at slow (ss, 1.14 V, 125 C), so the slow corner
-still misses by 0.2 %. The figures at every corner that was run, and with the total
-current raised by 30 %, are on the pump's design page.
+ss_cold, -4.84 % at tt and -4.97 % at fast, but -5.20 % at slow and -5.10 % at ss_bcs
+(both ss, 1.14 V, 125 C), which still miss by up to 0.2 %. Not fixed further: the next
+step is a wider XMPS (its Vsd is ~0.1 V there) with XMPD scaled alike. The figures at
+every corner that was run, and with the total current raised by 30 %, are on the pump's
+design page.
