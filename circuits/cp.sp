@@ -1,7 +1,7 @@
 * Coquel charge pump
 * icp_units sets Icp0 in units of I_R and leg_scale the weight of the b1-b3 legs. XMPS,
-* XMPC and the up switches are sized for every leg on at icp_units = 7.8, 1.3 times the
-* present current, so the loop's re-centring can raise either.
+* XMPC and the up switches carry the sum: check the droop at the window's top (tb_cp)
+* whenever either is raised.
 .subckt cp vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid icp_units=6 leg_scale=1
 
 * bias from iref
@@ -32,7 +32,7 @@ XMPU_2 pg2 b2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMPL_3 ps pg3 vdd vdd sg13_lv_pmos l=0.2u ng=10 w={48.3u*leg_scale} as={10.626p*leg_scale} ad={9.177p*leg_scale} ps={57.96u*leg_scale+4.4u} pd={48.3u*leg_scale+3.8u}    $ b3 leg: 0.28 Icp0 at leg_scale = 1
 XMPG_3 pg3 b3 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 pass
 XMPU_3 pg3 b3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 off
-XMPC pc vcp ps vdd sg13_lv_pmos w=360u l=0.13u ng=72 as=69.9p ad=68.4p ps=398u pd=387.4u    $ cascode, wide for a low Vdsat at 690 uA (every leg on, 1.3 x today's Icp)
+XMPC pc vcp ps vdd sg13_lv_pmos w=360u l=0.13u ng=72 as=69.9p ad=68.4p ps=398u pd=387.4u    $ cascode, wide for a low Vdsat with every leg on at the window's top
 XMPO out gpo pc vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u    $ up switch, straight to out; 30 um for ~40-50 mV of drop at the window's top, and its edge charge sets the static offset
 XMPX dump gpx pc vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u    $ steers the up current to the dump node; matched to XMPO
 
