@@ -5,9 +5,11 @@ with 30 um up switches (XMPO, XMPX), codes 0, 8 and 15 at vctrl 0.3 V, vdd/2 and
 vdd - 0.3 V.
 
 **What it showed.** The largest offsets were 5.28 ps at tt (code 15, 0.3 V), 5.84 ps at
-slow (code 15, vdd/2) and 5.96 ps at fast (code 8, vdd - 0.3 V), against 5 ps. The
+slow (code 15, vdd/2) and 8.41 ps at fast (code 0, vdd - 0.3 V), against 5 ps. The
 points at 0.3 V and vdd/2 sit at +3 to +6 ps, those at vdd - 0.3 V at -0.8 to -6 ps, so
-the spread is about 9-10 ps and no shift of all points fits it inside +-5 ps.
+the spread is about 9-10 ps and no shift of all points fits it inside +-5 ps. With
+icp_units = 5 and leg_scale = 0.5 the spread is alike at tt (largest 6.98 ps, code 0,
+vdd - 0.3 V).
 
 **Cause.** Two changes moved the points apart. The static pfd moved every point by about
 +5 ps against the dynamic cell (code 8 at vdd/2, tt: +5.4 ps with the 22 um switches,
