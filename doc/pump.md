@@ -199,9 +199,9 @@ outputs see the same gate drivers either way. The worst deviation is printed by 
 as it stands (the comparison with both ideal detectors), applied to those runs'
 waveforms.
 
-No cycle at any corner run lost an edge after the reset: every cycle whose deviation
-exceeds a few % holds an input edge that arrived while both outputs were on, and was
-partly seen (its pulse began late).
+No cycle at any corner lost an edge after the reset (a lost edge reads near 100 %). At
+tt the worst cycle (14.4 %) holds an fb edge that arrived 324 ps after the resetting ref
+edge, inside the 386 ps reset, and was partly seen: its pulse began late.
 
 ### Pump (tb_cp)
 
@@ -252,12 +252,14 @@ offset at vctrl = 0.3 V / vdd/2 / vdd - 0.3 V. Schematic.
 | tt | 4.70 / 4.95 / -3.13 | 3.48 / 4.23 / -4.86 | 5.28 / 5.16 / -2.11 | 5.28 | 2.91 | 934.7 |
 | slow | 4.66 / 5.60 / -0.80 | 4.27 / 5.35 / -2.78 | 4.86 / 5.84 / 0.04 | 5.84 | 3.55 | 953.9 |
 | fast | 2.93 / 3.12 / -5.96 | 2.16 / 2.29 / -8.41 | 3.85 / 3.66 / -5.48 | 8.41 | 2.83 | 876.1 |
-| tt, icp_units 5, leg_scale 0.5 | not run | | | | | |
-| slow, icp_units 5, leg_scale 0.5 | not run | | | | | |
-| fast, icp_units 5, leg_scale 0.5 | not run | | | | | |
+| tt, icp_units 5, leg_scale 0.5 | 2.62 / 3.20 / -5.83 | 2.08 / 2.58 / -6.98 | 3.04 / 3.41 / -4.96 | 6.98 | 2.09 | 1104.6 |
+| slow, icp_units 5, leg_scale 0.5 | 3.63 / 4.48 / -3.41 | 3.26 / 4.19 / -4.62 | 3.43 / 4.82 / -2.81 | 4.82 | 2.08 | 934.2 |
+| fast, icp_units 5, leg_scale 0.5, stopped at the deadline, points so far | 1.14 / 1.41 / -9.31 | -0.53 / 0.89 / -10.70 | - / - / - | - | - | - |
 
 The aim is 5 ps at tt, slow and fast. It is missed at all three, by 0.3 ps at tt, 0.8 ps
-at slow and 3.4 ps at fast, because the points at the window's top lean negative while
+at slow and 3.4 ps at fast with the defaults, and by 2 ps at tt with icp_units 5 and
+leg_scale 0.5 (slow meets it there, at 4.82 ps, and the fast run was stopped at the
+deadline after 5 of its 9 points, with -10.70 ps at code 0 and vdd - 0.3 V), because the points at the window's top lean negative while
 the others lean positive (see "cp: the static offset spread past 5 ps with the static
 pfd and the wider up switches"). The lock line of the loop is 20 ps.
 
