@@ -229,6 +229,9 @@ unless named.
 | ff_hot, icp_units 7.8 | 528.8 | 668.2 | 759.4 | 0.44 | 0.91 / -4.61 | 1.19 / -6.97 | 6.97 | 1.73 | 3.7 | 1166 | 300.6 |
 | ss_cold, icp_units 7.8 | not run | | | | | | | | | |
 
+The ss_cold run was held paused for about three minutes to keep within two simulations at
+once, so its wall time reads long.
+
 The droop must stay under 5 % over the window at every corner and crossing with every
 leg on. It is the window's top that limits it: the cascode XMPC runs out of room there
 (see "cp: the up current drooped 6.8 % at the window's top with every leg on"). With the
@@ -259,7 +262,7 @@ offset at vctrl = 0.3 V / vdd/2 / vdd - 0.3 V. Schematic.
 The aim is 5 ps at tt, slow and fast. It is missed at all three, by 0.3 ps at tt, 0.8 ps
 at slow and 3.4 ps at fast with the defaults, and by 2 ps at tt with icp_units 5 and
 leg_scale 0.5 (slow meets it there, at 4.82 ps, and the fast run was stopped at the
-deadline after 5 of its 9 points, with -10.70 ps at code 0 and vdd - 0.3 V), because the points at the window's top lean negative while
+deadline after 6 of its 9 points, with -10.70 ps at code 0 and vdd - 0.3 V), because the points at the window's top lean negative while
 the others lean positive (see "cp: the static offset spread past 5 ps with the static
 pfd and the wider up switches"). The lock line of the loop is 20 ps.
 
