@@ -28,8 +28,8 @@
 .include ../circuits/lpf.sp
 .include ../circuits/vwin.sp
 .param vhi={vdd} vc0={vdd/2}
-.param icp_units=6
-.param leg_scale=1
+.param icp_units=5
+.param leg_scale=0.5
 .csparam vsup={vdd}
 .options method=trap gminsteps=0
 

@@ -37,8 +37,8 @@
 .include ../circuits/lpf.sp
 .include ../circuits/vwin.sp
 .param per=4.0816n t0=2n
-.param icp_units=6
-.param leg_scale=1
+.param icp_units=5
+.param leg_scale=0.5
 .csparam vsup={vdd}
 .csparam icpu={icp_units}
 .csparam legs={leg_scale}

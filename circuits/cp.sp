@@ -2,7 +2,7 @@
 * icp_units sets Icp0 in units of I_R and leg_scale the weight of the b1-b3 legs. XMPS,
 * XMPC and the up switches carry the sum: check the droop at the window's top (tb_cp)
 * whenever either is raised.
-.subckt cp vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid icp_units=6 leg_scale=1
+.subckt cp vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid icp_units=5 leg_scale=0.5
 
 * bias from iref
 XMN0 iref iref vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u    $ I_R diode; the unit of every nMOS mirror here (L = 0.5 u)
