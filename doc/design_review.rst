@@ -1,12 +1,138 @@
-Design review: cases that held for the plan
-===========================================
+Design review
+=============
 
-Cases found in a second review of the plan (the architecture and the specification),
-each written here in the project's words with the run that showed it and what the design
-does about it. A case that did not hold for the plan is not entered.
+Every finding on Coquel's design is in the table below: the findings of the plan's design
+review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
+the first landing (L-1 to L-12). Each row gives the failing case, the fix, the test or run
+that holds it, and its status. Figures come from the schematic (transistors with junction
+areas and estimated wire loads; nothing here is from an extracted layout) or from the model
+fitted to it, and name their run. Runs named "design run" were made with the command
+shown at one corner outside CI, on the design as committed; rows of ``signoff/coquel.toml``
+are judged again by every CI run. Random jitter and phase noise are estimates from
+simulated sensitivities and device noise. Design failures found while building are kept as
+notes in ``doc/notes/``.
 
-1. The varactor has no range left for drift after the band search
------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 22 22 24
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - The band search leaves the varactor up to ~0.86 step to pull; a reach of only +-1 step about mid-rail leaves no room for the held code's drift.
+     - Reach sized for the leftover plus the measured held-code drift (R-1).
+     - VCO bench (reach_min_steps), command bench vco_drift (row drift_reach), the model's lock from reset over 11 references (lock_time).
+     - Met. Reach at least 1.03 step at slow and 1.30 at fast (VCO bench design runs); drift_reach and lock_time are rows of every CI run.
+   * - DR-2
+     - A pMOS varactor with its well on the tank turns near vdd - \|Vtp\|, not at mid-rail.
+     - Varactor AC-coupled, well biased from a replica so that its step sits at mid-rail.
+     - VCO bench prints the control voltage of peak Kvco (v_kvco_peak_bK) and the reach either side.
+     - Met on the schematic at tt, slow and fast (VCO bench).
+   * - DR-3
+     - The loop gain spreads past the 2.12x window over bands and corners.
+     - R-tracking currents, pump legs on b1-b3, loop re-centred on the measured Kvco (L-3).
+     - Model bench: bandwidth and peaking in every band at mid-rail and both ends of the lock region (rows bw_low, bw_high, peaking).
+     - See L-3.
+   * - DR-4
+     - The divider must divide every frequency the VCO can make (at least 8.5 GHz at slow).
+     - div2_cml resized (L-11); the VCO bench divides with the control railed (L-8).
+     - VCO bench div_ok at every band's top, every corner; div_fmax.py sweeps.
+     - Met: div2_cml divides up to at least 9.8 GHz at every corner and crossing (div_fmax.py tb_div2_cml, design runs); the VCO bench divides every band by 32 with the control at vdd at slow, fast and ss_bcs (design runs).
+   * - DR-5
+     - The replica amplifier loses gain over half the window; up and dn differ by 10-30 %.
+     - Two-stage replica amplifier, cascoded mirrors.
+     - tb_cp: mismatch and droop over the window, every leg on.
+     - Met at slow with Icp0 = 5 I_R and half legs: mismatch 0.18 %, droop 2.95 % (tb_cp slow, design run). Mismatch at most 1.05 % at Icp0 = 6 I_R over the corners (pump page).
+   * - DR-6
+     - Search end cases: code 0, a reference past band 15, a railed loop.
+     - Code 0 gets its own count window; the choice fails when its count is 3 or more from 256; railed control leaves lock.
+     - cocotb cases on the model (search_ends, search_ends_258, unreachable_references, railed_loop).
+     - Met: logic bench failures 0 (row logic_bench), with the fault logic_code0_window caught.
+   * - DR-7
+     - Benches too slow for CI.
+     - Per-bench budgets; tank-only drift decks; the loop fits its own model.
+     - CI prints every bench's wall time and their sum, fault reruns included (scripts/bench_times.py).
+     - See L-9.
+   * - DR-8
+     - The pfd latches UP during standby; at wake the full pump current drives vctrl towards a rail.
+     - pfd_rstb held low in hold and standby, released after the first fb edge.
+     - tb_pfd with rstb low and edges arriving; the model's relock from standby with the pfd state at wake (row relock).
+     - Met: up and dn at most 0.023 mV while rstb is low at tt, slow and fast (tb_pfd, design runs); relock is a row of every CI run.
+   * - R-1
+     - The code kept through standby wakes at another temperature and supply, where the varactor may not reach.
+     - Reach sized on the measured drift.
+     - Command bench vco_drift, row drift_reach (at least 0 step).
+     - Met; see R-1 below.
+   * - L-1
+     - On the kit's RF MOS model the oscillator's small-signal loop gain at slow is 0.95 (band 15), 0.97 (band 7), 1.04 (band 0); a kick decays. The bank's low-value bias rppd add loss on purpose.
+     - Loop gain at least 1.5 on the RF model in bands 0, 7, 15 at every corner and crossing, without added loss.
+     - Command bench vco_start, row loop_gain (at least 1.5).
+     - Open. The oscillator as built reads 0.949 at slow (vco_start, design run). A redesign with a band-switched tail, a 48 um pair of 16 um fingers and ~20 kOhm bank bias reaches 1.51-2.61 at all seven corners and crossings, but misses drift_reach at fast (-0.29 step against +0.25 now) and puts 1.68 V on the pair at fast, so it is kept out of the design. Three attempts on the drift (replica follower current, faster followers, a larger varactor) are recorded in the note on held-code drift.
+   * - L-2
+     - The VCO bench reads frequency only, so a tank that rings down passes.
+     - Settled swing and growth per band; a decaying band fails the bench.
+     - VCO bench (swing_v_bN, growth_bN, swing_min_v), row swing (at least 0.4 V differential peak, the first divider's 200 mV a side).
+     - Met: swing_min_v 0.548 V at slow, 1.22 V at fast, growth at least 0.976 (VCO bench design runs).
+   * - L-3
+     - Kvco came in at 380-463 MHz/V against 300-375 planned; the bandwidth was up to 17.8 MHz at slow (model bench).
+     - Icp0 = 5 I_R, band legs at half weight, filter R 9.2 kOhm.
+     - Model bench, rows bw_low, bw_high, peaking at tt, slow, fast.
+     - MODEL_L3
+   * - L-4
+     - The dynamic pfd lost a ref edge 0.48 ns after an fb edge and gave a wrong-sign dn pulse.
+     - Static NAND-gate tri-state pfd with its dead-zone delay after the reset loop.
+     - benches/pfd_slide.py: fb 1 % fast and slow over 110 cycles against an ideal detector.
+     - Met: no edge lost after the reset; worst deviation 14.4 / 16.0 / 5.6 % of a period with fb fast at tt / slow / fast, inside the reset window (pump page). Dead zone none (-4 ps).
+   * - L-5
+     - At ff_hot with every leg on, Iup drooped 6.8 % at vdd - 0.3 V.
+     - Wider pump cascode and up switches, lower cascode bias; Icp0 = 5 I_R with half legs.
+     - tb_cp every-leg droop at every corner and crossing.
+     - Met at Icp0 = 6 I_R with full legs at tt, fast, ss_cold, ff_hot (4.57 %), ff_wcs; at slow 2.95 % with the values as built (tb_cp slow, design run). The crossings were not rerun with Icp0 = 5 I_R.
+   * - L-6
+     - Off bank switches see ~1.8 V gate to drain at fast; the lv MOS rating is 1.5 V.
+     - Bias or swing that keeps every device within the rating.
+     - Peak device voltages from the extracted bank (VCO bench prints vgd_bank_switch_max_v).
+     - Open: 1.88 V at fast, 1.59 V at slow (VCO bench design runs); mended with the drawn bank.
+   * - L-7
+     - time_errors paired each ref edge with the nearest fb edge; three tests could not catch their bug; bench_times accepted a missing corner.
+     - Strict edge pairing; tests that fail on the bug; missing corners fail.
+     - pytest (test_measure, test_vco_bench, test_bench_times).
+     - Met: a doubled fb rate, a glitch and a missing corner fail their tests.
+   * - L-8
+     - Division was checked at vdd - 0.3 V and on a deck whose bias came from ideal copies.
+     - The VCO bench rails the control at vdd through the real bias block and chain.
+     - VCO bench div_ok at every corner.
+     - Met at slow, fast and ss_bcs (VCO bench design runs); every CI run repeats it at tt, slow, fast.
+   * - L-9
+     - CI took 156 bench-minutes on a slower host.
+     - Tank-only drift decks, the loop's own short fit, benches sized to 90 bench-minutes.
+     - CI prints the sum of bench wall times, fault reruns included.
+     - CI_L9
+   * - L-10
+     - The loop's preset was ~20 mV from its lock voltage; the run was a phase step plus a frequency step.
+     - Preset from the settled oscillator (64 tank cycles after 60 ns), the reference placed on the settled divider, the model started from the measured phase and frequency error.
+     - Loop bench (vctrl_shift_mv, model_error_pct); one run with the opposite step at tt.
+     - LOOP_L10
+   * - L-11
+     - At ss_bcs the divider chain gave no fb edge in bands 0-9.
+     - div2_cml with 12 um track pairs, 7 um hold pairs, 74 fF coupling, 5.3 kOhm clock bias.
+     - div_fmax.py at every corner and crossing; VCO bench at ss_bcs.
+     - Met; see L-11 below.
+   * - L-12
+     - The drawn bank's locked limits were not in any configuration.
+     - A minimal bank configuration with its row pending.
+     - signoff lock in CI.
+     - Met.
+
+Cases in detail
+===============
+
+
+R-1. The varactor has no range left for drift after the band search
+-------------------------------------------------------------------
 
 **The case.** The band search chooses its code with the control held at mid-rail, at the
 temperature and supply of that moment, and may leave the varactor up to ~0.86 of a band
@@ -52,8 +178,8 @@ at every corner and the row drift_reach holds it (met, 0.25 step of margin at th
 corner). Not covered: mismatch, the kit's RF MOS model, ageing, and a drawn and extracted
 bank (the row will run on the extracted bank once it is drawn).
 
-2. The divider chain stops at slow devices with fast passives
--------------------------------------------------------------
+L-11. The divider chain stops at slow devices with fast passives
+----------------------------------------------------------------
 
 **The case.** At the ss_bcs crossing (ss, 1.14 V, 125 C, rppd and cap_cmim bcs) the VCO
 bench gave no fb edge in bands 0 to 9, with the tank swinging 1.1 V differential. The
