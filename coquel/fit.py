@@ -1521,7 +1521,7 @@ def fit_corner(ctx, parts=PARTS, log=print):
     missing = [c for c in CELLS if not re.search(rf"^\.subckt\s+{c}\b", net, re.M | re.I)]
     if missing:
         raise SpiceError("the netlist has no subcircuit for " + ", ".join(missing))
-    p = {"schema": 1, "source": f"benches/model.py at corner {ctx.corner} in {ctx.workdir}, schematic",
+    p = {"schema": 1, "source": f"benches/model.py at corner {ctx.corner}, schematic",
          "corner": ctx.corner, "vdd": vdd, "temp": ctx.temp, "n_div": N_DIV, "tap_div": TAP_DIV,
          "noise": {"ref_floor_dbc_hz": -150.0}}
     fig, walls, failures, state = {}, {}, [], {}
