@@ -6,6 +6,9 @@
 SHELL := /bin/bash
 PY := .venv/bin/python
 CORNER ?= tt
+# signoff's parallel jobs: four ngspice runs at once leave each bench's wall time near its
+# one-core figure on this machine's eight cores, so the bench-minutes CI prints stay honest
+SIGNOFF_JOBS ?= 4
 
 .PHONY: setup loop test pytest signoff vco vco-drift tb logic clean
 
@@ -31,7 +34,7 @@ pytest: setup
 # every configuration in signoff/, each whole; the first failure still runs the rest
 signoff: setup
 	rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  signoff run $$c || rc=1; done; exit $$rc
+	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 
 test: pytest signoff
 

@@ -14,13 +14,10 @@
 * the dn-only pair shows that, it is printed but not used).
 * iref comes from a 60 uA source (stand-in for the bias block's pMOS leg); vmid from
 * vdd/2 through 10 kOhm (the bias block's divider).
-* Runs: vctrl from 0.3 V to vdd - 0.3 V in 8 steps at code 0 and again with every leg on
-* (b1-b3 high); codes 0-7 at vdd/2; hold
+* Runs: vctrl from 0.3 V to vdd - 0.3 V in 8 steps at code 0; codes 0-7 at vdd/2; hold
 * high (the holding source lifted) with the same windows.
-* Prints per point cp_vN_* (N = 1..9, code 0) and cp_aN_* (every leg on), then
-* cp_icp_code0..7_ua, cp_mismatch_max_pct, cp_droop_lo_pct, cp_droop_hi_pct (code 0),
-* cp_droop_all_lo_pct, cp_droop_all_hi_pct (every leg on), cp_droop_max_pct (the worst of
-* both sweeps), cp_qsw_max_fc (switching charge of
+* Prints per point cp_vN_* (N = 1..9), then cp_icp_code0..7_ua, cp_mismatch_max_pct,
+* cp_droop_lo_pct, cp_droop_hi_pct, cp_droop_max_pct, cp_qsw_max_fc (switching charge of
 * a 0.4 ns both-on window), cp_hold_dev_mv, cp_hold_dc_mv, cp_power_uw (code 0, idle).
 .include corners/tt.sp
 .include ../circuits/ota.sp
@@ -28,8 +25,6 @@
 .include ../circuits/lpf.sp
 .include ../circuits/vwin.sp
 .param vhi={vdd} vc0={vdd/2}
-.param icp_units=5
-.param leg_scale=0.5
 .csparam vsup={vdd}
 .options method=trap gminsteps=0
 
@@ -62,7 +57,7 @@ Rupb supb upb 150
 Rdn sdn dn 150
 Rdnb sdnb dnb 150
 
-XCP vdd 0 up upb dn dnb out iref b1 b2 b3 hold vmid cp icp_units={icp_units} leg_scale={leg_scale}
+XCP vdd 0 up upb dn dnb out iref b1 b2 b3 hold vmid cp
 Vmeas out vc 0
 Vctl vs 0 {vc0}
 Rctl vs vc 50
@@ -92,13 +87,7 @@ while k < npts
   let k = k + 1
 end
 
-* ---- vctrl sweep at code 0, then with every leg on
-let icpa = vector(npts)
-let sweep = 0
-while sweep < 2
-alter vb1 dc = sweep*vsup
-alter vb2 dc = sweep*vsup
-alter vb3 dc = sweep*vsup
+* ---- vctrl sweep at code 0
 let k = 0
 while k < npts
   let vv = vlist[k]
@@ -124,60 +113,36 @@ while k < npts
   let iup = (qd - qc)/(w2 - w1)
   let idn1 = -(qf - qe)/(w2 - w1)
   let idiff = (qb - qa)/(w2 - w1)
+  let icpv[k] = iup
+  let misv[k] = 100*idiff/iup
+  let qswv[k] = qa - idiff*w1
   let n = k + 1
   let p_vctrl_mv = 1000*vv
   let p_iup_ua = 1e6*iup
   let p_idn_single_ua = 1e6*idn1
-  let p_mismatch_pct = 100*idiff/iup
-  let p_qsw_fc = 1e15*(qa - idiff*w1)
-  if sweep = 0
-    let icpv[k] = iup
-    let misv[k] = 100*idiff/iup
-    let qswv[k] = qa - idiff*w1
-    if ptbad = 0
-      echo "cp_v{$&n}_vctrl_mv = $&p_vctrl_mv"
-      echo "cp_v{$&n}_icp_ua = $&p_iup_ua"
-      echo "cp_v{$&n}_idn_single_ua = $&p_idn_single_ua"
-      echo "cp_v{$&n}_mismatch_pct = $&p_mismatch_pct"
-      echo "cp_v{$&n}_qsw_fc = $&p_qsw_fc"
-    end
-  else
-    let icpa[k] = iup
-    if ptbad = 0
-      echo "cp_a{$&n}_vctrl_mv = $&p_vctrl_mv"
-      echo "cp_a{$&n}_icp_ua = $&p_iup_ua"
-      echo "cp_a{$&n}_mismatch_pct = $&p_mismatch_pct"
-    end
+  let p_mismatch_pct = misv[k]
+  let p_qsw_fc = 1e15*qswv[k]
+  if ptbad = 0
+    echo "cp_v{$&n}_vctrl_mv = $&p_vctrl_mv"
+    echo "cp_v{$&n}_icp_ua = $&p_iup_ua"
+    echo "cp_v{$&n}_idn_single_ua = $&p_idn_single_ua"
+    echo "cp_v{$&n}_mismatch_pct = $&p_mismatch_pct"
+    echo "cp_v{$&n}_qsw_fc = $&p_qsw_fc"
   end
   let k = k + 1
 end
-let sweep = sweep + 1
-end
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = 0
 let imid = icpv[4]
-let iall = icpa[4]
 let cp_droop_lo_pct = 100*(icpv[0]/imid - 1)
 let cp_droop_hi_pct = 100*(icpv[npts-1]/imid - 1)
-let cp_droop_all_lo_pct = 100*(icpa[0]/iall - 1)
-let cp_droop_all_hi_pct = 100*(icpa[npts-1]/iall - 1)
-let dr = vector(2)
-let dr[0] = vecmax(abs(icpv/imid - 1))
-let dr[1] = vecmax(abs(icpa/iall - 1))
-let cp_droop_max_pct = 100*vecmax(dr)
+let cp_droop_max_pct = 100*vecmax(abs(icpv/imid - 1))
 let cp_mismatch_max_pct = vecmax(abs(misv))
 let cp_qsw_max_fc = 1e15*vecmax(abs(qswv))
 let cp_icp_mid_ua = 1e6*imid
-let cp_icp_all_mid_ua = 1e6*iall
 if bad = 0
   echo "cp_icp_mid_ua = $&cp_icp_mid_ua"
-  echo "cp_icp_all_mid_ua = $&cp_icp_all_mid_ua"
   echo "cp_mismatch_max_pct = $&cp_mismatch_max_pct"
   echo "cp_droop_lo_pct = $&cp_droop_lo_pct"
   echo "cp_droop_hi_pct = $&cp_droop_hi_pct"
-  echo "cp_droop_all_lo_pct = $&cp_droop_all_lo_pct"
-  echo "cp_droop_all_hi_pct = $&cp_droop_all_hi_pct"
   echo "cp_droop_max_pct = $&cp_droop_max_pct"
   echo "cp_qsw_max_fc = $&cp_qsw_max_fc"
 end

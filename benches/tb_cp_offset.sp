@@ -37,11 +37,7 @@
 .include ../circuits/lpf.sp
 .include ../circuits/vwin.sp
 .param per=4.0816n t0=2n
-.param icp_units=5
-.param leg_scale=0.5
 .csparam vsup={vdd}
-.csparam icpu={icp_units}
-.csparam legs={leg_scale}
 .options method=trap gminsteps=0
 
 Vdd vdd 0 {vdd}
@@ -73,7 +69,7 @@ Vb2 vb2 0 0
 Rb2 vb2 b2 1k
 Vb3 vb3 0 0
 Rb3 vb3 b3 1k
-XCP vdd 0 up upb dn dnb out iref b1 b2 b3 hold vmid cp icp_units={icp_units} leg_scale={leg_scale}
+XCP vdd 0 up upb dn dnb out iref b1 b2 b3 hold vmid cp
 Vmeas out vc 0
 * charge meter (bench instrument, outside the cells): the ammeter's current into 1 pF, so
 * the charge between two instants is 1 pF times the step of v(qi); the simulator's own
@@ -102,7 +98,7 @@ let n1 = 12
 let nb = 28
 let nc = 20
 let dstep = 6e-12
-let icp0 = 366e-6*icpu/6
+let icp0 = 366e-6
 * windows: the last 6 cycles of each segment; a cycle starts 1 ns before its ref edge
 let ta1 = t0 + (n1 - 6)*per - 1e-9
 let tb1 = t0 + n1*per - 1e-9
@@ -178,7 +174,7 @@ while k < npts
     let ptbad = 1
     let sv[1] = sv[0]
   else
-    let est = sv[0] - (q1/6)/(icp0*(1 + legs*(0.066*c1 + 0.135*c2 + 0.28*c3)))
+    let est = sv[0] - (q1/6)/(icp0*(1 + 0.066*c1 + 0.135*c2 + 0.28*c3))
     if est > 150e-12
       let est = 150e-12
     end

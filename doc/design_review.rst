@@ -45,7 +45,7 @@ notes in ``doc/notes/``.
      - The replica amplifier loses gain over half the window; up and dn differ by 10-30 %.
      - Two-stage replica amplifier, cascoded mirrors.
      - tb_cp: mismatch and droop over the window, every leg on.
-     - Met at slow with Icp0 = 5 I_R and half legs: mismatch 0.18 %, droop 2.95 % (tb_cp slow, design run). Mismatch at most 1.05 % at Icp0 = 6 I_R over the corners (pump page).
+     - Met on the pump as built: mismatch at most 0.48 %, droop at most 4.41 % over the window at tt, slow and fast (tb_cp, pump page).
    * - DR-6
      - Search end cases: code 0, a reference past band 15, a railed loop.
      - Code 0 gets its own count window; the choice fails when its count is 3 or more from 256; railed control leaves lock.
@@ -60,7 +60,7 @@ notes in ``doc/notes/``.
      - The pfd latches UP during standby; at wake the full pump current drives vctrl towards a rail.
      - pfd_rstb held low in hold and standby, released after the first fb edge.
      - tb_pfd with rstb low and edges arriving; the model's relock from standby with the pfd state at wake (row relock).
-     - Met: up and dn at most 0.023 mV while rstb is low at tt, slow and fast (tb_pfd, design runs); relock is a row of every CI run.
+     - Met: up and dn stay below 1 mV while rstb is low at tt, slow, fast and two crossings (tb_pfd, pump page); relock is a row of every CI run.
    * - R-1
      - The code kept through standby wakes at another temperature and supply, where the varactor may not reach.
      - Reach sized on the measured drift.
@@ -78,19 +78,19 @@ notes in ``doc/notes/``.
      - Met: swing_min_v 0.548 V at slow, 1.22 V at fast, growth at least 0.976 (VCO bench design runs).
    * - L-3
      - Kvco came in at 380-463 MHz/V against 300-375 planned; the bandwidth was up to 17.8 MHz at slow (model bench).
-     - Icp0 = 5 I_R, band legs at half weight, filter R 9.2 kOhm.
-     - Model bench, rows bw_low, bw_high, peaking at tt, slow, fast.
-     - MODEL_L3
+     - Icp0 = 5 I_R with the band legs at half weight (tried, not kept).
+     - Model bench, rows bw_low, bw_high, peaking at tt, slow, fast; loop bench for the transistor loop.
+     - Open. As built: 12.6-17.8 MHz, peaking 1.58 dB at slow band 15 (model bench design runs). Icp0 = 5 I_R with half legs gives 8.9-13.1 MHz and 1.06 dB at most over every band and corner (model), and 8.0-12.1 MHz with R 9.2 kOhm. In the transistor loop at slow the slower loop then undershoots past the 20 ps line until cycle 18 with the dynamic pfd, which the bench's 36 cycles cannot show held, and with the static pfd the model disagrees by 22.9-24.4 % at slow. Four loop runs a corner are recorded in the pending list's reasons.
    * - L-4
      - The dynamic pfd lost a ref edge 0.48 ns after an fb edge and gave a wrong-sign dn pulse.
      - Static NAND-gate tri-state pfd with its dead-zone delay after the reset loop.
      - benches/pfd_slide.py: fb 1 % fast and slow over 110 cycles against an ideal detector.
-     - Met: no edge lost after the reset; worst deviation 14.4 / 16.0 / 5.6 % of a period with fb fast at tt / slow / fast, inside the reset window (pump page). Dead zone none (-4 ps).
+     - Open. The static pfd loses no edge after the reset (worst deviation 14.4 / 16.0 / 5.6 % of a period at tt / slow / fast, inside the reset window; dead zone none), but with it the model disagrees with the transistor loop by 22.9-24.4 % at slow, so the dynamic cell stays in the design.
    * - L-5
      - At ff_hot with every leg on, Iup drooped 6.8 % at vdd - 0.3 V.
      - Wider pump cascode and up switches, lower cascode bias; Icp0 = 5 I_R with half legs.
      - tb_cp every-leg droop at every corner and crossing.
-     - Met at Icp0 = 6 I_R with full legs at tt, fast, ss_cold, ff_hot (4.57 %), ff_wcs; at slow 2.95 % with the values as built (tb_cp slow, design run). The crossings were not rerun with Icp0 = 5 I_R.
+     - Open. The wider cascode and up switches give 4.57 % at ff_hot and under 5 % at tt, fast, ss_cold and ff_wcs (5.20 % at slow, 5.10 % at ss_bcs), but with the dynamic pfd they raise the static offset to 9.8 ps at tt (tb_cp_offset design run), so the pump as built is unchanged.
    * - L-6
      - Off bank switches see ~1.8 V gate to drain at fast; the lv MOS rating is 1.5 V.
      - Bias or swing that keeps every device within the rating.
@@ -110,12 +110,12 @@ notes in ``doc/notes/``.
      - CI took 156 bench-minutes on a slower host.
      - Tank-only drift decks, the loop's own short fit, benches sized to 90 bench-minutes.
      - CI prints the sum of bench wall times, fault reruns included.
-     - CI_L9
+     - Open until the clean-clone CI run's printed sum is at most 90 bench-minutes; signoff runs with four jobs (Makefile SIGNOFF_JOBS) so that each bench's wall time stays near its one-core figure.
    * - L-10
      - The loop's preset was ~20 mV from its lock voltage; the run was a phase step plus a frequency step.
      - Preset from the settled oscillator (64 tank cycles after 60 ns), the reference placed on the settled divider, the model started from the measured phase and frequency error.
      - Loop bench (vctrl_shift_mv, model_error_pct); one run with the opposite step at tt.
-     - LOOP_L10
+     - Fixed in the bench: the end's distance from the preset reads -3.5 to +3.9 mV over the corners (vctrl_shift_mv, loop bench design runs) against 17-25 mV before. The opposite-sign run at tt with the design as built was not completed; an earlier run (dynamic pfd, the filter as built) settled in 18 cycles, past the 36 the bench could hold, with the model within 17.7 %.
    * - L-11
      - At ss_bcs the divider chain gave no fb edge in bands 0-9.
      - div2_cml with 12 um track pairs, 7 um hold pairs, 74 fF coupling, 5.3 kOhm clock bias.

@@ -77,8 +77,8 @@ stands in `signoff/pending`, which CI prints with the sum of the benches' wall t
 oscillator's start-up on the kit's RF MOS model is short of its row at slow (0.95 against
 1.5); the reference spur bench, the logic's OpenROAD flow, the drawn and extracted bank
 with its fault, and the duty-cycle monitor are not built; the off bank switches see more
-than the kit's 1.5 V rating at fast, and the pfd and pump's static offset is above 5 ps at
-some corners.
+than the kit's 1.5 V rating at fast, the loop's bandwidth at slow (17.8 MHz) and peaking (1.58 dB) are over their rows, and the
+static pfd and the pump's headroom fix wait for the loop to carry them.
 
 ## Where things are
 

@@ -1,289 +1,330 @@
-# Pump, phase detector and amplifier
+# Pump, phase detector, reference buffer and amplifier
 
-The phase detector (pfd) turns the reference and feedback edges into up and dn pulses,
-the charge pump (cp) turns them into charge on the loop filter, and the amplifier (ota)
-holds the pump's dump node at the control voltage. The reference buffer (ref_buf) feeds
-the pfd's ref input. This page gives the design, the sizes and why, and the figures
-measured on each cell.
+The charge pump (cp), its replica amplifier (ota, also the bias block's V-to-I), the
+phase-frequency detector (pfd) and the reference buffer (ref_buf): topology, sizes and
+why, and the figures measured on them. Ports and targets are those of "Coquel analog
+blocks: interfaces and design targets"; the plan is the architecture's "Blocks and
+ports" and "Budgets" (Loop, Reference spur); the pump answers the design review's DR-5
+and the phase detector its DR-8.
 
-Every figure comes from the schematic (kit devices with junction areas and the cells'
-wire estimates, no extraction), from the deck named with it, run with `scripts/tb.py`
-(or `benches/pfd_slide.py`) at the corner named. The corners are those of
-`scripts/tb.py`:
-
-| corner | process | vdd (V) | temperature (C) | rppd and cmim |
-|---|---|---|---|---|
-| tt | tt | 1.2 | 27 | typ |
-| slow | ss | 1.14 | 125 | wcs |
-| fast | ff | 1.26 | -40 | bcs |
-| ss_cold | ss | 1.14 | -40 | wcs |
-| ff_hot | ff | 1.14 | 125 | bcs |
-| ss_bcs | ss | 1.14 | 125 | bcs |
-| ff_wcs | ff | 1.26 | -40 | wcs |
-
-## pfd (circuits/pfd.sp)
-
-The pfd is a static tri-state detector of NAND gates, set on rising edges. Each side has
-an input inverter, an input gate a = NAND(i, f), a latch of b = NAND(a, c) and
-c = NAND(rst, b, rstb), and a set gate f = NAND(rst, a, b, rstb) that is low while the
-side is set. A four-input NAND of both sides' a and b is the reset (rst, active low).
-
-A rising input edge raises a, which pulls f low, and f holds a for the rest of the
-pulse. When both sides are set, rst falls. It sets c on both sides, so a side whose input
-is still high waits in b low until the input falls. It also frees f at once, so a side
-whose input has already fallen clears through a without waiting for its latch. That
-second path is what keeps the time after a reset in which a new edge is lost short.
-
-The outputs come from a separate set gate g = NAND(a, b, rstb), which the reset does not
-reach (see "pfd: aligned edges gave no output pulse"). The output pulse is stretched at
-its trailing edge by a two-inverter delay whose leading edge is fast, so both outputs
-stay on for the reset time whatever the phase error (see "pfd: the output stretch
-depended on the pulse width"). This stretch is the delay that keeps the pump free of a
-dead zone. It sits after the reset loop, so it does not lengthen the loop.
-
-Each output has its own two-stage driver (an inverter pair for up and dn, an always-on
-transmission gate and an inverter for upb and dnb), so each complementary pair has like
-edges into the pump's like gate loads.
-
-rstb low holds c high and f and g high on both sides. No output can then turn on, and at
-the release a side whose input is high stays served until the input falls, so no stale
-pulse reaches the pump.
-
-| port | direction | function |
-|---|---|---|
-| ref, fb | in | reference and feedback, rising edges count |
-| rstb | in | low: both outputs held off |
-| up, upb | out | pump up and its complement |
-| dn, dnb | out | pump down and its complement |
-| vdd, vss | supply | |
-
-| devices | W (nMOS / pMOS, um), L 0.13 um | why |
-|---|---|---|
-| XMxI (input inverter) | 2 / 4 | a light load on ref_buf and the divider, fast edge into a |
-| XMxA (a, NAND2) | 3 / 4 | drives b, f, g and the reset NAND, on the critical path |
-| XMxB, XMxC (latch) | 2 / 2 | the latch that blocks a served input |
-| XMxF (f, NAND4) | 4 / 2 | the four-high stack needs the wider nMOS |
-| XMxG (g, NAND3) | 2 / 2 | output set gate |
-| XMxK, XMxL (stretch) | K: 0.5 (L 0.25) / 2, L: 1 / 1 (L 0.25) | fast leading edge, slow trailing edge |
-| XMxS (NAND2) | 3 / 3 | output pulse |
-| XMxP, XMxH, XMxT, XMxJ | 1.5 / 3, 3 / 6, 1 / 2, 3 / 6 | ~20 um of the pump's gate drivers on each output |
-| XMZ (reset, NAND4) | 4 / 2 | |
-
-The cell has 100 MOS devices.
-
-### Linear range and the blind time
-
-A tri-state detector cannot see an edge that arrives while it is being reset. In this
-cell an edge that arrives while both outputs are on may be seen or lost, and an edge that
-arrives after both outputs have fallen must be seen. `benches/pfd_slide.py` checks this:
-it runs fb at fref x 1.01 and at fref x 0.99 for 110 reference cycles each (1.08 and 1.10
-cycles of phase slip, so the phase error passes through more than 2 pi either way), and
-compares the mean of up less dn over every reference cycle with two ideal tri-state
-detectors on the same measured edges (one that sees every edge, one that loses the edges
-that arrive during its reset), after the cell's own delay. The nearer one counts. The
-worst deviation is printed in % of a period (`pfd_slide_dev_max_pct`). A lost edge gives
-a deviation near 100 %. The measurement is in `coquel/pfd_slide.py` with its tests in
-tests/test_pfd_slide.py.
-
-## cp (circuits/cp.sp)
-
-The pump steers each side's current either to out or to a dump node, and the ota holds
-the dump node at out, so every source sees the same drain voltage whichever way it is
-steered. The pMOS side sets Icp: XMNL1 feeds the pMOS reference XMPD, which XMPS and the
-legs b1-b3 mirror, then a cascode XMPC and the switch pair XMPO (to out) and XMPX (to the
-dump node). The nMOS side is half fixed (XMNS and its legs, mirrored from iref) and half
-trim (XMNT, gate vtr from the ota), with the cascode XMNC and the switches XMNO and XMND.
-At DC no current leaves the dump node, so up equals dn at dump = out. The replica loop is
-the dump node's 4.7 pF times the ota into Rz (6.8 kOhm) and Cc (4.7 pF).
-
-Hold acts at the switch gates: gpo = NAND(up, holdb) and gno = NOR(dnb, hold), with the
-dump switches' gates built as the same stacks, so nothing sits in series with an out
-switch. With hold high, out is tied to vmid through a transmission gate and both
-currents go on flowing into the dump node.
-
-### Setting Icp and the legs
-
-Icp0 and the leg weights are parameters of the cell. The defaults give the present
-values.
-
-| parameter | default | sets |
-|---|---|---|
-| icp_units | 6 | Icp0 = icp_units x I_R (360 uA at I_R = 60 uA) |
-| leg_scale | 1 | the b1, b2, b3 legs: 0.066, 0.135, 0.28 Icp0 times leg_scale |
-
-icp_units scales XMNL1 (the pMOS reference current), XMNS and XMNT (the two halves of the
-dn current) and the nMOS legs. leg_scale scales the pMOS legs XMPL_1-3 and the nMOS legs
-XMNL_1-3. Each of these devices says in its comment what it sets. The devices that carry
-the sum (XMPS, XMPC, the switches) were widened for every leg on at the window's top.
-They do not yet hold the droop under 5 % at 1.3 times today's current (icp_units = 7.8
-at leg_scale = 1), as the results below show.
-
-To set other values in a deck, pass them on the instance:
-
-```
-XCP vdd 0 up upb dn dnb out iref b1 b2 b3 hold vmid cp icp_units=5 leg_scale=0.5
-```
-
-tb_cp and tb_cp_offset take them from their own `.param icp_units` and
-`.param leg_scale` lines, which `scripts/tb.py --param icp_units=5 --param
-leg_scale=0.5` sets for one run.
-
-### Sizes
-
-| devices | size (W / L, um) | why |
-|---|---|---|
-| XMPS | 150 / 0.2, 30 fingers | 6 I_R at ~0.1 V of Vsd |
-| XMPL_1/2/3 | 11.4, 23.3, 48.3 / 0.2, times leg_scale | 0.066, 0.135, 0.28 of XMPS |
-| XMPC | 360 / 0.13, 72 fingers | low Vdsat with every leg on, so it stays saturated at vdd - 0.3 V |
-| XMPW, XMPLX | 3.2 / 0.13 | vcp diode and its leg: vcp high enough for XMPC at the window's top |
-| XMPDC | 30 / 0.13 | reference cascode at XMPC's current density |
-| XMPO, XMPX | 30 / 0.13, 6 fingers | up switches: less drop at the window's top; wider pulls the static offset at the top negative |
-| XMNS, XMNT | 53 / 0.5, 7 / 0.5, times icp_units / 6 | fixed half, trim half |
-| XMNL_1/2/3 | 8.05, 16.4, 34.2 / 0.5, times icp_units x leg_scale / 6 | dn side of the legs, so the trim current does not change with the code |
-| XMNC | 64 / 0.13 | cascode, ~0.15 V of Vdsat at the window's bottom |
-| XMNO, XMND | 16 / 0.13 | dn switches |
-| XDPO, XDPX | 10 / 0.13 | up switch gate drivers |
-| XDNO, XDNX | 4 (nMOS), 16 (pMOS) / 0.13 | dn switch gate drivers |
-| XCD, XCC, XRZ | 4.7 pF, 4.7 pF, 6.8 kOhm | replica loop |
-
-The cell has 55 MOS devices besides its ota.
+Every figure below comes from the schematic (kit devices with junction areas and the
+cells' wire estimates, no extraction), from the deck named beside it, run with
+`scripts/tb.py` at the corner named. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
+125 C, res/cap wcs), fast (ff, 1.26 V, -40 C, res/cap bcs). The crossings ss_cold (ss,
+1.14 V, -40 C, res/cap wcs) and ff_hot_lowv (ff, 1.14 V, 125 C, res/cap bcs) were run
+with tb_cp, tb_pfd and tb_cp_offset on the present cells; the other decks' crossings were
+run on the cells before the static-offset rework only, and are not quoted. Cell sizes: cp 55 MOS + ota 21 MOS, 1 rppd, 4 cap_cmim;
+pfd 38 MOS; ref_buf 4 MOS (cp + pfd + ota: 114 MOS, against 94 before the static-offset
+rework of "Static offset in lock" below).
 
 ## ota (circuits/ota.sp)
 
-The ota is a folded cascode with a complementary input pair, so its gain holds over
-0.3 V to vdd - 0.3 V. It was not changed here, and its figures (tb_ota: at least 37.5 dB
-over the window and the corners, offset below 2.4 mV) were not rerun.
+**Topology.** Folded cascode with a complementary input pair. The nMOS pair (tail
+I_R/2) folds into the top folding nodes (pMOS sources XMT1/XMT2 at 1.25 x its tail, pMOS
+cascodes XMC1/XMC2); the pMOS pair (tail I_R/2) folds into the bottom nodes (a wide-swing
+cascode nMOS mirror XMM1/XMM2 with cascodes XMD1/XMD2, gates on c1). The two pairs'
+transconductances add in one cascoded output branch, and neither pair's saturation
+depends on the output level (their drains sit ~0.2 V from the rails), so the gain holds
+over the whole window with out anywhere in ~0.45-0.85 V. Every current scales with
+ibias (60 uA from the pump, ~25 uA from the bias block). No compensation inside: the
+user's load is the dominant pole.
 
-## Results
+| devices | size | why |
+|---|---|---|
+| XMN1/2 (nMOS pair) | 4 / 0.25 um | moderate inversion; L = 0.25 um keeps Vtn ~0.3 V (this kit's long nMOS reaches ~0.2 V) |
+| XMP1/2 (pMOS pair) | 8 / 0.25 um, 2 fingers | twice the nMOS width for a like gm |
+| XMT1/2 (folding sources) | 20 / 1 um | 1.25 x the pMOS reference: above the nMOS pair's whole tail, the cascodes never starve |
+| XMC1/2, XMD1/2 (cascodes) | 8 / 0.5 um, 4 / 0.5 um | output resistance; L = 0.5 um |
+| XMM1/2 (mirror) | 6 / 1 um | wide-swing cascode mirror, gates on c1 |
+| XMB0, XMB1, XMB3, XMTN | 8, 4, 2, 4 / 1 um | I_R diode and its I_R/2, I_R/4, I_R/2 legs |
+| XMB2, XMTP, XMB4 | 16, 16, 8 / 1 um | pMOS reference diode, pMOS tail, cascode-bias leg |
+| XMBP, XMBN | 2 / 1 um, 1 / 2 um | narrow diodes for the cascode gates (vbpc ~vdd - 0.7 V, vbnc ~0.7 V) |
 
-### pfd alone (tb_pfd)
+**Figures** (tb_ota: out held at 0.6 V by a DC-only fixture, 1 pF load, vcm 0.3 V to
+vdd - 0.3 V in 9 points; power includes the 60 uA of ibias; schematic):
 
-ref and fb come from 50 Ohm pulse sources with 30 ps edges at 245 MHz, each through a
-ref_buf, and the outputs drive the real pump with its out held at vdd/2 and the loop
-filter on it. fb is late by dt, 15 points from -1 ns to +1 ns, and the widths of up and
-dn are read in the fifth cycle at half supply. The reset is their width at dt = 0. The
-dead zone is the offset of net width against dt on the negative branch less that on the
-positive branch (10 and 20 ps either side), so a dead zone reads positive. The DR-8 run
-holds rstb low over four cycles with edges arriving and releases it while ref is high.
-Schematic.
+| corner | gain min (dB) | gain at 0.3 V / mid / vdd - 0.3 V (dB) | max offset (mV) | UGF mid (MHz) | UGF min (MHz) | PM mid (deg) | power (uW) |
+|---|---|---|---|---|---|---|---|
+| tt | 39.8 | 39.8 / 47.5 / 44.6 | 1.33 | 59.1 | 32.9 | 81.6 | 261 |
+| slow | 37.5 | 37.5 / 43.4 / 41.0 | 2.32 | 44.3 | 27.3 | 82.0 | 240 |
+| fast | 41.1 | 41.1 / 49.2 / 46.5 | 1.50 | 73.7 | 39.4 | 81.3 | 287 |
 
-| corner | reset (ps) | dead zone (ps) | net at dt = -10 / 0 / +10 ps | max abs(net - dt), abs(dt) <= 200 ps (ps) | ref -> up / fb -> dn (ps) | up/upb, dn/dnb skew (ps) | power (uW) | up / dn max while rstb low (mV) | first up after release (ps) | wall (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 394.1 | -4.0 | -9.9 / 1.3 / 12.8 | 8.5 | 383.8 / 383.5 | 4.1, 0.7 | 295 | 0.017 / 0.014 | 709 | 185.8 |
-| slow | 552.8 | -4.0 | -9.5 / 1.8 / 13.3 | 9.0 | 536.1 / 535.5 | 3.7, -1.0 | 238 | 0.014 / 0.012 | 870 | 181.5 |
-| fast | 290.4 | -4.3 | -10.2 / 1.1 / 12.6 | 8.0 | 284.5 / 284.5 | 2.4, -0.2 | 366 | 0.023 / 0.021 | 604 | 165.2 |
+Against the single-stage ota it replaces (18.5 dB at tt and 14.6 dB at slow at vcm =
+vdd - 0.3 V, offset up to 29.5 mV at slow, 13 MOS; see "cp: up/dn mismatch near 5 % at
+the window's ends at slow"), the gain at the window's ends rose by ~20-25 dB for 8 more
+devices and ~75 uA more supply current at I_R = 60 uA (tb_ota power 261 against 173 uW at
+tt). In the pump it pays for itself: with the single-stage ota on the
+reworked pump and pfd, tb_cp_offset gave up to -21.5 ps at slow and +13.9 ps at fast (at
+vctrl = vdd - 0.3 V; see "cp: the single-stage ota left up to 21 ps of static offset at
+the window's top"), against 4.62 and 2.44 ps with this one (both with the first vctrl stand-in). Crossings (ss_cold, ff_hot_lowv)
+not rerun on this version.
 
+In the bias block (ibias ~25 uA there; tb_bias, schematic): I_R = 60.17 uA at tt, 50.94
+slow, 70.85 fast (60.22, 50.91, 71.13 with the single-stage ota); start-up 83.9 ns tt,
+98.7 slow, 69.6 fast (64.9, 80.1, 48.8 before), overshoot under 0.01 % (3.4-3.8 %
+before); the bias block's own power 254 uW at tt (216 before).
 
-No dead zone: the dead-zone figure reads negative, since near zero the net width grows a
-few ps faster than dt. The net width is dt plus a few ps up to 20 ps either side and dt
-plus up to 8.5 ps out to 200 ps (tt), against 5.4 ps for the former dynamic cell.
+## cp (circuits/cp.sp)
 
-Note that the DR-8 columns are the highest up and dn from 0.5 ns after rstb falls to the
-end of the held cycles, with ref and fb edges still arriving. The first up pulse after
-the release is dt plus the reset.
+**Topology.** Current steering, cascoded, each side's current steered either to out or
+to a dump node:
 
-### Phase slide (benches/pfd_slide.py)
+- pMOS side: XMPS (6 I_R) plus the b1-b3 legs (gate-switched: an nMOS pass to vgpm or a
+  pMOS pull-up to vdd, so a leg's drain sees nothing extra), cascode XMPC, then the
+  switch pair XMPO (gate gpo, to out) / XMPX (gate gpx, to dump). The pMOS side sets Icp.
+- nMOS side: half fixed (XMNS and legs sized like the pMOS legs, mirrored from iref),
+  half trim (XMNT, gate vtr), cascode XMNC, switch pair XMNO (gate gno, to out) / XMND
+  (gate gnx, to dump).
+- Switch gate drivers: gpo = NAND(up, holdb), gpx = NOT upb, gno = NOR(dnb, hold),
+  gnx = NOT dn. gpx and gnx are built as the same gate stacks as gpo and gno (with one
+  always-on series device each), so the four switch gates move alike. Nothing sits in
+  series with a switch: the out and dump paths see the same devices.
+- Replica loop: the ota compares dump with out and drives vtr. At DC no current leaves
+  the dump node, so the two sides are equal at dump = out, and each source sees the same
+  drain voltage whichever way it is steered. The loop is an integrator (Cd 4.7 pF on the
+  dump node) times the ota into Rz (6.8 kOhm rppd) + Cc (4.7 pF): a zero at ~5 MHz. The
+  trim carries ~180 uA, so vtr moves by less than ~0.1 V over the window.
+- Bias: XMNL1 feeds the pMOS reference diode XMPD; XMNL1 works at XMN0's Vds (its
+  cascode XMNLC is biased by the replica stack XMPLX/XMNX/XMN0R) and XMPD at XMPS's Vsd
+  (wide-swing cascode XMPDC), so 6 I_R holds over corners. The stack's feed comes off
+  vcp (XMNL2 -> XMPW), not off vgpm: there is no zero-current state. Cascode gates vcp,
+  vcn come from narrow diodes, each with 0.6 pF of cap_cmim against the switching edges.
+- Hold: hold high forces gpo high and gno low, so both out switches are off and the
+  pump puts no charge either way into out; the transmission gate XMTN/XMTP ties out to
+  vmid. With the pfd in reset (as it is whenever hold is high) both currents keep
+  flowing into the dump node, so the replica loop is settled at the wake.
 
-The deck (benches/tb_pfd_slide.sp) is tb_pfd's netlist with fb's source at fref x 1.01,
-then at fref x 0.99, 460 ns each. Schematic.
+| devices | size | why |
+|---|---|---|
+| XMPS | 150 / 0.2 um, 30 fingers | 360 uA at ~0.13 V of Vsd (window top vdd - 0.3 V) |
+| XMPL_1/2/3 | 11.4, 23.3, 48.3 / 0.2 um | 0.066, 0.135, 0.28 of XMPS |
+| XMPC | 160 / 0.13 um | ~0.15 V of Vdsat at 530 uA (code 7) |
+| XMPO, XMPX | 22 / 0.13 um, 4 fingers | switches; the width at which the up side's edge charge balances the dn side's in lock |
+| XMNS, XMNT | 53 / 0.5, 7 / 0.5 um | fixed half, trim half |
+| XMNL_1/2/3 | 8.05, 16.4, 34.2 / 0.5 um | sized so the trim current does not change with the code |
+| XMNC | 64 / 0.13 um | ~0.15 V of Vdsat (window bottom 0.3 V) |
+| XMNO, XMND | 16 / 0.13 um, 2 fingers | switches; turn on within the up switch's time |
+| XDPO1-4, XDPX1-3 | 10 / 0.13 um | gpo, gpx: each drives a 22 um switch gate (~30 fF), fast beside the ~250 ps pulses |
+| XDNO1-4, XDNX1,3,4 | 4 / 0.13 um (nMOS), 16 / 0.13 um (pMOS) | gno, gnx: the pMOS stack 4 x the nMOS for a like edge |
+| XMN0 | 15 / 0.5 um | I_R diode, unit of the nMOS mirrors |
+| XCD, XCC, XRZ | 4.7 pF, 4.7 pF, 6.8 kOhm | replica loop: hold of the dump node, zero, crossover |
 
-| corner | fb 1 % fast: worst deviation (% of a period) | fb 1 % slow: worst deviation | reset (ps) | delay (ps) | phase slipped (cycles) | wall (s) |
+Every pfd output sees ~20 um of driver gate (up: XDPO1 + XDPO3, upb: XDPX1 + XDPX3, dn:
+XDNX1 + XDNX3, dnb: XDNO1 + XDNO3), so the pfd's four outputs carry like loads.
+
+**Replica loop.** The AC loop gain (loop broken at the ota's input; a design deck, not
+kept) was measured with the single-stage ota: crossover 10-92 MHz and phase margin
+55-96 deg over the corners, the crossings and the window. It was not re-measured with the
+folded-cascode ota (same input pairs and tail currents, so a like transconductance into
+Rz; the folding nodes add poles well above the crossover). A single-sided pulse moves
+the dump node by Icp t / 4.7 pF and the trim current through Rz: the dn-only windows of
+tb_cp (0.4 and 1.2 ns) give an Idn above Icp by up to 11.6 % at tt, 4.2 % at slow,
+23.6 % at fast, 15.7 % at ss_cold and 5.2 % at ff_hot_lowv (printed, not used). In lock up and dn overlap and the dump node stays
+quiet.
+
+**Figures** (tb_cp: out held at vctrl through 50 Ohm with the loop filter (lpf.sp), the
+window comparators (vwin.sp) and a varactor-gate stand-in on it; up/upb/dn/dnb as real
+edges, 40 ps through 150 Ohm; iref a 60 uA source; vctrl 0.3 V to vdd - 0.3 V in 9
+points at code 0. Icp from up-only windows of 0.4 and 1.2 ns, mismatch from both-on
+windows, both by the difference of the two widths. Droop: Icp against Icp at vdd/2.
+Switching charge: what a 0.4 ns both-on window leaves beside (Iup - Idn) w. Hold: with
+the holding source lifted and hold high, the largest move of out from vmid while the
+windows run, and its offset at the end. Power: idle, code 0, the 60 uA iref source
+included. Schematic.)
+
+| corner | Icp at vdd/2 (uA) | mismatch max (%) | droop at 0.3 V (%) | droop at vdd - 0.3 V (%) | switching charge max (fC) | Icp code 7 / code 0 | hold: out - vmid max / end (mV) | power (uW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 368.6 | 0.24 | +0.44 | -3.51 | 1.23 | 1.478 | 5.2 / 0.00 | 885 |
+| slow | 367.1 | 0.31 | +0.38 | -4.41 | 1.63 | 1.463 | 6.4 / -0.01 | 814 |
+| fast | 372.8 | 0.48 | +0.63 | -3.28 | 1.68 | 1.488 | 4.0 / 0.00 | 976 |
+| ss_cold | 341.5 | 0.23 | +0.41 | -2.71 | 0.87 | 1.452 | 8.6 / -0.00 | 771 |
+| ff_hot_lowv | 389.3 | 0.37 | +0.52 | -3.81 | 1.49 | 1.477 | 3.8 / -0.00 | 883 |
+
+DR-5 (up = dn within 5 % and droop under 5 % over 0.3 V to vdd - 0.3 V at slow and fast):
+met at tt, slow, fast and both crossings; the worst are fast's 0.48 % mismatch and slow's
+-4.41 % droop (at vdd - 0.3 V). Before this rework (single-stage ota, series hold gates)
+the worst were 3.36 % and -4.36 %, both at slow.
+
+Icp by code at vdd/2, tt (tb_cp): 368.6, 393.9, 419.8, 444.3, 473.5, 497.4, 521.6, 544.9
+uA for codes 0-7 (b1 the LSB), ratios 1, 1.068, 1.139, 1.205, 1.285, 1.349, 1.415, 1.478
+against 1, 1.066, 1.135, 1.201, 1.280, 1.346, 1.415, 1.481 wanted.
+
+Power: 885 uW at tt in tb_cp includes the 72 uW of the iref source; the cell with its ota
+draws ~0.68 mA at code 0 (tt).
+
+### Static offset in lock
+
+tb_cp_offset (the real ref_buf, pfd, cp with its ota, lpf and vwin, and a stand-in of the
+oscillator's control input; ref and fb from 50-Ohm sources with 30 ps edges at 245 MHz;
+vctrl held near the point through 10 kOhm): the phase t(fb) - t(ref) at the pfd's inputs
+at which the pump leaves zero net charge a cycle, which is where a loop locks; the charge
+comes from a charge meter on the pump's ammeter (1 pF fed by a current-controlled source
+in the bench), over the last 6 cycles of two segments 6 ps apart. Schematic.
+
+| corner | code 8: 0.3 V / vdd/2 / vdd - 0.3 V (ps) | code 0 (ps) | code 15 (ps) | max abs (ps) | charge at zero phase, max abs (fC) | wall (s) |
 |---|---|---|---|---|---|---|
-| tt (pump before its headroom change) | 14.4 | 3.3 | 386 / 400 | 313 | 1.08 / 1.10 | 393.8 |
-| slow (pump before its headroom change) | 16.0 | 4.4 | 540 / 561 | 438 | 1.08 / 1.10 | 396.4 |
-| fast | 5.6 | 2.5 | 285 / 296 | 230 | 1.08 / 1.10 | 432.2 |
+| tt | +0.39 / -1.44 / -3.57 | +0.83 / -1.32 / -3.28 | -0.00 / -1.57 / -3.72 | 3.72 | 1.80 | 336 |
+| slow | -2.53 / -1.93 / -4.38 | -1.72 / -1.63 / -4.78 | -3.17 / -2.20 / -4.13 | 4.78 | 1.85 | 348 |
+| fast | +2.21 / -0.30 / -2.45 | +2.72 / -0.44 / -2.04 | +2.23 / -0.30 / -2.58 | 2.72 | 1.24 | 335 |
+| tt, first vctrl stand-in | +0.35 / -1.42 / -3.44 | +0.80 / -1.29 / -3.15 | -0.06 / -1.55 / -3.58 | 3.58 | 1.75 | 343 |
+| slow, first vctrl stand-in | -2.91 / -1.92 / -4.19 | -1.74 / -1.60 / -4.62 | -3.31 / -2.19 / -3.94 | 4.62 | 1.77 | 341 |
+| fast, first vctrl stand-in | +2.31 / -0.27 / -2.34 | +2.44 / -0.56 / -1.97 | +1.98 / -0.24 / -2.41 | 2.44 | 1.19 | 334 |
+| ss_cold | -4.81 / -4.82 / -5.49 | -3.39 / -4.36 / -5.46 | -5.53 / -5.08 / -5.37 | 5.53 | 2.59 | 355 |
+| ff_hot_lowv | +1.76 / -0.46 / -4.16 | +2.21 / -0.99 / -4.61 | +1.63 / -0.30 / -3.88 | 4.61 | 1.95 | 337 |
 
-Rows marked "pump before its headroom change" were simulated with the pump's cascode, vcp
-diode and up switches at their former sizes. Those devices do not load the pfd, whose
-outputs see the same gate drivers either way. The worst deviation is printed by the bench
-as it stands (the comparison with both ideal detectors), applied to those runs'
-waveforms.
+The first three rows load vctrl with a stand-in of the present oscillator's control input
+(vco_core's XRG, ~2 kOhm, to ~0.5 pF of varactor gates); the rows marked "first vctrl
+stand-in", and the two crossings, with that of the first oscillator (two 2.5 kOhm rppd to
+~0.32 pF each); the crossings were not rerun with the new stand-in.
+Aim |offset| <= 5 ps everywhere (the lock line is 20 ps): met at tt, slow and fast, the
+largest 4.78 ps (slow, code 0, vdd - 0.3 V), and at ff_hot_lowv (4.61 ps); missed by
+0.5 ps at ss_cold, where all nine points sit at -3.4 to -5.5 ps (largest 5.53 ps, code 15,
+0.3 V). The slope of charge
+against phase that the deck sees near zero (printed as cp_off_pN_gain_ua) is 326-557 uA,
+near each code's Icp. The same deck (with its former charge measure, a .meas integral of
+the ammeter's current, good to ~1 fC a cycle, ~3 ps) on the cells before this rework
+(series hold gates, single-stage ota, the pfd's former output stage) gave -25.0 to
+-61.3 ps at tt (see "cp: series hold gates made the pump lock 25-61 ps off"). The former
+charge measure also misread the rework at fast (6.2 ps at code 0, 0.3 V, where a
+three-segment run with 40 cycles a segment, 0 / 5 / 10 ps, gives a zero at +2.8 ps and
+the present deck +2.4 ps); see "cp: the offset deck's charge integral misread the pump
+by ~1 fC a cycle". With the pfd's former output stage on the reworked pump the deck gives
+at most 1.75 ps at tt, 4.13 ps at slow and 5.47 ps at fast (see "pfd: the
+transmission-gate output stage left 5.5 ps of static offset at fast").
 
-No cycle at any corner lost an edge after the reset (a lost edge reads near 100 %). At
-tt the worst cycle (14.4 %) holds an fb edge that arrived 324 ps after the resetting ref
-edge, inside the 386 ps reset, and was partly seen: its pulse began late.
+## pfd (circuits/pfd.sp)
 
-### Pump (tb_cp)
+**Topology.** Tri-state, rising-edge, with a NAND reset: rst = NAND(NAND(cu, cd), rstb).
+Each side is a dynamic edge cell: a precharge node a (pMOS pair in series: input low and
+no reset), an evaluate node b (pulled low by the input edge through two nMOS while a is
+high), a weak always-on pull-up on b, and an output stage with one driver per output:
+c = inverter of b, upb = inverter of c; e = b through an always-on transmission gate,
+up = inverter of e, the up and upb drivers of one size. So up and upb (dn and dnb) have
+like edges into the pump's like gate loads. rst clears a, b returns high, the outputs
+fall; a stays low while the input stays high, so a reset that ends with the input high
+leaves no stale pulse. The reset loop itself (two NANDs, clearing of a and b, output
+stage) is the reset-path delay that removes the dead zone; no separate delay line. rstb
+low holds rst high.
 
-The pump's out is held at vctrl through 50 Ohm with the loop filter, the window
-comparators and a varactor-gate stand-in on it. up/upb and dn/dnb come as 40 ps edges
-through 150 Ohm in windows of 0.4 and 1.2 ns, and iref is a 60 uA source. vctrl is swept
-from 0.3 V to vdd - 0.3 V in 9 points at code 0 and again with every leg on. Icp is from
-the up-only windows and the mismatch from the both-on windows, each by the difference of
-the two widths. Droop is Icp against Icp at vdd/2, at 0.3 V and at vdd - 0.3 V. Icp at
-codes 0, 8 and 15 is read at vdd/2 (code 8 is b3 alone, code 15 every leg). The hold
-column is the largest move of out from vmid with hold high while the windows run. Power
-is idle at code 0 with the 60 uA source. Schematic, defaults (icp_units 6, leg_scale 1)
-unless named.
+| devices | size | why |
+|---|---|---|
+| XMP1/XMP2 | 1 / 0.13 um | precharge of a |
+| XMN1 | 1.5 / 0.13 um | reset clears a: sized for a short reset loop |
+| XMP3 | 3 / 0.13 um | pulls b high once a is cleared |
+| XMN2/XMN3 | 4 / 0.13 um | evaluate on the input edge: a fast fall of b, so the edge cell adds little delay spread |
+| XMK | 0.15 / 0.5 um | weak pull-up: one DC state for b |
+| XMI1 (c) | 3 / 1.5 um | drives only upb's inverter and the reset NAND |
+| XMT (gate b -> e) | 2 / 1 um | one stage of delay like XMI1, without inverting |
+| XMI2 (upb, dnb), XMI3 (up, dn) | 6 / 3 um | ~20 um of the pump's gate drivers each |
+| XMA1-4, XMB1-4 | 0.5-2 um | the two reset NANDs |
 
-| corner | Icp code 0 (uA) | Icp code 8 (uA) | Icp code 15 (uA) | mismatch max (%) | droop code 0, 0.3 V / top (%) | droop every leg, 0.3 V / top (%) | droop max (%) | switching charge max (fC) | hold (mV) | power (uW) | wall (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 371.4 | 475.5 | 545.7 | 0.44 | 0.57 / -3.34 | 0.83 / -4.84 | 4.84 | 0.90 | 5.0 | 904 | 262.0 |
-| slow | 370.4 | 472.6 | 540.9 | 0.17 | 0.43 / -3.02 | 0.69 / -5.20 | 5.20 | 1.67 | 6.3 | 831 | 231.6 |
-| fast | 376.1 | 483.0 | 555.8 | 1.05 | 0.84 / -3.33 | 1.20 / -4.97 | 4.97 | 1.90 | 3.9 | 1000 | 243.7 |
-| ss_cold | 341.0 | 431.5 | 491.4 | 0.69 | 0.45 / -3.32 | 0.67 / -4.81 | 4.81 | 1.04 | 8.5 | 786 | 435.2 |
-| ff_hot | 393.7 | 505.1 | 580.6 | 0.33 | 0.84 / -2.90 | 0.82 / -4.57 | 4.57 | 1.53 | 3.7 | 901 | 234.2 |
-| ss_bcs | 370.5 | 472.7 | 541.0 | 0.18 | 0.40 / -2.87 | 0.61 / -5.10 | 5.10 | 1.64 | 6.2 | 831 | 278.5 |
-| ff_wcs | 376.2 | 483.2 | 556.0 | 1.05 | 0.84 / -3.34 | 1.24 / -4.99 | 4.99 | 1.92 | 4.0 | 1000 | 302.9 |
-| slow, icp_units 5, leg_scale 0.5 | not run | | | | | | | | | |
-| ff_hot, icp_units 7.8 | 528.8 | 668.2 | 759.4 | 0.44 | 0.91 / -4.61 | 1.19 / -6.97 | 6.97 | 1.73 | 3.7 | 1166 | 300.6 |
-| ss_cold, icp_units 7.8 | not run | | | | | | | | | |
+**Figures** (tb_pfd: ref and fb from 50-Ohm pulse sources with 30 ps edges at 245 MHz,
+each through a ref_buf; outputs into the real cp with its out held at vdd/2 and the loop
+filter; fb late by dt, 15 points from -1 ns to +1 ns; widths in the fifth cycle at
+vdd/2; delays from the source to the output at vdd/2; schematic):
 
-The ss_cold run was held paused for about three minutes to keep within two simulations at
-once, so its wall time reads long.
-
-The droop must stay under 5 % over the window at every corner and crossing with every
-leg on. It is the window's top that limits it: the cascode XMPC runs out of room there
-(see "cp: the up current drooped 6.8 % at the window's top with every leg on"). With the
-present sizes the droop is within 5 % except at slow (-5.20 %) and ss_bcs (-5.10 %), both
-ss at 125 C and 1.14 V. With icp_units = 7.8 (every leg on at 1.3 times
-today's current) the droop at ff_hot reaches -6.97 %, so the sizes do not yet leave room
-for the current to rise by 30 %. A re-centring that lowers the current (icp_units 5,
-leg_scale 0.5) needs less room.
-
-### Static offset in lock (tb_cp_offset)
-
-The real ref_buf, pfd, cp with its ota, lpf and vwin, and a stand-in of the oscillator's
-control input, with ref and fb from 50 Ohm sources at 245 MHz. vctrl is held near the
-point through 10 kOhm. The offset is the phase t(fb) - t(ref) at the pfd's inputs at
-which the pump leaves no net charge in a cycle, which is where a loop locks, from the
-charge meter over the last 6 cycles of two segments 6 ps apart. Each cell gives the
-offset at vctrl = 0.3 V / vdd/2 / vdd - 0.3 V. Schematic.
-
-| run | code 8 (ps) | code 0 (ps) | code 15 (ps) | max abs (ps) | charge at zero phase, max abs (fC) | wall (s) |
+| corner | reset pulse (ps) | net at dt = -10 / 0 / +10 ps | max abs(net - dt), abs(dt) <= 200 ps (ps) | ref -> up / fb -> dn (ps) | up/upb, dn/dnb skew (ps) | power (uW) |
 |---|---|---|---|---|---|---|
-| tt | 4.70 / 4.95 / -3.13 | 3.48 / 4.23 / -4.86 | 5.28 / 5.16 / -2.11 | 5.28 | 2.91 | 934.7 |
-| slow | 4.66 / 5.60 / -0.80 | 4.27 / 5.35 / -2.78 | 4.86 / 5.84 / 0.04 | 5.84 | 3.55 | 953.9 |
-| fast | 2.93 / 3.12 / -5.96 | 2.16 / 2.29 / -8.41 | 3.85 / 3.66 / -5.48 | 8.41 | 2.83 | 876.1 |
-| tt, icp_units 5, leg_scale 0.5 | 2.62 / 3.20 / -5.83 | 2.08 / 2.58 / -6.98 | 3.04 / 3.41 / -4.96 | 6.98 | 2.09 | 1104.6 |
-| slow, icp_units 5, leg_scale 0.5 | 3.63 / 4.48 / -3.41 | 3.26 / 4.19 / -4.62 | 3.43 / 4.82 / -2.81 | 4.82 | 2.08 | 934.2 |
-| fast, icp_units 5, leg_scale 0.5, stopped at the deadline, points so far | 1.14 / 1.41 / -9.31 | -0.53 / 0.89 / -10.70 | - / - / - | - | - | - |
+| tt | 250.6 | -6.5 / +3.9 / +14.3 | 5.4 | 186.3 / 186.4 | 3.9, 0.8 | 202 |
+| slow | 347.8 | -5.3 / +5.2 / +15.7 | 7.1 | 260.3 / 260.5 | 4.7, 0.4 | 150 |
+| fast | 180.6 | -7.5 / +3.0 / +13.5 | 4.9 | 139.9 / 140.0 | 2.3, -0.3 | 231 |
+| ss_cold | 334.9 | -5.2 / +5.3 / +15.8 | 6.7 | 248.2 / 248.7 | 3.1, -1.3 | 157 |
+| ff_hot_lowv | 226.5 | -7.1 / +3.5 / +14.1 | 5.7 | 177.2 / 177.2 | 2.8, 0.0 | 190 |
 
-The aim is 5 ps at tt, slow and fast. It is missed at all three, by 0.3 ps at tt, 0.8 ps
-at slow and 3.4 ps at fast with the defaults, and by 2 ps at tt with icp_units 5 and
-leg_scale 0.5 (slow meets it there, at 4.82 ps, and the fast run was stopped at the
-deadline after 6 of its 9 points, with -10.70 ps at code 0 and vdd - 0.3 V), because the points at the window's top lean negative while
-the others lean positive (see "cp: the static offset spread past 5 ps with the static
-pfd and the wider up switches"). The lock line of the loop is 20 ps.
+No dead zone: the net width (up - dn) follows dt through zero, 10.4-10.5 ps of net width
+per 10 ps of dt around zero at tt, slow and fast, with a fixed offset of 3-5 ps of the
+pfd alone; in the loop that offset and the pump's edge charges together set the static
+offset (tb_cp_offset above, within a few ps). Over -1 ns to +1 ns at tt: net = dt +
+1.8 ps at -1 ns and dt + 5.8 ps at +1 ns. The reset pulse is ~40-50 ps longer than with
+the former output stage (up through a transmission gate only: 211 ps tt, 296 slow, 156
+fast), from the extra stage in the reset loop.
+
+DR-8 (tb_pfd, second run: rstb low over cycles 2-6 with ref and fb edges arriving, fb
+0.3 ns late, released 0.5 ns after the ref edge of cycle 6 while ref is high): up and dn
+stayed below 1 mV (largest 0.97 mV, fast) and upb, dnb above vdd - 0.25 mV from 0.5 ns
+after rstb fell to the end of cycle 6, at tt, slow, fast and both crossings; no pulse at
+release; the first up pulse after release (cycle 7) was 547 ps at tt (dt + reset), 643 ps
+slow, 478 ps fast, 630 ps ss_cold, 523 ps ff_hot_lowv.
 
 ## ref_buf (circuits/ref_buf.sp)
 
-Two inverters, 1 / 2 um (nMOS / pMOS) and then 2 / 4 um. The first is a light load on the
-50 Ohm source, the second drives the pfd's ref input, the logic divider's clock and ~8 fF
-of wire with edges like the divider's on the fb side. Its figures (tb_ref_buf: 73 / 78 ps
-of delay at tt, 39 / 35 ps edges) were taken with the former pfd's ref input (5 um of
-gate). The static pfd's input inverter has 6 um, and tb_ref_buf was not rerun with it.
+Two inverters: 1 / 2 um (nMOS / pMOS) first, 2 / 4 um second. The first is a light load
+on the 50-Ohm source; the second drives the pfd's ref input, the logic divider's clock
+and ~8 fF of wire with edges like the divider's on the fb side.
+
+**Figures** (tb_ref_buf: 50-Ohm source, 30 ps edges, 245 MHz; loads: the real pfd's ref
+input, a stand-in of the div4_tspc clock input (two 1 um nMOS and one 2 um pMOS gate),
+8 fF of wire; schematic):
+
+| corner | delay rise / fall (ps) | out rise / fall, 20-80 % (ps) | duty (%) | power (uW) |
+|---|---|---|---|---|
+| tt | 73.4 / 77.6 | 39.0 / 35.4 | 50.10 | 17.1 |
+| slow | 101.6 / 105.7 | 52.9 / 49.3 | 50.10 | 15.0 |
+| fast | 55.8 / 57.9 | 28.6 / 27.3 | 50.05 | 19.4 |
+
+The pfd's ref input is heavier than before (evaluate devices of 4 um, was 1 um): the
+edges are ~5 ps slower at tt than the 32.6 / 30.7 ps they were. The buffer's delay is a
+fixed shift of the reference; what matters to the loop is that the pfd's two inputs see
+like edges and like loads (tb_pfd and tb_cp_offset drive both through a ref_buf). The
+crossings were not rerun with this load.
 
 ## What was run, and what was not
 
-Run on the cells as committed, one ngspice thread each: the decks in the tables above,
-with the command `scripts/tb.py DECK --corner CORNER [--param icp_units=5 --param
-leg_scale=0.5]` or `benches/pfd_slide.py --corner CORNER`, and the pytest tests of the
-slide measurement.
+Run (schematic, scripts/tb.py, at most two ngspice at a time, one thread each) on the
+cells as they stand: tb_cp_offset, tb_cp, tb_pfd, tb_ota, tb_ref_buf and tb_bias (the
+bias block with this ota) at tt, slow and fast; benches/behav/tb_loop_swap1.sp at tt.
+Design runs, not kept as decks: copies of tb_cp_offset with the pfd's former output stage
+(tt, slow, fast) and with the single-stage ota (slow, fast); one point of tb_cp_offset
+(code 0, 0.3 V, fast) with its waveforms written out, and a three-segment version of it.
+Wall time of one run on one core: tb_cp_offset 334-343 s, tb_cp 83-84 s, tb_pfd 55-57 s,
+tb_loop_swap1 194 s, tb_bias ~6 s, tb_ref_buf ~1.5 s, tb_ota < 1 s.
 
-Not run: the transistor loop (the loop bench) and the model bench with the static pfd and
-the reworked pump, so the loop's settling and the model's fit on them are not known; the
-spur; tb_ota, tb_bias and tb_ref_buf (their cells or loads changed little, or not at
-all); mismatch (Monte Carlo) on the pump's match and the static offset; the crossings of
-tb_pfd, tb_cp_offset and the slide; the replica loop's AC loop gain with the 30 um
-switches and the 360 um cascode.
+Loop swap 1 (benches/behav/tb_loop_swap1.sp, tt; ref_buf, pfd, cp, lpf, bias and the tap
+divider on transistors, oscillator and /32 behavioural, code 8, started 100 ps late at
+vctrl 0.707 V; time errors at the pfd's inputs): within 20 ps from cycle 8
+(settle_cycles = 8 of 62), -5.1 ps at the last cycle (mean of the last ten -5.5 ps,
+still moving towards zero by ~0.15 ps a cycle); up and dn pulses in lock 250 and 252 ps.
+On the cells before this rework the same deck settled to -48 ps and never within the
+20 ps line.
+
+Crossings (ss_cold, ff_hot_lowv) run on this version: tb_cp, tb_pfd, tb_cp_offset
+(wall time 88-89, 63-67 and 337-355 s).
+
+The whole transistor loop with this pump (loop bench in CI's sign-off run, schematic, with
+div8_tspc's fb edge matched to ref's): settles in 10 / 9 / 12 cycles to +7.6 / +4.0 / +6.9 ps
+(tt / slow / fast, mean of the last 10 of 61 cycles, still falling by ~0.1 ps a cycle on
+the slow tail of the filter's zero). That tail decays with R C1 = 10 kOhm x 22 pF =
+220 ns (54 cycles); a least-squares fit of a constant plus that one exponential to cycles
+30-60 (the loop bench's err_end_est_ps, coquel.measure.tail_end, applied to that run's
+waveforms) puts the error's end value at +1.9 / +1.8 / -0.2 ps: an extrapolation from the
+same run, not a longer run, within what tb_cp_offset reads at the nearest codes.
+
+Not run on this version: the crossings of tb_ota, tb_ref_buf and tb_bias, and the
+passives-against-transistors crossing of every deck; the replica loop's AC loop gain
+with the folded-cascode ota; mismatch (Monte Carlo)
+on the pump's up/dn match, the ota's offset and the static offset in lock; the
+div4_tspc's real clock input on ref_buf (stand-in above); noise. The varactor load on
+vctrl in tb_cp is a stand-in (a pMOS gate, 10 um x 1 um).
+
+## Open points
+
+- The static offset in lock is at most 3.72 ps at tt, 4.78 ps at slow, 2.72 ps at fast
+  and 4.61 ps at ff_hot_lowv, but 5.53 ps at ss_cold (tb_cp_offset), where every point
+  leans negative (-3.4 to -5.5 ps). The offsets lean negative at tt and slow too (largest
+  at vctrl = vdd - 0.3 V) and spread both ways only at fast. The switch widths (XMPO/XMPX
+  against XMNO/XMND) move all points together: a centring step of ~+1.5 ps would bring
+  ss_cold inside 5 ps and leave fast's 0.3 V points near +4 ps. Not tried. Mismatch will
+  add to it, not measured.
+- The pump's Icp at vdd/2 is 367-373 uA over tt, slow and fast for a fixed I_R, and
+  341 uA (ss_cold) to 389 uA (ff_hot_lowv) at the crossings (tb_cp).
+- The dn-side trim responds to single-sided pulses through the loop's proportional path
+  (11.6 % more Idn at tt and 23.6 % at fast, averaged over 0.4-1.2 ns of a dn-only
+  pulse); in lock the pulses overlap and this does not act, in acquisition it adds gain
+  to dn pulses only, growing with their length. A slower replica loop (larger Cc and Cd)
+  would shrink it; not measured in a loop.
+- The pfd's reset pulse grew by 40-50 ps with the two-driver output stage (250 ps at tt,
+  348 ps at slow): more time with both currents on in lock (spur and noise are the spur
+  and model benches' to show).
+- cp + pfd + ota went from 94 to 114 MOS (the ota from 13 to 21, used twice in the loop:
+  pump and bias block), so the whole transistor loop carries 28 more devices; the swap
+  deck ran in 194 s at tt (~173 s on the former cells).

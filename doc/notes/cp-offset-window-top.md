@@ -22,3 +22,5 @@ droop at the fast-hot crossing (5.66 % at 22 um with the 240 um cascode, 4.57 % 
 with the 360 um cascode). The next step is a width between 22 and 30 um with a centring
 of the mid-window points by about -2 ps (the up and dn switch drivers' strengths), each
 checked with tb_cp_offset at tt, slow and fast and tb_cp at ff_hot and ss_cold.
+
+**Status.** This change is not in the design yet: with the dynamic pfd the wider up switches raise the static offset, and with the static pfd the model disagrees with the transistor loop by more than 20 % at slow (review table, L-4 and L-5).

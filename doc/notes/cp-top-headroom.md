@@ -27,3 +27,5 @@ ss_cold, -4.84 % at tt and -4.97 % at fast, but -5.20 % at slow and -5.10 % at s
 step is a wider XMPS (its Vsd is ~0.1 V there) with XMPD scaled alike. The figures at
 every corner that was run, and with the total current raised by 30 %, are on the pump's
 design page.
+
+**Status.** This change is not in the design yet: with the dynamic pfd the wider up switches raise the static offset, and with the static pfd the model disagrees with the transistor loop by more than 20 % at slow (review table, L-4 and L-5).

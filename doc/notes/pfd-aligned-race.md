@@ -14,3 +14,5 @@ cancelled before it began.
 **Fix.** The outputs come from a separate set gate g = NAND(a, b, rstb), which the reset
 does not reach. The reset still frees f at once, which keeps the blind time short. The
 outputs then carry a full pulse at zero phase error (tb_pfd).
+
+**Status.** This change is not in the design yet: with the dynamic pfd the wider up switches raise the static offset, and with the static pfd the model disagrees with the transistor loop by more than 20 % at slow (review table, L-4 and L-5).

@@ -27,3 +27,8 @@ from edges that arrive while both outputs are on). Two earlier static versions w
 better than the dynamic cell: a pair of NAND flip-flops with a delayed clear (780 ps
 from the edge to the clear's release at tt) and a latch detector whose outputs and
 input gate both waited for the latch (500-550 ps blind at tt).
+
+**Status.** The static pfd is not in the design yet. In the closed loop (loop bench design
+runs at tt, slow and fast) the model on the loop's own fit disagreed with the transistors
+by 22.9 % and 24.4 % at slow (filter R 9.2 and 10 kOhm, Icp0 = 5 I_R), over the 20 % row,
+so `circuits/pfd.sp` is still the dynamic cell and the case stays open.

@@ -15,3 +15,5 @@ earlier side's, and the difference added to the net width.
 pull-up and a weak, long pull-down, the second a strong pull-down and a weak, long
 pull-up. A short pulse then gets the full stretch. tb_pfd gave a net width within a few
 ps of dt around zero afterwards.
+
+**Status.** This change is not in the design yet: with the dynamic pfd the wider up switches raise the static offset, and with the static pfd the model disagrees with the transistor loop by more than 20 % at slow (review table, L-4 and L-5).
