@@ -115,7 +115,7 @@ notes in ``doc/notes/``.
      - The loop's preset was ~20 mV from its lock voltage; the run was a phase step plus a frequency step.
      - Preset from the settled oscillator (64 tank cycles after 60 ns), the reference placed on the settled divider, the model started from the measured phase and frequency error.
      - Loop bench (vctrl_shift_mv, model_error_pct); one run with the opposite step at tt.
-     - Fixed in the bench: the end's distance from the preset reads -3.5 to +3.9 mV over the corners (vctrl_shift_mv, loop bench design runs) against 17-25 mV before. The opposite-sign run at tt with the design as built was not completed; an earlier run (dynamic pfd, the filter as built) settled in 18 cycles, past the 36 the bench could hold, with the model within 17.7 %.
+     - Met: the control ends +0.9 / +4.0 / -2.8 mV from the preset at tt / slow / fast (vctrl_shift_mv, clean-clone CI run) against 17-25 mV before. The opposite step at tt (design run, 60 cycles, schematic) settles in 9 cycles with the model within 17.9 %; the bench's own step settles in 9 / 17 / 9 cycles with the model within 12.8 / 15.6 / 17.7 %.
    * - L-11
      - At ss_bcs the divider chain gave no fb edge in bands 0-9.
      - div2_cml with 12 um track pairs, 7 um hold pairs, 74 fF coupling, 5.3 kOhm clock bias.
