@@ -89,6 +89,15 @@ the curve through them, drawn by `scripts/plot_vco.py` from the bench's vco_curv
 
 ### The VCO bench (vco bench, schematic)
 
+Each band's run first rails the control at vdd through the real bias block and divider
+chain, and the division by 32 is counted there (div_ok_bN). The tank's differential peak
+swing is read at every level (swing_v_bN, the smallest) and its growth over the railed
+level (growth_bN, late over early swing). A band whose growth is under 0.9 fails the bench.
+In the clean-clone CI run of 2026-12-22 swing_min_v read 0.985 / 0.533 / 1.212 V at
+tt / slow / fast, every band divided, and the bench took 6.1 / 5.8 / 6.3 minutes. The
+table below is from the earlier sign-off run with the bench before these additions; its
+tuning figures agree with that CI run within 0.01 GHz.
+
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | f_low_ghz (lowest in window) | 7.167 | 6.900 | 7.429 | max 7.68 (margin 7.2 / 11.3 / 3.4 %) |
@@ -284,6 +293,11 @@ start-up on the kit's RF model", "vco bench: the control staircase read Kvco aga
 wrong voltage" and "vco bench: divider ratio read as 33, 34 or 17 at a correct division".
 
 ## The kit's RF model: start-up at slow (an open problem)
+
+The start-up bench (`benches/vco_start.py`, vco_core's rfmode=1) reads the loop gain in
+bands 0, 7 and 15 at mid-rail. In the clean-clone CI run of 2026-12-22 the smallest read
+1.346 / 0.942 / 1.589 at tt / slow / fast against the project's row of 1.5. The row is
+unmet and stands in the pending list.
 
 The varactors and the pair use the kit's standard MOS model in every run above. The
 kit's RF model (rfmode=1: a non-quasi-static channel and per-finger parasitics) gives the
