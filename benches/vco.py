@@ -52,7 +52,17 @@ GROWTH_MIN = 0.9        # late over early swing at the railed control; below it 
 WINDOW = 1.0e-9         # the early and late swing windows of the railed level
 SEGMENTS = "abc"        # the varactor's segments in vco_core: wells s?p/s?n at bias vb?
 NODES = ["v(xvco.gc)"] + [n for k in SEGMENTS for n in (f"v(xvco.s{k}p)", f"v(xvco.s{k}n)", f"v(xvco.vb{k})")]
-STRESS = ["v(xvco.tail)", "v(xvco.ts)"] + [f"v(xbank.{x}{k})" for k in range(4) for x in "xy"] + [f"v(b{k})" for k in range(4)]
+STRESS = ["v(xvco.tail)", "v(xvco.ts)", "v(xvco.gt)"] + [f"v(xbank.{x}{k})" for k in range(4) for x in "xy"] + [f"v(b{k})" for k in range(4)]
+
+
+# drain, gate and source of every oscillator device that sees the swing
+DEVICES = {
+    "pair_p": ("v(tankp)", "v(tankn)", "v(xvco.tail)"),
+    "pair_n": ("v(tankn)", "v(tankp)", "v(xvco.tail)"),
+    "tail": ("v(xvco.tail)", "v(xvco.gt)", "v(xvco.ts)"),
+    **{f"varactor_{k}{x}": (f"v(xvco.s{k}{x})", "v(xvco.gc)", f"v(xvco.s{k}{x})") for k in SEGMENTS for x in "pn"},
+    **{f"bank_switch_{k}": (f"v(xbank.x{k})", f"v(b{k})", f"v(xbank.y{k})") for k in range(4)},
+}
 
 
 def f_nominal(band):
@@ -184,12 +194,9 @@ def run_band(ctx, band, nlev, shift, extra="", name=None):
           + f"; fb ratios {[round(float(c), 3) for c in counts]}; swing {min(swings):.3f} V, growth {grow:.3f}"
           + f"; {ctx.last_wall:.1f} s", file=sys.stderr)
     late = t >= T_SETTLE
-    tail, ts = D["v(xvco.tail)"][late], D["v(xvco.ts)"][late]
-    vds_pair = max(np.max(np.abs(D[n][late] - tail)) for n in ("v(tankp)", "v(tankn)"))
-    vds_tail = float(np.max(np.abs(tail - ts)))
-    vgd_bank = max(np.max(np.abs(D[f"v(xbank.{x}{k})"][late] - D[f"v(b{k})"][late])) for k in range(4) for x in "xy")
+    stress = VM.device_stress({n: D[n][late] for n in set(sum(DEVICES.values(), ()))}, DEVICES)
     return dict(curve=curve, counts=counts, wall=ctx.last_wall, f_top=f_top, swing=min(swings), growth=grow,
-                vds_pair=float(vds_pair), vds_tail=vds_tail, vgd_bank=float(vgd_bank))
+                stress=stress)
 
 
 def run_mim(ctx, nlev, shift):
@@ -295,9 +302,18 @@ def main():
         except M.MeasureError as e:
             failures.append(f"band figures: {e}")
     if res:
-        out("vds_pair_max_v", max(res[b]["vds_pair"] for b in res))
-        out("vds_tail_max_v", max(res[b]["vds_tail"] for b in res))
-        out("vgd_bank_switch_max_v", max(res[b]["vgd_bank"] for b in res))
+        # peak terminal voltages over the bands, by device group and over every device
+        peak = {d: [max(res[b]["stress"][d][i] for b in res) for i in range(3)] for d in DEVICES}
+        groups = {"pair": ("pair_p", "pair_n"), "tail": ("tail",),
+                  "varactor": [d for d in DEVICES if d.startswith("varactor")],
+                  "bank_switch": [d for d in DEVICES if d.startswith("bank_switch")]}
+        for g, members in groups.items():
+            for i, kind in enumerate(("vgs", "vgd", "vds")):
+                if kind == "vds" and g == "varactor":
+                    continue
+                out(f"{kind}_{g}_max_v", max(peak[d][i] for d in members))
+        for i, kind in enumerate(("vgs", "vgd", "vds")):
+            out(f"{kind}_max_v", max(peak[d][i] for d in DEVICES))
         out("swing_min_v", min(res[b]["swing"] for b in res))
         out("growth_min", min(res[b]["growth"] for b in res))
     if all(b in res for b in bands) and len(bands) == 16:

@@ -15,6 +15,7 @@ __all__ = [
     "MeasureError", "cycle_window", "level_sample", "varactor_control", "TuningCurve", "kvco_spread", "band_steps",
     "overlaps", "overlap_min", "band_range", "reach_steps", "worst", "division_ratios",
     "mim_fraction", "cmim_capacitance", "parse_fixed_mim", "corner_carea", "loop_gain", "swing", "growth",
+    "device_stress",
 ]
 
 
@@ -402,3 +403,29 @@ def growth(t, vd, early, late, min_cycles=3):
     if not a0 > 0:
         raise MeasureError("no swing in the early window")
     return a1 / a0
+
+
+def device_stress(data, devices):
+    """Peak |Vgs|, |Vgd| and |Vds| of each device over the samples given.
+
+    data maps node names to equal-length arrays; devices maps a device name to its
+    (drain, gate, source) nodes. Returns {device: (vgs, vgd, vds)}."""
+    if not devices:
+        raise MeasureError("no devices to read")
+    out = {}
+    size = None
+    for name, nodes in devices.items():
+        if len(nodes) != 3:
+            raise MeasureError(f"{name}: need drain, gate and source nodes")
+        missing = [n for n in nodes if n not in data]
+        if missing:
+            raise MeasureError(f"{name}: no samples of {', '.join(missing)}")
+        d, g, s = (np.asarray(data[n], dtype=float) for n in nodes)
+        if not (d.ndim == 1 and d.size > 0 and d.shape == g.shape == s.shape):
+            raise MeasureError(f"{name}: node samples of unequal or zero length")
+        if size is not None and d.size != size:
+            raise MeasureError(f"{name}: node samples of another length than the other devices'")
+        size = d.size
+        _finite(name, d, g, s)
+        out[name] = (float(np.max(np.abs(g - s))), float(np.max(np.abs(g - d))), float(np.max(np.abs(d - s))))
+    return out

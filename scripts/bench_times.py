@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Bench wall times of a sign-off run
+"""Bench wall times of sign-off runs
 
-    scripts/bench_times.py signoff/coquel.toml build/signoff/coquel
+    scripts/bench_times.py signoff/coquel.toml build/signoff/coquel [signoff/bank.toml build/signoff/bank ...]
 """
 import glob
 import os
@@ -17,24 +17,33 @@ class TimesError(RuntimeError):
 
 
 def expected_runs(config):
-    """(bench, corner) pairs that a whole run of this configuration makes."""
+    """(bench, corner, samples) of every run that a whole run of this configuration makes:
+    samples is 0 for the corner's own run, else the mismatch samples a row asks there."""
     with open(config, "rb") as f:
         cfg = tomllib.load(f)
-    corners = []
+    parts = [cfg]
     for inc in [cfg.get("include")] if isinstance(cfg.get("include"), str) else cfg.get("include", []):
         with open(inc, "rb") as f:
-            corners += [c["name"] for c in tomllib.load(f).get("corner", [])]
-    corners += [c["name"] for c in cfg.get("corner", [])]
+            parts.append(tomllib.load(f))
+    corners = [c["name"] for part in parts for c in part.get("corner", [])]
     if not corners:
         raise TimesError(f"{config}: no corners")
+    samples = {}
+    for part in parts:
+        for row in part.get("spec", []):
+            if row.get("samples"):
+                bench = row["figure"].split(".")[0]
+                for c in row.get("corners", corners):
+                    samples[(bench, c)] = max(samples.get((bench, c), 0), int(row["samples"]))
     runs = []
     for bench in cfg.get("bench", []):
         if "command" not in bench:
             continue
         if bench.get("no_corners"):
-            runs.append((bench["name"], None))
+            runs.append((bench["name"], None, 0))
         else:
-            runs += [(bench["name"], c) for c in corners]
+            runs += [(bench["name"], c, 0) for c in corners]
+            runs += [(bench["name"], c, samples[(bench["name"], c)]) for c in corners if (bench["name"], c) in samples]
     if not runs:
         raise TimesError(f"{config}: no command benches")
     return runs
@@ -54,10 +63,14 @@ def wall_minutes(log):
 def collect(config, run):
     """Rows (place, bench, corner, minutes) of the spec runs and of every fault's reruns."""
     rows = []
-    for bench, corner in expected_runs(config):
+    for bench, corner, samples in expected_runs(config):
         folder = os.path.join(run, "spec", bench)
         logs = sorted(glob.glob(os.path.join(folder, "*", "command.log")))
-        if corner is not None:
+        if samples:
+            logs = [p for p in logs if re.fullmatch(rf"{re.escape(corner)}_sample_\d+", os.path.basename(os.path.dirname(p)))]
+            if len(logs) != samples:
+                raise TimesError(f"{bench} {corner}: {len(logs)} mismatch sample logs under {folder}; need {samples}")
+        elif corner is not None:
             logs = [p for p in logs if os.path.basename(os.path.dirname(p)) == corner]
         if not logs:
             raise TimesError(f"{bench} {corner or ''}: no command log under {folder}")
@@ -73,17 +86,19 @@ def collect(config, run):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if not argv or len(argv) % 2:
         print(__doc__, file=sys.stderr)
         return 2
+    rows = []
     try:
-        rows = collect(*argv)
+        for config, run in zip(argv[::2], argv[1::2]):
+            rows += [(os.path.basename(run),) + r for r in collect(config, run)]
     except (TimesError, OSError, tomllib.TOMLDecodeError) as e:
         print(f"bench_times: {e}")
         return 1
-    for place, bench, corner, minutes in rows:
-        print(f"{place:14s} {bench:10s} {corner:8s} {minutes:6.1f} min")
-    print(f"sum of bench wall times: {sum(r[3] for r in rows):.1f} bench-minutes "
+    for name, place, bench, corner, minutes in rows:
+        print(f"{name:8s} {place:14s} {bench:10s} {corner:18s} {minutes:6.1f} min")
+    print(f"sum of bench wall times: {sum(r[-1] for r in rows):.1f} bench-minutes "
           f"({len(rows)} runs, fault reruns included)")
     return 0
 

@@ -1,5 +1,6 @@
 """Bench wall times from a sign-off run's logs"""
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
@@ -50,7 +51,7 @@ GOOD = {
 def test_known_sum(tmp_path, capsys):
     assert bench_times.main(setup(tmp_path, GOOD)) == 0
     out = capsys.readouterr().out
-    assert "vco        slow        4.0 min" in out
+    assert re.search(r"vco\s+slow\s+4\.0 min", out)
     assert "sum of bench wall times: 10.0 bench-minutes (4 runs" in out
 
 
@@ -82,3 +83,37 @@ def test_missing_garbled_or_doubled_figure_fails(tmp_path):
         case = tmp_path / f"case{k}"
         case.mkdir()
         assert bench_times.main(setup(case, logs)) == 1
+
+
+SAMPLED = LIMITS + """
+[[spec]]
+name = "spur"
+figure = "vco.spur_dbc"
+max = -42
+samples = 3
+corners = ["tt"]
+"""
+
+
+def test_mismatch_samples_are_summed_and_counted(tmp_path, capsys):
+    logs = dict(GOOD)
+    for seed in (1, 2, 3):
+        logs[f"spec/vco/tt_sample_{seed}"] = "bench_wall_s = 60\n"
+    args = setup(tmp_path, logs)
+    (tmp_path / "l.limits.toml").write_text(SAMPLED)
+    assert bench_times.main(args) == 0
+    assert "sum of bench wall times: 13.0 bench-minutes (7 runs" in capsys.readouterr().out
+    os.remove(os.path.join(args[1], "spec/vco/tt_sample_2/command.log"))
+    assert bench_times.main(args) == 1
+    assert "2 mismatch sample logs" in capsys.readouterr().out
+
+
+def test_two_configurations_add_up(tmp_path, capsys):
+    one = tmp_path / "one"
+    two = tmp_path / "two"
+    one.mkdir()
+    two.mkdir()
+    args = setup(one, GOOD) + setup(two, GOOD)
+    assert bench_times.main(args) == 0
+    assert "sum of bench wall times: 20.0 bench-minutes (8 runs" in capsys.readouterr().out
+    assert bench_times.main(args[:3]) == 2

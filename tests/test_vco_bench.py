@@ -438,3 +438,39 @@ def test_loop_gain_bad_input():
     bad[10] = np.nan
     with pytest.raises(MeasureError):
         vm.loop_gain(f, bad, off)
+
+
+# ---- device stress ---------------------------------------------------------------------
+
+def test_device_stress_known_peaks():
+    t = np.linspace(0, 1e-9, 1001)
+    wave = np.sin(2 * np.pi * 8e9 * t)
+    data = {"d": 1.2 + 0.6 * wave, "g": 1.2 - 0.6 * wave, "s": np.full(t.size, 0.3), "b": np.zeros(t.size)}
+    got = vm.device_stress(data, {"pair": ("d", "g", "s"), "switch": ("d", "b", "s")})
+    vgs, vgd, vds = got["pair"]
+    assert vgs == pytest.approx(1.5, abs=2e-3)            # 1.2 + 0.6 - 0.3
+    assert vgd == pytest.approx(1.2, abs=2e-3)            # two 0.6 V halves in antiphase
+    assert vds == pytest.approx(1.5, abs=2e-3)
+    assert got["switch"][1] == pytest.approx(1.8, abs=2e-3)   # gate at 0, drain up to 1.8 V
+    assert got["switch"][0] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_device_stress_order_and_sign():
+    t = np.linspace(0, 1, 11)
+    data = {"a": 0.2 * t, "b": 1.0 - t, "c": np.zeros(11)}
+    one = vm.device_stress(data, {"m": ("a", "b", "c")})["m"]
+    two = vm.device_stress(data, {"m": ("b", "a", "c")})["m"]
+    assert one == (pytest.approx(1.0), pytest.approx(1.0), pytest.approx(0.2))
+    assert two == (pytest.approx(0.2), pytest.approx(1.0), pytest.approx(1.0))   # drain and gate swapped
+
+
+def test_device_stress_bad_input_fails():
+    data = {"a": np.ones(5), "b": np.zeros(5), "c": np.zeros(4), "n": np.array([0, 1, np.nan, 0, 0])}
+    with pytest.raises(MeasureError):
+        vm.device_stress(data, {"m": ("a", "b", "missing")})
+    with pytest.raises(MeasureError):
+        vm.device_stress(data, {"m": ("a", "b", "c")})
+    with pytest.raises(MeasureError):
+        vm.device_stress(data, {"m": ("a", "b", "n")})
+    with pytest.raises(MeasureError):
+        vm.device_stress(data, {})
