@@ -2,6 +2,7 @@
 #   make loop    the main job: the closed loop on transistors at tt, settle cycles and the
 #                lock-transient plot (doc/img/lock_tt.png); sets itself up first
 #   make test    the tests: measurement tests, then signoff on signoff/coquel.toml, whole
+#   make gds     the band bank's layout (build/gds/vco_bank.gds), drawn with the kit's KLayout PCells
 # Both do all set-up on a fresh machine (apt packages, the Python venv).
 SHELL := /bin/bash
 PY := .venv/bin/python
@@ -9,8 +10,10 @@ CORNER ?= tt
 # signoff's parallel jobs: four ngspice runs at once leave each bench's wall time near its
 # one-core figure on this machine's eight cores, so the bench-minutes CI prints stay honest
 SIGNOFF_JOBS ?= 4
+# a Python with the klayout module, for the layout scripts
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup loop test pytest signoff vco vco-drift tb logic clean
+.PHONY: setup loop test pytest signoff gds vco vco-drift tb logic clean
 
 setup: .venv/.done
 
@@ -31,8 +34,12 @@ vco-drift: setup
 pytest: setup
 	$(PY) -m pytest -q tests
 
+# the band bank's layout; the kit's PCell library loads through PDK_ROOT
+gds:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/vco_bank.py
+
 # every configuration in signoff/, each whole; the first failure still runs the rest
-signoff: setup
+signoff: setup gds
 	rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 

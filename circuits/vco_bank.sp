@@ -62,7 +62,4 @@ XB3 n y3 cap_cmim w=14.57u l=14.57u               $ matched to XA3
 XS3 x3 b3 y3 vss sg13_lv_nmos w=86u l=0.13u ng=38 as=17.02p ad=16.34p ps=105.6u pd=100.4u   $ 13x bit 0: ~4.7 Ohm on, Q ~27; on in bands 8-15, so its loss weighs on starting band 15 at slow
 XRX3 b3n x3 vss rppd w=0.5u l=0.57u               $ ~0.42 kOhm: ~1/7 of bit 0's
 XRY3 b3n y3 vss rppd w=0.5u l=0.57u               $ bias of y3
-
-Cw_p p vss 4f                                     $ wire estimate: bank rail on the p side, ~40 um
-Cw_n n vss 4f                                     $ wire estimate: bank rail on the n side, ~40 um
 .ends vco_bank
