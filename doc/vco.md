@@ -10,7 +10,8 @@ range"); the faults it answers are the design review's DR-1 (reach around mid-ra
 divider at the top of every band).
 
 Every figure below comes from the schematic (transistor level, junction areas and wire
-estimates, no extraction) and names the run that made it. The corners are tt (tt, 1.2 V,
+estimates, no extraction) and names the run that made it, except in the section on the
+drawn bank, whose figures come from the extracted layout where it says so. The corners are tt (tt, 1.2 V,
 27 C), slow (ss, 1.14 V, 125 C, R/C wcs) and fast (ff, 1.26 V, -40 C, R/C bcs). "vco
 bench" is `benches/vco.py --local CORNER` (the command bench `vco` that signoff runs);
 tb_vco_core and tb_vco_bank run through `scripts/tb.py`; the held-code drift is
@@ -217,6 +218,84 @@ in proportion to their weight, so the bank adds at band 0 about the loss that th
 lower Q and the on switches add at band 15 (the tank's loss and swing the same in every
 band). Bit 3 weighs 7.5 LSB: the step between bands 7 and 8 is ~0.75 of the others.
 
+## The drawn bank
+
+The bank is the one drawn block of Coquel. `layout/vco_bank.py` places the kit's KLayout
+PCells (cmim, nmos, pmos, rppd, ntap1 and ptap1), reads every device size from the bank's
+subcircuit and draws the wires at fixed coordinates; `make gds` writes
+build/gds/vco_bank.gds, which is never committed. The p half is drawn once and mirrored
+about the vertical centre line into the n half. From the bottom, the four bit inverters
+share one well, and bits 3, 2, 1 and 0 follow, each row on a substrate tap strip of its
+own. The tap strips meet a vss strap at either outer edge.
+
+In each row the switch sits on the centre line with its fingers along x. Its x strips
+are brought out to the p side and its y strips to the n side, each onto a bus stacked
+from Metal2 to Metal5 that joins the bottom plate of the cmim beside it. The bias rppd lie
+along x under the cmim, with one end taken up to the bottom plate and the other on the
+bit's inverse line. The tank rails p and n are TopMetal1, 4.5 um wide, laid over the
+inner part of every top plate. Eight Metal3 lines up the centre carry each bit and its
+inverse from the inverters to its row.
+
+![Layout of the band bank](img/vco_bank_layout.png)
+
+*The drawn bank, p on the left, bit 0 at the top and the inverters at the bottom, drawn
+by `layout/plot_vco_bank.py` from build/gds/vco_bank.gds.*
+
+| Port | Layer | Where |
+|---|---|---|
+| p, n | TopMetal1 | the tank rails, left and right |
+| vdd | Metal1 | the inverters' well-tap rail |
+| vss | Metal1 | the tap strips and the two side straps |
+| b0-b3 | Metal3 | the centre lines just above the inverters |
+
+The schematic lost its two 4 fF wire estimates on p and n when the bank was drawn, since
+the extraction supplies them. The layout matches the schematic device for device. The
+checks below come from `signoff run signoff/bank.toml` (whole, on 2026-12-22), which
+runs DRC, LVS and extraction and then the bank bench on the extracted netlist at tt, slow
+and fast.
+
+| Check | Result |
+|---|---|
+| Cell size | 40.40 um x 62.10 um, 2509 um2 (vco_bank.area_um2) |
+| DRC | no violation in the kit's KLayout deck (density and antenna rules are not run on this cell) |
+| LVS | unique match, 36 devices and 20 nets |
+| Extracted wiring | 128.5 fF in all (vco_bank.wiring_fF), capacitance only |
+| Layout fault bank_gate_open | caught by LVS (bit 3's switch gate apart from port b3) |
+
+The extracted capacitance outside the devices, from build/extracted/vco_bank.spice:
+
+| Between | Extracted (fF) |
+|---|---|
+| p and vss, n and vss | 5.03, 5.01 |
+| p and n | none (the rails are 8.8 um apart with the switch column between them) |
+| p and x0-x3, n and y0-y3 (rail edge over the bottom plates, in parallel with the cmim) | 4.31, 4.31 |
+| x3 and y3 (the MSB switch's interleaved strips) | 9.55 |
+| x3 and vss, y3 and vss | 7.89, 8.06 |
+
+The bank bench (`benches/bank.py`, the command bench `bank` of the bank's configuration)
+drives p and n differentially at 7.84 GHz with both at vdd, sets the bits by DC and reads
+each code's differential capacitance from Im(Y)/w. It takes under a second a corner.
+The extracted figures are from the signoff run above; the schematic figures from
+`benches/bank.py --local CORNER` on the schematic without wire estimates.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| code 0, code 15, extracted (fF) | 60.5, 305.2 | 61.3, 331.7 | 59.8, 276.3 |
+| code 0, code 15, schematic (fF) | 36.0, 300.5 | 36.0, 327.3 | 36.3, 271.6 |
+| mean step, extracted / schematic (fF) | 16.31 / 17.64 | 18.03 / 19.42 | 14.44 / 15.68 |
+| step from code 7 to 8 over the mean, extracted / schematic | 0.46 / 0.69 | 0.55 / 0.76 | 0.42 / 0.68 |
+| step_ratio_max, extracted (row bank_steps, at most 1.5) | 1.063 | 1.054 | 1.066 |
+| step_ratio_max, schematic | 1.043 | 1.037 | 1.043 |
+
+The largest step is the LSB's, from code 0 to 1, at every corner. Note that the
+extracted bank holds ~24 fF more at code 0 than the schematic and ~5 fF more at code 15,
+so its range is 7 % smaller. Most of it is the off-state of the MSB: the 9.55 fF between
+x3 and y3 and the bottom plates' capacitance to the substrate sit in series with bit 3's
+cmim when its switch is off, which takes that much from bit 3's weight and shrinks the
+step from code 7 to 8 to about half of the mean. The row holds, since it bounds only the
+largest step. The VCO and loop benches still simulate the schematic bank, so the tuning
+figures above do not include this.
+
 ## The fixed MIM's share of the tank
 
 The architecture asks for fixed cap_cmim >= 55 % of the tank at mid-band. The vco bench
@@ -290,7 +369,8 @@ halves wired against each other", "vco_core: band 15 did not start at the slow c
 the kit's RF (NQS) model", "vco_core: band 0 reached less than one step above mid-rail",
 "vco_core: the fixed MIM held less than half of the tank", "vco_core: slow-corner
 start-up on the kit's RF model", "vco bench: the control staircase read Kvco against the
-wrong voltage" and "vco bench: divider ratio read as 33, 34 or 17 at a correct division".
+wrong voltage", "vco bench: divider ratio read as 33, 34 or 17 at a correct division" and
+"vco_bank: the inverters' pMOS implants sat too close for DRC".
 
 ## The kit's RF model: start-up at slow (an open problem)
 
@@ -328,7 +408,8 @@ Not run: the vco bench under signoff itself; the vco bench at the crossings;
 tb_vco_core at the two R/C-only crossings (tt with R/C wcs, tt with R/C bcs) that the
 first design also ran;
 phase noise (no periodic noise analysis; the model bench estimates it from .noise and ISF
-runs); the bank extracted from a layout (not drawn yet); mismatch; the oscillator on the
+runs); the oscillator with the extracted bank (the drawn bank is checked in its own
+configuration only); mismatch; the oscillator on the
 kit's RF model beyond the start-up design runs above.
 
 Changes that other blocks and documents see: the tail current is now 7.9-10.4 mA (9.1 mA
