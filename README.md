@@ -11,8 +11,10 @@ cap_cmim capacitors, with junction areas and estimated wire loads.
 The design has the closed loop on transistors at every corner, the calibration logic
 (pll_ctrl, SystemVerilog) with its cocotb testbench on a phase-domain model, and the model
 itself, fitted at each corner to block simulations made by the same command. The reference
-spur bench, the logic's OpenROAD flow and the drawn bank are not built yet (see "What is
-open"). The datasheet is `doc/datasheet.md`.
+spur bench and the logic's OpenROAD flow are not built yet (see "What is open"). The band
+bank is drawn with the kit's KLayout PCells (`make gds`) and passes DRC, LVS and its
+locked row on the extracted netlist in its own configuration; the oscillator and loop
+benches still simulate its schematic. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -98,7 +100,9 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 command benches (`vco`, `vco_start`, `vco_drift`, `model`, `loop` at tt, slow and fast;
 `logic` once) and the planted faults, and holds each figure to the specification's locked
 limits (`signoff/coquel.limits.toml`, an unchanged copy) and to the project's own rows;
-`bank.toml` holds the drawn bank's locked row. Only a run whose last line is SIGNOFF PASS
+`bank.toml` checks the drawn bank (DRC, LVS, extraction), runs the command bench `bank` on
+the extracted netlist at tt, slow and fast against the bank's locked row, and plants the
+layout fault `bank_gate_open`. Only a run whose last line is SIGNOFF PASS
 is signed off. Until then a run ends SIGNOFF OPEN, and everything not met or not built
 stands in `signoff/pending`, which CI prints with the sum of the benches' wall times.
 
@@ -106,8 +110,8 @@ stands in `signoff/pending`, which CI prints with the sum of the benches' wall t
 
 `signoff/pending` is the one list of what is not met or not built. In short: the
 oscillator's start-up on the kit's RF MOS model is short of its row at slow (0.95 against
-1.5); the reference spur bench, the logic's OpenROAD flow, the drawn and extracted bank
-with its fault, and the duty-cycle monitor are not built; the off bank switches see more
+1.5); the reference spur bench, the logic's OpenROAD flow and the duty-cycle monitor are not
+built, and the extracted bank is not yet in the oscillator's benches; the off bank switches see more
 than the kit's 1.5 V rating at fast, the loop's bandwidth at slow (17.8 MHz) and peaking (1.58 dB) are over their rows, and the
 static pfd and the pump's headroom fix wait for the loop to carry them.
 

@@ -113,7 +113,11 @@ noise).*
 
 ## Limits of this data
 
-- Nothing is extracted yet: the bank, the only block to be drawn, is not laid out.
+- Only the band bank is drawn and extracted, and only the bank bench runs on its extracted
+  netlist (largest step 1.054-1.066 of the mean at tt, slow and fast, against at most 1.5;
+  `signoff run signoff/bank.toml`). Every other figure here is from the schematic, whose
+  bank holds ~24 fF less at code 0 than the extracted one (the VCO page's section on the
+  drawn bank).
 - Mismatch was not simulated, so the reference spur is not given.
 - The oscillator's start-up on the kit's RF MOS model is short of its 1.5 target at slow
   (0.95 in band 15, start-up bench). The transient benches use the standard model, on which
