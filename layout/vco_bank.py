@@ -1,10 +1,7 @@
 # Coquel band bank layout
 #
-# Run from the project's root with a Python that has the klayout module:
-#   $PYTHON_EXE layout/vco_bank.py
-# The p half (x < 0) is drawn once and mirrored about x = 0 into the n half. Rows from the
-# bottom: the four bit inverters, then bits 3, 2, 1 and 0. Every row sits on a substrate
-# tap strip, and the strips meet vertical vss straps at both outer edges.
+# Paths are relative: run it from the project's root, as make gds does, so that a copy
+# of the project writes into its own build folder.
 import os
 import re
 import sys
