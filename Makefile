@@ -3,6 +3,7 @@
 #                lock-transient plot (doc/img/lock_tt.png); sets itself up first
 #   make test    the tests: measurement tests, then signoff on signoff/coquel.toml, whole
 #   make gds     the band bank's layout (build/gds/vco_bank.gds), drawn with the kit's KLayout PCells
+#   make extracted  the bank's extracted netlist with its fingers merged, for every bench
 # Both do all set-up on a fresh machine (apt packages, the Python venv).
 SHELL := /bin/bash
 PY := .venv/bin/python
@@ -13,7 +14,7 @@ SIGNOFF_JOBS ?= 4
 # a Python with the klayout module, for the layout scripts
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup loop test pytest signoff gds vco vco-drift tb logic clean
+.PHONY: setup loop test pytest signoff gds extracted vco vco-drift tb logic clean
 
 setup: .venv/.done
 
@@ -21,14 +22,14 @@ setup: .venv/.done
 	bash scripts/setup.sh
 	touch $@
 
-loop: setup
+loop: setup extracted
 	$(PY) benches/model.py --loop --local $(CORNER) --lock-plot doc/img/lock_$(CORNER).png
 
-vco: setup
+vco: setup extracted
 	$(PY) benches/vco.py --local $(CORNER)
 
 # the held-code drift run (design run; signoff runs it as the command bench vco_drift): tt, ss and ff
-vco-drift: setup
+vco-drift: setup extracted
 	$(PY) benches/vco_drift.py --local
 
 pytest: setup
@@ -38,15 +39,21 @@ pytest: setup
 gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/vco_bank.py
 
+# the bank extracted by signoff, its parallel fingers merged into one device each: the
+# netlist that both configurations name (extracted) and that design runs include
+extracted: setup gds
+	signoff extract signoff/bank.toml vco_bank
+	$(PY) scripts/merge_fingers.py build/extracted/vco_bank.spice build/extracted/vco_bank.merged.spice
+
 # every configuration in signoff/, each whole; the first failure still runs the rest
-signoff: setup gds
+signoff: setup extracted
 	rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 
 test: pytest signoff
 
 # the logic bench: pll_ctrl closed around the plant in cocotb, and its Icarus reset test
-logic: setup
+logic: setup extracted
 	$(PY) benches/logic.py --local
 
 # one block deck at one corner while designing: make tb DECK=tb_cp CORNER=slow

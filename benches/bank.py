@@ -61,7 +61,8 @@ def main():
     t_start = time.time()
     try:
         if a.local:
-            ctx = Context.local(a.local, workdir=os.path.join(ROOT, "build", "bank", a.local), cells=CELLS)
+            ctx = Context.local(a.local, workdir=os.path.join(ROOT, "build", "bank", a.local), cells=CELLS,
+                                schematic=True)
         else:
             ctx = Context.from_env()
         with open(ctx.netlist) as f:

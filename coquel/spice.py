@@ -21,6 +21,10 @@ CELLS = ["bias", "vco_core", "vco_bank", "coil", "div2_cml", "cml2cmos", "div8_t
          "ref_buf", "pfd", "cp", "ota", "lpf", "vwin", "out_buf"]
 
 
+# drawn cells: design runs take their extracted netlist (make extracted), as signoff does
+EXTRACTED = {"vco_bank": os.path.join(ROOT, "build", "extracted", "vco_bank.merged.spice")}
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -50,8 +54,9 @@ class Context:
                    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
 
     @classmethod
-    def local(cls, corner, workdir=None, cells=CELLS, **override):
-        """Header and netlist from circuits/ at a named corner (tt, slow, fast) or a custom one."""
+    def local(cls, corner, workdir=None, cells=CELLS, schematic=False, **override):
+        """Header and netlist at a named corner (tt, slow, fast) or a custom one: the
+        extracted netlist of a drawn cell, else circuits/ (all of circuits/ with schematic)."""
         import tb  # scripts/tb.py: the corner table and header writer
         c = dict(tb.CORNERS[corner])
         c.update({k: v for k, v in override.items() if v is not None})
@@ -65,6 +70,10 @@ class Context:
         with open(net, "w") as f:
             for cell in cells:
                 p = os.path.join(ROOT, "circuits", cell + ".sp")
+                if cell in EXTRACTED and not schematic:
+                    p = EXTRACTED[cell]
+                    if not os.path.exists(p):
+                        raise SpiceError(f"no extracted {cell} ({p}): run make extracted")
                 if os.path.exists(p):
                     with open(p) as g:
                         f.write(g.read() + "\n")
