@@ -3,10 +3,12 @@ Design review
 
 Every finding on Coquel's design is in the table below: the findings of the plan's design
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
-the first landing (L-1 to L-12). Each row gives the failing case, the fix, the test or run
-that holds it, and its status. Figures come from the schematic (transistors with junction
-areas and estimated wire loads; nothing here is from an extracted layout) or from the model
-fitted to it, and name their run. Runs named "design run" were made with the command
+the first landing (L-1 to L-12), and the findings made while the bank was drawn (B-1 to
+B-3). Each row gives the failing case, the fix, the test or run that holds it, and its
+status. Figures come from the schematic (transistors with junction areas and estimated
+wire loads), from the schematic with the extracted bank (the bank's layout extracted by
+signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
+and name their run. Runs named "design run" were made with the command
 shown at one corner outside CI, on the design as committed; rows of ``signoff/coquel.toml``
 are judged again by every CI run. Random jitter and phase noise are estimates from
 simulated sensitivities and device noise. Design failures found while building are kept as
@@ -94,8 +96,8 @@ notes in ``doc/notes/``.
    * - L-6
      - Off bank switches see ~1.8 V gate to drain at fast; the lv MOS rating is 1.5 V.
      - Bias or swing that keeps every device within the rating.
-     - Peak device voltages from the extracted bank (VCO bench prints vgd_bank_switch_max_v).
-     - Open: 1.88 V at fast, 1.59 V at slow (VCO bench design runs); mended with the drawn bank.
+     - The VCO bench prints the peak \|Vgs\|, \|Vgd\| and \|Vds\| of the pair, tail, varactors and bank switches (vgs_max_v, vgd_max_v, vds_max_v and by group); project row device_vds holds \|Vds\| to 1.5 V.
+     - Open for the gate. With the extracted bank the off switches see 1.85 V gate to source and 1.84 V gate to drain at fast, 1.66 V at ff_hot and 1.56 V at slow; the largest \|Vds\| of any device is 1.464 V at fast (pair) and 1.398 V at ff_hot (``signoff sim signoff/coquel.toml vco --corner fast``, ``benches/vco.py --local ff_hot``, extracted bank). The kit's files state only the lv MOS's 1.5 V drain-source maximum; the gate's peak is judged against that line. Drawing the bank does not move it: a lower off-state bias rail for the switch nodes is the mend, not yet designed.
    * - L-7
      - time_errors paired each ref edge with the nearest fb edge; three tests could not catch their bug; bench_times accepted a missing corner.
      - Strict edge pairing; tests that fail on the bug; missing corners fail.
@@ -123,9 +125,24 @@ notes in ``doc/notes/``.
      - Met; see L-11 below.
    * - L-12
      - The drawn bank's locked limits were not in any configuration.
-     - A minimal bank configuration with its row pending.
-     - signoff lock in CI.
-     - Met.
+     - A bank configuration (signoff/bank.toml) with the layout, the bank bench and its row.
+     - signoff lock, DRC, LVS and bank_steps in CI.
+     - Met: the bank is drawn, DRC shows no error, LVS matches, and step_ratio_max is 1.063 / 1.054 / 1.066 at tt / slow / fast (bank bench, extracted bank).
+   * - B-1
+     - With the extracted bank the fixed MIM's share at fast fell to 54.95 % (row mim_share, at least 55).
+     - Fixed MIM 12.95 um a side in place of 12.56 um.
+     - mim_share on the extracted bank in every CI run.
+     - Met: 56.7 % at fast and 62.1 % at slow (``signoff sim signoff/coquel.toml vco``, extracted bank); see the note vco-extracted-mim-share.
+   * - B-2
+     - Magic's netlist writes each switch finger as a device; the VCO bench ran ~35 % slower.
+     - ``make extracted`` merges parallel fingers into one device with ng fingers and keeps every parasitic; the main configuration names it as the bank's extracted netlist.
+     - signoff matches the merged netlist to the schematic in every run; tests/test_merge_fingers.py.
+     - Met: 20.7 s a band at fast, as on the schematic; see the note bank-finger-netlist-runtime.
+   * - B-3
+     - The first drawing of the bank gave three pSD.b errors between the inverters' pMOS.
+     - One pSD rectangle over the four pMOS.
+     - DRC of the bank configuration in every CI run.
+     - Met: no DRC error; see the note bank-inverter-implant-spacing.
 
 Cases in detail
 ===============
