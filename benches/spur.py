@@ -32,6 +32,10 @@ STAIR_HALF = 0.33
 STAIR_FROM = 1.0e-9
 KVCO_TREND_TOL = 0.03
 
+# the zero-charge phase
+PHASE_RUNS = 6
+PHASE_RERUN = 10e-12
+
 # the ripple run
 SETTLE_TAUS = 6
 READ_CYCLES = 12
@@ -222,13 +226,31 @@ wrdata ripple.txt v(vc) v(ref) v(fb) v(qi)
 """
 
 
-def source_delay(lock):
+def source_delay(lock, center):
     """fb's source delay after ref's that puts the buffered edges at the pump's zero net
-    charge: pfd_lock read the buffered phases with the source at -+PFD_STEP."""
-    (p0, p1), step = lock["phases"], fit.PFD_STEP
+    charge. Both edges pass through like buffers, so the source's delay maps one to one
+    onto the buffered phase, less the skew that pfd_lock read about its centre."""
+    p0, p1 = lock["phases"]
     if not p1 > p0:
         raise M.MeasureError("the buffered fb edge did not move with its source")
-    return -step + (lock["offset_s"] - p0) * 2 * step / (p1 - p0)
+    return lock["offset_s"] - ((p0 + p1) / 2 - center)
+
+
+def zero_charge_delay(ctx, code, vlock, fref):
+    """fb's source delay for zero net charge: pfd_lock about zero, then about each
+    estimate while it lies more than PHASE_RERUN from the centre (the charge is linear
+    in the phase only near its centre). Returns (delay, last pfd_lock, wall)."""
+    center, wall = 0.0, 0.0
+    for _ in range(PHASE_RUNS):
+        lock = fit.pfd_lock(ctx, code, vlock, fref, center=center)
+        wall += lock["wall"]
+        delay = source_delay(lock, center)
+        log(f"# spur: about {center * 1e12:+.1f} ps, zero net charge with fb {lock['offset_s'] * 1e12:+.2f} ps "
+            f"after ref (source {delay * 1e12:+.2f} ps)")
+        if abs(delay - center) <= PHASE_RERUN:
+            return delay, lock, wall
+        center = delay
+    raise M.MeasureError(f"no zero-charge phase after {PHASE_RUNS} runs of the pfd and pump")
 
 
 def main():
@@ -262,9 +284,7 @@ def main():
             f"tau {tau * 1e9:.2f} ns")
 
         # find fb's phase for zero net charge
-        lock = fit.pfd_lock(ctx, code, vlock, fref)
-        delay = source_delay(lock)
-        log(f"# spur: zero net charge with fb {lock['offset_s'] * 1e12:+.2f} ps after ref (source {delay * 1e12:+.2f} ps)")
+        delay, lock, wall_lock = zero_charge_delay(ctx, code, vlock, fref)
 
         # run the loop's lock point with the filter free
         per = 1 / fref
@@ -309,7 +329,7 @@ def main():
         print(f"ripple_fref_uv = {a1 * 1e6:.6g}")
         print(f"ref_spur_dbc = {spur:.6g}")
         print(f"wall_vco_s = {bands.wall:.4g}")
-        print(f"wall_lock_s = {lock['wall'] + wall_rc:.4g}")
+        print(f"wall_lock_s = {wall_lock + wall_rc:.4g}")
         print(f"wall_ripple_s = {wall_ripple:.4g}")
         if move > RIPPLE_MOVE_MAX:
             raise M.MeasureError(f"the ripple still moves by {100 * move:.1f} % between the two halves of the window")

@@ -692,11 +692,12 @@ def zero_crossing(x, y):
     return x0 - y0 * (x1 - x0) / (y1 - y0)
 
 
-def pfd_lock(ctx, code, vctrl, fref=F_REF):
+def pfd_lock(ctx, code, vctrl, fref=F_REF, center=0.0):
     """The pfd and pump at one code and control voltage with fb a few ps either side of
-    ref: the static offset (t(fb) - t(ref) where the pump's net charge a cycle is zero)
-    and the time both outputs are on at zero phase error. ref and fb each come from a
-    50 Ohm source with 30 ps edges through a ref_buf. Returns a dict."""
+    ref (or of `center` after it): the static offset (t(fb) - t(ref) where the pump's net
+    charge a cycle is zero) and the time both outputs are on at zero phase error. ref
+    and fb each come from a 50 Ohm source with 30 ps edges through a ref_buf. Returns a
+    dict."""
     with open(ctx.netlist) as f:
         net = f.read()
     vdd = ctx.vdd
@@ -713,8 +714,8 @@ ren ens en 1k
                                       ib_div2="ib_div2", ib_c2c="ib_c2c", ib_buf="ib_buf", vmid="vmid"))}
 vr sr 0 PULSE(0 {vdd} {t0:.6g} 30p 30p {pw:.6g} {per:.6g})
 rr sr rin 50
-vf sf 0 PULSE(0 {vdd} {t0 - PFD_STEP:.6g} 30p 30p {pw:.6g} {per:.6g} {PFD_FIRST})
-vf2 sf2 sf PULSE(0 {vdd} {tb + PFD_STEP:.6g} 30p 30p {pw:.6g} {per:.6g})
+vf sf 0 PULSE(0 {vdd} {t0 + center - PFD_STEP:.6g} 30p 30p {pw:.6g} {per:.6g} {PFD_FIRST})
+vf2 sf2 sf PULSE(0 {vdd} {tb + center + PFD_STEP:.6g} 30p 30p {pw:.6g} {per:.6g})
 rf sf2 fin 50
 {instance(net, "ref_buf", "xbr", dict(vdd="vdd", vss="0", **{"in": "rin"}, out="ref"))}
 {instance(net, "ref_buf", "xbf", dict(vdd="vdd", vss="0", **{"in": "fin"}, out="fb"))}
