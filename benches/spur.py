@@ -236,20 +236,43 @@ def source_delay(lock, center):
     return lock["offset_s"] - ((p0 + p1) / 2 - center)
 
 
+def bracket(points):
+    """The zero of net charge against fb's source delay between the nearest pair of
+    points (delay, charge) that bracket it, charge rising with the delay; None when no
+    pair does. Returns (delay, width of the bracket)."""
+    below = [p for p in points if p[1] < 0]
+    above = [p for p in points if p[1] >= 0]
+    if not below or not above:
+        return None
+    a = max(below, key=lambda p: p[0])
+    b = min(above, key=lambda p: p[0])
+    if not b[0] > a[0]:
+        raise M.MeasureError(f"the net charge falls as fb comes later, between {a[0] * 1e12:.1f} and "
+                             f"{b[0] * 1e12:.1f} ps")
+    return a[0] + (b[0] - a[0]) * (0 - a[1]) / (b[1] - a[1]), b[0] - a[0]
+
+
 def zero_charge_delay(ctx, code, vlock, fref):
-    """fb's source delay for zero net charge: pfd_lock about zero, then about each
-    estimate while it lies more than PHASE_RERUN from the centre (the charge is linear
-    in the phase only near its centre). Returns (delay, last pfd_lock, wall)."""
-    center, wall = 0.0, 0.0
+    """fb's source delay for zero net charge: pfd_lock about zero, then about each new
+    estimate while the last lies more than PHASE_RERUN from its centre. The charge is
+    linear in the phase only near a run's centre, so once the points taken bracket the
+    zero, the next centre comes from the nearest bracket. Returns (delay, last pfd_lock,
+    wall)."""
+    center, wall, points = 0.0, 0.0, []
     for _ in range(PHASE_RUNS):
         lock = fit.pfd_lock(ctx, code, vlock, fref, center=center)
         wall += lock["wall"]
         delay = source_delay(lock, center)
+        points += [(center - fit.PFD_STEP, lock["charges"][0]), (center + fit.PFD_STEP, lock["charges"][1])]
         log(f"# spur: about {center * 1e12:+.1f} ps, zero net charge with fb {lock['offset_s'] * 1e12:+.2f} ps "
             f"after ref (source {delay * 1e12:+.2f} ps)")
         if abs(delay - center) <= PHASE_RERUN:
             return delay, lock, wall
-        center = delay
+        found = bracket(points)
+        if found is not None and found[1] <= 2 * PHASE_RERUN:
+            log(f"# spur: zero net charge bracketed within {found[1] * 1e12:.1f} ps at {found[0] * 1e12:+.2f} ps")
+            return found[0], lock, wall
+        center = found[0] if found is not None else delay
     raise M.MeasureError(f"no zero-charge phase after {PHASE_RUNS} runs of the pfd and pump")
 
 
@@ -317,6 +340,7 @@ def main():
         print(f"lock_target_ghz = {target / 1e9:.6g}")
         print(f"lock_vctrl_v = {vlock:.6g}")
         print(f"static_offset_ps = {lock['offset_s'] * 1e12:.6g}")
+        print(f"fb_source_delay_ps = {delay * 1e12:.6g}")
         print(f"fb_phase_ps = {phase * 1e12:.6g}")
         print(f"filter_tau_ns = {tau * 1e9:.6g}")
         print(f"settle_cycles = {settle}")

@@ -162,3 +162,17 @@ def test_source_delay_maps_one_to_one():
 def test_source_delay_needs_a_moving_edge():
     with pytest.raises(MeasureError):
         bench.source_delay({"offset_s": 1e-12, "phases": [5e-12, -5e-12]}, 0.0)
+
+
+def test_bracket_takes_the_nearest_pair():
+    points = [(-5e-12, -40e-15), (5e-12, -36e-15), (320e-12, 10e-15), (210e-12, -5e-15), (330e-12, 14e-15)]
+    delay, width = bench.bracket(points)
+    assert width == pytest.approx(110e-12)
+    assert delay == pytest.approx(210e-12 + 110e-12 * 5 / 15)
+    assert bench.bracket(list(reversed(points)))[0] == pytest.approx(delay)
+
+
+def test_bracket_one_sign_is_none_and_a_falling_charge_fails():
+    assert bench.bracket([(0.0, -1e-15), (5e-12, -0.5e-15)]) is None
+    with pytest.raises(MeasureError):
+        bench.bracket([(0.0, 1e-15), (5e-12, -1e-15)])
