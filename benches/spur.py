@@ -226,6 +226,26 @@ wrdata ripple.txt v(vc) v(ref) v(fb) v(qi)
 """
 
 
+def filter_values(ctx, net):
+    """R, C1 and C2 of the loop filter at this corner from its impedance (.ac of the lpf
+    cell alone). Returns ({r_ohm, c1_f, c2_f}, wall)."""
+    body = f"""
+iz 0 z dc 0 ac 1
+{instance(net, "lpf", "xlpf", dict(vctrl="z", vss="0"))}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1e4 1e10
+wrdata zf.txt real(v(z)) imag(v(z))
+.endc
+"""
+    d = ctx.run("spur_filter", ctx.deck(f"loop filter, corner {ctx.corner}", body), outputs=("zf.txt",))
+    zf = M.read_wrdata(os.path.join(d, "zf.txt"), names=["real(v(z))", "imag(v(z))"])
+    r, c1, c2 = fit.filter_values(zf["frequency"], zf["real(v(z))"] + 1j * zf["imag(v(z))"])
+    return {"r_ohm": r, "c1_f": c1, "c2_f": c2}, ctx.last_wall
+
+
 def source_delay(lock, center):
     """fb's source delay after ref's that puts the buffered edges at the pump's zero net
     charge. Both edges pass through like buffers, so the source's delay maps one to one
@@ -301,7 +321,7 @@ def main():
         log(f"# spur: band {code} locks {target / 1e9:.4f} GHz at {vlock:.4f} V, Kvco {worst['kvco'] / 1e6:.1f} MHz/V")
 
         # read the filter at this corner
-        rc, _, wall_rc = fit.passives(ctx)
+        rc, wall_rc = filter_values(ctx, net)
         tau = rc["r_ohm"] * rc["c1_f"] * rc["c2_f"] / (rc["c1_f"] + rc["c2_f"])
         log(f"# spur: R {rc['r_ohm'] / 1e3:.3f} kOhm, C1 {rc['c1_f'] * 1e12:.2f} pF, C2 {rc['c2_f'] * 1e12:.3f} pF, "
             f"tau {tau * 1e9:.2f} ns")
