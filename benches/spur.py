@@ -38,8 +38,9 @@ PHASE_RERUN = 10e-12
 
 # the ripple run
 SETTLE_TAUS = 6
-READ_CYCLES = 12
+READ_CYCLES = 8
 RIPPLE_MOVE_MAX = 0.10
+TMAX = 5e-12
 
 
 def log(msg):
@@ -220,7 +221,7 @@ Cw_vc vc 0 20f                $ wire estimate: top-level vctrl route
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p {tstop:.6g} 0 20p
+tran 2p {tstop:.6g} 0 {TMAX:.3g}
 wrdata ripple.txt v(vc) v(ref) v(fb) v(qi)
 .endc
 """
