@@ -10,8 +10,8 @@ cap_cmim capacitors, with junction areas and estimated wire loads.
 
 The design has the closed loop on transistors at every corner, the calibration logic
 (pll_ctrl, SystemVerilog) with its cocotb testbench on a phase-domain model, and the model
-itself, fitted at each corner to block simulations made by the same command. The reference
-spur bench, the logic's OpenROAD flow and the drawn bank are not built yet (see "What is
+itself, fitted at each corner to block simulations made by the same command. The logic's
+OpenROAD flow and the drawn bank are not built yet (see "What is
 open"). The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
@@ -60,7 +60,9 @@ bold are not met and stand in `signoff/pending`.
 | power: power_mw | at most 40 at tt | 27.94 | 21.84 | 34.95 | S, loop bench |
 | logic_bench: failures; logic_reset: reset_unknowns | 0; 0 | 0; 0 | | | RTL, logic bench |
 
-The reference spur and the logic's OpenROAD flow are not built. The loop bench starts from
+The reference spur is -65.8, -69.9 and -74.0 dBc against -42 at tt, slow and fast
+(spur bench, schematic, `signoff sim signoff/coquel.toml spur --corner CORNER --samples 0`;
+not yet part of a clean-clone CI run). The logic's OpenROAD flow is not built. The loop bench starts from
 a 100 ps late feedback edge; one design run with the opposite step at tt (`benches/model.py
 --loop --local tt --late=-100e-12 --cycles 60`, schematic) settled in 9 cycles with the model
 within 17.9 %.
@@ -106,7 +108,7 @@ stands in `signoff/pending`, which CI prints with the sum of the benches' wall t
 
 `signoff/pending` is the one list of what is not met or not built. In short: the
 oscillator's start-up on the kit's RF MOS model is short of its row at slow (0.95 against
-1.5); the reference spur bench, the logic's OpenROAD flow, the drawn and extracted bank
+1.5); the logic's OpenROAD flow, the drawn and extracted bank
 with its fault, and the duty-cycle monitor are not built; the off bank switches see more
 than the kit's 1.5 V rating at fast, the loop's bandwidth at slow (17.8 MHz) and peaking (1.58 dB) are over their rows, and the
 static pfd and the pump's headroom fix wait for the loop to carry them.
