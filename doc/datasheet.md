@@ -46,7 +46,9 @@ bold are not met and stand in `signoff/pending`.
 | power: power_mw | at most 40 at tt | 27.94 | 21.84 | 34.95 | S, loop bench |
 | logic_bench: failures; logic_reset: reset_unknowns | 0; 0 | 0; 0 | | | RTL, logic bench |
 
-The reference spur and the logic's OpenROAD flow are not built. The loop bench starts from
+The reference spur is -65.8, -69.9 and -74.0 dBc against -42 at tt, slow and fast
+(spur bench, schematic, `signoff sim signoff/coquel.toml spur --corner CORNER --samples 0`;
+not yet part of a clean-clone CI run). The logic's OpenROAD flow is not built. The loop bench starts from
 a 100 ps late feedback edge; one design run with the opposite step at tt (`benches/model.py
 --loop --local tt --late=-100e-12 --cycles 60`, schematic) settled in 9 cycles with the model
 within 17.9 %.
@@ -114,7 +116,8 @@ noise).*
 ## Limits of this data
 
 - Nothing is extracted yet: the bank, the only block to be drawn, is not laid out.
-- Mismatch was not simulated, so the reference spur is not given.
+- Mismatch was simulated only for the reference spur, in four samples at tt (-63.8 dBc at
+  worst, spur bench, schematic).
 - The oscillator's start-up on the kit's RF MOS model is short of its 1.5 target at slow
   (0.95 in band 15, start-up bench). The transient benches use the standard model, on which
   it starts.

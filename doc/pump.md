@@ -268,6 +268,81 @@ fixed shift of the reference; what matters to the loop is that the pfd's two inp
 like edges and like loads (tb_pfd and tb_cp_offset drive both through a ref_buf). The
 crossings were not rerun with this load.
 
+## Reference spur
+
+The spur bench (`benches/spur.py`, command bench spur) holds the pfd, pump and filter at
+the loop's lock point and reads the ripple that the control voltage carries at the
+reference frequency. The sideband is the narrowband FM one,
+20 log10(Kvco A1 / (2 fref)), with A1 the amplitude of that component of vctrl.
+
+The lock point is that of the steepest band. A short oscillator run (bias block, vco_core,
+vco_bank, coil, the first /2 and out_buf as loads) steps the control from mid-rail + 0.33 V
+to mid-rail - 0.33 V in three steps, and each band's curve comes from its whole tank
+cycles, as in the model bench's tuning part. The band search of the logic runs on these
+curves for 8.0 GHz (a 250 MHz reference), with either rounding of each count, and runs
+a band only when it needs its count. Kvco rises towards code 0 (vco page), so the
+bands kept for the top of the range and the next code of each are the steep ones. Each is
+evaluated at every target in 7.68-8.0 GHz that it can be kept for (within half a band
+step and one count of its mid-rail frequency), at the control voltage that makes that
+target, and the largest Kvco sets the band, the target and the lock voltage. The bench
+fails when the peak Kvco near mid-rail rises by more than 3 % from one band run to the
+next higher code, because the bands it did not run would then need a run too. The bank
+is taken from the netlist, so the drawn and extracted bank replaces the schematic's
+without a change to the bench.
+
+The pfd and pump are then run at that code and vctrl with ref and fb from 50 Ohm sources
+with 30 ps edges through two ref_buf cells. pfd_lock (the model bench's deck, vctrl held
+through 10 kOhm) gives fb's phase for zero net charge. The ripple run starts the filter's
+nodes and the varactor-gate stand-in at the lock voltage (.ic) and leaves the filter
+free, with fb at that phase. Driven by a current, the filter has an integrator and one
+pole, with tau = R C1 C2 / (C1 + C2) (7.2 ns at tt), so the ripple settles with tau and
+not with R C1. R, C1 and C2 are read at the corner from an .ac run of the lpf cell, and
+the run settles for 6 tau before it reads 8 reference periods. At tt a 300 ns run read
+the ripple within 0.3 % of its end value from 12 cycles (6.6 tau) on (design run with 20 ps
+steps). The bench prints the ripple of each half of the read window, and fails when the
+two differ by more than 10 %. Any drift left by the phase is removed as the line
+through the means of the periods. The readout's error from it is printed as
+drift_ripple_bound_uv (the fref part of the staircase that the drift could be, at most),
+which is 2-5 % of the ripple on the pump as built.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band, lock target (GHz), vctrl (V) | 5, 8.000, 0.504 | 3, 7.980, 0.582 | 9, 7.991, 0.683 |
+| Kvco at the lock point (MHz/V) | 408.3 | 501.0 | 364.3 |
+| filter R (kOhm), C1 (pF), C2 (pF), tau (ns) | 9.99, 22.01, 0.748, 7.23 | 11.20, 24.21, 0.822, 8.91 | 8.91, 19.81, 0.675, 5.81 |
+| fb after ref at zero net charge (ps) | 4.24 | 0.11 | 0.35 |
+| ripple at fref, A1 (uV) | 627.2 | 319.5 | 272.6 |
+| ripple move between the window's halves (%) | 0.13 | 0.11 | 0.05 |
+| ref_spur_dbc (at most -42) | -65.81 | -69.87 | -74.03 |
+| bench_wall_s (two runs at once on a shared host) | 113 | 113 | 105 |
+
+The figures are from the schematic, made by `signoff sim signoff/coquel.toml spur
+--corner CORNER --samples 0 -j 1` (the design runs use `benches/spur.py --local CORNER`
+and print the same figures). The margin to -42 dBc is 24-32 dB. About half of a run is
+the ripple run (5 ps steps, see the spur notes), a fifth the oscillator's staircase and the
+rest pfd_lock.
+
+Under mismatch at tt (`signoff sim signoff/coquel.toml spur --corner tt --samples 4 -j 2`,
+the first four of the row's fixed seeds, schematic) the four samples read -66.48, -63.77,
+-68.73 and -66.49 dBc, with 450-774 uV of ripple, Kvco 401-418 MHz/V and the zero-charge
+phase 0.2-7.5 ps. Every sample kept band 5. The first nine of the ten seeds, run once on an
+earlier version of the bench (20 ps steps in the ripple run, so ~10-30 % less ripple),
+read -64.2 to -71.7 dBc. The whole ten-sample row has not been run on this version.
+
+The ripple depends on the lock voltage more than on the band. At fast, band 8 at 0.53 V
+read 447 uV against 139 uV for band 9 at 0.68 V (both design runs with 20 ps steps, which
+read low), and tt, whose lock point lies 96 mV below mid-rail, reads the most ripple of
+the three corners. A leak at out that grows with |vctrl - vmid| (the hold gate to vmid) would do
+this, but it was not traced. The bench reads the ripple only at the steepest band's lock
+point, as the specification asks, so a lock point near the window's ends is not covered.
+
+The fault `tests/faults/cp_up_switch_width.patch` writes the up switch to out (XMPO)
+220 um wide instead of 22 um. The lock point moves to fb 244.5 ps after ref at tt, and
+the bench reads 22.79 mV of ripple and -34.61 dBc (`signoff sim` on a patched copy,
+schematic). In design runs of the same fault the spur was -31.9 dBc at slow and
+-36.9 dBc at fast (20 ps steps in the ripple run). The zero-charge phase then needs three
+to five runs of pfd_lock, so a faulty run takes about twice as long.
+
 ## What was run, and what was not
 
 Run (schematic, scripts/tb.py, at most two ngspice at a time, one thread each) on the
