@@ -338,10 +338,11 @@ point, as the specification asks, so a lock point near the window's ends is not 
 
 The fault `tests/faults/cp_up_switch_width.patch` writes the up switch to out (XMPO)
 220 um wide instead of 22 um. The lock point moves to fb 244.5 ps after ref at tt, and
-the bench reads 22.79 mV of ripple and -34.61 dBc (`signoff sim` on a patched copy,
-schematic). In design runs of the same fault the spur was -31.9 dBc at slow and
--36.9 dBc at fast (20 ps steps in the ripple run). The zero-charge phase then needs three
-to five runs of pfd_lock, so a faulty run takes about twice as long.
+the bench reads 22.79 mV of ripple and -34.61 dBc. At slow it reads 25.34 mV and
+-31.89 dBc (fb 271.5 ps late), at fast 19.63 mV and -36.88 dBc (fb 187.0 ps late). All
+three are `signoff sim signoff/coquel.toml spur --corner CORNER --samples 0` on a patched
+copy of the project (schematic). The zero-charge phase then needs three to five runs of
+pfd_lock, so a faulty run took 158-201 s against 105-113 s.
 
 ## What was run, and what was not
 
