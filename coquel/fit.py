@@ -692,20 +692,23 @@ def zero_crossing(x, y):
     return x0 - y0 * (x1 - x0) / (y1 - y0)
 
 
-def pfd_lock(ctx, code, vctrl, fref=F_REF, center=0.0):
+def pfd_lock(ctx, code, vctrl, fref=F_REF, center=0.0, cycles=(PFD_FIRST, PFD_SECOND, PFD_READ)):
     """The pfd and pump at one code and control voltage with fb a few ps either side of
     ref (or of `center` after it): the static offset (t(fb) - t(ref) where the pump's net
     charge a cycle is zero) and the time both outputs are on at zero phase error. ref
-    and fb each come from a 50 Ohm source with 30 ps edges through a ref_buf. Returns a
-    dict."""
+    and fb each come from a 50 Ohm source with 30 ps edges through a ref_buf. cycles are
+    the reference cycles of each part and those read at its end. Returns a dict."""
+    first, second, read = cycles
+    if not (isinstance(read, int) and read >= 2 and first >= read + 1 and second >= read + 1):
+        raise MeasureError(f"pfd_lock needs parts longer than the {read!r} cycles read, not {cycles!r}")
     with open(ctx.netlist) as f:
         net = f.read()
     vdd = ctx.vdd
     per = 1 / fref
     t0 = 1e-9
     pw = per / 2 - 30e-12
-    tb = t0 + PFD_FIRST * per
-    tstop = tb + PFD_SECOND * per + 0.5e-9
+    tb = t0 + first * per
+    tstop = tb + second * per + 0.5e-9
     body = f"""
 vsup vdd 0 {vdd}
 ven ens 0 {vdd}
@@ -714,7 +717,7 @@ ren ens en 1k
                                       ib_div2="ib_div2", ib_c2c="ib_c2c", ib_buf="ib_buf", vmid="vmid"))}
 vr sr 0 PULSE(0 {vdd} {t0:.6g} 30p 30p {pw:.6g} {per:.6g})
 rr sr rin 50
-vf sf 0 PULSE(0 {vdd} {t0 + center - PFD_STEP:.6g} 30p 30p {pw:.6g} {per:.6g} {PFD_FIRST})
+vf sf 0 PULSE(0 {vdd} {t0 + center - PFD_STEP:.6g} 30p 30p {pw:.6g} {per:.6g} {first})
 vf2 sf2 sf PULSE(0 {vdd} {tb + center + PFD_STEP:.6g} 30p 30p {pw:.6g} {per:.6g})
 rf sf2 fin 50
 {instance(net, "ref_buf", "xbr", dict(vdd="vdd", vss="0", **{"in": "rin"}, out="ref"))}
@@ -754,21 +757,21 @@ wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(qi)
 """
     d = ctx.run("fit_pfd", ctx.deck(f"pfd and pump in lock, code {code}, corner {ctx.corner}", body), outputs=("pfd.txt",))
     data = M.read_wrdata(os.path.join(d, "pfd.txt"), names=["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(qi)"])
-    res = pfd_readout(data, vdd, t0, per, tb)
+    res = pfd_readout(data, vdd, t0, per, tb, second, read)
     res["wall"] = ctx.last_wall
     return res
 
 
-def pfd_readout(data, vdd, t0, per, tb):
+def pfd_readout(data, vdd, t0, per, tb, second=PFD_SECOND, read=PFD_READ):
     t = data["time"]
     half = vdd / 2
     ref = M.crossings(t, data["v(ref)"], half, "rising")
     fb = M.crossings(t, data["v(fb)"], half, "rising")
     phase, charge, both = [], [], []
-    for end in (tb, tb + PFD_SECOND * per):
-        start = end - (PFD_READ + 0.5) * per
+    for end in (tb, tb + second * per):
+        start = end - (read + 0.5) * per
         r = ref[(ref > start) & (ref < end - 0.5 * per)]
-        if r.size != PFD_READ:
+        if r.size != read:
             raise MeasureError(f"{r.size} ref edges in {start:.4g}..{end:.4g} s")
         phase.append(float(np.mean(edge_pairs(r, fb, per))))
         a, b = r[0] - 1e-9, r[0] - 1e-9 + (r.size) * per

@@ -468,3 +468,38 @@ def test_rising_part_peak_inside_the_window_fails():
         fit.rising_part(v, 8e9 - 1e8 * (v - 0.6) ** 2, 0.84)         # peaks at 0.6 V
     with pytest.raises(fit.MeasureError):
         fit.rising_part(v, 8e9 + 1e8 * np.sin(20 * v), 0.84)          # wobbles below its peak
+
+
+def test_pfd_readout_short_parts():
+    print("pfd readout: the spur bench's shorter parts (6 and 5 cycles, 3 read)")
+    vdd, per, t0, first, second, read = 1.2, 1 / 250e6, 1e-9, 6, 5, 3
+    tb = t0 + first * per
+    t = np.arange(0, tb + second * per + 0.5e-9, 2e-12)
+    offset, reset, gain = -3e-12, 250e-12, 370e-6
+    ref, fb, up, dn, q = (np.zeros_like(t) for _ in range(5))
+    acc = 0.0
+    for k in range(int((t[-1] - t0) / per) + 1):
+        tr = t0 + k * per
+        phase = -5e-12 if tr < tb else 5e-12
+        tf = tr + phase
+        ref += vdd * np.clip((t - tr) / 30e-12, 0, 1) * (t < tr + per / 2)
+        fb += vdd * np.clip((t - tf) / 30e-12, 0, 1) * (t < tf + per / 2)
+        end = max(tr, tf) + reset
+        up[(t >= tr) & (t < end)] = vdd
+        dn[(t >= tf) & (t < end)] = vdd
+        acc += gain * (phase - offset)
+        q[t >= end] = acc * 1e12
+    data = {"time": t, "v(ref)": ref, "v(fb)": fb, "v(up)": up, "v(dn)": dn, "v(qi)": q}
+    r = fit.pfd_readout(data, vdd, t0, per, tb, second, read)
+    assert r["offset_s"] == pytest.approx(offset, abs=0.2e-12)
+    assert r["gain_a"] == pytest.approx(gain, rel=0.05)
+    with pytest.raises(MeasureError):
+        fit.pfd_readout(data, vdd, t0, per, tb, second, 7)        # the first part has only six ref edges
+    with pytest.raises(MeasureError):
+        fit.pfd_readout(data, vdd, t0, per, tb, second + 2, read)  # the second part runs past the data
+
+
+@pytest.mark.parametrize("cycles", [(6, 5, 1), (3, 5, 3), (6, 3, 3), (6, 5, 2.5)])
+def test_pfd_lock_bad_cycles_fail(cycles):
+    with pytest.raises(MeasureError):
+        fit.pfd_lock(None, 3, 0.6, 250e6, cycles=cycles)
