@@ -5,7 +5,6 @@
     benches/spur.py --local slow     # design run from circuits/ at a named corner
 """
 import argparse
-import math
 import os
 import sys
 import time
@@ -36,15 +35,13 @@ KVCO_TREND_TOL = 0.03
 # the zero-charge phase
 PHASE_RUNS = 6
 PHASE_RERUN = 10e-12
-PFD_CYCLES = (6, 5, 3)          # pfd_lock's two parts and the cycles read: within 0.15 ps of (10, 8, 4)
+PFD_CYCLES = (8, 6, 4)          # pfd_lock's two parts and the cycles read: within 0.1 ps of (10, 8, 4)
 
 # the ripple run
 SETTLE_TAUS = 4                 # the .ic start is the lock point: only the ripple's shape on C2 settles
 READ_CYCLES = 4
 RIPPLE_MOVE_MAX = 0.10
-TMAX = 100e-12
-FINE_SPAN = 0.5e-9              # from each ref source edge to past the end of the pump's pulses
-FINE_STEP = 10e-12
+TMAX = 5e-12
 
 
 def log(msg):
@@ -182,30 +179,9 @@ def worst_gain(ctx, net):
 
 # ---- the pfd, pump and filter in lock ------------------------------------------------------------
 
-def fine_breakpoints(t0, per, tstop, span=FINE_SPAN, step=FINE_STEP):
-    """Times every `step` over `span` from each reference edge t0 + k per up to tstop.
-
-    ngspice cuts its step to a tenth of the gap at every breakpoint and at most doubles it
-    after, so these hold the step near 3 ps through the buffers' edges and the pump's
-    pulses while the largest step between pulses can be far longer."""
-    for name, x in (("t0", t0), ("period", per), ("tstop", tstop), ("span", span), ("step", step)):
-        if not isinstance(x, (int, float)) or not math.isfinite(x):
-            raise M.MeasureError(f"breakpoints: {name} is not a finite number: {x!r}")
-    if not (per > 0 and step > 0 and tstop > t0 >= 0):
-        raise M.MeasureError(f"breakpoints: no times from t0 {t0!r}, period {per!r}, tstop {tstop!r}, step {step!r}")
-    if not step <= span < per:
-        raise M.MeasureError(f"breakpoints: a span of {span!r} s does not fit between {step!r} s and the period")
-    offsets = np.arange(int(round(span / step)) + 1) * step
-    edges = t0 + np.arange(int(np.ceil((tstop - t0) / per)) + 1) * per
-    times = (edges[:, None] + offsets[None, :]).ravel()
-    return times[times < tstop]
-
-
 def ripple_deck(net, vdd, code, vlock, fref, fb_delay, t0, tstop):
     per = 1 / fref
     pw = per / 2 - 30e-12
-    marks = fine_breakpoints(t0, per, tstop)
-    pwl = " ".join(f"{x:.7g} {k % 2}" for k, x in enumerate(marks))
     return f"""
 vsup vdd 0 {vdd}
 ven ens 0 {vdd}
@@ -240,9 +216,6 @@ Rq qi 0 1T
 XRG vc gc 0 rppd w=0.5u l=3.8u           $ the oscillator's control input: ~2 kOhm to the varactors' gates
 XCG gc 0 cap_cmim w=18.3u l=18.3u        $ ~0.5 pF: the varactors' gates
 Cw_vc vc 0 20f                $ wire estimate: top-level vctrl route
-* breakpoints only: a 100 ps largest step loses the pulses' charge without them
-vbk bk 0 PWL(0 0 {pwl})
-rbk bk 0 1k
 .ic v(vc)={vlock:.6f} v(xlpf.z)={vlock:.6f} v(gc)={vlock:.6f}
 .options method=trap gminsteps=0 noopiter
 .control

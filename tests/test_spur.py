@@ -177,31 +177,3 @@ def test_bracket_one_sign_is_none_and_a_falling_charge_fails():
     with pytest.raises(MeasureError):
         bench.bracket([(0.0, 1e-15), (5e-12, -1e-15)])
 
-
-# ---- the ripple run's breakpoints ----
-
-def test_breakpoints_known():
-    print("breakpoints: every 10 ps over 0.5 ns from each edge of a 4 ns period")
-    times = bench.fine_breakpoints(1e-9, 4e-9, 10e-9, span=0.5e-9, step=10e-12)
-    assert times.size == 2 * 51 + 51
-    assert times[0] == pytest.approx(1e-9)
-    assert times[50] == pytest.approx(1.5e-9)
-    assert times[51] == pytest.approx(5e-9)
-    assert times[-1] == pytest.approx(9.5e-9)
-    assert np.all(np.diff(times) > 0)
-    assert np.allclose(np.diff(times[:51]), 10e-12)
-
-
-def test_breakpoints_stop_before_tstop():
-    times = bench.fine_breakpoints(1e-9, 4e-9, 9.2e-9, span=0.5e-9, step=10e-12)
-    assert times[-1] < 9.2e-9 and times[-1] == pytest.approx(9.19e-9)
-    assert times.size == 2 * 51 + 20
-
-
-@pytest.mark.parametrize("kw", [dict(step=0.0), dict(step=-1e-11), dict(span=5e-9), dict(span=5e-12),
-                                dict(per=float("nan")), dict(tstop=0.5e-9), dict(step=None), dict(t0="1n")])
-def test_breakpoints_bad_input_fails(kw):
-    args = dict(t0=1e-9, per=4e-9, tstop=10e-9, span=0.5e-9, step=10e-12)
-    args.update(kw)
-    with pytest.raises(MeasureError):
-        bench.fine_breakpoints(**args)
