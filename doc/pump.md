@@ -297,9 +297,12 @@ nodes and the varactor-gate stand-in at the lock voltage (.ic) and leaves the fi
 free, with fb at that phase. Driven by a current, the filter has an integrator and one
 pole, with tau = R C1 C2 / (C1 + C2) (7.2 ns at tt), so the ripple settles with tau and
 not with R C1. R, C1 and C2 are read at the corner from an .ac run of the lpf cell, and
-the run settles for 6 tau before it reads 8 reference periods. At tt a 300 ns run read
-the ripple within 0.3 % of its end value from 12 cycles (6.6 tau) on (design run with 20 ps
-steps). The bench prints the ripple of each half of the read window, and fails when the
+the run settles for 4 tau before it reads 4 reference periods. Because every filter node
+starts at the lock voltage and fb at the zero-charge phase, only the ripple's shape on C2
+settles, and after 4 tau less than 2 % of the first period's disturbance is left. The
+ripple run keeps a 5 ps largest step everywhere (see the spur notes). pfd_lock runs parts
+of 8 and 6 cycles here, which put the zero-charge phase within 0.1 ps of the model
+bench's 10 and 8. The bench prints the ripple of each half of the read window, and fails when the
 two differ by more than 10 %. Any drift left by the phase is removed as the line
 through the means of the periods. The readout's error from it is printed as
 drift_ripple_bound_uv (the fref part of the staircase that the drift could be, at most),
@@ -307,23 +310,36 @@ which is 2-5 % of the ripple on the pump as built.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band, lock target (GHz), vctrl (V) | 5, 8.000, 0.504 | 3, 7.980, 0.582 | 9, 7.991, 0.683 |
-| Kvco at the lock point (MHz/V) | 408.3 | 501.0 | 364.3 |
+| band, lock target (GHz), vctrl (V) | 3, 8.000, 0.591 | 1, 7.928, 0.548 | 6, 8.000, 0.622 |
+| Kvco at the lock point (MHz/V) | 410.0 | 467.5 | 370.0 |
 | filter R (kOhm), C1 (pF), C2 (pF), tau (ns) | 9.99, 22.01, 0.748, 7.23 | 11.20, 24.21, 0.822, 8.91 | 8.91, 19.81, 0.675, 5.81 |
-| fb after ref at zero net charge (ps) | 4.24 | 0.11 | 0.35 |
-| ripple at fref, A1 (uV) | 627.2 | 319.5 | 272.6 |
-| ripple move between the window's halves (%) | 0.13 | 0.11 | 0.05 |
-| ref_spur_dbc (at most -42) | -65.81 | -69.87 | -74.03 |
-| bench_wall_s (two runs at once on a shared host) | 113 | 113 | 105 |
+| fb after ref at zero net charge (ps) | 1.78 | -0.37 | -0.13 |
+| ripple at fref, A1 (uV) | 415.9 | 280.4 | 178.6 |
+| ripple move between the window's halves (%) | 0.39 | 0.28 | 0.06 |
+| ref_spur_dbc (at most -42) | -69.34 | -71.55 | -77.58 |
+| ref_spur_dbc with 6 tau and 8 cycles read | -69.21 | -71.52 | -77.53 |
+| bench_wall_s (two runs at once on a shared host) | 77 | 93 | 62 |
+| bench_wall_s with 6 tau and 8 cycles read | 118 | 131 | 117 |
 
-The figures are from the schematic, made by `signoff sim signoff/coquel.toml spur
---corner CORNER --samples 0 -j 1` (the design runs use `benches/spur.py --local CORNER`
-and print the same figures). The margin to -42 dBc is 24-32 dB. About half of a run is
-the ripple run (5 ps steps, see the spur notes), a fifth the oscillator's staircase and the
-rest pfd_lock.
+The figures are from the extracted bank with the schematic of every other block, made by
+`benches/spur.py --local CORNER` (design runs, two at once). The previous bench's figures
+are from the same command before the ripple run and pfd_lock were shortened.
+`signoff sim signoff/coquel.toml spur --corner tt --samples 0 -j 1` printed the same
+figures at tt in 62 s. The margin to -42 dBc is 27-36 dB. At tt the oscillator's
+staircases take 20-23 s (bands 8, 4, 2 and 3), the filter and pfd_lock 10-16 s and the
+ripple run 31-37 s.
 
-Under mismatch at tt (`signoff sim signoff/coquel.toml spur --corner tt --samples 4 -j 2`,
-the first four of the row's fixed seeds, schematic) the four samples read -66.48, -63.77,
+Under mismatch at tt with the extracted bank and the shortened runs (`signoff sim
+signoff/coquel.toml spur --corner tt --samples 2 -j 2`, the first two of the row's fixed
+seeds) the two samples read -67.88 and -65.91 dBc, with 501-603 uV of ripple, Kvco
+403-420 MHz/V and the zero-charge phase 3.8-5.7 ps, in 62-66 s a run. Both kept band 3.
+The same two samples with 6 tau, 8 cycles read and the longer pfd_lock (the bench's
+functions under the samples' headers, design runs) read -67.74 and -65.77 dBc with the
+zero-charge phase 3.9 and 5.9 ps, so the shortened runs read 0.14-0.15 dB less spur, as
+at tt without mismatch. The ten-sample row has not been run on the extracted bank.
+
+On the schematic bank and the earlier bench (`signoff sim signoff/coquel.toml spur
+--corner tt --samples 4 -j 2`, the first four seeds) the four samples read -66.48, -63.77,
 -68.73 and -66.49 dBc, with 450-774 uV of ripple, Kvco 401-418 MHz/V and the zero-charge
 phase 0.2-7.5 ps. Every sample kept band 5. The first nine of the ten seeds, run once on an
 earlier version of the bench (20 ps steps in the ripple run, so ~10-30 % less ripple),
@@ -331,8 +347,8 @@ read -64.2 to -71.7 dBc. The whole ten-sample row has not been run on this versi
 
 The ripple depends on the lock voltage more than on the band. At fast, band 8 at 0.53 V
 read 447 uV against 139 uV for band 9 at 0.68 V (both design runs with 20 ps steps, which
-read low), and tt, whose lock point lies 96 mV below mid-rail, reads the most ripple of
-the three corners. A leak at out that grows with |vctrl - vmid| (the hold gate to vmid) would do
+read low), and on the schematic tt, whose lock point lay 96 mV below mid-rail, read the
+most ripple of the three corners. A leak at out that grows with |vctrl - vmid| (the hold gate to vmid) would do
 this, but it was not traced. The bench reads the ripple only at the steepest band's lock
 point, as the specification asks, so a lock point near the window's ends is not covered.
 

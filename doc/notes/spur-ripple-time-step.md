@@ -15,3 +15,7 @@ pulse edges.
 **Fix.** The ripple run uses a largest step of 5 ps, within ~2.5 % (0.2 dB) of the 2 ps
 run. It costs ~2.5 times the 20 ps run's time, and the read window was cut from 12 to 8
 reference cycles to pay for part of it.
+
+On the extracted bank at tt (band 3 at 0.591 V, fb 1.87 ps after ref, 6 taus and 8
+cycles, design runs of the bench's ripple deck), the 5 ps step read 422.5 uV and a 2 ps
+step 426.2 uV, so the 5 ps step still reads within 1 % (0.08 dB).

@@ -13,13 +13,15 @@ the model bench's long parts. The ripple run starts every filter node at the loc
 voltage with fb at the zero-charge phase, so C1 does not move and only the ripple's
 shape on C2 settles, with tau. The first period puts the ripple's own size on C2, so
 after 4 taus less than 2 % of it is left. pfd_lock with parts of 8 and 6 cycles (4 read)
-gives the zero-charge phase within 0.1 ps of the 10 and 8 cycle parts at tt and slow.
+gives the zero-charge phase within 0.1 ps of the 10 and 8 cycle parts at tt, slow and
+fast.
 
 **Fix.** The ripple run settles for 4 taus and reads 4 reference cycles, and pfd_lock
 runs 8 and 6 cycles. The bench still prints the ripple of each half of the window and
-fails when they differ by more than 10 %. The run takes 77 s at tt and 93 s at slow (two
-runs at once), which is still above the 30 s aimed at. ref_spur_dbc moved by 0.14 dB at
-tt and 0.03 dB at slow against the 6 tau, 8 cycle bench.
+fails when they differ by more than 10 %. The run takes 77 s at tt, 93 s at slow and
+62 s at fast (two runs at once), which is still above the 30 s aimed at. ref_spur_dbc
+moved by 0.14 dB at tt, 0.03 dB at slow and 0.04 dB at fast against the 6 tau, 8 cycle
+bench, and by 0.14 and 0.15 dB on the first two mismatch samples at tt.
 
 **What did not work.** A 100 ps largest step with breakpoints every 10 ps over the first
 0.5 ns after each reference edge read the ripple within 0.5 % of a 2 ps run at tt
