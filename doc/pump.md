@@ -306,7 +306,7 @@ bench's 10 and 8. The bench prints the ripple of each half of the read window, a
 two differ by more than 10 %. Any drift left by the phase is removed as the line
 through the means of the periods. The readout's error from it is printed as
 drift_ripple_bound_uv (the fref part of the staircase that the drift could be, at most),
-which is 2-5 % of the ripple on the pump as built.
+which is 2-6 % of the ripple on the pump as built.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
