@@ -35,10 +35,11 @@ KVCO_TREND_TOL = 0.03
 # the zero-charge phase
 PHASE_RUNS = 6
 PHASE_RERUN = 10e-12
+PFD_CYCLES = (8, 6, 4)          # pfd_lock's two parts and the cycles read: within 0.1 ps of (10, 8, 4)
 
 # the ripple run
-SETTLE_TAUS = 6
-READ_CYCLES = 8
+SETTLE_TAUS = 4                 # the .ic start is the lock point: only the ripple's shape on C2 settles
+READ_CYCLES = 4
 RIPPLE_MOVE_MAX = 0.10
 TMAX = 5e-12
 
@@ -281,7 +282,7 @@ def zero_charge_delay(ctx, code, vlock, fref):
     wall)."""
     center, wall, points = 0.0, 0.0, []
     for _ in range(PHASE_RUNS):
-        lock = fit.pfd_lock(ctx, code, vlock, fref, center=center)
+        lock = fit.pfd_lock(ctx, code, vlock, fref, center=center, cycles=PFD_CYCLES)
         wall += lock["wall"]
         delay = source_delay(lock, center)
         points += [(center - fit.PFD_STEP, lock["charges"][0]), (center + fit.PFD_STEP, lock["charges"][1])]

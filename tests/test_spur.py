@@ -176,3 +176,4 @@ def test_bracket_one_sign_is_none_and_a_falling_charge_fails():
     assert bench.bracket([(0.0, -1e-15), (5e-12, -0.5e-15)]) is None
     with pytest.raises(MeasureError):
         bench.bracket([(0.0, 1e-15), (5e-12, -1e-15)])
+
