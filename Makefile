@@ -14,7 +14,7 @@ SIGNOFF_JOBS ?= 4
 # a Python with the klayout module, for the layout scripts
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup loop test pytest signoff gds extracted vco vco-drift tb logic clean
+.PHONY: setup loop test pytest signoff gds extracted spur vco vco-drift tb logic clean
 
 setup: .venv/.done
 
@@ -27,6 +27,10 @@ loop: setup extracted
 
 vco: setup extracted
 	$(PY) benches/vco.py --local $(CORNER)
+
+# the reference spur at one corner (design run; its 13 runs do not fit CI's bench time yet)
+spur: setup extracted
+	$(PY) benches/spur.py --local $(CORNER)
 
 # the held-code drift run (design run; signoff runs it as the command bench vco_drift): tt, ss and ff
 vco-drift: setup extracted
