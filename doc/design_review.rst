@@ -3,8 +3,8 @@ Design review
 
 Every finding on Coquel's design is in the table below: the findings of the plan's design
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
-the first landing (L-1 to L-12), and the findings made while the bank was drawn (B-1 to
-B-3). Each row gives the failing case, the fix, the test or run that holds it, and its
+the first landing (L-1 to L-12), and the findings made while the bank was drawn and the
+spur bench was built (B-1 to B-5). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -137,12 +137,22 @@ notes in ``doc/notes/``.
      - Magic's netlist writes each switch finger as a device; the VCO bench ran ~35 % slower.
      - ``make extracted`` merges parallel fingers into one device with ng fingers and keeps every parasitic; the main configuration names it as the bank's extracted netlist.
      - signoff matches the merged netlist to the schematic in every run; tests/test_merge_fingers.py.
-     - Met: 20.7 s a band at fast, as on the schematic; see the note bank-finger-netlist-runtime.
+     - Met: 20.7 s a band at fast, as on the schematic. Magic's 1e15 Ohm ties of the floating islands stopped the bias-settling deck at fast ("timestep too small") in the first CI run; the merge writes them at 1 GOhm. See the note bank-finger-netlist-runtime.
    * - B-3
      - The first drawing of the bank gave three pSD.b errors between the inverters' pMOS.
      - One pSD rectangle over the four pMOS.
      - DRC of the bank configuration in every CI run.
      - Met: no DRC error; see the note bank-inverter-implant-spacing.
+   * - B-4
+     - The spur bench's thirteen runs (three corners, ten mismatch samples) took 105-131 s each, ~25 bench-minutes, where CI has ~7 left of its 90.
+     - Ripple run settled for 4 filter time constants and read over 4 periods, shorter pfd_lock parts: 62-93 s a run, within 0.15 dB of the longer runs. A ripple run with larger steps between breakpoints read 1.7 dB low at slow and was dropped.
+     - benches/spur.py as a design run (``make spur``); tests/test_spur.py.
+     - Open: still ~15 bench-minutes, so the bench stays out of CI and ref_spur, ref_spur_mismatch stand in the pending list with -69.3 / -71.6 / -77.6 dBc at tt / slow / fast and -67.9, -65.9 dBc on two samples (design runs, extracted bank). See the note spur-run-time.
+   * - B-5
+     - The control's ripple grows with the lock point's distance from mid-rail: at fast 447 uV at 0.53 V against 139 uV at 0.68 V (spur bench design runs, 20 ps steps).
+     - Not found yet; a leak at the pump's output through the hold gate to vmid would give this.
+     - Spur bench at a lock point near each end of the control window (not written).
+     - Open. The spur bench reads only the steepest band's lock point, where the margin is 27-36 dB.
 
 Cases in detail
 ===============

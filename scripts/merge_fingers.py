@@ -8,7 +8,10 @@ oscillator's benches about a third more run time than the schematic's one device
 fingers. Fingers that share gate, bulk, model, length and finger width, and whose drain and
 source join the same two nets (in either order), become one device with ng = the finger
 count, w the sum, and each net's diffusion area and perimeter kept on that net. Every
-other line, the parasitic capacitors included, is copied unchanged.
+other line, the parasitic capacitors included, is copied unchanged, except Magic's ties
+of floating islands (the rppd bodies' wells) to ground: at 1e15 Ohm they stop ngspice's
+transient with "timestep too small" (bias settling at fast), so they are written at
+1 GOhm, whose time constant with the islands' fF is still far beyond any run.
 """
 import re
 import sys
@@ -51,10 +54,26 @@ def fmt(x, unit):
     return f"{x / SCALE[unit]:.6g}{unit}"
 
 
+FLOAT_TIE = "1e9"
+
+
+def float_tie(line):
+    """Magic's Rfloat tie of a floating island, with FLOAT_TIE as its value; else None."""
+    words = line.split()
+    if len(words) == 4 and words[0].lower().startswith("rfloat"):
+        value(words[3])
+        return " ".join(words[:3] + [FLOAT_TIE])
+    return None
+
+
 def merge(lines):
     """The netlist's lines with parallel fingers merged."""
     groups, order, out = {}, [], []
     for line in lines:
+        tie = float_tie(line)
+        if tie is not None:
+            out.append(tie)
+            continue
         mos = parse_mos(line)
         if mos is None:
             out.append(line)

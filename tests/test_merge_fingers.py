@@ -16,6 +16,8 @@ X3 y3 b2 x3 vss sg13_lv_nmos ad=0.4p pd=2.6u as=0.3p ps=2.0u w=2.0u l=0.13u pre_
 X4 y3 b3 x3 vss sg13_lv_nmos ad=0.4p pd=2.6u as=0.3p ps=2.0u w=2.0u l=0.26u pre_layout=0
 X5 p x3 cap_cmim l=5u w=5u
 Cw0 p vss 4e-15
+Cw1 x3 net_1 2e-16
+Rfloat0 net_1 0 1e15
 .ends bank
 """
 
@@ -41,6 +43,8 @@ def test_fingers_merge_in_either_orientation():
     assert mf.value(first["pd"]) == pytest.approx(7.2e-6)
     assert first["pre_layout"] == "0"
     assert "X5 p x3 cap_cmim l=5u w=5u" in out and "Cw0 p vss 4e-15" in out
+    assert "Cw1 x3 net_1 2e-16" in out
+    assert "Rfloat0 net_1 0 1e9" in out and "Rfloat0 net_1 0 1e15" not in out
 
 
 def test_missing_parameter_or_value_fails():
@@ -51,6 +55,8 @@ def test_missing_parameter_or_value_fails():
         mf.merge(NET.replace("w=2.0u", "w=two", 1).splitlines())
     with pytest.raises(mf.NetlistError):
         mf.merge(["* nothing", ".subckt a b", ".ends"])
+    with pytest.raises(mf.NetlistError):
+        mf.merge(NET.replace("net_1 0 1e15", "net_1 0 huge").splitlines())
 
 
 def test_command_line(tmp_path):

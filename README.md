@@ -6,15 +6,15 @@ multiplies a 240-250 MHz reference by 32 to make a 7.68-8.0 GHz differential clo
 nMOS cross-coupled LC VCO whose tank is mostly fixed MIM capacitance, tuned by a small
 4-bit binary bank and a small inversion-mode pMOS varactor. Every analog block is a
 hand-written ngspice subcircuit on the kit's sg13_lv transistors, rppd resistors and
-cap_cmim capacitors, with junction areas and estimated wire loads.
+cap_cmim capacitors, with junction areas and estimated wire loads. The band bank is drawn
+with the kit's KLayout PCells, and every bench simulates its extracted netlist.
 
 The design has the closed loop on transistors at every corner, the calibration logic
 (pll_ctrl, SystemVerilog) with its cocotb testbench on a phase-domain model, and the model
-itself, fitted at each corner to block simulations made by the same command. The reference
-spur bench and the logic's OpenROAD flow are not built yet (see "What is open"). The band
-bank is drawn with the kit's KLayout PCells (`make gds`) and passes DRC, LVS and its
-locked row on the extracted netlist in its own configuration; the oscillator and loop
-benches still simulate its schematic. The datasheet is `doc/datasheet.md`.
+itself, fitted at each corner to block simulations made by the same command. The drawn
+bank passes DRC, LVS and its locked row in its own configuration. The reference spur bench
+is built and meets its row in design runs, but it is not yet part of CI, and the logic's
+OpenROAD flow is not built (see "What is open"). The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -88,45 +88,55 @@ venv from `requirements.txt`):
                   # signoff/, whole
 
 `make loop CORNER=slow` runs another corner; `make vco CORNER=tt` the VCO bench alone;
-`make logic` the logic's testbench and reset test;
-`make vco-drift` the held-code drift over tt, ss and ff;
+`make spur CORNER=tt` the reference-spur bench; `make logic` the logic's testbench and
+reset test; `make vco-drift` the held-code drift over tt, ss and ff;
 `make tb DECK=tb_cp CORNER=slow` one block deck; `benches/pfd_slide.py --corner slow` the
-phase detector's slide over more than a cycle of phase either way.
+phase detector's slide over more than a cycle of phase either way. `make gds` draws the
+bank (build/gds/vco_bank.gds) and `make extracted` extracts it
+(build/extracted/vco_bank.merged.spice); the benches above and `make test` run both first.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`).
-`make test` runs `signoff run` on every configuration in `signoff/`: `coquel.toml` runs the
+`make test` runs `signoff run` on every configuration in `signoff/`. `coquel.toml` runs the
 command benches (`vco`, `vco_start`, `vco_drift`, `model`, `loop` at tt, slow and fast;
-`logic` once) and the planted faults, and holds each figure to the specification's locked
-limits (`signoff/coquel.limits.toml`, an unchanged copy) and to the project's own rows;
-`bank.toml` checks the drawn bank (DRC, LVS, extraction), runs the command bench `bank` on
-the extracted netlist at tt, slow and fast against the bank's locked row, and plants the
-layout fault `bank_gate_open`. Only a run whose last line is SIGNOFF PASS
-is signed off. Until then a run ends SIGNOFF OPEN, and everything not met or not built
-stands in `signoff/pending`, which CI prints with the sum of the benches' wall times.
+`logic` once) and the planted logic fault, and holds each figure to the specification's
+locked limits (`signoff/coquel.limits.toml`, an unchanged copy) and to the project's own
+rows. Its bank is the extracted netlist that `make extracted` writes: signoff's own
+extraction of the layout with each switch's fingers merged into one device, which signoff
+matches to the schematic. `bank.toml` checks the drawn bank (DRC, LVS, extraction), runs
+the command bench `bank` on signoff's extracted netlist at tt, slow and fast against the
+bank's locked row, and plants a layout fault (`bank_gate_open`, caught by LVS) and a
+circuit fault (`bank_bit3_cmim`, caught by the bank row). Only a run whose last line is
+SIGNOFF PASS is signed off. Until then a run ends SIGNOFF OPEN, and everything not met or
+not built stands in `signoff/pending`, which CI prints with the sum of the benches' wall
+times over both configurations.
 
 ## What is open
 
 `signoff/pending` is the one list of what is not met or not built. In short: the
-oscillator's start-up on the kit's RF MOS model is short of its row at slow (0.95 against
-1.5); the reference spur bench, the logic's OpenROAD flow and the duty-cycle monitor are not
-built, and the extracted bank is not yet in the oscillator's benches; the off bank switches see more
-than the kit's 1.5 V rating at fast, the loop's bandwidth at slow (17.8 MHz) and peaking (1.58 dB) are over their rows, and the
-static pfd and the pump's headroom fix wait for the loop to carry them.
+oscillator's start-up on the kit's RF MOS model is short of its row at tt and slow; the
+loop's bandwidth and peaking at slow are over their rows; the reference spur meets its row
+in design runs (-69 to -78 dBc) but its thirteen runs do not fit CI's bench-minute budget
+yet; the logic's OpenROAD flow and the duty-cycle monitor are not built; the off bank
+switches see more than 1.5 V from gate to drain at fast; and the static pfd and the pump's
+headroom fix wait for the loop to carry them.
 
 ## Where things are
 
 | path | what |
 |---|---|
 | `circuits/` | one subcircuit a file; `pll_analog.sp` the analog top |
+| `layout/` | the bank's layout script and the script that draws its picture |
 | `rtl/` | the calibration logic pll_ctrl, one module a file |
 | `coquel/` | the phase-domain model, its fit from block simulations, and the measurement code, with tests in `tests/` |
 | `benches/vco.py`, `benches/vco_start.py`, `benches/vco_drift.py` | the oscillator's command benches |
+| `benches/bank.py`, `benches/spur.py` | the bank bench (extracted bank) and the reference-spur bench |
 | `benches/model.py` | the model bench, and with `--loop` the closed loop on transistors (`benches/tb_loop.sp`) |
 | `benches/logic.py`, `benches/logic/` | the logic's cocotb testbench and its reset test |
 | `benches/tb_BLOCK.sp`, `benches/div_fmax.py`, `benches/pfd_slide.py` | block decks and sweeps at one corner (`scripts/tb.py` runs a deck) |
 | `benches/behav/` | behavioural loop decks, design aids only (never signed off) |
 | `signoff/` | the sign-off configurations, the locked limits and the open list |
+| `scripts/` | set-up, block-deck runner, bench times, and the extracted bank's finger merge |
 | `tests/cases/`, `tests/faults/` | the project's test inputs and its planted faults |
 | `doc/` | the datasheet, design pages, the review table and design notes |

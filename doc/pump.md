@@ -270,7 +270,7 @@ crossings were not rerun with this load.
 
 ## Reference spur
 
-The spur bench (`benches/spur.py`, command bench spur) holds the pfd, pump and filter at
+The spur bench (`benches/spur.py`) holds the pfd, pump and filter at
 the loop's lock point and reads the ripple that the control voltage carries at the
 reference frequency. The sideband is the narrowband FM one,
 20 log10(Kvco A1 / (2 fref)), with A1 the amplitude of that component of vctrl.
@@ -352,13 +352,21 @@ most ripple of the three corners. A leak at out that grows with |vctrl - vmid| (
 this, but it was not traced. The bench reads the ripple only at the steepest band's lock
 point, as the specification asks, so a lock point near the window's ends is not covered.
 
-The fault `tests/faults/cp_up_switch_width.patch` writes the up switch to out (XMPO)
-220 um wide instead of 22 um. The lock point moves to fb 244.5 ps after ref at tt, and
+A pump slip was tried as a planted fault on a patched copy: the up switch to out (XMPO)
+written 220 um wide instead of 22 um. The lock point moves to fb 244.5 ps after ref at tt, and
 the bench reads 22.79 mV of ripple and -34.61 dBc. At slow it reads 25.34 mV and
 -31.89 dBc (fb 271.5 ps late), at fast 19.63 mV and -36.88 dBc (fb 187.0 ps late). All
 three are `signoff sim signoff/coquel.toml spur --corner CORNER --samples 0` on a patched
 copy of the project (schematic). The zero-charge phase then needs three to five runs of
-pfd_lock, so a faulty run took 158-201 s against 105-113 s.
+pfd_lock, so a faulty run took 158-201 s against 105-113 s. Three such reruns cost more
+than CI's bench time allows, so the circuit fault in CI is the bank's (bit 3's cmim at
+the wrong size, caught by the bank row in a second), and the pump slip is not a fault
+entry.
+
+The spur bench is not part of CI's configuration yet. Its thirteen runs (three corners
+and ten mismatch samples at 62-93 s each) come to ~15 bench-minutes, and the other
+benches already use ~83 of CI's 90, so ref_spur and ref_spur_mismatch stand in the
+pending list with the figures above. `make spur CORNER=tt` runs it.
 
 ## What was run, and what was not
 

@@ -43,7 +43,7 @@ the curve through them, drawn by `scripts/plot_vco.py` from the bench's vco_curv
   over the corners (the slow corner needs the current to start band 15, the fast corner
   needs none of its extra swing). en low: XMOFF grounds the tail gate, the tank sits at
   vdd through the coil and no current flows in the core.
-- **Fixed resonator.** XCM1 and XCM2, two 12.56 um x 12.56 um cmim in anti-parallel
+- **Fixed resonator.** XCM1 and XCM2, two 12.95 um x 12.95 um cmim in anti-parallel
   across the tank (477 fF at tt), set the band centre with the coil and hold 58.6 % of
   the tank at code 8 (tt).
 - **Band bank (vco_bank).** Bit k is cmim - nMOS switch - cmim from p to n. The switch
@@ -77,7 +77,7 @@ the curve through them, drawn by `scripts/plot_vco.py` from the bench's vco_curv
 | XMT / XMD | 300 x (2 um / 0.3 um) | ~9 mA at tt from I_R ~60 uA (tb_vco_core); L = 0.3 um for output resistance at ~0.3 V of drain |
 | XRT | rppd 50 um x 1 um, ~6.4 Ohm | ~57 mV of degeneration at tt: the tail follows I_R by ~1.3x over the corners instead of ~1.55x |
 | XRF, XCF | 2.2 kOhm, 0.15 pF | with the tail's gate (~2.5 pF in all), filter the bias line above ~30 MHz and keep the tail node's 2nd harmonic off the mirror |
-| XCM1, XCM2 | 2 x 12.56 um x 12.56 um | sets code 7/8 at mid-rail to 7.83 GHz at tt (vco bench) |
+| XCM1, XCM2 | 2 x 12.95 um x 12.95 um | the fixed share at 55 % or more at fast with the extracted bank (12.56 um read 54.95 %) |
 | bank cmim | 5.24, 7.33, 10.31, 14.57 um square | LSB ~1.0 % at mid-band; sides ~1.40-1.41x a bit: the bits weigh 1.97, 3.90 and 7.53 LSB (tb_vco_bank, tt), bit 3 light, which makes the 7-8 step the smallest |
 | bank switches | 6.5, 13, 26, 86 um / 0.13 um | bits 0-2 (off at code 8, where their off-state capacitance counts against the MIM's share) at on-state Q ~15; bit 3, on in bands 8-15, at Q ~27, since its loss weighs on band 15 at slow |
 | bank bias rppd | ~2.8, 1.4, 0.72, 0.42 kOhm | scaled 1/2^k: the tank's loss (and swing) about the same in every band |
@@ -293,8 +293,39 @@ so its range is 7 % smaller. Most of it is the off-state of the MSB: the 9.55 fF
 x3 and y3 and the bottom plates' capacitance to the substrate sit in series with bit 3's
 cmim when its switch is off, which takes that much from bit 3's weight and shrinks the
 step from code 7 to 8 to about half of the mean. The row holds, since it bounds only the
-largest step. The VCO and loop benches still simulate the schematic bank, so the tuning
-figures above do not include this.
+largest step.
+
+### The extracted bank in the oscillator's benches
+
+Every bench of the main configuration (vco, vco_start, vco_drift, model, loop) and every
+design run through `coquel/spice.py` simulates the extracted bank. `make extracted` runs
+`signoff extract` on the bank's configuration and merges each switch's fingers, which
+Magic writes as separate devices (59 in place of 4), into one device with ng fingers,
+keeping each net's diffusion and every parasitic capacitor (`scripts/merge_fingers.py`).
+Simulated finger by finger, the VCO bench took 28-30 s a band against 21 s, and the merged
+netlist brings it back to 20.7 s; signoff matches the merged netlist to the schematic in
+every run.
+
+With the extracted bank the fixed MIM's share at fast fell to 54.95 % against the 55 %
+row, so the fixed MIM pair went from 12.56 um to 12.95 um a side. On the extracted bank
+with that MIM (`signoff sim signoff/coquel.toml vco --corner CORNER`):
+
+| Figure | slow | fast | ff_hot (design run) |
+|---|---|---|---|
+| f_low, f_high (GHz) | 6.782, 8.154 | 7.310, 8.678 | 7.340, 8.667 |
+| overlap_min_pct | 126.1 | 184.4 | |
+| mim_fraction_pct | 62.09 | 56.69 | 57.50 |
+| swing_min_v | 0.490 | 1.200 | 1.045 |
+| reach_min_steps | 1.089 | 1.412 | |
+| kvco_spread_max_pct | 26.8 | 11.2 | |
+| largest \|Vds\| of any device (V) | 1.287 (pair) | 1.464 (pair) | 1.398 (pair) |
+| bank switch \|Vgs\|, \|Vgd\| (V) | 1.556, 1.550 | 1.850, 1.842 | 1.661, 1.654 |
+
+The range at slow now reaches 8.154 GHz, 154 MHz above the row. The drift run at fast
+(`signoff sim signoff/coquel.toml vco_drift --corner fast`) keeps a 0.303 step margin,
+and the start-up bench reads 0.929 at slow and 1.611 at fast (`benches/vco_start.py
+--local CORNER`). The figures of every corner from the clean-clone CI run are in the
+datasheet.
 
 ## The fixed MIM's share of the tank
 
@@ -408,8 +439,7 @@ Not run: the vco bench under signoff itself; the vco bench at the crossings;
 tb_vco_core at the two R/C-only crossings (tt with R/C wcs, tt with R/C bcs) that the
 first design also ran;
 phase noise (no periodic noise analysis; the model bench estimates it from .noise and ISF
-runs); the oscillator with the extracted bank (the drawn bank is checked in its own
-configuration only); mismatch; the oscillator on the
+runs); the crossings other than ff_hot with the extracted bank; mismatch; the oscillator on the
 kit's RF model beyond the start-up design runs above.
 
 Changes that other blocks and documents see: the tail current is now 7.9-10.4 mA (9.1 mA

@@ -18,3 +18,10 @@ fingers, keeping each net's diffusion area and perimeter and every parasitic cap
 The main configuration names that file as the bank's `extracted` netlist, and signoff
 checks that it matches the schematic. A band takes 20.7 s again at fast. The bank
 configuration keeps Magic's own netlist for its bank row.
+
+**A second failure.** The first clean-clone CI run with the merged netlist stopped the
+model bench at fast: the bias-settling deck ended with "timestep too small" at 74 ns.
+Magic ties each floating island (the rppd bodies' wells) to ground through 1e15 Ohm, and
+with those ties the deck failed at fast while the schematic bank passed. The merge now
+writes the ties at 1 GOhm (with the islands' fF, a time constant far beyond any run), and
+the deck settles at tt, slow and fast (`fit.bias_settle` design runs, 84, 99 and 71 ns).
