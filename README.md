@@ -34,43 +34,44 @@ is the analog top that the decks include.
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-22 (`.ci/run`, signoff on `signoff/coquel.toml`).
-The source is the schematic (S) or the model fitted to it at the same corner (M); rows marked
-(project) are the project's own rows, the others the specification's locked limits. Rows in
-bold are not met and stand in `signoff/pending`.
+Figures of the clean-clone CI run of 2026-12-22 on commit 09e544b (`.ci/run`, signoff on `signoff/coquel.toml` and `signoff/bank.toml`). The source is the transistor netlists with the drawn bank extracted (X), the
+extracted bank alone (E) or the model fitted to X at the same corner (M); rows marked
+(project) are the project's own rows, the others the specification's locked limits. Rows
+in bold are not met and stand in `signoff/pending`.
 
 | row: figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| range_low: f_low_ghz | at most 7.68 | 7.168 | 6.900 | 7.431 | S, vco bench |
-| range_high: f_high_ghz | at least 8.0 | 8.699 | 8.430 | 8.962 | S, vco bench |
-| band_overlap: overlap_min_pct | at least 30 | 137.5 | 114.4 | 169.3 | S, vco bench |
-| mim_share: mim_fraction_pct (project) | at least 55 | 58.59 | 61.14 | 55.77 | S, vco bench |
-| swing: swing_min_v, differential peak (project) | at least 0.4 | 0.985 | 0.533 | 1.212 | S, vco bench |
-| **loop_gain: loop_gain_min, RF model (project)** | at least 1.5 | 1.346 | 0.942 | 1.589 | S, vco_start bench |
-| drift_reach: margin_min_steps (project) | at least 0 | 0.396 | 0.378 | 0.257 | S, vco_drift bench |
-| bw_low: bw_min_mhz | at least 6 | 12.71 | 13.22 | 13.47 | M, model bench |
-| **bw_high: bw_max_mhz** | at most 14 | 14.54 | 17.97 | 15.40 | M, model bench |
-| **peaking: peaking_max_db** | at most 1.5 | 0.76 | 1.63 | 0.85 | M, model bench |
-| jitter: jitter_ps, 10 kHz-100 MHz (estimate) | at most 1.5 | 0.183 | 0.386 | 0.150 | M, model bench |
-| vco_phase_noise: at 1 MHz, dBc/Hz (estimate, stretch) | at most -104 | -116.1 | -111.9 | -109.2 | M, model bench |
-| lock_time: lock_us | at most 35 | 28.06 | 28.06 | 28.06 | M, RTL on the model |
-| relock: relock_us | at most 1.5 | 0.853 | 0.838 | 0.750 | M, model bench |
+| range_low: f_low_ghz | at most 7.68 | 7.047 | 6.782 | 7.310 | X, vco bench |
+| range_high: f_high_ghz | at least 8.0 | 8.418 | 8.154 | 8.678 | X, vco bench |
+| band_overlap: overlap_min_pct | at least 30 | 149.4 | 126.1 | 184.4 | X, vco bench |
+| mim_share: mim_fraction_pct (project) | at least 55 | 59.62 | 62.09 | 56.69 | X, vco bench |
+| swing: swing_min_v, differential peak (project) | at least 0.4 | 0.957 | 0.490 | 1.200 | X, vco bench |
+| device_vds: vds_max_v (project) | at most 1.5 | 1.370 | 1.287 | 1.464 | X, vco bench |
+| **loop_gain: loop_gain_min, RF model (project)** | at least 1.5 | 1.341 | 0.929 | 1.611 | X, vco_start bench |
+| drift_reach: margin_min_steps (project) | at least 0 | 0.418 | 0.327 | 0.303 | X, vco_drift bench |
+| bank_steps: step_ratio_max | at most 1.5 | 1.063 | 1.054 | 1.066 | E, bank bench (bank.toml) |
+| bw_low: bw_min_mhz | at least 6 | 11.76 | 11.48 | 12.73 | M, model bench |
+| **bw_high: bw_max_mhz** | at most 14 | 13.86 | 18.24 | 14.43 | M, model bench |
+| **peaking: peaking_max_db** | at most 1.5 | 0.79 | 1.71 | 0.87 | M, model bench |
+| jitter: jitter_ps, 10 kHz-100 MHz (estimate) | at most 1.5 | 0.182 | 0.383 | 0.149 | M, model bench |
+| vco_phase_noise: at 1 MHz, dBc/Hz (estimate, stretch) | at most -104 | -115.5 | -112.3 | -109.3 | M, model bench |
+| lock_time: lock_us | at most 35 | 28.06 | 31.41 | 28.06 | M, RTL on the model |
+| relock: relock_us | at most 1.5 | 0.853 | 0.851 | 0.747 | M, model bench |
 | monitor_detect: monitor_detect_us | at most 10 | 7.23 | 7.23 | 7.23 | M, RTL on the model |
 | monitor_quiet: monitor_false_flags | at most 0 | 0 | 0 | 0 | M, RTL on the model |
-| lock_typical, lock_corners: settle_cycles | at most 40 | 9 | 17 | 9 | S, loop bench |
-| model_agreement: model_error_pct | at most 20 | 12.8 | 15.6 | 17.7 | S and M, loop bench |
-| power: power_mw | at most 40 at tt | 27.94 | 21.84 | 34.95 | S, loop bench |
-| logic_bench: failures; logic_reset: reset_unknowns | 0; 0 | 0; 0 | | | RTL, logic bench |
+| lock_typical, lock_corners: settle_cycles | at most 40 | 9 | 17 | 9 | X, loop bench |
+| model_agreement: model_error_pct | at most 20 | 13.5 | 13.4 | 17.6 | X and M, loop bench |
+| power: power_mw | at most 40 at tt | 27.91 | 21.87 | 34.90 | X, loop bench |
 
-The reference spur and the logic's OpenROAD flow are not built. The loop bench starts from
-a 100 ps late feedback edge; one design run with the opposite step at tt (`benches/model.py
---loop --local tt --late=-100e-12 --cycles 60`, schematic) settled in 9 cycles with the model
-within 17.9 %.
+The reference spur (at most -42 dBc) reads -69.3 / -71.6 / -77.6 dBc at tt / slow / fast
+and -67.9 and -65.9 dBc on two fixed-seed mismatch samples at tt in design runs of the
+spur bench (X); the bench is not yet part of CI. The logic's OpenROAD flow is not built.
+The datasheet gives each row before and after the bank was drawn.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 *The closed loop on transistors at tt after a 100 ps phase step, with the model on the
-loop's own fit (`make loop`, schematic).*
+loop's own fit (`make loop`, schematic bank, before the bank was drawn).*
 
 Block figures, each with its deck and corner, are in the design pages under `doc/`
 (`vco.md`, `pump.md`, `dividers.md`, `bias.md`, `logic.md`, `model.md`, `model_fit.md`),

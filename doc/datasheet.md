@@ -11,45 +11,71 @@ flags lock and watches it while it runs.
 
 ## Performance
 
-Figures are from the schematic (transistors with junction areas and estimated wire
-loads, no layout extracted) or from the phase-domain model fitted to it at the same
-corner, as the source column says. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
-125 C, R and C worst), fast (ff, 1.26 V, -40 C, R and C best). The run is named below the
-table. Jitter and phase noise are estimates from simulated sensitivities and device
+Figures are from the transistor netlists with the band bank extracted from its layout
+(X: every block's subcircuit with junction areas and estimated wire loads, and the drawn
+bank's extracted netlist), from the extracted bank alone (E), or from the phase-domain
+model fitted to X at the same corner (M), as the source column says. Corners: tt (tt,
+1.2 V, 27 C), slow (ss, 1.14 V, 125 C, R and C worst), fast (ff, 1.26 V, -40 C, R and C
+best). Jitter and phase noise are estimates from simulated sensitivities and device
 noise, never from a noiseless transient.
 
-Figures of the clean-clone CI run of 2026-12-22 (`.ci/run`, signoff on `signoff/coquel.toml`).
-The source is the schematic (S) or the model fitted to it at the same corner (M); rows marked
-(project) are the project's own rows, the others the specification's locked limits. Rows in
-bold are not met and stand in `signoff/pending`.
+Figures of the clean-clone CI run of 2026-12-22 on commit 09e544b (`.ci/run`, signoff on `signoff/coquel.toml` and `signoff/bank.toml`). Rows marked (project) are the project's own rows, the others the specification's
+locked limits. Rows in bold are not met and stand in `signoff/pending`.
 
 | row: figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| range_low: f_low_ghz | at most 7.68 | 7.168 | 6.900 | 7.431 | S, vco bench |
-| range_high: f_high_ghz | at least 8.0 | 8.699 | 8.430 | 8.962 | S, vco bench |
-| band_overlap: overlap_min_pct | at least 30 | 137.5 | 114.4 | 169.3 | S, vco bench |
-| mim_share: mim_fraction_pct (project) | at least 55 | 58.59 | 61.14 | 55.77 | S, vco bench |
-| swing: swing_min_v, differential peak (project) | at least 0.4 | 0.985 | 0.533 | 1.212 | S, vco bench |
-| **loop_gain: loop_gain_min, RF model (project)** | at least 1.5 | 1.346 | 0.942 | 1.589 | S, vco_start bench |
-| drift_reach: margin_min_steps (project) | at least 0 | 0.396 | 0.378 | 0.257 | S, vco_drift bench |
-| bw_low: bw_min_mhz | at least 6 | 12.71 | 13.22 | 13.47 | M, model bench |
-| **bw_high: bw_max_mhz** | at most 14 | 14.54 | 17.97 | 15.40 | M, model bench |
-| **peaking: peaking_max_db** | at most 1.5 | 0.76 | 1.63 | 0.85 | M, model bench |
-| jitter: jitter_ps, 10 kHz-100 MHz (estimate) | at most 1.5 | 0.183 | 0.386 | 0.150 | M, model bench |
-| vco_phase_noise: at 1 MHz, dBc/Hz (estimate, stretch) | at most -104 | -116.1 | -111.9 | -109.2 | M, model bench |
-| lock_time: lock_us | at most 35 | 28.06 | 28.06 | 28.06 | M, RTL on the model |
-| relock: relock_us | at most 1.5 | 0.853 | 0.838 | 0.750 | M, model bench |
+| range_low: f_low_ghz | at most 7.68 | 7.047 | 6.782 | 7.310 | X, vco bench |
+| range_high: f_high_ghz | at least 8.0 | 8.418 | 8.154 | 8.678 | X, vco bench |
+| band_overlap: overlap_min_pct | at least 30 | 149.4 | 126.1 | 184.4 | X, vco bench |
+| mim_share: mim_fraction_pct (project) | at least 55 | 59.62 | 62.09 | 56.69 | X, vco bench |
+| swing: swing_min_v, differential peak (project) | at least 0.4 | 0.957 | 0.490 | 1.200 | X, vco bench |
+| device_vds: vds_max_v (project) | at most 1.5 | 1.370 | 1.287 | 1.464 | X, vco bench |
+| **loop_gain: loop_gain_min, RF model (project)** | at least 1.5 | 1.341 | 0.929 | 1.611 | X, vco_start bench |
+| drift_reach: margin_min_steps (project) | at least 0 | 0.418 | 0.327 | 0.303 | X, vco_drift bench |
+| bank_steps: step_ratio_max | at most 1.5 | 1.063 | 1.054 | 1.066 | E, bank bench (bank.toml) |
+| bw_low: bw_min_mhz | at least 6 | 11.76 | 11.48 | 12.73 | M, model bench |
+| **bw_high: bw_max_mhz** | at most 14 | 13.86 | 18.24 | 14.43 | M, model bench |
+| **peaking: peaking_max_db** | at most 1.5 | 0.79 | 1.71 | 0.87 | M, model bench |
+| jitter: jitter_ps, 10 kHz-100 MHz (estimate) | at most 1.5 | 0.182 | 0.383 | 0.149 | M, model bench |
+| vco_phase_noise: at 1 MHz, dBc/Hz (estimate, stretch) | at most -104 | -115.5 | -112.3 | -109.3 | M, model bench |
+| lock_time: lock_us | at most 35 | 28.06 | 31.41 | 28.06 | M, RTL on the model |
+| relock: relock_us | at most 1.5 | 0.853 | 0.851 | 0.747 | M, model bench |
 | monitor_detect: monitor_detect_us | at most 10 | 7.23 | 7.23 | 7.23 | M, RTL on the model |
 | monitor_quiet: monitor_false_flags | at most 0 | 0 | 0 | 0 | M, RTL on the model |
-| lock_typical, lock_corners: settle_cycles | at most 40 | 9 | 17 | 9 | S, loop bench |
-| model_agreement: model_error_pct | at most 20 | 12.8 | 15.6 | 17.7 | S and M, loop bench |
-| power: power_mw | at most 40 at tt | 27.94 | 21.84 | 34.95 | S, loop bench |
-| logic_bench: failures; logic_reset: reset_unknowns | 0; 0 | 0; 0 | | | RTL, logic bench |
+| lock_typical, lock_corners: settle_cycles | at most 40 | 9 | 17 | 9 | X, loop bench |
+| model_agreement: model_error_pct | at most 20 | 13.5 | 13.4 | 17.6 | X and M, loop bench |
+| power: power_mw | at most 40 at tt | 27.91 | 21.87 | 34.90 | X, loop bench |
 
-The reference spur and the logic's OpenROAD flow are not built. The loop bench starts from
-a 100 ps late feedback edge; one design run with the opposite step at tt (`benches/model.py
---loop --local tt --late=-100e-12 --cycles 60`, schematic) settled in 9 cycles with the model
-within 17.9 %.
+The reference spur is measured by the spur bench (`benches/spur.py`, pump page), which is
+not yet part of CI: -69.3 / -71.6 / -77.6 dBc at tt / slow / fast against at most -42 dBc,
+and -67.9 and -65.9 dBc on the first two of the ten fixed-seed mismatch samples at tt
+(design runs, X). The loop bench starts from a 100 ps late feedback edge; one design run
+with the opposite step at tt (schematic bank, before the bank was drawn) settled in 9
+cycles with the model within 17.9 %.
+
+The table below gives each row before the bank was drawn (clean-clone CI run of the
+earlier design, schematic bank with 4 fF wire estimates a side) and now. The fixed MIM
+grew from 12.56 to 12.95 um a side with the extracted bank, because the extracted bank
+alone read a fixed share of 54.95 % at fast.
+
+| row | tt before, now | slow before, now | fast before, now |
+|---|---|---|---|
+| range_low | 7.168, 7.047 | 6.900, 6.782 | 7.431, 7.310 |
+| range_high | 8.699, 8.418 | 8.430, 8.154 | 8.962, 8.678 |
+| band_overlap | 137.5, 149.4 | 114.4, 126.1 | 169.3, 184.4 |
+| mim_share | 58.59, 59.62 | 61.14, 62.09 | 55.77, 56.69 |
+| swing | 0.985, 0.957 | 0.533, 0.490 | 1.212, 1.200 |
+| loop_gain | 1.346, 1.341 | 0.942, 0.929 | 1.589, 1.611 |
+| drift_reach | 0.396, 0.418 | 0.378, 0.327 | 0.257, 0.303 |
+| bw_low | 12.71, 11.76 | 13.22, 11.48 | 13.47, 12.73 |
+| bw_high | 14.54, 13.86 | 17.97, 18.24 | 15.40, 14.43 |
+| peaking | 0.76, 0.79 | 1.63, 1.71 | 0.85, 0.87 |
+| jitter | 0.183, 0.182 | 0.386, 0.383 | 0.150, 0.149 |
+| vco_phase_noise | -116.1, -115.5 | -111.9, -112.3 | -109.2, -109.3 |
+| relock | 0.853, 0.853 | 0.838, 0.851 | 0.750, 0.747 |
+| model_agreement | 12.8, 13.5 | 15.6, 13.4 | 17.7, 17.6 |
+| settle_cycles | 9, 9 | 17, 17 | 9, 9 |
+| power (mW) | 27.94, 27.91 | 21.84, 21.87 | 34.95, 34.90 |
 
 ## Pins
 
@@ -99,30 +125,34 @@ logic's design page (`doc/logic.md`).
 
 ![Tuning curves at tt](img/vco_tuning_tt.png)
 
-*The 16 bands' tuning curves at tt (VCO bench, schematic).*
+*The 16 bands' tuning curves at tt (VCO bench, schematic bank, before the bank was drawn).*
 
 ![Lock transient at tt](img/lock_tt.png)
 
 *The closed loop on transistors at tt after a 100 ps phase step, with the model on the
-loop's own fit (loop bench, schematic).*
+loop's own fit (loop bench, schematic bank, before the bank was drawn).*
 
 ![Phase noise by source at tt](img/pn_by_source_tt.png)
 
 *Output phase noise by source in the worst band at tt (model bench; an estimate from device
 noise).*
 
+![Layout of the band bank](img/vco_bank_layout.png)
+
+*The drawn band bank, 40.4 um x 62.1 um, p on the left (`layout/plot_vco_bank.py` from
+the layout that `make gds` writes).*
+
 ## Limits of this data
 
-- Only the band bank is drawn and extracted, and only the bank bench runs on its extracted
-  netlist (largest step 1.054-1.066 of the mean at tt, slow and fast, against at most 1.5;
-  `signoff run signoff/bank.toml`). Every other figure here is from the schematic, whose
-  bank holds ~24 fF less at code 0 than the extracted one (the VCO page's section on the
-  drawn bank).
-- Mismatch was not simulated, so the reference spur is not given.
-- The oscillator's start-up on the kit's RF MOS model is short of its 1.5 target at slow
-  (0.95 in band 15, start-up bench). The transient benches use the standard model, on which
-  it starts.
-- The off bank switches see up to 1.9 V gate to drain at fast, over the kit's 1.5 V
-  rating.
+- Only the band bank is drawn. Every other block is its subcircuit with estimated wire
+  loads.
+- The reference spur comes from design runs, not from CI, and only two of its ten
+  mismatch samples were run on the extracted bank.
+- The oscillator's start-up on the kit's RF MOS model is short of its 1.5 target at tt
+  and slow (start-up bench). The transient benches use the standard model, on which it
+  starts.
+- The off bank switches see up to 1.85 V from gate to source or drain at fast, over the
+  1.5 V that the kit's lv MOS model header states; every device's drain-source voltage
+  stays within it (project row device_vds).
 - Supply pushing was not measured on this oscillator; an estimate from its varactor bias,
   which follows vdd, is ~250 MHz/V. The loop removes it within its bandwidth.

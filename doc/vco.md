@@ -44,8 +44,8 @@ the curve through them, drawn by `scripts/plot_vco.py` from the bench's vco_curv
   needs none of its extra swing). en low: XMOFF grounds the tail gate, the tank sits at
   vdd through the coil and no current flows in the core.
 - **Fixed resonator.** XCM1 and XCM2, two 12.95 um x 12.95 um cmim in anti-parallel
-  across the tank (477 fF at tt), set the band centre with the coil and hold 58.6 % of
-  the tank at code 8 (tt).
+  across the tank (507 fF at tt), set the band centre with the coil and hold 59.6 % of
+  the tank at code 8 (tt; clean-clone CI run, extracted bank).
 - **Band bank (vco_bank).** Bit k is cmim - nMOS switch - cmim from p to n. The switch
   nodes are biased through rppd from the bit's inverse: at vss when on (full Vgs), at vdd
   when off (junctions reverse-biased, least off-state capacitance). The bias rppd scale
