@@ -182,41 +182,9 @@ def worst_gain(ctx, net):
 def ripple_deck(net, vdd, code, vlock, fref, fb_delay, t0, tstop):
     per = 1 / fref
     pw = per / 2 - 30e-12
-    return f"""
-vsup vdd 0 {vdd}
-ven ens 0 {vdd}
-ren ens en 1k
-{instance(net, "bias", "xbias", dict(vdd="vdd", vss="0", en="en", iref="iref", ib_vco="ib_vco", ib_div1="ib_div1",
-                                      ib_div2="ib_div2", ib_c2c="ib_c2c", ib_buf="ib_buf", vmid="vmid"))}
-vr sr 0 PULSE(0 {vdd} {t0:.6g} 30p 30p {pw:.6g} {per:.6g})
-rr sr rin 50
-vf sf 0 PULSE(0 {vdd} {t0 + fb_delay:.6g} 30p 30p {pw:.6g} {per:.6g})
-rf sf fin 50
-{instance(net, "ref_buf", "xbr", dict(vdd="vdd", vss="0", **{"in": "rin"}, out="ref"))}
-{instance(net, "ref_buf", "xbf", dict(vdd="vdd", vss="0", **{"in": "fin"}, out="fb"))}
-Cw_ref ref 0 8f               $ wire estimate: ref_buf to the pfd, ~60 um
-Cw_fb fb 0 8f                 $ wire estimate: divider to the pfd, ~60 um
-rrs vdd rstb 1k
-{instance(net, "pfd", "xpfd", dict(vdd="vdd", vss="0", ref="ref", fb="fb", rstb="rstb", up="up", upb="upb", dn="dn",
-                                    dnb="dnb"))}
-Cw_up up 0 5f                 $ wire estimate: pfd to pump, ~40 um
-Cw_upb upb 0 5f               $ wire estimate
-Cw_dn dn 0 5f                 $ wire estimate
-Cw_dnb dnb 0 5f               $ wire estimate
-rh 0 hold 1k
-{chr(10).join(f"vb{k} b{k}s 0 {b * vdd}{chr(10)}rb{k} b{k}s b{k} 1k" for k, b in enumerate(fit.bits(code)) if k)}
-{instance(net, "cp", "xcp", dict(vdd="vdd", vss="0", up="up", upb="upb", dn="dn", dnb="dnb", out="out", iref="iref",
-                                  b1="b1", b2="b2", b3="b3", hold="hold", vmid="vmid"))}
-vmeas out vc 0
-Fq 0 qi vmeas 1
-Cq qi 0 1p
-Rq qi 0 1T
-{instance(net, "lpf", "xlpf", dict(vctrl="vc", vss="0"))}
-{instance(net, "vwin", "xwin", dict(vdd="vdd", vss="0", vctrl="vc", vlo="vlo", vhi="vhi"))}
-XRG vc gc 0 rppd w=0.5u l=3.8u           $ the oscillator's control input: ~2 kOhm to the varactors' gates
-XCG gc 0 cap_cmim w=18.3u l=18.3u        $ ~0.5 pF: the varactors' gates
-Cw_vc vc 0 20f                $ wire estimate: top-level vctrl route
-.ic v(vc)={vlock:.6f} v(xlpf.z)={vlock:.6f} v(gc)={vlock:.6f}
+    fb_source = f"""vf sf 0 PULSE(0 {vdd} {t0 + fb_delay:.6g} 30p 30p {pw:.6g} {per:.6g})
+rf sf fin 50"""
+    return fit.pump_in_lock(net, vdd, code, per, t0, fb_source) + f""".ic v(vc)={vlock:.6f} v(xlpf.z)={vlock:.6f} v(gc)={vlock:.6f}
 .options method=trap gminsteps=0 noopiter
 .control
 set num_threads=1

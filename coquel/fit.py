@@ -692,24 +692,14 @@ def zero_crossing(x, y):
     return x0 - y0 * (x1 - x0) / (y1 - y0)
 
 
-def pfd_lock(ctx, code, vctrl, fref=F_REF, center=0.0, cycles=(PFD_FIRST, PFD_SECOND, PFD_READ)):
-    """The pfd and pump at one code and control voltage with fb a few ps either side of
-    ref (or of `center` after it): the static offset (t(fb) - t(ref) where the pump's net
-    charge a cycle is zero) and the time both outputs are on at zero phase error. ref
-    and fb each come from a 50 Ohm source with 30 ps edges through a ref_buf. cycles are
-    the reference cycles of each part and those read at its end. Returns a dict."""
-    first, second, read = cycles
-    if not (isinstance(read, int) and read >= 2 and first >= read + 1 and second >= read + 1):
-        raise MeasureError(f"pfd_lock needs parts longer than the {read!r} cycles read, not {cycles!r}")
-    with open(ctx.netlist) as f:
-        net = f.read()
-    vdd = ctx.vdd
-    per = 1 / fref
-    t0 = 1e-9
+def pump_in_lock(net, vdd, code, per, t0, fb_source):
+    """The bias, ref_buf, pfd, cp, lpf and vwin cells at one code, with the oscillator's
+    control input as its load: ref from a 50 Ohm source with 30 ps edges from t0 through a
+    ref_buf, fb from the lines fb_source (which must drive node fin) through another. The
+    pump's output reaches the control node vc through vmeas, whose current Fq integrates
+    on qi (1 V per pC). Returns the deck's lines."""
     pw = per / 2 - 30e-12
-    tb = t0 + first * per
-    tstop = tb + second * per + 0.5e-9
-    body = f"""
+    return f"""
 vsup vdd 0 {vdd}
 ven ens 0 {vdd}
 ren ens en 1k
@@ -717,9 +707,7 @@ ren ens en 1k
                                       ib_div2="ib_div2", ib_c2c="ib_c2c", ib_buf="ib_buf", vmid="vmid"))}
 vr sr 0 PULSE(0 {vdd} {t0:.6g} 30p 30p {pw:.6g} {per:.6g})
 rr sr rin 50
-vf sf 0 PULSE(0 {vdd} {t0 + center - PFD_STEP:.6g} 30p 30p {pw:.6g} {per:.6g} {first})
-vf2 sf2 sf PULSE(0 {vdd} {tb + center + PFD_STEP:.6g} 30p 30p {pw:.6g} {per:.6g})
-rf sf2 fin 50
+{fb_source}
 {instance(net, "ref_buf", "xbr", dict(vdd="vdd", vss="0", **{"in": "rin"}, out="ref"))}
 {instance(net, "ref_buf", "xbf", dict(vdd="vdd", vss="0", **{"in": "fin"}, out="fb"))}
 Cw_ref ref 0 8f               $ wire estimate: ref_buf to the pfd, ~60 um
@@ -744,7 +732,30 @@ Rq qi 0 1T
 XRG vc gc 0 rppd w=0.5u l=3.8u           $ the oscillator's control input: ~2 kOhm to the varactors' gates
 XCG gc 0 cap_cmim w=18.3u l=18.3u        $ ~0.5 pF: the varactors' gates
 Cw_vc vc 0 20f                $ wire estimate: top-level vctrl route
-vctl vs 0 {vctrl:.6f}
+"""
+
+
+def pfd_lock(ctx, code, vctrl, fref=F_REF, center=0.0, cycles=(PFD_FIRST, PFD_SECOND, PFD_READ)):
+    """The pfd and pump at one code and control voltage with fb a few ps either side of
+    ref (or of `center` after it): the static offset (t(fb) - t(ref) where the pump's net
+    charge a cycle is zero) and the time both outputs are on at zero phase error. ref
+    and fb each come from a 50 Ohm source with 30 ps edges through a ref_buf. cycles are
+    the reference cycles of each part and those read at its end. Returns a dict."""
+    first, second, read = cycles
+    if not (isinstance(read, int) and read >= 2 and first >= read + 1 and second >= read + 1):
+        raise MeasureError(f"pfd_lock needs parts longer than the {read!r} cycles read, not {cycles!r}")
+    with open(ctx.netlist) as f:
+        net = f.read()
+    vdd = ctx.vdd
+    per = 1 / fref
+    t0 = 1e-9
+    pw = per / 2 - 30e-12
+    tb = t0 + first * per
+    tstop = tb + second * per + 0.5e-9
+    fb_source = f"""vf sf 0 PULSE(0 {vdd} {t0 + center - PFD_STEP:.6g} 30p 30p {pw:.6g} {per:.6g} {first})
+vf2 sf2 sf PULSE(0 {vdd} {tb + center + PFD_STEP:.6g} 30p 30p {pw:.6g} {per:.6g})
+rf sf2 fin 50"""
+    body = pump_in_lock(net, vdd, code, per, t0, fb_source) + f"""vctl vs 0 {vctrl:.6f}
 rhold vs vc 10k
 .options method=trap gminsteps=0 noopiter
 .control
