@@ -19,6 +19,6 @@ bench's deck with sense sources, design run, extracted bank). The tail stays on 
 | fast | 1.898 (0) | 1.898 / 1.945 / 1.994 | 10.45 |
 
 **Why it was not kept.** Slow stays under 1.5. The smaller coil loses 15 % more, which
-takes back about a third of what the wider pair gives: the same pair in the 0.50 nH tank
+takes back about a quarter of what the wider pair gives: the same pair in the 0.50 nH tank
 reads 1.270 at slow, band 15. Fast, where the row already holds, gains most. The vco bench
 and the drift run were not run, since the row is not met.
