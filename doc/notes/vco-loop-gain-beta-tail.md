@@ -50,6 +50,6 @@ which the table above shows to be the best finger width on the RF model.
 **Why it was not kept.** Slow stays far under 1.5. In this bias block the multiplier's
 current moves little from fast to slow, and the undegenerated tail takes about the same
 current at every corner (10.8-11.0 mA): the slow corner gains 39 % of current, which its
-gm turns into 20 %. At fast that is 0.77 mA more than now, so the
+gm turns into 19 %. At fast that is 0.77 mA more than now, so the
 pair's 1.464 V of drain-source stress would rise. The vco bench and the drift run were not
 run, since the row is not met.
