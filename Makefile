@@ -4,6 +4,7 @@
 #   make test    the tests: measurement tests, then signoff on signoff/coquel.toml, whole
 #   make gds     the band bank's layout (build/gds/vco_bank.gds), drawn with the kit's KLayout PCells
 #   make extracted  the bank's extracted netlist with its fingers merged, for every bench
+#   make flow    the logic through the stock OpenROAD flow to a routed, filled layout (build/flow)
 # Both do all set-up on a fresh machine (apt packages, the Python venv).
 SHELL := /bin/bash
 PY := .venv/bin/python
@@ -14,7 +15,7 @@ SIGNOFF_JOBS ?= 4
 # a Python with the klayout module, for the layout scripts
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup loop test pytest signoff gds extracted spur vco vco-drift tb logic clean
+.PHONY: setup loop test pytest signoff gds extracted spur vco vco-drift tb logic flow clean
 
 setup: .venv/.done
 
@@ -59,6 +60,10 @@ test: pytest signoff
 # the logic bench: pll_ctrl closed around the plant in cocotb, and its Icarus reset test
 logic: setup extracted
 	$(PY) benches/logic.py --local
+
+# pll_ctrl from rtl/ to a routed, filled layout on the stock flow (two threads)
+flow:
+	flow/run.sh build/flow
 
 # one block deck at one corner while designing: make tb DECK=tb_cp CORNER=slow
 tb: setup
