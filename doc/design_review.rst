@@ -3,8 +3,8 @@ Design review
 
 Every finding on Coquel's design is in the table below: the findings of the plan's design
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
-the first landing (L-1 to L-12), and the findings made while the bank was drawn and the
-spur bench was built (B-1 to B-5). Each row gives the failing case, the fix, the test or run that holds it, and its
+the first landing (L-1 to L-12), the findings made while the bank was drawn and the
+spur bench was built (B-1 to B-5), and those of the logic's flow (F-1 to F-3). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -153,6 +153,21 @@ notes in ``doc/notes/``.
      - Not found yet; a leak at the pump's output through the hold gate to vmid would give this.
      - Spur bench at a lock point near each end of the control window (not written).
      - Open. The spur bench reads only the steepest band's lock point, where the margin is 27-36 dB.
+   * - F-1
+     - The logic's flow stopped at the power grid (PDN-0351): the TopMetal rings did not fit with a 10 um core margin.
+     - The platform's 17.5 um core margin.
+     - Flow bench (every run of ``flow/run.sh``).
+     - Met; see the note logic-flow-power-rings.
+   * - F-2
+     - After a settings change the flow's Makefile reused the old floorplan and repeated the old failure.
+     - ``flow/run.sh`` clears the flow's folders before every run, so every run starts from synthesis.
+     - Flow bench; ``make flow``.
+     - Met; see the note logic-flow-stale-results.
+   * - F-3
+     - The flow takes 486 s and the flow bench 542.5 s on this shared machine (load average 11-13 on 8 cores), over the 5 minutes aimed at; detailed routing alone takes 385 s for 1,316 cells.
+     - Tracks on the cells' grid and a 0.3 layer adjustment; utilisation 40 % and 55 % gave 426 s and 467 s for the whole flow.
+     - bench_wall_s of the flow bench in every CI run.
+     - Open: the bench adds ~9 bench-minutes to CI.
 
 Cases in detail
 ===============

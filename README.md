@@ -13,8 +13,9 @@ The design has the closed loop on transistors at every corner, the calibration l
 (pll_ctrl, SystemVerilog) with its cocotb testbench on a phase-domain model, and the model
 itself, fitted at each corner to block simulations made by the same command. The drawn
 bank passes DRC, LVS and its locked row in its own configuration. The reference spur bench
-is built and meets its row in design runs, but it is not yet part of CI, and the logic's
-OpenROAD flow is not built (see "What is open"). The datasheet is `doc/datasheet.md`.
+is built and meets its row in design runs, but it is not yet part of CI (see "What is
+open"). The logic goes through the kit's stock OpenROAD flow to a routed, filled layout with
+no route violation and positive slack at slow and fast. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -65,8 +66,10 @@ in bold are not met and stand in `signoff/pending`.
 
 The reference spur (at most -42 dBc) reads -69.3 / -71.6 / -77.6 dBc at tt / slow / fast
 and -67.9 and -65.9 dBc on two fixed-seed mismatch samples at tt in design runs of the
-spur bench (X); the bench is not yet part of CI. The logic's OpenROAD flow is not built.
-The datasheet gives each row before and after the bank was drawn.
+spur bench (X); the bench is not yet part of CI. The logic's routed layout (flow bench,
+`signoff sim signoff/coquel.toml flow`, commit ddaf4d5) has a worst setup slack of 7.45 ns
+(slow) and a worst hold slack of 0.128 ns (fast) with a 5 % derate, and no DRC or antenna
+violation; the logic page gives the rest. The datasheet gives each row before and after the bank was drawn.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
@@ -79,8 +82,8 @@ and every review finding with its test and status in `doc/design_review.rst`.
 
 ## Two commands
 
-On a fresh machine (Debian, with ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and
-`signoff` on the PATH), each of these does all its own set-up (Debian packages, a Python
+On a fresh machine (Debian, with ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, the stock
+OpenROAD flow under `$FLOW_HOME` and `signoff` on the PATH), each of these does all its own set-up (Debian packages, a Python
 venv from `requirements.txt`):
 
     make loop     # the main job: the closed loop on transistors at tt; prints settle_cycles,
@@ -91,6 +94,7 @@ venv from `requirements.txt`):
 `make loop CORNER=slow` runs another corner; `make vco CORNER=tt` the VCO bench alone;
 `make spur CORNER=tt` the reference-spur bench; `make logic` the logic's testbench and
 reset test; `make vco-drift` the held-code drift over tt, ss and ff;
+`make flow` the logic through the stock OpenROAD flow (build/flow);
 `make tb DECK=tb_cp CORNER=slow` one block deck; `benches/pfd_slide.py --corner slow` the
 phase detector's slide over more than a cycle of phase either way. `make gds` draws the
 bank (build/gds/vco_bank.gds) and `make extracted` extracts it
@@ -101,7 +105,7 @@ bank (build/gds/vco_bank.gds) and `make extracted` extracts it
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`).
 `make test` runs `signoff run` on every configuration in `signoff/`. `coquel.toml` runs the
 command benches (`vco`, `vco_start`, `vco_drift`, `model`, `loop` at tt, slow and fast;
-`logic` once) and the planted logic fault, and holds each figure to the specification's
+`logic` and `flow` once) and the planted logic fault, and holds each figure to the specification's
 locked limits (`signoff/coquel.limits.toml`, an unchanged copy) and to the project's own
 rows. Its bank is the extracted netlist that `make extracted` writes: signoff's own
 extraction of the layout with each switch's fingers merged into one device, which signoff
@@ -119,7 +123,7 @@ times over both configurations.
 oscillator's start-up on the kit's RF MOS model is short of its row at tt and slow; the
 loop's bandwidth and peaking at slow are over their rows; the reference spur meets its row
 in design runs (-69 to -78 dBc) but its thirteen runs do not fit CI's bench-minute budget
-yet; the logic's OpenROAD flow and the duty-cycle monitor are not built; the off bank
+yet; the duty-cycle monitor is not built; the off bank
 switches see more than 1.5 V from gate to drain at fast; and the static pfd and the pump's
 headroom fix wait for the loop to carry them.
 
@@ -130,11 +134,13 @@ headroom fix wait for the loop to carry them.
 | `circuits/` | one subcircuit a file; `pll_analog.sp` the analog top |
 | `layout/` | the bank's layout script and the script that draws its picture |
 | `rtl/` | the calibration logic pll_ctrl, one module a file |
+| `flow/` | the logic's settings, constraints and run script for the stock OpenROAD flow |
 | `coquel/` | the phase-domain model, its fit from block simulations, and the measurement code, with tests in `tests/` |
 | `benches/vco.py`, `benches/vco_start.py`, `benches/vco_drift.py` | the oscillator's command benches |
 | `benches/bank.py`, `benches/spur.py` | the bank bench (extracted bank) and the reference-spur bench |
 | `benches/model.py` | the model bench, and with `--loop` the closed loop on transistors (`benches/tb_loop.sp`) |
 | `benches/logic.py`, `benches/logic/` | the logic's cocotb testbench and its reset test |
+| `benches/flow.py`, `benches/flow_timing.tcl` | the flow bench: the stock flow afresh, then timing of the routed layout at slow, fast and typ |
 | `benches/tb_BLOCK.sp`, `benches/div_fmax.py`, `benches/pfd_slide.py` | block decks and sweeps at one corner (`scripts/tb.py` runs a deck) |
 | `benches/behav/` | behavioural loop decks, design aids only (never signed off) |
 | `signoff/` | the sign-off configurations, the locked limits and the open list |

@@ -169,18 +169,87 @@ loss of lock in the cycle of a clear wins, and the lol pin follows the status bi
 
 ## Clock domain crossings
 
-| from | to | signal | scheme | constraint for the flow |
+| from | to | signal | scheme | constraint in `flow/pll_ctrl.sdc` |
 |---|---|---|---|---|
-| tap | clk | gray[9:0] | Gray code from a register, two flops (`u_gray_sync`) | bit-to-bit skew below one tap period (~16 ns): set_max_delay -datapath_only |
-| vwin (analog) | clk | vlo | two flops (`u_vlo_sync`) | false path to the first flop |
-| vwin (analog) | clk | vhi | two flops (`u_vhi_sync`) | false path to the first flop |
-| rst_n | clk | reset | `reset_sync`, asynchronous assert | false path into the synchroniser's reset |
-| rst_n | tap | counter reset | asynchronous assert and release | false path: released while div_rstb holds tap low |
+| tap | clk | gray[9:0] | Gray code from a register, two flops (`u_gray_sync`) | `set_max_delay 8.0 -ignore_clock_latency -from [get_clocks tap]` to the D pins of `u_gray_sync`'s first flops, and `set_false_path -hold` on the same paths |
+| vwin (analog) | clk | vlo | two flops (`u_vlo_sync`) | `set_false_path -from [get_ports {vlo vhi}]` to the D pins of the first flops of `u_vlo_sync` and `u_vhi_sync` |
+| vwin (analog) | clk | vhi | two flops (`u_vhi_sync`) | as vlo |
+| rst_n | clk | reset | `reset_sync`, asynchronous assert | `set_false_path -from [get_ports rst_n]`: no recovery or removal check from the pin |
+| rst_n | tap | counter reset | asynchronous assert and release | the same false path: released while div_rstb holds tap low |
 
 There is no other crossing. The tap counter's reset is released while the tap divider is
 still held in reset, so its release never meets a tap edge. Only one Gray bit moves per
 tap edge, and tap edges are ~16 ns apart, so a sample is either the old count or the new
-one.
+one. The Gray paths are bounded at 8 ns, half a tap period at 8.0 GHz, with the clock
+latencies left out, which is OpenSTA's form of a datapath-only bound; any two bits
+therefore arrive less than one tap period apart. The synchronised reset (`rst_sync_n`)
+is an ordinary clk path, and its recovery and removal checks at every clk register are
+timed. The register port (addr, wdata, we) and standby are timed against clk with
+3.2 ns (20 % of the period) input and output budgets and 0 ns minimum delays. vlo, vhi
+and rst_n have no input delay, and the first flops of the comparators' synchronisers are
+the only unconstrained endpoints.
+
+## Physical implementation
+
+The logic goes through the stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`,
+platform ihp-sg13g2) from `rtl/` to a routed layout filled with filler cells. You run it
+with `make flow`, which calls `flow/run.sh`. The script clears the work folders and runs
+the flow's `finish` target on two threads, with the logs, results and reports under
+`build/flow` (or under the folder it is given). The design's settings are in
+`flow/config.mk` and its constraints in `flow/pll_ctrl.sdc`. The flow's own `make lvs`
+is not used.
+
+| setting | value | why |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | Yosys reads the SystemVerilog with its built-in read_slang, as the synthesis test does |
+| clocks | clk and tap, 16 ns each | clk_logic at 250 MHz / 4 and the tap at 8.0 GHz / 128, the fastest case of each |
+| CORNERS | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | with a single library the flow repairs only that corner's paths |
+| derate | late 1.05, early 0.95 (SDC) | 5 % on every cell and net, in the flow's repairs and in the bench's timing |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns | the flow stops repairing 100 ps short of the timing run on the final layout |
+| CORE_UTILIZATION, PLACE_DENSITY | 55 %, 0.70 | a 182 um core (61 % full after repair) that routes without overflow |
+| CORE_MARGIN | 17.5 um (platform) | the TopMetal power rings need it (note "logic flow: power rings") |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 applies to the clock tree too, at the leaves and at the root |
+| MAKE_TRACKS | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid (sites 0.48 um, rows 3.78 um) |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | global routing leaves a third of each layer to the detailed router |
+| FILL_CELLS | sg13g2_fill_1, _2, _4 and _8 | no decap cells: the flow fills after routing, and a decap cell's supply pins spread Metal1 over the cell, where fill cells hold only the rails |
+| NUM_CORES | 2 | the machine is shared |
+
+The command bench `flow` (`benches/flow.py`, in `signoff/coquel.toml`) runs the script
+afresh in its run folder. It then times `6_final.odb` in one openroad session for each
+corner, with that corner's Liberty from the flow, the committed SDC, the flow's extracted
+parasitics (`6_final.spef`, OpenRCX) and propagated clocks. It prints the worst setup and
+hold slack over slow and fast (recovery and removal included), route_violations (the
+detailed router's last DRC count, checked against its report, plus the nets that
+check_antennas finds on the final layout), the cells without fill, the core area, the
+power at typ and bench_wall_s. A flow step that fails, or a report that is missing or
+cannot be read, ends the bench with a non-zero exit.
+
+The figures below are from the routed, extracted layout, made by `signoff sim
+signoff/coquel.toml flow` on the design of commit ddaf4d5 (flow settings and SDC as
+committed).
+
+| figure | slow | fast | typ |
+|---|---|---|---|
+| worst setup slack (ns) | 7.4508 | 7.7767 | |
+| worst hold slack (ns) | 0.3713 | 0.1282 | |
+| detailed-route DRC violations | 0 | | |
+| antenna violations | 0 | | |
+| standard cells (without 1,614 fill cells) | 1,316 | | |
+| core area (um2) | 33,095 | | |
+| power (mW) | | | 1.379 |
+
+The worst setup path at both corners is the Gray crossing against its 8 ns bound
+(`u_tap_counter.count[9]` to `u_gray_sync.meta[9]`; synthesis merges the top Gray bit
+with the top count bit). The worst hold path is at fast, `u_seq.count_zero[8]` into
+itself. The power is OpenSTA's estimate at typ (1.2 V, 25 C) with both clocks at
+62.5 MHz and every input at an activity of 0.1 transitions per clock period, carried
+through the logic without vectors. The detailed router starts with 317 violations and
+clears them in four iterations.
+
+That run took 486 s for the flow (385 s of it in detailed routing) and 542.5 s for the
+whole bench, on this machine shared with other work (load average 11-13 on 8 cores). The
+bench's time-out is 30 minutes, for slower hosts. The flow itself, without sign-off, runs
+with `make flow`; its layout is `build/flow/results/ihp-sg13g2/pll_ctrl/base/6_final.gds`.
 
 ## Verification
 
@@ -189,6 +258,8 @@ one.
 | logic bench, closed-loop cases | cocotb on Icarus, the RTL closed around the plant model | `make logic` |
 | logic bench, reset test | Icarus, every output after reset with tap, vlo, vhi and wdata unknown | `make logic` |
 | synthesis | Yosys with read_slang, no latches, and a clean Icarus compile | `pytest tests/test_logic_synth.py` |
+| flow bench | the stock flow to a routed, filled layout; slack at slow and fast, route violations | `signoff sim signoff/coquel.toml flow` |
+| flow report reader | slack, violation, cell, area and power reading on written reports | `pytest tests/test_flow_report.py` |
 
 The command bench `logic` (`benches/logic.py`) prints failures (failed checks of the
 closed-loop cases), reset_unknowns (output bits unknown at any clk edge in the 5000 cycles
