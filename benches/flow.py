@@ -103,6 +103,12 @@ def main(argv=None):
         antenna = flow_report.antenna_violations(reports["slow"])
         print(f"flow: {drc} DRC and {antenna} antenna violations after detailed routing")
 
+        # check that the layout is filled and streamed out
+        if flow_report.fill_count(reports["typ"]) == 0:
+            raise FlowError("the final layout has no fill cells")
+        if not os.path.exists(os.path.join(results, "6_final.gds")):
+            raise FlowError("the flow wrote no 6_final.gds")
+
         cells = flow_report.cell_count(reports["typ"])
         area = flow_report.core_area_um2(reports["typ"])
         power = flow_report.power_mw(reports["typ"])

@@ -90,6 +90,14 @@ def cell_count(text):
     return int(cells)
 
 
+def fill_count(text):
+    """Fill cells, from 'cells std N fill M'."""
+    fill = _one(text, r"^cells std \S+ fill (NUMBER)\s*$", "fill count")
+    if fill < 0 or fill != int(fill):
+        raise FlowReportError(f"fill count {fill}")
+    return int(fill)
+
+
 def core_area_um2(text):
     area = _one(text, r"^core area um2 (NUMBER)\s*$", "core area")
     if area <= 0:

@@ -62,6 +62,7 @@ def test_clean_route_reads_zero():
 def test_cells_area_and_power_known_answers():
     text = case("timing_slow.rpt")
     assert fr.cell_count(text) == 1316
+    assert fr.fill_count(text) == 1614
     assert fr.core_area_um2(text) == pytest.approx(33094.7)
     assert fr.power_mw(text) == pytest.approx(1.095690, rel=1e-6)
 
@@ -103,6 +104,7 @@ def test_route_report_that_cannot_be_read_fails(name, report, log):
     (fr.antenna_violations, drop(case("timing_slow.rpt"), "[INFO ANT-0002]")),
     (fr.antenna_violations, swap(case("timing_slow.rpt"), "Found 0 net", "Found zero net")),
     (fr.cell_count, drop(case("timing_slow.rpt"), "cells std")),
+    (fr.fill_count, swap(case("timing_slow.rpt"), "fill 1614", "fill 16l4")),
     (fr.core_area_um2, swap(case("timing_slow.rpt"), "um2 33094.7", "um2 -33094.7")),
     (fr.power_mw, drop(case("timing_slow.rpt"), "Group ")),
     (fr.power_mw, drop(case("timing_slow.rpt"), "Total ")),
