@@ -164,7 +164,7 @@ notes in ``doc/notes/``.
      - Flow bench; ``make flow``.
      - Met; see the note logic-flow-stale-results.
    * - F-3
-     - The flow takes 486 s and the flow bench 542.5 s on this shared machine (load average 11-13 on 8 cores), over the 5 minutes aimed at; detailed routing alone takes 385 s for 1,316 cells.
+     - The flow takes 473-486 s and the flow bench 538-542.5 s on this shared machine (load average 10-13 on 8 cores), over the 5 minutes aimed at; detailed routing alone takes 347-385 s for 1,316 cells.
      - Tracks on the cells' grid and a 0.3 layer adjustment; utilisation 40 % and 55 % gave 426 s and 467 s for the whole flow.
      - bench_wall_s of the flow bench in every CI run.
      - Open: the bench adds ~9 bench-minutes to CI.

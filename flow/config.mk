@@ -34,5 +34,6 @@ export CTS_BUF_DISTANCE = 100
 # route
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells placed after routing short the routes over them, so fill only.
+# Fill without decap cells: the flow fills after routing, and a decap cell spreads its
+# supply pins in Metal1 over the whole cell.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

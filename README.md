@@ -67,7 +67,7 @@ in bold are not met and stand in `signoff/pending`.
 The reference spur (at most -42 dBc) reads -69.3 / -71.6 / -77.6 dBc at tt / slow / fast
 and -67.9 and -65.9 dBc on two fixed-seed mismatch samples at tt in design runs of the
 spur bench (X); the bench is not yet part of CI. The logic's routed layout (flow bench,
-`signoff sim signoff/coquel.toml flow`, commit ddaf4d5) has a worst setup slack of 7.45 ns
+`signoff sim signoff/coquel.toml flow`, commit b91d3d8) has a worst setup slack of 7.45 ns
 (slow) and a worst hold slack of 0.128 ns (fast) with a 5 % derate, and no DRC or antenna
 violation; the logic page gives the rest. The datasheet gives each row before and after the bank was drawn.
 

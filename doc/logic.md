@@ -205,12 +205,12 @@ is not used.
 | clocks | clk and tap, 16 ns each | clk_logic at 250 MHz / 4 and the tap at 8.0 GHz / 128, the fastest case of each |
 | CORNERS | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | with a single library the flow repairs only that corner's paths |
 | derate | late 1.05, early 0.95 (SDC) | 5 % on every cell and net, in the flow's repairs and in the bench's timing |
-| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns | the flow stops repairing 100 ps short of the timing run on the final layout |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns | the flow repairs to 100 ps of slack, which covers the difference between its own timing and that of the extracted final layout |
 | CORE_UTILIZATION, PLACE_DENSITY | 55 %, 0.70 | a 182 um core (61 % full after repair) that routes without overflow |
 | CORE_MARGIN | 17.5 um (platform) | the TopMetal power rings need it (note "logic flow: power rings") |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 applies to the clock tree too, at the leaves and at the root |
-| MAKE_TRACKS | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid (sites 0.48 um, rows 3.78 um) |
-| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | global routing leaves a third of each layer to the detailed router |
+| MAKE_TRACKS | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid (sites 0.48 um wide, rows 3.78 um or nine 0.42 um tracks high) |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | global routing fills at most 70 % of each layer's tracks, leaving room for the detailed router |
 | FILL_CELLS | sg13g2_fill_1, _2, _4 and _8 | no decap cells: the flow fills after routing, and a decap cell's supply pins spread Metal1 over the cell, where fill cells hold only the rails |
 | NUM_CORES | 2 | the machine is shared |
 
@@ -225,8 +225,8 @@ power at typ and bench_wall_s. A flow step that fails, or a report that is missi
 cannot be read, ends the bench with a non-zero exit.
 
 The figures below are from the routed, extracted layout, made by `signoff sim
-signoff/coquel.toml flow` on the design of commit ddaf4d5 (flow settings and SDC as
-committed).
+signoff/coquel.toml flow` on commit b91d3d8 (flow settings and SDC as committed). The
+first run of the same command, on commit ddaf4d5, printed the same figures.
 
 | figure | slow | fast | typ |
 |---|---|---|---|
@@ -246,8 +246,9 @@ itself. The power is OpenSTA's estimate at typ (1.2 V, 25 C) with both clocks at
 through the logic without vectors. The detailed router starts with 317 violations and
 clears them in four iterations.
 
-That run took 486 s for the flow (385 s of it in detailed routing) and 542.5 s for the
-whole bench, on this machine shared with other work (load average 11-13 on 8 cores). The
+That run took 473 s for the flow (347 s of it in detailed routing) and 538 s for the
+whole bench, on this machine shared with other work (load average 10-12 on 8 cores); the
+first took 486 s and 542.5 s. The
 bench's time-out is 30 minutes, for slower hosts. The flow itself, without sign-off, runs
 with `make flow`; its layout is `build/flow/results/ihp-sg13g2/pll_ctrl/base/6_final.gds`.
 
