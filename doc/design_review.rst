@@ -165,7 +165,7 @@ notes in ``doc/notes/``.
      - Met; see the note logic-flow-stale-results.
    * - F-3
      - The flow takes 473-486 s and the flow bench 538-542.5 s on this shared machine (load average 10-13 on 8 cores), over the 5 minutes aimed at; detailed routing alone takes 347-385 s for 1,316 cells.
-     - Tracks on the cells' grid and a 0.3 layer adjustment; utilisation 40 % and 55 % gave 426 s and 467 s for the whole flow.
+     - Tracks on the cells' grid and a 0.3 layer adjustment; utilisation 40 % and 55 % gave 426 s and 467 s for the whole flow. Detailed routing without via generation (-disable_via_gen) gave the same routes in 323 s, within the spread of the machine's load, so it is not used.
      - bench_wall_s of the flow bench in every CI run.
      - Open: the bench adds ~9 bench-minutes to CI.
 
