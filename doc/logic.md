@@ -246,6 +246,11 @@ itself. The power is OpenSTA's estimate at typ (1.2 V, 25 C) with both clocks at
 through the logic without vectors. The detailed router starts with 317 violations and
 clears them in four iterations.
 
+![pll_ctrl routed and filled](img/pll_ctrl_layout.png)
+
+*pll_ctrl after the stock flow: 218 um a side, TopMetal rings and stripes, routing on
+Metal2 to Metal5 (the flow's final picture of the run above, scaled down).*
+
 That run took 473 s for the flow (347 s of it in detailed routing) and 538 s for the
 whole bench, on this machine shared with other work (load average 10-12 on 8 cores); the
 first took 486 s and 542.5 s. The
