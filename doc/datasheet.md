@@ -53,6 +53,14 @@ and -67.9 and -65.9 dBc on the first two of the ten fixed-seed mismatch samples 
 with the opposite step at tt (schematic bank, before the bank was drawn) settled in 9
 cycles with the model within 17.9 %.
 
+The logic's rows come from its routed, filled layout on the stock OpenROAD flow, timed with
+the layout's extracted parasitics and a 5 % derate (flow bench, `signoff sim
+signoff/coquel.toml flow` on commit b91d3d8, not yet in a CI run). The worst setup slack
+is 7.4508 ns at slow and the worst hold slack 0.1282 ns at fast (rows flow_setup and
+flow_hold, at least 0), with no detailed-route DRC or antenna violation (flow_route). The
+logic has 1,316 standard cells on a 33,095 um2 core and draws 1.379 mW at typ, an
+OpenSTA estimate with every input at an activity of 0.1.
+
 The table below gives each row before the bank was drawn (clean-clone CI run of the
 earlier design, schematic bank with 4 fF wire estimates a side) and now. The fixed MIM
 grew from 12.56 to 12.95 um a side with the extracted bank, because the extracted bank
