@@ -2,6 +2,7 @@
 import json
 import os
 import re
+import resource
 import time
 
 import numpy as np
@@ -16,6 +17,12 @@ N_DIV = 32
 TAP_DIV = 128
 CELLS = ["bias", "ota", "vco_core", "vco_bank", "coil", "div2_cml", "cml2cmos", "div8_tspc", "div4_tspc",
          "ref_buf", "pfd", "cp", "lpf", "vwin", "out_buf"]
+
+
+# Go straight to source stepping for the operating point: the default direct and
+# gmin-stepped search takes ~600 Newton iterations on the oscillator's decks, this ~75,
+# and both land on the same point.
+OP_OPTIONS = "gminsteps=0 noopiter"
 
 
 # ---- netlist ---------------------------------------------------------------------------
@@ -258,7 +265,7 @@ rcs vcs vctrl 100
 {oscillator(net)}
 ikick 0 tankp PULSE(0 10m 20p 10p 10p 80p 1)
 .ic v(xd1.mp)={vdd} v(xd1.mn)={vdd - 0.4:.4g}
-.options method=trap
+.options method=trap {OP_OPTIONS}
 .save {" ".join(nodes)}
 .control
 set num_threads=1
@@ -340,7 +347,7 @@ def vco_isf(ctx, code, vctrl, f_expect):
 ikick 0 tankp PULSE(0 10m 20p 10p 10p 80p 1)
 {kick_source(times, ISF_CHARGE, ISF_WIDTH)}
 .ic v(xd1.mp)={vdd} v(xd1.mn)={vdd - 0.4:.4g}
-.options method=trap
+.options method=trap {OP_OPTIONS}
 .save v(tankp) v(tankn)
 .control
 set num_threads=1
@@ -474,6 +481,7 @@ vhn tankn 0 dc {frozen[0][2]:.6f}
 hsp sp 0 vhp 1
 hsn sn 0 vhn 1
 hss ss 0 poly(2) vhp vhn 0 1 1
+.options {OP_OPTIONS}
 .control
 set num_threads=1
 {chr(10).join(cmds)}
@@ -821,7 +829,7 @@ def settled_swing(t, v, t0):
 # ---- the oscillator's start and the divider chain -----------------------------------------------
 
 START_EN = 1.0e-9
-START_STOP = 60e-9
+START_STOP = 50e-9
 START_STEPS = 12                # a cycle: enough for the envelope's growth, not for its frequency
 NOISE_KICK = 0.1e-15            # ~sqrt(kT C) for ~2 pF a side: the tank's thermal charge
 NOISE_EVERY = 0.5e-9
@@ -904,7 +912,7 @@ def vco_start(ctx, code, vctrl, f_expect):
 {held_oscillator(net, vdd, code, vctrl, en)}
 {oscillator(net, bias_en="en_bias")}
 {noise_kicks(START_STOP)}
-.options method=trap
+.options method=trap {OP_OPTIONS}
 .save v(tankp) v(tankn)
 .control
 set num_threads=1
@@ -937,7 +945,7 @@ rrst rsts div_rstb 1k
 {oscillator(net, chain=True, bias_en="en_bias")}
 ikick 0 tankp PULSE(0 10m 20p 10p 10p 80p 1)
 .ic v(xd1.mp)={vdd} v(xd1.mn)={vdd - 0.4:.4g} v(xd2.mp)={vdd} v(xd2.mn)={vdd - 0.4:.4g}
-.options method=trap
+.options method=trap {OP_OPTIONS}
 .save {" ".join(nodes)}
 .control
 set num_threads=1
@@ -999,7 +1007,7 @@ vr sr 0 PULSE(0 {vdd} 0.5n 30p 30p {per / 2 - 30e-12:.6g} {per:.6g})
 rr sr rin 50
 {instance(net, "ref_buf", "xbr", dict(vdd="vdd", vss="0", **{"in": "rin"}, out="ref"))}
 {chr(10).join(edge_load(net, "xbr", ""))}
-.options method=trap
+.options method=trap {OP_OPTIONS}
 .control
 set num_threads=1
 set wr_singlescale
@@ -1180,7 +1188,7 @@ def edge_phase_noise(rate, sigma2, flicker):
 # ---- timing: bias settling and the hold ------------------------------------------------------------
 
 BIAS_EN = 20e-9
-BIAS_STOP = 1.5e-6
+BIAS_STOP = 0.5e-6
 BIAS_OUTPUTS = ("iref", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf")
 HOLD_STOP = 5e-6
 HOLD_STEP = 0.25        # the control starts this far above mid-rail
@@ -1307,7 +1315,7 @@ XRG vctrl gc 0 rppd w=0.5u l=3.8u        $ the oscillator's control input: ~2 kO
 XCG gc 0 cap_cmim w=18.3u l=18.3u        $ ~0.5 pF: the varactors' gates
 Cw_vctrl vctrl 0 20f          $ wire estimate: top-level vctrl route
 .ic v(vctrl)={vdd / 2 + HOLD_STEP:.4f}
-.options method=trap
+.options method=trap {OP_OPTIONS}
 .control
 set num_threads=1
 set wr_singlescale
@@ -1526,6 +1534,12 @@ def log_interp(x, xp, yp):
     return 10 ** np.interp(np.log10(x), np.log10(xp), np.log10(yp))
 
 
+def simulator_cpu():
+    """User CPU seconds of every finished child process (the ngspice runs): unlike the wall
+    time, it does not grow with the load that other work puts on the machine."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def fit_corner(ctx, parts=PARTS, log=print):
     """Every part of the model's parameters at the context's corner. Returns (params,
     figures, walls, failures); params is None unless every part ran."""
@@ -1544,7 +1558,7 @@ def fit_corner(ctx, parts=PARTS, log=print):
     def part(name, fn):
         if name not in parts:
             return
-        t0 = time.time()
+        t0, cpu0 = time.time(), simulator_cpu()
         log(f"# {name} ...")
         try:
             fn()
@@ -1552,7 +1566,7 @@ def fit_corner(ctx, parts=PARTS, log=print):
             failures.append(f"{name}: {e}")
             log(f"# {name} FAILED: {e}")
         walls[name] = time.time() - t0
-        log(f"# {name} done in {walls[name]:.1f} s")
+        log(f"# {name} done in {walls[name]:.1f} s, {simulator_cpu() - cpu0:.1f} s of simulator CPU")
 
     def need(*keys):
         missing = [k for k in keys if k not in state]
