@@ -227,14 +227,16 @@ def rising_part(v, f, v_top):
     return v, f
 
 
-def tuning(ctx, codes=range(16), f_max=None):
+def tuning(ctx, codes=range(16), f_max=None, op_options=""):
     """Tuning curves f(code, control): one transient a band in one ngspice session.
 
     Each run starts from the operating point with the control at vdd and the tank kicked;
     once the swing has settled, the control's source steps down to 0 V in three equal
     steps and the varactors' control follows its gate node's own RC (a single step moves
     it by ~0.15 V in the first cycle, too fast for the swing to follow). Every cycle gives
-    a (control, frequency) sample. Returns (bands, wall)."""
+    a (control, frequency) sample. op_options go on the deck's .options line (the model
+    bench passes OP_OPTIONS; the default keeps the deck that other benches have run).
+    Returns (bands, wall)."""
     codes = list(codes)
     with open(ctx.netlist) as f:
         net = f.read()
@@ -265,7 +267,7 @@ rcs vcs vctrl 100
 {oscillator(net)}
 ikick 0 tankp PULSE(0 10m 20p 10p 10p 80p 1)
 .ic v(xd1.mp)={vdd} v(xd1.mn)={vdd - 0.4:.4g}
-.options method=trap {OP_OPTIONS}
+.options {f"method=trap {op_options}".rstrip()}
 .save {" ".join(nodes)}
 .control
 set num_threads=1
@@ -288,7 +290,7 @@ set wr_vecnames
     top = max(max(b["f_hz"]) for b in bands)
     if tstep * top * 50 > 1 + 1e-9:
         if top > f_max:
-            bands, more = tuning(ctx, codes, f_max=1.02 * top)
+            bands, more = tuning(ctx, codes, f_max=1.02 * top, op_options=op_options)
             return bands, wall + more
         raise MeasureError(f"time step {tstep:.3g} s is over 1/50 of the {top / 1e9:.3f} GHz period")
     return bands, wall
@@ -1581,7 +1583,7 @@ def fit_corner(ctx, parts=PARTS, log=print):
                    vlo_v=window["vlo"], vhi_v=window["vhi"])
 
     def tuning_part():
-        bands, _ = tuning(ctx)
+        bands, _ = tuning(ctx, op_options=OP_OPTIONS)
         p["bands"] = [{"code": b["code"], "v": b["v"], "f_hz": b["f_hz"]} for b in bands]
         for b in bands:
             fig[f"kvco_mhz_per_v_b{b['code']}"] = kvco(b, vdd / 2) / 1e6

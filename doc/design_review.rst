@@ -3,8 +3,9 @@ Design review
 
 Every finding on Coquel's design is in the table below: the findings of the plan's design
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
-the first landing (L-1 to L-12), and the findings made while the bank was drawn and the
-spur bench was built (B-1 to B-5). Each row gives the failing case, the fix, the test or run that holds it, and its
+the first landing (L-1 to L-12), the findings made while the bank was drawn and the
+spur bench was built (B-1 to B-5), and those on the model bench's circuit fault and run
+time (B-6, B-7). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -153,6 +154,16 @@ notes in ``doc/notes/``.
      - Not found yet; a leak at the pump's output through the hold gate to vmid would give this.
      - Spur bench at a lock point near each end of the control window (not written).
      - Open. The spur bench reads only the steepest band's lock point, where the margin is 27-36 dB.
+   * - B-6
+     - The circuit fault planted on the model bench (the filter's resistor at half length) moved no bw_low item from pass to fail in a clean-clone CI run.
+     - The fit read the change (R 5.011 kOhm in place of 9.988), but half the resistor lands at 6.05 MHz on the loop of that run (tt), just inside the limit. The fault is now the bias block's leg to the pump at one finger's width (bias_cp_leg_width).
+     - Fault bias_cp_leg_width on the model bench (row bw_low) in every CI run.
+     - Met in design runs: bw_min 3.03 / 2.93 / 3.36 MHz at tt / slow / fast with the fault against 11.76 / 11.48 / 12.73 MHz clean; ``signoff sim signoff/coquel.toml model --corner tt`` on a patched copy reads 3.03 MHz, bw_low missed. See the note model-half-resistor-margin.
+   * - B-7
+     - The model bench took 5.4-6.1 minutes a corner, and a fault on it adds three runs.
+     - Source-stepped operating points in the oscillator's decks, a shorter bias and start run.
+     - Model bench design runs at tt, slow and fast, before and after side by side.
+     - See the note model-bench-runtime.
 
 Cases in detail
 ===============

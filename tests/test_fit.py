@@ -394,6 +394,38 @@ def test_slowest_settle_both_orders():
         fit.slowest_settle(t, {}, 0.0)
 
 
+def test_bias_settle_read_within_the_run():
+    print("bias settling: read on the bench's own run length and step")
+    t = np.arange(0, fit.BIAS_STOP + 1e-12, 5e-9)
+    on = np.clip(t - fit.BIAS_EN, 0, None)
+    quick = 60e-6 * (1 - np.exp(-on / 18e-9))
+    late = 60e-6 * (1 - np.exp(-on / 36e-9))
+    a = fit.slowest_settle(t, {"quick": quick, "late": late}, fit.BIAS_EN)
+    b = fit.slowest_settle(t, {"late": late, "quick": quick}, fit.BIAS_EN)
+    assert a == b == pytest.approx(36e-9 * np.log(100), abs=5e-9)
+
+    # a current still creeping at the end of the run must fail, not read as settled
+    creeping = 60e-6 * (1 - np.exp(-on / 150e-9))
+    with pytest.raises(MeasureError):
+        fit.slowest_settle(t, {"quick": quick, "creeping": creeping}, fit.BIAS_EN)
+
+
+def test_start_time_read_within_the_run():
+    print("oscillator start: read on the bench's own run length")
+    f0 = 7.84e9
+    t = np.arange(0, fit.START_STOP, 1 / (fit.START_STEPS * f0))
+    for middle in (20e-9, 31e-9):
+        env = 0.8 / (1 + np.exp(-(t - middle) / 1e-9))
+        start, swing = fit.start_time(t, env * np.sin(2 * np.pi * f0 * t), fit.START_EN)
+        assert swing == pytest.approx(0.8, rel=2e-2)
+        assert start == pytest.approx(middle + 1e-9 * np.log(9) - fit.START_EN, abs=0.3e-9)
+
+    # a start that has not settled by the end of the run must fail
+    env = 0.8 / (1 + np.exp(-(t - (fit.START_STOP - 6e-9)) / 1e-9))
+    with pytest.raises(MeasureError):
+        fit.start_time(t, env * np.sin(2 * np.pi * f0 * t), fit.START_EN)
+
+
 def test_noise_kicks_are_seeded():
     assert fit.noise_kicks(5e-9) == fit.noise_kicks(5e-9)
     assert fit.noise_kicks(5e-9, seed=2) != fit.noise_kicks(5e-9)

@@ -101,7 +101,9 @@ bank (build/gds/vco_bank.gds) and `make extracted` extracts it
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`).
 `make test` runs `signoff run` on every configuration in `signoff/`. `coquel.toml` runs the
 command benches (`vco`, `vco_start`, `vco_drift`, `model`, `loop` at tt, slow and fast;
-`logic` once) and the planted logic fault, and holds each figure to the specification's
+`logic` once), the planted logic fault and a circuit fault that the model bench must catch
+(`bias_cp_leg_width`, the bias block's leg to the pump at one finger's width, caught by
+bw_low at tt, slow and fast in design runs), and holds each figure to the specification's
 locked limits (`signoff/coquel.limits.toml`, an unchanged copy) and to the project's own
 rows. Its bank is the extracted netlist that `make extracted` writes: signoff's own
 extraction of the layout with each switch's fingers merged into one device, which signoff
