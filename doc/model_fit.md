@@ -220,23 +220,29 @@ times) and the bias block's, upconverted through the ISF's mean, set L up to ~10
 
 | part | tt | slow | fast |
 |---|---|---|---|
-| passives | 1.2 | 1.2 | 1.3 |
-| tuning | 69.6 | 65.1 | 75.7 |
-| pump | 19.8 | 15.6 | 13.7 |
-| pfd | 11.5 | 12.2 | 14.6 |
-| bias | 4.0 | 3.9 | 5.0 |
-| hold | 2.4 | 1.6 | 2.4 |
-| start | 16.0 | 17.9 | 39.0 |
-| chain | 14.7 | 18.6 | 19.8 |
-| isf | 36.4 | 42.6 | 48.3 |
-| noise | 15.8 | 13.2 | 21.3 |
-| whole bench (`model_wall_s`) | 192.7 | 191.8 | 241.1 |
+| passives | 0.6 | 0.6 | 0.6 |
+| tuning | 144.7 (99.9) | 92.5 (80.9) | 90.8 (90.2) |
+| pump | 30.2 (20.3) | 17.7 (15.6) | 16.9 (16.8) |
+| pfd | 21.7 (15.2) | 16.2 (13.6) | 12.2 (12.1) |
+| bias | 4.4 (3.3) | 7.4 (6.7) | 3.2 (3.1) |
+| hold | 3.6 (2.2) | 1.7 (1.6) | 1.8 (1.7) |
+| start | 24.8 (17.7) | 16.6 (14.2) | 28.2 (28.1) |
+| chain | 22.3 (16.1) | 17.4 (15.8) | 16.9 (16.1) |
+| isf | 51.9 (43.5) | 47.5 (42.0) | 43.4 (43.1) |
+| noise | 8.0 (5.1) | 8.3 (4.7) | 7.1 (4.9) |
+| whole bench (`bench_wall_s`) | 347.8 | 259.3 | 259.6 |
 
-(Seconds, one ngspice at a time on one thread, in the last runs of the bench as
-committed; the machine carried a load average of 5.7-6.8 from other work, tt and slow
-ran side by side and fast alone. Earlier runs of the same parts took 172-176 s a corner
-with fast's start at 24 s, so the spread is the machine's. The tuning curves and the
-kicks take 55-60 % of the time.)
+(Seconds of wall time, and in parentheses the user CPU of the part's ngspice runs, which
+the bench logs with each part. Design runs on the extracted bank, one corner at a time,
+each beside a run of the bench as it was before its operating points were source-stepped,
+on a machine loaded by other work. The whole bench includes ~35 s for the model and the
+logic on the model. The tuning curves and the ISF run take 61-64 % of the fit's CPU; see
+the note on the model bench's run time.)
+
+The oscillator's decks find their operating point by source stepping alone
+(`gminsteps=0 noopiter`), ~75 Newton iterations against ~600 for ngspice's default search.
+`fit.tuning` does so only when the caller passes `op_options=fit.OP_OPTIONS`, as the model
+bench does, so the decks of the loop and drift benches are unchanged.
 
 ## What is not covered
 
