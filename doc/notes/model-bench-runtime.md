@@ -4,7 +4,7 @@
 (design runs). The log gives each part's wall time and the user CPU of its ngspice runs.
 Single decks were also timed alone from the bench's run folders (`ngspice -b`, user CPU).
 Other work loaded the machine throughout, so the same deck's wall time spread by up to
-40 % between runs. For the figures below the bench before and after the changes ran side
+50 % between runs. For the figures below the bench before and after the changes ran side
 by side, one corner at a time, so both saw the same load.
 
 **Where the time goes.** At tt before the changes (wall, seconds): tuning 177, isf 56,
