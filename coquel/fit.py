@@ -2,6 +2,7 @@
 import json
 import os
 import re
+import resource
 import time
 
 import numpy as np
@@ -16,6 +17,12 @@ N_DIV = 32
 TAP_DIV = 128
 CELLS = ["bias", "ota", "vco_core", "vco_bank", "coil", "div2_cml", "cml2cmos", "div8_tspc", "div4_tspc",
          "ref_buf", "pfd", "cp", "lpf", "vwin", "out_buf"]
+
+
+# Go straight to source stepping for the operating point: the default direct and
+# gmin-stepped search takes ~600 Newton iterations on the oscillator's decks, this ~75,
+# and both land on the same point.
+OP_OPTIONS = "gminsteps=0 noopiter"
 
 
 # ---- netlist ---------------------------------------------------------------------------
@@ -220,14 +227,16 @@ def rising_part(v, f, v_top):
     return v, f
 
 
-def tuning(ctx, codes=range(16), f_max=None):
+def tuning(ctx, codes=range(16), f_max=None, op_options=""):
     """Tuning curves f(code, control): one transient a band in one ngspice session.
 
     Each run starts from the operating point with the control at vdd and the tank kicked;
     once the swing has settled, the control's source steps down to 0 V in three equal
     steps and the varactors' control follows its gate node's own RC (a single step moves
     it by ~0.15 V in the first cycle, too fast for the swing to follow). Every cycle gives
-    a (control, frequency) sample. Returns (bands, wall)."""
+    a (control, frequency) sample. op_options go on the deck's .options line (the model
+    bench passes OP_OPTIONS; the default keeps the deck that other benches have run).
+    Returns (bands, wall)."""
     codes = list(codes)
     with open(ctx.netlist) as f:
         net = f.read()
@@ -258,7 +267,7 @@ rcs vcs vctrl 100
 {oscillator(net)}
 ikick 0 tankp PULSE(0 10m 20p 10p 10p 80p 1)
 .ic v(xd1.mp)={vdd} v(xd1.mn)={vdd - 0.4:.4g}
-.options method=trap
+.options {f"method=trap {op_options}".rstrip()}
 .save {" ".join(nodes)}
 .control
 set num_threads=1
@@ -281,7 +290,7 @@ set wr_vecnames
     top = max(max(b["f_hz"]) for b in bands)
     if tstep * top * 50 > 1 + 1e-9:
         if top > f_max:
-            bands, more = tuning(ctx, codes, f_max=1.02 * top)
+            bands, more = tuning(ctx, codes, f_max=1.02 * top, op_options=op_options)
             return bands, wall + more
         raise MeasureError(f"time step {tstep:.3g} s is over 1/50 of the {top / 1e9:.3f} GHz period")
     return bands, wall
@@ -340,7 +349,7 @@ def vco_isf(ctx, code, vctrl, f_expect):
 ikick 0 tankp PULSE(0 10m 20p 10p 10p 80p 1)
 {kick_source(times, ISF_CHARGE, ISF_WIDTH)}
 .ic v(xd1.mp)={vdd} v(xd1.mn)={vdd - 0.4:.4g}
-.options method=trap
+.options method=trap {OP_OPTIONS}
 .save v(tankp) v(tankn)
 .control
 set num_threads=1
@@ -474,6 +483,7 @@ vhn tankn 0 dc {frozen[0][2]:.6f}
 hsp sp 0 vhp 1
 hsn sn 0 vhn 1
 hss ss 0 poly(2) vhp vhn 0 1 1
+.options {OP_OPTIONS}
 .control
 set num_threads=1
 {chr(10).join(cmds)}
@@ -821,7 +831,7 @@ def settled_swing(t, v, t0):
 # ---- the oscillator's start and the divider chain -----------------------------------------------
 
 START_EN = 1.0e-9
-START_STOP = 60e-9
+START_STOP = 50e-9
 START_STEPS = 12                # a cycle: enough for the envelope's growth, not for its frequency
 NOISE_KICK = 0.1e-15            # ~sqrt(kT C) for ~2 pF a side: the tank's thermal charge
 NOISE_EVERY = 0.5e-9
@@ -904,7 +914,7 @@ def vco_start(ctx, code, vctrl, f_expect):
 {held_oscillator(net, vdd, code, vctrl, en)}
 {oscillator(net, bias_en="en_bias")}
 {noise_kicks(START_STOP)}
-.options method=trap
+.options method=trap {OP_OPTIONS}
 .save v(tankp) v(tankn)
 .control
 set num_threads=1
@@ -937,7 +947,7 @@ rrst rsts div_rstb 1k
 {oscillator(net, chain=True, bias_en="en_bias")}
 ikick 0 tankp PULSE(0 10m 20p 10p 10p 80p 1)
 .ic v(xd1.mp)={vdd} v(xd1.mn)={vdd - 0.4:.4g} v(xd2.mp)={vdd} v(xd2.mn)={vdd - 0.4:.4g}
-.options method=trap
+.options method=trap {OP_OPTIONS}
 .save {" ".join(nodes)}
 .control
 set num_threads=1
@@ -999,7 +1009,7 @@ vr sr 0 PULSE(0 {vdd} 0.5n 30p 30p {per / 2 - 30e-12:.6g} {per:.6g})
 rr sr rin 50
 {instance(net, "ref_buf", "xbr", dict(vdd="vdd", vss="0", **{"in": "rin"}, out="ref"))}
 {chr(10).join(edge_load(net, "xbr", ""))}
-.options method=trap
+.options method=trap {OP_OPTIONS}
 .control
 set num_threads=1
 set wr_singlescale
@@ -1180,7 +1190,7 @@ def edge_phase_noise(rate, sigma2, flicker):
 # ---- timing: bias settling and the hold ------------------------------------------------------------
 
 BIAS_EN = 20e-9
-BIAS_STOP = 1.5e-6
+BIAS_STOP = 0.5e-6
 BIAS_OUTPUTS = ("iref", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf")
 HOLD_STOP = 5e-6
 HOLD_STEP = 0.25        # the control starts this far above mid-rail
@@ -1307,7 +1317,7 @@ XRG vctrl gc 0 rppd w=0.5u l=3.8u        $ the oscillator's control input: ~2 kO
 XCG gc 0 cap_cmim w=18.3u l=18.3u        $ ~0.5 pF: the varactors' gates
 Cw_vctrl vctrl 0 20f          $ wire estimate: top-level vctrl route
 .ic v(vctrl)={vdd / 2 + HOLD_STEP:.4f}
-.options method=trap
+.options method=trap {OP_OPTIONS}
 .control
 set num_threads=1
 set wr_singlescale
@@ -1526,6 +1536,12 @@ def log_interp(x, xp, yp):
     return 10 ** np.interp(np.log10(x), np.log10(xp), np.log10(yp))
 
 
+def simulator_cpu():
+    """User CPU seconds of every finished child process (the ngspice runs): unlike the wall
+    time, it does not grow with the load that other work puts on the machine."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def fit_corner(ctx, parts=PARTS, log=print):
     """Every part of the model's parameters at the context's corner. Returns (params,
     figures, walls, failures); params is None unless every part ran."""
@@ -1544,7 +1560,7 @@ def fit_corner(ctx, parts=PARTS, log=print):
     def part(name, fn):
         if name not in parts:
             return
-        t0 = time.time()
+        t0, cpu0 = time.time(), simulator_cpu()
         log(f"# {name} ...")
         try:
             fn()
@@ -1552,7 +1568,7 @@ def fit_corner(ctx, parts=PARTS, log=print):
             failures.append(f"{name}: {e}")
             log(f"# {name} FAILED: {e}")
         walls[name] = time.time() - t0
-        log(f"# {name} done in {walls[name]:.1f} s")
+        log(f"# {name} done in {walls[name]:.1f} s, {simulator_cpu() - cpu0:.1f} s of simulator CPU")
 
     def need(*keys):
         missing = [k for k in keys if k not in state]
@@ -1567,7 +1583,7 @@ def fit_corner(ctx, parts=PARTS, log=print):
                    vlo_v=window["vlo"], vhi_v=window["vhi"])
 
     def tuning_part():
-        bands, _ = tuning(ctx)
+        bands, _ = tuning(ctx, op_options=OP_OPTIONS)
         p["bands"] = [{"code": b["code"], "v": b["v"], "f_hz": b["f_hz"]} for b in bands]
         for b in bands:
             fig[f"kvco_mhz_per_v_b{b['code']}"] = kvco(b, vdd / 2) / 1e6
