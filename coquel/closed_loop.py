@@ -26,6 +26,7 @@ TANK_CYCLES = 64       # oscillator cycles that give the settled period
 EDGE_HALF = 15e-12     # the reference source's 30 ps edge reaches half swing this late
 STEP = 2.5e-12         # 1/50 of the fastest VCO period (8.0 GHz)
 POWER_CYCLES = 20
+END_MARGIN = 0.25e-9   # the run goes on this far past the last judged window
 SAVED = ["time", "v(refs)", "v(xpll.refb)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.tankp)",
          "v(xpll.tankn)", "i(vsup)", "v(pfd_rstb)"]
 
@@ -64,15 +65,16 @@ def preset(ctx, fref=FREF, log=print):
 
 # ---- the transistor deck ----
 
-def release_control(vdd, late, period_guess):
+def release_control(vdd, late, period_guess, cycles):
     """Control block: free run, then match the reference to the oscillator and release.
 
     The run stops at T_SETTLE with the pfd in reset, reads the oscillator's settled period,
     the divider's last edge and the reference buffer's delay, gives the reference source
     32 oscillator periods
     and a phase that puts a buffered reference edge `late` before a coming fb edge,
-    releases the pfd half a nanosecond before that edge, and resumes. The reference's
-    period and phase change while the pfd is in reset.
+    releases the pfd half a nanosecond before that edge, and resumes until half a period
+    after the last of `cycles` reference edges. The reference's period and phase change
+    while the pfd is in reset.
     """
     half = vdd / 2
     return f"""
@@ -113,13 +115,17 @@ alter @vrefs[pulse] = [ 0 {vdd:.4f} $&td 30p 30p $&width $&t_fb ]
 alter @vpfdr[pwl] = [ 0 0 $&trel 0 $&trel2 {vdd:.4f} ]
 echo "release_t = $&trel"
 echo "ref_period = $&t_fb"
+
+* stop once the last judged window has passed
+let t_end = t_ref + {cycles - 0.5} * t_fb + {END_MARGIN:.3e}
+stop when time > $&t_end
 resume
 wrdata loop.txt {" ".join(SAVED[1:])}
 .endc
 """
 
 
-def deck_text(ctx, params, late, tstop):
+def deck_text(ctx, params, late, tstop, cycles=CYCLES):
     with open(DECK) as f:
         text = f.read()
     out = [f"* Coquel closed loop, corner {ctx.corner}"]
@@ -149,7 +155,7 @@ def deck_text(ctx, params, late, tstop):
         out.append(line)
     if not netlist_done:
         raise SpiceError("tb_loop.sp includes no cells")
-    return "\n".join(out) + release_control(ctx.vdd, late, 1 / FREF) + ".end\n"
+    return "\n".join(out) + release_control(ctx.vdd, late, 1 / FREF, cycles) + ".end\n"
 
 
 def logged(log, name):
@@ -165,7 +171,7 @@ def run(ctx, code, vpre, late=LATE, cycles=CYCLES):
     tstop = T_SETTLE + 1e-9 + 1.02 * period * (cycles + 1.6)
     params = dict(bits(code), vpre=f"{vpre:.6f}", fref=f"{FREF:.6e}")
     t0 = time.time()
-    d = ctx.run("closed", deck_text(ctx, params, late, tstop), timeout=3600, outputs=("loop.txt",))
+    d = ctx.run("closed", deck_text(ctx, params, late, tstop, cycles), timeout=3600, outputs=("loop.txt",))
     wall = time.time() - t0
     with open(os.path.join(d, "ngspice.log")) as f:
         text = f.read()

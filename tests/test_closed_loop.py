@@ -74,3 +74,17 @@ def test_judge_not_held_long_enough():
     data, _, _ = run_data(period, decay=12.0)          # 100 exp(-k/12) < 20 from k = 20
     res = cl.judge(data, 50e-9, period, 1.2, 0.59)
     assert res["settle_cycles"] == cl.CYCLES + 1       # settled at 21, held only 16 of 20 cycles
+
+
+def test_judge_run_ending_after_last_window():
+    period = 1 / 245e6
+    data, refs, _ = run_data(period)
+    t_end = refs[cl.CYCLES - 1] + period / 2 + cl.END_MARGIN
+    cut = {k: v[data["time"] <= t_end] for k, v in data.items()}
+    res = cl.judge(cut, 50e-9, period, 1.2, 0.59)
+    assert res["cycles_run"] == cl.CYCLES
+    assert res["power_mw"] == pytest.approx(24.0, rel=1e-3)
+    # a run that stops inside the last window leaves the power window without data
+    short = {k: v[data["time"] <= refs[cl.CYCLES - 1] + period / 4] for k, v in data.items()}
+    with pytest.raises(MeasureError):
+        cl.judge(short, 50e-9, period, 1.2, 0.59)
