@@ -167,6 +167,17 @@ voltage. To compare with a transistor run, start it from that run's measured ini
 and frequency error. `settle_cycles` counts the cycles until the error stays within 20 ps,
 as the loop bench does.
 
+The loop bench (`benches/model.py --loop`) makes that comparison on the whole PLL on
+transistors with the extracted bank. The band search on tuning curves gives the code and
+the preset control, and one deck (`benches/tb_loop.sp`) then runs 60 ns with the pfd in
+reset, reads the period of the last 64 tank cycles, gives the reference that period and
+an edge 100 ps ahead of a coming fb edge, and releases the pfd 0.5 ns before that edge.
+The run stops 0.25 ns after the last judged window, half a period after the 36th
+reference edge. It keeps only the vectors that the bench reads, at a largest step of
+2.5 ps everywhere. A 5 ps step would halve the run, but it moves the lock trajectory at
+slow by 4-5 ps (loop bench design run, extracted bank; design note "loop bench: 13-17
+minutes a corner, half of CI's bench time").
+
 ### Relock from standby
 
 `relock(params, band, v_lock=...)` follows the architecture's wake sequence. At wake (a
