@@ -112,7 +112,7 @@ notes in ``doc/notes/``.
      - CI took 156 bench-minutes on a slower host.
      - Tank-only drift decks, the loop's own short fit, benches sized to 90 bench-minutes.
      - CI prints the sum of bench wall times, fault reruns included.
-     - Open. The clean-clone CI run on commit 09e544b printed 107.2 bench-minutes (vco 24.1, vco_drift 14.3, model 16.3, loop 50.4, logic and its fault 1.9, vco_start and the bank's benches 0.2). The same benches printed 83.2 in the previous clean-clone run on this machine, so each deck ran ~25 % slower on the host that evening. The spur bench (~15 bench-minutes) is kept out of CI for this budget. Signoff runs with four jobs (Makefile SIGNOFF_JOBS); two or four jobs gave the same time per run in a test of four short loop decks. The loop bench's deck now stops 0.25 ns after its last judged window, 3.6 % fewer points with every figure unchanged (design runs at tt, slow and fast, extracted bank). Its 36 closed-loop cycles are 68 % of its points at the 2.5 ps step, and a 5 ps step moves the slow corner's settle_cycles from 17 to 9, so no 35 % cut was found (design note "loop bench: 13-17 minutes a corner, half of CI's bench time").
+     - Open. The clean-clone CI run on commit 09e544b printed 107.2 bench-minutes (vco 24.1, vco_drift 14.3, model 16.3, loop 50.4, logic and its fault 1.9, vco_start and the bank's benches 0.2). The same benches printed 83.2 in the previous clean-clone run on this machine, so each deck ran ~25 % slower on the host that evening. The spur bench (~15 bench-minutes) is kept out of CI for this budget. Signoff runs with four jobs (Makefile SIGNOFF_JOBS); two or four jobs gave the same time per run in a test of four short loop decks. The loop bench's deck now stops 0.25 ns after its last judged window, 3.8 % fewer points at tt with every figure unchanged (design runs at tt, slow and fast, extracted bank). Its 36 closed-loop cycles are 68 % of its points at the 2.5 ps step, and a 5 ps step moves the slow corner's settle_cycles from 17 to 9, so no 35 % cut was found (design note "loop bench: 13-17 minutes a corner, half of CI's bench time").
    * - L-10
      - The loop's preset was ~20 mV from its lock voltage; the run was a phase step plus a frequency step.
      - Preset from the settled oscillator (64 tank cycles after 60 ns), the reference placed on the settled divider, the model started from the measured phase and frequency error.

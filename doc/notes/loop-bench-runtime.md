@@ -1,9 +1,9 @@
 # loop bench: 13-17 minutes a corner, half of CI's bench time
 
 **Run.** `benches/model.py --loop --local CORNER` at tt, slow and fast on the extracted
-bank (design runs). The machine's load average was 10-13 on its eight cores while these
-runs were made, so each wall time below is 1.3-1.5 times what the same run takes on an
-idle host. Runs compared with each other ran at the same time where the table says so.
+bank (design runs). The machine's load average was 9-13 on its eight cores while these
+runs were made, so a wall time compares only with one made beside it, and the CPU time
+is given where it was recorded.
 
 **Cause.** The transistor deck is 95 % of the bench. It takes 87,744 time points at tt,
 every one at the 2.5 ps largest step (50 steps of the fastest tank cycle), at three
@@ -22,8 +22,10 @@ the points, so that no change to the 60 ns free run alone can cut the deck by 35
 | save only what the deck reads | | | | already so: after the run the deck holds exactly its nine vectors |
 | largest step 10 ps, 5 ps | tt (5 ns) | | 551, 1,030 | 2,115 and 3,542 iterations, 34 % and 58 % of the 2.5 ps deck's |
 | free run in two decks | tt | 1158 / 1200 | | settle 37, model error 22.1 %, -6,717 ppm |
-| largest step 5 ps everywhere | tt | 849 / 925 | 44,148 | settle 9, model error 13.67 %, 27.932 mW, -22.6 ppm |
-| largest step 5 ps everywhere, stop after the last window | slow | 674 / 740 | 42,806 | settle 9 against 17, model error 14.04 %, 21.879 mW, -66.5 ppm |
+| largest step 5 ps everywhere, the old end | tt | 849 / 925 | 44,148 | settle 9, model error 13.67 %, 27.932 mW, -22.6 ppm |
+| largest step 5 ps everywhere, stop after the last window | slow | 674 / 740 | 42,806 | 594 s of CPU; settle 9 against 17, model error 14.04 %, 21.879 mW, -66.5 ppm |
+| main's bench, beside the next row | tt | 1068 / 1124 | 87,744 | the same figures; 936 s of CPU |
+| stop after the last judged window | tt | 1035 / 1094 | 84,372 | the same figures to the last digit; 903 s of CPU |
 | stop after the last judged window | slow | 1497 / 1566 | 84,514 | settle 17, model error 13.38 %, 21.870 mW, -33.4 ppm |
 | stop after the last judged window | fast | 1481 / 1578 | 84,356 | settle 9, model error 17.59 %, 34.903 mW, -49.9 ppm |
 
@@ -46,9 +48,10 @@ which the bench absorbs (the reference follows the settled oscillator, 243.8 MHz
 
 **Kept.** The deck keeps its 2.5 ps largest step and its 60 ns free run, and its control
 block now stops the run 0.25 ns after the last judged window (half a period after the
-36th reference edge) instead of at a fixed end 1.6 periods of the nominal reference
-beyond it. The run is about 8 ns (3.6 %) shorter, and every figure is the same to the
-printed digit, because nothing that the bench reads lies past that point. The slow and
-fast rows above are this deck, and their figures are CI's clean-clone figures (17 / 13.4 /
+36th reference edge) instead of at a fixed end, 1 ns and 38.4 nominal reference periods
+after the free run. The run is about 8 ns shorter (3.8 % fewer points at tt), and every figure is
+the same to the printed digit, because nothing that the bench reads lies past that point.
+Run beside main's bench at tt, it took 3.0 % less wall time and 3.6 % less CPU time. The
+slow and fast rows above are this deck, and their figures are CI's clean-clone figures (17 / 13.4 /
 21.87 and 9 / 17.6 / 34.90). A cut of 35 % a corner needs the closed loop's own points to
 become cheaper, which the 2.5 ps step forbids at slow, or fewer of them.
