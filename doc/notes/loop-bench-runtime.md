@@ -26,8 +26,10 @@ the points, so that no change to the 60 ns free run alone can cut the deck by 35
 | largest step 5 ps everywhere, stop after the last window | slow | 674 / 740 | 42,806 | 594 s of CPU; settle 9 against 17, model error 14.04 %, 21.879 mW, -66.5 ppm |
 | main's bench, beside the next row | tt | 1068 / 1124 | 87,744 | the same figures; 936 s of CPU |
 | stop after the last judged window | tt | 1035 / 1094 | 84,372 | the same figures to the last digit; 903 s of CPU |
+| the same, `signoff sim signoff/coquel.toml loop --corner tt` | tt | 1024 / 1071 | | the same figures; every loop row met |
 | stop after the last judged window | slow | 1497 / 1566 | 84,514 | settle 17, model error 13.38 %, 21.870 mW, -33.4 ppm |
 | stop after the last judged window | fast | 1481 / 1578 | 84,356 | settle 9, model error 17.59 %, 34.903 mW, -49.9 ppm |
+| free run of 50 ns, stop after the last window | fast | 988 / (preset reused) | 79,415 | settle 9, model error 19.56 % against 17.59 %, 34.903 mW, -43.1 ppm |
 
 The two-deck free run ran its first 48 ns at a 10 ps largest step (135 s) and started the
 loop deck from that run's state, every node of the PLL set by `.ic` at an instant where
@@ -38,6 +40,10 @@ at their swinging values, and vctrl fell to 0.53 V. The coarse run had also left
 and the varactor gates 4-5 mV above the 2.5 ps run's at 48 ns. ngspice cannot change the
 largest step of a run that is resumed, and a breakpoint cuts the integration order to 1
 after it, so the free run's step cannot be raised inside the loop deck either.
+
+A free run of 50 ns alone already moves the model error at fast by 2.0 points, as the
+40 ns one tried before had moved it by 2.7, so the free run cannot be shortened without a
+preset of its slow nodes that holds the tank's state.
 
 A 5 ps largest step everywhere halves the points and kept tt within every tolerance, but
 at slow it moved the whole lock trajectory up by 4-5 ps. The undershoot then stayed inside
