@@ -12,7 +12,7 @@ Newton iterations a point. 89 % of the transient's time goes into loading the de
 iteration, and only 7 % into the matrix. The 36 closed-loop cycles (147 ns) hold 68 % of
 the points, so that no change to the 60 ns free run alone can cut the deck by 35 %.
 
-**What was tried.** The first four rows ran 5 ns of the loop deck alone at tt.
+**What was tried.** The rows at "tt (5 ns)" ran the first 5 ns of the loop deck alone.
 
 | change | corner | loop / bench wall (s) | time points | figures, or why it was dropped |
 |---|---|---|---|---|
