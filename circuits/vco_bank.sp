@@ -3,9 +3,15 @@
 *   cmim in series load the tank (code up, frequency down). Bit low: switch off and only
 *   its junctions load the cmim.
 *   The switch nodes x/y are biased through rppd from the bit's inverse: at vss when on
-*   (full Vgs on the switch), at vdd when off (junctions reverse-biased for the least
-*   off-state capacitance, and the switch stays off through the swing that the cmim
-*   couple onto x/y).
+*   (full Vgs on the switch), at voff = 0.6 vdd when off. An off bit's x/y swing about
+*   their bias by the tank's single-ended swing (up to ~0.6 V peak at fast), and its gate
+*   sits at vss, so the bias must be low enough that gate-source and gate-drain stay
+*   under the lv MOS's 1.5 V at the peak and high enough that the junctions stay
+*   reverse-biased and the switch stays off at the trough. At vdd the peak was 1.85 V at
+*   fast; at 0.6 vdd the bias leaves ~0.15 V either way there.
+*   voff comes from a divider of five like rppd (two over three), so its ratio holds over
+*   the corners; it draws ~38 uA and carries no signal, because x and y swing in
+*   antiphase and their currents cancel at the inverse.
 *   The bias rppd also set the tank's loss band by band. An off bit's x/y nodes swing,
 *   and its rppd (~1/(w Cx) of the node) dissipates; an on bit's x/y sit at the
 *   differential midpoint and its rppd carry no signal. The rppd scale as 1/2^k, so each
@@ -25,14 +31,21 @@
 *   fixed MIM's share; a smaller one the 7.68-8.0 GHz range at the fast corner.
 .subckt vco_bank p n vdd vss b0 b1 b2 b3
 
+* off-state bias rail: voff = 0.6 vdd
+XRV1 vdd rv1 vss rppd w=0.5u l=12u                $ ~6.3 kOhm unit; two above voff
+XRV2 rv1 voff vss rppd w=0.5u l=12u
+XRV3 voff rv3 vss rppd w=0.5u l=12u               $ three below voff
+XRV4 rv3 rv4 vss rppd w=0.5u l=12u
+XRV5 rv4 vss vss rppd w=0.5u l=12u
+
 * bit inverses: bias of the switch nodes
-XI0P b0n b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ logic inverter: drives two rppd whose signal currents cancel (x and y swing in antiphase)
+XI0P b0n b0 voff vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ pulls the off bit's rppd to voff; the well stays at vdd
 XI0N b0n b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XI1P b1n b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ as bit 0
+XI1P b1n b1 voff vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ as bit 0
 XI1N b1n b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XI2P b2n b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ as bit 0
+XI2P b2n b2 voff vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ as bit 0
 XI2N b2n b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XI3P b3n b3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ as bit 0
+XI3P b3n b3 voff vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ as bit 0
 XI3N b3n b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bit 0 (LSB)

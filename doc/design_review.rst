@@ -87,17 +87,17 @@ notes in ``doc/notes/``.
      - The dynamic pfd lost a ref edge 0.48 ns after an fb edge and gave a wrong-sign dn pulse.
      - Static NAND-gate tri-state pfd with its dead-zone delay after the reset loop.
      - benches/pfd_slide.py: fb 1 % fast and slow over 110 cycles against an ideal detector.
-     - Open. The static pfd loses no edge after the reset (worst deviation 14.4 / 16.0 / 5.6 % of a period at tt / slow / fast, inside the reset window; dead zone none), but with it the model disagrees with the transistor loop by 22.9-24.4 % at slow, so the dynamic cell stays in the design.
+     - Open. The static pfd loses no edge after the reset (worst deviation 14.4 / 16.0 / 5.6 % of a period at tt / slow / fast, inside the reset window; dead zone none), but with it the model disagrees with the transistor loop by 22.9-24.4 % at slow with Icp0 = 5 I_R, and by 20.15 % at slow on the pump as built (loop bench design run, extracted bank; 13.73 % with the dynamic cell), so the dynamic cell stays in the design. Out of reach after three static detectors (see "pfd: the static detector on the pump as built missed the model row by 0.15 % at slow").
    * - L-5
      - At ff_hot with every leg on, Iup drooped 6.8 % at vdd - 0.3 V.
      - Wider pump cascode and up switches, lower cascode bias; Icp0 = 5 I_R with half legs.
      - tb_cp every-leg droop at every corner and crossing.
-     - Open. The wider cascode and up switches give 4.57 % at ff_hot and under 5 % at tt, fast, ss_cold and ff_wcs (5.20 % at slow, 5.10 % at ss_bcs), but with the dynamic pfd they raise the static offset to 9.8 ps at tt (tb_cp_offset design run), so the pump as built is unchanged.
+     - Open. The wider cascode and up switches give 4.57 % at ff_hot and under 5 % at tt, fast, ss_cold and ff_wcs (5.20 % at slow, 5.10 % at ss_bcs), but with the dynamic pfd they raise the static offset to 9.8 ps at tt (tb_cp_offset design run). A 300 um source with 22 um switches gives 4.51 % at ff_hot but 5.87 % at slow (tb_cp every-leg sweep, design runs). Out of reach after three attempts: the source, cascode and switch share 0.3 V at the window's top (see "cp: a wider source cut the fast-hot droop but not the slow one"), so the pump as built is unchanged.
    * - L-6
      - Off bank switches see ~1.8 V gate to drain at fast; the lv MOS rating is 1.5 V.
-     - Bias or swing that keeps every device within the rating.
+     - The off bits' switch nodes biased at voff = 0.6 vdd from a divider of five rppd inside the bank, in place of vdd.
      - The VCO bench prints the peak \|Vgs\|, \|Vgd\| and \|Vds\| of the pair, tail, varactors and bank switches (vgs_max_v, vgd_max_v, vds_max_v and by group); project row device_vds holds \|Vds\| to 1.5 V.
-     - Open for the gate. With the extracted bank the off switches see 1.85 V gate to source and 1.84 V gate to drain at fast, 1.66 V at ff_hot and 1.56 V at slow; the largest \|Vds\| of any device is 1.464 V at fast (pair) and 1.398 V at ff_hot (``signoff sim signoff/coquel.toml vco --corner fast``, ``benches/vco.py --local ff_hot``, extracted bank). The kit's files state only the lv MOS's 1.5 V drain-source maximum; the gate's peak is judged against that line. Drawing the bank does not move it: a lower off-state bias rail for the switch nodes is the mend, not yet designed.
+     - Met. The off switches see at most 1.345 V gate to source and 1.342 V gate to drain at fast, 1.265 / 1.286 V at tt, 1.209 / 1.230 V at slow and 1.217 / 1.238 V at ff_hot, against 1.85 / 1.84 V at fast before (``benches/vco.py --local CORNER``, design runs, extracted bank). The largest \|Vds\| of any device is 1.466 V at fast (pair). No row of the VCO, drift, start-up, model or loop benches moves past its limit at tt, slow or fast (bw_high, peaking and loop_gain, over theirs before, move by under 0.01); see "vco_bank: the off switches saw 1.85 V from gate to source at fast".
    * - L-7
      - time_errors paired each ref edge with the nearest fb edge; three tests could not catch their bug; bench_times accepted a missing corner.
      - Strict edge pairing; tests that fail on the bug; missing corners fail.

@@ -52,6 +52,9 @@ INV_PMOS_Y = 3.3
 INV_PAD_Y = 2.55
 INV_PITCH = 1.32
 NTAP_Y = 4.7
+VOFF_LINE = (4.1, 4.4)  # off-state bias rail, between the pMOS and the well taps
+DIVIDER_ROWS = (4.7, 3.1, 1.5)  # divider rppd bodies along x, top row first
+DIVIDER_INNER_X = 5.5  # inner end of each divider body (|x|)
 NWELL_Y = (2.9, 6.2)
 FIRST_ROW_Y = 7.0
 
@@ -169,9 +172,9 @@ def main():
         d.device("pmos", dict(w=pparams["w"], l=pparams["l"], ng=pparams["ng"]), 0, ox, INV_PMOS_Y)
         nw, pw = um(nparams["w"]), um(pparams["w"])
 
-        # tie the sources to the rails
+        # tie the nMOS source to vss and the pMOS source to the off-state rail
         d.rect("Metal1", ox + 0.07, 0.6, ox + 0.23, INV_NMOS_Y + 0.1)
-        d.rect("Metal1", ox + 0.07, INV_PMOS_Y + pw - 0.1, ox + 0.23, NTAP_Y + 0.1)
+        d.rect("Metal1", ox + 0.07, INV_PMOS_Y + pw - 0.1, ox + 0.23, VOFF_LINE[1])
 
         # join the drains into the inverse
         d.rect("Metal1", ox + 0.58, INV_NMOS_Y + 0.05, ox + 0.74, INV_PMOS_Y + pw - 0.05)
@@ -197,8 +200,39 @@ def main():
     d.rect("pSD", ox0 - 0.18, INV_PMOS_Y - 0.3, ox0 + 3 * INV_PITCH + 0.99, INV_PMOS_Y + 0.9)
     for xt in (inv_left + 0.8, inv_right - 1.8):
         d.device("ntap1", dict(w="1u", l="1u"), 0, xt, NTAP_Y)
-    d.rect("Metal1", inv_left + 0.3, NTAP_Y + 0.03, inv_right - 0.3, NTAP_Y + 0.97)
+    d.rect("Metal1", -DIVIDER_INNER_X + 0.13, NTAP_Y + 0.03, inv_right - 0.3, NTAP_Y + 0.97)
     d.label("Metal1", "vdd", inv_left + 0.8, NTAP_Y + 0.1, inv_left + 1.8, NTAP_Y + 0.9)
+
+    # draw the off-state divider: two rppd on the left (vdd to voff), three on the right
+    # (voff to vss), bodies along x between |x| = DIVIDER_INNER_X and the outer heads
+    heads = {}
+    chain = {(-1, 0): "XRV1", (-1, 1): "XRV2", (1, 0): "XRV3", (1, 1): "XRV4", (1, 2): "XRV5"}
+    for (side, row), name in chain.items():
+        res = devices[name][1]
+        rl = um(res["l"])
+        y0 = DIVIDER_ROWS[row]
+        x0 = -DIVIDER_INNER_X if side < 0 else DIVIDER_INNER_X + rl
+        d.device("rppd", dict(w=res["w"], l=res["l"]), 90, x0, y0)
+        ends = sorted(((x0 + 0.13, x0 + 0.43), (x0 - rl - 0.43, x0 - rl - 0.13)), key=lambda e: abs(e[0]))
+        heads[(side, row)] = dict(inner=ends[0], outer=ends[1], y=(y0 + 0.02, y0 + 0.48))
+
+    def join(a, b, end):
+        xa = heads[a][end]
+        d.rect("Metal1", xa[0], heads[b]["y"][0], xa[1], heads[a]["y"][1])
+
+    join((-1, 1), (-1, 0), "outer")
+    join((1, 1), (1, 0), "outer")
+    join((1, 2), (1, 1), "inner")
+
+    # run the rail across the inverters to both divider ends at voff
+    d.rect("Metal1", -DIVIDER_INNER_X + 0.13, VOFF_LINE[0], DIVIDER_INNER_X - 0.13, VOFF_LINE[1])
+    for side, row in ((-1, 1), (1, 0)):
+        xa, ya = heads[(side, row)]["inner"], heads[(side, row)]["y"]
+        d.rect("Metal1", xa[0], min(ya[0], VOFF_LINE[0]), xa[1], max(ya[1], VOFF_LINE[1]))
+
+    # tie the bottom of the chain to the right vss strap
+    xa, ya = heads[(1, 2)]["outer"], heads[(1, 2)]["y"]
+    d.rect("Metal1", xa[0], ya[0], edge - 0.4, ya[1])
 
     # run the spine up to each bit's row
     for bit in bits:

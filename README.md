@@ -119,9 +119,9 @@ times over both configurations.
 oscillator's start-up on the kit's RF MOS model is short of its row at tt and slow; the
 loop's bandwidth and peaking at slow are over their rows; the reference spur meets its row
 in design runs (-69 to -78 dBc) but its thirteen runs do not fit CI's bench-minute budget
-yet; the logic's OpenROAD flow and the duty-cycle monitor are not built; the off bank
-switches see more than 1.5 V from gate to drain at fast; and the static pfd and the pump's
-headroom fix wait for the loop to carry them.
+yet; the logic's OpenROAD flow and the duty-cycle monitor are not built; the dynamic
+pfd's lost edge and the pump's droop at the fast-hot crossing stay open after three
+attempts each.
 
 ## Where things are
 

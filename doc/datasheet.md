@@ -151,8 +151,10 @@ the layout that `make gds` writes).*
 - The oscillator's start-up on the kit's RF MOS model is short of its 1.5 target at tt
   and slow (start-up bench). The transient benches use the standard model, on which it
   starts.
-- The off bank switches see up to 1.85 V from gate to source or drain at fast, over the
-  1.5 V that the kit's lv MOS model header states; every device's drain-source voltage
-  stays within it (project row device_vds).
+- The figures above come from the CI run before the bank's off-state divider. With it,
+  the off bank switches see at most 1.35 V from gate to source or drain (fast), against
+  1.85 V before, and no row moves past its limit at tt, slow or fast (design runs,
+  extracted bank; the VCO page lists them). The VCO's phase noise at 1 MHz is 0.5-0.8 dB
+  higher with the divider (model bench design runs).
 - Supply pushing was not measured on this oscillator; an estimate from its varactor bias,
   which follows vdd, is ~250 MHz/V. The loop removes it within its bandwidth.

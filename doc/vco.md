@@ -47,8 +47,11 @@ the curve through them, drawn by `scripts/plot_vco.py` from the bench's vco_curv
   across the tank (507 fF at tt), set the band centre with the coil and hold 59.6 % of
   the tank at code 8 (tt; clean-clone CI run, extracted bank).
 - **Band bank (vco_bank).** Bit k is cmim - nMOS switch - cmim from p to n. The switch
-  nodes are biased through rppd from the bit's inverse: at vss when on (full Vgs), at vdd
-  when off (junctions reverse-biased, least off-state capacitance). The bias rppd scale
+  nodes are biased through rppd from the bit's inverse: at vss when on (full Vgs), at
+  voff = 0.6 vdd when off. An off node swings about voff by nearly one tank side's swing
+  with its gate at vss, so voff keeps the peak gate-source and gate-drain voltage under
+  the lv MOS's 1.5 V and the trough above vss (junctions reverse-biased, switch off).
+  voff comes from a divider of five like rppd inside the bank (~38 uA). The bias rppd scale
   as 1/2^k: an off bit's nodes swing and its rppd dissipate in proportion to its weight,
   so every band sees about the same loss and swing (band 0 no longer swings ~1.5x band
   15, which cost the varactor reach at the top of the range). Code up (bit high = switch
@@ -81,6 +84,7 @@ the curve through them, drawn by `scripts/plot_vco.py` from the bench's vco_curv
 | bank cmim | 5.24, 7.33, 10.31, 14.57 um square | LSB ~1.0 % at mid-band; sides ~1.40-1.41x a bit: the bits weigh 1.97, 3.90 and 7.53 LSB (tb_vco_bank, tt), bit 3 light, which makes the 7-8 step the smallest |
 | bank switches | 6.5, 13, 26, 86 um / 0.13 um | bits 0-2 (off at code 8, where their off-state capacitance counts against the MIM's share) at on-state Q ~15; bit 3, on in bands 8-15, at Q ~27, since its loss weighs on band 15 at slow |
 | bank bias rppd | ~2.8, 1.4, 0.72, 0.42 kOhm | scaled 1/2^k: the tank's loss (and swing) about the same in every band |
+| off-state divider | 5 x 0.5 um x 12 um rppd (~6.3 kOhm each) | two above voff and three below: voff = 0.6 vdd at every corner, ~0.15 V from the 1.5 V line at the fast corner's peak and ~0.17 V above vss at its trough |
 | varactor | 6 x 40 um / 0.2 um | reach >= 1 step either side of mid-rail in every band at every corner (least: 1.04 steps, slow band 0, up); L = 0.2 um keeps its Q ~10-25 on the kit's RF model |
 | varactor coupling | 26 um cmim (~1 pF) | ~7x the device: the well follows ~90 % of its tank side; a branch tunes as the square of that share, so a larger coupling needs less varactor for the same reach |
 | XRG | ~2 kOhm | gate node DC from vctrl; with the gates (~0.5 pF) ~1 ns, far above the loop's time scale |
@@ -226,7 +230,9 @@ subcircuit and draws the wires at fixed coordinates; `make gds` writes
 build/gds/vco_bank.gds, which is never committed. The p half is drawn once and mirrored
 about the vertical centre line into the n half. From the bottom, the four bit inverters
 share one well, and bits 3, 2, 1 and 0 follow, each row on a substrate tap strip of its
-own. The tap strips meet a vss strap at either outer edge.
+own. The tap strips meet a vss strap at either outer edge. The off-state divider lies
+beside the inverters, its two upper rppd on the p side and its three lower ones on the
+n side, and its voff line runs between the inverters' pMOS and their well taps.
 
 In each row the switch sits on the centre line with its fingers along x. Its x strips
 are brought out to the p side and its y strips to the n side, each onto a bus stacked
@@ -258,33 +264,34 @@ and fast.
 |---|---|
 | Cell size | 40.40 um x 62.10 um, 2509 um2 (vco_bank.area_um2) |
 | DRC | no violation in the kit's KLayout deck (density and antenna rules are not run on this cell) |
-| LVS | unique match, 36 devices and 20 nets |
-| Extracted wiring | 128.5 fF in all (vco_bank.wiring_fF), capacitance only |
+| LVS | unique match, 38 devices and 21 nets (netgen counts each run of series rppd in the divider as one) |
+| Extracted wiring | 139.4 fF in all (vco_bank.wiring_fF), capacitance only |
 | Layout fault bank_gate_open | caught by LVS (bit 3's switch gate apart from port b3) |
 
 The extracted capacitance outside the devices, from build/extracted/vco_bank.spice:
 
 | Between | Extracted (fF) |
 |---|---|
-| p and vss, n and vss | 5.03, 5.01 |
+| p and vss, n and vss | 5.00, 4.97 |
 | p and n | none (the rails are 8.8 um apart with the switch column between them) |
-| p and x0-x3, n and y0-y3 (rail edge over the bottom plates, in parallel with the cmim) | 4.31, 4.31 |
+| p and x0-x3, n and y0-y3 (rail edge over the bottom plates, in parallel with the cmim) | 4.32, 4.31 |
 | x3 and y3 (the MSB switch's interleaved strips) | 9.55 |
-| x3 and vss, y3 and vss | 7.89, 8.06 |
+| x3 and vss, y3 and vss | 7.85, 8.02 |
 
 The bank bench (`benches/bank.py`, the command bench `bank` of the bank's configuration)
 drives p and n differentially at 7.84 GHz with both at vdd, sets the bits by DC and reads
 each code's differential capacitance from Im(Y)/w. It takes under a second a corner.
-The extracted figures are from the signoff run above; the schematic figures from
-`benches/bank.py --local CORNER` on the schematic without wire estimates.
+The extracted figures are from the signoff run above, with the off-state divider; the
+schematic figures from `benches/bank.py --local CORNER` on the schematic without wire
+estimates, before the divider was added.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| code 0, code 15, extracted (fF) | 60.5, 305.2 | 61.3, 331.7 | 59.8, 276.3 |
+| code 0, code 15, extracted (fF) | 62.1, 305.2 | 63.0, 331.7 | 61.3, 276.3 |
 | code 0, code 15, schematic (fF) | 36.0, 300.5 | 36.0, 327.3 | 36.3, 271.6 |
-| mean step, extracted / schematic (fF) | 16.31 / 17.64 | 18.03 / 19.42 | 14.44 / 15.68 |
-| step from code 7 to 8 over the mean, extracted / schematic | 0.46 / 0.69 | 0.55 / 0.76 | 0.42 / 0.68 |
-| step_ratio_max, extracted (row bank_steps, at most 1.5) | 1.063 | 1.054 | 1.066 |
+| mean step, extracted / schematic (fF) | 16.21 / 17.64 | 17.92 / 19.42 | 14.33 / 15.68 |
+| step from code 7 to 8 over the mean, extracted / schematic | 0.44 / 0.69 | 0.53 / 0.76 | 0.39 / 0.68 |
+| step_ratio_max, extracted (row bank_steps, at most 1.5) | 1.065 | 1.056 | 1.069 |
 | step_ratio_max, schematic | 1.043 | 1.037 | 1.043 |
 
 The largest step is the LSB's, from code 0 to 1, at every corner. Note that the
@@ -326,6 +333,30 @@ The range at slow now reaches 8.154 GHz, 154 MHz above the row. The drift run at
 and the start-up bench reads 0.929 at slow and 1.611 at fast (`benches/vco_start.py
 --local CORNER`). The figures of every corner from the clean-clone CI run are in the
 datasheet.
+
+In the first table the switches' gates read 1.85 V at fast, because the off bits' nodes
+sat at vdd. With the off-state divider (voff = 0.6 vdd) the same bench reads
+(`benches/vco.py --local CORNER`, design runs, extracted bank):
+
+| Figure | tt | slow | fast | ff_hot |
+|---|---|---|---|---|
+| f_low, f_high (GHz) | 7.047, 8.408 | 6.782, 8.145 | 7.310, 8.666 | 7.340, 8.655 |
+| overlap_min_pct | 150.5 | 126.4 | 185.2 | 137.4 |
+| mim_fraction_pct | 59.56 | 62.04 | 56.64 | 57.45 |
+| swing_min_v | 0.957 | 0.490 | 1.201 | 1.045 |
+| reach_min_steps | 1.252 | 1.092 | 1.417 | 1.162 |
+| kvco_spread_max_pct | 13.6 | 26.6 | 11.2 | 16.6 |
+| largest \|Vds\| of any device (V) | 1.372 (pair) | 1.288 (pair) | 1.466 (pair) | 1.400 (pair) |
+| bank switch \|Vgs\|, \|Vgd\| (V) | 1.265, 1.286 | 1.209, 1.230 | 1.345, 1.342 | 1.217, 1.238 |
+
+Every band divides by 32 at every corner. The divider costs 10-12 MHz at the top of the
+range and ~0.05 % of the fixed MIM's share, from the off junctions' lower reverse bias,
+and 0.5-0.8 dB of phase noise at 1 MHz (model bench design runs). The drift run keeps
+0.418 / 0.350 / 0.278 steps of margin at tt / slow / fast (`signoff sim
+signoff/coquel.toml vco_drift --corner CORNER -j 1`), and the start-up bench reads
+1.343 / 0.929 / 1.616.
+The model and loop benches' figures with the divider are in the note "vco_bank: the off
+switches saw 1.85 V from gate to source at fast".
 
 ## The fixed MIM's share of the tank
 

@@ -28,4 +28,4 @@ step is a wider XMPS (its Vsd is ~0.1 V there) with XMPD scaled alike. The figur
 every corner that was run, and with the total current raised by 30 %, are on the pump's
 design page.
 
-**Status.** This change is not in the design yet: with the dynamic pfd the wider up switches raise the static offset, and with the static pfd the model disagrees with the transistor loop by more than 20 % at slow (review table, L-4 and L-5).
+**Status.** This change is not in the design yet: with the dynamic pfd the wider up switches raise the static offset, and with the static pfd the model disagrees with the transistor loop by more than 20 % at slow (review table, L-4 and L-5). A wider source with the 22 um switches is in "cp: a wider source cut the fast-hot droop but not the slow one".

@@ -31,4 +31,6 @@ input gate both waited for the latch (500-550 ps blind at tt).
 **Status.** The static pfd is not in the design yet. In the closed loop (loop bench design
 runs at tt, slow and fast) the model on the loop's own fit disagreed with the transistors
 by 22.9 % and 24.4 % at slow (filter R 9.2 and 10 kOhm, Icp0 = 5 I_R), over the 20 % row,
-so `circuits/pfd.sp` is still the dynamic cell and the case stays open.
+so `circuits/pfd.sp` is still the dynamic cell and the case stays open. On the pump as
+built the loop bench at slow reads 20.15 % with the static pfd (see "pfd: the static
+detector on the pump as built missed the model row by 0.15 % at slow").
