@@ -17,12 +17,10 @@ set_timing_derate -early 0.95
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# time the register port and standby against clk
-set clk_inputs [get_ports {addr[*] wdata[*] we standby}]
-set_input_delay -clock clk -max 3.2 $clk_inputs
-set_input_delay -clock clk -min 0.0 $clk_inputs
-set_output_delay -clock clk -max 3.2 [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+# time the outputs to the analog against clk
+set clk_outputs [get_ports {en_bias en_vco hold band[*] div_rstb pfd_rstb lock lol cal_fail}]
+set_output_delay -clock clk -max 3.2 $clk_outputs
+set_output_delay -clock clk -min 0.0 $clk_outputs
 
 # The Gray count crosses into clk through two flops. Only one bit moves per tap edge,
 # so a sample reads the old or the new count as long as every bit arrives within one tap
@@ -35,6 +33,24 @@ set_false_path -hold -from [get_clocks tap] -to $gray_first
 # The comparators switch at any time, so nothing is timed into their first flops.
 set comparator_first [get_pins -of_objects [get_cells -hierarchical {*u_vlo_sync*meta* *u_vhi_sync*meta*}] -filter "direction == input && name == D"]
 set_false_path -from [get_ports {vlo vhi}] -to $comparator_first
+
+# The host drives we and standby from its own clock, so nothing is timed into their
+# first flops.
+set host_first [get_pins -of_objects [get_cells -hierarchical {*u_we_sync*meta* *u_standby_sync*meta*}] -filter "direction == input && name == D"]
+set_false_path -from [get_ports {we standby}] -to $host_first
+
+# addr and wdata are stable for at least two clk cycles before the write strobe and
+# settle into the capture registers within one. They change at any time while we is
+# low, so they get no hold check.
+set host_data [get_ports {addr[*] wdata[*]}]
+set capture_d [get_pins -of_objects [get_cells -hierarchical {*u_regs.write_addr* *u_regs.write_data*}] -filter "direction == input && name == D"]
+set_max_delay 16.0 -ignore_clock_latency -from $host_data -to $capture_d
+set_false_path -hold -from $host_data
+
+# The host reads rdata on its own clock. Bound it at one clk period from the registers
+# and from addr, with no output delay against clk.
+set_max_delay 16.0 -from [get_clocks clk] -to [get_ports {rdata[*]}]
+set_max_delay 16.0 -from [get_ports {addr[*]}] -to [get_ports {rdata[*]}]
 
 # rst_n clears the reset synchroniser and the tap counter at once. The synchroniser
 # releases on clk, and the counter's release falls while div_rstb holds the tap low,

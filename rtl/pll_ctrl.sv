@@ -27,6 +27,7 @@ module pll_ctrl (
   logic       rst_sync_n;
   logic [9:0] gray, gray_sync;
   logic       vlo_sync, vhi_sync;
+  logic       we_sync, standby_sync;
   logic       window_done, window_restart;
   logic [9:0] window_count, last_count;
   logic       standby_bit, restart, override_en;
@@ -69,6 +70,21 @@ module pll_ctrl (
     .q     (vhi_sync)
   );
 
+  // bring the host's write strobe and standby pin into clk
+  sync2 #(.WIDTH(1)) u_we_sync (
+    .clk   (clk),
+    .rst_n (rst_sync_n),
+    .d     (we),
+    .q     (we_sync)
+  );
+
+  sync2 #(.WIDTH(1)) u_standby_sync (
+    .clk   (clk),
+    .rst_n (rst_sync_n),
+    .d     (standby),
+    .q     (standby_sync)
+  );
+
   tap_window #(.WIDTH(10)) u_window (
     .clk        (clk),
     .rst_n      (rst_sync_n),
@@ -86,7 +102,7 @@ module pll_ctrl (
     .window_count   (window_count),
     .window_restart (window_restart),
     .railed         (vlo_sync | vhi_sync),
-    .standby_req    (standby | standby_bit),
+    .standby_req    (standby_sync | standby_bit),
     .restart        (restart),
     .override_en    (override_en),
     .override_band  (override_band),
@@ -107,7 +123,7 @@ module pll_ctrl (
     .rst_n         (rst_sync_n),
     .addr          (addr),
     .wdata         (wdata),
-    .we            (we),
+    .we_sync       (we_sync),
     .rdata         (rdata),
     .band          (band),
     .lock          (lock),

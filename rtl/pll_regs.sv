@@ -6,7 +6,7 @@ module pll_regs (
 
   input  logic [1:0]  addr,
   input  logic [15:0] wdata,
-  input  logic        we,
+  input  logic        we_sync,
   output logic [15:0] rdata,
 
   input  logic [3:0]  band,
@@ -28,10 +28,32 @@ module pll_regs (
   localparam logic [1:0] A_STATUS  = 2'd2;
   localparam logic [1:0] A_COUNT   = 2'd3;
 
-  logic write_control, write_status;
+  logic       we_seen, strobe;
+  logic [1:0] write_addr;
+  logic [7:0] write_data;
+  logic       write_control, write_status;
 
-  assign write_control = we && addr == A_CONTROL;
-  assign write_status  = we && addr == A_STATUS;
+  // The host writes from its own clock. Track addr and wdata while the synchronised we
+  // is low, so that they are frozen at the clk edge where it rises, at least a cycle
+  // before the host may change them, and act on the frozen copy one cycle later.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      we_seen    <= 1'b0;
+      write_addr <= '0;
+      write_data <= '0;
+    end else begin
+      we_seen <= we_sync;
+      if (!we_sync) begin
+        write_addr <= addr;
+        write_data <= wdata[7:0];
+      end
+    end
+  end
+
+  // take one write per rising edge of we
+  assign strobe        = we_sync && !we_seen;
+  assign write_control = strobe && write_addr == A_CONTROL;
+  assign write_status  = strobe && write_addr == A_STATUS;
 
   // hold the control fields
   always_ff @(posedge clk or negedge rst_n) begin
@@ -40,9 +62,9 @@ module pll_regs (
       override_en   <= 1'b0;
       override_band <= '0;
     end else if (write_control) begin
-      standby_bit   <= wdata[0];
-      override_en   <= wdata[2];
-      override_band <= wdata[7:4];
+      standby_bit   <= write_data[0];
+      override_en   <= write_data[2];
+      override_band <= write_data[7:4];
     end
   end
 
@@ -52,7 +74,7 @@ module pll_regs (
     if (!rst_n)
       restart <= 1'b0;
     else
-      restart <= write_control && wdata[1];
+      restart <= write_control && write_data[1];
   end
 
   // keep lol until a 1 is written to it, letting a new loss in that cycle win
@@ -61,7 +83,7 @@ module pll_regs (
       lol <= 1'b0;
     else if (lol_event)
       lol <= 1'b1;
-    else if (write_status && wdata[1])
+    else if (write_status && write_data[1])
       lol <= 1'b0;
   end
 

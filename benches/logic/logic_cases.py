@@ -13,6 +13,7 @@ DETECT_BUDGET_S = 10e-6
 ERROR = 0.015
 HANDOVER = 16
 PAST_REACH = 0.003     # just past the bands' reach, as a share of frequency
+PHASES = (0.0, 0.002, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0.998)
 
 
 # parameters and results
@@ -290,8 +291,9 @@ async def standby_run(dut, r, p, label, enter, leave):
     taps = loop.tap_count
     await loop.run(2e-6)
     r.check(f"{label}: no tap edges in standby", loop.tap_count == taps, f"{loop.tap_count - taps} edges")
-    t_wake = loop.t
-    await leave(loop)
+    t_wake = await leave(loop)
+    if not r.check(f"{label}: wake taken", t_wake is not None, "the write was not taken"):
+        return
     await loop.run(12e-6, until=lambda: loop.flags["lock"])
     t_relock = loop.first("lock", 1, t_wake)
     wake_us = None if t_relock is None else (t_relock - t_wake) * 1e6
@@ -319,12 +321,13 @@ async def standby(dut):
 
     async def pin_off(loop):
         loop.standby = 0
+        return loop.t + loop.period / 2
 
     async def bit_on(loop):
         await loop.write(CONTROL, 0x1)
 
     async def bit_off(loop):
-        await loop.write(CONTROL, 0x0)
+        return await loop.write(CONTROL, 0x0)
 
     await standby_run(dut, r, p, "standby pin", pin_on, pin_off)
     await standby_run(dut, r, p, "standby bit", bit_on, bit_off)
@@ -359,8 +362,10 @@ async def registers(dut):
             f"band {loop.pins['band']}, lock {loop.flags['lock']}")
 
     # override on the chosen band: a handover without a search
-    t0 = loop.t
-    await loop.write(CONTROL, (chosen << 4) | 0x4 | 0x2)
+    t0 = await loop.write(CONTROL, (chosen << 4) | 0x4 | 0x2)
+    if not r.check("override write taken", t0 is not None, ""):
+        r.done()
+        return
     await loop.run(12e-6, until=lambda: loop.flags["lock"] and loop.t > t0 + 4 * loop.period)
     relock = loop.first("lock", 1, t0)
     budget = (HANDOVER + 2 * WINDOW + 8) * loop.period
@@ -391,4 +396,36 @@ async def registers(dut):
             and loop.pins["band"] == chosen and loop.flags["cal_fail"] == 0,
             f"band {loop.pins['band']}, relock {None if relock is None else (relock - t0) * 1e6} us")
     r.problems(loop, "registers")
+    r.done()
+
+
+@cocotb.test()
+async def write_phases(dut):
+    """Writes from host clocks at several phases and frequencies against clk each land exactly once."""
+    r = Results("write_phases")
+    p = params()
+    loop = Loop(dut, p, 245e6)
+    await loop.start()
+    await loop.run(8 * loop.period)
+
+    # clk's own frequency at fixed phases, then hosts that slide against clk
+    hosts = [(loop.period, phase * loop.period, f"host at clk's frequency, {phase:.3f} of a cycle late")
+             for phase in PHASES]
+    hosts += [(10e-9, 3.1e-9, "host at 100 MHz"), (20e-9, 7.3e-9, "host at 50 MHz"),
+              (23.7e-9, 0.0, "host at 42.2 MHz")]
+    writes = 0
+    for number, (period, offset, label) in enumerate(hosts):
+        loop.host_period, loop.host_offset = period, offset
+        for attempt in range(2):
+            value = (((2 * number + attempt) % 15 + 1) << 4) | (0x4 if attempt else 0x0)
+            before = len(loop.taken)
+            await loop.write(CONTROL, value)
+            landed = len(loop.taken) - before
+            writes += 1
+            readback = await loop.read(CONTROL)
+            r.check(f"{label}, write {attempt + 1}: taken exactly once with its own data",
+                    landed == 1 and readback == value,
+                    f"taken {landed} times, wrote {value:#06x}, read {readback:#06x}")
+    r.check("no write taken outside a write", len(loop.taken) == writes, f"{len(loop.taken)} for {writes} writes")
+    r.problems(loop, "write phases")
     r.done()

@@ -1,6 +1,7 @@
 """The RTL's pins closed around the plant, one logic clock cycle at a time."""
 import importlib
 import importlib.util
+import math
 import os
 import sys
 
@@ -15,6 +16,15 @@ PINS = ("en_bias", "en_vco", "hold", "band", "div_rstb", "pfd_rstb")
 FLAGS = ("lock", "lol", "cal_fail")
 CLOCK_TO_OUT = 0.4e-9   # the logic's outputs reach the analog this long after a clk edge
 RESET_CYCLES = 4
+
+# The host writes on its own clock: we high and then low for at least 3 clk cycles each,
+# addr and wdata set a host cycle before we rises and changed as it falls. A read
+# samples rdata one clk cycle or more after addr is set.
+HOST_PERIOD = 20e-9
+HOST_OFFSET = 7.3e-9
+WE_CYCLES = 3
+READ_CYCLES = 1
+READ_TRIES = 4
 
 CONTROL, BAND, STATUS, COUNT = 0, 1, 2, 3
 STATE_CODES = {"reset": 0, "bias": 1, "search": 2, "choose": 3, "handover": 4, "check": 5,
@@ -57,9 +67,11 @@ class Loop:
         self.log = []
         self.problems = {}
         self.standby = 0
-        self.bus = []
+        self.host_period = HOST_PERIOD
+        self.host_offset = HOST_OFFSET
+        self.host = []
         self.reads = []
-        self.reading = False
+        self.taken = []
         self.t_release = 2.0 / self.fref
         self.released = False
         self.railed_cycles = 0
@@ -163,31 +175,44 @@ class Loop:
         fall = self.clk_fs(self.k - 1) + fs(self.period / 2)
         rise = self.clk_fs(self.k)
         self.pending.sort()
-        events = [e for e in self.pending if e[0] <= rise]
+        events = [(at, 0, "tap", level) for at, level in self.pending if at <= rise]
         self.pending = [e for e in self.pending if e[0] > rise]
-        events.append((fall, None))
-        events.sort(key=lambda e: (e[0], e[1] is None))
+        events.append((fall, 1, "fall", None))
+        events += [(at, 2, name, value) for at, name, value in self.host if at <= rise]
+        self.host = [e for e in self.host if e[0] > rise]
+        events.sort(key=lambda e: e[:2])
         now = get_sim_time("fs")
-        for at, level in events:
+        for at, _, name, value in events:
             if at > now:
                 await Timer(at - now, "fs")
                 now = at
-            if level is None:
+            if name == "fall":
                 dut.clk.value = 0
                 self._mid_cycle()
+            elif name == "tap":
+                dut.tap.value = value
+                self.tap_count += value
+            elif name == "sample":
+                self.reads.append(self._read("rdata"))
             else:
-                dut.tap.value = level
-                self.tap_count += level
+                getattr(dut, name).value = value
         if rise > now:
             await Timer(rise - now, "fs")
         dut.clk.value = 1
         self.k += 1
         await ReadOnly()
         self._sense()
-        if self.reading:
-            self.reads.append(self._read("rdata"))
-            self.reading = False
+        if self._read_strobe():
+            self.taken.append(self.t)
         self._plan()
+
+    def _read_strobe(self):
+        """The register block's write strobe, high for the one cycle that takes a write."""
+        value = self.dut.u_regs.strobe.value
+        if not value.is_resolvable:
+            self.problem("unknown_strobe", f"strobe = {value} at {self.t * 1e6:.3f} us")
+            return 0
+        return int(value)
 
     def _mid_cycle(self):
         dut = self.dut
@@ -197,14 +222,24 @@ class Loop:
         if not self.released and self.t + self.period / 2 >= self.t_release - 1e-15:
             dut.rst_n.value = 1
             self.released = True
-        if self.bus:
-            op, addr, data = self.bus.pop(0)
-            dut.addr.value = addr
-            dut.we.value = 1 if op == "w" else 0
-            dut.wdata.value = data if op == "w" else 0
-            self.reading = op == "r"
-        else:
-            dut.we.value = 0
+
+    # the host
+    def host_edge(self):
+        """The first host clock edge after now, in fs."""
+        now = get_sim_time("fs")
+        j = math.floor(((now - self.origin) * 1e-15 - self.host_offset) / self.host_period) + 1
+        while self.origin + fs(self.host_offset + j * self.host_period) <= now:
+            j += 1
+        return lambda n: self.origin + fs(self.host_offset + (j + n) * self.host_period)
+
+    def host_cycles(self, clk_cycles):
+        """Whole host cycles that last at least this many clk cycles."""
+        return max(1, math.ceil(clk_cycles * self.period / self.host_period - 1e-9))
+
+    async def host_wait(self, end):
+        """Run clk cycles until every host event up to `end` (fs) has been driven."""
+        while self.clk_fs(self.k - 1) < end:
+            await self.cycle()
 
     # running
     async def run(self, seconds=None, until=None):
@@ -217,15 +252,36 @@ class Loop:
         return until() if until is not None else True
 
     async def write(self, addr, data):
-        self.bus.append(("w", addr, data))
-        await self.cycle()
-        await self.cycle()
+        """One write on the host's clock; returns the time of the clk edge that took it, or None."""
+        edge = self.host_edge()
+        high = self.host_cycles(WE_CYCLES)
+        low = self.host_cycles(WE_CYCLES)
+        taken = len(self.taken)
+
+        # set addr and wdata, raise we a host cycle later, and change all three as we falls
+        self.host += [(edge(0), "addr", addr), (edge(0), "wdata", data), (edge(1), "we", 1),
+                      (edge(1 + high), "we", 0), (edge(1 + high), "addr", addr ^ 3),
+                      (edge(1 + high), "wdata", data ^ 0xFFFF)]
+        await self.host_wait(edge(1 + high + low))
+        return self.taken[taken] if len(self.taken) > taken else None
+
+    async def read_once(self, addr):
+        edge = self.host_edge()
+        settle = self.host_cycles(READ_CYCLES)
+        self.host += [(edge(0), "addr", addr), (edge(settle), "sample", None)]
+        await self.host_wait(edge(settle))
+        return self.reads.pop(0)
 
     async def read(self, addr):
-        self.bus.append(("r", addr, 0))
-        await self.cycle()
-        await self.cycle()
-        return self.reads.pop(0)
+        """Read until two reads in a row agree, as a host must for a field that may be changing."""
+        last = await self.read_once(addr)
+        for _ in range(READ_TRIES):
+            value = await self.read_once(addr)
+            if value == last:
+                return value
+            last = value
+        self.problem("unsettled_read", f"register {addr} read {READ_TRIES + 1} times without two agreeing")
+        return value
 
     def force(self, frac):
         """Open the loop at a frequency error from the plant's present time on (None restores)."""

@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 RTL = [os.path.join(ROOT, "rtl", name) for name in
        ("sync2.sv", "reset_sync.sv", "tap_counter.sv", "tap_window.sv", "pll_seq.sv", "pll_regs.sv", "pll_ctrl.sv")]
 CASES = ("lock_sweep", "search_ends", "search_ends_258", "unreachable_references", "railed_loop",
-         "monitor", "false_flags", "standby", "registers")
+         "monitor", "false_flags", "standby", "registers", "write_phases")
 MODEL_CASES = ("lock_sweep", "monitor", "false_flags")
 TIMEOUT_S = 900
 
