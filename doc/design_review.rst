@@ -4,7 +4,7 @@ Design review
 Every finding on Coquel's design is in the table below: the findings of the plan's design
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
 the first landing (L-1 to L-12), the findings made while the bank was drawn and the
-spur bench was built (B-1 to B-5), and those of the logic's flow (F-1 to F-3). Each row gives the failing case, the fix, the test or run that holds it, and its
+spur bench was built (B-1 to B-5), and those of the logic and its flow (F-1 to F-4). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -168,6 +168,11 @@ notes in ``doc/notes/``.
      - Tracks on the cells' grid and a 0.3 layer adjustment; utilisation 40 % and 55 % gave 426 s and 467 s for the whole flow. Detailed routing without via generation (-disable_via_gen) gave the same routes in 323 s, within the spread of the machine's load, so it is not used.
      - bench_wall_s of the flow bench in every CI run.
      - Open: the bench adds ~9 bench-minutes to CI.
+   * - F-4
+     - The register port and the standby pin were sampled in clk's domain, but the host cannot drive them from clk_logic, which is made inside the PLL and stops while it is disabled: a write could land twice, not at all or with mixed data.
+     - we and standby through two-flop synchronisers, a write taken on the synchronised rising edge of we from addr and wdata frozen in capture registers, a host protocol of at least 3 clk cycles high and low, and constraints for an asynchronous port.
+     - Logic bench (every case writing from a host clock, and write_phases over 13 host clocks); flow bench with the new constraints.
+     - Met; see the note logic-async-register-port.
 
 Cases in detail
 ===============

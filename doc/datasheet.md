@@ -101,8 +101,8 @@ name.
 | vlo, vhi | out | analog | control voltage below 0.3 V, above vdd - 0.3 V |
 | en_bias, en_vco, hold, b0-b3, div_rstb, pfd_rstb | in | analog | from pll_ctrl |
 | rst_n | in | logic | asynchronous reset, low active |
-| standby | in | logic | standby request, synchronous to clk_logic |
-| addr, wdata, we, rdata | in/out | logic | register port (2-bit address, 16-bit data) |
+| standby | in | logic | standby request, asynchronous |
+| addr, wdata, we, rdata | in/out | logic | asynchronous register port (2-bit address, 16-bit data), a write on each rising edge of we |
 | lock, lol, cal_fail | out | logic | locked, loss of lock (sticky), calibration failed |
 
 ## Operation
@@ -118,7 +118,8 @@ at code 0).
 In lock every window is checked. A count 3 or more from 256, or a control outside its
 window, clears lock and sets lol, which stays set until it is written with 1. A standby
 request stops the oscillator and the dividers and keeps the band, so a wake relocks
-without a search in about 1 us. A band that cannot be reached ends the search in
+without a search, 530.5 clk_logic cycles after the standby pin falls (the RTL's count,
+8.84 us at 240 MHz). A band that cannot be reached ends the search in
 cal_fail. The register map, the sequencer's states and the timing of each step are in the
 logic's design page (`doc/logic.md`).
 
@@ -128,6 +129,13 @@ logic's design page (`doc/logic.md`).
 | 1 | band | the band code in use |
 | 2 | status | lock (bit 0), lol (bit 1, write 1 to clear), cal_fail (bit 2), state (bits 7:4) |
 | 3 | count | the last window's count |
+
+The register port and the standby pin are asynchronous to clk_logic, which runs only while
+the PLL is enabled, so you drive them from your own clock. For a write, set addr and wdata
+before raising we and hold them until we falls, and keep we high and then low for at
+least 50 ns each (3 cycles of clk_logic at 60 MHz). rdata is combinational from addr.
+Read count, status and band twice, at least 17 ns apart, until two reads agree, because a
+field read while it changes can read as a mix of old and new bits.
 
 ## Plots
 

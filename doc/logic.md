@@ -13,7 +13,7 @@ below is a comparison of such a count with 256.
 | `pll_seq` | the sequencer and the band search |
 | `tap_counter` | the 10-bit Gray counter, clocked by tap |
 | `tap_window` | Gray to binary, windows of 256 clk cycles back to back, the count |
-| `pll_regs` | control, band, status and count registers |
+| `pll_regs` | control, band, status and count registers, and the capture of the host's writes |
 | `sync2` | two-flop synchroniser |
 | `reset_sync` | reset synchroniser (asserts at once, releases on the second clk edge) |
 
@@ -25,11 +25,11 @@ below is a comparison of such a count with 256.
 | rst_n | in | 1 | asynchronous | reset, low active |
 | tap | in | 1 | its own clock | fvco/128 from the tap div4_tspc |
 | vlo, vhi | in | 1 each | asynchronous | vwin comparators: vctrl below 0.3 V, above vdd - 0.3 V |
-| standby | in | 1 | clk | standby request (ORed with the control bit) |
-| addr | in | 2 | clk | register address |
-| wdata | in | 16 | clk | write data |
-| we | in | 1 | clk | write enable |
-| rdata | out | 16 | clk | read data, combinational from addr |
+| standby | in | 1 | asynchronous | standby request, two flops (ORed with the control bit) |
+| addr | in | 2 | host | register address |
+| wdata | in | 16 | host | write data |
+| we | in | 1 | asynchronous | write strobe, two flops, a write on each rising edge |
+| rdata | out | 16 | host | read data, combinational from addr |
 | en_bias | out | 1 | clk | bias block enable |
 | en_vco | out | 1 | clk | oscillator, dividers and output buffer enable |
 | hold | out | 1 | clk | pump off, vctrl tied to vmid |
@@ -40,8 +40,10 @@ below is a comparison of such a count with 256.
 | lol | out | 1 | clk | loss of lock, sticky |
 | cal_fail | out | 1 | clk | calibration failed |
 
-Every output is a flop, so no decode glitch reaches the analog enables and resets. The
-register port and the standby pin must be driven from clk's domain.
+Every output to the analog is a flop, so no decode glitch reaches its enables and resets.
+The register port and the standby pin are asynchronous to clk. clk_logic is made inside
+the PLL and does not run until the PLL is enabled, so the host drives them from its own
+clock, with the write protocol given under Registers.
 
 ## States
 
@@ -136,10 +138,12 @@ comes within two windows and the synchroniser's few cycles, 8.6 us at 240 MHz.
 | check, two clean windows | 512 | 8.53 us |
 | reset to lock flag | 1683.5 | 28.06 us |
 | reset to lock flag, search ending at code 0 | 1955.5 | 32.59 us |
-| wake (standby request low) to lock flag | 529 | 8.82 us |
+| wake (standby pin low) to lock flag | 530.5 | 8.84 us |
 
-The cycle counts are the RTL's, counted from the release of rst_n (half a cycle before a
-clk edge), and hold whenever the loop settles within its first check window. The logic
+The cycle counts are the RTL's, counted from the release of rst_n or the fall of the
+standby pin (each half a cycle before a clk edge), and hold whenever the loop settles
+within its first check window. The standby pin's synchroniser is two of the wake's
+cycles. The logic
 bench's lock_sweep case gave the same two times at 240 MHz on the synthetic test
 parameters (the code 0 time with every band shifted down by 9.4 %), run with a stand-in
 for the plant model before the model was in the project. The specification's limit for
@@ -167,6 +171,38 @@ start (after the bias wait, at a restart and at a retry), so a change in lock ha
 effect until the next restart. A new
 loss of lock in the cycle of a clear wins, and the lol pin follows the status bit.
 
+### Writing
+
+You write from your own clock. A write is taken on each rising edge of we, after its
+two-flop synchroniser. The logic follows addr and wdata while the synchronised we is low
+and freezes them on the clk edge where it rises, one to two clk cycles after we. It acts
+on the frozen copy one cycle later, so the registers change two to three clk cycles after
+we rises, and a restart one cycle after that. The host must keep to the following, where
+a cycle is one of the slowest clk_logic (60 MHz).
+
+| step | rule | at 60 MHz |
+|---|---|---|
+| addr and wdata | set before we rises, held until we falls | |
+| we high | at least 3 clk cycles | 50 ns |
+| we low, before the next write | at least 3 clk cycles | 50 ns |
+| registers loaded | 2 to 3 clk cycles after we rises | 33-50 ns |
+
+A write therefore takes 100 ns of the port. Only the rising edge counts, so holding we high
+longer does not repeat the write. A write needs clk_logic running, and one made while it is
+stopped is lost. A we that is still high when clk starts, or when the reset is released,
+writes once with the values on addr and wdata at that time.
+
+### Reading
+
+rdata is combinational from addr over registers in clk's domain, and settles within one
+clk cycle (17 ns at 60 MHz) of a change of addr or of a register. You sample it on your own
+clock. A field that changes while you read it can read as a mix of its old and new bits:
+the count changes at the end of every window, and the band and the state code change in
+the search. Read count, status and band twice, at least one clk cycle apart, and repeat
+until two reads agree. The control register changes only on your own writes, so one read
+taken after the write is loaded is enough. lock, lol and cal_fail are also pins, and a host
+that samples a pin directly needs its own synchroniser.
+
 ## Clock domain crossings
 
 | from | to | signal | scheme | constraint in `flow/pll_ctrl.sdc` |
@@ -174,6 +210,10 @@ loss of lock in the cycle of a clear wins, and the lol pin follows the status bi
 | tap | clk | gray[9:0] | Gray code from a register, two flops (`u_gray_sync`) | `set_max_delay 8.0 -ignore_clock_latency -from [get_clocks tap]` to the D pins of `u_gray_sync`'s first flops, and `set_false_path -hold` on the same paths |
 | vwin (analog) | clk | vlo | two flops (`u_vlo_sync`) | `set_false_path -from [get_ports {vlo vhi}]` to the D pins of the first flops of `u_vlo_sync` and `u_vhi_sync` |
 | vwin (analog) | clk | vhi | two flops (`u_vhi_sync`) | as vlo |
+| host | clk | we | two flops (`u_we_sync`), a write on the synchronised rising edge | `set_false_path -from [get_ports {we standby}]` to the D pins of the first flops of `u_we_sync` and `u_standby_sync` |
+| host | clk | standby | two flops (`u_standby_sync`) | as we |
+| host | clk | addr, wdata | held stable by the host around the write, frozen in `u_regs.write_addr` and `u_regs.write_data` on the synchronised rise of we | `set_max_delay 16.0 -ignore_clock_latency` from the ports to the D pins of those capture registers, and `set_false_path -hold -from` the ports |
+| clk | host | rdata | combinational from addr and clk's registers, read twice by the host | `set_max_delay 16.0 -from [get_clocks clk]` and `set_max_delay 16.0 -from [get_ports {addr[*]}]`, both to `rdata[*]`, and no output delay |
 | rst_n | clk | reset | `reset_sync`, asynchronous assert | `set_false_path -from [get_ports rst_n]`: no recovery or removal check from the pin |
 | rst_n | tap | counter reset | asynchronous assert and release | the same false path: released while div_rstb holds tap low |
 
@@ -184,10 +224,15 @@ one. The Gray paths are bounded at 8 ns, half a tap period at 8.0 GHz, with the 
 latencies left out, which is OpenSTA's form of a datapath-only bound; any two bits
 therefore arrive less than one tap period apart. The synchronised reset (`rst_sync_n`)
 is an ordinary clk path, and its recovery and removal checks at every clk register are
-timed. The register port (addr, wdata, we) and standby are timed against clk with
-3.2 ns (20 % of the period) input and output budgets and 0 ns minimum delays. vlo, vhi
-and rst_n have no input delay, and the first flops of the comparators' synchronisers are
-the only unconstrained endpoints.
+timed. addr and wdata are set before we rises, and the capture registers close on the
+clk edge where the synchronised we rises, more than one clk cycle later. Their paths are
+therefore bounded at one clk period without clock latencies, and they have no hold check
+because the host changes them at any time while we is low. rdata has no output delay
+against clk, and its paths from clk's registers and from addr are bounded at one clk
+period. The outputs to the analog are timed against clk with a 3.2 ns (20 % of the
+period) output budget and a 0 ns minimum delay. No input has an input delay, and the
+first flops of the four one-bit synchronisers and the capture registers are the only
+endpoints that check_setup reports unconstrained.
 
 ## Physical implementation
 
@@ -286,6 +331,14 @@ case does not finish, a tool is missing or a result cannot be read.
 | false_flags | 200 us of lock at 245 MHz with the plant's noise on: no flag |
 | standby | from the pin and from the control bit: oscillator, dividers and pfd stopped, band kept, wake order, relock within the wake budget |
 | registers | reads in lock, control read-back, override on the chosen band (no search), override four bands off (cal_fail), restart with a fresh search |
+| write_phases | two control writes from each of 13 host clocks, ten at clk's frequency at 0 to 0.998 of a cycle against clk and three at 100, 50 and 42.2 MHz: each write taken exactly once and read back with its own data, and no write taken outside a write |
+
+The cases write and read as a host does, on a 50 MHz host clock 7.3 ns off clk's edges
+unless a case sets its own. A write sets addr and wdata a host cycle before we rises,
+holds we high and then low for at least 3 clk cycles each, and changes addr and wdata
+as we falls, so a late capture would load the wrong data. A read samples rdata at least
+one clk cycle after it sets addr, and repeats until two reads agree. The standby pin
+changes half a cycle before a clk edge, and the wake is timed from there.
 
 Every cycle of every case also checks that the outputs are known, that pfd_rstb is high
 only with hold low and div_rstb and en_vco high, that en_vco is high only with en_bias,
@@ -297,6 +350,10 @@ at each corner. It runs lock_sweep (at least 11 references over 240-250 MHz), mo
 and false_flags on that corner's parameters and returns lock_us (the worst lock time),
 monitor_detect_us (the worse of the two signs) and monitor_false_flags.
 
-The reset test was run on Icarus 13.0 and printed reset_unknowns = 0. The deliberate
+With the asynchronous register port (commit f0dd1aa), `signoff sim signoff/coquel.toml
+logic` printed failures = 0 over 181 checks and reset_unknowns = 0 in 52.2 s, on Icarus
+13.0 with the synthetic test parameters and the schematic's filter. Its wake figures at
+245 MHz were 8.661 us from the standby pin and 8.653 us from the clk edge that took the
+clearing write. The deliberate
 test bug for the logic (`tests/faults/logic_code0_window.patch`) removes code 0's own
 window, and the search_ends case must then fail.
