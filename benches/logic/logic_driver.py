@@ -50,6 +50,13 @@ def fs(t):
     return int(round(t * 1e15))
 
 
+def host_cycles(clk_cycles, clk_period, host_period):
+    """Whole host cycles that last at least this many clk cycles."""
+    if not (clk_cycles > 0 and clk_period > 0 and host_period > 0):
+        raise ValueError(f"host_cycles needs positive values, got {clk_cycles}, {clk_period}, {host_period}")
+    return math.ceil(clk_cycles * clk_period / host_period - 1e-9)
+
+
 class Loop:
     """One run from reset: the DUT, a fresh plant and the event log of the run."""
 
@@ -233,8 +240,7 @@ class Loop:
         return lambda n: self.origin + fs(self.host_offset + (j + n) * self.host_period)
 
     def host_cycles(self, clk_cycles):
-        """Whole host cycles that last at least this many clk cycles."""
-        return max(1, math.ceil(clk_cycles * self.period / self.host_period - 1e-9))
+        return host_cycles(clk_cycles, self.period, self.host_period)
 
     async def host_wait(self, end):
         """Run clk cycles until every host event up to `end` (fs) has been driven."""

@@ -55,11 +55,12 @@ cycles with the model within 17.9 %.
 
 The logic's rows come from its routed, filled layout on the stock OpenROAD flow, timed with
 the layout's extracted parasitics and a 5 % derate (flow bench, `signoff sim
-signoff/coquel.toml flow` on commit b91d3d8, not yet in a CI run). The worst setup slack
-is 7.4508 ns at slow and the worst hold slack 0.1282 ns at fast (rows flow_setup and
-flow_hold, at least 0), with no detailed-route DRC or antenna violation (flow_route). The
-logic has 1,316 standard cells on a 33,095 um2 core and draws 1.379 mW at typ, an
-OpenSTA estimate with every input at an activity of 0.1.
+signoff/coquel.toml flow` on commit f0dd1aa, with the asynchronous register port, not yet
+in a CI run). The worst setup slack is 7.4471 ns at slow and the worst hold slack 0.1210 ns
+at fast (rows flow_setup and flow_hold, at least 0), with no detailed-route DRC or antenna
+violation (flow_route). The logic has 1,414 standard cells on a 36,197 um2 core and draws
+0.992 mW at typ, an OpenSTA estimate with every clocked input at an activity of 0.1 (the
+asynchronous register port gets none, so this is mostly the clocks and the flops).
 
 The table below gives each row before the bank was drawn (clean-clone CI run of the
 earlier design, schematic bank with 4 fF wire estimates a side) and now. The fixed MIM

@@ -231,8 +231,8 @@ because the host changes them at any time while we is low. rdata has no output d
 against clk, and its paths from clk's registers and from addr are bounded at one clk
 period. The outputs to the analog are timed against clk with a 3.2 ns (20 % of the
 period) output budget and a 0 ns minimum delay. No input has an input delay, and the
-first flops of the four one-bit synchronisers and the capture registers are the only
-endpoints that check_setup reports unconstrained.
+first flops of the synchronisers of vlo, vhi, we and standby are the only endpoints that
+check_setup reports unconstrained.
 
 ## Physical implementation
 
@@ -251,7 +251,7 @@ is not used.
 | CORNERS | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | with a single library the flow repairs only that corner's paths |
 | derate | late 1.05, early 0.95 (SDC) | 5 % on every cell and net, in the flow's repairs and in the bench's timing |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns | the flow repairs to 100 ps of slack, which covers the difference between its own timing and that of the extracted final layout |
-| CORE_UTILIZATION, PLACE_DENSITY | 55 %, 0.70 | a 182 um core (61 % full after repair) that routes without overflow |
+| CORE_UTILIZATION, PLACE_DENSITY | 55 %, 0.70 | a 190 um core (60 % full after repair) that routes without overflow |
 | CORE_MARGIN | 17.5 um (platform) | the TopMetal power rings need it (note "logic flow: power rings") |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 applies to the clock tree too, at the leaves and at the root |
 | MAKE_TRACKS | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid (sites 0.48 um wide, rows 3.78 um or nine 0.42 um tracks high) |
@@ -270,35 +270,46 @@ power at typ and bench_wall_s. A flow step that fails, or a report that is missi
 cannot be read, ends the bench with a non-zero exit.
 
 The figures below are from the routed, extracted layout, made by `signoff sim
-signoff/coquel.toml flow` on commit b91d3d8 (flow settings and SDC as committed). The
-first run of the same command, on commit ddaf4d5, printed the same figures.
+signoff/coquel.toml flow` on commit f0dd1aa (the asynchronous register port, flow
+settings and SDC as committed). The runs before it, on commits ddaf4d5 and b91d3d8 with
+the register port timed against clk, gave 7.4508 ns of setup slack, 0.1282 ns of hold
+slack, 1,316 cells on 33,095 um2 and 1.379 mW.
 
 | figure | slow | fast | typ |
 |---|---|---|---|
-| worst setup slack (ns) | 7.4508 | 7.7767 | |
-| worst hold slack (ns) | 0.3713 | 0.1282 | |
+| worst setup slack (ns) | 7.4471 | 7.7752 | |
+| worst hold slack (ns) | 0.3639 | 0.1210 | |
 | detailed-route DRC violations | 0 | | |
 | antenna violations | 0 | | |
-| standard cells (without 1,614 fill cells) | 1,316 | | |
-| core area (um2) | 33,095 | | |
-| power (mW) | | | 1.379 |
+| standard cells (without 1,795 fill cells) | 1,414 | | |
+| core area (um2) | 36,197 | | |
+| power (mW) | | | 0.992 |
 
 The worst setup path at both corners is the Gray crossing against its 8 ns bound
 (`u_tap_counter.count[9]` to `u_gray_sync.meta[9]`; synthesis merges the top Gray bit
-with the top count bit). The worst hold path is at fast, `u_seq.count_zero[8]` into
-itself. The power is OpenSTA's estimate at typ (1.2 V, 25 C) with both clocks at
-62.5 MHz and every input at an activity of 0.1 transitions per clock period, carried
-through the logic without vectors. The detailed router starts with 317 violations and
-clears them in four iterations.
+with the top count bit). The worst hold path at both corners is `u_regs.write_data[1]`
+into `u_regs.restart`. The register port's own paths are short against their bounds: at
+slow, addr and wdata reach the capture registers in at most 0.43 ns, rdata settles 2.13 ns
+after a clk edge and 1.44 ns after a change of addr, all against 16 ns (the same layout
+timed with the committed SDC in one more openroad session). The detailed router starts with
+498 violations and clears them in four iterations.
+
+The power is OpenSTA's estimate at typ (1.2 V, 25 C) with both clocks at 62.5 MHz and
+every input set to an activity of 0.1 transitions per clock period, carried through the
+logic without vectors. An input without an input delay against a clock gets no activity
+from that setting, and no data input has one now, so the estimate holds the clock tree
+(0.369 mW) and the flops (0.604 mW) with almost no data activity: 0.019 mW in the
+combinational logic. The earlier layout's 1.379 mW held 0.405 mW there, most of it from
+the register port toggling at 0.1 per clk cycle, which a host that writes rarely does
+not do.
 
 ![pll_ctrl routed and filled](img/pll_ctrl_layout.png)
 
-*pll_ctrl after the stock flow: 218 um a side, TopMetal rings and stripes, routing on
+*pll_ctrl after the stock flow: 227 um a side, TopMetal rings and stripes, routing on
 Metal2 to Metal5 (the flow's final picture of the run above, scaled down).*
 
-That run took 473 s for the flow (347 s of it in detailed routing) and 538 s for the
-whole bench, on this machine shared with other work (load average 10-12 on 8 cores); the
-first took 486 s and 542.5 s. The
+That run took 451 s for the flow (338 s of it in detailed routing) and 508 s for the
+whole bench, on this machine shared with other work (load average 4-7 on 8 cores). The
 bench's time-out is 30 minutes, for slower hosts. The flow itself, without sign-off, runs
 with `make flow`; its layout is `build/flow/results/ihp-sg13g2/pll_ctrl/base/6_final.gds`.
 
