@@ -172,7 +172,7 @@ notes in ``doc/notes/``.
      - The register port and the standby pin were sampled in clk's domain, but the host cannot drive them from clk_logic, which is made inside the PLL and stops while it is disabled: a write could land twice, not at all or with mixed data.
      - we and standby through two-flop synchronisers, a write taken on the synchronised rising edge of we from addr and wdata frozen in capture registers, a host protocol of at least 3 clk cycles high and low, and constraints for an asynchronous port.
      - Logic bench (every case writing from a host clock, and write_phases over 13 host clocks); flow bench with the new constraints.
-     - Met. Logic bench on commit f0dd1aa: 181 checks, 0 failed, reset_unknowns 0; flow bench on the same commit: setup slack 7.4471 ns (slow), hold slack 0.1210 ns (fast), no route violations. See the note logic-async-register-port.
+     - Met. Logic bench on commits f0dd1aa and 7f0e9f6: 181 checks, 0 failed, reset_unknowns 0; flow bench on the same commit: setup slack 7.4471 ns (slow), hold slack 0.1210 ns (fast), no route violations. See the note logic-async-register-port.
 
 Cases in detail
 ===============

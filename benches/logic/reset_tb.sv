@@ -25,7 +25,7 @@ module reset_tb;
   always #8.333 clk = ~clk;
 
   // The analog inputs and the write data are unknown throughout: the comparators and the
-  // tap are not powered at reset, and wdata is ignored while we is low.
+  // tap are not powered at reset, and wdata reaches only the write capture while we is low.
   initial begin
     rst_n   = 1'b0;
     tap     = 1'bx;

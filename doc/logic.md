@@ -361,9 +361,9 @@ at each corner. It runs lock_sweep (at least 11 references over 240-250 MHz), mo
 and false_flags on that corner's parameters and returns lock_us (the worst lock time),
 monitor_detect_us (the worse of the two signs) and monitor_false_flags.
 
-With the asynchronous register port (commit f0dd1aa), `signoff sim signoff/coquel.toml
-logic` printed failures = 0 over 181 checks and reset_unknowns = 0 in 52.2 s, on Icarus
-13.0 with the synthetic test parameters and the schematic's filter. Its wake figures at
+With the asynchronous register port, `signoff sim signoff/coquel.toml logic` printed
+failures = 0 over 181 checks and reset_unknowns = 0 on commits f0dd1aa and 7f0e9f6 (52.2 s
+and 46.8 s), on Icarus 13.0 with the synthetic test parameters and the schematic's filter. Its wake figures at
 245 MHz were 8.661 us from the standby pin and 8.653 us from the clk edge that took the
 clearing write. The deliberate
 test bug for the logic (`tests/faults/logic_code0_window.patch`) removes code 0's own
