@@ -3,8 +3,8 @@ Design review
 
 Every finding on Coquel's design is in the table below: the findings of the plan's design
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
-the first landing (L-1 to L-12), and the findings made while the bank was drawn and the
-spur bench was built (B-1 to B-5). Each row gives the failing case, the fix, the test or run that holds it, and its
+the first landing (L-1 to L-12), the findings made while the bank was drawn and the
+spur bench was built (B-1 to B-5), and those of the crossing corners (C-1). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -153,6 +153,12 @@ notes in ``doc/notes/``.
      - Not found yet; a leak at the pump's output through the hold gate to vmid would give this.
      - Spur bench at a lock point near each end of the control window (not written).
      - Open. The spur bench reads only the steepest band's lock point, where the margin is 27-36 dB.
+   * - C-1
+     - At the ff_wcs crossing (ff, 1.26 V, -40 C, R/C wcs) the model disagreed with the transistor loop by 21.18 % of the step (row model_agreement, at most 20); the transistor loop lags in cycles 3-11.
+     - None yet. A slower replica loop in the pump, or the pump's single-sided charge in the model.
+     - ``benches/model.py --loop --local ff_wcs`` (design run, extracted bank).
+     - Open. settle_cycles 10; the other crossings read 11.8-13.5 % (crossings page). Kvco at the lock point agrees with the loop's own within 3 %. See the note loop-model-agreement-ff-wcs.
+
 
 Cases in detail
 ===============

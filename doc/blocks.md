@@ -73,5 +73,8 @@ to end, the control voltage for the target frequency tracked in steps).
 
 tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, res and cap wcs), fast (ff, 1.26 V,
 -40 C, res and cap bcs). The crossings run once outside CI: slow and cold (ss, 1.14 V,
--40 C), fast and hot at low supply (ff, 1.14 V, 125 C), and passives against transistors
-(tt devices with res/cap wcs, and with bcs).
+-40 C, res and cap wcs), fast and hot at low supply (ff, 1.14 V, 125 C, res and cap bcs),
+and passives against transistors (ss, 1.14 V, 125 C with res and cap bcs; ff, 1.26 V,
+-40 C with res and cap wcs). The crossings page (Crossing corners) gives
+every block deck, the VCO bench and the closed loop at ss_cold, ff_hot, ss_bcs and ff_wcs,
+with the runs that made them.
