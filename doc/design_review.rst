@@ -4,7 +4,7 @@ Design review
 Every finding on Coquel's design is in the table below: the findings of the plan's design
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
 the first landing (L-1 to L-12), the findings made while the bank was drawn and the
-spur bench was built (B-1 to B-5), and those of the crossing corners (C-1). Each row gives the failing case, the fix, the test or run that holds it, and its
+spur bench was built (B-1 to B-5), and those of the crossing corners (C-1, C-2). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -158,6 +158,11 @@ notes in ``doc/notes/``.
      - None yet. A slower replica loop in the pump, or the pump's single-sided charge in the model.
      - ``benches/model.py --loop --local ff_wcs`` (design run, extracted bank).
      - Open. settle_cycles 10; the other crossings read 11.8-13.5 % (crossings page). Kvco at the lock point agrees with the loop's own within 3 %. See the note loop-model-agreement-ff-wcs.
+   * - C-2
+     - At the ff_wcs crossing Kvco changed by up to 26.3 % over mid-rail +-0.9 step (band 15; 14 of 16 bands over 20 %) against the architecture's +-20 %.
+     - None yet. Centring the varactor's C-V step on mid-rail at ff and -40 C (bias replica).
+     - ``benches/vco.py --local ff_wcs`` (design run, extracted bank), kvco_spread_max_pct.
+     - Open, with the slow corner's 26.8 % (pending vco_kvco_flatness). Every row of the VCO bench passes there. See the note vco-kvco-spread-ff-wcs.
 
 
 Cases in detail

@@ -30,8 +30,17 @@ has an up-only part of 20-100 ps, which moves the dump node and, through the rep
 loop's proportional path, the trim current. The pump's design page reports that this
 path changes the dn current by up to 23.6 % at fast in a single-sided window, more than
 at any other corner. The ff devices at -40 C with the low I_R of wcs resistors are the
-case where it would weigh most. This was not confirmed by a run: each loop run takes
-~28 minutes here.
+case where it would weigh most.
+
+The saved waveforms point the same way. The charge into the filter in each reference
+cycle was rebuilt from vctrl with R, C1 and C2 from tb_lpf at the same crossing and the
+oscillator's ~2 kOhm, ~0.5 pF control input. Divided by Icp (tb_cp at the crossing, scaled
+by the band's pump legs) times the cycle's time error, it is 0.92, 0.84 and 0.84 in
+cycles 1-3 at ff_wcs, against 0.92, 0.96 and 0.93 at ss_cold. So at ff_wcs the pump delivers ~10 % less
+charge for a given phase error in acquisition than its DC and both-on figures say, and
+the model, which takes those figures, runs ahead. This is an estimate from one run's
+waveforms, not a separate measurement. No run changed the pump to confirm it: each loop
+run takes ~28 minutes here.
 
 **Fix.** None in this change. A mend would slow the replica loop (larger Cc and Cd in the
 pump) or give the model the pump's charge in single-sided windows. The first changes the
