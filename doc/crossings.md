@@ -12,7 +12,7 @@ are run once, outside CI, and recorded here.
 | ff_wcs | ff | 1.26 V | -40 C | wcs |
 
 Every figure on this page comes from a design run made on 2026-12-23 on the committed
-circuits, at most two ngspice runs at a time on one thread each, on a host shared with
+circuits (except two rows of the static offset, which say so), at most two ngspice runs at a time on one thread each, on a host shared with
 other work (wall times are 1.5-3x those of an idle host). The block decks simulate the
 schematic. The VCO bench and the loop bench simulate the schematic with the drawn bank's
 extracted netlist (`make extracted`). You can repeat any row with the command given above

@@ -3,10 +3,11 @@
 **Run.** The loop bench at the ff_wcs crossing (ff, 1.26 V, -40 C, rppd and cap_cmim wcs),
 `.venv/bin/python benches/model.py --loop --local ff_wcs` on 2026-12-23, schematic with the
 extracted bank. The loop settled in 10 cycles, but model_error_pct read 21.18 against the
-row's 20. The other three crossings read 11.8-13.5 % in the same runs.
+row's 20. The other three crossings read 11.8-13.5 % in the same runs, and fast, the nearest CI
+corner, read 17.6 % in the clean-clone CI run of 2026-12-22.
 
 **What it showed.** The two trajectories agree at the step (+100.3 ps) and at the end
-(within 5 ps from cycle 13). In between the transistor loop lags. The difference grows from
+(within 6.2 ps from cycle 13). In between the transistor loop lags. The difference grows from
 +2.9 ps at cycle 2 to +21.2 ps at cycle 7 and falls back below 10 ps by cycle 12.
 
 | cycle | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
