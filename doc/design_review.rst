@@ -4,7 +4,7 @@ Design review
 Every finding on Coquel's design is in the table below: the findings of the plan's design
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
 the first landing (L-1 to L-12), the findings made while the bank was drawn and the
-spur bench was built (B-1 to B-5), and those of the crossing corners (C-1, C-2). Each row gives the failing case, the fix, the test or run that holds it, and its
+spur bench was built (B-1 to B-5), and those of the crossing corners (C-1 to C-3). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -163,6 +163,11 @@ notes in ``doc/notes/``.
      - None yet. Centring the varactor's C-V step on mid-rail at ff and -40 C (bias replica).
      - ``benches/vco.py --local ff_wcs`` (design run, extracted bank), kvco_spread_max_pct.
      - Open, with the slow corner's 26.8 % (pending vco_kvco_flatness). Every row of the VCO bench passes there. See the note vco-kvco-spread-ff-wcs.
+   * - C-3
+     - At ss_cold and ss_bcs the pump's static offset in lock reached 5.60 and 5.20 ps against its 5 ps aim, every point fb-early.
+     - None yet. A centring step of about +1.5 ps through the switch widths or drivers, which moves every corner.
+     - ``scripts/tb.py tb_cp_offset --corner CROSSING`` (design runs, schematic).
+     - Open. ff_hot and ff_wcs stay inside (ff_wcs 2.54 ps); the loop settles at both ss crossings in 8-9 cycles. See the note cp-offset-ss-crossings.
 
 
 Cases in detail

@@ -12,9 +12,9 @@ are run once, outside CI, and recorded here.
 | ff_wcs | ff | 1.26 V | -40 C | wcs |
 
 Every figure on this page comes from a design run made on 2026-12-23 on the committed
-circuits (except two rows of the static offset, which say so), at most two ngspice runs at a time on one thread each, on a host shared with
-other work (wall times are 1.5-3x those of an idle host). The block decks simulate the
-schematic. The VCO bench and the loop bench simulate the schematic with the drawn bank's
+circuits. At most two ngspice runs
+went at a time, on one thread each, on a host shared with other work, so wall times are
+1.5-3x those of an idle host. The block decks simulate the schematic. The VCO bench and the loop bench simulate the schematic with the drawn bank's
 extracted netlist (`make extracted`). You can repeat any row with the command given above
 its table and the crossing's name.
 
@@ -74,17 +74,21 @@ earlier crossing rows of tb_bias (first ota), tb_div8_tspc (first output stage),
 tb_div2_cml and tb_cml2cmos (21 kOhm clock bias or former sizes) were of older cells, and
 the rows above replace them.
 
-**Static offset in lock** (tb_cp_offset, schematic, present oscillator's control-input
-stand-in). The aim is |offset| at most 5 ps at every code and control voltage.
+**Static offset in lock** (tb_cp_offset, schematic, with the present oscillator's
+control-input stand-in; codes 0, 8 and 15 at vctrl 0.3 V, vdd/2 and vdd - 0.3 V). The
+pump's design page aims at |offset| at most 5 ps everywhere.
 
-| crossing | max abs offset (ps) | run |
-|---|---|---|
-| ss_cold | 5.53 (code 15, 0.3 V) | pump page, first vctrl stand-in, not rerun |
-| ff_hot | 4.61 | pump page, first vctrl stand-in, not rerun |
-| ss_bcs | RESULT_SS_BCS | this page's run |
-| ff_wcs | RESULT_FF_WCS | this page's run |
+| crossing | max abs offset (ps) | at | charge at zero phase, max abs (fC) | wall (s) | result |
+|---|---|---|---|---|---|
+| ss_cold | **5.60** | code 8, vdd - 0.3 V | 2.54 | 869 | fail |
+| ff_hot | FH_MAX | FH_AT | FH_Q | FH_WALL | FH_RES |
+| ss_bcs | **5.20** | code 0, vdd - 0.3 V | 2.08 | 639 | fail |
+| ff_wcs | 2.54 | code 0, 0.3 V | 1.06 | 792 | pass |
 
-The ss_cold miss of 0.5 ps is the pump page's open point and is not a row.
+Every point at both ss crossings leans fb-early (-1.2 to -5.6 ps). The design note "cp:
+static offset past 5 ps at the ss crossings" gives every point, and the point stands open
+in the pending list (cp_offset_ss_crossings). The pump page's earlier ss_cold run, with
+the first stand-in, read 5.53 ps.
 
 ## VCO bench
 
@@ -146,8 +150,6 @@ in the pending list (loop_model_ff_wcs).
 
 - tb_vco_core at the crossings: the VCO bench covers the oscillator, and the design page
   keeps its earlier tb_vco_core runs at ss_cold and ff_hot.
-- tb_cp_offset at ss_cold and ff_hot with the present control-input stand-in (each run
-  takes 6-15 minutes); the earlier runs above stand.
 - tb_cp with every leg on: the deck runs code 0 over the window. The every-leg case is
   the open row pump_headroom (6.8 % droop at ff_hot).
 - tb_divchain, the divider sweeps (div_fmax.py) and the start check: the dividers' design
