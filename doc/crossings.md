@@ -81,7 +81,7 @@ pump's design page aims at |offset| at most 5 ps everywhere.
 | crossing | max abs offset (ps) | at | charge at zero phase, max abs (fC) | wall (s) | result |
 |---|---|---|---|---|---|
 | ss_cold | **5.60** | code 8, vdd - 0.3 V | 2.54 | 869 | fail |
-| ff_hot | FH_MAX | FH_AT | FH_Q | FH_WALL | FH_RES |
+| ff_hot | 4.85 | code 0, vdd - 0.3 V | 2.03 | 561 | pass |
 | ss_bcs | **5.20** | code 0, vdd - 0.3 V | 2.08 | 639 | fail |
 | ff_wcs | 2.54 | code 0, 0.3 V | 1.06 | 792 | pass |
 

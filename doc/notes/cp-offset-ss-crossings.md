@@ -12,7 +12,7 @@ a picosecond, and every one of their points leans the same way (fb early).
 |---|---|---|---|---|
 | ss_cold | -4.81 / -4.86 / -5.60 | -3.39 / -4.41 / -5.56 | -5.52 / -5.11 / -5.48 | 5.60 |
 | ss_bcs | -2.45 / -1.90 / -4.85 | -1.22 / -1.57 / -5.20 | -2.80 / -2.15 / -4.66 | 5.20 |
-| ff_hot | FH_C8 | FH_C0 | FH_C15 | FH_MAX |
+| ff_hot | +1.82 / -0.63 / -4.30 | +2.13 / -0.74 / -4.85 | +1.77 / -0.29 / -4.07 | 4.85 |
 | ff_wcs | +2.27 / -0.36 / -2.03 | +2.54 / -0.50 / -1.66 | +2.04 / -0.33 / -2.13 | 2.54 |
 
 **Cause.** The zero of the pump's net charge sits where the charge of the switch edges is
