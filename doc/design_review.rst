@@ -5,7 +5,7 @@ Every finding on Coquel's design is in the table below: the findings of the plan
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
 the first landing (L-1 to L-12), the findings made while the bank was drawn and the
 spur bench was built (B-1 to B-5), those on the model bench's circuit fault and run
-time (B-6, B-7), and those of the logic and its flow (F-1 to F-4). Each row gives the failing case, the fix, the test or run that holds it, and its
+time (B-6, B-7), those of the logic and its flow (F-1 to F-4), and those of the crossing corners (C-1 to C-3). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -184,6 +184,22 @@ notes in ``doc/notes/``.
      - we and standby through two-flop synchronisers, a write taken on the synchronised rising edge of we from addr and wdata frozen in capture registers, a host protocol of at least 3 clk cycles high and low, and constraints for an asynchronous port.
      - Logic bench (every case writing from a host clock, and write_phases over 13 host clocks); flow bench with the new constraints.
      - Met. Logic bench on commits f0dd1aa and 7f0e9f6: 181 checks, 0 failed, reset_unknowns 0; flow bench on the same commit: setup slack 7.4471 ns (slow), hold slack 0.1210 ns (fast), no route violations. See the note logic-async-register-port.
+   * - C-1
+     - At the ff_wcs crossing (ff, 1.26 V, -40 C, R/C wcs) the model disagreed with the transistor loop by 21.18 % of the step (row model_agreement, at most 20); the transistor loop lags in cycles 3-11.
+     - None yet. A slower replica loop in the pump, or the pump's single-sided charge in the model.
+     - ``benches/model.py --loop --local ff_wcs`` (design run, extracted bank).
+     - Open. settle_cycles 10; the other crossings read 11.8-13.5 % (crossings page). Kvco at the lock point agrees with the loop's own within 3 %. See the note loop-model-agreement-ff-wcs.
+   * - C-2
+     - At the ff_wcs crossing Kvco changed by up to 26.3 % over mid-rail +-0.9 step (band 15; 14 of 16 bands over 20 %) against the architecture's +-20 %.
+     - None yet. Centring the varactor's C-V step on mid-rail at ff and -40 C (bias replica).
+     - ``benches/vco.py --local ff_wcs`` (design run, extracted bank), kvco_spread_max_pct.
+     - Open, with the slow corner's 26.8 % (pending vco_kvco_flatness). Every row of the VCO bench passes there. See the note vco-kvco-spread-ff-wcs.
+   * - C-3
+     - At ss_cold and ss_bcs the pump's static offset in lock reached 5.60 and 5.20 ps against its 5 ps aim, every point fb-early.
+     - None yet. A centring step of about +1.5 ps through the switch widths or drivers, which moves every corner.
+     - ``scripts/tb.py tb_cp_offset --corner CROSSING`` (design runs, schematic).
+     - Open. ff_hot and ff_wcs stay inside (ff_wcs 2.54 ps); the loop settles at both ss crossings in 8-9 cycles. See the note cp-offset-ss-crossings.
+
 
 Cases in detail
 ===============
