@@ -52,7 +52,7 @@ XMR x vg vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=3
 XCC vg vdd cap_cmim w=25u l=25u                                                                   $ 0.94 pF: with the legs' gates, the dominant pole of the V-to-I loop (phase margin 66-70 deg, unity gain 27-46 MHz); also holds Vsg against supply steps
 
 * outputs: each matched to XMR, sourcing I_R into its user's diode-connected nMOS
-XMO1 iref vg vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u     $ -> cp (pump, 6 I_R inside)
+XMO1 iref vg vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u     $ -> cp (pump, 5 I_R inside)
 XMO2 ib_vco vg vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u   $ -> vco_core tail mirror
 XMO3 ib_div1 vg vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  $ -> first div2_cml
 XMO4 ib_div2 vg vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  $ -> second div2_cml

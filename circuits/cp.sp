@@ -6,13 +6,13 @@
 *   up/upb, dn/dnb  complementary CMOS pairs from the pfd (up high: source into out;
 *                   dn high: sink from out)
 *   iref            sinks I_R (~60 uA) into the diode XMN0
-*   b1 b2 b3        band bits: Icp = Icp0 (1 + 0.066 b1 + 0.135 b2 + 0.28 b3), Icp0 ~360 uA
+*   b1 b2 b3        band bits: Icp = Icp0 (1 + 0.02 b1 + 0.04 b2 + 0.084 b3), Icp0 ~300 uA
 *   hold            high: both out switches are held off at their gates (gpo high, gno
 *                   low), so the pump puts no charge either way into out, and a
 *                   transmission gate ties out to vmid; low: normal. With the pfd in reset
 *                   (as it is whenever hold is high) both currents keep flowing into the
 *                   dump node, so the replica loop stays settled for the wake.
-* Icp is set by the pMOS side: 6 I_R through XMNL1 -> XMPD -> XMPS (+ legs b1-b3); XMNL1
+* Icp is set by the pMOS side: 5 I_R through XMNL1 -> XMPD -> XMPS (+ legs b1-b3); XMNL1
 * works at XMN0's Vds (cascode XMNLC, biased by the replica stack XMNX/XMN0R) and XMPD at
 * XMPS's Vsd (wide-swing cascode XMPDC), so that the ratio holds over the corners.
 * The nMOS side is half fixed (XMNS and its legs, mirrored from iref) and half trim (XMNT,
@@ -35,7 +35,7 @@
 
 * bias from iref
 XMN0 iref iref vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u    $ I_R diode; the unit of every nMOS mirror here (L = 0.5 u)
-XMNL1 nl0 iref vss vss sg13_lv_nmos w=8.1u l=0.5u ng=2 as=2.754p ad=1.539p ps=17.56u pd=8.86u    $ feeds the pMOS reference: ~30 uA, sized so that Icp0 ~360 uA
+XMNL1 nl0 iref vss vss sg13_lv_nmos w=8.1u l=0.5u ng=2 as=2.754p ad=1.539p ps=17.56u pd=8.86u    $ feeds the pMOS reference: ~30 uA, which XMPS mirrors 10 to 1 into Icp0
 XMNLC vgpm ncb nl0 vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u    $ cascode: holds XMNL1 at XMN0's Vds (the kit's nMOS output conductance is high); L = 0.5 u
 XMPLX ncb vcp vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ ~25 uA into the stack below; a leg of XMPW, not of vgpm, so there is no zero-current state
 XMNX ncb ncb n0r vss sg13_lv_nmos w=8.5u l=0.5u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u    $ diode at XMNLC's density: ncb = Viref + Vgs(XMNLC)
@@ -51,14 +51,14 @@ XCBP vcp vdd cap_cmim w=20u l=20u                                               
 XCBN vcn vss cap_cmim w=20u l=20u                                                                    $ 0.6 pF: likewise for the nMOS cascode gate
 
 * pMOS side: sets Icp
-XMPS ps vgpm vdd vdd sg13_lv_pmos w=150u l=0.2u ng=30 as=30p ad=28.5p ps=172u pd=161.4u    $ 6 I_R = 360 uA; wide for a low Vdsat (window top = vdd - 0.3 V)
-XMPL_1 ps pg1 vdd vdd sg13_lv_pmos w=11.4u l=0.2u ng=2 as=3.876p ad=2.166p ps=24.16u pd=12.16u    $ b1 leg: 0.066 Icp0
+XMPS ps vgpm vdd vdd sg13_lv_pmos w=125u l=0.2u ng=25 as=24.5p ad=24.5p ps=139.8u pd=139.8u    $ 5 I_R = 300 uA, which centres the loop on the measured Kvco; wide for a low Vdsat (window top = vdd - 0.3 V)
+XMPL_1 ps pg1 vdd vdd sg13_lv_pmos w=2.85u l=0.2u ng=1 as=0.969p ad=0.969p ps=6.38u pd=6.38u    $ b1 leg: 0.02 Icp0; the legs only offset the fall of Kvco with the code, which is smallest at slow
 XMPG_1 pg1 b1 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b1 high: leg gate to vgpm (pass)
 XMPU_1 pg1 b1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b1 low: leg gate to vdd (off)
-XMPL_2 ps pg2 vdd vdd sg13_lv_pmos w=23.3u l=0.2u ng=4 as=6.175p ad=4.427p ps=37.07u pd=24.82u    $ b2 leg: 0.135 Icp0
+XMPL_2 ps pg2 vdd vdd sg13_lv_pmos w=5.83u l=0.2u ng=1 as=1.982p ad=1.982p ps=12.34u pd=12.34u    $ b2 leg: 0.04 Icp0
 XMPG_2 pg2 b2 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b2 pass
 XMPU_2 pg2 b2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b2 off
-XMPL_3 ps pg3 vdd vdd sg13_lv_pmos w=48.3u l=0.2u ng=10 as=10.63p ad=9.177p ps=62.36u pd=52.1u    $ b3 leg: 0.28 Icp0
+XMPL_3 ps pg3 vdd vdd sg13_lv_pmos w=12.1u l=0.2u ng=2 as=4.114p ad=2.299p ps=25.56u pd=12.86u    $ b3 leg: 0.084 Icp0
 XMPG_3 pg3 b3 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 pass
 XMPU_3 pg3 b3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 off
 XMPC pc vcp ps vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u    $ cascode, wide: ~0.15 V of Vdsat at 530 uA (code 7)
@@ -66,14 +66,14 @@ XMPO out gpo pc vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u 
 XMPX dump gpx pc vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u    $ steers the up current to the dump node; matched to XMPO (22 um: the width whose channel charge balanced the dn side's in lock)
 
 * nMOS side: half fixed, half trim
-XMNS ns iref vss vss sg13_lv_nmos w=53u l=0.5u ng=11 as=10.79p ad=10.79p ps=62.3u pd=62.3u    $ ~0.5 Icp0 from iref (the trim makes up the rest)
-XMNL_1 nl1 iref vss vss sg13_lv_nmos w=8.05u l=0.5u ng=2 as=2.737p ad=1.53p ps=17.46u pd=8.81u    $ b1 leg, sized like its pMOS leg: the trim current does not change with the code
+XMNS ns iref vss vss sg13_lv_nmos w=44.2u l=0.5u ng=9 as=9.135p ad=9.135p ps=52.83u pd=52.83u    $ ~0.5 Icp0 from iref (the trim makes up the rest); scaled with XMPS so vtr keeps its bias
+XMNL_1 nl1 iref vss vss sg13_lv_nmos w=2.01u l=0.5u ng=1 as=0.6834p ad=0.6834p ps=4.7u pd=4.7u    $ b1 leg, sized like its pMOS leg: the trim current does not change with the code
 XMNE_1 ns b1 nl1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ b1 drain switch (a drain switch leaves the leg's Vgs alone)
-XMNL_2 nl2 iref vss vss sg13_lv_nmos w=16.4u l=0.5u ng=3 as=3.936p ad=3.936p ps=23.31u pd=23.31u    $ b2 leg
+XMNL_2 nl2 iref vss vss sg13_lv_nmos w=4.1u l=0.5u ng=1 as=1.394p ad=1.394p ps=8.88u pd=8.88u    $ b2 leg
 XMNE_2 ns b2 nl2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ b2 drain switch
-XMNL_3 nl3 iref vss vss sg13_lv_nmos w=34.2u l=0.5u ng=7 as=7.231p ad=7.231p ps=42.05u pd=42.05u    $ b3 leg
+XMNL_3 nl3 iref vss vss sg13_lv_nmos w=8.55u l=0.5u ng=2 as=2.907p ad=1.625p ps=18.46u pd=9.31u    $ b3 leg
 XMNE_3 ns b3 nl3 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ b3 drain switch
-XMNT ns vtr vss vss sg13_lv_nmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u    $ trim, ~180 uA: a large share keeps vtr within ~0.1 V over the window
+XMNT ns vtr vss vss sg13_lv_nmos w=5.83u l=0.5u ng=1 as=1.982p ad=1.982p ps=12.34u pd=12.34u    $ trim, ~150 uA: a large share keeps vtr within ~0.1 V over the window
 XMNC nc vcn ns vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u    $ cascode, wide: ~0.15 V of Vdsat (window bottom = 0.3 V)
 XMNO out gno nc vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u    $ dn switch, straight to out: no series hold gate, so out and dump paths match
 XMND dump gnx nc vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u    $ steers the dn current to the dump node; matched to XMNO (16 um: turns on within the up switch's time)

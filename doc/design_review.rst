@@ -80,9 +80,9 @@ notes in ``doc/notes/``.
      - Met: swing_min_v 0.548 V at slow, 1.22 V at fast, growth at least 0.976 (VCO bench design runs).
    * - L-3
      - Kvco came in at 380-463 MHz/V against 300-375 planned; the bandwidth was up to 17.8 MHz at slow (model bench).
-     - Icp0 = 5 I_R with the band legs at half weight (tried, not kept).
+     - Icp0 = 5 I_R and the band legs at 0.3 of their first weight (0.02, 0.04, 0.084 Icp0), the nMOS side scaled alike; the filter unchanged.
      - Model bench, rows bw_low, bw_high, peaking at tt, slow, fast; loop bench for the transistor loop.
-     - Open. As built: 12.6-17.8 MHz, peaking 1.58 dB at slow band 15 (model bench design runs). Icp0 = 5 I_R with half legs gives 8.9-13.1 MHz and 1.06 dB at most over every band and corner (model), and 8.0-12.1 MHz with R 9.2 kOhm. In the transistor loop at slow the slower loop then undershoots past the 20 ps line until cycle 18 with the dynamic pfd, which the bench's 36 cycles cannot show held, and with the static pfd the model disagrees by 22.9-24.4 % at slow. Four loop runs a corner are recorded in the pending list's reasons.
+     - Met in design runs: 8.42-12.66 MHz and at most 1.11 dB of peaking over every band at tt, slow and fast (model bench design runs, extracted bank), against 11.48-18.24 MHz and 1.71 dB before; the transistor loop settles in 11 / 10 / 12 cycles at tt / slow / fast with the model within 11.4-15.5 % (loop bench design runs of 44 cycles). See "Loop: bandwidth re-centred on the measured Kvco". The clean-clone CI run has not confirmed it yet.
    * - L-4
      - The dynamic pfd lost a ref edge 0.48 ns after an fb edge and gave a wrong-sign dn pulse.
      - Static NAND-gate tri-state pfd with its dead-zone delay after the reset loop.

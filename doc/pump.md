@@ -69,7 +69,7 @@ before); the bias block's own power 254 uW at tt (216 before).
 **Topology.** Current steering, cascoded, each side's current steered either to out or
 to a dump node:
 
-- pMOS side: XMPS (6 I_R) plus the b1-b3 legs (gate-switched: an nMOS pass to vgpm or a
+- pMOS side: XMPS (5 I_R) plus the b1-b3 legs (gate-switched: an nMOS pass to vgpm or a
   pMOS pull-up to vdd, so a leg's drain sees nothing extra), cascode XMPC, then the
   switch pair XMPO (gate gpo, to out) / XMPX (gate gpx, to dump). The pMOS side sets Icp.
 - nMOS side: half fixed (XMNS and legs sized like the pMOS legs, mirrored from iref),
@@ -83,10 +83,10 @@ to a dump node:
   the dump node, so the two sides are equal at dump = out, and each source sees the same
   drain voltage whichever way it is steered. The loop is an integrator (Cd 4.7 pF on the
   dump node) times the ota into Rz (6.8 kOhm rppd) + Cc (4.7 pF): a zero at ~5 MHz. The
-  trim carries ~180 uA, so vtr moves by less than ~0.1 V over the window.
+  trim carries ~150 uA, so vtr moves by less than ~0.1 V over the window.
 - Bias: XMNL1 feeds the pMOS reference diode XMPD; XMNL1 works at XMN0's Vds (its
   cascode XMNLC is biased by the replica stack XMPLX/XMNX/XMN0R) and XMPD at XMPS's Vsd
-  (wide-swing cascode XMPDC), so 6 I_R holds over corners. The stack's feed comes off
+  (wide-swing cascode XMPDC), so 5 I_R holds over corners. The stack's feed comes off
   vcp (XMNL2 -> XMPW), not off vgpm: there is no zero-current state. Cascode gates vcp,
   vcn come from narrow diodes, each with 0.6 pF of cap_cmim against the switching edges.
 - Hold: hold high forces gpo high and gno low, so both out switches are off and the
@@ -96,12 +96,12 @@ to a dump node:
 
 | devices | size | why |
 |---|---|---|
-| XMPS | 150 / 0.2 um, 30 fingers | 360 uA at ~0.13 V of Vsd (window top vdd - 0.3 V) |
-| XMPL_1/2/3 | 11.4, 23.3, 48.3 / 0.2 um | 0.066, 0.135, 0.28 of XMPS |
+| XMPS | 125 / 0.2 um, 25 fingers | 300 uA at ~0.13 V of Vsd (window top vdd - 0.3 V); Icp0 sets the loop's bandwidth on the measured Kvco |
+| XMPL_1/2/3 | 2.85, 5.83, 12.1 / 0.2 um | 0.02, 0.04, 0.084 of XMPS: they offset only part of Kvco's fall with the code, which is least at slow |
 | XMPC | 160 / 0.13 um | ~0.15 V of Vdsat at 530 uA (code 7) |
 | XMPO, XMPX | 22 / 0.13 um, 4 fingers | switches; the width at which the up side's edge charge balances the dn side's in lock |
-| XMNS, XMNT | 53 / 0.5, 7 / 0.5 um | fixed half, trim half |
-| XMNL_1/2/3 | 8.05, 16.4, 34.2 / 0.5 um | sized so the trim current does not change with the code |
+| XMNS, XMNT | 44.2 / 0.5, 5.83 / 0.5 um | fixed half, trim half; scaled with XMPS, so vtr keeps its bias |
+| XMNL_1/2/3 | 2.01, 4.1, 8.55 / 0.5 um | sized so the trim current does not change with the code |
 | XMNC | 64 / 0.13 um | ~0.15 V of Vdsat (window bottom 0.3 V) |
 | XMNO, XMND | 16 / 0.13 um, 2 fingers | switches; turn on within the up switch's time |
 | XDPO1-4, XDPX1-3 | 10 / 0.13 um | gpo, gpx: each drives a 22 um switch gate (~30 fF), fast beside the ~250 ps pulses |

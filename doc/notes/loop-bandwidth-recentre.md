@@ -37,17 +37,24 @@ corners' bottom.
 (Model bench, `benches/model.py --local CORNER`, extracted bank, schematic for every
 other block; two runs at once on a shared host.)
 
-The transistor loop, `benches/model.py --loop --local CORNER --cycles 44`:
+The transistor loop, `benches/model.py --loop --local CORNER --cycles 44` (extracted
+bank, two runs at once):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| preset band, vctrl (V) | | 2, 0.557 | |
-| settle_cycles (at most 40) | | 10 | |
-| model_error_pct (at most 20) | | 11.47 | |
-| model_settle_cycles | | 9 | |
-| power_mw | | 21.80 | |
-| err_final_ps, err_spread_ps | | -3.11, 3.17 | |
-| bench wall time (s), of which the transistor deck | | 1724, 1643 | |
+| preset band, vctrl (V) | 5, 0.612 | 2, 0.557 | 9, 0.718 |
+| settle_cycles (at most 40) | 11 | 10 | 12 |
+| model_error_pct (at most 20) | 11.43 | 11.47 | 15.48 |
+| model_settle_cycles | 10 | 9 | 10 |
+| power_mw (at most 40 at tt) | 27.79 | 21.80 | 34.70 |
+| err_final_ps, err_spread_ps | -3.30, 3.89 | -3.11, 3.17 | -4.03, 4.67 |
+| bench wall time (s), of which the transistor deck | 1612, 1549 | 1724, 1643 | 1613, 1528 |
 
-At slow the transistors undershoot to -18.6 ps at cycle 16 against the model's -8.8 ps,
-and come back to -1.6 ps and -4.6 ps on alternate cycles from cycle 29 on.
+Each corner has settled by cycle 12 and then holds, so 31 cycles (settling plus the 20
+held cycles the bench asks for) is the shortest run that shows every corner settled,
+and CI's 36 cycles are enough (read from the 44-cycle runs, whose first cycles a
+shorter run repeats). The transistors undershoot further than the model (to
+-18.6 ps at cycle 16 at slow, against -8.8 ps), and from about cycle 20 on they come
+back by ~3 ps on alternate cycles. The earlier attempt at Icp0 = 5 I_R with half-weight
+legs, on the pump before its resize, undershot past the 20 ps line at slow until
+cycle 18.
