@@ -29,7 +29,7 @@
 * crossover 10-92 MHz, phase margin 55-96 deg over the corners, the crossings and the
 * control window (ac loop gain, loop broken at the ota's input; measured with the former
 * single-stage ota, whose input pairs and tails the folded cascode keeps).
-* Supply current ~0.68 mA at code 0 (tb_cp, tt), the ota included, I_R (drawn by the bias
+* Supply current ~0.62 mA at code 0 (tb_cp, tt), the ota included, I_R (drawn by the bias
 * block) not.
 .subckt cp vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid
 

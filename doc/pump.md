@@ -118,7 +118,7 @@ kept) was measured with the single-stage ota: crossover 10-92 MHz and phase marg
 folded-cascode ota (same input pairs and tail currents, so a like transconductance into
 Rz; the folding nodes add poles well above the crossover). A single-sided pulse moves
 the dump node by Icp t / 4.7 pF and the trim current through Rz: the dn-only windows of
-tb_cp (0.4 and 1.2 ns) give an Idn above Icp by up to 11.6 % at tt, 4.2 % at slow,
+tb_cp (0.4 and 1.2 ns) give an Idn above Icp by up to 11.1 % at tt (11.6 % at Icp0 = 6 I_R), 4.2 % at slow,
 23.6 % at fast, 15.7 % at ss_cold and 5.2 % at ff_hot_lowv (printed, not used). In lock up and dn overlap and the dump node stays
 quiet.
 
@@ -134,23 +134,31 @@ included. Schematic.)
 
 | corner | Icp at vdd/2 (uA) | mismatch max (%) | droop at 0.3 V (%) | droop at vdd - 0.3 V (%) | switching charge max (fC) | Icp code 7 / code 0 | hold: out - vmid max / end (mV) | power (uW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 368.6 | 0.24 | +0.44 | -3.51 | 1.23 | 1.478 | 5.2 / 0.00 | 885 |
-| slow | 367.1 | 0.31 | +0.38 | -4.41 | 1.63 | 1.463 | 6.4 / -0.01 | 814 |
-| fast | 372.8 | 0.48 | +0.63 | -3.28 | 1.68 | 1.488 | 4.0 / 0.00 | 976 |
-| ss_cold | 341.5 | 0.23 | +0.41 | -2.71 | 0.87 | 1.452 | 8.6 / -0.00 | 771 |
-| ff_hot_lowv | 389.3 | 0.37 | +0.52 | -3.81 | 1.49 | 1.477 | 3.8 / -0.00 | 883 |
+| tt | 311.8 | 0.32 | +0.30 | -2.96 | 1.12 | 1.152 | 5.2 / 0.00 | 816 |
+| tt, Icp0 = 6 I_R | 368.6 | 0.24 | +0.44 | -3.51 | 1.23 | 1.478 | 5.2 / 0.00 | 885 |
+| slow, Icp0 = 6 I_R | 367.1 | 0.31 | +0.38 | -4.41 | 1.63 | 1.463 | 6.4 / -0.01 | 814 |
+| fast, Icp0 = 6 I_R | 372.8 | 0.48 | +0.63 | -3.28 | 1.68 | 1.488 | 4.0 / 0.00 | 976 |
+| ss_cold, Icp0 = 6 I_R | 341.5 | 0.23 | +0.41 | -2.71 | 0.87 | 1.452 | 8.6 / -0.00 | 771 |
+| ff_hot_lowv, Icp0 = 6 I_R | 389.3 | 0.37 | +0.52 | -3.81 | 1.49 | 1.477 | 3.8 / -0.00 | 883 |
+
+The rows marked Icp0 = 6 I_R are the pump before the loop was re-centred (XMPS 150 um,
+legs at 0.066, 0.135 and 0.28 Icp0, XMNS 53 um, XMNT 7 um); at Icp0 = 5 I_R only tt has
+been run. The same cascodes and switches now carry ~0.85x the current, and at tt the
+droop at the window's top fell from -3.51 % to -2.96 %.
 
 DR-5 (up = dn within 5 % and droop under 5 % over 0.3 V to vdd - 0.3 V at slow and fast):
-met at tt, slow, fast and both crossings; the worst are fast's 0.48 % mismatch and slow's
--4.41 % droop (at vdd - 0.3 V). Before this rework (single-stage ota, series hold gates)
-the worst were 3.36 % and -4.36 %, both at slow.
+met at tt, slow, fast and both crossings at Icp0 = 6 I_R, the worst being fast's 0.48 %
+mismatch and slow's -4.41 % droop (at vdd - 0.3 V), and at tt at Icp0 = 5 I_R. Before
+this rework (single-stage ota, series hold gates) the worst were 3.36 % and -4.36 %, both
+at slow.
 
-Icp by code at vdd/2, tt (tb_cp): 368.6, 393.9, 419.8, 444.3, 473.5, 497.4, 521.6, 544.9
-uA for codes 0-7 (b1 the LSB), ratios 1, 1.068, 1.139, 1.205, 1.285, 1.349, 1.415, 1.478
-against 1, 1.066, 1.135, 1.201, 1.280, 1.346, 1.415, 1.481 wanted.
+Icp by code at vdd/2, tt (tb_cp): 311.8, 318.5, 325.2, 331.8, 339.4, 345.9, 352.5, 359.0
+uA for codes 0-7 (b1 the LSB), ratios 1, 1.021, 1.043, 1.064, 1.088, 1.109, 1.131, 1.152
+against 1, 1.020, 1.040, 1.060, 1.084, 1.104, 1.124, 1.144 wanted. The single-finger
+legs run ~0.7 % of Icp0 above their width ratio at code 7.
 
-Power: 885 uW at tt in tb_cp includes the 72 uW of the iref source; the cell with its ota
-draws ~0.68 mA at code 0 (tt).
+Power: 816 uW at tt in tb_cp includes the 72 uW of the iref source; the cell with its ota
+draws ~0.62 mA at code 0 (tt).
 
 ### Static offset in lock
 
@@ -415,10 +423,11 @@ vctrl in tb_cp is a stand-in (a pMOS gate, 10 um x 1 um).
   against XMNO/XMND) move all points together: a centring step of ~+1.5 ps would bring
   ss_cold inside 5 ps and leave fast's 0.3 V points near +4 ps. Not tried. Mismatch will
   add to it, not measured.
-- The pump's Icp at vdd/2 is 367-373 uA over tt, slow and fast for a fixed I_R, and
-  341 uA (ss_cold) to 389 uA (ff_hot_lowv) at the crossings (tb_cp).
+- The pump's Icp at vdd/2 was 367-373 uA over tt, slow and fast for a fixed I_R, and
+  341 uA (ss_cold) to 389 uA (ff_hot_lowv) at the crossings, at Icp0 = 6 I_R (tb_cp).
+  At Icp0 = 5 I_R only tt has been run (311.8 uA).
 - The dn-side trim responds to single-sided pulses through the loop's proportional path
-  (11.6 % more Idn at tt and 23.6 % at fast, averaged over 0.4-1.2 ns of a dn-only
+  (11.1 % more Idn at tt, and 23.6 % at fast at Icp0 = 6 I_R, averaged over 0.4-1.2 ns of a dn-only
   pulse); in lock the pulses overlap and this does not act, in acquisition it adds gain
   to dn pulses only, growing with their length. A slower replica loop (larger Cc and Cd)
   would shrink it; not measured in a loop.
