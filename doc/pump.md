@@ -171,25 +171,36 @@ in the bench), over the last 6 cycles of two segments 6 ps apart. Schematic.
 
 | corner | code 8: 0.3 V / vdd/2 / vdd - 0.3 V (ps) | code 0 (ps) | code 15 (ps) | max abs (ps) | charge at zero phase, max abs (fC) | wall (s) |
 |---|---|---|---|---|---|---|
-| tt | +0.39 / -1.44 / -3.57 | +0.83 / -1.32 / -3.28 | -0.00 / -1.57 / -3.72 | 3.72 | 1.80 | 336 |
-| slow | -2.53 / -1.93 / -4.38 | -1.72 / -1.63 / -4.78 | -3.17 / -2.20 / -4.13 | 4.78 | 1.85 | 348 |
-| fast | +2.21 / -0.30 / -2.45 | +2.72 / -0.44 / -2.04 | +2.23 / -0.30 / -2.58 | 2.72 | 1.24 | 335 |
+| tt | +1.19 / -1.42 / -3.34 | +1.21 / -1.29 / -3.08 | +1.05 / -1.39 / -3.49 | 3.49 | 1.14 | 820 |
+| slow | -1.23 / -1.59 / -4.76 | -0.90 / -1.54 / -4.80 | -1.55 / -1.71 / -4.74 | 4.80 | 1.58 | 817 |
+| fast | +3.33 / -0.70 / -2.19 | +2.99 / -0.66 / -1.82 | +3.15 / -0.59 / -2.22 | 3.33 | 0.95 | 765 |
+| tt, Icp0 = 6 I_R | +0.39 / -1.44 / -3.57 | +0.83 / -1.32 / -3.28 | -0.00 / -1.57 / -3.72 | 3.72 | 1.80 | 336 |
+| slow, Icp0 = 6 I_R | -2.53 / -1.93 / -4.38 | -1.72 / -1.63 / -4.78 | -3.17 / -2.20 / -4.13 | 4.78 | 1.85 | 348 |
+| fast, Icp0 = 6 I_R | +2.21 / -0.30 / -2.45 | +2.72 / -0.44 / -2.04 | +2.23 / -0.30 / -2.58 | 2.72 | 1.24 | 335 |
 | tt, first vctrl stand-in | +0.35 / -1.42 / -3.44 | +0.80 / -1.29 / -3.15 | -0.06 / -1.55 / -3.58 | 3.58 | 1.75 | 343 |
 | slow, first vctrl stand-in | -2.91 / -1.92 / -4.19 | -1.74 / -1.60 / -4.62 | -3.31 / -2.19 / -3.94 | 4.62 | 1.77 | 341 |
 | fast, first vctrl stand-in | +2.31 / -0.27 / -2.34 | +2.44 / -0.56 / -1.97 | +1.98 / -0.24 / -2.41 | 2.44 | 1.19 | 334 |
 | ss_cold | -4.81 / -4.82 / -5.49 | -3.39 / -4.36 / -5.46 | -5.53 / -5.08 / -5.37 | 5.53 | 2.59 | 355 |
 | ff_hot_lowv | +1.76 / -0.46 / -4.16 | +2.21 / -0.99 / -4.61 | +1.63 / -0.30 / -3.88 | 4.61 | 1.95 | 337 |
 
-The first three rows load vctrl with a stand-in of the present oscillator's control input
-(vco_core's XRG, ~2 kOhm, to ~0.5 pF of varactor gates); the rows marked "first vctrl
-stand-in", and the two crossings, with that of the first oscillator (two 2.5 kOhm rppd to
-~0.32 pF each); the crossings were not rerun with the new stand-in.
+The first three rows are the pump as built (Icp0 = 5 I_R), run on a shared host, two at
+once, which doubles the wall time. The rows marked Icp0 = 6 I_R, "first vctrl stand-in"
+and the two crossings are the pump before the loop was re-centred (see the tb_cp table
+above). The first six rows load vctrl with a stand-in of the present oscillator's
+control input (vco_core's XRG, ~2 kOhm, to ~0.5 pF of varactor gates); the rows marked
+"first vctrl stand-in", and the two crossings, with that of the first oscillator (two
+2.5 kOhm rppd to ~0.32 pF each); the crossings were not rerun with the new stand-in or
+at Icp0 = 5 I_R.
 Aim |offset| <= 5 ps everywhere (the lock line is 20 ps): met at tt, slow and fast, the
-largest 4.78 ps (slow, code 0, vdd - 0.3 V), and at ff_hot_lowv (4.61 ps); missed by
-0.5 ps at ss_cold, where all nine points sit at -3.4 to -5.5 ps (largest 5.53 ps, code 15,
-0.3 V). The slope of charge
-against phase that the deck sees near zero (printed as cp_off_pN_gain_ua) is 326-557 uA,
-near each code's Icp. The same deck (with its former charge measure, a .meas integral of
+largest 4.80 ps (slow, code 0, vdd - 0.3 V). At Icp0 = 6 I_R it was met at ff_hot_lowv
+(4.61 ps) and missed by 0.5 ps at ss_cold, where all nine points sat at -3.4 to -5.5 ps
+(largest 5.53 ps, code 15, 0.3 V). The lower Icp0 did not raise the offset, because the
+charge left at zero phase fell with it (at most 1.14 fC at tt, against 1.80 fC). The
+slope of charge against phase that the deck sees near zero (printed as
+cp_off_pN_gain_ua) is 261-361 uA, near each code's Icp (326-557 uA at 6 I_R). The
+deck's first guess still divides by the former nominal Icp (366 uA and the former leg
+weights); the points lie within a few ps of each other, so the guess stays well inside
+the second run's 3 ps bracket. The same deck (with its former charge measure, a .meas integral of
 the ammeter's current, good to ~1 fC a cycle, ~3 ps) on the cells before this rework
 (series hold gates, single-stage ota, the pfd's former output stage) gave -25.0 to
 -61.3 ps at tt (see "cp: series hold gates made the pump lock 25-61 ps off"). The former
@@ -416,13 +427,14 @@ vctrl in tb_cp is a stand-in (a pMOS gate, 10 um x 1 um).
 
 ## Open points
 
-- The static offset in lock is at most 3.72 ps at tt, 4.78 ps at slow, 2.72 ps at fast
-  and 4.61 ps at ff_hot_lowv, but 5.53 ps at ss_cold (tb_cp_offset), where every point
-  leans negative (-3.4 to -5.5 ps). The offsets lean negative at tt and slow too (largest
-  at vctrl = vdd - 0.3 V) and spread both ways only at fast. The switch widths (XMPO/XMPX
-  against XMNO/XMND) move all points together: a centring step of ~+1.5 ps would bring
-  ss_cold inside 5 ps and leave fast's 0.3 V points near +4 ps. Not tried. Mismatch will
-  add to it, not measured.
+- The static offset in lock is at most 3.49 ps at tt, 4.80 ps at slow and 3.33 ps at fast
+  (tb_cp_offset). The points lean negative at slow, largest at vctrl = vdd - 0.3 V, and
+  spread both ways at tt and fast (+1.2 and +3.3 ps at 0.3 V). At Icp0 = 6 I_R it was
+  4.61 ps at ff_hot_lowv but 5.53 ps at ss_cold, where every point leaned negative (-3.4
+  to -5.5 ps); the crossings have not been rerun at 5 I_R. The switch widths (XMPO/XMPX
+  against XMNO/XMND) move all points together, so a centring step helps the slow side
+  only as far as fast's 0.3 V points allow. Not tried. Mismatch will add to it, not
+  measured.
 - The pump's Icp at vdd/2 was 367-373 uA over tt, slow and fast for a fixed I_R, and
   341 uA (ss_cold) to 389 uA (ff_hot_lowv) at the crossings, at Icp0 = 6 I_R (tb_cp).
   At Icp0 = 5 I_R only tt has been run (311.8 uA).

@@ -58,3 +58,21 @@ shorter run repeats). The transistors undershoot further than the model (to
 back by ~3 ps on alternate cycles. The earlier attempt at Icp0 = 5 I_R with half-weight
 legs, on the pump before its resize, undershot past the 20 ps line at slow until
 cycle 18.
+
+The pump's own decks with the new sizes (`scripts/tb.py tb_cp_offset --corner CORNER`,
+`scripts/tb.py tb_cp --corner tt`, schematic):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| static offset, max abs over codes 0, 8, 15 and the window (ps) | 3.49 | 4.80 | 3.33 |
+| the same at Icp0 = 6 I_R (ps) | 3.72 | 4.78 | 2.72 |
+| charge at zero phase, max abs (fC) | 1.14 | 1.58 | 0.95 |
+| Icp at vdd/2, code 0 (uA), Icp code 7 / code 0 | 311.8, 1.152 | | |
+| mismatch max, droop at 0.3 V / vdd - 0.3 V (%) | 0.32, +0.30 / -2.96 | | |
+
+The static offset stays inside the pump's 5 ps aim, because the charge left at zero phase
+fell with the current. The change is kept.
+
+Not run with the new sizes: tb_cp at slow, fast and the crossings, tb_cp_offset at the
+crossings, the spur bench, the replica loop's AC loop gain, mismatch samples, and the
+clean-clone CI run.
