@@ -118,8 +118,9 @@ kept) was measured with the single-stage ota: crossover 10-92 MHz and phase marg
 folded-cascode ota (same input pairs and tail currents, so a like transconductance into
 Rz; the folding nodes add poles well above the crossover). A single-sided pulse moves
 the dump node by Icp t / 4.7 pF and the trim current through Rz: the dn-only windows of
-tb_cp (0.4 and 1.2 ns) give an Idn above Icp by up to 11.1 % at tt (11.6 % at Icp0 = 6 I_R), 4.2 % at slow,
-23.6 % at fast, 15.7 % at ss_cold and 5.2 % at ff_hot_lowv (printed, not used). In lock up and dn overlap and the dump node stays
+tb_cp (0.4 and 1.2 ns) give an Idn above Icp by up to 11.1 % at tt, 4.1 % at slow and
+22.8 % at fast (11.6, 4.2 and 23.6 % at Icp0 = 6 I_R, with 15.7 % at ss_cold and 5.2 % at
+ff_hot_lowv; printed, not used). In lock up and dn overlap and the dump node stays
 quiet.
 
 **Figures** (tb_cp: out held at vctrl through 50 Ohm with the loop filter (lpf.sp), the
@@ -135,6 +136,8 @@ included. Schematic.)
 | corner | Icp at vdd/2 (uA) | mismatch max (%) | droop at 0.3 V (%) | droop at vdd - 0.3 V (%) | switching charge max (fC) | Icp code 7 / code 0 | hold: out - vmid max / end (mV) | power (uW) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 311.8 | 0.32 | +0.30 | -2.96 | 1.12 | 1.152 | 5.2 / 0.00 | 816 |
+| slow | 311.2 | 0.30 | +0.23 | -3.48 | 1.18 | 1.149 | 6.4 / -0.01 | 750 |
+| fast | 314.7 | 0.51 | +0.56 | -2.90 | 1.59 | 1.153 | 4.0 / 0.00 | 903 |
 | tt, Icp0 = 6 I_R | 368.6 | 0.24 | +0.44 | -3.51 | 1.23 | 1.478 | 5.2 / 0.00 | 885 |
 | slow, Icp0 = 6 I_R | 367.1 | 0.31 | +0.38 | -4.41 | 1.63 | 1.463 | 6.4 / -0.01 | 814 |
 | fast, Icp0 = 6 I_R | 372.8 | 0.48 | +0.63 | -3.28 | 1.68 | 1.488 | 4.0 / 0.00 | 976 |
@@ -142,13 +145,18 @@ included. Schematic.)
 | ff_hot_lowv, Icp0 = 6 I_R | 389.3 | 0.37 | +0.52 | -3.81 | 1.49 | 1.477 | 3.8 / -0.00 | 883 |
 
 The rows marked Icp0 = 6 I_R are the pump before the loop was re-centred (XMPS 150 um,
-legs at 0.066, 0.135 and 0.28 Icp0, XMNS 53 um, XMNT 7 um); at Icp0 = 5 I_R only tt has
-been run. The same cascodes and switches now carry ~0.85x the current, and at tt the
-droop at the window's top fell from -3.51 % to -2.96 %.
+legs at 0.066, 0.135 and 0.28 Icp0, XMNS 53 um, XMNT 7 um); at Icp0 = 5 I_R the
+crossings have not been run. The same cascodes and switches now carry ~0.85x the current,
+so the droop at the window's top is smaller (-3.48 % against -4.41 % at slow). At slow
+the deck's first operating point reports a singular matrix at vwin's resistor before
+the source stepping that every run of this deck uses, so `scripts/tb.py` exits with 1
+although every figure is printed; the pump before the re-centring gives no such notice
+at slow.
 
 DR-5 (up = dn within 5 % and droop under 5 % over 0.3 V to vdd - 0.3 V at slow and fast):
 met at tt, slow, fast and both crossings at Icp0 = 6 I_R, the worst being fast's 0.48 %
-mismatch and slow's -4.41 % droop (at vdd - 0.3 V), and at tt at Icp0 = 5 I_R. Before
+mismatch and slow's -4.41 % droop (at vdd - 0.3 V), and at tt, slow and fast at
+Icp0 = 5 I_R (at most 0.51 % and -3.48 %). Before
 this rework (single-stage ota, series hold gates) the worst were 3.36 % and -4.36 %, both
 at slow.
 
@@ -437,9 +445,10 @@ vctrl in tb_cp is a stand-in (a pMOS gate, 10 um x 1 um).
   measured.
 - The pump's Icp at vdd/2 was 367-373 uA over tt, slow and fast for a fixed I_R, and
   341 uA (ss_cold) to 389 uA (ff_hot_lowv) at the crossings, at Icp0 = 6 I_R (tb_cp).
-  At Icp0 = 5 I_R only tt has been run (311.8 uA).
+  At Icp0 = 5 I_R it is 311.2-314.7 uA over tt, slow and fast (tb_cp); the crossings
+  have not been run.
 - The dn-side trim responds to single-sided pulses through the loop's proportional path
-  (11.1 % more Idn at tt, and 23.6 % at fast at Icp0 = 6 I_R, averaged over 0.4-1.2 ns of a dn-only
+  (11.1 % more Idn at tt and 22.8 % at fast, averaged over 0.4-1.2 ns of a dn-only
   pulse); in lock the pulses overlap and this does not act, in acquisition it adds gain
   to dn pulses only, growing with their length. A slower replica loop (larger Cc and Cd)
   would shrink it; not measured in a loop.

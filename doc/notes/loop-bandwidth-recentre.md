@@ -60,19 +60,23 @@ legs, on the pump before its resize, undershot past the 20 ps line at slow until
 cycle 18.
 
 The pump's own decks with the new sizes (`scripts/tb.py tb_cp_offset --corner CORNER`,
-`scripts/tb.py tb_cp --corner tt`, schematic):
+`scripts/tb.py tb_cp --corner CORNER`, schematic):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | static offset, max abs over codes 0, 8, 15 and the window (ps) | 3.49 | 4.80 | 3.33 |
 | the same at Icp0 = 6 I_R (ps) | 3.72 | 4.78 | 2.72 |
 | charge at zero phase, max abs (fC) | 1.14 | 1.58 | 0.95 |
-| Icp at vdd/2, code 0 (uA), Icp code 7 / code 0 | 311.8, 1.152 | | |
-| mismatch max, droop at 0.3 V / vdd - 0.3 V (%) | 0.32, +0.30 / -2.96 | | |
+| Icp at vdd/2, code 0 (uA), Icp code 7 / code 0 | 311.8, 1.152 | 311.2, 1.149 | 314.7, 1.153 |
+| mismatch max, droop at 0.3 V / vdd - 0.3 V (%) | 0.32, +0.30 / -2.96 | 0.30, +0.23 / -3.48 | 0.51, +0.56 / -2.90 |
 
 The static offset stays inside the pump's 5 ps aim, because the charge left at zero phase
 fell with the current. The change is kept.
 
-Not run with the new sizes: tb_cp at slow, fast and the crossings, tb_cp_offset at the
-crossings, the spur bench, the replica loop's AC loop gain, mismatch samples, and the
+At slow tb_cp's first operating point reports a singular matrix at vwin's resistor
+before the source stepping that every run of the deck uses, so `scripts/tb.py` exits
+with 1 although every figure is printed. The pump before the change gives no such
+notice at slow (same command on a copy of the former cells).
+
+Not run with the new sizes: tb_cp and tb_cp_offset at the crossings, the replica loop's AC loop gain, mismatch samples, and the
 clean-clone CI run.
