@@ -69,7 +69,7 @@ before); the bias block's own power 254 uW at tt (216 before).
 **Topology.** Current steering, cascoded, each side's current steered either to out or
 to a dump node:
 
-- pMOS side: XMPS (6 I_R) plus the b1-b3 legs (gate-switched: an nMOS pass to vgpm or a
+- pMOS side: XMPS (5 I_R) plus the b1-b3 legs (gate-switched: an nMOS pass to vgpm or a
   pMOS pull-up to vdd, so a leg's drain sees nothing extra), cascode XMPC, then the
   switch pair XMPO (gate gpo, to out) / XMPX (gate gpx, to dump). The pMOS side sets Icp.
 - nMOS side: half fixed (XMNS and legs sized like the pMOS legs, mirrored from iref),
@@ -83,10 +83,10 @@ to a dump node:
   the dump node, so the two sides are equal at dump = out, and each source sees the same
   drain voltage whichever way it is steered. The loop is an integrator (Cd 4.7 pF on the
   dump node) times the ota into Rz (6.8 kOhm rppd) + Cc (4.7 pF): a zero at ~5 MHz. The
-  trim carries ~180 uA, so vtr moves by less than ~0.1 V over the window.
+  trim carries ~150 uA, so vtr moves by less than ~0.1 V over the window.
 - Bias: XMNL1 feeds the pMOS reference diode XMPD; XMNL1 works at XMN0's Vds (its
   cascode XMNLC is biased by the replica stack XMPLX/XMNX/XMN0R) and XMPD at XMPS's Vsd
-  (wide-swing cascode XMPDC), so 6 I_R holds over corners. The stack's feed comes off
+  (wide-swing cascode XMPDC), so 5 I_R holds over corners. The stack's feed comes off
   vcp (XMNL2 -> XMPW), not off vgpm: there is no zero-current state. Cascode gates vcp,
   vcn come from narrow diodes, each with 0.6 pF of cap_cmim against the switching edges.
 - Hold: hold high forces gpo high and gno low, so both out switches are off and the
@@ -96,12 +96,12 @@ to a dump node:
 
 | devices | size | why |
 |---|---|---|
-| XMPS | 150 / 0.2 um, 30 fingers | 360 uA at ~0.13 V of Vsd (window top vdd - 0.3 V) |
-| XMPL_1/2/3 | 11.4, 23.3, 48.3 / 0.2 um | 0.066, 0.135, 0.28 of XMPS |
+| XMPS | 125 / 0.2 um, 25 fingers | 300 uA at ~0.13 V of Vsd (window top vdd - 0.3 V); Icp0 sets the loop's bandwidth on the measured Kvco |
+| XMPL_1/2/3 | 2.85, 5.83, 12.1 / 0.2 um | 0.02, 0.04, 0.084 of XMPS: they offset only part of Kvco's fall with the code, which is least at slow |
 | XMPC | 160 / 0.13 um | ~0.15 V of Vdsat at 530 uA (code 7) |
 | XMPO, XMPX | 22 / 0.13 um, 4 fingers | switches; the width at which the up side's edge charge balances the dn side's in lock |
-| XMNS, XMNT | 53 / 0.5, 7 / 0.5 um | fixed half, trim half |
-| XMNL_1/2/3 | 8.05, 16.4, 34.2 / 0.5 um | sized so the trim current does not change with the code |
+| XMNS, XMNT | 44.2 / 0.5, 5.83 / 0.5 um | fixed half, trim half; scaled with XMPS, so vtr keeps its bias |
+| XMNL_1/2/3 | 2.01, 4.1, 8.55 / 0.5 um | sized so the trim current does not change with the code |
 | XMNC | 64 / 0.13 um | ~0.15 V of Vdsat (window bottom 0.3 V) |
 | XMNO, XMND | 16 / 0.13 um, 2 fingers | switches; turn on within the up switch's time |
 | XDPO1-4, XDPX1-3 | 10 / 0.13 um | gpo, gpx: each drives a 22 um switch gate (~30 fF), fast beside the ~250 ps pulses |
@@ -118,8 +118,9 @@ kept) was measured with the single-stage ota: crossover 10-92 MHz and phase marg
 folded-cascode ota (same input pairs and tail currents, so a like transconductance into
 Rz; the folding nodes add poles well above the crossover). A single-sided pulse moves
 the dump node by Icp t / 4.7 pF and the trim current through Rz: the dn-only windows of
-tb_cp (0.4 and 1.2 ns) give an Idn above Icp by up to 11.6 % at tt, 4.2 % at slow,
-23.6 % at fast, 15.7 % at ss_cold and 5.2 % at ff_hot_lowv (printed, not used). In lock up and dn overlap and the dump node stays
+tb_cp (0.4 and 1.2 ns) give an Idn above Icp by up to 11.1 % at tt, 4.1 % at slow and
+22.8 % at fast (11.6, 4.2 and 23.6 % at Icp0 = 6 I_R, with 15.7 % at ss_cold and 5.2 % at
+ff_hot_lowv; printed, not used). In lock up and dn overlap and the dump node stays
 quiet.
 
 **Figures** (tb_cp: out held at vctrl through 50 Ohm with the loop filter (lpf.sp), the
@@ -134,23 +135,38 @@ included. Schematic.)
 
 | corner | Icp at vdd/2 (uA) | mismatch max (%) | droop at 0.3 V (%) | droop at vdd - 0.3 V (%) | switching charge max (fC) | Icp code 7 / code 0 | hold: out - vmid max / end (mV) | power (uW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 368.6 | 0.24 | +0.44 | -3.51 | 1.23 | 1.478 | 5.2 / 0.00 | 885 |
-| slow | 367.1 | 0.31 | +0.38 | -4.41 | 1.63 | 1.463 | 6.4 / -0.01 | 814 |
-| fast | 372.8 | 0.48 | +0.63 | -3.28 | 1.68 | 1.488 | 4.0 / 0.00 | 976 |
-| ss_cold | 341.5 | 0.23 | +0.41 | -2.71 | 0.87 | 1.452 | 8.6 / -0.00 | 771 |
-| ff_hot_lowv | 389.3 | 0.37 | +0.52 | -3.81 | 1.49 | 1.477 | 3.8 / -0.00 | 883 |
+| tt | 311.8 | 0.32 | +0.30 | -2.96 | 1.12 | 1.152 | 5.2 / 0.00 | 816 |
+| slow | 311.2 | 0.30 | +0.23 | -3.48 | 1.18 | 1.149 | 6.4 / -0.01 | 750 |
+| fast | 314.7 | 0.51 | +0.56 | -2.90 | 1.59 | 1.153 | 4.0 / 0.00 | 903 |
+| tt, Icp0 = 6 I_R | 368.6 | 0.24 | +0.44 | -3.51 | 1.23 | 1.478 | 5.2 / 0.00 | 885 |
+| slow, Icp0 = 6 I_R | 367.1 | 0.31 | +0.38 | -4.41 | 1.63 | 1.463 | 6.4 / -0.01 | 814 |
+| fast, Icp0 = 6 I_R | 372.8 | 0.48 | +0.63 | -3.28 | 1.68 | 1.488 | 4.0 / 0.00 | 976 |
+| ss_cold, Icp0 = 6 I_R | 341.5 | 0.23 | +0.41 | -2.71 | 0.87 | 1.452 | 8.6 / -0.00 | 771 |
+| ff_hot_lowv, Icp0 = 6 I_R | 389.3 | 0.37 | +0.52 | -3.81 | 1.49 | 1.477 | 3.8 / -0.00 | 883 |
+
+The rows marked Icp0 = 6 I_R are the pump before the loop was re-centred (XMPS 150 um,
+legs at 0.066, 0.135 and 0.28 Icp0, XMNS 53 um, XMNT 7 um); at Icp0 = 5 I_R the
+crossings have not been run. The same cascodes and switches now carry ~0.85x the current,
+so the droop at the window's top is smaller (-3.48 % against -4.41 % at slow). At slow
+the deck's first operating point reports a singular matrix at vwin's resistor before
+the source stepping that every run of this deck uses, so `scripts/tb.py` exits with 1
+although every figure is printed; the pump before the re-centring gives no such notice
+at slow.
 
 DR-5 (up = dn within 5 % and droop under 5 % over 0.3 V to vdd - 0.3 V at slow and fast):
-met at tt, slow, fast and both crossings; the worst are fast's 0.48 % mismatch and slow's
--4.41 % droop (at vdd - 0.3 V). Before this rework (single-stage ota, series hold gates)
-the worst were 3.36 % and -4.36 %, both at slow.
+met at tt, slow, fast and both crossings at Icp0 = 6 I_R, the worst being fast's 0.48 %
+mismatch and slow's -4.41 % droop (at vdd - 0.3 V), and at tt, slow and fast at
+Icp0 = 5 I_R (at most 0.51 % and -3.48 %). Before
+this rework (single-stage ota, series hold gates) the worst were 3.36 % and -4.36 %, both
+at slow.
 
-Icp by code at vdd/2, tt (tb_cp): 368.6, 393.9, 419.8, 444.3, 473.5, 497.4, 521.6, 544.9
-uA for codes 0-7 (b1 the LSB), ratios 1, 1.068, 1.139, 1.205, 1.285, 1.349, 1.415, 1.478
-against 1, 1.066, 1.135, 1.201, 1.280, 1.346, 1.415, 1.481 wanted.
+Icp by code at vdd/2, tt (tb_cp): 311.8, 318.5, 325.2, 331.8, 339.4, 345.9, 352.5, 359.0
+uA for codes 0-7 (b1 the LSB), ratios 1, 1.021, 1.043, 1.064, 1.088, 1.109, 1.131, 1.152
+against 1, 1.020, 1.040, 1.060, 1.084, 1.104, 1.124, 1.144 wanted. The single-finger
+legs run ~0.7 % of Icp0 above their width ratio at code 7.
 
-Power: 885 uW at tt in tb_cp includes the 72 uW of the iref source; the cell with its ota
-draws ~0.68 mA at code 0 (tt).
+Power: 816 uW at tt in tb_cp includes the 72 uW of the iref source; the cell with its ota
+draws ~0.62 mA at code 0 (tt).
 
 ### Static offset in lock
 
@@ -163,25 +179,36 @@ in the bench), over the last 6 cycles of two segments 6 ps apart. Schematic.
 
 | corner | code 8: 0.3 V / vdd/2 / vdd - 0.3 V (ps) | code 0 (ps) | code 15 (ps) | max abs (ps) | charge at zero phase, max abs (fC) | wall (s) |
 |---|---|---|---|---|---|---|
-| tt | +0.39 / -1.44 / -3.57 | +0.83 / -1.32 / -3.28 | -0.00 / -1.57 / -3.72 | 3.72 | 1.80 | 336 |
-| slow | -2.53 / -1.93 / -4.38 | -1.72 / -1.63 / -4.78 | -3.17 / -2.20 / -4.13 | 4.78 | 1.85 | 348 |
-| fast | +2.21 / -0.30 / -2.45 | +2.72 / -0.44 / -2.04 | +2.23 / -0.30 / -2.58 | 2.72 | 1.24 | 335 |
+| tt | +1.19 / -1.42 / -3.34 | +1.21 / -1.29 / -3.08 | +1.05 / -1.39 / -3.49 | 3.49 | 1.14 | 820 |
+| slow | -1.23 / -1.59 / -4.76 | -0.90 / -1.54 / -4.80 | -1.55 / -1.71 / -4.74 | 4.80 | 1.58 | 817 |
+| fast | +3.33 / -0.70 / -2.19 | +2.99 / -0.66 / -1.82 | +3.15 / -0.59 / -2.22 | 3.33 | 0.95 | 765 |
+| tt, Icp0 = 6 I_R | +0.39 / -1.44 / -3.57 | +0.83 / -1.32 / -3.28 | -0.00 / -1.57 / -3.72 | 3.72 | 1.80 | 336 |
+| slow, Icp0 = 6 I_R | -2.53 / -1.93 / -4.38 | -1.72 / -1.63 / -4.78 | -3.17 / -2.20 / -4.13 | 4.78 | 1.85 | 348 |
+| fast, Icp0 = 6 I_R | +2.21 / -0.30 / -2.45 | +2.72 / -0.44 / -2.04 | +2.23 / -0.30 / -2.58 | 2.72 | 1.24 | 335 |
 | tt, first vctrl stand-in | +0.35 / -1.42 / -3.44 | +0.80 / -1.29 / -3.15 | -0.06 / -1.55 / -3.58 | 3.58 | 1.75 | 343 |
 | slow, first vctrl stand-in | -2.91 / -1.92 / -4.19 | -1.74 / -1.60 / -4.62 | -3.31 / -2.19 / -3.94 | 4.62 | 1.77 | 341 |
 | fast, first vctrl stand-in | +2.31 / -0.27 / -2.34 | +2.44 / -0.56 / -1.97 | +1.98 / -0.24 / -2.41 | 2.44 | 1.19 | 334 |
 | ss_cold | -4.81 / -4.82 / -5.49 | -3.39 / -4.36 / -5.46 | -5.53 / -5.08 / -5.37 | 5.53 | 2.59 | 355 |
 | ff_hot_lowv | +1.76 / -0.46 / -4.16 | +2.21 / -0.99 / -4.61 | +1.63 / -0.30 / -3.88 | 4.61 | 1.95 | 337 |
 
-The first three rows load vctrl with a stand-in of the present oscillator's control input
-(vco_core's XRG, ~2 kOhm, to ~0.5 pF of varactor gates); the rows marked "first vctrl
-stand-in", and the two crossings, with that of the first oscillator (two 2.5 kOhm rppd to
-~0.32 pF each); the crossings were not rerun with the new stand-in.
+The first three rows are the pump as built (Icp0 = 5 I_R), run on a shared host, two at
+once, which doubles the wall time. The rows marked Icp0 = 6 I_R, "first vctrl stand-in"
+and the two crossings are the pump before the loop was re-centred (see the tb_cp table
+above). The first six rows load vctrl with a stand-in of the present oscillator's
+control input (vco_core's XRG, ~2 kOhm, to ~0.5 pF of varactor gates); the rows marked
+"first vctrl stand-in", and the two crossings, with that of the first oscillator (two
+2.5 kOhm rppd to ~0.32 pF each); the crossings were not rerun with the new stand-in or
+at Icp0 = 5 I_R.
 Aim |offset| <= 5 ps everywhere (the lock line is 20 ps): met at tt, slow and fast, the
-largest 4.78 ps (slow, code 0, vdd - 0.3 V), and at ff_hot_lowv (4.61 ps); missed by
-0.5 ps at ss_cold, where all nine points sit at -3.4 to -5.5 ps (largest 5.53 ps, code 15,
-0.3 V). The slope of charge
-against phase that the deck sees near zero (printed as cp_off_pN_gain_ua) is 326-557 uA,
-near each code's Icp. The same deck (with its former charge measure, a .meas integral of
+largest 4.80 ps (slow, code 0, vdd - 0.3 V). At Icp0 = 6 I_R it was met at ff_hot_lowv
+(4.61 ps) and missed by 0.5 ps at ss_cold, where all nine points sat at -3.4 to -5.5 ps
+(largest 5.53 ps, code 15, 0.3 V). The lower Icp0 did not raise the offset, because the
+charge left at zero phase fell with it (at most 1.14 fC at tt, against 1.80 fC). The
+slope of charge against phase that the deck sees near zero (printed as
+cp_off_pN_gain_ua) is 261-361 uA, near each code's Icp (326-557 uA at 6 I_R). The
+deck's first guess still divides by the former nominal Icp (366 uA and the former leg
+weights); the points lie within a few ps of each other, so the guess stays well inside
+the second run's 3 ps bracket. The same deck (with its former charge measure, a .meas integral of
 the ammeter's current, good to ~1 fC a cycle, ~3 ps) on the cells before this rework
 (series hold gates, single-stage ota, the pfd's former output stage) gave -25.0 to
 -61.3 ps at tt (see "cp: series hold gates made the pump lock 25-61 ps off"). The former
@@ -408,17 +435,20 @@ vctrl in tb_cp is a stand-in (a pMOS gate, 10 um x 1 um).
 
 ## Open points
 
-- The static offset in lock is at most 3.72 ps at tt, 4.78 ps at slow, 2.72 ps at fast
-  and 4.61 ps at ff_hot_lowv, but 5.53 ps at ss_cold (tb_cp_offset), where every point
-  leans negative (-3.4 to -5.5 ps). The offsets lean negative at tt and slow too (largest
-  at vctrl = vdd - 0.3 V) and spread both ways only at fast. The switch widths (XMPO/XMPX
-  against XMNO/XMND) move all points together: a centring step of ~+1.5 ps would bring
-  ss_cold inside 5 ps and leave fast's 0.3 V points near +4 ps. Not tried. Mismatch will
-  add to it, not measured.
-- The pump's Icp at vdd/2 is 367-373 uA over tt, slow and fast for a fixed I_R, and
-  341 uA (ss_cold) to 389 uA (ff_hot_lowv) at the crossings (tb_cp).
+- The static offset in lock is at most 3.49 ps at tt, 4.80 ps at slow and 3.33 ps at fast
+  (tb_cp_offset). The points lean negative at slow, largest at vctrl = vdd - 0.3 V, and
+  spread both ways at tt and fast (+1.2 and +3.3 ps at 0.3 V). At Icp0 = 6 I_R it was
+  4.61 ps at ff_hot_lowv but 5.53 ps at ss_cold, where every point leaned negative (-3.4
+  to -5.5 ps); the crossings have not been rerun at 5 I_R. The switch widths (XMPO/XMPX
+  against XMNO/XMND) move all points together, so a centring step helps the slow side
+  only as far as fast's 0.3 V points allow. Not tried. Mismatch will add to it, not
+  measured.
+- The pump's Icp at vdd/2 was 367-373 uA over tt, slow and fast for a fixed I_R, and
+  341 uA (ss_cold) to 389 uA (ff_hot_lowv) at the crossings, at Icp0 = 6 I_R (tb_cp).
+  At Icp0 = 5 I_R it is 311.2-314.7 uA over tt, slow and fast (tb_cp); the crossings
+  have not been run.
 - The dn-side trim responds to single-sided pulses through the loop's proportional path
-  (11.6 % more Idn at tt and 23.6 % at fast, averaged over 0.4-1.2 ns of a dn-only
+  (11.1 % more Idn at tt and 22.8 % at fast, averaged over 0.4-1.2 ns of a dn-only
   pulse); in lock the pulses overlap and this does not act, in acquisition it adds gain
   to dn pulses only, growing with their length. A slower replica loop (larger Cc and Cd)
   would shrink it; not measured in a loop.
