@@ -106,23 +106,60 @@ name.
 | addr, wdata, we, rdata | in/out | logic | asynchronous register port (2-bit address, 16-bit data), a write on each rising edge of we |
 | lock, lol, cal_fail | out | logic | locked, loss of lock (sticky), calibration failed |
 
-## Operation
+## Modes
 
-After reset the logic enables the bias, waits 64 clk_logic cycles, then enables the
-oscillator and the dividers with the pump held (hold high, vctrl at vdd/2) and searches
-the band: a binary search that counts the tap over a window of 256 clk_logic cycles per
-trial and keeps the code whose count is nearer 256. It then releases the divider, the pump
-and the pfd in that order, and asserts lock after two clean windows (count within 1 of 256,
-control inside its window). From reset to lock takes 28.1 us (32.6 us when the search ends
-at code 0).
+| mode | state (status bits 7:4) | what runs | outputs |
+|---|---|---|---|
+| reset | 0 | nothing; vctrl held at vdd/2 | lock, lol, cal_fail low |
+| bias wait | 1 | bias block | |
+| band search | 2, 3 | bias, oscillator, dividers; pump held, pfd in reset | |
+| handover | 4 | the divider, pump and pfd released in turn | |
+| check | 5 | the closed loop; every window counted | |
+| locked | 6 | the closed loop and the lock monitor | lock high |
+| standby | 7 | bias only; band kept, vctrl held at vdd/2 | lock low |
+| calibration failed | 8 | bias only | cal_fail high |
 
-In lock every window is checked. A count 3 or more from 256, or a control outside its
-window, clears lock and sets lol, which stays set until it is written with 1. A standby
-request stops the oscillator and the dividers and keeps the band, so a wake relocks
-without a search, 530.5 clk_logic cycles after the standby pin falls (the RTL's count,
-8.84 us at 240 MHz). A band that cannot be reached ends the search in
-cal_fail. The register map, the sequencer's states and the timing of each step are in the
-logic's design page (`doc/logic.md`).
+A band override (control register bits 2 and 7:4) skips the search: the override code is
+handed over at the next restart and the same check judges it.
+
+## Start-up
+
+Release rst_n with ref running. clk_logic (ref/4) runs from the reference alone, so the
+logic is clocked before the oscillator starts. The times below are at a 240 MHz reference,
+where one clk_logic cycle is 16.7 ns, from the logic's cycle counts and the model.
+
+| step | clk_logic cycles | time at 240 MHz |
+|---|---|---|
+| reset synchroniser and reset state | 3 | 0.05 us |
+| bias wait (en_bias high) | 64 | 1.07 us |
+| band search, four trials of 16 + 256 cycles (en_vco, div_rstb high) | 1088 | 18.13 us |
+| code 0's own window, only when the search ends there | 272 | 4.53 us |
+| choose and handover (div_rstb, hold, pfd_rstb in turn) | 17 | 0.28 us |
+| check, two clean windows | 512 | 8.53 us |
+| reset to lock | 1683.5 | 28.06 us (32.59 us when the search ends at code 0) |
+
+The phase error settles within 20 ps long before the first check window ends: within
+12 reference cycles after the handover on transistors (loop bench, see Performance).
+
+## Standby and wake
+
+Write 1 to control bit 0, or raise the standby pin (it passes a two-flop synchroniser). The logic takes the request in
+handover, check and locked (a request raised earlier waits until the band is chosen), stops
+the oscillator, the dividers and the pfd, holds vctrl at vdd/2 and keeps the band and the
+bias on. Lock falls at once.
+
+To wake, clear the request. The oscillator restarts on the kept code, the divider, pump and
+pfd are released as at start-up, and no search runs.
+
+| step | time |
+|---|---|
+| wake to phase error below 20 ps | within 1.5 us (relock row) |
+| wake (standby pin low) to lock | 530.5 clk_logic cycles, 8.84 us at 240 MHz |
+
+Lock takes longer than the phase because lock is asserted only after two clean count
+windows.
+
+## Registers
 
 | addr | register | contents |
 |---|---|---|
@@ -131,8 +168,8 @@ logic's design page (`doc/logic.md`).
 | 2 | status | lock (bit 0), lol (bit 1, write 1 to clear), cal_fail (bit 2), state (bits 7:4) |
 | 3 | count | the last window's count |
 
-The register port and the standby pin are asynchronous to clk_logic, which runs only while
-the PLL is enabled, so you drive them from your own clock. For a write, set addr and wdata
+The register port and the standby pin are asynchronous to clk_logic, which the IP makes
+from the reference, so you drive them from your own clock. For a write, set addr and wdata
 before raising we and hold them until we falls, and keep we high and then low for at
 least 50 ns each (3 cycles of clk_logic at 60 MHz). rdata is combinational from addr.
 Read count, status and band twice, at least 17 ns apart, until two reads agree, because a
