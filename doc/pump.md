@@ -352,7 +352,10 @@ The figures are from the extracted bank with the schematic of every other block,
 `benches/spur.py --local CORNER` (design runs, two at once). The previous bench's figures
 are from the same command before the ripple run and pfd_lock were shortened.
 `signoff sim signoff/coquel.toml spur --corner tt --samples 0 -j 1` printed the same
-figures at tt in 62 s. The margin to -42 dBc is 27-36 dB. At tt the oscillator's
+figures at tt in 62 s. The margin to -42 dBc is 27-36 dB. The table is the pump at Icp0 = 6 I_R. At
+Icp0 = 5 I_R the same command reads -69.62 / -71.30 / -77.51 dBc at tt / slow / fast,
+with 402.9 / 288.7 / 180.1 uV of ripple and fb 2.35 / 0.46 / -0.32 ps after ref at zero
+net charge, at the same bands and lock points (design runs, 56-74 s each). At tt the oscillator's
 staircases take 20-23 s (bands 8, 4, 2 and 3), the filter and pfd_lock 10-16 s and the
 ripple run 31-37 s.
 

@@ -73,10 +73,13 @@ The pump's own decks with the new sizes (`scripts/tb.py tb_cp_offset --corner CO
 The static offset stays inside the pump's 5 ps aim, because the charge left at zero phase
 fell with the current. The change is kept.
 
+The reference spur (`benches/spur.py --local CORNER`, extracted bank) reads -69.62 /
+-71.30 / -77.51 dBc at tt / slow / fast, against -69.34 / -71.55 / -77.58 dBc before.
+
 At slow tb_cp's first operating point reports a singular matrix at vwin's resistor
 before the source stepping that every run of the deck uses, so `scripts/tb.py` exits
 with 1 although every figure is printed. The pump before the change gives no such
 notice at slow (same command on a copy of the former cells).
 
-Not run with the new sizes: tb_cp and tb_cp_offset at the crossings, the replica loop's AC loop gain, mismatch samples, and the
-clean-clone CI run.
+Not run with the new sizes: tb_cp and tb_cp_offset at the crossings, the replica loop's
+AC loop gain, mismatch samples (the spur's among them), and the clean-clone CI run.
