@@ -41,8 +41,11 @@ pytest: setup
 	$(PY) -m pytest -q tests
 
 # the band bank's layout; the kit's PCell library loads through PDK_ROOT
+# The kit's PCell library writes and deletes a fixed file in the temporary folder, so two
+# layout runs at once (signoff builds its two bank faults together) need folders of their own.
 gds:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/vco_bank.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  $(KLAYOUT_PYTHON) layout/vco_bank.py; rc=$$?; rm -rf $$tmp; exit $$rc
 
 # the bank extracted by signoff, its parallel fingers merged into one device each: the
 # netlist that both configurations name (extracted) and that design runs include

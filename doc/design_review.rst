@@ -199,7 +199,11 @@ notes in ``doc/notes/``.
      - None yet. A centring step of about +1.5 ps through the switch widths or drivers, which moves every corner.
      - ``scripts/tb.py tb_cp_offset --corner CROSSING`` (design runs, schematic).
      - Open. ff_hot and ff_wcs stay inside (ff_wcs 2.54 ps); the loop settles at both ss crossings in 8-9 cycles. See the note cp-offset-ss-crossings.
-
+   * - B-8
+     - In a clean-clone CI run the layout fault bank_gate_open's build stopped in the kit's PCell library (a preprocessed module in the temporary folder deleted by the other fault's build, run at the same moment), so the fault counted as not caught.
+     - ``make gds`` runs KLayout with a temporary folder of its own.
+     - Both bank faults in every CI run (signoff/bank.toml).
+     - Met in the clean-clone CI rerun. See the note bank-layout-temp-file-race.
 
 Cases in detail
 ===============
