@@ -73,7 +73,7 @@ notes in ``doc/notes/``.
      - On the kit's RF MOS model the oscillator's small-signal loop gain at slow is 0.95 (band 15), 0.97 (band 7), 1.04 (band 0); a kick decays. The bank's low-value bias rppd add loss on purpose.
      - Loop gain at least 1.5 on the RF model in bands 0, 7, 15 at every corner and crossing, without added loss.
      - Command bench vco_start, row loop_gain (at least 1.5).
-     - Open. The oscillator as built reads 0.949 at slow (vco_start, design run). A redesign with a band-switched tail, a 48 um pair of 16 um fingers and ~20 kOhm bank bias reaches 1.51-2.61 at all seven corners and crossings, but misses drift_reach at fast (-0.29 step against +0.25 now) and puts 1.68 V on the pair at fast, so it is kept out of the design. Three attempts on the drift (replica follower current, faster followers, a larger varactor) are recorded in the note on held-code drift.
+     - Out of reach with the Q = 10 coil: 1.343 / 0.929 / 1.616 at tt / slow / fast (clean-clone CI run of 2026-12-23). The tank's loss at slow band 15 is 69 % coil. Three recorded redesigns on the present tank reach 1.115 (a constant-gm tail), 1.180 (a wide pair in a re-balanced tank) and 1.510 at slow (a tail that rises at slow), the last with 1.605 V on the pair and drift_reach -0.97 to -1.72 step; the row carries the three records (out_of_reach). An earlier band-switched redesign reached 1.51-2.61 but missed drift_reach at fast and put 1.68 V on the pair.
    * - L-2
      - The VCO bench reads frequency only, so a tank that rings down passes.
      - Settled swing and growth per band; a decaying band fails the bench.
@@ -83,7 +83,7 @@ notes in ``doc/notes/``.
      - Kvco came in at 380-463 MHz/V against 300-375 planned; the bandwidth was up to 17.8 MHz at slow (model bench).
      - Icp0 = 5 I_R and the band legs at 0.3 of their first weight (0.02, 0.04, 0.084 Icp0), the nMOS side scaled alike; the filter unchanged.
      - Model bench, rows bw_low, bw_high, peaking at tt, slow, fast; loop bench for the transistor loop.
-     - Met in design runs: 8.42-12.66 MHz and at most 1.11 dB of peaking over every band at tt, slow and fast (model bench design runs, extracted bank), against 11.48-18.24 MHz and 1.71 dB before; the transistor loop settles in 11 / 10 / 12 cycles at tt / slow / fast with the model within 11.4-15.5 % (loop bench design runs of 44 cycles). See "Loop: bandwidth re-centred on the measured Kvco". The clean-clone CI run has not confirmed it yet.
+     - Met: bw 8.48-10.58 / 9.24-12.66 / 8.42-11.26 MHz and peaking 0.95 / 0.78 / 1.11 dB at tt / slow / fast; the transistor loop settles in 11 / 10 / 12 cycles with the model within 11.7 / 11.3 / 15.5 % (clean-clone CI run of 2026-12-23). See "Loop: bandwidth re-centred on the measured Kvco".
    * - L-4
      - The dynamic pfd lost a ref edge 0.48 ns after an fb edge and gave a wrong-sign dn pulse.
      - Static NAND-gate tri-state pfd with its dead-zone delay after the reset loop.

@@ -13,8 +13,7 @@ The design has the closed loop on transistors at every corner, the calibration l
 (pll_ctrl, SystemVerilog) with its cocotb testbench on a phase-domain model, and the model
 itself, fitted at each corner to block simulations made by the same command. The drawn
 bank passes DRC, LVS and its locked row in its own configuration. The reference spur bench
-is built and meets its row in design runs, but it is not yet part of CI (see "What is
-open"). The logic goes through the kit's stock OpenROAD flow to a routed, filled layout with
+is built and meets its row in design runs, but it is not part of CI (see "What is open"). The logic goes through the kit's stock OpenROAD flow to a routed, filled layout with
 no route violation and positive slack at slow and fast. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
@@ -35,46 +34,48 @@ is the analog top that the decks include.
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-22 on commit 09e544b (`.ci/run`, signoff on `signoff/coquel.toml` and `signoff/bank.toml`). The source is the transistor netlists with the drawn bank extracted (X), the
-extracted bank alone (E) or the model fitted to X at the same corner (M); rows marked
-(project) are the project's own rows, the others the specification's locked limits. Rows
-in bold are not met and stand in `signoff/pending`.
+Figures of the clean-clone CI run of 2026-12-23 on commit a4bf4df (`.ci/run`, signoff on
+`signoff/coquel.toml` and `signoff/bank.toml`). The source is the transistor netlists with
+the drawn bank extracted (X), the extracted bank alone (E) or the model fitted to X at the
+same corner (M); rows marked (project) are the project's own rows, the others the
+specification's locked limits. Rows in bold are not met and stand in `signoff/pending`.
 
 | row: figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | range_low: f_low_ghz | at most 7.68 | 7.047 | 6.782 | 7.310 | X, vco bench |
-| range_high: f_high_ghz | at least 8.0 | 8.418 | 8.154 | 8.678 | X, vco bench |
-| band_overlap: overlap_min_pct | at least 30 | 149.4 | 126.1 | 184.4 | X, vco bench |
-| mim_share: mim_fraction_pct (project) | at least 55 | 59.62 | 62.09 | 56.69 | X, vco bench |
-| swing: swing_min_v, differential peak (project) | at least 0.4 | 0.957 | 0.490 | 1.200 | X, vco bench |
-| device_vds: vds_max_v (project) | at most 1.5 | 1.370 | 1.287 | 1.464 | X, vco bench |
-| **loop_gain: loop_gain_min, RF model (project)** | at least 1.5 | 1.341 | 0.929 | 1.611 | X, vco_start bench |
-| drift_reach: margin_min_steps (project) | at least 0 | 0.418 | 0.327 | 0.303 | X, vco_drift bench |
-| bank_steps: step_ratio_max | at most 1.5 | 1.063 | 1.054 | 1.066 | E, bank bench (bank.toml) |
-| bw_low: bw_min_mhz | at least 6 | 11.76 | 11.48 | 12.73 | M, model bench |
-| **bw_high: bw_max_mhz** | at most 14 | 13.86 | 18.24 | 14.43 | M, model bench |
-| **peaking: peaking_max_db** | at most 1.5 | 0.79 | 1.71 | 0.87 | M, model bench |
-| jitter: jitter_ps, 10 kHz-100 MHz (estimate) | at most 1.5 | 0.182 | 0.383 | 0.149 | M, model bench |
-| vco_phase_noise: at 1 MHz, dBc/Hz (estimate, stretch) | at most -104 | -115.5 | -112.3 | -109.3 | M, model bench |
-| lock_time: lock_us | at most 35 | 28.06 | 31.41 | 28.06 | M, RTL on the model |
-| relock: relock_us | at most 1.5 | 0.853 | 0.851 | 0.747 | M, model bench |
+| range_high: f_high_ghz | at least 8.0 | 8.408 | 8.145 | 8.666 | X, vco bench |
+| band_overlap: overlap_min_pct | at least 30 | 150.5 | 126.4 | 185.2 | X, vco bench |
+| mim_share: mim_fraction_pct (project) | at least 55 | 59.56 | 62.04 | 56.64 | X, vco bench |
+| swing: swing_min_v, differential peak (project) | at least 0.4 | 0.957 | 0.490 | 1.201 | X, vco bench |
+| device_vds: vds_max_v (project) | at most 1.5 | 1.372 | 1.288 | 1.466 | X, vco bench |
+| **loop_gain: loop_gain_min, RF model (project, out of reach)** | at least 1.5 | 1.343 | 0.929 | 1.616 | X, vco_start bench |
+| drift_reach: margin_min_steps (project) | at least 0 | 0.418 | 0.350 | 0.278 | X, vco_drift bench |
+| bank_steps: step_ratio_max | at most 1.5 | 1.065 | 1.056 | 1.069 | E, bank bench (bank.toml) |
+| bw_low: bw_min_mhz | at least 6 | 8.48 | 9.24 | 8.42 | M, model bench |
+| bw_high: bw_max_mhz | at most 14 | 10.58 | 12.66 | 11.26 | M, model bench |
+| peaking: peaking_max_db | at most 1.5 | 0.95 | 0.78 | 1.11 | M, model bench |
+| jitter: jitter_ps, 10 kHz-100 MHz (estimate) | at most 1.5 | 0.163 | 0.341 | 0.131 | M, model bench |
+| vco_phase_noise: at 1 MHz, dBc/Hz (estimate, stretch) | at most -104 | -114.7 | -111.7 | -108.8 | M, model bench |
+| lock_time: lock_us | at most 35 | 28.06 | 31.54 | 28.06 | M, RTL on the model |
+| relock: relock_us | at most 1.5 | 0.912 | 0.896 | 0.801 | M, model bench |
 | monitor_detect: monitor_detect_us | at most 10 | 7.23 | 7.23 | 7.23 | M, RTL on the model |
 | monitor_quiet: monitor_false_flags | at most 0 | 0 | 0 | 0 | M, RTL on the model |
-| lock_typical, lock_corners: settle_cycles | at most 40 | 9 | 17 | 9 | X, loop bench |
-| model_agreement: model_error_pct | at most 20 | 13.5 | 13.4 | 17.6 | X and M, loop bench |
-| power: power_mw | at most 40 at tt | 27.91 | 21.87 | 34.90 | X, loop bench |
+| lock_typical, lock_corners: settle_cycles | at most 40 | 11 | 10 | 12 | X, loop bench |
+| model_agreement: model_error_pct | at most 20 | 11.7 | 11.3 | 15.5 | X and M, loop bench |
+| power: power_mw | at most 40 at tt | 27.84 | 21.84 | 34.75 | X, loop bench |
+| logic_bench: failures; logic_reset: unknown outputs | 0; 0 | 0; 0 | | | RTL, logic bench (Icarus) |
+| flow_setup, flow_hold: worst slack at slow and fast, 5 % derate (ns) | at least 0 | 7.447; 0.121 | | | routed logic, flow bench |
+| flow_route: DRC and antenna violations | 0 | 0 | | | routed logic, flow bench |
 
-The reference spur (at most -42 dBc) reads -69.3 / -71.6 / -77.6 dBc at tt / slow / fast
-and -67.9 and -65.9 dBc on two fixed-seed mismatch samples at tt in design runs of the
-spur bench (X); the bench is not yet part of CI. The logic's routed layout (flow bench,
-`signoff sim signoff/coquel.toml flow`, commit b91d3d8) has a worst setup slack of 7.45 ns
-(slow) and a worst hold slack of 0.128 ns (fast) with a 5 % derate, and no DRC or antenna
-violation; the logic page gives the rest. The datasheet gives each row before and after the bank was drawn.
+The reference spur (at most -42 dBc) reads -69.62 / -71.30 / -77.51 dBc at tt / slow / fast
+in design runs of the spur bench (X); the bench is not part of CI. The logic routes on the
+stock OpenROAD flow to 1,414 cells on a 36,197 um2 core. The datasheet gives the rows before
+and after this release's changes.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 *The closed loop on transistors at tt after a 100 ps phase step, with the model on the
-loop's own fit (`make loop`, schematic bank, before the bank was drawn).*
+loop's own fit (`make loop`, schematic bank, on the pump before its re-centring).*
 
 Block figures, each with its deck and corner, are in the design pages under `doc/`
 (`vco.md`, `pump.md`, `dividers.md`, `bias.md`, `logic.md`, `model.md`, `model_fit.md`),
@@ -122,12 +123,15 @@ times over both configurations.
 ## What is open
 
 `signoff/pending` is the one list of what is not met or not built. In short: the
-oscillator's start-up on the kit's RF MOS model is short of its row at tt and slow; the
-loop's bandwidth and peaking at slow are over their rows; the reference spur meets its row
-in design runs (-69 to -78 dBc) but its thirteen runs do not fit CI's bench-minute budget
-yet; the duty-cycle monitor is not built; the dynamic
-pfd's lost edge and the pump's droop at the fast-hot crossing stay open after three
-attempts each.
+oscillator's start-up loop gain on the kit's RF MOS model is short of its project row at
+slow and is out of reach with the Q = 10 coil after three recorded redesigns; the reference
+spur meets its rows in design runs (-70 to -78 dBc) but its thirteen runs do not fit CI's
+bench time; the duty-cycle monitor is later work; and some design aims stay open (Kvco
+flatness at slow and ff_wcs, the pump's static offset at the ss crossings, its droop at
+ff_hot, the dynamic pfd's lost edge, the model's agreement at ff_wcs), each with its
+attempts recorded. CI's benches, with the flow and the fault reruns, took 112.1
+bench-minutes in the clean-clone run, over the 90 that CI aims at; half of it is the loop
+bench, which could not be made cheaper without moving its figures.
 
 ## Where things are
 

@@ -19,72 +19,74 @@ model fitted to X at the same corner (M), as the source column says. Corners: tt
 best). Jitter and phase noise are estimates from simulated sensitivities and device
 noise, never from a noiseless transient.
 
-Figures of the clean-clone CI run of 2026-12-22 on commit 09e544b (`.ci/run`, signoff on `signoff/coquel.toml` and `signoff/bank.toml`). Rows marked (project) are the project's own rows, the others the specification's
-locked limits. Rows in bold are not met and stand in `signoff/pending`.
+Figures of the clean-clone CI run of 2026-12-23 on commit a4bf4df (`.ci/run`, signoff on
+`signoff/coquel.toml` and `signoff/bank.toml`). Rows marked (project) are the project's own
+rows, the others the specification's locked limits. Rows in bold are not met and stand in
+`signoff/pending`.
 
 | row: figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | range_low: f_low_ghz | at most 7.68 | 7.047 | 6.782 | 7.310 | X, vco bench |
-| range_high: f_high_ghz | at least 8.0 | 8.418 | 8.154 | 8.678 | X, vco bench |
-| band_overlap: overlap_min_pct | at least 30 | 149.4 | 126.1 | 184.4 | X, vco bench |
-| mim_share: mim_fraction_pct (project) | at least 55 | 59.62 | 62.09 | 56.69 | X, vco bench |
-| swing: swing_min_v, differential peak (project) | at least 0.4 | 0.957 | 0.490 | 1.200 | X, vco bench |
-| device_vds: vds_max_v (project) | at most 1.5 | 1.370 | 1.287 | 1.464 | X, vco bench |
-| **loop_gain: loop_gain_min, RF model (project)** | at least 1.5 | 1.341 | 0.929 | 1.611 | X, vco_start bench |
-| drift_reach: margin_min_steps (project) | at least 0 | 0.418 | 0.327 | 0.303 | X, vco_drift bench |
-| bank_steps: step_ratio_max | at most 1.5 | 1.063 | 1.054 | 1.066 | E, bank bench (bank.toml) |
-| bw_low: bw_min_mhz | at least 6 | 11.76 | 11.48 | 12.73 | M, model bench |
-| **bw_high: bw_max_mhz** | at most 14 | 13.86 | 18.24 | 14.43 | M, model bench |
-| **peaking: peaking_max_db** | at most 1.5 | 0.79 | 1.71 | 0.87 | M, model bench |
-| jitter: jitter_ps, 10 kHz-100 MHz (estimate) | at most 1.5 | 0.182 | 0.383 | 0.149 | M, model bench |
-| vco_phase_noise: at 1 MHz, dBc/Hz (estimate, stretch) | at most -104 | -115.5 | -112.3 | -109.3 | M, model bench |
-| lock_time: lock_us | at most 35 | 28.06 | 31.41 | 28.06 | M, RTL on the model |
-| relock: relock_us | at most 1.5 | 0.853 | 0.851 | 0.747 | M, model bench |
+| range_high: f_high_ghz | at least 8.0 | 8.408 | 8.145 | 8.666 | X, vco bench |
+| band_overlap: overlap_min_pct | at least 30 | 150.5 | 126.4 | 185.2 | X, vco bench |
+| mim_share: mim_fraction_pct (project) | at least 55 | 59.56 | 62.04 | 56.64 | X, vco bench |
+| swing: swing_min_v, differential peak (project) | at least 0.4 | 0.957 | 0.490 | 1.201 | X, vco bench |
+| device_vds: vds_max_v (project) | at most 1.5 | 1.372 | 1.288 | 1.466 | X, vco bench |
+| **loop_gain: loop_gain_min, RF model (project, out of reach)** | at least 1.5 | 1.343 | 0.929 | 1.616 | X, vco_start bench |
+| drift_reach: margin_min_steps (project) | at least 0 | 0.418 | 0.350 | 0.278 | X, vco_drift bench |
+| bank_steps: step_ratio_max | at most 1.5 | 1.065 | 1.056 | 1.069 | E, bank bench (bank.toml) |
+| bw_low: bw_min_mhz | at least 6 | 8.48 | 9.24 | 8.42 | M, model bench |
+| bw_high: bw_max_mhz | at most 14 | 10.58 | 12.66 | 11.26 | M, model bench |
+| peaking: peaking_max_db | at most 1.5 | 0.95 | 0.78 | 1.11 | M, model bench |
+| jitter: jitter_ps, 10 kHz-100 MHz (estimate) | at most 1.5 | 0.163 | 0.341 | 0.131 | M, model bench |
+| vco_phase_noise: at 1 MHz, dBc/Hz (estimate, stretch) | at most -104 | -114.7 | -111.7 | -108.8 | M, model bench |
+| lock_time: lock_us | at most 35 | 28.06 | 31.54 | 28.06 | M, RTL on the model |
+| relock: relock_us | at most 1.5 | 0.912 | 0.896 | 0.801 | M, model bench |
 | monitor_detect: monitor_detect_us | at most 10 | 7.23 | 7.23 | 7.23 | M, RTL on the model |
 | monitor_quiet: monitor_false_flags | at most 0 | 0 | 0 | 0 | M, RTL on the model |
-| lock_typical, lock_corners: settle_cycles | at most 40 | 9 | 17 | 9 | X, loop bench |
-| model_agreement: model_error_pct | at most 20 | 13.5 | 13.4 | 17.6 | X and M, loop bench |
-| power: power_mw | at most 40 at tt | 27.91 | 21.87 | 34.90 | X, loop bench |
+| lock_typical, lock_corners: settle_cycles | at most 40 | 11 | 10 | 12 | X, loop bench |
+| model_agreement: model_error_pct | at most 20 | 11.7 | 11.3 | 15.5 | X and M, loop bench |
+| power: power_mw | at most 40 at tt | 27.84 | 21.84 | 34.75 | X, loop bench |
+| logic_bench: failures; logic_reset: unknown outputs | 0; 0 | 0; 0 | | | RTL, logic bench (Icarus) |
+| flow_setup, flow_hold: worst slack at slow and fast, 5 % derate (ns) | at least 0 | 7.447; 0.121 | | | routed logic, flow bench |
+| flow_route: DRC and antenna violations | 0 | 0 | | | routed logic, flow bench |
+
+The bank's own row (bank_steps) is judged in the bank configuration on the extracted bank
+alone. The off bank
+switches see at most 1.35 V from gate to source or drain (fast; vgs/vgd_bank_switch_max_v
+of the VCO bench), with their off-state bias at 0.6 vdd.
 
 The reference spur is measured by the spur bench (`benches/spur.py`, pump page), which is
-not yet part of CI: -69.3 / -71.6 / -77.6 dBc at tt / slow / fast against at most -42 dBc,
-and -67.9 and -65.9 dBc on the first two of the ten fixed-seed mismatch samples at tt
-(design runs, X). The loop bench starts from a 100 ps late feedback edge; one design run
-with the opposite step at tt (schematic bank, before the bank was drawn) settled in 9
-cycles with the model within 17.9 %.
+not part of CI: -69.62 / -71.30 / -77.51 dBc at tt / slow / fast with the re-centred pump,
+against at most -42 dBc (design runs, X), and -67.9 and -65.9 dBc on the first two of the
+ten fixed-seed mismatch samples at tt on the pump before its re-centring. The loop bench
+starts from a 100 ps late feedback edge.
 
 The logic's rows come from its routed, filled layout on the stock OpenROAD flow, timed with
-the layout's extracted parasitics and a 5 % derate (flow bench, `signoff sim
-signoff/coquel.toml flow` on commit f0dd1aa, with the asynchronous register port, not yet
-in a CI run). The worst setup slack is 7.4471 ns at slow and the worst hold slack 0.1210 ns
-at fast (rows flow_setup and flow_hold, at least 0), with no detailed-route DRC or antenna
-violation (flow_route). The logic has 1,414 standard cells on a 36,197 um2 core and draws
-0.992 mW at typ, an OpenSTA estimate with every clocked input at an activity of 0.1 (the
-asynchronous register port gets none, so this is mostly the clocks and the flops).
+the layout's extracted parasitics and a 5 % derate, one corner at a time (flow bench in the
+CI run above). The worst setup slack is 7.447 ns at slow and the worst hold slack 0.121 ns
+at fast, with no detailed-route DRC or antenna violation. The logic has 1,414 standard
+cells on a 36,197 um2 core and draws 0.992 mW at typ, an OpenSTA estimate with every
+clocked input at an activity of 0.1 (the asynchronous register port gets none, so this is
+mostly the clocks and the flops).
 
-The table below gives each row before the bank was drawn (clean-clone CI run of the
-earlier design, schematic bank with 4 fF wire estimates a side) and now. The fixed MIM
-grew from 12.56 to 12.95 um a side with the extracted bank, because the extracted bank
-alone read a fixed share of 54.95 % at fast.
+Three changes since the clean-clone CI run of 2026-12-22 (commit 09e544b) moved the rows:
+the pump re-centred on the measured Kvco (Icp0 = 5 I_R, band legs at 0.3 of their former
+weight), the off bank switches biased at 0.6 vdd, and the asynchronous register port.
 
 | row | tt before, now | slow before, now | fast before, now |
 |---|---|---|---|
-| range_low | 7.168, 7.047 | 6.900, 6.782 | 7.431, 7.310 |
-| range_high | 8.699, 8.418 | 8.430, 8.154 | 8.962, 8.678 |
-| band_overlap | 137.5, 149.4 | 114.4, 126.1 | 169.3, 184.4 |
-| mim_share | 58.59, 59.62 | 61.14, 62.09 | 55.77, 56.69 |
-| swing | 0.985, 0.957 | 0.533, 0.490 | 1.212, 1.200 |
-| loop_gain | 1.346, 1.341 | 0.942, 0.929 | 1.589, 1.611 |
-| drift_reach | 0.396, 0.418 | 0.378, 0.327 | 0.257, 0.303 |
-| bw_low | 12.71, 11.76 | 13.22, 11.48 | 13.47, 12.73 |
-| bw_high | 14.54, 13.86 | 17.97, 18.24 | 15.40, 14.43 |
-| peaking | 0.76, 0.79 | 1.63, 1.71 | 0.85, 0.87 |
-| jitter | 0.183, 0.182 | 0.386, 0.383 | 0.150, 0.149 |
-| vco_phase_noise | -116.1, -115.5 | -111.9, -112.3 | -109.2, -109.3 |
-| relock | 0.853, 0.853 | 0.838, 0.851 | 0.750, 0.747 |
-| model_agreement | 12.8, 13.5 | 15.6, 13.4 | 17.7, 17.6 |
-| settle_cycles | 9, 9 | 17, 17 | 9, 9 |
-| power (mW) | 27.94, 27.91 | 21.84, 21.87 | 34.95, 34.90 |
+| range_high | 8.418, 8.408 | 8.154, 8.145 | 8.678, 8.666 |
+| drift_reach | 0.418, 0.418 | 0.327, 0.350 | 0.303, 0.278 |
+| bw_low | 11.76, 8.48 | 11.48, 9.24 | 12.73, 8.42 |
+| bw_high | 13.86, 10.58 | 18.24, 12.66 | 14.43, 11.26 |
+| peaking | 0.79, 0.95 | 1.71, 0.78 | 0.87, 1.11 |
+| jitter | 0.182, 0.163 | 0.383, 0.341 | 0.149, 0.131 |
+| vco_phase_noise | -115.5, -114.7 | -112.3, -111.7 | -109.3, -108.8 |
+| relock | 0.853, 0.912 | 0.851, 0.896 | 0.747, 0.801 |
+| settle_cycles | 9, 11 | 17, 10 | 9, 12 |
+| model_agreement | 13.5, 11.7 | 13.4, 11.3 | 17.6, 15.5 |
+| power (mW) | 27.91, 27.84 | 21.87, 21.84 | 34.90, 34.75 |
 
 ## Pins
 
@@ -183,32 +185,53 @@ field read while it changes can read as a mix of old and new bits.
 
 ![Lock transient at tt](img/lock_tt.png)
 
-*The closed loop on transistors at tt after a 100 ps phase step, with the model on the
-loop's own fit (loop bench, schematic bank, before the bank was drawn).*
+*The model against the transistors: the closed loop on transistors at tt after a 100 ps
+phase step, with the model on the loop's own fit (loop bench, schematic bank, on the pump
+before its re-centring; `make loop` redraws it).*
 
 ![Phase noise by source at tt](img/pn_by_source_tt.png)
 
-*Output phase noise by source in the worst band at tt (model bench; an estimate from device
-noise).*
+*Output phase noise by source in the worst band at tt (model bench, schematic bank, on the
+pump before its re-centring; an estimate from device noise).*
 
 ![Layout of the band bank](img/vco_bank_layout.png)
 
 *The drawn band bank, 40.4 um x 62.1 um, p on the left (`layout/plot_vco_bank.py` from
 the layout that `make gds` writes).*
 
-## Limits of this data
+![Routed calibration logic](img/pll_ctrl_layout.png)
 
-- Only the band bank is drawn. Every other block is its subcircuit with estimated wire
-  loads.
-- The reference spur comes from design runs, not from CI, and only two of its ten
-  mismatch samples were run on the extracted bank.
-- The oscillator's start-up on the kit's RF MOS model is short of its 1.5 target at tt
-  and slow (start-up bench). The transient benches use the standard model, on which it
-  starts.
-- The figures above come from the CI run before the bank's off-state divider. With it,
-  the off bank switches see at most 1.35 V from gate to source or drain (fast), against
-  1.85 V before, and no row moves past its limit at tt, slow or fast (design runs,
-  extracted bank; the VCO page lists them). The VCO's phase noise at 1 MHz is 0.5-0.8 dB
-  higher with the divider (model bench design runs).
+*pll_ctrl routed and filled on the stock OpenROAD flow (`make flow`).*
+
+## Exceptions
+
+- loop_gain (project row) is out of reach with the Q = 10 coil: the oscillator's
+  small-signal loop gain on the kit's RF MOS model is 0.929 at slow against 1.5. Three
+  recorded redesigns reached 1.115, 1.180 and 1.510 at slow, the last with 1.605 V on the
+  pair and a negative held-code margin. The transient benches use the standard model, on
+  which every band starts at every corner and crossing.
+- The reference spur rows are not judged in CI, because the spur bench's thirteen runs do
+  not fit CI's bench time. Design runs meet them by 27 dB or more.
+- At the ff_wcs crossing the model disagrees with the transistor loop by 21.2 % against
+  20 (design run, on the pump before its re-centring). The loop still settles there in 10
+  cycles.
+- Open design aims, none of them a row of the specification: Kvco changes by up to 26.6 %
+  over mid-rail +- 0.9 step at slow and 26.3 % at ff_wcs (+-20 % aimed); the pump's static
+  offset reaches 5.60 ps at ss_cold and 5.20 ps at ss_bcs (5 ps aimed); the pump's up
+  current droops 6.3-6.8 % at the window's top at ff_hot (5 % aimed); the dynamic pfd
+  loses a reference edge that comes within ~0.5 ns after its reset, which the loop meets
+  only when the phase slides through whole cycles.
+- The duty-cycle monitor on the forwarded clock is later work, beyond this release.
+
+## What was not run
+
+- Only the band bank and the logic are laid out. Every other block is its subcircuit with
+  junction areas and estimated wire loads; no full-chip extraction was made.
+- The crossings (ss_cold, ff_hot, ss_bcs, ff_wcs) ran once as design runs on the pump
+  before its re-centring (crossings page); they were not rerun with the re-centred pump.
+- Mismatch: only the spur bench's first two samples and the block decks' own mismatch
+  figures. No Monte Carlo of the loop or the oscillator.
 - Supply pushing was not measured on this oscillator; an estimate from its varactor bias,
   which follows vdd, is ~250 MHz/V. The loop removes it within its bandwidth.
+- No gate-level or timing-annotated simulation of the logic; its synchronisers are argued
+  from the design and constrained in the flow.
