@@ -34,7 +34,7 @@ is the analog top that the decks include.
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-23 on commit a4bf4df (`.ci/run`, signoff on
+Figures of the clean-clone CI runs of 2026-12-23 on commits a4bf4df and 77b5096 (identical figures; `.ci/run`, signoff on
 `signoff/coquel.toml` and `signoff/bank.toml`). The source is the transistor netlists with
 the drawn bank extracted (X), the extracted bank alone (E) or the model fitted to X at the
 same corner (M); rows marked (project) are the project's own rows, the others the
@@ -129,8 +129,8 @@ spur meets its rows in design runs (-70 to -78 dBc) but its thirteen runs do not
 bench time; the duty-cycle monitor is later work; and some design aims stay open (Kvco
 flatness at slow and ff_wcs, the pump's static offset at the ss crossings, its droop at
 ff_hot, the dynamic pfd's lost edge, the model's agreement at ff_wcs), each with its
-attempts recorded. CI's benches, with the flow and the fault reruns, took 112.1
-bench-minutes in the clean-clone run, over the 90 that CI aims at; half of it is the loop
+attempts recorded. CI's benches, with the flow and the fault reruns, took 112.1 and
+124.6 bench-minutes in the two clean-clone runs, over the 90 that CI aims at; half of it is the loop
 bench, which could not be made cheaper without moving its figures.
 
 ## Where things are

@@ -19,7 +19,7 @@ model fitted to X at the same corner (M), as the source column says. Corners: tt
 best). Jitter and phase noise are estimates from simulated sensitivities and device
 noise, never from a noiseless transient.
 
-Figures of the clean-clone CI run of 2026-12-23 on commit a4bf4df (`.ci/run`, signoff on
+Figures of the clean-clone CI runs of 2026-12-23 on commits a4bf4df and 77b5096 (identical figures; `.ci/run`, signoff on
 `signoff/coquel.toml` and `signoff/bank.toml`). Rows marked (project) are the project's own
 rows, the others the specification's locked limits. Rows in bold are not met and stand in
 `signoff/pending`.
