@@ -61,7 +61,7 @@ XMPU_2 pg2 b2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMPL_3 ps pg3 vdd vdd sg13_lv_pmos w=12.1u l=0.2u ng=2 as=4.114p ad=2.299p ps=25.56u pd=12.86u    $ b3 leg: 0.084 Icp0
 XMPG_3 pg3 b3 vgpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 pass
 XMPU_3 pg3 b3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ b3 off
-XMPC pc vcp ps vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u    $ cascode, wide: ~0.15 V of Vdsat at 530 uA (code 7)
+XMPC pc vcp ps vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u    $ cascode, wide for a low Vdsat at the largest Icp, ~360 uA with every leg on
 XMPO out gpo pc vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u    $ up switch, straight to out (no series device): the out and dump paths see the same devices
 XMPX dump gpx pc vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u    $ steers the up current to the dump node; matched to XMPO (22 um: the width whose channel charge balanced the dn side's in lock)
 

@@ -11,7 +11,7 @@
 *   fast; at 0.6 vdd the bias leaves ~0.15 V either way there.
 *   voff comes from a divider of five like rppd (two over three), so its ratio holds over
 *   the corners; it draws ~38 uA and carries no signal, because x and y swing in
-*   antiphase and their currents cancel at the inverse.
+*   antiphase and their currents cancel at the inverter's output.
 *   The bias rppd also set the tank's loss band by band. An off bit's x/y nodes swing,
 *   and its rppd (~1/(w Cx) of the node) dissipates; an on bit's x/y sit at the
 *   differential midpoint and its rppd carry no signal. The rppd scale as 1/2^k, so each
