@@ -1,6 +1,7 @@
 # Coquel: forwarded-clock PLL IP on IHP SG13G2.
 #   make loop    the main job: the closed loop on transistors at tt, settle cycles and the
-#                lock-transient plot (doc/img/lock_tt.png); sets itself up first
+#                lock-transient plot (build/loop/lock_tt.png); sets itself up first
+#   make lock-plot  the committed lock-transient picture (doc/img/lock_tt.png), the same run
 #   make test    the tests: measurement tests, then signoff on signoff/coquel.toml, whole
 #   make gds     the band bank's layout (build/gds/vco_bank.gds), drawn with the kit's KLayout PCells
 #   make extracted  the bank's extracted netlist with its fingers merged, for every bench
@@ -9,13 +10,12 @@
 SHELL := /bin/bash
 PY := .venv/bin/python
 CORNER ?= tt
-# signoff's parallel jobs: four ngspice runs at once leave each bench's wall time near its
-# one-core figure on this machine's eight cores, so the bench-minutes CI prints stay honest
-SIGNOFF_JOBS ?= 4
+# signoff's parallel jobs: one a core, each ngspice run on one thread
+SIGNOFF_JOBS ?= $(shell nproc)
 # a Python with the klayout module, for the layout scripts
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup loop test pytest signoff gds extracted spur vco vco-drift tb logic flow clean
+.PHONY: setup loop lock-plot test pytest signoff gds extracted spur vco vco-drift tb logic flow clean
 
 setup: .venv/.done
 
@@ -24,12 +24,17 @@ setup: .venv/.done
 	touch $@
 
 loop: setup extracted
-	$(PY) benches/model.py --loop --local $(CORNER) --lock-plot doc/img/lock_$(CORNER).png
+	mkdir -p build/loop
+	$(PY) benches/model.py --loop --local $(CORNER) --lock-plot build/loop/lock_$(CORNER).png
+
+# the picture in the documents changes only here
+lock-plot: setup extracted
+	$(PY) benches/model.py --loop --local tt --lock-plot doc/img/lock_tt.png
 
 vco: setup extracted
 	$(PY) benches/vco.py --local $(CORNER)
 
-# the reference spur at one corner (design run; its 13 runs do not fit CI's bench time yet)
+# the reference spur at one corner (design run; signoff runs it as the command bench spur)
 spur: setup extracted
 	$(PY) benches/spur.py --local $(CORNER)
 

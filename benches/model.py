@@ -62,7 +62,7 @@ def loop_bench(ctx, late, plot_path, log, cycles=closed_loop.CYCLES):
     t_all = time.time()
     code, vpre, curves = closed_loop.preset(ctx, log=log)
     log(f"# loop: preset band {code} at {vpre:.4f} V; transistor deck")
-    data, release, period, wall = closed_loop.run(ctx, code, vpre, late, cycles)
+    data, release, period, wall = closed_loop.run(ctx, code, vpre, late, cycles, log=log)
     res = closed_loop.judge(data, release, period, ctx.vdd, vpre, cycles)
     f_settled = closed_loop.N / period * (1 + res["freq_err_ppm"] * 1e-6)
     params, walls = closed_loop.own_params(ctx, code, curves[code], vpre, f_settled, log=log)

@@ -5,7 +5,7 @@
     benches/vco_start.py --local slow     # design run from circuits/ at a named corner
 
 The oscillator on its loads (bias block, first div2_cml, out_buf into 200 fF a side) at
-bands 0, 7 and 15 with the control at mid-rail. The pair and the varactors run on the
+every band (0-15) with the control at mid-rail. The pair and the varactors run on the
 RF model (vco_core's rfmode=1). An AC current across the tank gives its differential
 admittance with the tail on and with vco_core's en low; the loop gain is the pair's
 negative conductance over the tank's own at the resonance with the tail on.
@@ -27,7 +27,7 @@ from coquel.fit import instance  # noqa: E402
 from coquel.spice import Context, SpiceError  # noqa: E402
 
 CELLS = ["bias", "ota", "vco_core", "vco_bank", "coil", "div2_cml", "out_buf"]
-BANDS = (0, 7, 15)
+BANDS = tuple(range(16))
 F_START, F_STOP, POINTS = 5.5e9, 10.5e9, 201
 
 

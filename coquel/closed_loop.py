@@ -165,13 +165,19 @@ def logged(log, name):
     return float(found[0])
 
 
-def run(ctx, code, vpre, late=LATE, cycles=CYCLES):
+def run(ctx, code, vpre, late=LATE, cycles=CYCLES, log=None):
     """The transistor loop from a preset; (data, release time, reference period, wall)."""
     period = 1 / FREF
     tstop = T_SETTLE + 1e-9 + 1.02 * period * (cycles + 1.6)
     params = dict(bits(code), vpre=f"{vpre:.6f}", fref=f"{FREF:.6e}")
     t0 = time.time()
-    d = ctx.run("closed", deck_text(ctx, params, late, tstop, cycles), timeout=3600, outputs=("loop.txt",))
+
+    def progress(t_sim):
+        if log and t_sim is not None:
+            log(f"# loop: {t_sim * 1e9:.1f} of about {tstop * 1e9:.0f} ns simulated, {time.time() - t0:.0f} s")
+
+    d = ctx.run("closed", deck_text(ctx, params, late, tstop, cycles), timeout=3600, outputs=("loop.txt",),
+                progress=progress)
     wall = time.time() - t0
     with open(os.path.join(d, "ngspice.log")) as f:
         text = f.read()

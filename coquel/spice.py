@@ -36,6 +36,20 @@ def _float_env(name):
     return float(v)
 
 
+PROGRESS_EVERY = 30.0
+
+
+def reached(log):
+    """The last transient time in ngspice's progress lines ('Reference value : t') of a
+    log that is still being written, or None if it has none yet."""
+    with open(log, "rb") as f:
+        f.seek(0, os.SEEK_END)
+        f.seek(max(0, f.tell() - 4096))
+        tail = f.read().decode("ascii", "replace")
+    found = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)\r", tail)
+    return float(found[-1]) if found else None
+
+
 class Context:
     def __init__(self, corner, vdd, temp, header, netlist, workdir):
         self.corner, self.vdd, self.temp = corner, vdd, temp
@@ -100,8 +114,12 @@ class Context:
         lines += [f".include {p}" for p in includes]
         return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
 
-    def run(self, name, text, timeout=1800, outputs=()):
-        """Run one deck in workdir/name; returns the folder. Fails on any error."""
+    def run(self, name, text, timeout=1800, outputs=(), progress=None):
+        """Run one deck in workdir/name; returns the folder. Fails on any error.
+
+        progress, if given, is called about every PROGRESS_EVERY seconds with the time
+        that the transient has reached (from ngspice's own progress lines), or None
+        before the first."""
         d = os.path.join(self.workdir, name)
         if os.path.isdir(d):
             shutil.rmtree(d)
@@ -114,11 +132,19 @@ class Context:
         t0 = time.time()
         log = os.path.join(d, "ngspice.log")
         with open(log, "w") as lf:
-            try:
-                p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, env=env, stdout=lf,
-                                   stderr=subprocess.STDOUT, timeout=timeout)
-            except subprocess.TimeoutExpired:
-                raise SpiceError(f"{name}: ngspice ran past {timeout} s")
+            p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=d, env=env, stdout=lf,
+                                 stderr=subprocess.STDOUT)
+            while True:
+                try:
+                    p.wait(timeout=PROGRESS_EVERY if progress else timeout)
+                    break
+                except subprocess.TimeoutExpired:
+                    if time.time() - t0 > timeout:
+                        p.kill()
+                        p.wait()
+                        raise SpiceError(f"{name}: ngspice ran past {timeout} s")
+                    if progress:
+                        progress(reached(log))
         self.last_wall = time.time() - t0
         with open(log) as lf:
             txt = lf.read()

@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from coquel.spice import Context, SpiceError
+from coquel.spice import Context, SpiceError, reached
 
 HEADER = """* slow
 .lib /kit/cornerMOSlv.lib mos_ss
@@ -38,3 +38,21 @@ def test_moves_temp_and_vdd_keeps_the_rest(tmp_path):
 def test_header_without_one_temp_and_one_vdd_fails(tmp_path, text):
     with pytest.raises(SpiceError):
         make(tmp_path, text).at(27, 1.2, str(tmp_path / "end"))
+
+
+def test_reached_reads_the_last_progress_time(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_bytes(b"Circuit: x\n Reference value :  7.65623e-08\r Reference value :  1.55458e-07\r")
+    assert reached(str(log)) == pytest.approx(1.55458e-07)
+
+
+def test_reached_skips_a_time_still_being_written(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_bytes(b" Reference value :  7.65623e-08\r Reference value :  1.554")
+    assert reached(str(log)) == pytest.approx(7.65623e-08)
+
+
+def test_reached_is_none_before_any_progress(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("Circuit: x\nDoing analysis at TEMP = 27\n")
+    assert reached(str(log)) is None

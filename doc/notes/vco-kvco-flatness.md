@@ -23,10 +23,15 @@ at every corner.
    vctrl").
 2. The same in three segments with +-0.13 V of stagger: no better, because the top
    segment's bias could not rise above ~vdd - 0.05 V (same note).
-3. The arrangement as built: each gate AC-coupled to the opposite tank side (the whole
-   differential swing) in two segments ~0.1 V apart: 12 % at tt band 7 and 21 % at band
-   0 when it was made, 16.6 % worst at tt and 33.6 % at slow on the later tank (schematic),
-   26.8 % at slow on the extracted bank.
+3. Each gate AC-coupled to the opposite tank side (the whole differential swing) in two
+   segments ~0.1 V apart: 12 % at tt band 7 and 21 % at band 0 when it was made. The
+   arrangement below replaced it when the loop first locked at every corner.
+
+**As built.** Three segments whose six gates share the node gc, held at vctrl through
+XRG, and whose wells and S/D take one tank side each through a ~1 pF cmim. The wells are
+biased from the replica's three taps (0.072 vdd apart), so the outer segments' steps sit
+~0.06 V either side of mid-rail. This gives the figures of the Run section: 16.6 % worst
+at tt and 33.6 % at slow on the schematic bank, 26.8 % at slow on the extracted bank.
 
 **Status.** Open, best figure 26.8 % at slow (extracted bank). The loop rows judge what
 the spread does: the model bench reads the bandwidth and peaking in every band at
