@@ -18,7 +18,7 @@ sys.path.insert(0, ROOT)
 
 from coquel import bank as B  # noqa: E402
 from coquel import measure as M  # noqa: E402
-from coquel.fit import instance  # noqa: E402
+from coquel.fit.netlist import instance  # noqa: E402
 from coquel.spice import Context, SpiceError  # noqa: E402
 
 CELLS = ["vco_bank"]

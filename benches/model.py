@@ -18,10 +18,10 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "logic"))
 
 import logic_runner  # noqa: E402
 from coquel import closed_loop  # noqa: E402
-from coquel import fit  # noqa: E402
 from coquel import measure  # noqa: E402
 from coquel import phase_noise  # noqa: E402
 from coquel.event_loop import ModelError, model_figures  # noqa: E402
+from coquel.fit.loop import PARTS, fit_corner, own_params, write_params  # noqa: E402
 from coquel.loop_model import format_table  # noqa: E402
 from coquel.params import ParamError  # noqa: E402
 from coquel.spice import Context, SpiceError  # noqa: E402
@@ -65,7 +65,7 @@ def loop_bench(ctx, late, plot_path, log, cycles=closed_loop.CYCLES):
     data, release, period, wall = closed_loop.run(ctx, code, vpre, late, cycles)
     res = closed_loop.judge(data, release, period, ctx.vdd, vpre, cycles)
     f_settled = closed_loop.N / period * (1 + res["freq_err_ppm"] * 1e-6)
-    params, walls = closed_loop.own_params(ctx, code, curves[code], vpre, f_settled, log=log)
+    params, walls = own_params(ctx, code, curves[code], vpre, f_settled, log=log)
     res["model_err"] = closed_loop.model_step(params, code, period, res["err"][0], res["freq_err_ppm"] * 1e-6, cycles)
     res["model_error_pct"] = closed_loop.agreement_pct(res["err"], res["model_err"], res["err"][0])
     res["model_settle_cycles"] = measure.settle_cycles(res["model_err"], closed_loop.TOL)
@@ -82,7 +82,7 @@ def loop_bench(ctx, late, plot_path, log, cycles=closed_loop.CYCLES):
 def main():
     ap = argparse.ArgumentParser(description="Fit the model's parameters at one corner (doc/model_fit.md).")
     ap.add_argument("--local", metavar="CORNER", help="design run from circuits/ at a corner of scripts/tb.py")
-    ap.add_argument("--parts", help="comma-separated parts of a design run (default all: " + ",".join(fit.PARTS) + ")")
+    ap.add_argument("--parts", help="comma-separated parts of a design run (default all: " + ",".join(PARTS) + ")")
     ap.add_argument("--plot", metavar="PNG", help="write the oscillator's ISF and phase noise by source")
     ap.add_argument("--noise-plot", metavar="PNG", help="write the loop's output phase noise by source")
     ap.add_argument("--table", metavar="MD", help="write the per-band loop table (Markdown)")
@@ -112,20 +112,20 @@ def main():
             sys.exit(f"loop: {e}")
         return
 
-    parts = a.parts.split(",") if a.parts else fit.PARTS
-    unknown = [x for x in parts if x not in fit.PARTS]
+    parts = a.parts.split(",") if a.parts else PARTS
+    unknown = [x for x in parts if x not in PARTS]
     if unknown or (a.parts and not a.local):
-        sys.exit(f"model: --parts is for design runs with parts of {', '.join(fit.PARTS)}")
+        sys.exit(f"model: --parts is for design runs with parts of {', '.join(PARTS)}")
 
     # the fit
     try:
-        params, fig, walls, failures, state = fit.fit_corner(ctx, parts, log=log)
+        params, fig, walls, failures, state = fit_corner(ctx, parts, log=log)
     except SpiceError as e:
         sys.exit(f"model: {e}")
     if a.plot and "vco_noise" in state:
         plot(a.plot, state, ctx.corner)
     if params is not None:
-        fit.write_params(params, os.path.join(ctx.workdir, "params.json"))
+        write_params(params, os.path.join(ctx.workdir, "params.json"))
         log(f"# wrote {os.path.join(ctx.workdir, 'params.json')}")
 
     # the fit's own figures

@@ -14,10 +14,12 @@ sys.path.insert(0, ROOT)
 
 import numpy as np  # noqa: E402
 
-from coquel import fit  # noqa: E402
 from coquel import measure as M  # noqa: E402
 from coquel import spur as S  # noqa: E402
-from coquel.fit import instance  # noqa: E402
+from coquel.fit import loop  # noqa: E402
+from coquel.fit.netlist import bits, control_seen, instance, probe_nodes, varactor_probes  # noqa: E402
+from coquel.fit.oscillator import expected_shift, kvco, oscillator, per_cycle, smooth_curve  # noqa: E402
+from coquel.fit.pump import PFD_STEP, edge_pairs, pfd_lock, pump_in_lock  # noqa: E402
 from coquel.loop_model import WINDOW_CYCLES, search_outcomes  # noqa: E402
 from coquel.spice import Context, SpiceError  # noqa: E402
 
@@ -54,9 +56,9 @@ def staircase_curves(ctx, net, codes):
     """Tuning curves of some bands over mid-rail +- STAIR_HALF: the control starts at the
     top, waits for the swing, then steps down in three equal steps. {code: band}."""
     vdd, vmid = ctx.vdd, ctx.vdd / 2
-    probes = fit.varactor_probes(net)
+    probes = varactor_probes(net)
     with open(ctx.header) as f:
-        f_max = 1.12 * 8.7e9 * fit.expected_shift(f.read())
+        f_max = 1.12 * 8.7e9 * expected_shift(f.read())
     tstep = 1 / (50 * f_max)
     level = vmid + STAIR_HALF
     steps, t = [f"0 {level:.4g}"], STAIR_SETTLE
@@ -65,10 +67,10 @@ def staircase_curves(ctx, net, codes):
         steps.append(f"{t:.4g} {level:.4g} {t + 30e-12:.4g} {new:.4g}")
         t, level = t + leg, new
     tstop = t
-    nodes = ["v(tankp)", "v(tankn)"] + fit.probe_nodes(probes)
+    nodes = ["v(tankp)", "v(tankn)"] + probe_nodes(probes)
     runs = []
     for code in codes:
-        runs += [f"alter vb{k} dc = {b * vdd}" for k, b in enumerate(fit.bits(code))]
+        runs += [f"alter vb{k} dc = {b * vdd}" for k, b in enumerate(bits(code))]
         runs += [f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}", f"wrdata stair{code}.txt {' '.join(nodes)}",
                  "destroy all", "reset"]
     body = f"""
@@ -78,7 +80,7 @@ ren ens en 1k
 vcs vcs 0 PWL({" ".join(steps)})
 rcs vcs vctrl 100
 {chr(10).join(f"vb{k} b{k}s 0 0{chr(10)}rb{k} b{k}s b{k} 1k" for k in range(4))}
-{fit.oscillator(net)}
+{oscillator(net)}
 ikick 0 tankp PULSE(0 10m 20p 10p 10p 80p 1)
 .ic v(xd1.mp)={vdd} v(xd1.mn)={vdd - 0.4:.4g}
 .options method=trap
@@ -97,8 +99,8 @@ set wr_vecnames
     for code in codes:
         data = M.read_wrdata(os.path.join(d, f"stair{code}.txt"), names=nodes)
         t = data["time"]
-        us, fs = fit.per_cycle(t, data["v(tankp)"] - data["v(tankn)"], fit.control_seen(data, probes), STAIR_FROM, t[-1])
-        v, f, _ = fit.smooth_curve(us, fs)
+        us, fs = per_cycle(t, data["v(tankp)"] - data["v(tankn)"], control_seen(data, probes), STAIR_FROM, t[-1])
+        v, f, _ = smooth_curve(us, fs)
         if np.any(np.diff(f) <= 0):
             raise M.MeasureError(f"band {code}: the frequency does not rise with the control near mid-rail")
         if not v[0] < vmid < v[-1]:
@@ -162,12 +164,12 @@ def worst_gain(ctx, net):
             continue
         for target in np.linspace(f_lo, f_hi, 17):
             v = float(np.interp(target, b["f_hz"], b["v"]))
-            points.append({"band": c, "target": float(target), "v": v, "kvco": fit.kvco(b, v)})
+            points.append({"band": c, "target": float(target), "v": v, "kvco": kvco(b, v)})
     worst = S.worst_kvco(points)
 
     # bands the search did not need must not be steeper than those it chose from
     vmid = ctx.vdd / 2
-    peaks = {c: max(fit.kvco(bands[c], v) for v in np.linspace(vmid - 0.15, vmid + 0.15, 7)) for c in bands.curves}
+    peaks = {c: max(kvco(bands[c], v) for v in np.linspace(vmid - 0.15, vmid + 0.15, 7)) for c in bands.curves}
     codes = sorted(peaks)
     for a, b in zip(codes, codes[1:]):
         if peaks[b] > peaks[a] * (1 + KVCO_TREND_TOL):
@@ -184,7 +186,7 @@ def ripple_deck(net, vdd, code, vlock, fref, fb_delay, t0, tstop):
     pw = per / 2 - 30e-12
     fb_source = f"""vf sf 0 PULSE(0 {vdd} {t0 + fb_delay:.6g} 30p 30p {pw:.6g} {per:.6g})
 rf sf fin 50"""
-    return fit.pump_in_lock(net, vdd, code, per, t0, fb_source) + f""".ic v(vc)={vlock:.6f} v(xlpf.z)={vlock:.6f} v(gc)={vlock:.6f}
+    return pump_in_lock(net, vdd, code, per, t0, fb_source) + f""".ic v(vc)={vlock:.6f} v(xlpf.z)={vlock:.6f} v(gc)={vlock:.6f}
 .options method=trap gminsteps=0 noopiter
 .control
 set num_threads=1
@@ -212,7 +214,7 @@ wrdata zf.txt real(v(z)) imag(v(z))
 """
     d = ctx.run("spur_filter", ctx.deck(f"loop filter, corner {ctx.corner}", body), outputs=("zf.txt",))
     zf = M.read_wrdata(os.path.join(d, "zf.txt"), names=["real(v(z))", "imag(v(z))"])
-    r, c1, c2 = fit.filter_values(zf["frequency"], zf["real(v(z))"] + 1j * zf["imag(v(z))"])
+    r, c1, c2 = loop.filter_values(zf["frequency"], zf["real(v(z))"] + 1j * zf["imag(v(z))"])
     return {"r_ohm": r, "c1_f": c1, "c2_f": c2}, ctx.last_wall
 
 
@@ -250,10 +252,10 @@ def zero_charge_delay(ctx, code, vlock, fref):
     wall)."""
     center, wall, points = 0.0, 0.0, []
     for _ in range(PHASE_RUNS):
-        lock = fit.pfd_lock(ctx, code, vlock, fref, center=center, cycles=PFD_CYCLES)
+        lock = pfd_lock(ctx, code, vlock, fref, center=center, cycles=PFD_CYCLES)
         wall += lock["wall"]
         delay = source_delay(lock, center)
-        points += [(center - fit.PFD_STEP, lock["charges"][0]), (center + fit.PFD_STEP, lock["charges"][1])]
+        points += [(center - PFD_STEP, lock["charges"][0]), (center + PFD_STEP, lock["charges"][1])]
         log(f"# spur: about {center * 1e12:+.1f} ps, zero net charge with fb {lock['offset_s'] * 1e12:+.2f} ps "
             f"after ref (source {delay * 1e12:+.2f} ps)")
         if abs(delay - center) <= PHASE_RERUN:
@@ -322,7 +324,7 @@ def main():
         ref_edges = M.crossings(t, data["v(ref)"], vdd / 2, "rising")
         fb_edges = M.crossings(t, data["v(fb)"], vdd / 2, "rising")
         r = ref_edges[(ref_edges > t_read) & (ref_edges < t_read + READ_CYCLES * per)]
-        phase = float(np.mean(fit.edge_pairs(r, fb_edges, per)))
+        phase = float(np.mean(edge_pairs(r, fb_edges, per)))
         spur = S.ref_spur_dbc(worst["kvco"], a1, fref)
 
         print(f"kvco_mhz_per_v = {worst['kvco'] / 1e6:.6g}")

@@ -16,9 +16,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import numpy as np  # noqa: E402
 
-from coquel import fit  # noqa: E402  (the tank-only tuning runs)
 from coquel import measure as M  # noqa: E402
 from coquel import vco_measure as VM  # noqa: E402
+from coquel.fit.oscillator import tuning  # noqa: E402  (the tank-only tuning runs)
 from coquel.spice import Context, SpiceError  # noqa: E402
 
 PROCESSES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
@@ -45,7 +45,7 @@ def context(proc, temp, vdd):
 def curves_at(proc, temp, vdd, bands):
     """Tuning curves of some bands at one end, from one tank-only run of each."""
     ctx = context(proc, temp, vdd)
-    found, _ = fit.tuning(ctx, codes=list(bands))
+    found, _ = tuning(ctx, codes=list(bands))
     return {(proc, temp, vdd, b["code"]): VM.TuningCurve(b["v"], b["f_hz"]) for b in found}
 
 

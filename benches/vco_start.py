@@ -23,7 +23,7 @@ import numpy as np  # noqa: E402
 
 from coquel import measure as M  # noqa: E402
 from coquel import vco_measure as VM  # noqa: E402
-from coquel.fit import instance  # noqa: E402
+from coquel.fit.netlist import instance  # noqa: E402
 from coquel.spice import Context, SpiceError  # noqa: E402
 
 CELLS = ["bias", "ota", "vco_core", "vco_bank", "coil", "div2_cml", "out_buf"]

@@ -5,11 +5,11 @@ import time
 
 import numpy as np
 
-from coquel import fit
 from coquel import measure as m
 from coquel.event_loop import phase_step
+from coquel.fit.netlist import TAP_DIV
+from coquel.fit.oscillator import tuning
 from coquel.loop_model import band_search
-from coquel.params import load
 from coquel.spice import CELLS, SpiceError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -45,11 +45,11 @@ def preset(ctx, fref=FREF, log=print):
 
     def count(code):
         if code not in curves:
-            bands, _ = fit.tuning(ctx, codes=[code])
+            bands, _ = tuning(ctx, codes=[code])
             curves[code] = bands[0]
             log(f"# preset: band {code} at mid-rail {np.interp(vmid, bands[0]['v'], bands[0]['f_hz']) / 1e9:.5f} GHz")
         f_mid = float(np.interp(vmid, curves[code]["v"], curves[code]["f_hz"]))
-        return f_mid / fit.TAP_DIV * 256 * 4 / fref
+        return f_mid / TAP_DIV * 256 * 4 / fref
 
     code = band_search(count)
     count(code)
@@ -220,34 +220,7 @@ def judge(data, release, period, vdd, vpre, cycles=CYCLES):
     }
 
 
-# ---- the model on the loop's own fit ----
-
-def own_params(ctx, code, band, vpre, f_settled, log=print):
-    """Parameters of one operating point: the preset band's curve scaled to the settled
-    oscillator, the pump at the code, the pfd, the filter. (params, walls)."""
-    walls = {}
-    t0 = time.time()
-    lpf, window, _ = fit.passives(ctx)
-    walls["passives"] = time.time() - t0
-    t0 = time.time()
-    pump, _ = fit.pump(ctx, codes=[code & ~1])
-    walls["pump"] = time.time() - t0
-    t0 = time.time()
-    pfd = fit.pfd_lock(ctx, code, vpre)
-    walls["pfd"] = time.time() - t0
-    scale = f_settled / float(np.interp(vpre, band["v"], band["f_hz"]))
-    raw = {
-        "schema": 1, "corner": ctx.corner, "vdd": ctx.vdd, "temp": ctx.temp,
-        "source": f"the loop bench's own fit at corner {ctx.corner} (band {code}, schematic)",
-        "n_div": N, "tap_div": fit.TAP_DIV, "vmid": ctx.vdd / 2, "window": window,
-        "bands": [{"code": code, "v": band["v"], "f_hz": [scale * x for x in band["f_hz"]]}],
-        "pump": {"v": pump["v"], "codes": {str(code): pump["codes"][str(code)]}},
-        "pfd": {"reset_delay_s": pfd["reset_delay_s"], "offset_s": pfd["offset_s"]},
-        "lpf": lpf,
-    }
-    log(f"# model: band {code} scaled by {scale:.5f} to the settled oscillator")
-    return load(raw, partial=True), walls
-
+# ---- the model against the transistors ----
 
 def model_step(params, code, period, err0, freq_err, cycles=CYCLES):
     """The model's time errors after the transistor run's own first error and frequency error."""

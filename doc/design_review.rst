@@ -162,7 +162,7 @@ notes in ``doc/notes/``.
    * - B-7
      - The model bench took 5.4-6.1 minutes a corner, and a fault on it adds three runs.
      - Source-stepped operating points in the oscillator's decks, a shorter bias and start run.
-     - Model bench design runs at tt, slow and fast, before and after side by side; tests/test_fit.py holds the bias and start readouts on the shorter runs.
+     - Model bench design runs at tt, slow and fast, before and after side by side; tests/test_fit_loop.py and tests/test_fit_oscillator.py hold the bias and start readouts on the shorter runs.
      - Open: 347.8 / 259.3 / 259.6 s at tt / slow / fast against 383.2 / 272.6 / 300.5 s side by side (design runs, extracted bank), every loop and noise figure within 0.006 %. The tuning curves and the ISF run are 61-64 % of the fit, and every shorter version tried moved a figure. See the note model-bench-runtime.
    * - F-1
      - The logic's flow stopped at the power grid (PDN-0351): the TopMetal rings did not fit with a 10 um core margin.

@@ -2,12 +2,13 @@
 
 The phase-domain model runs on one parameter set per corner, and the model bench makes
 that set from the corner's own transistor simulations. `benches/model.py` is a short
-driver over `coquel/fit.py`, which builds each deck from the cells' ports, runs ngspice
-and reads the results. `coquel/isf.py` holds the oscillator's phase-noise arithmetic.
-Every figure below comes from the schematic (junction areas and wire estimates, no
-extraction) and from the model bench unless another run is named. Phase noise and
-jitter figures are estimates from simulated sensitivities and device noise, because
-ngspice has no periodic noise analysis and its devices are silent in transient.
+driver over the package `coquel/fit/`, whose modules build each deck from the cells'
+ports, run ngspice and read the results. `coquel/isf.py` holds the oscillator's
+phase-noise arithmetic. Every figure below comes from the schematic (junction areas and
+wire estimates, no extraction) and from the model bench unless another run is named.
+Phase noise and jitter figures are estimates from simulated sensitivities and device
+noise, because ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
 ## Running it
 
@@ -38,8 +39,34 @@ The lock band is the code whose frequency at mid-rail is nearest 32 x 245 MHz, a
 lock control the voltage inside the window that gives 7.84 GHz in it. The pfd, start,
 chain, isf and noise parts run there.
 
-The loop bench calls `fit.pump(ctx)` for its own model. You can call `fit.tuning`,
-`fit.pfd_lock` and the other parts alone in the same way.
+The loop bench takes its own model from `own_params`, which runs `passives`, `pump` and
+`pfd_lock` at the preset band. You can call `tuning`, `pfd_lock` and the other parts alone
+in the same way.
+
+## Code layout
+
+Each block's fit has a module of its own in `coquel/fit/`, with its decks, its readouts
+and their constants. The modules import in one direction: every module uses `netlist`,
+`noise` uses the oscillator's deck, `edges` uses both, and `loop` uses all the others.
+
+| module | contents | parts |
+|---|---|---|
+| `netlist.py` | deck helpers shared by the fits (`subckt`, `instance`, `bits`, the varactor probes, `OP_OPTIONS`) and the constants `F_REF`, `N_DIV` and `TAP_DIV` | |
+| `oscillator.py` | the oscillator on its loads, its tuning curves, the lock point, Kvco and the start time | tuning, start |
+| `pump.py` | the pump's currents, and the pfd and pump in lock | pump, pfd |
+| `noise.py` | the raw-file reader of the .noise runs, the oscillator's ISF and phase noise, and the pump's noise | isf, noise |
+| `edges.py` | the divider chain's and ref_buf's edges and their timing noise | chain |
+| `loop.py` | the loop filter and window comparators, bias settling and the hold, one corner's parameters (`fit_corner`, `write_params`) and the loop bench's own fit (`own_params`) | passives, bias, hold |
+
+The tests follow the same split, one file a module (`tests/test_fit_oscillator.py` and
+so on).
+
+The package replaced a single module, `coquel/fit.py`, with no change to any constant,
+deck text, tolerance or order of simulations. The model bench was run at tt before and
+after the split (`benches/model.py --local tt`, 2026-12-23, schematic with the extracted
+vco_bank). It printed 72 lines each time. The 61 lines other than the 11 wall times
+(`wall_*_s`, `bench_wall_s`) are byte-identical, and so are `params.json` and the 13 decks
+the fit writes.
 
 ## Results
 
@@ -241,8 +268,8 @@ the note on the model bench's run time.)
 
 The oscillator's decks find their operating point by source stepping alone
 (`gminsteps=0 noopiter`), ~75 Newton iterations against ~600 for ngspice's default search.
-`fit.tuning` does so only when the caller passes `op_options=fit.OP_OPTIONS`, as the model
-bench does, so the decks of the loop and drift benches are unchanged.
+`tuning` does so only when the caller passes `op_options=OP_OPTIONS`, as the model bench
+does, so the decks of the loop and drift benches are unchanged.
 
 ## What is not covered
 

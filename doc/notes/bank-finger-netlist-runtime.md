@@ -24,4 +24,4 @@ model bench at fast: the bias-settling deck ended with "timestep too small" at 7
 Magic ties each floating island (the rppd bodies' wells) to ground through 1e15 Ohm, and
 with those ties the deck failed at fast while the schematic bank passed. The merge now
 writes the ties at 1 GOhm (with the islands' fF, a time constant far beyond any run), and
-the deck settles at tt, slow and fast (`fit.bias_settle` design runs, 84, 99 and 71 ns).
+the deck settles at tt, slow and fast (`bias_settle` design runs, 84, 99 and 71 ns).

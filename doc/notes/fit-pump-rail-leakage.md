@@ -8,4 +8,4 @@ The parameter loader refused every corner's file: the up current at vctrl = vdd 
 readout gives it a sign.
 
 **Fix.** A current less than 1 uA below zero is read as no current (the constant LEAK in
-coquel.fit). A larger negative current is still an error.
+coquel.fit.pump). A larger negative current is still an error.
