@@ -49,7 +49,7 @@ XMOG vg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 Xota vdd vss x vmid vg ibo ota
 XRB x vss vss rppd w=2u l=77.02u                                                              $ R_b: unit and width of the loop-filter R, 10 kOhm
 XMR x vg vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u          $ reference leg, drain at vdd/2; Vsd(sat) ~0.15 V; WL = 48 um2 for matching
-XCC vg vdd cap_cmim w=25u l=25u                                                                   $ 0.94 pF: with the legs' gates, the dominant pole of the V-to-I loop (phase margin 66-70 deg, unity gain 27-46 MHz); also holds Vsg against supply steps
+XCC vg vdd cap_cmim w=25u l=25u                                                                   $ 0.94 pF: with the legs' gates, the dominant pole of the V-to-I loop (phase margin 69.1-74.1 deg, crossover 27-48 MHz at tt, slow and fast: benches/loops.py, 2026-12-23); also holds Vsg against supply steps
 
 * outputs: each matched to XMR, sourcing I_R into its user's diode-connected nMOS
 XMO1 iref vg vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u     $ -> cp (pump, 5 I_R inside)

@@ -25,10 +25,12 @@
 * so the charge the switches' edges put into out is balanced by the sizes of XMPO and XMNO;
 * the pfd + pump offset is within 4.8 ps over codes 0, 8, 15 and the window at tt, slow and
 * fast (tb_cp_offset).
-* Loop: integrator at the dump node (XCD) times the ota into Rz + Cc (zero ~1/(Rz Cc));
-* crossover 10-92 MHz, phase margin 55-96 deg over the corners, the crossings and the
-* control window (ac loop gain, loop broken at the ota's input; measured with the former
-* single-stage ota, whose input pairs and tails the folded cascode keeps).
+* Loop: integrator at the dump node (XCD) times the ota into Rz + Cc (zero ~1/(Rz Cc)).
+* Between pulses at code 0 the crossover is 32-59 MHz at tt, 15-25 MHz at slow and
+* 63-117 MHz at fast, with a phase margin of 61.9-82.6 deg over those corners and the
+* control window, least at mid-rail (benches/loops.py --local CORNER, 2026-12-23,
+* schematic: double injection at the ota's input). At slow the crossover sits just above
+* the PLL's bandwidth.
 * Supply current ~0.62 mA at code 0 (tb_cp, tt), the ota included, I_R (drawn by the bias
 * block) not.
 .subckt cp vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid
@@ -99,8 +101,8 @@ XDNX4 snx vss vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68
 * replica loop
 XA vdd vss dump out vtr ibo ota                                                                      $ dump above out -> vtr up -> more trim current out of dump
 XRZ vtr z vss rppd w=1u l=26u                                                                        $ Rz ~6.8 kOhm: the loop's zero with Cc
-XCC z vss cap_cmim w=56u l=56u                                                                       $ Cc 4.7 pF: zero ~5 MHz, below the 10-92 MHz crossover
-XCD dump vss cap_cmim w=56u l=56u                                                                    $ Cd 4.7 pF: the dump node's hold; with Rz sets the crossover
+XCC z vss cap_cmim w=56u l=56u                                                                       $ Cc 4.7 pF: zero ~5 MHz, below the 15-117 MHz crossover
+XCD dump vss cap_cmim w=56u l=56u                                                                    $ Cd 4.7 pF: the dump node's hold; with Rz sets the crossover (32-59 MHz at tt)
 
 * hold
 XMIN holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ hold inverter (hold is static: a small inverter drives ~28 um of gate)

@@ -5,7 +5,7 @@ Every finding on Coquel's design is in the table below: the findings of the plan
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
 the first landing (L-1 to L-12), the findings made while the bank was drawn and the
 spur bench was built (B-1 to B-5), those on the model bench's circuit fault and run
-time (B-6, B-7), those of the logic and its flow (F-1 to F-4), and those of the crossing corners (C-1 to C-3). Each row gives the failing case, the fix, the test or run that holds it, and its
+time (B-6, B-7), those of the logic and its flow (F-1 to F-4), those of the crossing corners (C-1 to C-3), and the local loops' finding of the review of the second round (R-4). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -46,9 +46,9 @@ notes in ``doc/notes/``.
      - Met: div2_cml divides up to at least 9.8 GHz at every corner and crossing (div_fmax.py tb_div2_cml, design runs); the VCO bench divides every band by 32 with the control at vdd at slow, fast and ss_bcs (design runs).
    * - DR-5
      - The replica amplifier loses gain over half the window; up and dn differ by 10-30 %.
-     - Two-stage replica amplifier, cascoded mirrors.
-     - tb_cp: mismatch and droop over the window, every leg on.
-     - Met on the pump as built: mismatch at most 0.48 %, droop at most 4.41 % over the window at tt, slow and fast (tb_cp, pump page).
+     - Folded-cascode replica amplifier with a complementary input pair, cascoded mirrors.
+     - tb_cp: mismatch and droop over the window, every leg on; command bench loops for the replica loop's stability (R-4).
+     - Met on the pump as built: mismatch at most 0.48 %, droop at most 4.41 % over the window at tt, slow and fast (tb_cp, pump page). The replica loop keeps at least 70.0 / 73.6 / 61.9 deg of phase margin over the window at tt / slow / fast (``benches/loops.py --local CORNER``, design runs of 2026-12-23, schematic).
    * - DR-6
      - Search end cases: code 0, a reference past band 15, a railed loop.
      - Code 0 gets its own count window; the choice fails when its count is 3 or more from 256; railed control leaves lock.
@@ -204,6 +204,11 @@ notes in ``doc/notes/``.
      - ``make gds`` runs KLayout with a temporary folder of its own.
      - Both bank faults in every CI run (signoff/bank.toml).
      - Met in the clean-clone CI rerun. See the note bank-layout-temp-file-race.
+   * - R-4
+     - The pump's replica loop and the bias block's V-to-I loop carried phase-margin figures from decks of the single-stage ota. The folded cascode has 20-30 dB more gain, and the replica loop's crossover could sit near the PLL's 10 MHz.
+     - None needed for the margins. Command bench loops: each loop broken at its ota's input by a double injection, the pump between pulses at 0.3 V, vdd/2 and vdd - 0.3 V on its bias block's current.
+     - Command bench loops, rows replica_margin and bias_margin (at least 45 deg); tests/test_loop_gain.py.
+     - Open in part. Replica loop: phase margin at least 70.0 / 73.6 / 61.9 deg, crossover 32.2-58.8 / 14.9-25.0 / 62.8-116.7 MHz at tt / slow / fast; V-to-I loop: 71.6 / 74.1 / 69.1 deg at 37.1 / 27.3 / 47.6 MHz (``benches/loops.py --local CORNER``, design runs of 2026-12-23, schematic; ``signoff sim signoff/coquel.toml loops --corner tt`` printed the same tt figures). The crossings keep at least 63.5 deg. At slow, ss_bcs and ff_hot the replica crossover lies within 3-30 MHz, just above the PLL's bandwidth. The amplitude loop is not built, and the model does not take the pump's charge in single-sided windows.
 
 Cases in detail
 ===============

@@ -37,11 +37,6 @@ fingers) share its gate and source I_R into each user's diode-connected nMOS: `i
 | XMSA-XMSD, XMS | NOR of vn and enb; weak 0.15 um / 4 um pull-up | while en is high and vn is low, su pulls the pMOS gate down; once the core runs, XMSC (like XMN1) holds su at vss. |
 | XMOP, XMON, XMOG | switches | en low: the beta multiplier's gates to their off rails and the legs' gate to vdd: every current stops. |
 
-**V-to-I loop.** Loop gain 38 dB (35 dB slow, 40 dB fast), unity gain 27-46 MHz, phase
-margin 66-70 deg over tt, slow and fast, with the six legs loaded by diodes (an AC
-loop-break run outside the committed decks, during sizing; the committed deck shows the
-closed loop's start-up instead, with 3.3-3.8 % of overshoot).
-
 **Measured** (deck `tb_bias`, schematic). I_R is XMR's current at the operating point;
 the start-up time runs from en crossing vdd/2 to the last moment `iref` is more than
 1 % from its final value; compliance is each output's current at 0.35 V and at
@@ -63,9 +58,8 @@ vdd - 0.3 V against I_R, worst over the six legs.
 The first three rows are the present design, whose ota (shared with the pump) is the
 folded cascode with a complementary input pair of the pump's design page; the others
 were run with the first ota (a single-stage complementary pair) and are kept as their
-record, not rerun. The new ota's loop settles without overshoot, ~15-20 ns slower. The
-V-to-I loop's AC gain and phase margin above were measured with the first ota and were
-not rerun.
+record, not rerun. The new ota's loop settles without overshoot, ~15-20 ns slower. Its
+AC loop gain and phase margin are in "V-to-I loop stability" below.
 
 The loads are copies of the users' input diodes (the pump's 15 um / 0.5 um on `iref`,
 out_buf's 4 um / 0.5 um on `ib_buf`) or, for users not yet drawn, the ota's. The pump's
@@ -85,6 +79,33 @@ the ota's error at x (column x - vmid). So Icp * R_lpf moves with the supply onl
 **Start-up on a supply ramp** (vdd 0 to full in 1 us with en tied high; a run during
 sizing, outside the committed decks): iref reaches 50 uA (98 % of I_R at slow) 0.71-0.98 us
 into the ramp at tt, slow, fast, ss_cold and ff_hot_lowv.
+
+### V-to-I loop stability
+
+The V-to-I loop (x through the ota to vg, then through XMR back to x) is opened for AC by
+the command bench `loops` (benches/loops.py), which signoff runs at tt, slow and fast.
+Its project row bias_margin needs a phase margin of at least 45 deg. The loop is broken
+at the ota's inp pin by Middlebrook's double injection (a series voltage source and a
+shunt current source at that pin, one .ac run each), so the loading on both sides stays
+in place. The bench runs in the same deck as the pump's replica loop, with `iref` into
+the pump itself at vctrl = vdd/2 and each other leg into its user's own input diode,
+copied from the user's subcircuit. Loop gain is read at 10 Hz.
+
+| run | phase margin (deg) | crossover (MHz) | loop gain (dB) |
+|---|---|---|---|
+| tt | 71.6 | 37.1 | 60.2 |
+| slow | 74.1 | 27.3 | 57.1 |
+| fast | 69.1 | 47.6 | 62.6 |
+| ss_cold | 72.7 | 31.8 | 60.1 |
+| ff_hot | 72.6 | 34.1 | 56.4 |
+| ss_bcs | 75.3 | 28.1 | 56.1 |
+| ff_wcs | 68.9 | 41.7 | 63.3 |
+
+Every row is a design run of `.venv/bin/python benches/loops.py --local CORNER` made on
+2026-12-23 on the schematic (crossings as in "Crossing corners").
+`signoff sim signoff/coquel.toml loops --corner tt` on the same day printed the tt row to
+the last digit. XCC with the legs' gates sets the dominant pole, and the margin is at
+least 68.9 deg everywhere.
 
 ## lpf
 
@@ -194,6 +215,9 @@ Run: every deck above at tt, slow and fast. `tb_bias` and `tb_out_buf` also ran 
 crossings and at the passives-against-transistors pair, and `tb_vwin` at the two
 crossings. Each deck takes 0.3-11 s of wall time on one core (`tb_lpf` 0.3-0.5 s,
 `tb_out_buf` 2.4-4.2 s, `tb_vwin` 6.3-11 s, `tb_bias` 7.3-11 s).
+
+The loops bench ran at tt, slow, fast and the four crossings, and once under signoff at
+tt.
 
 Not run: mismatch (no run here samples the kit's mismatch libraries, so the ota's offset,
 the legs' matching and the buffer's duty error are not yet measured); extracted layout;

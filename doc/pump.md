@@ -112,11 +112,8 @@ to a dump node:
 Every pfd output sees ~20 um of driver gate (up: XDPO1 + XDPO3, upb: XDPX1 + XDPX3, dn:
 XDNX1 + XDNX3, dnb: XDNO1 + XDNO3), so the pfd's four outputs carry like loads.
 
-**Replica loop.** The AC loop gain (loop broken at the ota's input; a design deck, not
-kept) was measured with the single-stage ota: crossover 10-92 MHz and phase margin
-55-96 deg over the corners, the crossings and the window. It was not re-measured with the
-folded-cascode ota (same input pairs and tail currents, so a like transconductance into
-Rz; the folding nodes add poles well above the crossover). A single-sided pulse moves
+**Replica loop.** Its stability over the window and the corners is given in "Replica
+loop stability" below. A single-sided pulse moves
 the dump node by Icp t / 4.7 pF and the trim current through Rz: the dn-only windows of
 tb_cp (0.4 and 1.2 ns) give an Idn above Icp by up to 11.1 % at tt, 4.1 % at slow and
 22.8 % at fast (11.6, 4.2 and 23.6 % at Icp0 = 6 I_R, with 15.7 % at ss_cold and 5.2 % at
@@ -218,6 +215,49 @@ the present deck +2.4 ps); see "cp: the offset deck's charge integral misread th
 by ~1 fC a cycle". With the pfd's former output stage on the reworked pump the deck gives
 at most 1.75 ps at tt, 4.13 ps at slow and 5.47 ps at fast (see "pfd: the
 transmission-gate output stage left 5.5 ps of static offset at fast").
+
+### Replica loop stability
+
+The replica loop is opened for AC by the command bench `loops` (benches/loops.py), which
+signoff runs at tt, slow and fast. Its project row replica_margin needs a phase margin of
+at least 45 deg at every point of the window. The loop is broken at the ota's inp pin by
+Middlebrook's double injection: a series voltage source and a shunt current source at
+that pin, each driven in its own .ac run from 10 Hz to 10 GHz (20 points a decade). The
+loading on both sides of the break stays in place, so the ota's input gate still loads
+the dump node. Breaking the loop at the ota's output pin instead gives the same margins
+within 0.02 deg and the same crossovers within 0.02 % at tt (a design run of the same
+deck with the break moved). The crossings are those of "Crossing corners".
+
+The pump sits between the pfd's pulses, with up and dn low so that both currents flow
+into the dump node, at code 0 with hold low and iref from the bias block. out is held at
+0.3 V, vdd/2 and vdd - 0.3 V through 50 Ohm over the loop filter and the oscillator's
+control input, as in the model bench's pump deck. Loop gain is read at 10 Hz.
+
+| run | phase margin at 0.3 V / vdd/2 / vdd - 0.3 V (deg) | crossover (MHz) | loop gain (dB) |
+|---|---|---|---|
+| tt | 77.9 / 70.0 / 74.9 | 36.4 / 58.8 / 32.2 | 58.0 / 78.1 / 66.3 |
+| slow | 82.6 / 73.6 / 77.8 | 16.9 / 25.0 / 14.9 | 49.4 / 70.9 / 57.2 |
+| fast | 72.8 / 61.9 / 70.5 | 70.8 / 116.7 / 62.8 | 62.7 / 81.4 / 71.5 |
+| ss_cold | 76.7 / 68.4 / 74.1 | 36.3 / 63.3 / 36.5 | 64.0 / 87.9 / 70.9 |
+| ff_hot | 84.4 / 72.4 / 77.1 | 24.5 / 34.3 / 24.4 | 47.9 / 65.9 / 56.5 |
+| ss_bcs | 85.3 / 70.9 / 79.8 | 18.5 / 28.7 / 17.1 | 41.4 / 66.8 / 50.6 |
+| ff_wcs | 73.1 / 63.5 / 71.7 | 61.3 / 98.8 / 52.8 | 65.8 / 82.0 / 74.3 |
+
+Every row is a design run of `.venv/bin/python benches/loops.py --local CORNER` made on
+2026-12-23 on the schematic. `signoff sim signoff/coquel.toml loops --corner tt` on the
+same day printed the tt row to the last digit. A run takes 1-3 s of wall time.
+
+The smallest margin is 61.9 deg, at mid-rail at fast. The crossover is highest at
+mid-rail, where both of the ota's input pairs are well on: their transconductances add to
+409 uS at tt, against 278 uS at 0.3 V and 241 uS at vdd - 0.3 V (the bench's operating
+points at tt). Cc puts the zero at ~5 MHz, below every crossover. The dump node stays
+within 1.6 mV of out at every point at tt, so the ota is in regulation.
+
+Note that at slow the crossover (14.9-25.0 MHz) lies within 3-30 MHz, just above the
+PLL's bandwidth (9.24-12.66 MHz at slow: model bench, clean-clone CI run of
+2026-12-23), and so it does at ss_bcs
+(17.1-28.7 MHz) and partly at ff_hot (24.4-34.3 MHz). The margin holds there, but the
+trim current follows a single-sided pulse on the PLL's own time scale.
 
 ## pfd (circuits/pfd.sp)
 
@@ -420,6 +460,9 @@ On the cells before this rework the same deck settled to -48 ps and never within
 Crossings (ss_cold, ff_hot_lowv) run on this version: tb_cp, tb_pfd, tb_cp_offset
 (wall time 88-89, 63-67 and 337-355 s).
 
+The loops bench (benches/loops.py --local CORNER) ran at tt, slow, fast and the four
+crossings of "Crossing corners" on 2026-12-23, and once under signoff at tt.
+
 The whole transistor loop with this pump (loop bench in CI's sign-off run, schematic, with
 div8_tspc's fb edge matched to ref's): settles in 10 / 9 / 12 cycles to +7.6 / +4.0 / +6.9 ps
 (tt / slow / fast, mean of the last 10 of 61 cycles, still falling by ~0.1 ps a cycle on
@@ -431,13 +474,19 @@ same run, not a longer run, within what tb_cp_offset reads at the nearest codes.
 
 Not run on this version: the crossings of tb_ota, tb_ref_buf and tb_bias, and the
 passives-against-transistors crossing of every deck; the replica loop's AC loop gain
-with the folded-cascode ota; mismatch (Monte Carlo)
+at codes other than 0 and during a pulse; mismatch (Monte Carlo)
 on the pump's up/dn match, the ota's offset and the static offset in lock; the
 div4_tspc's real clock input on ref_buf (stand-in above); noise. The varactor load on
 vctrl in tb_cp is a stand-in (a pMOS gate, 10 um x 1 um).
 
 ## Open points
 
+- The replica loop's crossover lies at 14.9-25.0 MHz at slow, 17.1-28.7 MHz at ss_bcs
+  and 24.4-34.3 MHz at ff_hot (loops bench design runs, 2026-12-23), just above the
+  PLL's bandwidth, with at least 70.9 deg of margin there. The model takes the pump's
+  settled up and dn currents, so the trim's response to single-sided pulses in
+  acquisition is seen only by the transistor loop. A slower replica loop would move the
+  pump's single-sided charge and the closed loop at every corner; not tried.
 - The static offset in lock is at most 3.49 ps at tt, 4.80 ps at slow and 3.33 ps at fast
   (tb_cp_offset). The points lean negative at slow, largest at vctrl = vdd - 0.3 V, and
   spread both ways at tt and fast (+1.2 and +3.3 ps at 0.3 V). At Icp0 = 6 I_R it was
