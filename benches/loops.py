@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 
 from coquel import loop_gain as L  # noqa: E402
 from coquel import measure as M  # noqa: E402
-from coquel.fit import instance, subckt  # noqa: E402
+from coquel.fit.netlist import instance, subckt  # noqa: E402
 from coquel.spice import Context, SpiceError  # noqa: E402
 
 CELLS = ["bias", "ota", "cp", "lpf", "vco_core", "div2_cml", "cml2cmos", "out_buf"]

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
 import loops  # noqa: E402
-from coquel.fit import subckt  # noqa: E402
+from coquel.fit.netlist import subckt  # noqa: E402
 from coquel.spice import SpiceError  # noqa: E402
 
 NETLIST = """
