@@ -69,6 +69,11 @@ def loop_bench(ctx, late, plot_path, log, cycles=closed_loop.CYCLES):
     res["model_err"] = closed_loop.model_step(params, code, period, res["err"][0], res["freq_err_ppm"] * 1e-6, cycles)
     res["model_error_pct"] = closed_loop.agreement_pct(res["err"], res["model_err"], res["err"][0])
     res["model_settle_cycles"] = measure.settle_cycles(res["model_err"], closed_loop.TOL)
+    step = res["err"][0]
+    for name, err in (("transistor", res["err"]), ("model", res["model_err"])):
+        over = closed_loop.overshoot(err, step)
+        res[f"overshoot_{name}_ps"] = over * 1e12
+        res[f"overshoot_{name}_pct"] = 100 * over / abs(step)
     if plot_path:
         closed_loop.lock_plot(plot_path, data, res, ctx.corner)
     res.update(preset_code=code, vpre_v=vpre, loop_wall_s=wall, bench_wall_s=time.time() - t_all)

@@ -247,6 +247,17 @@ def agreement_pct(err_transistor, err_model, step):
     return float(100 * np.max(np.abs(a - b)) / abs(step))
 
 
+def overshoot(err, step):
+    """The largest excursion of a trajectory past zero against the step's sign (s), or 0
+    if it never crosses."""
+    a = np.asarray(err, dtype=float)
+    if a.ndim != 1 or a.size < 2 or not np.all(np.isfinite(a)):
+        raise m.MeasureError("a trajectory must be 1-D, finite and at least two cycles long")
+    if not abs(step) > 0:
+        raise m.MeasureError("the step must not be zero")
+    return float(max(0.0, np.max(-np.sign(step) * a)))
+
+
 def lock_plot(path, data, res, corner):
     import matplotlib
     matplotlib.use("Agg")

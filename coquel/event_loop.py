@@ -48,6 +48,10 @@ class Loop:
     voltages) is updated in closed form and vctrl(t) = a + b t + c exp(-t / tau). The
     oscillator's phase integrates f(band, vctrl(t)) by three-point Gauss-Legendre on each
     interval, and an fb edge is where that phase reaches its next multiple of n_div.
+
+    Each window of the pfd delivers the charge table's charge for its error: the DC
+    current of the side that is set first, then, while both are on, whatever current
+    brings the window to the table's direct charge plus what the two tails release.
     """
 
     def __init__(self, params, fref_hz, band, vctrl, t0=0.0, seed=1, noise=False):
@@ -74,10 +78,8 @@ class Loop:
         self.pump_on = False
         self.hold = False
         self.pfd_on = False
-        self.up = self.dn = False
-        self.reset_at = math.inf
-        self.i_pfd = 0.0
         self.i_noise = 0.0
+        self._clear_pfd()
 
         # set up the reference and its noise
         self.k = math.ceil(t0 * fref_hz - 1e-9)
@@ -104,9 +106,7 @@ class Loop:
             self.k = math.floor(self.t * self.fref + 1e-9) + 1
             self._schedule_ref()
         self.pfd_on = on
-        self.up = self.dn = False
-        self.reset_at = math.inf
-        self._latch_current()
+        self._clear_pfd()
         if not on:
             self.last_error = None
 
@@ -143,17 +143,8 @@ class Loop:
     def _ref_edge(self, k):
         return k * self.period + self._ref_jitter(k)
 
-    def _pump_offset(self):
-        """Time error at which the present up and dn currents give no net charge."""
-        up, dn = self.p.icp(self.band, self._clip(self.v2))
-        if up <= 0 or dn <= 0:
-            return 0.0
-        return self.p.reset_delay * (dn - up) / min(up, dn)
-
     def _schedule_ref(self):
-        # The pfd sees ref shifted so that the loop settles at the measured offset: the
-        # model's own up/dn mismatch is already part of that figure.
-        self.next_ref = self._ref_edge(self.k) + self.p.offset - self._pump_offset()
+        self.next_ref = self._ref_edge(self.k)
 
     # ---- filter and phase over one interval ----
 
@@ -161,15 +152,20 @@ class Loop:
         return 0.0 if v < 0.0 else (self.p.vdd if v > self.p.vdd else v)
 
     def _latch_current(self):
-        """Take the pump's current for the pfd's new state at the present vctrl; it is
-        held until the next change of state, however the interval is cut."""
+        """Take the pump's DC current of the side that is set at the present vctrl; it
+        is held until the next change of state, however the interval is cut."""
+        if self.up and self.dn:
+            return
         self.i_pfd = 0.0
         if self.up or self.dn:
             up, dn = self.p.icp(self.band, self._clip(self.v2))
-            self.i_pfd = (up if self.up else 0.0) - (dn if self.dn else 0.0)
+            self.i_pfd = up if self.up else -dn
+
+    def _delivering(self):
+        return not self.hold and self.pump_on and self.forced is None and self.pfd_on
 
     def _current(self):
-        if self.hold or not self.pump_on or self.forced is not None or not self.pfd_on:
+        if not self._delivering():
             return 0.0
         return self.i_pfd + self.i_noise
 
@@ -197,6 +193,8 @@ class Loop:
             d = d_inf + (self.v2 - self.v1 - d_inf) * e
             self.v2 = vm + p.c1 / self.ct * d
             self.v1 = vm - p.c2 / self.ct * d
+            if self._delivering():
+                self.q_window += self.i_pfd * h
         self.v1, self.v2 = self._clip(self.v1), self._clip(self.v2)
         self.t = self.t + h if t_new is None else t_new
 
@@ -263,29 +261,85 @@ class Loop:
         self.fb_times.append(t)
         self.errors.append(error)
         self.last_error = error
-        if self.pfd_on and self.reset_at == math.inf:
-            self.dn = True
-            if self.up:
-                self.reset_at = t + self.p.reset_delay
-            self._latch_current()
+        self._pfd_edge("dn")
 
     def _ref_event(self):
         if self.noise:
             if self.running and self.forced is None:
                 self.cycles += self.vco_sigma * self.draw_vco()
             self.i_noise = self.pump_sigma * self.draw_pump()
-        if self.pfd_on and self.reset_at == math.inf:
-            self.up = True
-            if self.dn:
-                self.reset_at = self.t + self.p.reset_delay
-            self._latch_current()
+        self._pfd_edge("up")
         self.k += 1
         self._schedule_ref()
 
+    # ---- pfd ----
+
+    def _clear_pfd(self):
+        self.up = self.dn = False
+        self.set_at = {"up": None, "dn": None}
+        self.reset_at = math.inf
+        self.blind_until = {"up": -math.inf, "dn": -math.inf}
+        self.pending = {}
+        self.i_pfd = 0.0
+        self.q_window = 0.0
+        self.tail_fast = self.tail_slow = 0.0
+        self.last_window = -math.inf
+
+    def _pfd_edge(self, side):
+        """A rising edge of ref (side up) or fb (dn): lost within the blind time after a
+        pair's completion, held for the end of the reset after it, else it sets its side."""
+        if not self.pfd_on or self.t < self.blind_until[side]:
+            return
+        if self.reset_at < math.inf:
+            self.pending.setdefault(side, self.t)
+            return
+        self._set_side(side, self.t)
+
+    def _set_side(self, side, t_edge):
+        if self.set_at[side] is not None:
+            return
+        if not (self.up or self.dn):
+            self.q_window = 0.0
+        self.set_at[side] = t_edge
+        setattr(self, side, True)
+        if self.up and self.dn:
+            self._complete_window(side)
+        else:
+            self._latch_current()
+
+    def _complete_window(self, last):
+        """Both sides are set: hold them for the reset delay, with the current that
+        brings the window's charge to the table's direct charge for its error plus the
+        tails' release, then add this window's tails."""
+        p = self.p
+        t = self.t
+        error = self.set_at["dn"] - self.set_at["up"]
+        v = self._clip(self.v2)
+        direct, fast, slow = p.window_charge(self.band, v, error)
+
+        # release the tails since the last window
+        elapsed = t - self.last_window
+        released = (self.tail_fast * (1 - math.exp(-elapsed / p.fast_tau))
+                    + self.tail_slow * (1 - math.exp(-elapsed / p.slow_tau)))
+        self.tail_fast *= math.exp(-elapsed / p.fast_tau)
+        self.tail_slow *= math.exp(-elapsed / p.slow_tau)
+        self.last_window = t
+
+        self.i_pfd = (direct + released - self.q_window) / p.reset_delay
+        self.tail_fast += fast
+        self.tail_slow += slow
+        self.reset_at = t + p.reset_delay
+        first = "up" if last == "dn" else "dn"
+        self.blind_until = {first: t + p.blind[first], last: self.reset_at}
+
     def _reset_event(self):
         self.up = self.dn = False
+        self.set_at = {"up": None, "dn": None}
         self.reset_at = math.inf
         self.i_pfd = 0.0
+        pending, self.pending = self.pending, {}
+        for side, t_edge in sorted(pending.items(), key=lambda item: item[1]):
+            self._set_side(side, t_edge)
 
     # ---- run ----
 

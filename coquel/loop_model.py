@@ -22,7 +22,7 @@ class ModelError(ValueError):
 @dataclass
 class LoopPoint:
     """One operating point of the loop: pump current, oscillator gain, filter, division, delay."""
-    icp: float      # A, mean of up and dn
+    icp: float      # A, the pump's gain about zero error
     kvco: float     # Hz/V
     r: float
     c1: float
@@ -94,7 +94,7 @@ def loop_point(params, band, v):
     p = load(params)
     f = float(p.f(band, v))
     fref = f / p.n_div
-    return LoopPoint(icp=p.icp_mean(band, v), kvco=float(p.kvco(band, v)), r=p.r, c1=p.c1,
+    return LoopPoint(icp=p.pump_gain(band, v), kvco=float(p.kvco(band, v)), r=p.r, c1=p.c1,
                      c2=p.c2, n=p.n_div, td=0.5 / fref)
 
 

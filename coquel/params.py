@@ -9,6 +9,9 @@ from scipy.interpolate import PchipInterpolator
 
 BAND_COUNT = 16
 NOISE_TABLES = ("pump_a2_hz", "div_rad2_hz", "refbuf_rad2_hz")
+CHARGE_POINTS = 5           # the charge table needs at least this many errors
+SLOPE_SPAN_S = 30e-12       # the pump's gain is the charge table's slope within this of zero
+OFFSET_AGREE_S = 0.1e-12    # pfd.offset_s must be the charge table's zero within this
 
 
 class ParamError(ValueError):
@@ -112,6 +115,29 @@ class Linear:
         return y[i] + (y[i + 1] - y[i]) * (v - x[i]) / (x[i + 1] - x[i])
 
 
+class Segments:
+    """Piecewise-linear table that goes on along its end segments outside its range."""
+
+    def __init__(self, x, y):
+        self.x = [float(v) for v in x]
+        self.y = [float(v) for v in y]
+
+    def __call__(self, v):
+        x, y = self.x, self.y
+        i = min(max(bisect.bisect_right(x, v) - 1, 0), len(x) - 2)
+        return y[i] + (y[i + 1] - y[i]) * (v - x[i]) / (x[i + 1] - x[i])
+
+
+def slope_about_zero(error, charge, span=SLOPE_SPAN_S):
+    """Least-squares slope (C/s = A) of the window charge through the points within span
+    of zero error."""
+    error, charge = np.asarray(error, dtype=float), np.asarray(charge, dtype=float)
+    near = np.abs(error) <= span
+    if np.count_nonzero(near) < 3:
+        raise ParamError(f"fewer than three charge points within {span * 1e12:.0f} ps of zero")
+    return float(np.polyfit(error[near], charge[near], 1)[0])
+
+
 class Params:
     """A checked parameter dict with its interpolation helpers."""
 
@@ -143,6 +169,22 @@ class Params:
     def icp_mean(self, code, v):
         up, dn = self.icp(code, v)
         return 0.5 * (up + dn)
+
+    def window_scale(self, code, v):
+        """The pump's charge at a band code and control voltage over that of the charge
+        table's point, as the ratio of their mean DC currents."""
+        return self.icp_mean(code, v) / self.charge_icp
+
+    def window_charge(self, code, v, error):
+        """(direct, fast tail, slow tail) charge (C) of one reference window at a time
+        error t(fb) - t(ref), at a band code and control voltage."""
+        scale = self.window_scale(code, v)
+        return scale * self.direct(error), scale * self.fast(error), scale * self.slow(error)
+
+    def pump_gain(self, code, v):
+        """The pump's gain (A) about zero error at a band code and control voltage: the
+        charge table's slope, direct and tails together, scaled by the DC currents."""
+        return self.charge_gain * self.window_scale(code, v)
 
 
 def _code(band):
@@ -243,10 +285,13 @@ def check(raw, into, partial=False):
         if not (into.i_up[k](into.vmid) > 0 and into.i_dn[k](into.vmid) > 0):
             raise ParamError(f"{where}: no pump current at vmid")
 
-    # check the pfd, filter and timing
+    # check the pfd and the charge table
     pfd = _get(raw, "pfd", "params")
     into.reset_delay = _number(pfd, "reset_delay_s", "params.pfd", "+")
     into.offset = _number(pfd, "offset_s", "params.pfd")
+    into.blind = {"up": _number(pfd, "blind_ref_s", "params.pfd", "+"),
+                  "dn": _number(pfd, "blind_fb_s", "params.pfd", "+")}
+    _check_charge(raw, into)
     lpf = _get(raw, "lpf", "params")
     into.r = _number(lpf, "r_ohm", "params.lpf", "+")
     into.c1 = _number(lpf, "c1_f", "params.lpf", "+")
@@ -274,6 +319,39 @@ def check(raw, into, partial=False):
     if not np.all(into.noise["vco_pn_dbc_hz"][1] < 0):
         raise ParamError("params.noise.vco_pn_dbc_hz.l must be negative (dBc/Hz)")
     return into
+
+
+def _check_charge(raw, into):
+    """The pump's charge per window against the time error, at one code and control."""
+    charge = _get(raw, "charge", "params")
+    where = "params.charge"
+    code = _get(charge, "code", where)
+    if isinstance(code, bool) or code not in range(BAND_COUNT) or into.i_up[code] is None:
+        raise ParamError(f"{where}.code {code!r} is not a code of the pump table")
+    vctrl = _number(charge, "vctrl", where, "+")
+    if not vctrl < into.vdd:
+        raise ParamError(f"{where}.vctrl {vctrl:g} V is not inside the supply")
+    error = _increasing(_array(charge, "error_s", where), f"{where}.error_s")
+    if error.size < CHARGE_POINTS or not error[0] < 0 < error[-1]:
+        raise ParamError(f"{where}.error_s must hold {CHARGE_POINTS} errors at least, of both signs")
+    parts = [_array(charge, k, where, error.size) for k in ("direct_c", "fast_c", "slow_c")]
+    total = sum(parts)
+    if not np.all(np.diff(total) > 0):
+        raise ParamError(f"{where}: the window's charge must rise with the error (a later fb, more up)")
+    into.fast_tau = _number(charge, "fast_tau_s", where, "+")
+    into.slow_tau = _number(charge, "slow_tau_s", where, "+")
+    into.direct, into.fast, into.slow = (Segments(error, x) for x in parts)
+    into.charge_code, into.charge_vctrl = int(code), vctrl
+    into.charge_icp = into.icp_mean(code, vctrl)
+
+    # the gain about zero, and the zero against the pfd's offset
+    into.charge_gain = slope_about_zero(error, total)
+    if not into.charge_gain > 0:
+        raise ParamError(f"{where}: no positive slope about zero error")
+    zero = float(np.interp(0.0, total, error))
+    if not total[0] < 0 < total[-1] or abs(zero - into.offset) > OFFSET_AGREE_S:
+        raise ParamError(f"params.pfd.offset_s {into.offset * 1e12:.3f} ps is not the charge table's zero "
+                         f"({zero * 1e12:.3f} ps)")
 
 
 def _integer(raw, key):

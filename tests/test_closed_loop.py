@@ -25,6 +25,23 @@ def test_agreement_bad_input_fails():
         cl.agreement_pct(a, a, 0.0)
 
 
+def test_overshoot_both_signs_of_step():
+    print("overshoot: the largest excursion past zero against the step's sign")
+    ring = np.array([100, 40, -12, -23, -9, 4, 2]) * 1e-12
+    assert cl.overshoot(ring, ring[0]) == pytest.approx(23e-12)
+    assert cl.overshoot(-ring, -ring[0]) == pytest.approx(23e-12)
+    # the excursion on the step's own side is not an overshoot
+    assert cl.overshoot(ring, -100e-12) == pytest.approx(100e-12)
+    assert cl.overshoot(np.array([100, 50, 20, 8, 3]) * 1e-12, 100e-12) == 0.0
+    assert cl.overshoot(np.array([-100, 30, -5]) * 1e-12, -100e-12) == pytest.approx(30e-12)
+    with pytest.raises(MeasureError):
+        cl.overshoot(ring, 0.0)
+    with pytest.raises(MeasureError):
+        cl.overshoot(np.r_[ring, np.nan], 100e-12)
+    with pytest.raises(MeasureError):
+        cl.overshoot(ring[:1], 100e-12)
+
+
 def run_data(period=1 / 245e6, late=100e-12, decay=8.0, release=50e-9, extra_fb=None):
     """A loop run's saved vectors: refb edges every period from release + 0.5 ns, fb edges
     late by an error that decays, a 7.84 GHz tank, a 20 mA supply, vctrl at 0.6 V."""

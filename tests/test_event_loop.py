@@ -82,13 +82,15 @@ def test_frequency_error_moves_the_error_its_way(synthetic):
     assert np.allclose(fast, -slow, atol=0.1 * np.max(np.abs(fast)))
 
 
-def test_static_offset_is_the_measured_one():
-    # a mismatched pump with offset_s = 0 still settles at zero, and offset_s moves it
+def test_static_offset_is_the_charge_tables_zero():
+    # a mismatched pump still settles at the table's zero, and the zero moves it
     d = syn.params()
     for entry in d["pump"]["codes"].values():
         entry["i_up"] = [x * 1.04 for x in entry["i_up"]]
+    icp = d["charge"]["direct_c"][-1] / d["charge"]["error_s"][-1]
     for offset in (0.0, 6e-12, -6e-12):
         d["pfd"]["offset_s"] = offset
+        d["charge"] = syn.charge(icp, offset=offset, fast=0.1, slow=-0.05)
         _, errors = ev.phase_step(d, 7, 30e-12, v_lock=0.6, cycles=500)
         print(f"offset {offset * 1e12:+.0f} ps: error ends at {errors[-1] * 1e12:+.3f} ps")
         assert errors[-1] == pytest.approx(offset, abs=0.3e-12)
@@ -161,6 +163,7 @@ def test_relock_that_never_settles_is_infinite():
     # a 40 ps static offset keeps the error outside 20 ps for good
     d = syn.params()
     d["pfd"]["offset_s"] = 40e-12
+    d["charge"] = syn.charge(d["charge"]["direct_c"][-1] / d["charge"]["error_s"][-1], offset=40e-12)
     assert ev.relock(d, 7, v_lock=0.6) == math.inf
 
 
@@ -184,3 +187,81 @@ def test_model_figures(synthetic):
     assert fig["figures"]["relock_us"] == pytest.approx(
         max(r["relock_s"] for r in fig["relock_rows"]) * 1e6)
     assert len(fig["relock_rows"]) == 2 * len(fig["region"])
+
+
+# ---- the pfd's blind time and the window's charge --------------------------------------------
+
+def pfd_loop(d):
+    """A loop with the pump on, the oscillator stopped and a 1 MHz reference, whose pfd the
+    test drives edge by edge in the first microsecond."""
+    loop = ev.Loop(d, 1e6, 7, 0.6, t0=0.0)
+    loop.pump_on = True
+    loop.set_pfd(True)
+    assert loop.next_ref == pytest.approx(1e-6)
+    return loop
+
+
+def edge(loop, side, t):
+    loop.run(t)
+    loop._pfd_edge(side)
+
+
+def stored_charge(loop):
+    return C1 * loop.v1 + C2 * loop.v2
+
+
+@pytest.mark.parametrize("blind_ref, blind_fb", [(300e-12, 450e-12), (450e-12, 300e-12)])
+def test_edge_within_the_blind_time_is_lost(blind_ref, blind_fb):
+    d = syn.params()
+    d["pfd"]["blind_ref_s"], d["pfd"]["blind_fb_s"] = blind_ref, blind_fb
+    for first, last, blind in (("up", "dn", blind_ref), ("dn", "up", blind_fb)):
+        for late, seen in ((-5e-12, False), (5e-12, True)):
+            loop = pfd_loop(d)
+            edge(loop, first, 1e-9)
+            edge(loop, last, 3e-9)
+            assert loop.up and loop.dn and loop.reset_at == pytest.approx(3.25e-9)
+            edge(loop, first, 3e-9 + blind + late)
+            loop.run(4e-9)
+            print(f"{first} edge {(blind + late) * 1e12:.0f} ps after the pair: {'seen' if getattr(loop, first) else 'lost'}")
+            assert getattr(loop, first) is seen and not getattr(loop, last)
+
+
+def test_edge_after_the_blind_time_but_inside_the_reset_waits_for_its_end():
+    d = syn.params()
+    d["pfd"]["blind_ref_s"] = 150e-12
+    loop = pfd_loop(d)
+    edge(loop, "up", 1e-9)
+    edge(loop, "dn", 3e-9)
+    edge(loop, "up", 3.2e-9)
+    assert loop.up and loop.dn
+    loop.run(3.25e-9 + 1e-15)
+    assert loop.up and not loop.dn and loop.set_at["up"] == pytest.approx(3.2e-9)
+
+
+@pytest.mark.parametrize("error", [120e-12, -80e-12])
+def test_window_charge_is_the_tables_with_its_tails(error):
+    d = syn.params()
+    for entry in d["pump"]["codes"].values():
+        entry["i_up"] = [x * 1.05 for x in entry["i_up"]]
+    d["charge"] = syn.charge(300e-6, fast=0.12, slow=-0.05, fast_tau=3e-9, slow_tau=12e-9)
+    loop = pfd_loop(d)
+    p = loop.p
+    up_at, dn_at = (1e-9, 1e-9 + error) if error > 0 else (1e-9 - error, 1e-9)
+    q0 = stored_charge(loop)
+    for side, t in sorted((("up", up_at), ("dn", dn_at)), key=lambda x: x[1]):
+        edge(loop, side, t)
+    loop.run(3e-9)
+    direct, fast, slow = p.window_charge(7, loop.v2, error)
+    q1 = stored_charge(loop)
+    print(f"window at {error * 1e12:+.0f} ps: {(q1 - q0) * 1e15:+.4f} fC, table {direct * 1e15:+.4f} fC")
+    assert q1 - q0 == pytest.approx(direct, rel=1e-3)
+
+    # the next window, at zero error 5 ns later, carries the tails' release
+    edge(loop, "up", 6e-9)
+    edge(loop, "dn", 6e-9)
+    loop.run(8e-9)
+    elapsed = 6e-9 - max(up_at, dn_at)
+    release = fast * (1 - math.exp(-elapsed / 3e-9)) + slow * (1 - math.exp(-elapsed / 12e-9))
+    print(f"next window: {(stored_charge(loop) - q1) * 1e15:+.4f} fC, tails {release * 1e15:+.4f} fC")
+    assert stored_charge(loop) - q1 == pytest.approx(release, rel=1e-3)
+    assert abs(release) > 0.05 * abs(direct)

@@ -76,7 +76,10 @@ def broken(raw, path, value=KeyError):
     ("vmid",), ("window",), ("window", "vlo"), ("window", "vhi"), ("bands",),
     ("bands", 4, "v"), ("bands", 4, "f_hz"), ("bands", 4, "code"), ("pump",), ("pump", "v"),
     ("pump", "codes", "9"), ("pump", "codes", "9", "i_dn"), ("pfd", "reset_delay_s"),
-    ("pfd", "offset_s"), ("lpf", "r_ohm"), ("lpf", "c1_f"), ("lpf", "c2_f"),
+    ("pfd", "offset_s"), ("pfd", "blind_ref_s"), ("pfd", "blind_fb_s"), ("charge",), ("charge", "code"),
+    ("charge", "vctrl"), ("charge", "error_s"), ("charge", "direct_c"), ("charge", "fast_c"),
+    ("charge", "slow_c"), ("charge", "fast_tau_s"), ("charge", "slow_tau_s"),
+    ("lpf", "r_ohm"), ("lpf", "c1_f"), ("lpf", "c2_f"),
     ("timing", "bias_settle_s"), ("timing", "vco_start_s"), ("timing", "hold_tau_s"),
     ("noise", "ref_floor_dbc_hz"), ("noise", "pump_a2_hz"), ("noise", "vco_pn_dbc_hz", "l"),
     ("noise", "div_rad2_hz", "psd"), ("noise", "refbuf_rad2_hz"),
@@ -107,6 +110,17 @@ def test_garbled_values_fail(raw):
         "window outside": (("window", "vhi"), 1.3),
         "infinite offset": (("pfd", "offset_s"), math.inf),
         "pump table short": (("pump", "codes", "0", "i_dn"), raw["pump"]["codes"]["0"]["i_dn"][:-2]),
+        "negative blind time": (("pfd", "blind_fb_s"), -300e-12),
+        "string blind time": (("pfd", "blind_ref_s"), "300p"),
+        "charge code outside": (("charge", "code"), 16),
+        "charge vctrl above vdd": (("charge", "vctrl"), 1.3),
+        "charge table short": (("charge", "fast_c"), raw["charge"]["fast_c"][:-1]),
+        "charge errors unsorted": (("charge", "error_s"), raw["charge"]["error_s"][::-1]),
+        "charge of one sign": (("charge", "error_s"), [e + 400e-12 for e in raw["charge"]["error_s"]]),
+        "charge falls with error": (("charge", "direct_c"), [-x for x in raw["charge"]["direct_c"]]),
+        "NaN in a tail": (("charge", "slow_c"), [math.nan] + raw["charge"]["slow_c"][1:]),
+        "zero tail time": (("charge", "fast_tau_s"), 0.0),
+        "offset off the table's zero": (("pfd", "offset_s"), 1e-12),
     }
     for name, (path, value) in cases.items():
         print("garbled:", name)
@@ -165,5 +179,42 @@ def test_partial_parameters_for_one_operating_point():
     with pytest.raises(ParamError):
         p.icp(8, 0.6)
     raw["bands"] = []
+    with pytest.raises(ParamError):
+        load(raw, partial=True)
+
+
+def test_charge_table_gain_scale_and_zero(raw):
+    print("charge table: slope about zero, the DC currents' ratio, the zero and the ends")
+    d = copy.deepcopy(raw)
+    icp = float(np.mean(syn.pump_current(7, 0.6)))
+    d["charge"] = syn.charge(icp, offset=3e-12, fast=0.1, slow=-0.04)
+    d["pfd"]["offset_s"] = 3e-12
+    p = load(d)
+    assert p.pump_gain(7, 0.6) == pytest.approx(1.06 * icp, rel=1e-9)
+    # another band and voltage take the ratio of the mean DC currents
+    ratio = p.icp_mean(14, 0.85) / p.icp_mean(7, 0.6)
+    assert ratio > 1.2
+    assert p.pump_gain(14, 0.85) == pytest.approx(1.06 * icp * ratio, rel=1e-9)
+    direct, fast, slow = p.window_charge(14, 0.85, 103e-12)
+    assert direct == pytest.approx(icp * ratio * 100e-12, rel=1e-9)
+    assert fast == pytest.approx(0.1 * direct, rel=1e-9) and slow == pytest.approx(-0.04 * direct, rel=1e-9)
+    # past the table the end segments go on
+    assert p.window_charge(7, 0.6, 1e-9)[0] == pytest.approx(icp * 997e-12, rel=1e-9)
+    assert p.window_charge(7, 0.6, -1e-9)[0] == pytest.approx(-icp * 1003e-12, rel=1e-9)
+    # the table's zero must be the pfd's offset
+    d["pfd"]["offset_s"] = 3.2e-12
+    with pytest.raises(ParamError):
+        load(d)
+    d["pfd"]["offset_s"] = 3.05e-12
+    assert load(d).offset == pytest.approx(3.05e-12)
+
+
+def test_charge_table_code_must_have_a_pump_table():
+    raw = syn.params()
+    raw["bands"] = [b for b in raw["bands"] if b["code"] == 7]
+    raw["pump"]["codes"] = {"7": raw["pump"]["codes"]["7"]}
+    del raw["timing"], raw["noise"]
+    assert load(raw, partial=True).charge_code == 7
+    raw["charge"]["code"] = 8
     with pytest.raises(ParamError):
         load(raw, partial=True)

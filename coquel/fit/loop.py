@@ -13,7 +13,7 @@ from coquel.fit.edges import divider_chain, edge_noises, edge_phase_noise, refbu
 from coquel.fit.netlist import F_REF, N_DIV, OP_OPTIONS, TAP_DIV, instance
 from coquel.fit.noise import OFFSETS, log_interp, pump_noise, vco_isf, vco_noise
 from coquel.fit.oscillator import kvco, lock_point, oscillator, tuning, vco_start
-from coquel.fit.pump import pfd_lock, pump
+from coquel.fit.pump import charge_entry, pfd_blind, pump, tail_shares, window_charge, worst_blind
 from coquel.measure import MeasureError
 from coquel.params import load
 from coquel.spice import SpiceError
@@ -321,11 +321,11 @@ def fit_corner(ctx, parts=PARTS, log=print):
 
     def pfd_part():
         code, v = need("code", "v")
-        r = pfd_lock(ctx, code, v)
-        p["pfd"] = {"reset_delay_s": r["reset_delay_s"], "offset_s": r["offset_s"]}
-        state["pfd"] = r
-        fig.update(reset_delay_ps=r["reset_delay_s"] * 1e12, offset_ps=r["offset_s"] * 1e12,
-                   pfd_gain_ua=r["gain_a"] * 1e6)
+        charge = window_charge(ctx, code, v)
+        blind = pfd_blind(ctx, code, v)
+        p["pfd"], p["charge"] = pfd_entry(charge, blind), charge_entry(charge, code, v)
+        state["pfd"] = p["pfd"]
+        fig.update(pfd_figures(charge, blind))
 
     def bias_part():
         settle, vmid, _ = bias_settle(ctx)
@@ -383,10 +383,30 @@ def fit_corner(ctx, parts=PARTS, log=print):
         part(name, fn)
     if all(k in state for k in ("bias_settle_s", "vco_start_s", "hold_tau_s")):
         p["timing"] = {k: state[k] for k in ("bias_settle_s", "vco_start_s", "hold_tau_s")}
-    keys = ("lpf", "window", "bands", "pump", "pfd", "vmid", "timing")
+    keys = ("lpf", "window", "bands", "pump", "pfd", "charge", "vmid", "timing")
     noise_keys = ("pump_a2_hz", "vco_pn_dbc_hz", "div_rad2_hz", "refbuf_rad2_hz")
     complete = not failures and all(k in p for k in keys) and all(k in p["noise"] for k in noise_keys)
     return (p if complete else None), fig, walls, failures, state
+
+
+def pfd_entry(charge, blind):
+    return {"reset_delay_s": charge["reset_delay_s"], "offset_s": charge["zero_s"],
+            "blind_ref_s": blind["blind_ref_s"], "blind_fb_s": blind["blind_fb_s"]}
+
+
+def pfd_figures(charge, blind):
+    """The pfd's and the charge table's figures: reset delay, the table's zero and slope,
+    the blind times and the worst of them, and the tails' shares at +-100 ps."""
+    order, worst = worst_blind(blind)
+    fig = {"reset_delay_ps": charge["reset_delay_s"] * 1e12, "offset_ps": charge["zero_s"] * 1e12,
+           "pfd_gain_ua": charge["gain_a"] * 1e6, "blind_ref_ps": blind["blind_ref_s"] * 1e12,
+           "blind_fb_ps": blind["blind_fb_s"] * 1e12, "blind_ps": worst * 1e12,
+           "tail_fast_tau_ns": charge["fast_tau_s"] * 1e9, "tail_slow_tau_ns": charge["slow_tau_s"] * 1e9,
+           "held_deviation_pct": 100 * charge["held_deviation"]}
+    for name, error in (("p100", 100e-12), ("m100", -100e-12)):
+        fast, slow = tail_shares(charge, error)
+        fig[f"tail_fast_pct_{name}"], fig[f"tail_slow_pct_{name}"] = 100 * fast, 100 * slow
+    return fig
 
 
 def write_params(params, path):
@@ -407,8 +427,11 @@ def own_params(ctx, code, band, vpre, f_settled, log=print):
     pump_data, _ = pump(ctx, codes=[code & ~1])
     walls["pump"] = time.time() - t0
     t0 = time.time()
-    pfd = pfd_lock(ctx, code, vpre)
-    walls["pfd"] = time.time() - t0
+    charge = window_charge(ctx, code, vpre)
+    walls["charge"] = time.time() - t0
+    t0 = time.time()
+    blind = pfd_blind(ctx, code, vpre)
+    walls["blind"] = time.time() - t0
     scale = f_settled / float(np.interp(vpre, band["v"], band["f_hz"]))
     raw = {
         "schema": 1, "corner": ctx.corner, "vdd": ctx.vdd, "temp": ctx.temp,
@@ -416,8 +439,10 @@ def own_params(ctx, code, band, vpre, f_settled, log=print):
         "n_div": N_DIV, "tap_div": TAP_DIV, "vmid": ctx.vdd / 2, "window": window,
         "bands": [{"code": code, "v": band["v"], "f_hz": [scale * x for x in band["f_hz"]]}],
         "pump": {"v": pump_data["v"], "codes": {str(code): pump_data["codes"][str(code)]}},
-        "pfd": {"reset_delay_s": pfd["reset_delay_s"], "offset_s": pfd["offset_s"]},
+        "pfd": pfd_entry(charge, blind), "charge": charge_entry(charge, code, vpre),
         "lpf": lpf,
     }
     log(f"# model: band {code} scaled by {scale:.5f} to the settled oscillator")
+    for k, v in pfd_figures(charge, blind).items():
+        log(f"# model: {k} = {v:.4g}")
     return load(raw, partial=True), walls

@@ -22,5 +22,6 @@ def params(kvco=KVCO, icp=ICP, offset_s=0.0):
         entry["i_up"] = [icp] * v.size
         entry["i_dn"] = [icp] * v.size
     d["pfd"]["offset_s"] = offset_s
+    d["charge"] = syn.charge(icp, offset=offset_s)
     d["source"] = "linear: straight tuning curves and a flat matched pump, test figures from no fit"
     return d

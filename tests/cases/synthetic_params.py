@@ -31,6 +31,16 @@ def pump_current(code, v, vdd=VDD):
     return up, dn
 
 
+def charge(icp, code=7, vctrl=VDD / 2, offset=0.0, fast=0.0, slow=0.0, fast_tau=3e-9, slow_tau=10e-9):
+    """A charge table of an ideal pump of current icp, its zero at offset, with tails of
+    the given shares of the window's own charge."""
+    error = np.array([-300, -200, -100, -50, -25, -10, 0, 10, 25, 50, 100, 200, 300]) * 1e-12
+    direct = icp * (error - offset)
+    return {"code": code, "vctrl": vctrl, "error_s": error.tolist(), "direct_c": direct.tolist(),
+            "fast_c": (fast * direct).tolist(), "slow_c": (slow * direct).tolist(),
+            "fast_tau_s": fast_tau, "slow_tau_s": slow_tau}
+
+
 def params(corner="tt", vdd=VDD, shift=1.0):
     v = np.linspace(0.0, vdd, 25)
     f_noise = np.logspace(3, 9, 31)
@@ -49,7 +59,8 @@ def params(corner="tt", vdd=VDD, shift=1.0):
         "window": {"vlo": 0.3, "vhi": vdd - 0.3},
         "bands": bands,
         "pump": pump,
-        "pfd": {"reset_delay_s": 250e-12, "offset_s": 0.0},
+        "pfd": {"reset_delay_s": 250e-12, "offset_s": 0.0, "blind_ref_s": 300e-12, "blind_fb_s": 300e-12},
+        "charge": charge(float(np.mean(pump_current(7, vdd / 2, vdd)))),
         "lpf": {"r_ohm": 10e3, "c1_f": 22e-12, "c2_f": 0.75e-12},
         "timing": {"bias_settle_s": 0.5e-6, "vco_start_s": 50e-9, "hold_tau_s": 0.25e-6},
         "noise": {
