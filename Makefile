@@ -6,6 +6,7 @@
 #   make gds     the band bank's layout (build/gds/vco_bank.gds), drawn with the kit's KLayout PCells
 #   make extracted  the bank's extracted netlist with its fingers merged, for every bench
 #   make flow    the logic through the stock OpenROAD flow to a routed, filled layout (build/flow)
+#   make acquire  the transistor loop from the logic's handover until lock, outside CI (CORNER=slow or fast)
 # Both do all set-up on a fresh machine (apt packages, the Python venv).
 SHELL := /bin/bash
 PY := .venv/bin/python
@@ -15,7 +16,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 # a Python with the klayout module, for the layout scripts
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup loop lock-plot test pytest signoff gds extracted spur vco vco-drift tb logic flow clean
+.PHONY: setup loop lock-plot test pytest signoff gds extracted spur vco vco-drift tb logic flow acquire clean
 
 setup: .venv/.done
 
@@ -72,6 +73,18 @@ logic: setup extracted
 # pll_ctrl from rtl/ to a routed, filled layout on the stock flow (two threads)
 flow:
 	flow/run.sh build/flow
+
+# acquisition from the handover on transistors, outside CI (1-2 hours a corner); the model
+# bench runs first for the corner's parameters, so that the model's relock prints beside it.
+# The reference is checked as the Makefile is read, before the set-up and the model bench.
+ifneq ($(filter acquire,$(MAKECMDGOALS)),)
+ifeq ($(FREF)$(filter slow fast,$(CORNER)),)
+$(error make acquire: give CORNER=slow or CORNER=fast, or FREF at corner $(CORNER))
+endif
+endif
+acquire: setup extracted
+	$(PY) benches/model.py --local $(CORNER)
+	$(PY) benches/acquire.py --local $(CORNER) $(if $(FREF),--fref $(FREF))
 
 # one block deck at one corner while designing: make tb DECK=tb_cp CORNER=slow
 tb: setup

@@ -125,15 +125,27 @@ wrdata loop.txt {" ".join(SAVED[1:])}
 """
 
 
-def deck_text(ctx, params, late, tstop, cycles=CYCLES):
+def netlist_text(ctx, params, tstop, replace=None):
+    """tb_loop.sp at the context's corner, up to its control block: the header and cells,
+    params on the deck's own .param lines, the run to tstop. replace swaps each whole line
+    that starts with a given word (an element's name or a card) for another."""
     with open(DECK) as f:
         text = f.read()
+    replace = {k.lower(): v for k, v in (replace or {}).items()}
     out = [f"* Coquel closed loop, corner {ctx.corner}"]
     cell_lines = {f".include ../circuits/{c}.sp" for c in CELLS}
     netlist_done = False
+    params_set, replaced = set(), set()
     lines = text.splitlines()[1:]
     for line in lines[:lines.index(".control")]:
         s = line.strip()
+        word = s.split()[0].lower() if s else ""
+        if word in replace:
+            if word in replaced:
+                raise SpiceError(f"tb_loop.sp has more than one line starting with {word}")
+            out.append(replace[word])
+            replaced.add(word)
+            continue
         if s == ".include corners/tt.sp":
             out.append(f".include {ctx.header}")
             continue
@@ -148,6 +160,7 @@ def deck_text(ctx, params, late, tstop, cycles=CYCLES):
         mp = re.match(r"^\.param\s+(\w+)\s*=", s)
         if mp and mp.group(1) in params:
             out.append(f".param {mp.group(1)}={params[mp.group(1)]}")
+            params_set.add(mp.group(1))
             continue
         if s.startswith(".tran "):
             out.append(f".tran {STEP:g} {tstop:.6e} 0 {STEP:g}")
@@ -155,7 +168,14 @@ def deck_text(ctx, params, late, tstop, cycles=CYCLES):
         out.append(line)
     if not netlist_done:
         raise SpiceError("tb_loop.sp includes no cells")
-    return "\n".join(out) + release_control(ctx.vdd, late, 1 / FREF, cycles) + ".end\n"
+    missing = sorted(set(params) - params_set) + sorted(set(replace) - replaced)
+    if missing:
+        raise SpiceError("tb_loop.sp has no line for " + ", ".join(missing))
+    return "\n".join(out)
+
+
+def deck_text(ctx, params, late, tstop, cycles=CYCLES):
+    return netlist_text(ctx, params, tstop) + release_control(ctx.vdd, late, 1 / FREF, cycles) + ".end\n"
 
 
 def logged(log, name):

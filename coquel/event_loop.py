@@ -344,14 +344,8 @@ def _resolve(p, band, fref_hz, v_lock):
     return fref_hz, lock_voltage(p, band, p.n_div * fref_hz)
 
 
-def phase_step(params, band, error_s, fref_hz=None, v_lock=None, freq_error=0.0, cycles=60,
-               noise=False, seed=1):
-    """Time error t(fb) - t(ref) of each reference cycle after a phase step.
-
-    The loop starts at v_lock's frequency times (1 + freq_error) with its filter settled
-    there, the pfd released half a period before the first reference edge (at t = 0) and
-    the first fb edge at t = error_s. Returns (reference edge times, errors).
-    """
+def _stepped(params, band, error_s, fref_hz, v_lock, freq_error, noise=False, seed=1):
+    """A loop at phase_step's start, at t = -period / 2 with the pfd just released."""
     p = load(params)
     fref, v_lock = _resolve(p, band, fref_hz, v_lock)
     period = 1.0 / fref
@@ -362,12 +356,33 @@ def phase_step(params, band, error_s, fref_hz=None, v_lock=None, freq_error=0.0,
     loop.pump_on = loop.running = loop.div_on = True
     loop.set_pfd(True)
     loop.cycles = p.n_div / 2 - loop.frequency() * (error_s + period / 2)
+    return loop, period
+
+
+def phase_step(params, band, error_s, fref_hz=None, v_lock=None, freq_error=0.0, cycles=60,
+               noise=False, seed=1):
+    """Time error t(fb) - t(ref) of each reference cycle after a phase step.
+
+    The loop starts at v_lock's frequency times (1 + freq_error) with its filter settled
+    there, the pfd released half a period before the first reference edge (at t = 0) and
+    the first fb edge at t = error_s. Returns (reference edge times, errors).
+    """
+    loop, period = _stepped(params, band, error_s, fref_hz, v_lock, freq_error, noise, seed)
     loop.run((cycles - 0.5) * period)
     refs = np.arange(cycles) * period
     times, errors = measure.time_errors(refs, np.array(loop.fb_times))
     if times.size != cycles:
         raise ModelError(f"phase step gave {times.size} of {cycles} cycles")
     return times, errors
+
+
+def pull_in(params, band, error_s, fref_hz, freq_error, duration):
+    """phase_step's start followed for `duration` after the pfd's release, however far
+    the phase moves. Returns the fb edges' times from the release and each one's error
+    against its nearest reference edge, which wraps where the loop slips a cycle."""
+    loop, period = _stepped(params, band, error_s, fref_hz, None, freq_error)
+    loop.run(duration - period / 2)
+    return np.array(loop.fb_times) + period / 2, np.array(loop.errors)
 
 
 def settle_cycles(params, band, error_s, **kwargs):
@@ -382,14 +397,8 @@ def _logic_edge_after(t, fref, count=1):
     return (math.floor(t / step + 1e-9) + count) * step
 
 
-def relock(params, band, fref_hz=None, v_lock=None, trace=False):
-    """Time (s) from wake to the phase error within 20 ps for good, inf if never.
-
-    At wake (t = 0, a logic edge) the oscillator restarts on the kept band with vctrl at
-    vmid, the bias on. div_rstb is released on the first logic edge once the oscillator
-    runs; the first fb edge raises the tap, and hold and pfd_rstb fall on the third logic
-    edge after it, so the pfd starts from reset with no stale up.
-    """
+def _relock_run(params, band, fref_hz, v_lock):
+    """The wake sequence and pull-in; (lock time from wake or inf, the pfd's release, loop)."""
     p = load(params)
     fref, v_lock = _resolve(p, band, fref_hz, v_lock)
     loop = Loop(p, fref, band, p.vmid)
@@ -428,10 +437,34 @@ def relock(params, band, fref_hz=None, v_lock=None, trace=False):
             break
         if loop.t > RELOCK_MAX_S:
             break
-    result = math.inf if settled is None else settled
+    return (math.inf if settled is None else settled), t_release, loop
+
+
+def relock(params, band, fref_hz=None, v_lock=None, trace=False):
+    """Time (s) from wake to the phase error within 20 ps for good, inf if never.
+
+    At wake (t = 0, a logic edge) the oscillator restarts on the kept band with vctrl at
+    vmid, the bias on. div_rstb is released on the first logic edge once the oscillator
+    runs; the first fb edge raises the tap, and hold and pfd_rstb fall on the third logic
+    edge after it, so the pfd starts from reset with no stale up.
+    """
+    result, _, loop = _relock_run(params, band, fref_hz, v_lock)
     if trace:
         return result, np.array(loop.fb_times), np.array(loop.errors)
     return result
+
+
+def relock_times(params, band, fref_hz=None, v_lock=None):
+    """relock's run timed from wake and from the pfd's own release.
+
+    Returns wake_s (relock's figure), release_s (hold and pfd_rstb released, from wake),
+    from_release_s (wake_s - release_s, inf if never), and the fb edges and errors after
+    the release, each fb time counted from the release.
+    """
+    wake, release, loop = _relock_run(params, band, fref_hz, v_lock)
+    fb = np.array(loop.fb_times)
+    return {"wake_s": wake, "release_s": release, "from_release_s": wake - release,
+            "fb_s": fb - release, "errors_s": np.array(loop.errors)}
 
 
 def relock_figures(params, region=None):

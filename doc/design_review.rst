@@ -5,7 +5,7 @@ Every finding on Coquel's design is in the table below: the findings of the plan
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
 the first landing (L-1 to L-12), the findings made while the bank was drawn and the
 spur bench was built (B-1 to B-5), those on the model bench's circuit fault and run
-time (B-6, B-7), those of the logic and its flow (F-1 to F-4), and those of the crossing corners (C-1 to C-3). Each row gives the failing case, the fix, the test or run that holds it, and its
+time (B-6, B-7), the one on the acquisition bench (B-9), those of the logic and its flow (F-1 to F-4), and those of the crossing corners (C-1 to C-3). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -204,6 +204,11 @@ notes in ``doc/notes/``.
      - ``make gds`` runs KLayout with a temporary folder of its own.
      - Both bank faults in every CI run (signoff/bank.toml).
      - Met in the clean-clone CI rerun. See the note bank-layout-temp-file-race.
+   * - B-9
+     - Cutting the acquisition run at lock with ngspice's ``stop when`` and ``resume`` moves the transient: a condition on the time adds a time point, and a resume after a stop on a clock node moved fb by up to 0.2 uV within 3 ns at slow.
+     - One transient to 1.5 us after the release plus the 20 cycles that show a lock holding, judged after it ends.
+     - Straight and cut runs of the acquisition deck side by side (design runs at slow, band 0, 250 MHz, extracted bank); tests/test_acquisition.py holds the deck to one run with no stop.
+     - Met. The acquisition bench's runs for its results table are not made yet. See the note loop-acquire-stop-resume.
 
 Cases in detail
 ===============

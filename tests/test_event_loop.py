@@ -8,6 +8,7 @@ from cases import linear_params as lin
 from cases import synthetic_params as syn
 from coquel import event_loop as ev
 from coquel import loop_model as lm
+from coquel.measure import MeasureError
 from coquel.params import load
 
 R, C1, C2, N = 10e3, 22e-12, 0.75e-12, 32
@@ -184,3 +185,57 @@ def test_model_figures(synthetic):
     assert fig["figures"]["relock_us"] == pytest.approx(
         max(r["relock_s"] for r in fig["relock_rows"]) * 1e6)
     assert len(fig["relock_rows"]) == 2 * len(fig["region"])
+
+
+def test_relock_times_from_wake_and_from_the_release(synthetic):
+    # the release, worked out apart from the loop: the divider on the first logic edge
+    # after the oscillator starts, its first fb edge 16 cycles at vmid later, then three
+    # logic edges
+    fref = 245e6
+    step = ev.LOGIC_DIV / fref
+    t_div = math.ceil(synthetic.vco_start / step) * step
+    t_fb = t_div + 16 / float(synthetic.f(7, synthetic.vmid))
+    want = (math.floor(t_fb / step) + 3) * step
+    r = ev.relock_times(synthetic, 7, fref_hz=fref)
+    print(f"release {r['release_s'] * 1e9:.3f} ns from wake (worked out {want * 1e9:.3f} ns), "
+          f"relock {r['wake_s'] * 1e6:.4f} us from wake, {r['from_release_s'] * 1e6:.4f} us from the release")
+    assert r["release_s"] == pytest.approx(want, abs=1e-12)
+    assert r["wake_s"] == ev.relock(synthetic, 7, fref_hz=fref)
+    assert r["from_release_s"] == pytest.approx(r["wake_s"] - want, abs=1e-12)
+    # every fb edge is judged after the release, the first within a reference period of it
+    assert r["fb_s"][0] > 0 and r["fb_s"][0] < 1 / fref
+    assert r["fb_s"].size == r["errors_s"].size
+    settled = r["fb_s"] >= r["from_release_s"] - 1e-15
+    assert np.all(np.abs(r["errors_s"][settled]) <= 20e-12)
+
+
+def test_relock_times_that_never_settle():
+    d = syn.params()
+    d["pfd"]["offset_s"] = 40e-12
+    r = ev.relock_times(d, 7, v_lock=0.6)
+    assert r["wake_s"] == math.inf and r["from_release_s"] == math.inf and r["release_s"] > 0
+
+
+def test_pull_in_follows_the_phase_past_half_a_period():
+    # with the pump all but off the loop is open: a fast oscillator brings each fb edge
+    # earlier by T - T / (1 + freq_error), and the error wraps at half a period
+    params = lin.params(icp=1e-12)
+    fref, freq_error, start = 245e6, 5e-3, -1.5e-9
+    period = 1 / fref
+    fb, errors = ev.pull_in(params, 7, start, fref, freq_error, 200 * period)
+    k = np.arange(errors.size)
+    drift = start - k * (period - period / (1 + freq_error))
+    want = (drift + period / 2) % period - period / 2
+    print(f"{errors.size} fb edges, error {errors[0] * 1e12:+.1f} ps to {errors[-1] * 1e12:+.1f} ps, "
+          f"largest difference {np.max(np.abs(errors - want)) * 1e15:.3f} fs")
+    assert np.max(np.abs(errors - want)) < 1e-15
+    assert np.any(np.diff(errors) > period / 2)
+    assert fb[0] == pytest.approx(start + period / 2, abs=1e-15)
+    with pytest.raises(MeasureError):
+        ev.phase_step(params, 7, start, fref_hz=fref, freq_error=freq_error, cycles=200)
+
+
+def test_pull_in_is_phase_step_while_the_phase_stays_near(synthetic):
+    fb, errors = ev.pull_in(synthetic, 7, 100e-12, 245e6, 1e-3, 40 / 245e6)
+    _, step = ev.phase_step(synthetic, 7, 100e-12, fref_hz=245e6, freq_error=1e-3, cycles=40)
+    assert np.array_equal(errors[:40], step)

@@ -96,6 +96,7 @@ venv from `requirements.txt`):
 `make spur CORNER=tt` the reference-spur bench; `make logic` the logic's testbench and
 reset test; `make vco-drift` the held-code drift over tt, ss and ff;
 `make flow` the logic through the stock OpenROAD flow (build/flow);
+`make acquire CORNER=slow` the transistor loop from the logic's handover until lock, beside the model's relock (outside CI, 1-2 hours a corner);
 `make tb DECK=tb_cp CORNER=slow` one block deck; `benches/pfd_slide.py --corner slow` the
 phase detector's slide over more than a cycle of phase either way. `make gds` draws the
 bank (build/gds/vco_bank.gds) and `make extracted` extracts it

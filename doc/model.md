@@ -191,6 +191,84 @@ after which the error stays within 20 ps. The error must then hold for 1 us befo
 stops, and a run that has not settled after 10 us gives infinity. relock_us is the worst
 over every band that the search can choose, at both ends of its lock region.
 
+## Acquisition on transistors
+
+The loop bench starts the transistor loop at the lock voltage with a pure phase step, so
+acquisition from the logic's handover is run on its own, outside CI:
+
+    make acquire CORNER=slow     # or fast; another corner needs FREF=245e6
+
+The target runs the model bench at the same corner first, because the comparison needs
+that corner's fitted parameters (`build/model/CORNER/params.json`), and then
+`benches/acquire.py --local CORNER`. The script also takes `--params PATH`, and it fails
+when no parameter file is there. The transistor run takes 1 to 2 hours of one core, and it
+prints the simulated time as it goes.
+
+The whole PLL runs on transistors with the extracted bank, from `benches/tb_loop.sp`:
+
+| item | setting |
+|---|---|
+| reference | fixed from t = 0: 250 MHz at slow and 240 MHz at fast, where the band's leftover pull is largest; `--fref` (240-250 MHz) elsewhere |
+| band | the code that the band search keeps for that reference on the tank-only tuning curves (the loop bench's preset) |
+| vctrl | vmid (vdd/2) by `.ic`, tied there by hold through the 60 ns free run |
+| release | hold falls and pfd_rstb rises together, 0.5 ns after the first reference edge past the free run |
+| end | 1.5 us after the release, plus 21 reference periods and 0.25 ns |
+
+Each fb edge after the release is paired with its nearest buffered reference edge, so the
+error wraps at half a period while the loop slips. The loop has locked at the first cycle
+that starts 20 cycles within 20 ps, each stretch of the run judged as the loop bench judges
+its own. The lock time runs from the pfd's release to that cycle's fb edge, and it must be
+at most 1.5 us. The run goes on past 1.5 us by those 20 cycles, so that a lock that starts
+just before the end can be seen to hold. The overshoot and the control window are judged up
+to the end of the 20 held cycles, as a run that stopped at lock would see them. The window
+is judged on vctrl's mean over each reference period, because the pump's first pulses move
+vctrl by several hundred millivolts for a few nanoseconds.
+
+The run is not cut at lock. ngspice puts a breakpoint where a `stop when time` condition
+falls, and a `resume` after a stop on any other condition still moved the PLL's node
+voltages, so the transient runs to its end and is judged afterwards (design note
+"acquisition bench: a stop and resume moves the transient"). `--max-time` ends the
+transient early, for design runs only.
+
+| printed | meaning |
+|---|---|
+| band, fref_mhz, lock_voltage_v | the search's code, the reference, and the control voltage that makes 32 fref on the band's tuning curve |
+| free_run_offset_ppm | the oscillator at vmid against 32 fref, over the last 20 reference periods before the release |
+| locked, lock_us, lock_cycle | the lock from the pfd's release, and its cycle |
+| last_error_ps, last_vctrl_v | without a lock: the last cycle's error, and vctrl's mean over the last period |
+| overshoot_ps, zero_crossing_cycle | the largest \|error\| from the error's first change of sign |
+| after_lock_max_ps | the largest \|error\| over the rest of the run after the held cycles |
+| vctrl_cycle_min_v, vctrl_cycle_max_v, vctrl_inside_window | vctrl's per-period means against 0.3 V to vdd - 0.3 V (vctrl_min_v and vctrl_max_v include the pump's pulses) |
+| model_relock_us | `relock()` at the same corner, band and reference: from wake, so it includes the oscillator's start and the handover timer, and its error must then hold for 1 us |
+| model_release_us, model_relock_from_release_us | the model's own pfd release from wake, and its relock from that release |
+| model_lock_from_release_us, model_first_error_ps | the model's run from its release, judged as the transistor run is, and its own first error |
+| model_same_start_lock_us | the model from the transistor run's own first error and free-run offset, judged as the transistor run is |
+
+The model's relock starts from its own phase at the release, so its time and the transistor
+run's differ by their starts as well as by the two loops. `relock_times()` in
+`coquel/event_loop.py` gives relock's run timed from wake and from the release. `pull_in()`
+starts the model as `phase_step()` does, at the transistor run's first error and with the
+oscillator at its free-run offset, and follows it however far the phase moves, each fb edge
+against its nearest reference edge. The plot (`build/acquire/acquire_CORNER.png`) shows
+vctrl and the error against the time from the release, with the model from the same start,
+the two aligned at their first fb edge. The readout is held to known answers by
+`tests/test_acquisition.py`: a pull-in that passes within 20 ps for four cycles and locks
+at cycle 13, loops that never hold or hold for only 19 cycles, vctrl that leaves the window
+for three periods against a pump pulse that does not, a wrap of the error that is no zero
+crossing, and a moved release, a missing column, NaN, a glitch and a missed fb edge, which
+fail.
+
+### Results
+
+| corner | reference | band | transistor lock time (us, from release) | model lock time (us: same start / relock from release / relock from wake) | notes |
+|---|---|---|---|---|---|
+| slow | 250 MHz | | | | |
+| fast | 240 MHz | | | | |
+
+The runs for this table have not been made yet. Each row will name its run (command, date)
+and its sources: the schematic with the extracted bank, and the model fitted at the same
+corner by the model bench.
+
 ## Plant
 
 `Plant` is the analog PLL as the logic sees it, on the event loop.
