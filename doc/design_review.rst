@@ -5,7 +5,7 @@ Every finding on Coquel's design is in the table below: the findings of the plan
 review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
 the first landing (L-1 to L-12), the findings made while the bank was drawn and the
 spur bench was built (B-1 to B-5), those on the model bench's circuit fault and run
-time (B-6, B-7), those of the logic and its flow (F-1 to F-4), those of the crossing corners (C-1 to C-3), and the local loops' finding of the review of the second round (R-4). Each row gives the failing case, the fix, the test or run that holds it, and its
+time (B-6, B-7), the one on the acquisition bench (B-9), those of the logic and its flow (F-1 to F-4), those of the crossing corners (C-1 to C-3), and the local loops' finding of the review of the second round (R-4). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -209,6 +209,11 @@ notes in ``doc/notes/``.
      - None needed for the margins. Command bench loops: each loop broken at its ota's input by a double injection, the pump between pulses at 0.3 V, vdd/2 and vdd - 0.3 V on its bias block's current.
      - Command bench loops, rows replica_margin and bias_margin (at least 45 deg); tests/test_loop_gain.py.
      - Open in part. Replica loop: phase margin at least 70.0 / 73.6 / 61.9 deg, crossover 32.2-58.8 / 14.9-25.0 / 62.8-116.7 MHz at tt / slow / fast; V-to-I loop: 71.6 / 74.1 / 69.1 deg at 37.1 / 27.3 / 47.6 MHz (``benches/loops.py --local CORNER``, design runs of 2026-12-23, schematic; ``signoff sim signoff/coquel.toml loops --corner tt`` printed the same tt figures). The crossings keep at least 63.5 deg. At slow, ss_bcs and ff_hot the replica crossover lies within 3-30 MHz, just above the PLL's bandwidth. The amplitude loop is not built, and the model does not take the pump's charge in single-sided windows.
+   * - B-9
+     - Cutting the acquisition run at lock with ngspice's ``stop when`` and ``resume`` moves the transient: a condition on the time adds a time point, and a resume after a stop on a clock node moved fb by up to 0.2 uV within 3 ns at slow.
+     - One transient to 1.5 us after the release plus the 20 cycles that show a lock holding, judged after it ends.
+     - Straight and cut runs of the acquisition deck side by side (design runs at slow, band 0, 250 MHz, extracted bank); tests/test_acquisition.py holds the deck to one run with no stop.
+     - Met. The acquisition bench's runs for its results table are not made yet. See the note loop-acquire-stop-resume.
 
 Cases in detail
 ===============
