@@ -2,7 +2,7 @@ Design review
 =============
 
 Every finding on Coquel's design is in the table below: the findings of the plan's design
-review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
+review (DR-1 to DR-8), the held-code case found in a second reading of that plan (H-1) and the findings of the review of
 the first landing (L-1 to L-12), the findings made while the bank was drawn and the
 spur bench was built (B-1 to B-5), those on the model bench's circuit fault and run
 time (B-6, B-7), the one on the acquisition bench (B-9), those of the logic and its flow (F-1 to F-4), those of the crossing corners (C-1 to C-3), and the local loops' finding of the review of the second round (R-4). Each row gives the failing case, the fix, the test or run that holds it, and its
@@ -26,7 +26,7 @@ notes in ``doc/notes/``.
      - Status
    * - DR-1
      - The band search leaves the varactor up to ~0.86 step to pull; a reach of only +-1 step about mid-rail leaves no room for the held code's drift.
-     - Reach sized for the leftover plus the measured held-code drift (R-1).
+     - Reach sized for the leftover plus the measured held-code drift (H-1).
      - VCO bench (reach_min_steps), command bench vco_drift (row drift_reach), the model's lock from reset over 11 references (lock_time).
      - Met. Reach at least 1.03 step at slow and 1.30 at fast (VCO bench design runs); drift_reach and lock_time are rows of every CI run.
    * - DR-2
@@ -64,11 +64,11 @@ notes in ``doc/notes/``.
      - pfd_rstb held low in hold and standby, released after the first fb edge.
      - tb_pfd with rstb low and edges arriving; the model's relock from standby with the pfd state at wake (row relock).
      - Met: up and dn stay below 1 mV while rstb is low at tt, slow, fast and two crossings (tb_pfd, pump page); relock is a row of every CI run.
-   * - R-1
+   * - H-1
      - The code kept through standby wakes at another temperature and supply, where the varactor may not reach.
      - Reach sized on the measured drift.
      - Command bench vco_drift, row drift_reach (at least 0 step).
-     - Met; see R-1 below.
+     - Met; see H-1 below.
    * - L-1
      - On the kit's RF MOS model the oscillator's small-signal loop gain at slow is 0.95 (band 15), 0.97 (band 7), 1.04 (band 0); a kick decays. The bank's low-value bias rppd add loss on purpose.
      - Loop gain at least 1.5 on the RF model in bands 0, 7, 15 at every corner and crossing, without added loss.
@@ -219,7 +219,7 @@ Cases in detail
 ===============
 
 
-R-1. The varactor has no range left for drift after the band search
+H-1. The varactor has no range left for drift after the band search
 -------------------------------------------------------------------
 
 **The case.** The band search chooses its code with the control held at mid-rail, at the
