@@ -2,10 +2,10 @@ Design review
 =============
 
 Every finding on Coquel's design is in the table below: the findings of the plan's design
-review (DR-1 to DR-8), the case of its second review (R-1) and the findings of the review of
+review (DR-1 to DR-8), the held-code case found in a second reading of that plan (H-1) and the findings of the review of
 the first landing (L-1 to L-12), the findings made while the bank was drawn and the
 spur bench was built (B-1 to B-5), those on the model bench's circuit fault and run
-time (B-6, B-7), those of the logic and its flow (F-1 to F-4), those of the crossing corners (C-1 to C-3), and the local loops' finding of the review of the second round (R-4). Each row gives the failing case, the fix, the test or run that holds it, and its
+time (B-6, B-7), the one on the acquisition bench (B-9), those of the logic and its flow (F-1 to F-4), those of the crossing corners (C-1 to C-3), and the local loops' finding of the review of the second round (R-4). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -26,7 +26,7 @@ notes in ``doc/notes/``.
      - Status
    * - DR-1
      - The band search leaves the varactor up to ~0.86 step to pull; a reach of only +-1 step about mid-rail leaves no room for the held code's drift.
-     - Reach sized for the leftover plus the measured held-code drift (R-1).
+     - Reach sized for the leftover plus the measured held-code drift (H-1).
      - VCO bench (reach_min_steps), command bench vco_drift (row drift_reach), the model's lock from reset over 11 references (lock_time).
      - Met. Reach at least 1.03 step at slow and 1.30 at fast (VCO bench design runs); drift_reach and lock_time are rows of every CI run.
    * - DR-2
@@ -64,11 +64,11 @@ notes in ``doc/notes/``.
      - pfd_rstb held low in hold and standby, released after the first fb edge.
      - tb_pfd with rstb low and edges arriving; the model's relock from standby with the pfd state at wake (row relock).
      - Met: up and dn stay below 1 mV while rstb is low at tt, slow, fast and two crossings (tb_pfd, pump page); relock is a row of every CI run.
-   * - R-1
+   * - H-1
      - The code kept through standby wakes at another temperature and supply, where the varactor may not reach.
      - Reach sized on the measured drift.
      - Command bench vco_drift, row drift_reach (at least 0 step).
-     - Met; see R-1 below.
+     - Met; see H-1 below.
    * - L-1
      - On the kit's RF MOS model the oscillator's small-signal loop gain at slow is 0.95 (band 15), 0.97 (band 7), 1.04 (band 0); a kick decays. The bank's low-value bias rppd add loss on purpose.
      - Loop gain at least 1.5 on the RF model in bands 0, 7, 15 at every corner and crossing, without added loss.
@@ -209,12 +209,17 @@ notes in ``doc/notes/``.
      - None needed for the margins. Command bench loops: each loop broken at its ota's input by a double injection, the pump between pulses at 0.3 V, vdd/2 and vdd - 0.3 V on its bias block's current.
      - Command bench loops, rows replica_margin and bias_margin (at least 45 deg); tests/test_loop_gain.py.
      - Open in part. Replica loop: phase margin at least 70.0 / 73.6 / 61.9 deg, crossover 32.2-58.8 / 14.9-25.0 / 62.8-116.7 MHz at tt / slow / fast; V-to-I loop: 71.6 / 74.1 / 69.1 deg at 37.1 / 27.3 / 47.6 MHz (``benches/loops.py --local CORNER``, design runs of 2026-12-23, schematic; ``signoff sim signoff/coquel.toml loops --corner tt`` printed the same tt figures). The crossings keep at least 63.5 deg. At slow, ss_bcs and ff_hot the replica crossover lies within 3-30 MHz, just above the PLL's bandwidth. The amplitude loop is not built, and the model does not take the pump's charge in single-sided windows.
+   * - B-9
+     - Cutting the acquisition run at lock with ngspice's ``stop when`` and ``resume`` moves the transient: a condition on the time adds a time point, and a resume after a stop on a clock node moved fb by up to 0.2 uV within 3 ns at slow.
+     - One transient to 1.5 us after the release plus the 20 cycles that show a lock holding, judged after it ends.
+     - Straight and cut runs of the acquisition deck side by side (design runs at slow, band 0, 250 MHz, extracted bank); tests/test_acquisition.py holds the deck to one run with no stop.
+     - Met. The acquisition bench's runs for its results table are not made yet. See the note loop-acquire-stop-resume.
 
 Cases in detail
 ===============
 
 
-R-1. The varactor has no range left for drift after the band search
+H-1. The varactor has no range left for drift after the band search
 -------------------------------------------------------------------
 
 **The case.** The band search chooses its code with the control held at mid-rail, at the
