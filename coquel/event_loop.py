@@ -317,10 +317,13 @@ class Loop:
         v = self._clip(self.v2)
         direct, fast, slow = p.window_charge(self.band, v, error)
 
-        # release the tails since the last window
+        # Release the tails since the last window. A tail is the replica loop's trim
+        # current, so a window carries it for as long as dn is on, which is the reset
+        # delay in a zero-error window and longer when fb comes first.
         elapsed = t - self.last_window
-        released = (self.tail_fast * (1 - math.exp(-elapsed / p.fast_tau))
-                    + self.tail_slow * (1 - math.exp(-elapsed / p.slow_tau)))
+        share = (p.reset_delay + max(0.0, -error)) / p.reset_delay
+        released = share * (self.tail_fast * (1 - math.exp(-elapsed / p.fast_tau))
+                            + self.tail_slow * (1 - math.exp(-elapsed / p.slow_tau)))
         self.tail_fast *= math.exp(-elapsed / p.fast_tau)
         self.tail_slow *= math.exp(-elapsed / p.slow_tau)
         self.last_window = t

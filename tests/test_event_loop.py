@@ -321,3 +321,23 @@ def test_window_charge_is_the_tables_with_its_tails(error):
     print(f"next window: {(stored_charge(loop) - q1) * 1e15:+.4f} fC, tails {release * 1e15:+.4f} fC")
     assert stored_charge(loop) - q1 == pytest.approx(release, rel=1e-3)
     assert abs(release) > 0.05 * abs(direct)
+
+
+def test_tail_release_lasts_as_long_as_dn_is_on():
+    # a window with fb 100 ps first carries the tails for 100 ps more than the reset delay
+    d = syn.params()
+    d["charge"] = syn.charge(300e-6, fast=0.2, slow=0.0, fast_tau=3e-9)
+    loop = pfd_loop(d)
+    edge(loop, "up", 1e-9)
+    edge(loop, "dn", 1.1e-9)
+    loop.run(3e-9)
+    fast = loop.tail_fast
+    q1 = stored_charge(loop)
+    edge(loop, "dn", 5.0e-9)
+    edge(loop, "up", 5.1e-9)
+    loop.run(7e-9)
+    direct = loop.p.window_charge(7, loop.v2, -100e-12)[0]
+    release = fast * (1 - math.exp(-4e-9 / 3e-9)) * (250e-12 + 100e-12) / 250e-12
+    print(f"fb-first window: {(stored_charge(loop) - q1) * 1e15:+.4f} fC, direct {direct * 1e15:+.4f} fC "
+          f"and release {release * 1e15:+.4f} fC")
+    assert stored_charge(loop) - q1 == pytest.approx(direct + release, rel=1e-3)

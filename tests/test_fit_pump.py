@@ -283,16 +283,18 @@ def tails(e):
 
 def charge_run(schedule, held_gain=1.0, vdd=1.2, reset=250e-12, dt=2e-12):
     """A run of the charge deck from an ideal pump: each window's charge is its direct
-    charge plus the two tails of every earlier window, written in closed form."""
+    charge plus the two tails of every earlier window, written in closed form, which a
+    window carries for as long as dn is on."""
     errors = np.array([e for e, _ in schedule])
     roles = [r for _, r in schedule]
     ref = 3e-9 + np.arange(errors.size) * PER + 15e-12
     fb = ref + errors
     q = direct_charge(errors)
     for k in range(errors.size):
+        dn_on = (reset + max(0.0, -errors[k])) / reset
         for j in range(k):
             fast, slow = tails(errors[j])
-            q[k] += fast * (1 - A_FAST) * A_FAST ** (k - j - 1) + slow * (1 - B_SLOW) * B_SLOW ** (k - j - 1)
+            q[k] += dn_on * (fast * (1 - A_FAST) * A_FAST ** (k - j - 1) + slow * (1 - B_SLOW) * B_SLOW ** (k - j - 1))
         if roles[k] == "held":
             q[k] *= held_gain
     t = np.arange(0, ref[-1] + PER, dt)
@@ -334,7 +336,10 @@ def test_charge_readout_known_table_and_tails(charge_data):
     assert r["zero_s"] == pytest.approx(-0.2e-15 / whole, abs=0.02e-12)
     print(f"  gain {r['gain_a'] * 1e6:.1f} uA, zero {r['zero_s'] * 1e12:+.3f} ps, tails {r['fast_tau_s'] * 1e9:.2f} "
           f"and {r['slow_tau_s'] * 1e9:.2f} ns, held within {100 * r['held_deviation']:.3f} %")
-    assert tail_shares(r, -100e-12) == pytest.approx((0.15 / 1.03, -0.12 / 1.03), rel=0.03)
+    next_window = 0.15 * (1 - A_FAST) - 0.12 * (1 - B_SLOW)
+    assert tail_shares(r, -100e-12, PER) == pytest.approx((0.03 / 1.03, next_window / 1.03), rel=0.03)
+    with pytest.raises(MeasureError):
+        tail_shares(r, 150e-12, PER)
 
 
 def test_charge_readout_catches_a_held_mismatch_a_sign_and_short_runs(charge_data):

@@ -396,7 +396,8 @@ def pfd_entry(charge, blind):
 
 def pfd_figures(charge, blind):
     """The pfd's and the charge table's figures: reset delay, the table's zero and slope,
-    the blind times and the worst of them, and the tails' shares at +-100 ps."""
+    the blind times and the worst of them, and the tails' shares of a single window's
+    charge at +-100 ps (all of them, and what the next window carries)."""
     order, worst = worst_blind(blind)
     fig = {"reset_delay_ps": charge["reset_delay_s"] * 1e12, "offset_ps": charge["zero_s"] * 1e12,
            "pfd_gain_ua": charge["gain_a"] * 1e6, "blind_ref_ps": blind["blind_ref_s"] * 1e12,
@@ -404,8 +405,8 @@ def pfd_figures(charge, blind):
            "tail_fast_tau_ns": charge["fast_tau_s"] * 1e9, "tail_slow_tau_ns": charge["slow_tau_s"] * 1e9,
            "held_deviation_pct": 100 * charge["held_deviation"]}
     for name, error in (("p100", 100e-12), ("m100", -100e-12)):
-        fast, slow = tail_shares(charge, error)
-        fig[f"tail_fast_pct_{name}"], fig[f"tail_slow_pct_{name}"] = 100 * fast, 100 * slow
+        whole, next_window = tail_shares(charge, error)
+        fig[f"tail_pct_{name}"], fig[f"tail_next_pct_{name}"] = 100 * whole, 100 * next_window
     return fig
 
 

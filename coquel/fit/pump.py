@@ -1,4 +1,5 @@
 """Pump and pfd fit"""
+import math
 import os
 
 import numpy as np
@@ -440,6 +441,11 @@ CHARGE_HELD_WINDOWS = 12
 CHARGE_READ = 5             # quiet windows read for the zero-error charge and the reset delay
 HELD_TOL = 0.05             # a held error's windows against the table's prediction, share of its charge
 
+# The slow tail's time constant is kept at least twice the fast one's. At slow the replica
+# loop rings, and near-equal decays fit that as two tails of +-130 % of the window's charge
+# for a residue only 4 % smaller.
+TAIL_SPREAD = 2.0
+
 # Hold vc through far more than the filter's R: 10 kOhm, as in pfd_lock, drains C2's step
 # after each window within the next one and takes ~1 fC out of the tail at slow.
 CHARGE_HOLD = "1Meg"
@@ -497,16 +503,24 @@ def tail_columns(count, starts, decay):
     return np.where(k >= 1, (1 - decay) * decay ** np.clip(k - 1, 0, None), 0.0)
 
 
-def tail_fit(q, roles):
+def dn_share(error, reset):
+    """The time dn is on in a window of this error over that of a zero-error window: the
+    share of a tail's release that the window carries, the tail being a trim current."""
+    return (reset + np.maximum(0.0, -np.asarray(error, dtype=float))) / reset
+
+
+def tail_fit(q, roles, share=None):
     """The charge that each single window leaves to the windows after it, as a fast and a
     slow first-order tail (per-window decays a < b shared by every window), with the
     zero-error charge: a least-squares fit to every zero-error window, the tails of
-    earlier windows overlapping. Returns {base, direct, fast, slow, a, b, rms}, direct
-    being each single window's own charge without the earlier windows' tails."""
+    earlier windows overlapping. share is each window's dn_share (1 where not given).
+    Returns {base, direct, fast, slow, a, b, rms}, direct being each single window's own
+    charge without the earlier windows' tails."""
     from scipy.optimize import minimize
 
     q = np.asarray(q, dtype=float)
-    if q.size != len(roles) or q.size < 3 or not np.all(np.isfinite(q)):
+    share = np.ones(q.size) if share is None else np.asarray(share, dtype=float)
+    if q.size != len(roles) or share.shape != q.shape or q.size < 3 or not np.all(np.isfinite(q)):
         raise MeasureError("the window charges do not match the schedule")
     starts = [k for k, r in enumerate(roles) if r == "single"]
     zero = np.array([r in ("quiet", "after") for r in roles])
@@ -514,14 +528,18 @@ def tail_fit(q, roles):
         raise MeasureError("a tail fit needs quiet windows first and more zero-error windows than unknowns")
 
     def solve(a, b):
-        cols = np.hstack([np.ones((q.size, 1)), tail_columns(q.size, starts, a), tail_columns(q.size, starts, b)])
+        tails = np.hstack([tail_columns(q.size, starts, a), tail_columns(q.size, starts, b)]) * share[:, None]
+        cols = np.hstack([np.ones((q.size, 1)), tails])
         x, *_ = np.linalg.lstsq(cols[zero], q[zero], rcond=None)
         return x, float(np.sqrt(np.mean((cols[zero] @ x - q[zero]) ** 2))), cols
 
+    def allowed(a, b):
+        return 0.005 < a < b < 0.995 and math.log(a) <= TAIL_SPREAD * math.log(b)
+
     # search the two decays on a grid, then refine
-    grid = [(a, b) for a in np.linspace(0.02, 0.9, 45) for b in np.linspace(0.3, 0.97, 68) if b > a + 0.05]
+    grid = [(a, b) for a in np.linspace(0.02, 0.9, 45) for b in np.linspace(0.3, 0.97, 68) if allowed(a, b)]
     a, b = min(grid, key=lambda ab: solve(*ab)[1])
-    best = minimize(lambda p: solve(*p)[1] if 0.005 < p[0] < p[1] - 0.02 and p[1] < 0.995 else 1.0,
+    best = minimize(lambda p: solve(*p)[1] if allowed(*p) else 1.0,
                     [a, b], method="Nelder-Mead", options={"xatol": 1e-4, "fatol": 1e-20})
     a, b = (float(v) for v in best.x)
     x, rms, cols = solve(a, b)
@@ -532,14 +550,14 @@ def tail_fit(q, roles):
     return {"base": base, "direct": direct, "fast": fast, "slow": slow, "a": a, "b": b, "rms": rms}
 
 
-def replay(errors, table, a, b):
+def replay(errors, table, a, b, reset):
     """Each window's charge from the table (error_s, direct_c, fast_c, slow_c) and the two
     tails, window after window, as the model delivers it."""
     e_t, d_t, f_t, s_t = (np.asarray(table[k], dtype=float) for k in ("error_s", "direct_c", "fast_c", "slow_c"))
     fast = slow = 0.0
     out = []
     for e in errors:
-        out.append(np.interp(e, e_t, d_t) + (1 - a) * fast + (1 - b) * slow)
+        out.append(np.interp(e, e_t, d_t) + dn_share(e, reset) * ((1 - a) * fast + (1 - b) * slow))
         fast = a * fast + np.interp(e, e_t, f_t)
         slow = b * slow + np.interp(e, e_t, s_t)
     return np.array(out)
@@ -562,7 +580,7 @@ def charge_readout(data, vdd, per, schedule):
     end = max(k for k, r in enumerate(roles) if r == "single") + 1
     while end < len(roles) and roles[end] == "after":
         end += 1
-    fit = tail_fit(q[:end], roles[:end])
+    fit = tail_fit(q[:end], roles[:end], dn_share(error[:end], reset))
     starts = [k for k, r in enumerate(roles) if r == "single"]
     points = [(float(np.mean(error[read])), fit["base"], 0.0, 0.0)]
     points += [(float(error[k]), float(d), float(f), float(s))
@@ -581,7 +599,7 @@ def charge_readout(data, vdd, per, schedule):
     held = np.array([r == "held" for r in roles])
     if not held.any():
         raise MeasureError("the schedule holds no error")
-    predicted = replay(error, table, fit["a"], fit["b"])
+    predicted = replay(error, table, fit["a"], fit["b"], reset)
     deviation = float(np.max(np.abs(predicted[held] - q[held])) / np.mean(np.abs(q[held])))
     if deviation > HELD_TOL:
         raise MeasureError(f"a held error's windows differ from the table's prediction by {100 * deviation:.1f} % "
@@ -636,14 +654,19 @@ def charge_entry(charge, code, vctrl):
     return dict({"code": int(code), "vctrl": float(vctrl)}, **{k: charge[k] for k in keys})
 
 
-def tail_shares(charge, error):
-    """(fast, slow) tail over the window's whole charge at the table's point nearest error."""
+def tail_shares(charge, error, period=1 / F_REF):
+    """(all, next): the tails' whole charge, and what the next window a period later
+    carries of it, over the single window's whole charge, at the table's point nearest
+    error."""
     e = np.asarray(charge["error_s"], dtype=float)
     k = int(np.argmin(np.abs(e - error)))
-    whole = charge["direct_c"][k] + charge["fast_c"][k] + charge["slow_c"][k]
+    fast, slow = charge["fast_c"][k], charge["slow_c"][k]
+    whole = charge["direct_c"][k] + fast + slow
     if abs(e[k] - error) > 0.1 * abs(error) or whole == 0:
         raise MeasureError(f"the charge table has no point near {error * 1e12:+.0f} ps")
-    return charge["fast_c"][k] / whole, charge["slow_c"][k] / whole
+    next_window = (fast * (1 - math.exp(-period / charge["fast_tau_s"]))
+                   + slow * (1 - math.exp(-period / charge["slow_tau_s"])))
+    return (fast + slow) / whole, next_window / whole
 
 
 def worst_blind(blind):

@@ -42,7 +42,8 @@ increase, a NaN, a wrong sign or a band table that does not fall with the code r
 | vmid, window.vlo, window.vhi | hold voltage and the vwin thresholds (V) |
 | bands | 16 entries {code, v, f_hz}: each band's settled tuning curve |
 | pump | {v, codes: {"0".."15": {i_up, i_dn}}}: up and dn currents against vctrl, per code |
-| pfd | reset_delay_s, offset_s (t(fb) - t(ref) at zero net charge) |
+| pfd | reset_delay_s (both outputs on at zero error), offset_s (t(fb) - t(ref) at zero net charge), blind_ref_s, blind_fb_s (the blind times after a reset) |
+| charge | code, vctrl, error_s, direct_c, fast_c, slow_c, fast_tau_s, slow_tau_s: the pump's charge per reference window against the error at one code and control |
 | lpf | r_ohm, c1_f, c2_f (C2 from vctrl to vss, R in series with C1) |
 | timing | bias_settle_s, vco_start_s, hold_tau_s |
 | noise | ref_floor_dbc_hz, pump_a2_hz, vco_pn_dbc_hz, div_rad2_hz, refbuf_rad2_hz |
@@ -52,6 +53,11 @@ continuous and the bandwidth moves smoothly with vctrl. The pump currents are in
 linearly. Outside its table a curve is held flat, because the model never extrapolates a
 measured curve. C2 must be positive, since the event loop's filter update divides by it.
 
+The charge table must list at least five errors of both signs, increasing, with a
+charge per window (direct charge and both tails) that rises with the error and changes
+sign. Its code must have a pump table, and pfd.offset_s must be the table's zero within
+0.1 ps.
+
 ## Loop gain, bandwidth and peaking
 
 The open-loop gain is
@@ -59,12 +65,18 @@ The open-loop gain is
     G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N exp(-s Td)
     Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
 
-with Icp the mean of up and dn at the operating point, Kvco the slope of that band's
+with Icp the pump's gain about zero error, Kvco the slope of that band's
 tuning curve there, and Td half a reference period (the pfd samples once a cycle). The
 closed loop is H = N G / (1 + G). The bandwidth is the first frequency at which |H/N|
 falls 3 dB below its low-frequency value, and the peaking is the largest |H/N| in dB. Each
 point also carries its phase margin. A point with no phase margin is unstable, and its
 peaking is reported as infinite.
+
+The pump's gain is the charge table's slope (direct charge and both tails, a straight
+line through its points within 30 ps of zero), scaled to the band and control voltage by
+the ratio of the mean of up and dn there to that at the table's own code and control.
+Below the replica loop's crossover the loop sees a window's whole charge, tails included,
+so the slope takes them together.
 
 Each band is evaluated at vmid (every band, whether a search can choose it or not) and at
 both ends of its lock region. At every point the reference is the one that the band locks
@@ -131,15 +143,36 @@ one. An fb edge is where the phase reaches its next multiple of n_div, found by 
 method to 1e-9 cycles. On the synthetic parameters the relock time moves by 0.12 ps and a
 phase step's errors by less than 0.1 fs when that 20 mV is cut to 1 mV (model).
 
-The pfd is tri-state on rising edges. Ref sets up, fb sets dn, and both are cleared
-reset_delay_s after the later one. The pump's current for each pfd state is taken at
-vctrl when the state changes and held until the next change. The measured offset_s already
-contains the effect of the pump's up/dn mismatch, so the pfd sees ref shifted by offset_s
-less the offset that the model's own currents would give (reset_delay_s (dn - up) /
-min(up, dn)). The loop then settles at offset_s exactly, whatever the mismatch.
-
 The time error of each cycle is t(fb) - t(ref) of the nearest reference edge, the same
 pairing as the transistor loop bench's measurement.
+
+### The pfd and the pump's charge per window
+
+The pfd is tri-state on rising edges. Ref sets up and fb sets dn, and once both are set
+they stay on for reset_delay_s and are then cleared. The edge that completes the pair
+starts a blind time: a new ref edge within blind_ref_s after an fb edge that completed the
+pair is lost, and so is a new fb edge within blind_fb_s after a completing ref edge. The
+completing input itself is blind until the reset ends. An edge that comes after its blind
+time but before the reset ends sets its side when the reset ends, and the window counts
+from the edge.
+
+Each window's net charge follows the charge table. The side that is set first draws the
+pump's DC current at vctrl, held as before. When the pair completes, the window's error
+e = t(dn set) - t(up set) is known, and for the reset delay both sides together carry
+
+    i = (s D(e) + released - q) / reset_delay_s
+
+with q the charge that the first side has delivered, D(e) the table's direct charge and
+s the ratio of the mean DC current at the band and vctrl to that at the table's point.
+The two tail states then take s F(e) and s S(e). At each window the states release
+F (1 - exp(-dt / fast_tau_s)) and S (1 - exp(-dt / slow_tau_s)) of what they hold, dt the
+time since the last window, and that release is part of the window's charge. A held error
+therefore delivers s (D + F + S) a window, and a single window's tails come out in the
+windows after it, as on transistors. Between the table's points the charges are linear in
+the error, and beyond its ends they go on along the end segments.
+
+The loop settles where the charge per window is zero, at the table's zero, which is
+offset_s. The reference edges reach the pfd unshifted.
 
 ### Noise in the time domain
 
@@ -321,7 +354,10 @@ parameters of `tests/cases/synthetic_params.py` and the straight-curve set of
 | small phase step, constant Kvco and Icp | the discrete-time linear loop, within 0.01 % of the step (twice the pump current would differ by over 10 %) |
 | filter with a stuck up | closed-form C1 and C2 voltages |
 | oscillator phase in hold | closed-form phase of an exponential control, within 0.001 fs |
-| static offset | settles at offset_s with a 4 % up/dn mismatch |
+| static offset | settles at the charge table's zero (0, +6 and -6 ps) with a 4 % up/dn mismatch |
+| blind time | an edge 5 ps inside the blind time is lost and one 5 ps after it is seen, on either side, with the two sides' times unequal both ways; an edge after the blind time but inside the reset sets its side at the reset's end |
+| window charge | a window of +120 or -80 ps delivers the table's direct charge within 0.1 % with a 5 % up/dn mismatch in the DC currents, and the next window the tails' release within 0.1 % |
+| charge table | the gain is the slope with its tails, scaled by the DC currents at another band; beyond the table the end segments go on; an offset 0.2 ps off the table's zero fails |
 | band search | nearer band kept, code 0's own window, code 15 with no code + 1 |
 | plant | tap at fvco / 128 in hold, no tap with div_rstb low, lock after a search, vlo and vhi on a railed loop |
 
@@ -332,13 +368,17 @@ that does not cover the jitter band, and a band that cannot make its target each
 On the synthetic parameters (test inputs near the typical schematic's figures, from no
 fit, so none of this is a design figure) `model_figures` gives bw_min_mhz 9.25,
 bw_max_mhz 15.57, peaking_max_db 0.89, jitter_ps 0.169, vco_pn_1mhz_dbc -111.6 and
-relock_us 1.05 (model). The design's figures come from the fitted parameters of each
+relock_us 1.06 (model). The design's figures come from the fitted parameters of each
 corner and are recorded in the datasheet with their run.
 
 ## What the model leaves out
 
-The pfd's dead zone and its charge injection are in the model only through offset_s and
-reset_delay_s. The oscillator's amplitude settling after a band change, supply pushing and
+The pfd's dead zone and its charge injection are in the model only through the charge
+table. The table is read at one code and control voltage and scaled elsewhere by the DC
+currents, so the up/dn mismatch at other codes and voltages does not move the static
+offset. Past +-300 ps of error the charge follows the table's end segments, while on
+transistors the replica amplifier slews and the tail grows (note "single windows of
++-1 ns broke the tail fit"). The oscillator's amplitude settling after a band change, supply pushing and
 any spur are not modelled. vctrl is clipped at the rails rather than limited by the pump's
 compliance, beyond what the pump tables show. The time-domain noise is white (see above),
 and the relock follows the architecture's wake sequence, so the logic's own timing is

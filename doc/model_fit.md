@@ -27,7 +27,7 @@ no `params.json`. The parts run in this order, each after those it needs:
 | passives | `fit_passives` | `lpf`, `window` |
 | tuning | `fit_tuning` | `bands`, Kvco, the lock band and control |
 | pump | `fit_pump` | `pump` |
-| pfd | `fit_pfd` | `pfd` |
+| pfd | `fit_charge`, `fit_blind`, `fit_blind_fine` | `pfd`, `charge` |
 | bias | `fit_bias` | `timing.bias_settle_s`, `vmid` |
 | hold | `fit_hold` | `timing.hold_tau_s` |
 | start | `fit_start` | `timing.vco_start_s` |
@@ -39,9 +39,10 @@ The lock band is the code whose frequency at mid-rail is nearest 32 x 245 MHz, a
 lock control the voltage inside the window that gives 7.84 GHz in it. The pfd, start,
 chain, isf and noise parts run there.
 
-The loop bench takes its own model from `own_params`, which runs `passives`, `pump` and
-`pfd_lock` at the preset band. You can call `tuning`, `pfd_lock` and the other parts alone
-in the same way.
+The loop bench takes its own model from `own_params`, which runs `passives`, `pump`, the
+charge table (`window_charge`) and the blind time (`pfd_blind`) at the preset band and
+control voltage. You can call `tuning`, `window_charge` and the other parts alone in the
+same way.
 
 ## Code layout
 
@@ -53,7 +54,7 @@ and their constants. The modules import in one direction: every module uses `net
 |---|---|---|
 | `netlist.py` | deck helpers shared by the fits (`subckt`, `instance`, `bits`, the varactor probes, `OP_OPTIONS`) and the constants `F_REF`, `N_DIV` and `TAP_DIV` | |
 | `oscillator.py` | the oscillator on its loads, its tuning curves, the lock point, Kvco and the start time | tuning, start |
-| `pump.py` | the pump's currents, and the pfd and pump in lock | pump, pfd |
+| `pump.py` | the pump's currents, the pfd and pump in lock (`pfd_lock`, for the spur bench), the pfd's blind time and the pump's charge per window | pump, pfd |
 | `noise.py` | the raw-file reader of the .noise runs, the oscillator's ISF and phase noise, and the pump's noise | isf, noise |
 | `edges.py` | the divider chain's and ref_buf's edges and their timing noise | chain |
 | `loop.py` | the loop filter and window comparators, bias settling and the hold, one corner's parameters (`fit_corner`, `write_params`) and the loop bench's own fit (`own_params`) | passives, bias, hold |
@@ -140,16 +141,54 @@ grid point in from each and mid-rail, where the replica loop runs out of range, 
 between them. The currents are the settled ones: the charge the switches' edges put into
 the filter is in the pfd's offset.
 
-### PFD
+### PFD and the pump's charge per window
 
-The pfd drives the pump at the lock code and control, with the filter, the window
-comparators and the oscillator's control input on vctrl, held at the control through
-10 kOhm. ref and fb each come from a 50 Ohm source with 30 ps edges through a ref_buf.
-fb's source runs 5 ps before ref's for 10 cycles, then 5 ps after it for 8. Over the last
-4 cycles of each part the bench reads t(fb) - t(ref) at the pfd's inputs, the charge into
-the filter per cycle, and the time both up and dn are above mid-rail. `offset_s` is the
-phase where the line through the two charges crosses zero, `reset_delay_s` the both-on
-time read on the line through the two at zero phase error.
+Both decks run the bias, ref_buf, pfd, cp, lpf and vwin cells with the oscillator's
+control input on vctrl, at the lock code and control. ref and fb each come from a 50 Ohm
+source with 30 ps edges through a ref_buf, and every time is read at the pfd's inputs.
+Source times are written in picoseconds to three decimals.
+
+**Charge per window.** vctrl is held at the lock control through 1 MOhm, so that each
+window's charge stays on the filter as it does in the loop. ref runs at 245 MHz and fb's
+edge is placed window by window: 10 windows at zero error, then one window at each error
+of +-10, +-25, +-50, +-100, +-200 and +-300 ps, each followed by 8 windows at zero error,
+then 12 windows held at +100 ps and 12 at -100 ps, each followed by 8 at zero. A window
+is the reference period centred on its ref edge, and its charge comes from the charge
+meter. The deck runs at reltol = 1e-4, because at the default a window's charge scatters
+by ~1 fC, about 3 ps of phase.
+
+A single-sided window moves the dump node, and the replica loop moves the trim current
+(at once through Rz, then through Cc), so the next windows' both-on time delivers more or
+less than at zero error. That tail is fitted as two first-order parts with per-window
+decays a < b that every window shares: window k after a single window j carries
+F_j (1 - a) a^(k - j - 1) + S_j (1 - b) b^(k - j - 1), the tails of earlier windows
+overlapping. F_j, S_j and the zero-error charge come from a least-squares fit over every
+zero-error window, a and b from a grid and then a simplex. A single window's direct
+charge D_j is its own charge less the earlier windows' tails. The held windows are then
+replayed from the table, window by window, as the model delivers them, and a held window
+that differs from its replay by more than 5 % of the held charge fails the fit.
+
+The table holds D, F and S at each error with 0 for the quiet windows' own point.
+fast_tau_s and slow_tau_s are a period over -ln a and -ln b. offset_s is the table's zero
+(the error where D + F + S crosses zero), the pump's gain (`pfd_gain_ua`) the slope of
+D + F + S within 30 ps of zero, and reset_delay_s the time both up and dn are above
+mid-rail in the last 5 quiet windows.
+
+**Blind time.** Each probe opens a pair with one input (0.6 ns pulse), completes it with
+the other d before that first input's next edge, 2.3 ns after its first, and then holds
+that second pulse for 1.2 ns; rstb low afterwards clears whatever the probe left set.
+vctrl is held through 50 Ohm. The readout checks that the first edge set its side and
+that the completing edge set the other, and counts the new edge as seen when the probed
+output (up for ref, dn for fb) is above mid-rail 1 ns after it. A coarse sweep steps d from
+0 to 1.5 ns by 100 ps in both orders, and a fine one by 10 ps across each order's step
+from lost to seen. Every sweep must run from lost to seen once. blind_ref_s is the first
+d at which a new ref edge after a completing fb edge still sets up, blind_fb_s the same
+with the roles swapped, and `blind_ps` the longer of the two.
+
+`pfd_lock` (fb's source 5 ps before ref's for 10 cycles, then 5 ps after it for 8, with
+vctrl through 10 kOhm) stays for the spur bench. It no longer feeds the model, because
+its charge readout carries the default tolerance's scatter (note "a window's charge
+scattered by 1 fC at the default tolerance").
 
 ### Loop filter and window
 
@@ -287,8 +326,11 @@ does, so the decks of the loop and drift benches are unchanged.
 - The pump's noise credits the replica loop's suppression and assumes the trim does not
   move within a both-on pulse.
 - Only the output node of each divider cell and of ref_buf is counted for edge noise.
-- The pfd's offset and reset time are read at the lock code and control only; the
-  mismatch of the pump's currents at the other codes and voltages is in `pump`.
+- The charge table, the reset delay and the blind time are read at the lock code and
+  control only. The model scales the table to other codes and voltages by the DC
+  currents, so the up/dn mismatch there does not reach the static offset.
+- The charge table stops at +-300 ps of error: wider single windows make the replica
+  amplifier slew, and their tail is not the table's shape.
 - None of this has run on an extracted layout or on the kit's RF MOS model. Of the
   crossings, only ss_bcs (ss, 1.14 V, 125 C, R/C bcs) has run, once: every part ran,
   with lock band 12 at 0.605 V, fb at 32.03 tank cycles, a start of 23.3 ns, L at 1 MHz of
