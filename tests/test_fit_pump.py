@@ -357,6 +357,6 @@ def test_charge_readout_catches_a_held_mismatch_a_sign_and_short_runs(charge_dat
 
 
 def test_schedule_roles():
-    s = charge_schedule(errors=(10e-12, -10e-12), quiet=3, after=2, held=(50e-12,), held_windows=4)
-    assert [r for _, r in s] == ["quiet"] * 3 + ["single", "after", "after"] * 2 + ["held"] * 4 + ["after"] * 2
+    s = charge_schedule(errors=(10e-12, -10e-12), quiet=3, after=2, held=(50e-12,), held_windows=4, held_after=5)
+    assert [r for _, r in s] == ["quiet"] * 3 + ["single", "after", "after"] * 2 + ["held"] * 4 + ["after"] * 5
     assert [e for e, _ in s][3] == 10e-12 and [e for e, _ in s][6] == -10e-12

@@ -438,6 +438,7 @@ CHARGE_QUIET = 10           # zero-error windows before the first single one
 CHARGE_AFTER = 8            # zero-error windows after each single one
 CHARGE_HELD = (100e-12, -100e-12)
 CHARGE_HELD_WINDOWS = 12
+CHARGE_HELD_AFTER = 16      # zero-error windows after each held error: its slow tail is ~5 windows at slow
 CHARGE_READ = 5             # quiet windows read for the zero-error charge and the reset delay
 HELD_TOL = 0.05             # a held error's windows against the table's prediction, share of its charge
 
@@ -456,14 +457,14 @@ CHARGE_OPTIONS = "reltol=1e-4"
 
 
 def charge_schedule(errors=CHARGE_ERRORS, quiet=CHARGE_QUIET, after=CHARGE_AFTER, held=CHARGE_HELD,
-                    held_windows=CHARGE_HELD_WINDOWS):
+                    held_windows=CHARGE_HELD_WINDOWS, held_after=CHARGE_HELD_AFTER):
     """Each reference window's fb error at the source, with its role: 'quiet', 'single'
     (one window at an error), 'after' (zero error after a single one) or 'held'."""
     out = [(0.0, "quiet")] * quiet
     for e in errors:
         out += [(e, "single")] + [(0.0, "after")] * after
     for e in held:
-        out += [(e, "held")] * held_windows + [(0.0, "after")] * after
+        out += [(e, "held")] * held_windows + [(0.0, "after")] * held_after
     return out
 
 

@@ -152,7 +152,7 @@ Source times are written in picoseconds to three decimals.
 window's charge stays on the filter as it does in the loop. ref runs at 245 MHz and fb's
 edge is placed window by window: 10 windows at zero error, then one window at each error
 of +-10, +-25, +-50, +-100, +-200 and +-300 ps, each followed by 8 windows at zero error,
-then 12 windows held at +100 ps and 12 at -100 ps, each followed by 8 at zero. A window
+then 12 windows held at +100 ps and 12 at -100 ps, each followed by 16 at zero. A window
 is the reference period centred on its ref edge, and its charge comes from the charge
 meter. The deck runs at reltol = 1e-4, because at the default a window's charge scatters
 by ~1 fC, about 3 ps of phase.
