@@ -37,7 +37,7 @@ def main():
     run = os.path.join(ROOT, "build", "tb", "tb_pfd_slide", a.corner)
 
     # compare each slide with the ideal detector
-    worst = []
+    worst, lost = [], 0
     for tag, name in RUNS:
         print(f"pfd_slide: reading the {tag} slide", flush=True)
         try:
@@ -48,11 +48,16 @@ def main():
         if r["cycles_slipped"] < 1.0:
             sys.exit(f"pfd_slide: {tag} slide covers {r['cycles_slipped']:.2f} of a cycle, not a whole one")
         worst.append(r["dev_max_pct"])
+        lost += r["lost_edges"]
+        for at in r["lost_at"]:
+            print(f"pfd_slide: {tag} slide, edge lost after the reset in the cycle from {1e9 * at:.3f} ns", flush=True)
         print(f"pfd_slide_{tag}_dev_max_pct = {r['dev_max_pct']:.3f}")
+        print(f"pfd_slide_{tag}_lost_edges = {r['lost_edges']}")
         print(f"pfd_slide_{tag}_cycles = {r['cycles_slipped']:.3f}")
         print(f"pfd_slide_{tag}_reset_ps = {1e12 * r['reset']:.1f}")
         print(f"pfd_slide_{tag}_delay_ps = {1e12 * r['delay']:.1f}")
     print(f"pfd_slide_dev_max_pct = {max(worst):.3f}")
+    print(f"pfd_slide_lost_edges = {lost}")
     print(f"bench_wall_s = {time.time() - start:.1f}")
 
 

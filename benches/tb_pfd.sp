@@ -1,25 +1,4 @@
-* tb_pfd: the phase-frequency detector into the real pump.
-* ref and fb each come from a 50-Ohm pulse source (30 ps edges, 245 MHz) through a ref_buf,
-* so both inputs have the edges the reference path gives; fb is late by dt (dt > 0: ref
-* leads, up is the wider pulse). up/upb/dn/dnb drive the real cp (with its ota), whose out
-* is held at vdd/2 by a source through 50 Ohm with the loop filter on it.
-* Runs:
-*  1. dt from -1 ns to +1 ns (15 points): up and dn widths in the fifth cycle, their
-*     difference against dt (linear through zero: no dead zone), the reset pulse (the
-*     width of both at dt = 0), the input-to-output delays and the skew of each
-*     complementary pair at the pump (50 % crossings).
-*  2. design review DR-8: rstb low over cycles 2-6 with ref and fb edges still arriving
-*     (dt = +0.3 ns); it is released 0.5 ns after the ref edge of cycle 6, while ref is
-*     high. Prints the highest up and dn and the lowest upb and dnb from 0.5 ns after rstb
-*     falls to the end of cycle 6 (no pulse, no stale pulse at release), and the up width
-*     of cycle 7 (the first edge after release).
-* Figures: pfd_pN_* per point, pfd_reset_ps, pfd_lin_err_max_ps (|net - dt| over
-* |dt| <= 200 ps), pfd_net_p10_ps and pfd_net_m10_ps (net width at dt = +-10 ps),
-* pfd_delay_ref_up_ps, pfd_delay_fb_dn_ps, pfd_skew_up_ps, pfd_skew_dn_ps,
-* pfd_dead_zone_ps (offset of the negative branch of net against dt less that of the positive
-* branch, at 10 and 20 ps either side: a dead zone reads positive, extra gain near zero
-* negative), pfd_dr8_up_max_mv, pfd_dr8_dn_max_mv, pfd_dr8_upb_min_mv, pfd_dr8_dnb_min_mv,
-* pfd_wake_up_ps, pfd_power_uw (dt = 0).
+* tb_pfd: the phase-frequency detector into the real pump
 .include corners/tt.sp
 .include ../circuits/ref_buf.sp
 .include ../circuits/pfd.sp
@@ -99,7 +78,24 @@ let ta = tlo + 0.5e-9
 let tb = t0 + 7*per - 0.3e-9
 let td7 = t0 + 7*per - 1e-9
 
-* ---- run 1: dt sweep
+* blind-time search (kept in the constant plot across runs)
+let blind = vector(2)
+let wa = t0 + 2.5*per
+let wb = t0 + 3.5*per
+let ts3 = t0 + 3.5*per + 0.1e-9
+let step = 50e-12
+let role = 0
+let lo = 0
+let hi = 0
+let dd = 0
+let nrun = 0
+let tlead = 0
+let tlag = 0
+let au = 0
+let ad = 0
+let seen = 0
+
+* ---- run 1: fb late by dt, widths of up and dn in the fifth cycle
 while k < np
   let dtk = dts[k]
   let tf = t0 + dtk
@@ -183,7 +179,9 @@ if bad = 0
   echo "pfd_power_uw = $&pfd_power_uw"
 end
 
-* ---- run 2: DR-8, rstb low over cycles 2-6, released while ref is high
+* ---- run 2: DR-8, rstb low over cycles 2-6 with fb 0.3 ns late, released while ref is high
+* Read the highest up and dn and the lowest upb and dnb from 0.5 ns after rstb falls to the
+* end of cycle 6, then the first up pulse after the release.
 let tf = t0 + 0.3e-9
 alter @vf[pulse] = [ 0 $&vsup $&tf 30p 30p 2.011e-9 $&per ]
 alter @vrs[pwl] = [ 0 $&vsup $&tlo $&vsup $&tlo2 0 $&thi 0 $&thi2 $&vsup ]
@@ -206,14 +204,88 @@ let pfd_dr8_dn_max_mv = 1000*m2
 let pfd_dr8_upb_min_mv = 1000*m3
 let pfd_dr8_dnb_min_mv = 1000*m4
 let pfd_wake_up_ps = 1e12*wk
-if bad > 0
-  echo "ERROR: a measure of tb_pfd failed"
-else
+if bad = 0
   echo "pfd_dr8_up_max_mv = $&pfd_dr8_up_max_mv"
   echo "pfd_dr8_dn_max_mv = $&pfd_dr8_dn_max_mv"
   echo "pfd_dr8_upb_min_mv = $&pfd_dr8_upb_min_mv"
   echo "pfd_dr8_dnb_min_mv = $&pfd_dr8_dnb_min_mv"
   echo "pfd_wake_up_ps = $&pfd_wake_up_ps"
+end
+
+* ---- run 3: blind time after a reset
+* One side leads by a period less d, so the other side's edge completes a pair and the
+* leading side's next edge comes d later. A missed edge flips the detector into pulses of
+* the other sign for good, so the sign of up less dn over cycle 3 shows whether it was
+* seen. d is stepped by 50 ps from 20 ps until the edge is seen, then bisected to 2 ps.
+* rstb is held low until 1 ns, so every run starts with both sides clear.
+alter @vrs[pwl] = [ 0 0 1e-9 0 1.05e-9 $&vsup 100e-9 $&vsup ]
+let role = 0
+while role < 2
+  let lo = 0
+  let hi = 0
+  let dd = 20e-12
+  let nrun = 0
+  while nrun < 40
+    let tlead = t0
+    let tlag = t0 + per - dd
+    if role = 0
+      alter @vr[pulse] = [ 0 $&vsup $&tlead 30p 30p 2.011e-9 $&per ]
+      alter @vf[pulse] = [ 0 $&vsup $&tlag 30p 30p 2.011e-9 $&per ]
+    else
+      alter @vf[pulse] = [ 0 $&vsup $&tlead 30p 30p 2.011e-9 $&per ]
+      alter @vr[pulse] = [ 0 $&vsup $&tlag 30p 30p 2.011e-9 $&per ]
+    end
+    tran 2p $&ts3 0 10p
+    let au = 1e99
+    let ad = 1e99
+    meas tran au avg v(up) from=$&wa to=$&wb
+    meas tran ad avg v(dn) from=$&wa to=$&wb
+    if au > 1e98 | ad > 1e98
+      let bad = 1
+      break
+    end
+    let seen = 0
+    if role = 0 & au > ad
+      let seen = 1
+    end
+    if role = 1 & ad > au
+      let seen = 1
+    end
+    if seen = 1
+      let hi = dd
+    else
+      let lo = dd
+    end
+    * step up until the first seen edge, then halve the bracket
+    if hi = 0
+      let dd = dd + step
+      if dd > 1.2e-9
+        break
+      end
+    else
+      if lo = 0
+        break
+      end
+      if hi - lo < 2.1e-12
+        break
+      end
+      let dd = 0.5*(lo + hi)
+    end
+    let nrun = nrun + 1
+  end
+  if hi = 0 | lo = 0
+    let bad = 1
+  end
+  let blind[role] = hi
+  let role = role + 1
+end
+let pfd_blind_ps = 1e12*blind[0]
+let pfd_blind_fb_ps = 1e12*blind[1]
+if bad > 0
+  echo "ERROR: a measure of tb_pfd failed"
+else
+  echo "pfd_blind_ps = $&pfd_blind_ps"
+  echo "pfd_blind_fb_ps = $&pfd_blind_fb_ps"
 end
 .endc
 .end

@@ -1,74 +1,107 @@
-* pfd: the Coquel phase-frequency detector. Tri-state, on rising edges of ref and fb,
-* with a NAND reset: rst = NAND(NAND(cu, cd), rstb) (cu, cd: b inverted, in step with up
-* and dn), so rst is high when both outputs are high or while rstb is low.
-* Ports: vdd vss ref fb rstb up upb dn dnb
-* Each side is a dynamic edge-triggered cell: the precharge node a (XMP1, XMP2) is high
-* while the input is low and reset is off; a rising input edge then pulls b low through
-* XMN2-XMN3 and the output stage raises up (or dn). rst pulls a low, b returns high and the
-* output falls; a stays low until the input falls again, so a cell fires only on a new
-* rising edge (a reset that ends while the input is high leaves no stale pulse). A weak
-* always-on pull-up (XMK) holds b high between edges, so b has one DC state.
-* Dead zone: the reset loop (NAND, NAND, clearing of a and b, output stage) is the delay
-* in the reset path: it holds both outputs high for ~250 ps at tt (~180 ps fast, ~350 ps
-* slow; tb_pfd) at zero phase error, long enough for the pump's switches to turn fully on.
-* rstb low holds rst high: up = dn = 0, upb = dnb = 1, whatever ref and fb do; on release
-* each side waits for its next rising edge.
-* Outputs: upb = b through two inverters (c, then XMI2), up = b through an always-on
-* transmission gate and an inverter (XMI3, the same size as XMI2): each output has a driver
-* of its own, so up and upb (dn and dnb) have like edges into the pump's like gate loads
-* (~20 um of gate on each of the four). Both sides are built alike, so ref -> up and
-* fb -> dn match, and the pfd and pump together lock within ~5 ps of zero phase error
-* (tb_cp_offset).
+* pfd: NAND tri-state phase-frequency detector
 .subckt pfd vdd vss ref fb rstb up upb dn dnb
 
-* up side (ref)
-XMP1U xu ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ precharge of au while ref is low
-XMP2U au rst xu vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ no precharge during reset
-XMN1U au rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ reset clears au; sized for a short reset loop
-XMP3U bu au vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ pulls bu high once au is cleared
-XMN2U bu ref yu vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ evaluate on the ref edge; 4 um: a fast fall of bu, so the edge cell adds little delay spread
-XMN3U yu au vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ only while au is precharged; 4 um as XMN2U
-XMKU bu vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ weak pull-up: holds bu high between edges and gives it one DC state
-XMI1PU cu bu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ cu = NOT bu: drives upb's inverter and the reset NAND only, so half the old size
-XMI1NU cu bu vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ its pull-down, half the pMOS
-XMI2PU upb cu vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    $ upb driver: ~20 um of the pump's gate drivers
-XMI2NU upb cu vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ its pull-down
-XMTPU eu vss bu vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ always-on gate bu -> eu: one stage of delay, like XMI1PU, without inverting
-XMI3PU up eu vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    $ up driver, the same size as upb's: up and upb edges alike into like loads
-XMTNU eu vdd bu vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ nMOS half of that gate
-XMI3NU up eu vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ its pull-down
+* up side, set by a rising edge of ref
+* set falls on a rising input edge while the side is armed and no clear is on. An edge
+* that comes during the clear keeps arm high, so the side sets as soon as the clear ends;
+* the side is blind only until the clear reaches it.
+XMSP1U setu ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ set = NAND(input, arm, clrb)
+XMSP2U setu armu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSP3U setu clrb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSN1U setu ref setu_1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ input nearest the output: the edge's path
+XMSN2U setu_1 armu setu_2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSN3U setu_2 clrb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ 4 um: three in series still fall in one gate delay
+* The stack of q has qb nearest the output. With set there, the node between would hold a
+* charge that depends on how long ago the side was set, and the later side would clear
+* sooner than the earlier one: extra gain of ~9 % near zero phase error.
+XMQP1U qu setu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ q = NAND(set, qb), high while set
+XMQP2U qu qbu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMQN1U qu qbu qu_1 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMQN2U qu_1 setu vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMRP1U qbu qu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ qb = NAND(q, clrb)
+XMRP2U qbu clrb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ the clear enters here: 3 um for a short reset
+XMRN1U qbu qu qbu_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRN2U qbu_1 clrb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* arm is cleared by the side's own set, and by rstb low while the input is high, so after
+* a served edge or a release of rstb the side waits for its input to fall and rise again.
+XMAP1U armu ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ arm = NAND(input, armb), high once the input is low
+XMAP2U armu armbu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAN1U armu ref armu_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAN2U armu_1 armbu vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBP1U armbu armu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ armb = NAND(arm, set, rstb)
+XMBP2U armbu setu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBP3U armbu rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBN1U armbu armu armbu_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBN2U armbu_1 setu armbu_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBN3U armbu_2 rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* dn side (fb), built like the up side
-XMP1D xd fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ precharge of ad while fb is low
-XMP2D ad rst xd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ no precharge during reset
-XMN1D ad rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ reset clears ad
-XMP3D bd ad vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ pulls bd high once ad is cleared
-XMN2D bd fb yd vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ evaluate on the fb edge; 4 um as XMN2U
-XMN3D yd ad vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ only while ad is precharged; 4 um
-XMKD bd vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ weak pull-up on bd
-XMI1PD cd bd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ cd = NOT bd, as XMI1PU
-XMI1ND cd bd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ as XMI1NU
-XMI2PD dnb cd vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    $ dnb driver, as XMI2PU
-XMI2ND dnb cd vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ as XMI2NU
-XMTPD ed vss bd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ always-on gate bd -> ed, as XMTPU
-XMI3PD dn ed vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    $ dn driver, as XMI3PU
-XMTND ed vdd bd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as XMTNU
-XMI3ND dn ed vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ as XMI3NU
+* up and upb drivers
+XMO1PU mu qu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ up: two inverters
+XMO1NU mu qu vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMO2PU up mu vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    $ ~20 um of the pump's driver gates
+XMO2NU up mu vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMTPU eu vss qu vdd sg13_lv_pmos w=2.75u l=0.13u ng=1 as=0.935p ad=0.935p ps=6.18u pd=6.18u    $ upb: always-on gate, then an inverter
+XMTNU eu vdd qu vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u    $ 2.75 / 1.1 um balances both skews of the pair
+XMO3PU upb eu vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    $ the size of the up driver
+XMO3NU upb eu vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* reset: x = NAND(cu, cd) is low when both outputs are high; rst = NAND(x, rstb)
-XMA1 x cu vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ NAND of the two output nodes
-XMA2 x cd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ NAND input from cd
-XMA3 x cu xa vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ series pull-down, 2 x the pull-ups
-XMA4 xa cd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ series pull-down from cd
-XMB1 rst x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ NAND with rstb: drives the four reset gates
-XMB2 rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ rstb low: rst high (both sides held in reset)
-XMB3 rst x xb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ series pull-down
-XMB4 xb rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ series pull-down from rstb
+* dn side, set by a rising edge of fb
+XMSP1D setd fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSP2D setd armd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSP3D setd clrb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSN1D setd fb setd_1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSN2D setd_1 armd setd_2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSN3D setd_2 clrb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMQP1D qd setd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMQP2D qd qbd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMQN1D qd qbd qd_1 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMQN2D qd_1 setd vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMRP1D qbd qd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMRP2D qbd clrb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMRN1D qbd qd qbd_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRN2D qbd_1 clrb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAP1D armd fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAP2D armd armbd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAN1D armd fb armd_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAN2D armd_1 armbd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBP1D armbd armd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBP2D armbd setd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBP3D armbd rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBN1D armbd armd armbd_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBN2D armbd_1 setd armbd_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBN3D armbd_2 rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* dn and dnb drivers
+XMO1PD md qd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMO1ND md qd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMO2PD dn md vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMO2ND dn md vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMTPD ed vss qd vdd sg13_lv_pmos w=2.75u l=0.13u ng=1 as=0.935p ad=0.935p ps=6.18u pd=6.18u
+XMTND ed vdd qd vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+XMO3PD dnb ed vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMO3ND dnb ed vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* reset path
+* The three gates from the second set to clrb are the delay in the reset path (~150 ps at
+* tt): they hold both outputs on for ~250 ps, which removes the dead zone. pair has two
+* stacks in opposite order, so its delay does not depend on which side set first.
+XMXP1 pair qu vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ pair = NAND(qu, qd), low once both are set
+XMXP2 pair qd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMXN1 pair qu pair_1 vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMXN2 pair_1 qd vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMXN3 pair qd pair_2 vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMXN4 pair_2 qu vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMZP1 clr pair vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ clr = NAND(pair, rstb)
+XMZP2 clr rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMZN1 clr pair clr_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMZN2 clr_1 rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCP clrb clr vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    $ clrb drives ~20 um of gate
+XMCN clrb clr vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * wire estimates
-Cw_rst rst vss 3f        $ wire estimate: reset to both sides, ~25 um
-Cw_up up vss 2f          $ wire estimate: output stage to the pin
-Cw_upb upb vss 2f        $ wire estimate
-Cw_dn dn vss 2f          $ wire estimate
-Cw_dnb dnb vss 2f        $ wire estimate
+Cw_clrb clrb vss 3f      $ clear to both sides, ~25 um
+Cw_up up vss 2f          $ output stage to the pin
+Cw_upb upb vss 2f
+Cw_dn dn vss 2f
+Cw_dnb dnb vss 2f
 .ends pfd

@@ -5,6 +5,13 @@ edge, once losing any edge that arrives while both outputs are on (its reset). E
 a correct detector, so each reference cycle's measured up less dn is compared with both,
 after the detector's own delay, and the nearer one counts. An edge lost after the reset
 has ended differs from both.
+
+Lost edges are counted cycle by cycle, each cycle running from a quiet instant to the
+next (the middle of the longest gap between input edges in a reference period), with
+both ideals started from the detector's own state there. A cycle that ends in another
+state than both ideals, or whose mean output is off both by a quarter of a period or
+more, holds an edge lost after the reset. Restarting every cycle from the measured state
+keeps one lost edge from spoiling the cycles after it.
 """
 import numpy as np
 
@@ -64,13 +71,13 @@ def output_delay(edges, spans, period):
     return delays
 
 
-def ideal_states(ref, fb, reset, t0, state0, t1):
+def ideal_states(ref, fb, reset, t0, state0, t1, blind_until=-np.inf):
     """Step output of the ideal tri-state detector from t0 to t1: (times, states), the
     state holding from each time to the next. An edge that arrives less than `reset`
-    after the edge that completed a pair is lost."""
+    after the edge that completed a pair is lost, and so is one before blind_until."""
     events = sorted([(e, 1) for e in ref if t0 <= e < t1] + [(e, -1) for e in fb if t0 <= e < t1])
     times, states = [t0], [state0]
-    state, blind = state0, -np.inf
+    state, blind = state0, blind_until
     for e, sign in events:
         if e < blind:
             continue
@@ -97,17 +104,66 @@ def step_integral(times, states, a, b):
     return total
 
 
+def state_at(ups, dns, both, at, delay):
+    """The detector's state at input time `at` from its outputs `delay` later: +1 (up), -1
+    (dn) or 0, and the input time until which it is in its reset (both on)."""
+    on_up = any(a <= at + delay < b for a, b in ups)
+    on_dn = any(a <= at + delay < b for a, b in dns)
+    if on_up and on_dn:
+        end = [b for a, b in both if a <= at + delay < b]
+        return 0.0, (end[0] if end else at + delay) - delay
+    return float(on_up) - float(on_dn), -np.inf
+
+
+def quiet_points(ref, fb, first, last):
+    """One instant a reference period, from the period starting at `first` to the one
+    ending at `last`: the middle of the longest gap between input edges in it."""
+    edges = np.sort(np.concatenate((ref, fb)))
+    r = ref[(ref >= first) & (ref <= last)]
+    points = []
+    for a, b in zip(r[:-1], r[1:]):
+        inside = np.concatenate(([a], edges[(edges > a) & (edges < b)], [b]))
+        k = int(np.argmax(np.diff(inside)))
+        points.append(0.5 * (inside[k] + inside[k + 1]))
+    return np.array(points)
+
+
+def lost_edges(r, f, ups, dns, both, delay, reset, period, first, last):
+    """Cycles between quiet instants in which the detector matches neither ideal (every
+    edge seen, or edges lost during the reset), each started from its measured state."""
+    points = quiet_points(r, f, first, last)
+    if points.size < 2:
+        raise MeasureError("fewer than two quiet instants to count lost edges between")
+    lost = []
+    for a, b in zip(points[:-1], points[1:]):
+        state0, until = state_at(ups, dns, both, a, delay)
+        end_meas, _ = state_at(ups, dns, both, b, delay)
+        meas = covered(ups, a + delay, b + delay) - covered(dns, a + delay, b + delay)
+        matched = False
+        for blind in (0.0, reset):
+            times, states = ideal_states(r, f, blind, a, state0, b, until if blind else -np.inf)
+            same_end = states[-1] == end_meas
+            close = abs(meas - step_integral(times, states, a, b)) < period / 4
+            matched = matched or (same_end and close)
+        if not matched:
+            lost.append(a)
+    return np.array(lost)
+
+
 def slide(t, ref, fb, up, dn, vdd, skip=3):
     """Deviation of the measured mean output from the ideal detector's, cycle by cycle.
 
     ref, fb: the detector's inputs; up, dn: its outputs (all in V, sampled at t). Each
     reference cycle's mean of up less dn (in fractions of that cycle) is compared with the
     ideal's over the same cycle, moved by the measured delay. Returns a dict with the
-    per-cycle deviations, the worst in % of a period, the delay, the reset time and the
-    phase covered (in cycles)."""
+    per-cycle deviations, the worst in % of a period, the delay, the reset time, the
+    phase covered (in cycles) and the edges lost after the reset (count and times)."""
     t = np.asarray(t, dtype=float)
-    if t.size < 2 or np.any(np.diff(t) <= 0):
+    if t.size < 2 or np.any(np.diff(t) < 0) or t[-1] <= t[0]:
         raise MeasureError("time must rise through the data")
+    for name, wave in (("ref", ref), ("fb", fb), ("up", up), ("dn", dn)):
+        if np.shape(wave) != t.shape:
+            raise MeasureError(f"{name} has {np.size(wave)} samples for {t.size} times")
     level = vdd / 2
     r = crossings(t, ref, level, "rising")
     f = crossings(t, fb, level, "rising")
@@ -147,6 +203,7 @@ def slide(t, ref, fb, up, dn, vdd, skip=3):
         mean_ideal.append(ideal)
     dev = np.array(dev)
     drift = abs(period_fb - period) / period * dev.size
+    lost = lost_edges(r, f, ups, dns, both, delay, reset, period, t0, edges[-1])
     return {
         "deviation": dev,
         "mean_measured": np.array(mean_meas),
@@ -156,4 +213,6 @@ def slide(t, ref, fb, up, dn, vdd, skip=3):
         "delay": delay,
         "reset": reset,
         "cycles_slipped": float(drift),
+        "lost_edges": int(lost.size),
+        "lost_at": lost,
     }

@@ -9,10 +9,12 @@ PERIOD = 4e-9
 STEP = 1e-12
 
 
-def render(offset, cycles, reset=200e-12, delay=250e-12, blind=None, drop=(), widen=1.0):
+def render(offset, cycles, reset=200e-12, delay=250e-12, blind=None, drop=(), widen=1.0, lost=None, defer=False):
     """A detector on a 1 ps grid: ref every PERIOD, fb at PERIOD * (1 + offset). It loses
     an edge arriving within `blind` (default: its reset) of the edge that completed a
-    pair; `drop` lists ref edges (by index) it never sees; `widen` stretches up's end."""
+    pair; `drop` lists ref edges (by index) it never sees; `widen` stretches up's end.
+    Edges it loses after its reset has ended are appended to `lost`. With `defer`, an
+    edge within `blind` is not lost but acts when the blind time ends."""
     blind = reset if blind is None else blind
     n = int(cycles * PERIOD / STEP)
     t = np.arange(n) * STEP
@@ -22,9 +24,13 @@ def render(offset, cycles, reset=200e-12, delay=250e-12, blind=None, drop=(), wi
     fb = (((t - 0.01e-9) % (PERIOD * (1 + offset))) < PERIOD * (1 + offset) / 2).astype(float)
     events = sorted([(e, 1, k) for k, e in enumerate(ref_edges)] + [(e, -1, k) for k, e in enumerate(fb_edges)])
     up_on, dn_on = [], []
-    state, start, blind_end = 0, 0.0, -1.0
+    state, start, blind_end, pair = 0, 0.0, -1.0, -1.0
     for e, sign, k in events:
+        if defer and e < blind_end:
+            e = blind_end
         if e < blind_end or (sign == 1 and k in drop):
+            if lost is not None and state != sign and e >= pair + reset:
+                lost.append(e)
             continue
         if state == -sign:
             if state == 1:
@@ -33,7 +39,7 @@ def render(offset, cycles, reset=200e-12, delay=250e-12, blind=None, drop=(), wi
             else:
                 dn_on.append((start, e + reset))
                 up_on.append((e, e + reset))
-            state, blind_end = 0, e + blind
+            state, blind_end, pair = 0, e + blind, e
         elif state == 0:
             state, start = sign, e
     up = np.zeros(n)
@@ -100,3 +106,58 @@ def test_missing_or_garbled_input_fails():
         slide(t[:2000], ref[:2000], fb[:2000], up[:2000], dn[:2000], VDD)
     with pytest.raises(MeasureError):
         slide(t[::-1], ref, fb, up, dn, VDD)
+
+
+def test_ideal_detector_loses_no_edge():
+    for offset in (0.02, -0.02):
+        print(f"lost edges, ideal detector, offset {offset}")
+        r = slide(*render(offset, 70), VDD)
+        assert r["lost_edges"] == 0
+
+
+def test_edges_lost_during_the_reset_are_not_counted():
+    for offset in (0.02, -0.02):
+        for blind in (200e-12, 120e-12):
+            print(f"blind {blind * 1e12:.0f} ps within a 200 ps reset, offset {offset}")
+            lost = []
+            r = slide(*render(offset, 70, blind=blind, lost=lost), VDD)
+            assert lost == []
+            assert r["lost_edges"] == 0
+
+
+def test_edges_seen_late_after_the_reset_are_not_counted():
+    for offset in (0.02, -0.02):
+        print(f"edges within the reset act at its end, offset {offset}")
+        r = slide(*render(offset, 70, defer=True), VDD)
+        assert r["lost_edges"] == 0
+
+
+def test_one_edge_lost_after_the_reset_counts_one():
+    for offset in (0.02, -0.02):
+        for k in (10, 50):
+            print(f"ref edge {k} dropped, offset {offset}")
+            lost = []
+            r = slide(*render(offset, 70, drop=(k,), lost=lost), VDD)
+            assert len(lost) == 1
+            assert r["lost_edges"] == 1
+            assert lost[0] - PERIOD < r["lost_at"][0] < lost[0]
+
+
+def test_long_blind_counts_every_edge_it_loses():
+    for offset in (0.03, -0.03):
+        print(f"blind 480 ps after a 200 ps reset, offset {offset}")
+        lost = []
+        r = slide(*render(offset, 70, blind=480e-12, lost=lost), VDD)
+        assert len(lost) == 2
+        assert r["lost_edges"] == len(lost)
+
+
+def test_garbled_samples_fail():
+    print("NaN in up, short dn")
+    t, ref, fb, up, dn = render(0.02, 30)
+    bad = up.copy()
+    bad[5000] = np.nan
+    with pytest.raises(MeasureError):
+        slide(t, ref, fb, bad, dn, VDD)
+    with pytest.raises(MeasureError):
+        slide(t, ref, fb, up, dn[:-10], VDD)
