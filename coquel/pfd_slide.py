@@ -158,6 +158,8 @@ def slide(t, ref, fb, up, dn, vdd, skip=3):
     ideal's over the same cycle, moved by the measured delay. Returns a dict with the
     per-cycle deviations, the worst in % of a period, the delay, the reset time, the
     phase covered (in cycles) and the edges lost after the reset (count and times)."""
+    if skip < 1:
+        raise MeasureError("the slide needs a reference period before its first cycle (skip >= 1)")
     t = np.asarray(t, dtype=float)
     if t.size < 2 or np.any(np.diff(t) < 0) or t[-1] <= t[0]:
         raise MeasureError("time must rise through the data")
@@ -182,16 +184,17 @@ def slide(t, ref, fb, up, dn, vdd, skip=3):
         raise MeasureError("no output follows its input edge")
     delay = float(np.median(delays))
 
-    # state at the start, from the measured outputs
+    # Start both ideals from the measured state at a quiet instant before the first cycle:
+    # read at a reference edge, the state could already show that edge's own output.
     edges = r[skip:]
     t0 = edges[0]
     if t0 + delay >= t[-1] or edges[-1] + delay > t[-1]:
         raise MeasureError("the outputs end before the last cycle")
-    on_up = covered(ups, t0 + delay - 1e-12, t0 + delay) > 0
-    on_dn = covered(dns, t0 + delay - 1e-12, t0 + delay) > 0
-    state0 = float(on_up) - float(on_dn) if on_up != on_dn else 0.0
+    start = quiet_points(r, f, r[skip - 1], t0)[0]
+    state0, until = state_at(ups, dns, both, start, delay)
 
-    models = [ideal_states(r, f, blind, t0, state0, edges[-1]) for blind in (0.0, reset)]
+    models = [ideal_states(r, f, blind, start, state0, edges[-1], until if blind else -np.inf)
+              for blind in (0.0, reset)]
     dev, mean_meas, mean_ideal = [], [], []
     for a, b in zip(edges[:-1], edges[1:]):
         span = b - a

@@ -9,12 +9,14 @@ PERIOD = 4e-9
 STEP = 1e-12
 
 
-def render(offset, cycles, reset=200e-12, delay=250e-12, blind=None, drop=(), widen=1.0, lost=None, defer=False):
+def render(offset, cycles, reset=200e-12, delay=250e-12, blind=None, drop=(), widen=1.0, lost=None, defer=False,
+           skew=0.0):
     """A detector on a 1 ps grid: ref every PERIOD, fb at PERIOD * (1 + offset). It loses
     an edge arriving within `blind` (default: its reset) of the edge that completed a
     pair; `drop` lists ref edges (by index) it never sees; `widen` stretches up's end.
     Edges it loses after its reset has ended are appended to `lost`. With `defer`, an
-    edge within `blind` is not lost but acts when the blind time ends."""
+    edge within `blind` is not lost but acts when the blind time ends. up comes skew / 2
+    sooner than the delay and dn skew / 2 later."""
     blind = reset if blind is None else blind
     n = int(cycles * PERIOD / STEP)
     t = np.arange(n) * STEP
@@ -44,9 +46,9 @@ def render(offset, cycles, reset=200e-12, delay=250e-12, blind=None, drop=(), wi
             state, start = sign, e
     up = np.zeros(n)
     dn = np.zeros(n)
-    for spans, wave in ((up_on, up), (dn_on, dn)):
+    for spans, wave, late in ((up_on, up, -skew / 2), (dn_on, dn, skew / 2)):
         for a, b in spans:
-            wave[(t >= a + delay) & (t < b + delay)] = 1.0
+            wave[(t >= a + delay + late) & (t < b + delay + late)] = 1.0
     shift = int(0.3e-9 / STEP)
     ref = np.roll(ref, shift)
     fb = np.roll(fb, shift)
@@ -65,6 +67,15 @@ def test_ideal_detector_reads_clean_both_ways():
         assert sign == (1 if offset > 0 else -1)
         swing = np.abs(r["mean_measured"])
         assert swing.max() > 0.85 and swing.min() < 0.15
+
+
+def test_start_state_with_unequal_output_delays():
+    for offset in (0.02, -0.02):
+        for skew in (4e-12, -4e-12):
+            print(f"up and dn delays {skew * 1e12:+.0f} ps apart, offset {offset}")
+            r = slide(*render(offset, 70, skew=skew), VDD)
+            assert r["dev_max_pct"] < 0.5
+            assert r["lost_edges"] == 0
 
 
 def test_edge_lost_after_the_reset_is_large():
