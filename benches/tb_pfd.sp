@@ -95,7 +95,7 @@ let au = 0
 let ad = 0
 let seen = 0
 
-* ---- run 1: fb late by dt, widths of up and dn in the fifth cycle
+* ---- run 1: fb late by dt (dt > 0: ref leads), widths of up and dn in the fifth cycle
 while k < np
   let dtk = dts[k]
   let tf = t0 + dtk

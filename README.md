@@ -97,7 +97,9 @@ venv from `requirements.txt`):
 reset test; `make vco-drift` the held-code drift over tt, ss and ff;
 `make flow` the logic through the stock OpenROAD flow (build/flow);
 `make tb DECK=tb_cp CORNER=slow` one block deck; `benches/pfd_slide.py --corner slow` the
-phase detector's slide over more than a cycle of phase either way. `make gds` draws the
+phase detector's slide over more than a cycle of phase either way, against the ideal
+detector on the same edges, with its worst deviation and its count of edges lost after
+the reset. `make gds` draws the
 bank (build/gds/vco_bank.gds) and `make extracted` extracts it
 (build/extracted/vco_bank.merged.spice); the benches above and `make test` run both first.
 

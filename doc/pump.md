@@ -12,10 +12,11 @@ cells' wire estimates, no extraction), from the deck named beside it, run with
 `scripts/tb.py` at the corner named. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
 125 C, res/cap wcs), fast (ff, 1.26 V, -40 C, res/cap bcs). The crossings ss_cold (ss,
 1.14 V, -40 C, res/cap wcs) and ff_hot_lowv (ff, 1.14 V, 125 C, res/cap bcs) were run
-with tb_cp, tb_pfd and tb_cp_offset on the present cells; the other decks' crossings were
-run on the cells before the static-offset rework only, and are not quoted. Cell sizes: cp 55 MOS + ota 21 MOS, 1 rppd, 4 cap_cmim;
-pfd 38 MOS; ref_buf 4 MOS (cp + pfd + ota: 114 MOS, against 94 before the static-offset
-rework of "Static offset in lock" below).
+with tb_cp, tb_pfd and tb_cp_offset on the present pump with the dynamic pfd that came
+before the static one; the other decks' crossings were run on the cells before the
+static-offset rework only, and are not quoted. Cell sizes: cp 55 MOS + ota 21 MOS,
+1 rppd, 4 cap_cmim; pfd 76 MOS; ref_buf 4 MOS (cp + pfd + ota: 152 MOS, against 114 with
+the dynamic pfd and 94 before the static-offset rework of "Static offset in lock" below).
 
 ## ota (circuits/ota.sp)
 
@@ -179,9 +180,12 @@ in the bench), over the last 6 cycles of two segments 6 ps apart. Schematic.
 
 | corner | code 8: 0.3 V / vdd/2 / vdd - 0.3 V (ps) | code 0 (ps) | code 15 (ps) | max abs (ps) | charge at zero phase, max abs (fC) | wall (s) |
 |---|---|---|---|---|---|---|
-| tt | +1.19 / -1.42 / -3.34 | +1.21 / -1.29 / -3.08 | +1.05 / -1.39 / -3.49 | 3.49 | 1.14 | 820 |
-| slow | -1.23 / -1.59 / -4.76 | -0.90 / -1.54 / -4.80 | -1.55 / -1.71 / -4.74 | 4.80 | 1.58 | 817 |
-| fast | +3.33 / -0.70 / -2.19 | +2.99 / -0.66 / -1.82 | +3.15 / -0.59 / -2.22 | 3.33 | 0.95 | 765 |
+| tt | -0.45 / -0.27 / -2.99 | -0.78 / -0.23 / -3.14 | -0.28 / -0.21 / -2.83 | 3.14 | 0.89 | 491 |
+| slow | -2.21 / -1.58 / -3.64 | -2.06 / -1.70 / -4.08 | -1.78 / -1.40 / -3.40 | 4.08 | 1.18 | 502 |
+| fast | -1.09 / +0.99 / -3.39 | -0.63 / -0.05 / -3.47 | -0.88 / -0.02 / -3.44 | 3.47 | 1.11 | 462 |
+| tt, dynamic pfd | +1.19 / -1.42 / -3.34 | +1.21 / -1.29 / -3.08 | +1.05 / -1.39 / -3.49 | 3.49 | 1.14 | 820 |
+| slow, dynamic pfd | -1.23 / -1.59 / -4.76 | -0.90 / -1.54 / -4.80 | -1.55 / -1.71 / -4.74 | 4.80 | 1.58 | 817 |
+| fast, dynamic pfd | +3.33 / -0.70 / -2.19 | +2.99 / -0.66 / -1.82 | +3.15 / -0.59 / -2.22 | 3.33 | 0.95 | 765 |
 | tt, Icp0 = 6 I_R | +0.39 / -1.44 / -3.57 | +0.83 / -1.32 / -3.28 | -0.00 / -1.57 / -3.72 | 3.72 | 1.80 | 336 |
 | slow, Icp0 = 6 I_R | -2.53 / -1.93 / -4.38 | -1.72 / -1.63 / -4.78 | -3.17 / -2.20 / -4.13 | 4.78 | 1.85 | 348 |
 | fast, Icp0 = 6 I_R | +2.21 / -0.30 / -2.45 | +2.72 / -0.44 / -2.04 | +2.23 / -0.30 / -2.58 | 2.72 | 1.24 | 335 |
@@ -191,16 +195,20 @@ in the bench), over the last 6 cycles of two segments 6 ps apart. Schematic.
 | ss_cold | -4.81 / -4.82 / -5.49 | -3.39 / -4.36 / -5.46 | -5.53 / -5.08 / -5.37 | 5.53 | 2.59 | 355 |
 | ff_hot_lowv | +1.76 / -0.46 / -4.16 | +2.21 / -0.99 / -4.61 | +1.63 / -0.30 / -3.88 | 4.61 | 1.95 | 337 |
 
-The first three rows are the pump as built (Icp0 = 5 I_R), run on a shared host, two at
-once, which doubles the wall time. The rows marked Icp0 = 6 I_R, "first vctrl stand-in"
-and the two crossings are the pump before the loop was re-centred (see the tb_cp table
-above). The first six rows load vctrl with a stand-in of the present oscillator's
+The first three rows are the pump as built (Icp0 = 5 I_R) with the static pfd
+(`scripts/tb.py tb_cp_offset --corner CORNER`, 2026-12-23, two runs at once on a shared
+host). The rows marked "dynamic pfd" are the same pump with the dynamic cell that the
+static pfd replaced, run on a shared host, two at once, which doubles the wall time. The
+rows marked Icp0 = 6 I_R, "first vctrl stand-in" and the two crossings are the pump
+before the loop was re-centred (see the tb_cp table above), with the dynamic pfd. The
+first nine rows load vctrl with a stand-in of the present oscillator's
 control input (vco_core's XRG, ~2 kOhm, to ~0.5 pF of varactor gates); the rows marked
 "first vctrl stand-in", and the two crossings, with that of the first oscillator (two
 2.5 kOhm rppd to ~0.32 pF each); the crossings were not rerun with the new stand-in or
 at Icp0 = 5 I_R.
-Aim |offset| <= 5 ps everywhere (the lock line is 20 ps): met at tt, slow and fast, the
-largest 4.80 ps (slow, code 0, vdd - 0.3 V). At Icp0 = 6 I_R it was met at ff_hot_lowv
+Aim |offset| <= 5 ps everywhere (the lock line is 20 ps): met at tt, slow and fast with
+the static pfd, the largest 4.08 ps (slow, code 0, vdd - 0.3 V; 4.80 ps with the dynamic
+pfd). The pump's switch sizes were not changed for the static pfd. At Icp0 = 6 I_R it was met at ff_hot_lowv
 (4.61 ps) and missed by 0.5 ps at ss_cold, where all nine points sat at -3.4 to -5.5 ps
 (largest 5.53 ps, code 15, 0.3 V). The lower Icp0 did not raise the offset, because the
 charge left at zero phase fell with it (at most 1.14 fC at tt, against 1.80 fC). The
@@ -221,57 +229,98 @@ transmission-gate output stage left 5.5 ps of static offset at fast").
 
 ## pfd (circuits/pfd.sp)
 
-**Topology.** Tri-state, rising-edge, with a NAND reset: rst = NAND(NAND(cu, cd), rstb).
-Each side is a dynamic edge cell: a precharge node a (pMOS pair in series: input low and
-no reset), an evaluate node b (pulled low by the input edge through two nMOS while a is
-high), a weak always-on pull-up on b, and an output stage with one driver per output:
-c = inverter of b, upb = inverter of c; e = b through an always-on transmission gate,
-up = inverter of e, the up and upb drivers of one size. So up and upb (dn and dnb) have
-like edges into the pump's like gate loads. rst clears a, b returns high, the outputs
-fall; a stays low while the input stays high, so a reset that ends with the input high
-leaves no stale pulse. The reset loop itself (two NANDs, clearing of a and b, output
-stage) is the reset-path delay that removes the dead zone; no separate delay line. rstb
-low holds rst high.
+**Topology.** A tri-state detector on rising edges, built of static CMOS NAND gates. Each
+side has a set gate and two NAND latches, and one reset path serves both sides:
 
-| devices | size | why |
+- set = NAND(input, arm, clrb) falls on a rising input edge while the side is armed and
+  no clear is on;
+- the output latch q = NAND(set, qb), qb = NAND(q, clrb) holds the side set (q high: up
+  or dn on);
+- the arm latch arm = NAND(input, armb), armb = NAND(arm, set, rstb) is disarmed by the
+  side's own set and re-armed when the input falls, so a served edge can set the side
+  only once;
+- pair = NAND(qu, qd) falls when both sides are set, clr = NAND(pair, rstb) rises, and its
+  driver pulls clrb low, which clears both latches and holds both set gates off.
+
+The reset path (pair, clr and the clrb driver) is the delay that removes the dead zone:
+the clear reaches the latches ~170 ps after the second side sets at tt, so both outputs
+are on for 276 ps at zero phase error, long enough for the pump's switches to turn fully
+on. A separate delay line would only lengthen the reset and the blind time after it (see
+"pfd: a delay line in the reset path doubled the reset").
+
+A side whose input has fallen is armed again while its output is still on. An edge that
+comes before the clear reaches the latches is absorbed by the side that is still set and
+is lost, as in the ideal detector during its reset. An edge that comes later, while the
+clear is on, leaves arm high, so its side sets as soon as clrb rises. A side is therefore
+blind after a reset only until the clear reaches it, which is shorter than the reset
+pulse at every corner (pfd_blind_ps below). rstb low holds clr high, so both latches stay
+clear (up = dn = 0, upb = dnb = 1), and disarms a side whose input is high. After the
+release each side waits for its next rising edge (DR-8).
+
+Each output is driven from q through two stages: up through two inverters, upb through an
+always-on transmission gate and an inverter of the same size as up's. The four outputs
+therefore have like edges into the pump's like gate loads, and the two sides are built
+alike, so ref -> up and fb -> dn match. Cell: 76 MOS, every node the output of a static
+gate (no precharged node, no keeper).
+
+| devices | W / L (um) | why |
 |---|---|---|
-| XMP1/XMP2 | 1 / 0.13 um | precharge of a |
-| XMN1 | 1.5 / 0.13 um | reset clears a: sized for a short reset loop |
-| XMP3 | 3 / 0.13 um | pulls b high once a is cleared |
-| XMN2/XMN3 | 4 / 0.13 um | evaluate on the input edge: a fast fall of b, so the edge cell adds little delay spread |
-| XMK | 0.15 / 0.5 um | weak pull-up: one DC state for b |
-| XMI1 (c) | 3 / 1.5 um | drives only upb's inverter and the reset NAND |
-| XMT (gate b -> e) | 2 / 1 um | one stage of delay like XMI1, without inverting |
-| XMI2 (upb, dnb), XMI3 (up, dn) | 6 / 3 um | ~20 um of the pump's gate drivers each |
-| XMA1-4, XMB1-4 | 0.5-2 um | the two reset NANDs |
+| XMSP1-3, XMSN1-3 (set) | 2 / 0.13 pull-ups, 4 / 0.13 stack | input nearest the output; three in series still fall in one gate delay |
+| XMQP1-2, XMQN1-2 (q) | 3 / 0.13 | qb's device next to q in the stack (see "pfd: the two latches cleared at times that followed the phase error") |
+| XMRP1-2 (qb pull-ups), XMRN1-2 | 3 / 0.13, 2 / 0.13 | the clear enters the latch through XMRP2 |
+| XMAP/XMAN, XMBP/XMBN (arm latch) | 1 / 0.13 | the set pulse ends well before the clear arrives |
+| XMO1P/N, XMO2P/N (up, dn) | 3 / 1.5, 6 / 3 | ~20 um of the pump's driver gates on each output |
+| XMTP/XMTN (always-on gate), XMO3P/N (upb, dnb) | 2.75 / 1.1, 6 / 3 | the gate's pMOS and nMOS balance the rising and falling skews of each pair |
+| XMXP1-2, XMXN1-4 (pair) | 0.5 / 0.13, 0.75 / 0.13 | two stacks in opposite order, light on q (see "pfd: the pair NAND delayed the output of the side set second") |
+| XMZP1-2, XMZN1-2 (clr), XMCP/XMCN (clrb) | 2 / 0.13, 6 / 3 | clrb drives ~20 um of gate in both sides |
 
 **Figures** (tb_pfd: ref and fb from 50-Ohm pulse sources with 30 ps edges at 245 MHz,
 each through a ref_buf; outputs into the real cp with its out held at vdd/2 and the loop
 filter; fb late by dt, 15 points from -1 ns to +1 ns; widths in the fifth cycle at
-vdd/2; delays from the source to the output at vdd/2; schematic):
+vdd/2; delays from the source to the output at vdd/2; `scripts/tb.py tb_pfd --corner
+CORNER`, 2026-12-23, schematic):
 
-| corner | reset pulse (ps) | net at dt = -10 / 0 / +10 ps | max abs(net - dt), abs(dt) <= 200 ps (ps) | ref -> up / fb -> dn (ps) | up/upb, dn/dnb skew (ps) | power (uW) |
-|---|---|---|---|---|---|---|
-| tt | 250.6 | -6.5 / +3.9 / +14.3 | 5.4 | 186.3 / 186.4 | 3.9, 0.8 | 202 |
-| slow | 347.8 | -5.3 / +5.2 / +15.7 | 7.1 | 260.3 / 260.5 | 4.7, 0.4 | 150 |
-| fast | 180.6 | -7.5 / +3.0 / +13.5 | 4.9 | 139.9 / 140.0 | 2.3, -0.3 | 231 |
-| ss_cold | 334.9 | -5.2 / +5.3 / +15.8 | 6.7 | 248.2 / 248.7 | 3.1, -1.3 | 157 |
-| ff_hot_lowv | 226.5 | -7.1 / +3.5 / +14.1 | 5.7 | 177.2 / 177.2 | 2.8, 0.0 | 190 |
+| corner | reset pulse (ps) | blind after a reset, ref / fb (ps) | net at dt = -10 / 0 / +10 ps | dead zone (ps) | max abs(net - dt), abs(dt) <= 200 ps (ps) | ref -> up / fb -> dn (ps) | up/upb, dn/dnb skew (ps) | power (uW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 276.1 | 209.1 / 209.1 | -7.0 / +3.2 / +13.5 | -0.71 | 4.57 | 296.0 / 296.1 | 1.4, -2.6 | 270 |
+| slow | 385.6 | 291.9 / 291.9 | -6.0 / +4.3 / +14.5 | -0.58 | 5.69 | 412.6 / 412.7 | -0.05, -5.5 | 207 |
+| fast | 204.3 | 151.3 / 151.3 | -7.7 / +2.5 / +12.8 | -0.91 | 4.24 | 218.2 / 218.2 | 0.6, -2.5 | 341 |
 
-No dead zone: the net width (up - dn) follows dt through zero, 10.4-10.5 ps of net width
-per 10 ps of dt around zero at tt, slow and fast, with a fixed offset of 3-5 ps of the
-pfd alone; in the loop that offset and the pump's edge charges together set the static
-offset (tb_cp_offset above, within a few ps). Over -1 ns to +1 ns at tt: net = dt +
-1.8 ps at -1 ns and dt + 5.8 ps at +1 ns. The reset pulse is ~40-50 ps longer than with
-the former output stage (up through a transmission gate only: 211 ps tt, 296 slow, 156
-fast), from the extra stage in the reset loop.
+The blind time (pfd_blind_ps, and pfd_blind_fb_ps with the roles swapped) is the smallest
+d for which a ref edge that comes d after an fb edge completing a pair (ref led by a
+period less d) still sets up, found by stepping d by 50 ps and then halving the bracket
+to 2 ps. It is 74-76 % of the reset pulse at every corner, so no edge that comes after
+the reset has ended is lost. The dead zone is the offset of the net width's negative
+branch against dt less that of the positive branch, at 10 and 20 ps either side: it reads
+within 1 ps of zero, and the net width follows dt through zero at 10.2-10.3 ps per 10 ps,
+with a fixed offset of 2.5-4.3 ps of the pfd alone.
 
 DR-8 (tb_pfd, second run: rstb low over cycles 2-6 with ref and fb edges arriving, fb
 0.3 ns late, released 0.5 ns after the ref edge of cycle 6 while ref is high): up and dn
-stayed below 1 mV (largest 0.97 mV, fast) and upb, dnb above vdd - 0.25 mV from 0.5 ns
-after rstb fell to the end of cycle 6, at tt, slow, fast and both crossings; no pulse at
-release; the first up pulse after release (cycle 7) was 547 ps at tt (dt + reset), 643 ps
-slow, 478 ps fast, 630 ps ss_cold, 523 ps ff_hot_lowv.
+stayed below 0.03 mV and upb, dnb within 0.3 mV of vdd from 0.5 ns after rstb fell to the
+end of cycle 6, at tt, slow and fast; no pulse at release; the first up pulse after the
+release (cycle 7) was 561 ps at tt (dt + reset), 664 ps at slow and 493 ps at fast.
+
+**Phase slide** (`benches/pfd_slide.py --corner CORNER`, 2026-12-23, schematic: tb_pfd's
+netlist with fb 1 % fast, then 1 % slow, for 460 ns each, over 1.08 and 1.10 cycles of
+phase; each cycle's mean of up less dn against the ideal tri-state detector run on the
+same edges, once seeing every edge and once losing those within its reset; lost edges
+counted cycle by cycle from quiet instants, each cycle started from the detector's own
+state, see coquel/pfd_slide.py):
+
+| corner | worst deviation, fb fast / fb slow (% of a period) | lost edges, fb fast / fb slow | reset, as the slide reads it (ps) | wall (s) |
+|---|---|---|---|---|
+| tt | 8.07 / 7.83 | 0 / 0 | 257 / 256 | 174 |
+| slow | 11.50 / 11.20 | 0 / 0 | 359 / 358 | 197 |
+| fast | 6.21 / 6.06 | 0 / 0 | 190 / 189 | 177 |
+
+The worst deviations come from the few cycles in which the edge after a pair arrives
+between the blind time and the end of the reset: the side sets when the clear ends, a
+few hundred ps after the edge, so that cycle's mean output falls short of the ideal's by
+that time. Cycles whose edge comes within the blind time match the ideal that loses it.
+On the dynamic cell the same bench counted one lost edge in each slide at tt (design run
+before the cell was replaced, 2026-12-23, worst deviation ~100 % of a period; see "pfd:
+the dynamic cell lost a reference edge half a nanosecond after a reset").
 
 ## ref_buf (circuits/ref_buf.sp)
 
@@ -285,15 +334,16 @@ input, a stand-in of the div4_tspc clock input (two 1 um nMOS and one 2 um pMOS 
 
 | corner | delay rise / fall (ps) | out rise / fall, 20-80 % (ps) | duty (%) | power (uW) |
 |---|---|---|---|---|
-| tt | 73.4 / 77.6 | 39.0 / 35.4 | 50.10 | 17.1 |
-| slow | 101.6 / 105.7 | 52.9 / 49.3 | 50.10 | 15.0 |
-| fast | 55.8 / 57.9 | 28.6 / 27.3 | 50.05 | 19.4 |
+| tt | 76.7 / 78.2 | 41.8 / 37.3 | 50.03 | 17.5 |
+| slow | 106.3 / 106.6 | 57.6 / 52.7 | 50.01 | 15.4 |
+| fast | 58.1 / 58.3 | 31.3 / 28.9 | 50.00 | 19.7 |
 
-The pfd's ref input is heavier than before (evaluate devices of 4 um, was 1 um): the
-edges are ~5 ps slower at tt than the 32.6 / 30.7 ps they were. The buffer's delay is a
-fixed shift of the reference; what matters to the loop is that the pfd's two inputs see
-like edges and like loads (tb_pfd and tb_cp_offset drive both through a ref_buf). The
-crossings were not rerun with this load.
+These are with the static pfd (`scripts/tb.py tb_ref_buf --corner CORNER`, 2026-12-23),
+whose ref input is 8 um of gate (the set gate's 4 / 2 um and the arm latch's 1 / 1 um);
+with the dynamic cell's 5 um it read 73.4 / 77.6 ps of delay and 39.0 / 35.4 ps edges at
+tt. The buffer's delay is a fixed shift of the reference; what matters to the loop is
+that the pfd's two inputs see like edges and like loads (tb_pfd and tb_cp_offset drive
+both through a ref_buf). The crossings were not rerun with this load.
 
 ## Reference spur
 
@@ -357,7 +407,10 @@ Icp0 = 5 I_R the same command reads -69.62 / -71.30 / -77.51 dBc at tt / slow / 
 with 402.9 / 288.7 / 180.1 uV of ripple and fb 2.35 / 0.46 / -0.32 ps after ref at zero
 net charge, at the same bands and lock points (design runs, 56-74 s each). At tt the oscillator's
 staircases take 20-23 s (bands 8, 4, 2 and 3), the filter and pfd_lock 10-16 s and the
-ripple run 31-37 s.
+ripple run 31-37 s. With the static pfd the same command at tt (2026-12-23) reads
+-78.08 dBc, with 152.7 uV of ripple and fb -0.20 ps after ref at zero net charge (band 3
+at 0.609 V, Kvco 408.6 MHz/V, 41 s); slow and fast were not rerun, and the mismatch
+samples below are with the dynamic pfd.
 
 Under mismatch at tt with the extracted bank and the shortened runs (`signoff sim
 signoff/coquel.toml spur --corner tt --samples 2 -j 2`, the first two of the row's fixed
@@ -400,6 +453,21 @@ pending list with the figures above. `make spur CORNER=tt` runs it.
 
 ## What was run, and what was not
 
+With the static pfd, on 2026-12-23 (schematic, at most two ngspice at a time, one thread
+each): tb_pfd, tb_cp_offset, tb_ref_buf and `benches/pfd_slide.py` at tt, slow and fast;
+the spur bench and the loop bench at tt (`benches/spur.py --local tt`: -78.08 dBc, see
+"Reference spur"; `benches/model.py --loop --local tt`, extracted bank: settle_cycles 11,
+err_final_ps -5.31, model_error_pct 12.99, power_mw 27.92, 484 s). Wall time of one run, two at
+once on a shared host: tb_pfd 144-167 s (55-57 s with the dynamic cell and without the
+blind-time search), tb_cp_offset 462-502 s, pfd_slide 174-197 s. Design decks, not kept: the pfd with one edge pair and with fb late by -30 to
++30 ps (internal nodes at tt, slow and fast), the slide's data read again after its start
+was mended, and the blind-time search with its readings printed (both roles, tt). Not
+run with the static pfd: tb_cp, tb_ota and tb_bias (their cells are unchanged and their
+decks do not hold the pfd), tb_div8_tspc and tb_divchain (fb's load), the swap deck, the
+crossings, mismatch and the loop bench at slow and fast.
+
+The rest of this section is the pump's rework with the dynamic pfd.
+
 Run (schematic, scripts/tb.py, at most two ngspice at a time, one thread each) on the
 cells as they stand: tb_cp_offset, tb_cp, tb_pfd, tb_ota, tb_ref_buf and tb_bias (the
 bias block with this ota) at tt, slow and fast; benches/behav/tb_loop_swap1.sp at tt.
@@ -438,14 +506,15 @@ vctrl in tb_cp is a stand-in (a pMOS gate, 10 um x 1 um).
 
 ## Open points
 
-- The static offset in lock is at most 3.49 ps at tt, 4.80 ps at slow and 3.33 ps at fast
-  (tb_cp_offset). The points lean negative at slow, largest at vctrl = vdd - 0.3 V, and
-  spread both ways at tt and fast (+1.2 and +3.3 ps at 0.3 V). At Icp0 = 6 I_R it was
+- The static offset in lock is at most 3.14 ps at tt, 4.08 ps at slow and 3.47 ps at fast
+  with the static pfd (tb_cp_offset). Every point but one leans fb-early, most at
+  vctrl = vdd - 0.3 V (-2.8 to -4.1 ps); with the dynamic pfd the points at 0.3 V sat
+  +1.2 and +3.3 ps the other way at tt and fast. At Icp0 = 6 I_R it was
   4.61 ps at ff_hot_lowv but 5.53 ps at ss_cold, where every point leaned negative (-3.4
-  to -5.5 ps); the crossings have not been rerun at 5 I_R. The switch widths (XMPO/XMPX
-  against XMNO/XMND) move all points together, so a centring step helps the slow side
-  only as far as fast's 0.3 V points allow. Not tried. Mismatch will add to it, not
-  measured.
+  to -5.5 ps); the crossings have not been rerun at 5 I_R or with the static pfd. The
+  switch widths (XMPO/XMPX against XMNO/XMND) move all points together; with the static
+  pfd every corner leans the same way, so a centring step would now help all three. Not
+  tried. Mismatch will add to it, not measured.
 - The pump's Icp at vdd/2 was 367-373 uA over tt, slow and fast for a fixed I_R, and
   341 uA (ss_cold) to 389 uA (ff_hot_lowv) at the crossings, at Icp0 = 6 I_R (tb_cp).
   At Icp0 = 5 I_R it is 311.2-314.7 uA over tt, slow and fast (tb_cp); the crossings
@@ -455,9 +524,14 @@ vctrl in tb_cp is a stand-in (a pMOS gate, 10 um x 1 um).
   pulse); in lock the pulses overlap and this does not act, in acquisition it adds gain
   to dn pulses only, growing with their length. A slower replica loop (larger Cc and Cd)
   would shrink it; not measured in a loop.
-- The pfd's reset pulse grew by 40-50 ps with the two-driver output stage (250 ps at tt,
-  348 ps at slow): more time with both currents on in lock (spur and noise are the spur
-  and model benches' to show).
-- cp + pfd + ota went from 94 to 114 MOS (the ota from 13 to 21, used twice in the loop:
-  pump and bias block), so the whole transistor loop carries 28 more devices; the swap
-  deck ran in 194 s at tt (~173 s on the former cells).
+- The static pfd's reset pulse is 276 ps at tt and 386 ps at slow (the dynamic cell's
+  250 and 348 ps): a little more time with both currents on in lock. Its blind time after
+  a reset (209 ps at tt) is shorter than the reset pulse, against ~0.5 ns for the dynamic
+  cell. The phase-domain model does not yet carry the detector's reset and blind time.
+- An edge that comes during the clear sets its side only when the clear ends, a few
+  hundred ps late (up to 11.5 % of a period in one cycle at slow, pfd_slide). Such edges
+  come once a cycle slip, in acquisition only.
+- cp + pfd + ota went from 94 to 114 MOS with the ota's rework and to 152 with the static
+  pfd (38 more devices in the whole transistor loop). The swap deck was not rerun.
+- The static pfd's inputs are 8 um of gate each, against the dynamic cell's 5 um;
+  tb_div8_tspc and tb_divchain, which load fb with the pfd, were not rerun with it.

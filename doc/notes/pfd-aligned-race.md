@@ -16,3 +16,7 @@ does not reach. The reset still frees f at once, which keeps the blind time shor
 outputs then carry a full pulse at zero phase error (tb_pfd).
 
 **Status.** This change is not in the design yet: with the dynamic pfd the wider up switches raise the static offset, and with the static pfd the model disagrees with the transistor loop by more than 20 % at slow (review table, L-4 and L-5).
+
+**Status (static NAND detector).** The detector now in the design takes its outputs from
+the output latch, which the clear reaches only through the reset path (~170 ps at tt),
+so aligned edges give a full pulse (276 ps at tt, tb_pfd, 2026-12-23).

@@ -34,3 +34,13 @@ by 22.9 % and 24.4 % at slow (filter R 9.2 and 10 kOhm, Icp0 = 5 I_R), over the 
 so `circuits/pfd.sp` is still the dynamic cell and the case stays open. On the pump as
 built the loop bench at slow reads 20.15 % with the static pfd (see "pfd: the static
 detector on the pump as built missed the model row by 0.15 % at slow").
+
+**Status (static NAND detector).** `circuits/pfd.sp` is now a static NAND detector, a new
+cell rather than the one above: its reset path is the delay, and an edge that comes
+while the clear is on sets its side when the clear ends. tb_pfd finds the blind time
+after a reset at 209 / 292 / 151 ps against a reset pulse of 276 / 386 / 204 ps at tt /
+slow / fast, and `benches/pfd_slide.py` counts no edge lost after the reset at any of
+the three (worst deviation 8.07 / 11.50 / 6.21 % of a period; 2026-12-23, schematic).
+The loop bench at tt reads model_error_pct 12.99 with it (see "pfd: the static detector
+on the pump as built missed the model row by 0.15 % at slow"); the model does not yet
+carry the cell's reset and blind time.

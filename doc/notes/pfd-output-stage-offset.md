@@ -23,3 +23,10 @@ of upb's (6 / 3 um); the same for dn and dnb. Evaluate devices 4 um. tb_pfd then
 skews of 0.4-4.7 ps and matched delays (ref -> up 186.3, fb -> dn 186.4 ps at tt), and
 tb_cp_offset at most 3.58 ps at tt, 4.62 ps at slow and 2.44 ps at fast. Cost: 4 more
 devices and a reset pulse 40-50 ps longer.
+
+**Status (static NAND detector).** The detector now in the design keeps this output
+stage, driven from its output latch q: up through two inverters, upb through the
+always-on gate (2.75 / 1.1 um) and an inverter of up's size. tb_pfd gives up/upb and
+dn/dnb skews of -0.05 to 1.4 ps and -2.5 to -5.5 ps over tt, slow and fast, and
+tb_cp_offset at most 3.14 ps at tt, 4.08 ps at slow and 3.47 ps at fast (2026-12-23,
+schematic), with the pump's switches unchanged.

@@ -16,4 +16,5 @@ XMDL2), so both pairs carry a like load. ref -> up 152 ps, fb -> dn 149 ps at tt
 
 **Later.** The pump's switches are now driven by gate drivers of its own, which present
 ~20 um of gate on each of up, upb, dn and dnb, so the dummy gates went; tb_pfd gives
-ref -> up 186.3 ps and fb -> dn 186.4 ps at tt (schematic).
+ref -> up 186.3 ps and fb -> dn 186.4 ps at tt (schematic). With the static NAND
+detector tb_pfd gives ref -> up 296.0 ps and fb -> dn 296.1 ps at tt (2026-12-23).

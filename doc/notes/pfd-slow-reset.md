@@ -15,3 +15,7 @@ inverters of L = 0.4 um lengthened the reset, and b had nothing to hold it betwe
 ~8 ps), reset clearing devices wider, the two delay inverters removed (the reset loop
 alone gives 212 ps at tt, 157 ps fast, 298 ps slow in tb_pfd), and a weak pull-up on b.
 tb_pfd: no dead zone (net width tracks dt within a few ps through zero).
+
+**Status.** The dynamic cell has left the design. The static NAND detector has neither
+delay inverters nor a dynamic node; its reset path (three gates) gives a reset pulse of
+276 ps at tt, 386 ps at slow and 204 ps at fast (tb_pfd, 2026-12-23).

@@ -27,3 +27,10 @@ lost edge stays in.
 
 **Status.** Best figure of the static pfd in the loop: 20.15 % at slow. tt and fast were
 not run with it, because the row already fails at slow.
+
+**Status (static NAND detector).** The static detector now in the design is a new cell
+(set gate, two latches a side, the reset path as its delay). `benches/model.py --loop
+--local tt` on it (2026-12-23, extracted bank, pump as built) settles in 11 cycles, ends
+at -5.31 ps and reads model_error_pct 12.99; the transistors lag the model by up to
+13 ps in cycles 5-9 and sit up to 7 ps nearer zero than it from cycle 25 on. Slow and fast were not run
+with it, and the model does not yet carry its reset and blind time.

@@ -17,3 +17,8 @@ pull-up. A short pulse then gets the full stretch. tb_pfd gave a net width withi
 ps of dt around zero afterwards.
 
 **Status.** This change is not in the design yet: with the dynamic pfd the wider up switches raise the static offset, and with the static pfd the model disagrees with the transistor loop by more than 20 % at slow (review table, L-4 and L-5).
+
+**Status (static NAND detector).** The detector now in the design has no output stretch:
+its delay is the reset path itself, which acts on the pair signal. That signal stays low
+until the clear, so it always swings fully, and the net width follows dt at 10.2-10.3 ps
+per 10 ps through zero at tt, slow and fast (tb_pfd, 2026-12-23).

@@ -16,3 +16,7 @@ be a stale UP until the first fb edge.
 pull-up. b has one DC state; when the cell fires, XMN2-XMN3 overcome it for the pulse.
 tb_pfd at ss_cold then ran clean, with the same figures as before (reset 285 ps,
 offset at dt = 0 ~3 ps).
+
+**Status.** The dynamic cell has left the design. The static NAND detector in
+`circuits/pfd.sp` has no evaluate node and no keeper: every node is the output of a
+static gate, and its power-up state is set by rstb (held low until the logic releases it).
