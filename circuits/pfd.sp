@@ -82,8 +82,8 @@ XMO3PD dnb ed vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u
 XMO3ND dnb ed vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * reset path
-* The three gates from the second set to clrb are the delay in the reset path (~150 ps at
-* tt): they hold both outputs on for ~250 ps, which removes the dead zone. pair has two
+* The three gates from the second set to clrb are the delay in the reset path (~170 ps at
+* tt): they hold both outputs on for ~280 ps, which removes the dead zone. pair has two
 * stacks in opposite order, so its delay does not depend on which side set first.
 XMXP1 pair qu vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ pair = NAND(qu, qd), low once both are set
 XMXP2 pair qd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -463,8 +463,9 @@ blind-time search), tb_cp_offset 462-502 s, pfd_slide 174-197 s. Design decks, n
 +30 ps (internal nodes at tt, slow and fast), the slide's data read again after its start
 was mended, and the blind-time search with its readings printed (both roles, tt). Not
 run with the static pfd: tb_cp, tb_ota and tb_bias (their cells are unchanged and their
-decks do not hold the pfd), tb_div8_tspc and tb_divchain (fb's load), the swap deck, the
-crossings, mismatch and the loop bench at slow and fast.
+decks do not hold the pfd), tb_divchain (fb's load; tb_div8_tspc was run, see "Open
+points"), the swap deck, the crossings, mismatch, and the spur and loop benches at slow
+and fast.
 
 The rest of this section is the pump's rework with the dynamic pfd.
 
@@ -533,5 +534,9 @@ vctrl in tb_cp is a stand-in (a pMOS gate, 10 um x 1 um).
   come once a cycle slip, in acquisition only.
 - cp + pfd + ota went from 94 to 114 MOS with the ota's rework and to 152 with the static
   pfd (38 more devices in the whole transistor loop). The swap deck was not rerun.
-- The static pfd's inputs are 8 um of gate each, against the dynamic cell's 5 um;
-  tb_div8_tspc and tb_divchain, which load fb with the pfd, were not rerun with it.
+- The static pfd's inputs are 8 um of gate each, against the dynamic cell's 5 um. With
+  that load on fb, tb_div8_tspc reads an output delay of 315.0 / 435.4 / 236.4 ps at tt
+  / slow / fast (`scripts/tb.py tb_div8_tspc --corner CORNER`, 2026-12-23), 2.5-5 ps
+  more than the 311 / 430 / 234 ps of the dividers page, and ref_buf's rising delay grew
+  by 2.3-4.7 ps at the same time, so ref and fb stay matched within ~1 ps. tb_divchain
+  was not rerun.
