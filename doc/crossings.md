@@ -85,10 +85,11 @@ pump's design page aims at |offset| at most 5 ps everywhere.
 | ss_bcs | **5.20** | code 0, vdd - 0.3 V | 2.08 | 639 | fail |
 | ff_wcs | 2.54 | code 0, 0.3 V | 1.06 | 792 | pass |
 
-Every point at both ss crossings leans fb-early (-1.2 to -5.6 ps). The design note "cp:
-static offset past 5 ps at the ss crossings" gives every point, and the point stands open
-in the pending list (cp_offset_ss_crossings). The pump page's earlier ss_cold run, with
-the first stand-in, read 5.53 ps.
+The table above is from the dynamic pfd. Every point at both ss crossings leaned fb-early
+(-1.2 to -5.6 ps), as the design note "cp: static offset past 5 ps at the ss crossings"
+records. With the static NAND pfd the two ss crossings read 3.56 ps (ss_cold, 466 s) and
+4.49 ps (ss_bcs, 455 s), within the aim (`scripts/tb.py tb_cp_offset --corner CROSSING`,
+design runs of 2026-12-23, schematic). ff_hot and ff_wcs were not rerun with it.
 
 ## VCO bench
 

@@ -34,3 +34,7 @@ fast. It is therefore not a small mend inside the crossings' scope, and it needs
 tb_cp_offset at every corner (~6-15 minutes a run) and the loop bench. The row stands in
 the pending list (cp_offset_ss_crossings). The loop at ss_cold and ss_bcs settles within
 20 ps in 9 and 8 cycles and ends at -4.1 and -5.8 ps (loop bench design runs).
+
+**Status.** Met with the static NAND pfd, which replaced the dynamic cell: 3.56 ps at
+ss_cold and 4.49 ps at ss_bcs (`scripts/tb.py tb_cp_offset --corner CROSSING`, design
+runs of 2026-12-23, schematic). The pump's switches are unchanged.
