@@ -211,6 +211,14 @@ reference edge. It keeps only the vectors that the bench reads, at a largest ste
 slow by 4-5 ps (loop bench design run, extracted bank; design note "loop bench: 13-17
 minutes a corner, half of CI's bench time").
 
+The model then runs on the loop's own fit: the preset band's curve scaled to the settled
+oscillator, the pump at the preset code, and the charge table and blind time measured at
+the preset code and control. Besides model_error_pct (the largest difference of the two
+trajectories over the 36 cycles, as a share of the step), the bench prints the largest
+excursion of each trajectory past zero against the step's sign, overshoot_transistor_ps
+and overshoot_model_ps, and each as a share of the step (`_pct`). Two trajectories can
+agree within the row and still differ in shape, and the two overshoots show it.
+
 ### Relock from standby
 
 `relock(params, band, v_lock=...)` follows the architecture's wake sequence. At wake (a
