@@ -319,10 +319,11 @@ class Loop:
 
         # Release the tails since the last window. A tail is the replica loop's trim
         # current, so a window carries it for as long as dn is on, which is the reset
-        # delay in a zero-error window and longer when fb comes first.
+        # delay in a zero-error window and longer when fb comes first. The share stops
+        # where the table does: a long dn window would otherwise multiply a tail that was
+        # never measured there, and at fast a slipped pfd held vctrl at 0 V that way.
         elapsed = t - self.last_window
-        share = (p.reset_delay + max(0.0, -error)) / p.reset_delay
-        released = share * (self.tail_fast * (1 - math.exp(-elapsed / p.fast_tau))
+        released = p.tail_share(error) * (self.tail_fast * (1 - math.exp(-elapsed / p.fast_tau))
                             + self.tail_slow * (1 - math.exp(-elapsed / p.slow_tau)))
         self.tail_fast *= math.exp(-elapsed / p.fast_tau)
         self.tail_slow *= math.exp(-elapsed / p.slow_tau)

@@ -177,9 +177,15 @@ class Params:
 
     def window_charge(self, code, v, error):
         """(direct, fast tail, slow tail) charge (C) of one reference window at a time
-        error t(fb) - t(ref), at a band code and control voltage."""
+        error t(fb) - t(ref), at a band code and control voltage. Past the table the direct
+        charge goes on along its end segments and the tails stay at their end values."""
         scale = self.window_scale(code, v)
         return scale * self.direct(error), scale * self.fast(error), scale * self.slow(error)
+
+    def tail_share(self, error):
+        """The share of a tail's release that a window of this error carries: the time dn
+        is on over that of a zero-error window, counted no further than the table reaches."""
+        return (self.reset_delay + min(max(0.0, -error), self.dn_reach)) / self.reset_delay
 
     def pump_gain(self, code, v):
         """The pump's gain (A) about zero error at a band code and control voltage: the
@@ -340,7 +346,9 @@ def _check_charge(raw, into):
         raise ParamError(f"{where}: the window's charge must rise with the error (a later fb, more up)")
     into.fast_tau = _number(charge, "fast_tau_s", where, "+")
     into.slow_tau = _number(charge, "slow_tau_s", where, "+")
-    into.direct, into.fast, into.slow = (Segments(error, x) for x in parts)
+    into.direct = Segments(error, parts[0])
+    into.fast, into.slow = Linear(error, parts[1]), Linear(error, parts[2])
+    into.dn_reach = -float(error[0])
     into.charge_code, into.charge_vctrl = int(code), vctrl
     into.charge_icp = into.icp_mean(code, vctrl)
 

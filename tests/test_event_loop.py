@@ -341,3 +341,14 @@ def test_tail_release_lasts_as_long_as_dn_is_on():
     print(f"fb-first window: {(stored_charge(loop) - q1) * 1e15:+.4f} fC, direct {direct * 1e15:+.4f} fC "
           f"and release {release * 1e15:+.4f} fC")
     assert stored_charge(loop) - q1 == pytest.approx(direct + release, rel=1e-3)
+
+
+def test_tail_share_stops_where_the_table_does():
+    # fb 3 ns first keeps dn on for 3 ns, but the tails were measured only to -300 ps
+    d = syn.params()
+    d["charge"] = syn.charge(300e-6, fast=0.2, slow=0.0, fast_tau=3e-9)
+    p = load(d)
+    assert p.tail_share(0.0) == 1.0 and p.tail_share(100e-12) == 1.0
+    assert p.tail_share(-100e-12) == pytest.approx(350 / 250)
+    assert p.tail_share(-3e-9) == pytest.approx(550 / 250)
+    assert p.window_charge(7, 0.6, -3e-9)[1] == pytest.approx(p.window_charge(7, 0.6, -300e-12)[1])

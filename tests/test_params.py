@@ -201,6 +201,8 @@ def test_charge_table_gain_scale_and_zero(raw):
     # past the table the end segments go on
     assert p.window_charge(7, 0.6, 1e-9)[0] == pytest.approx(icp * 997e-12, rel=1e-9)
     assert p.window_charge(7, 0.6, -1e-9)[0] == pytest.approx(-icp * 1003e-12, rel=1e-9)
+    # and the tails stay at their end values
+    assert p.window_charge(7, 0.6, 1e-9)[1] == pytest.approx(0.1 * icp * 297e-12, rel=1e-9)
     # the table's zero must be the pfd's offset
     d["pfd"]["offset_s"] = 3.2e-12
     with pytest.raises(ParamError):

@@ -166,10 +166,13 @@ with q the charge that the first side has delivered, D(e) the table's direct cha
 s the ratio of the mean DC current at the band and vctrl to that at the table's point.
 The two tail states then take s F(e) and s S(e). At each window the states release
 F (1 - exp(-dt / fast_tau_s)) and S (1 - exp(-dt / slow_tau_s)) of what they hold, dt the
-time since the last window, and that release is part of the window's charge. A held error
-therefore delivers s (D + F + S) a window, and a single window's tails come out in the
-windows after it, as on transistors. Between the table's points the charges are linear in
-the error, and beyond its ends they go on along the end segments.
+time since the last window, and that release is part of the window's charge. A tail is
+the replica loop's trim current, which reaches the output only while dn is on, so the
+release is weighted by (reset_delay_s + max(0, -e)) / reset_delay_s: one in a window at
+zero error or with ref first, more when fb comes first. A single window's tails thus come
+out in the windows after it, as on transistors, and a held error of e >= 0 delivers
+s (D + F + S) a window. Between the table's points the charges are linear in the error,
+and beyond its ends they go on along the end segments.
 
 The loop settles where the charge per window is zero, at the table's zero, which is
 offset_s. The reference edges reach the pfd unshifted.

@@ -163,10 +163,20 @@ less than at zero error. That tail is fitted as two first-order parts with per-w
 decays a < b that every window shares: window k after a single window j carries
 F_j (1 - a) a^(k - j - 1) + S_j (1 - b) b^(k - j - 1), the tails of earlier windows
 overlapping. F_j, S_j and the zero-error charge come from a least-squares fit over every
-zero-error window, a and b from a grid and then a simplex. A single window's direct
-charge D_j is its own charge less the earlier windows' tails. The held windows are then
-replayed from the table, window by window, as the model delivers them, and a held window
-that differs from its replay by more than 5 % of the held charge fails the fit.
+zero-error window, a and b from a grid and then a simplex, with the slow time constant
+at least twice the fast one. A single window's direct charge D_j is its own charge less
+the earlier windows' tails. The held windows are then replayed from the table, window by
+window, as the model delivers them, and a held window that differs from its replay by
+more than 5 % of the held charge fails the fit.
+
+A tail is the trim current that the replica loop has moved, and it reaches the output
+only while dn is on. A window with fb first keeps dn on for its error as well as for the
+reset, so it carries (reset + |e|) / reset of what a zero-error window would, in the fit
+and in its replay as in the model. Without that weight the held -100 ps windows at fast
+came out 2 fC (6 %) smaller than their replay, and at slow 1.6 fC larger; with it every
+corner's held windows agree within 3 %. At slow the replica loop rings (crossover
+15-25 MHz), and two near-equal decays would fit that ring as tails of +-130 % of the
+window's charge for a residue only 4 % smaller, so the fit keeps them apart.
 
 The table holds D, F and S at each error with 0 for the quiet windows' own point.
 fast_tau_s and slow_tau_s are a period over -ln a and -ln b. offset_s is the table's zero
