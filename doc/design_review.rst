@@ -186,9 +186,9 @@ notes in ``doc/notes/``.
      - Met. Logic bench on commits f0dd1aa and 7f0e9f6: 181 checks, 0 failed, reset_unknowns 0; flow bench on the same commit: setup slack 7.4471 ns (slow), hold slack 0.1210 ns (fast), no route violations. See the note logic-async-register-port.
    * - C-1
      - At the ff_wcs crossing (ff, 1.26 V, -40 C, R/C wcs) the model disagreed with the transistor loop by 21.18 % of the step (row model_agreement, at most 20); the transistor loop lags in cycles 3-11.
-     - None yet. A slower replica loop in the pump, or the pump's single-sided charge in the model.
-     - ``benches/model.py --loop --local ff_wcs`` (design run, extracted bank).
-     - Open. settle_cycles 10; the other crossings read 11.8-13.5 % (crossings page). Kvco at the lock point agrees with the loop's own within 3 %. See the note loop-model-agreement-ff-wcs.
+     - The model takes the pump's charge per reference window against the error (single windows between zero-error stretches, with a fast and a slow tail from the replica loop, checked against held errors) and the pfd's reset delay and blind time, each measured on the pfd and pump in lock at the loop's preset.
+     - ``benches/model.py --loop --local ff_wcs`` (design run, extracted bank); tests/test_fit_pump.py and tests/test_event_loop.py hold the measurements and the model's window charge and blind time.
+     - Met with the static pfd: model_error_pct 11.69 %, settle_cycles 11, overshoot 10.21 ps on transistors and 7.60 ps in the model (design run of 2026-12-23, extracted bank); the earlier model on the same run reads 22.08 %. See the notes loop-model-agreement-ff-wcs and loop-model-control-input.
    * - C-2
      - At the ff_wcs crossing Kvco changed by up to 26.3 % over mid-rail +-0.9 step (band 15; 14 of 16 bands over 20 %) against the architecture's +-20 %.
      - None yet. Centring the varactor's C-V step on mid-rail at ff and -40 C (bias replica).
@@ -208,7 +208,7 @@ notes in ``doc/notes/``.
      - The pump's replica loop and the bias block's V-to-I loop carried phase-margin figures from decks of the single-stage ota. The folded cascode has 20-30 dB more gain, and the replica loop's crossover could sit near the PLL's 10 MHz.
      - None needed for the margins. Command bench loops: each loop broken at its ota's input by a double injection, the pump between pulses at 0.3 V, vdd/2 and vdd - 0.3 V on its bias block's current.
      - Command bench loops, rows replica_margin and bias_margin (at least 45 deg); tests/test_loop_gain.py.
-     - Open in part. Replica loop: phase margin at least 70.0 / 73.6 / 61.9 deg, crossover 32.2-58.8 / 14.9-25.0 / 62.8-116.7 MHz at tt / slow / fast; V-to-I loop: 71.6 / 74.1 / 69.1 deg at 37.1 / 27.3 / 47.6 MHz (``benches/loops.py --local CORNER``, design runs of 2026-12-23, schematic; ``signoff sim signoff/coquel.toml loops --corner tt`` printed the same tt figures). The crossings keep at least 63.5 deg. At slow, ss_bcs and ff_hot the replica crossover lies within 3-30 MHz, just above the PLL's bandwidth. The amplitude loop is not built, and the model does not take the pump's charge in single-sided windows.
+     - Open in part. Replica loop: phase margin at least 70.0 / 73.6 / 61.9 deg, crossover 32.2-58.8 / 14.9-25.0 / 62.8-116.7 MHz at tt / slow / fast; V-to-I loop: 71.6 / 74.1 / 69.1 deg at 37.1 / 27.3 / 47.6 MHz (``benches/loops.py --local CORNER``, design runs of 2026-12-23, schematic; ``signoff sim signoff/coquel.toml loops --corner tt`` printed the same tt figures). The crossings keep at least 63.5 deg. At slow, ss_bcs and ff_hot the replica crossover lies within 3-30 MHz, just above the PLL's bandwidth. The amplitude loop is not built. The model now takes the pump's charge per window with the replica loop's tails, measured at each corner's lock point (model bench) and at the loop bench's preset: a window delivers 7-19 % less charge than the DC currents give, and its tails have time constants of 3.0 / 9.9 ns at tt, 9.6 / 19.3 ns at slow and 0.8 / 9.2 ns at fast (model bench design runs of 2026-12-23); the loop bench reads model_error_pct 9.99 / 12.56 / 8.82 % at tt / slow / fast with the static pfd.
    * - B-9
      - Cutting the acquisition run at lock with ngspice's ``stop when`` and ``resume`` moves the transient: a condition on the time adds a time point, and a resume after a stop on a clock node moved fb by up to 0.2 uV within 3 ns at slow.
      - One transient to 1.5 us after the release plus the 20 cycles that show a lock holding, judged after it ends.

@@ -172,7 +172,9 @@ release is weighted by (reset_delay_s + max(0, -e)) / reset_delay_s: one in a wi
 zero error or with ref first, more when fb comes first. A single window's tails thus come
 out in the windows after it, as on transistors, and a held error of e >= 0 delivers
 s (D + F + S) a window. Between the table's points the charges are linear in the error,
-and beyond its ends they go on along the end segments.
+and beyond its ends the direct charge goes on along the end segments while the tails
+stay at their end values and the weight counts dn's time no further than the table's
+most negative error.
 
 The loop settles where the charge per window is zero, at the table's zero, which is
 offset_s. The reference edges reach the pfd unshifted.
@@ -234,6 +236,143 @@ edges, so no stale up reaches the pump. The relock time runs from wake to the fi
 after which the error stays within 20 ps. The error must then hold for 1 us before the run
 stops, and a run that has not settled after 10 us gives infinity. relock_us is the worst
 over every band that the search can choose, at both ends of its lock region.
+
+## The pfd and pump at each corner
+
+The model bench measures the pfd and the pump at each corner's lock point, on the static
+NAND pfd, and the parameters carry what it reads. Every figure here is from the design
+runs `.venv/bin/python benches/model.py --local CORNER` of 2026-12-23 (schematic with the
+extracted bank).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock band, control (V) | 5, 0.628 | 2, 0.573 | 9, 0.726 |
+| reset delay, both outputs on at zero error (ps) | 274.8 | 384.0 | 202.9 |
+| blind time, new ref edge / new fb edge (ps) | 210.4 / 210.0 | 300.0 / 300.0 | 160.0 / 160.0 |
+| static offset, the table's zero (ps) | -0.47 | -2.10 | -0.25 |
+| pump gain about zero, tails included (uA) | 289.6 | 254.6 | 328.0 |
+| direct charge's slope over +-100 ps (uA) | 298.4 | 250.9 | 354.0 |
+| mean DC current of up and dn at that point (uA) | 328.9 | 273.6 | 407.4 |
+| tail time constants, fast / slow (ns) | 3.02 / 9.87 | 9.65 / 19.30 | 0.77 / 9.18 |
+| whole tail of a +100 / -100 ps window (% of its charge) | -0.4 / -2.6 | +1.4 / +0.6 | -6.3 / -8.1 |
+| of it in the next window (%) | +7.4 / +6.7 | +11.8 / +12.5 | -2.3 / -4.3 |
+| held windows against their replay, largest difference (%) | 1.5 | 2.9 | 1.8 |
+
+A window delivers 7-19 % less charge for its error than the DC currents give: the direct
+charge alone falls 8-13 % short at tt and fast, and at fast the tails take another
+6-8 %. The tail arrives after the window with the replica loop's time constants. At tt
+and slow it first adds 7-12 % of the window's charge in the next window (the proportional
+path through Rz) and then takes about as much back over the following 5-20 windows (the
+integral path through Cc), so little of it is left in the end. At fast the replica loop
+is quick enough that its first part is over within the next window, and the tails take
+6-8 % away for good. A fast time constant of 0.77 ns is the fit's smallest, which means
+that all of that part comes in the next window. At slow the replica loop rings, and its
+two parts are each about three quarters of the window's charge, of opposite signs.
+
+The charge table, in fC per window (the whole is what a held error of e >= 0 delivers):
+
+| tt: error (ps) | direct D | fast tail F | slow tail S | whole |
+|---|---|---|---|---|
+| -299.7 | -92.30 | -19.52 | +20.15 | -91.66 |
+| -200.1 | -60.20 | -11.60 | +12.85 | -58.95 |
+| -99.8 | -29.82 | -5.52 | +6.28 | -29.06 |
+| -50.3 | -14.85 | -2.80 | +3.35 | -14.30 |
+| -25.6 | -7.42 | -1.44 | +1.71 | -7.15 |
+| -10.0 | -2.88 | -0.66 | +0.86 | -2.67 |
+| -0.0 | +0.13 | +0.00 | +0.00 | +0.13 |
+| +10.0 | +3.10 | +0.49 | -0.42 | +3.17 |
+| +25.2 | +7.54 | +1.31 | -1.34 | +7.51 |
+| +50.0 | +14.95 | +2.62 | -2.70 | +14.88 |
+| +99.8 | +29.74 | +5.58 | -5.70 | +29.62 |
+| +200.2 | +59.17 | +12.14 | -11.37 | +59.94 |
+| +300.0 | +89.68 | +20.20 | -16.80 | +93.08 |
+
+| slow: error (ps) | direct D | fast tail F | slow tail S | whole |
+|---|---|---|---|---|
+| -300.0 | -75.73 | -60.75 | +58.90 | -77.58 |
+| -200.2 | -50.02 | -39.99 | +39.33 | -50.69 |
+| -100.5 | -24.69 | -19.93 | +19.77 | -24.85 |
+| -49.9 | -11.88 | -9.66 | +9.40 | -12.14 |
+| -24.6 | -5.65 | -4.71 | +4.59 | -5.77 |
+| -9.9 | -1.94 | -1.71 | +1.44 | -2.22 |
+| -0.0 | +0.60 | +0.00 | +0.00 | +0.60 |
+| +9.9 | +3.08 | +2.07 | -2.23 | +2.92 |
+| +24.7 | +6.77 | +4.99 | -5.04 | +6.72 |
+| +50.2 | +13.20 | +9.77 | -9.67 | +13.30 |
+| +100.0 | +25.63 | +19.36 | -19.00 | +25.99 |
+| +200.1 | +50.65 | +38.08 | -36.75 | +51.98 |
+| +299.9 | +75.52 | +56.35 | -53.68 | +78.20 |
+
+| fast: error (ps) | direct D | fast tail F | slow tail S | whole |
+|---|---|---|---|---|
+| -299.9 | -113.77 | +0.72 | +6.43 | -106.62 |
+| -199.9 | -72.93 | +1.30 | +4.01 | -67.62 |
+| -99.9 | -35.53 | +0.74 | +1.90 | -32.88 |
+| -50.2 | -17.83 | +0.39 | +0.89 | -16.54 |
+| -25.2 | -8.87 | +0.20 | +0.39 | -8.27 |
+| -10.1 | -3.49 | +0.09 | +0.10 | -3.30 |
+| -0.0 | +0.09 | +0.00 | +0.00 | +0.09 |
+| +10.1 | +3.56 | -0.06 | -0.24 | +3.26 |
+| +25.3 | +8.99 | -0.12 | -0.59 | +8.29 |
+| +50.1 | +17.87 | -0.17 | -1.10 | +16.60 |
+| +100.3 | +35.33 | -0.03 | -2.08 | +33.23 |
+| +199.8 | +70.83 | +2.20 | -4.29 | +68.73 |
+| +300.1 | +107.88 | +7.91 | -6.77 | +109.01 |
+
+## Agreement with the transistor loop
+
+The loop bench compares the transistor loop after a 100 ps step with the model on its own
+fit at the preset band. Every figure is from the design runs `.venv/bin/python
+benches/model.py --loop --local CORNER` of 2026-12-23 (schematic with the extracted bank,
+static pfd, pump as built). The bench's log holds every cycle's error of both.
+
+| figure | tt | slow | fast | ff_wcs |
+|---|---|---|---|---|
+| preset band, control (V) | 5, 0.628 | 2, 0.573 | 9, 0.726 | 1, 0.562 |
+| settle_cycles, transistors / model | 11 / 11 | 10 / 9 | 12 / 12 | 11 / 10 |
+| model_error_pct (row: at most 20) | 9.99 | 12.56 | 8.82 | 11.69 |
+| overshoot_transistor_ps (% of the step) | 10.18 (10.0) | 19.42 (19.4) | 9.74 (9.7) | 10.21 (10.2) |
+| overshoot_model_ps (% of the step) | 9.82 (9.7) | 7.10 (7.1) | 11.67 (11.6) | 7.60 (7.6) |
+| err_final_ps, transistors | -5.31 | -4.91 | -6.85 | -4.06 |
+| the earlier model on the same run: model_error_pct, overshoot (ps) | 12.99, 11.06 | 12.05, 13.11 | 17.06, 11.53 | 22.08, 12.98 |
+
+The last row replays each transistor run with the model as it was before the charge table
+and the blind time (`pfd_lock`'s offset and reset delay, the DC currents, no blind time),
+on its own fit at the same preset: design replays of the same day. The blind time does not
+act in these runs, because no edge comes near a reset after a 100 ps step.
+
+| cycle | 2 | 3 | 5 | 7 | 9 | 12 | 16 | 20 | 28 | 36 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, transistors (ps) | +96.2 | +92.0 | +73.0 | +51.8 | +32.9 | +9.6 | -5.2 | -9.9 | -8.1 | -4.6 |
+| tt, model (ps) | +95.2 | +85.4 | +62.8 | +42.5 | +26.6 | +10.7 | -0.8 | -6.3 | -9.6 | -9.6 |
+| slow, transistors (ps) | +94.7 | +91.3 | +70.2 | +44.5 | +20.5 | -7.8 | -19.4 | -15.9 | -6.8 | -6.3 |
+| slow, model (ps) | +94.2 | +84.1 | +58.1 | +32.7 | +13.3 | -2.5 | -6.8 | -5.5 | -6.0 | -7.1 |
+| fast, transistors (ps) | +95.2 | +90.6 | +73.3 | +54.9 | +38.3 | +17.2 | +1.1 | -7.1 | -9.2 | -5.7 |
+| fast, model (ps) | +93.7 | +84.4 | +64.5 | +46.7 | +32.3 | +16.4 | +3.1 | -4.7 | -11.0 | -11.5 |
+| ff_wcs, transistors (ps) | +95.6 | +91.4 | +73.7 | +53.6 | +34.8 | +11.1 | -5.0 | -10.1 | -7.0 | -2.8 |
+| ff_wcs, model (ps) | +94.1 | +84.7 | +62.6 | +41.9 | +25.5 | +9.1 | -1.7 | -5.9 | -7.6 | -7.2 |
+
+### Where the two still differ
+
+In cycles 3-9 the transistor loop lags the model at every corner, by up to 10 ps at tt,
+12 ps at slow, 9 ps at fast and 12 ps at ff_wcs, and at slow it then swings past zero
+almost three times as far (19.4 against 7.1 ps). The earlier model lagged the same way in
+cycles 3 and 4 (8-12 ps). The charge table took away the part that grew after that, up to
+17 ps at fast and 22 ps at ff_wcs, which was the pump's lower charge per window, but not
+the first lag. That comes from the oscillator's control input, which the model's filter
+does not have. The filter's R, C1 and C2 are those of the lpf cell alone, while on
+transistors vctrl also feeds XRG (~2 kOhm) into the gates of the six varactors (~0.5 pF).
+C2's share of each window's charge therefore spreads over more capacitance and decays more
+slowly, and the tank's frequency follows the tuning curve about 1 ns behind vctrl (slow
+run, cycle by cycle). A diagnostic replay of the same runs with 0.5 pF added to C2 (the fit
+decks' stand-in for the gates, not a fit to the transistor runs) reads model_error_pct
+7.99, 6.31, 8.66 and 6.83 % at tt, slow, fast and ff_wcs, with the model's overshoot at
+12.4, 14.0, 13.6 and 11.7 ps. See the design note "the oscillator's control input is not
+on the model's filter".
+
+From about cycle 25 the transistors return towards their offset faster than the model, by
+up to 6 ps at cycle 36 at fast. Their errors also alternate by about +-2 ps between odd and
+even cycles, which the model has no source for.
 
 ## Acquisition on transistors
 
@@ -387,9 +526,12 @@ corner and are recorded in the datasheet with their run.
 The pfd's dead zone and its charge injection are in the model only through the charge
 table. The table is read at one code and control voltage and scaled elsewhere by the DC
 currents, so the up/dn mismatch at other codes and voltages does not move the static
-offset. Past +-300 ps of error the charge follows the table's end segments, while on
-transistors the replica amplifier slews and the tail grows (note "single windows of
-+-1 ns broke the tail fit"). The oscillator's amplitude settling after a band change, supply pushing and
+offset. Past +-300 ps of error the direct charge follows the table's end segments and the tails
+stay at their end values, weighted for dn's time no further than -300 ps, while on
+transistors the replica amplifier slews and the tail grows (notes "single windows of
++-1 ns broke the tail fit" and "a slipped pfd held vctrl at 0 V at fast"). The
+oscillator's control input (XRG and the varactors' gates) is not on the model's filter
+(see "Where the two still differ"). The oscillator's amplitude settling after a band change, supply pushing and
 any spur are not modelled. vctrl is clipped at the rails rather than limited by the pump's
 compliance, beyond what the pump tables show. The time-domain noise is white (see above),
 and the relock follows the architecture's wake sequence, so the logic's own timing is

@@ -73,31 +73,37 @@ the fit writes.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| R / C1 / C2 (kOhm / pF / pF) | 9.988 / 22.01 / 0.748 | 11.20 / 24.21 / 0.822 | 8.909 / 19.81 / 0.675 |
+| R / C1 / C2 (kOhm / pF / pF) | 9.988 / 22.01 / 0.748 | 11.2 / 24.21 / 0.822 | 8.909 / 19.81 / 0.675 |
 | vlo / vhi thresholds (V) | 0.307 / 0.898 | 0.291 / 0.849 | 0.323 / 0.945 |
 | vmid (V) | 0.600 | 0.570 | 0.630 |
-| Kvco at mid-rail, band 0 / 7 / 8 / 15 (MHz/V) | 473 / 390 / 375 / 314 | 493 / 488 / 440 / 448 | 484 / 378 / 372 / 297 |
-| lock band, lock control (V) | 7, 0.546 | 4, 0.481 | 11, 0.702 |
-| largest scatter of a band's samples about its curve (%) | 0.008 | 0.014 | 0.009 |
-| up / dn at mid-rail, code 0 (uA) | 373.4 / 373.5 | 316.5 / 316.6 | 445.1 / 444.9 |
-| up / dn at mid-rail, code 8 (uA) | 480.1 / 480.1 | 405.6 / 405.7 | 573.8 / 573.4 |
-| up / dn at mid-rail, code 15 (uA) | 552.4 / 552.5 | 465.3 / 465.7 | 661.6 / 660.9 |
-| both-on time at zero phase error (ps) | 249.1 | 346.3 | 179.6 |
-| static offset t(fb) - t(ref) (ps) | +3.24 | -0.47 | +0.44 |
-| bias settling (ns) | 84 | 98 | 71 |
-| start to 90 % of the swing (ns) | 21.0 | 33.7 | 18.3 |
-| hold time constant (us) | 0.469 | 0.592 | 0.368 |
-| divider ratio (tank cycles a fb period) | 32.05 | 32.11 | 32.02 |
-| edge jitter, first /2, second /2, cml2cmos, /8, ref_buf (fs rms) | 59, 145, 49, 69, 50 | 95, 235, 87, 116, 86 | 42, 103, 31, 20, 31 |
-| ISF rms / mean (rad/fC) | 4.22e-4 / 5.2e-6 | 6.00e-4 / 4.3e-6 | 3.42e-4 / -5.3e-6 |
-| pump current noise at 1 MHz (A^2/Hz) | 3.4e-26 | 1.4e-25 | 1.2e-26 |
-| oscillator L at 1 MHz (dBc/Hz) | -116.4 | -111.9 | -109.4 |
-| oscillator L at 10 kHz / 100 MHz (dBc/Hz) | -69.6 / -156.6 | -62.9 / -152.5 | -51.7 / -158.7 |
-| divider chain's L at fb, 1 kHz / 1 MHz (dBc/Hz) | -129.3 / -153.8 | -125.0 / -149.5 | -123.4 / -158.2 |
-| ref_buf's L at its output, 1 kHz / 1 MHz (dBc/Hz) | -133.8 / -161.8 | -129.3 / -157.2 | -137.9 / -165.9 |
+| Kvco at mid-rail, band 0 / 7 / 8 / 15 (MHz/V) | 435 / 371 / 359 / 308 | 460 / 471 / 428 / 457 | 438 / 357 / 353 / 292 |
+| lock band, lock control (V) | 5, 0.628 | 2, 0.573 | 9, 0.726 |
+| largest scatter of a band's samples about its curve (%) | 0.008 | 0.013 | 0.008 |
+| up / dn at mid-rail, code 0 (uA) | 315.7 / 315.8 | 268.0 / 267.9 | 375.9 / 375.6 |
+| up / dn at mid-rail, code 8 (uA) | 343.7 / 343.8 | 291.6 / 291.5 | 409.4 / 409.2 |
+| up / dn at mid-rail, code 15 (uA) | 363.7 / 363.8 | 308.4 / 308.4 | 433.4 / 433.2 |
+| reset delay, both outputs on at zero error (ps) | 274.8 | 384.0 | 202.9 |
+| blind time after a reset, new ref / new fb edge (ps) | 210.4 / 210.0 | 300.0 / 300.0 | 160.0 / 160.0 |
+| static offset t(fb) - t(ref), the charge table's zero (ps) | -0.47 | -2.10 | -0.25 |
+| pump gain about zero, the table's slope (uA) | 289.6 | 254.6 | 328.0 |
+| tail time constants, fast / slow (ns) | 3.02 / 9.87 | 9.65 / 19.30 | 0.77 / 9.18 |
+| tails of a +100 / -100 ps window, all (% of its charge) | -0.4 / -2.6 | +1.4 / +0.6 | -6.3 / -8.1 |
+| of it in the next window (%) | +7.4 / +6.7 | +11.8 / +12.5 | -2.3 / -4.3 |
+| held windows against their replay, largest (%) | 1.5 | 2.9 | 1.8 |
+| bias settling (ns) | 87 | 98 | 70 |
+| start to 90 % of the swing (ns) | 21.1 | 32.5 | 18.3 |
+| hold time constant (us) | 0.470 | 0.592 | 0.369 |
+| divider ratio (tank cycles a fb period) | 32.00 | 32.03 | 32.00 |
+| edge jitter, first /2, second /2, cml2cmos, /8, ref_buf (fs rms) | 49, 141, 49, 69, 56 | 80, 232, 86, 116, 97 | 35, 96, 31, 20, 34 |
+| ISF rms / mean (rad/fC) | 4.19e-4 / 4.4e-06 | 5.62e-4 / 1.4e-05 | 3.50e-4 / -4.3e-06 |
+| pump current noise at 1 MHz (A^2/Hz) | 3.6e-26 | 1.3e-25 | 1.3e-26 |
+| oscillator L at 1 MHz (dBc/Hz) | -114.7 | -111.7 | -108.8 |
+| oscillator L at 10 kHz / 100 MHz (dBc/Hz) | -61.0 / -156.6 | -59.8 / -153.0 | -51.0 / -158.4 |
+| divider chain's L at fb, 1 kHz / 1 MHz (dBc/Hz) | -129.5 / -154.0 | -125.3 / -149.7 | -123.4 / -158.9 |
+| ref_buf's L at its output, 1 kHz / 1 MHz (dBc/Hz) | -132.2 / -160.4 | -127.7 / -155.9 | -136.4 / -164.7 |
 
-(Model bench, design runs `--local tt`, `slow`, `fast`, schematic. L of a noise density
-is S/2 in dB.)
+(Model bench, design runs `--local tt`, `slow`, `fast` of 2026-12-23, schematic with the
+extracted bank and the static pfd. L of a noise density is S/2 in dB.)
 
 ![ISF and phase noise by source at tt](img/vco_pn_tt.png)
 
@@ -296,24 +302,25 @@ times) and the bias block's, upconverted through the ISF's mean, set L up to ~10
 
 | part | tt | slow | fast |
 |---|---|---|---|
-| passives | 0.6 | 0.6 | 0.6 |
-| tuning | 144.7 (99.9) | 92.5 (80.9) | 90.8 (90.2) |
-| pump | 30.2 (20.3) | 17.7 (15.6) | 16.9 (16.8) |
-| pfd | 21.7 (15.2) | 16.2 (13.6) | 12.2 (12.1) |
-| bias | 4.4 (3.3) | 7.4 (6.7) | 3.2 (3.1) |
-| hold | 3.6 (2.2) | 1.7 (1.6) | 1.8 (1.7) |
-| start | 24.8 (17.7) | 16.6 (14.2) | 28.2 (28.1) |
-| chain | 22.3 (16.1) | 17.4 (15.8) | 16.9 (16.1) |
-| isf | 51.9 (43.5) | 47.5 (42.0) | 43.4 (43.1) |
-| noise | 8.0 (5.1) | 8.3 (4.7) | 7.1 (4.9) |
-| whole bench (`bench_wall_s`) | 347.8 | 259.3 | 259.6 |
+| passives | 0.4 (0.3) | 0.4 (0.3) | 0.4 (0.3) |
+| tuning | 51.8 (51.3) | 49.7 (49.3) | 59.1 (58.6) |
+| pump | 11.1 (11.0) | 9.5 (9.4) | 11.6 (11.4) |
+| pfd | 172.6 (171.1) | 160.0 (158.6) | 224.1 (222.1) |
+| bias | 1.7 (1.6) | 3.3 (3.3) | 2.5 (2.4) |
+| hold | 1.1 (1.0) | 1.0 (1.0) | 1.2 (1.2) |
+| start | 10.4 (10.3) | 9.0 (8.9) | 21.3 (21.2) |
+| chain | 11.6 (10.7) | 9.9 (9.0) | 11.7 (10.8) |
+| isf | 27.1 (27.0) | 27.0 (26.8) | 28.6 (28.4) |
+| noise | 4.9 (3.0) | 4.7 (2.9) | 5.8 (3.9) |
+| whole bench (`bench_wall_s`) | 309.2 | 289.9 | 385.5 |
 
 (Seconds of wall time, and in parentheses the user CPU of the part's ngspice runs, which
-the bench logs with each part. Design runs on the extracted bank, one corner at a time,
-each beside a run of the bench as it was before its operating points were source-stepped,
-on a machine loaded by other work. The whole bench includes ~35 s for the model and the
-logic on the model. The tuning curves and the ISF run take 61-64 % of the fit's CPU; see
-the note on the model bench's run time.)
+the bench logs with each part. Design runs of 2026-12-23 on the extracted bank, two benches
+at a time on a machine loaded by other work. The whole bench includes the model and the
+logic on the model. The pfd part is now the charge deck (~160 windows at reltol = 1e-4) and
+the two blind-time sweeps, and it takes more than half of the fit's CPU, twice what the
+tuning curves and the ISF run take together. The loop bench's own fit runs the
+same two decks at its preset, ~3 minutes more than `pfd_lock` took there.)
 
 The oscillator's decks find their operating point by source stepping alone
 (`gminsteps=0 noopiter`), ~75 Newton iterations against ~600 for ngspice's default search.

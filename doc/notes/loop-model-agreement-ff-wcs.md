@@ -47,3 +47,14 @@ run takes ~28 minutes here.
 pump) or give the model the pump's charge in single-sided windows. The first changes the
 pump at every corner, and the second changes the model, so both move the three CI
 corners' figures and need their own runs. The row stands open in the pending list.
+
+**Status (static pfd, model with the pump's charge per window).** The charge deck on the
+pfd and pump in lock measures what the note estimated. At fast a window delivers 19 % less
+charge for its error than the DC currents give (direct charge 13 % short, tails another
+6-8 %), and at ff_wcs the loop bench's own fit reads a gain of 253 uA about zero with
+tails of -9 and -12 % at +100 and -100 ps. With those in the model, `.venv/bin/python
+benches/model.py --loop --local ff_wcs` (2026-12-23, extracted bank, static pfd, pump as
+built) settles in 11 cycles and reads model_error_pct 11.69 %, overshoot 10.21 ps on
+transistors and 7.60 ps in the model. The earlier model replayed on the same run reads
+22.08 %. The transistors still lag the model by up to 12 ps in cycles 3-9 (note "the
+oscillator's control input is not on the model's filter"). Closed.

@@ -34,3 +34,13 @@ not run with it, because the row already fails at slow.
 at -5.31 ps and reads model_error_pct 12.99; the transistors lag the model by up to
 13 ps in cycles 5-9 and sit up to 7 ps nearer zero than it from cycle 25 on. Slow and fast were not run
 with it, and the model does not yet carry its reset and blind time.
+
+**Status (model with the pfd's blind time and the pump's charge per window).** The model
+now takes the static detector's reset delay and blind time and the pump's charge per
+window, both measured at the preset on the pfd and pump in lock. On the same transistor
+runs the loop bench reads 9.99 % at tt, 12.56 % at slow and 8.82 % at fast
+(`.venv/bin/python benches/model.py --loop --local CORNER`, 2026-12-23, extracted bank,
+schematic), against 12.99, 12.05 and 17.06 % for the earlier model replayed on the same
+runs. The transistors still overshoot further than the model at slow (19.4 against
+7.1 ps); see the note "the oscillator's control input is not on the model's filter".
+Closed.
