@@ -196,9 +196,9 @@ notes in ``doc/notes/``.
      - Open, with the slow corner's 26.8 % (pending vco_kvco_flatness). Every row of the VCO bench passes there. See the note vco-kvco-spread-ff-wcs.
    * - C-3
      - At ss_cold and ss_bcs the pump's static offset in lock reached 5.60 and 5.20 ps against its 5 ps aim, every point fb-early.
-     - None yet. A centring step of about +1.5 ps through the switch widths or drivers, which moves every corner.
+     - The static NAND pfd (R-1), whose matched sides move every point; the pump's switches are unchanged.
      - ``scripts/tb.py tb_cp_offset --corner CROSSING`` (design runs, schematic).
-     - Open. ff_hot and ff_wcs stay inside (ff_wcs 2.54 ps); the loop settles at both ss crossings in 8-9 cycles. See the note cp-offset-ss-crossings.
+     - Met: 3.56 ps at ss_cold and 4.49 ps at ss_bcs with the static pfd (design runs of 2026-12-23, schematic); tt, slow and fast read 3.14 / 4.08 / 3.47 ps. ff_hot and ff_wcs were not rerun with it. See the note cp-offset-ss-crossings.
    * - B-8
      - In a clean-clone CI run the layout fault bank_gate_open's build stopped in the kit's PCell library (a preprocessed module in the temporary folder deleted by the other fault's build, run at the same moment), so the fault counted as not caught.
      - ``make gds`` runs KLayout with a temporary folder of its own.
