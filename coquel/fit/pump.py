@@ -440,7 +440,6 @@ CHARGE_HELD = (100e-12, -100e-12)
 CHARGE_HELD_WINDOWS = 12
 CHARGE_HELD_AFTER = 16      # zero-error windows after each held error: its slow tail is ~5 windows at slow
 CHARGE_READ = 5             # quiet windows read for the zero-error charge and the reset delay
-HELD_TOL = 0.05             # a held error's windows against the table's prediction, share of its charge
 
 # The slow tail's time constant is kept at least twice the fast one's. At slow the replica
 # loop rings, and near-equal decays fit that as two tails of +-130 % of the window's charge
@@ -601,10 +600,9 @@ def charge_readout(data, vdd, per, schedule):
     if not held.any():
         raise MeasureError("the schedule holds no error")
     predicted = replay(error, table, fit["a"], fit["b"], reset)
+    # judged as the row charge_replay (at most 5 %) in the sign-off, so that a pump which
+    # breaks the table still gives the model's figures, and their rows, a value
     deviation = float(np.max(np.abs(predicted[held] - q[held])) / np.mean(np.abs(q[held])))
-    if deviation > HELD_TOL:
-        raise MeasureError(f"a held error's windows differ from the table's prediction by {100 * deviation:.1f} % "
-                           f"(at most {100 * HELD_TOL:.0f} %): the tails do not add up")
 
     # gain about zero and the table's zero
     near = np.abs(e_t) <= SLOPE_SPAN_S

@@ -173,7 +173,8 @@ zero-error window, a and b from a grid and then a simplex, with the slow time co
 at least twice the fast one. A single window's direct charge D_j is its own charge less
 the earlier windows' tails. The held windows are then replayed from the table, window by
 window, as the model delivers them, and a held window that differs from its replay by
-more than 5 % of the held charge fails the fit.
+more than 5 % of the held charge fails the row charge_replay (the fit still writes
+its parameters, so that the model's own rows are judged on that pump too).
 
 A tail is the trim current that the replica loop has moved, and it reaches the output
 only while dn is on. A window with fb first keeps dn on for its error as well as for the
