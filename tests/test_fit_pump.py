@@ -342,10 +342,12 @@ def test_charge_readout_known_table_and_tails(charge_data):
         tail_shares(r, 150e-12, PER)
 
 
-def test_charge_readout_catches_a_held_mismatch_a_sign_and_short_runs(charge_data):
+def test_charge_readout_reports_a_held_mismatch_and_catches_a_sign_and_short_runs(charge_data):
     schedule = charge_schedule()
-    with pytest.raises(MeasureError):
-        charge_readout(charge_run(schedule, held_gain=1.08), 1.2, PER, schedule)
+    # held windows 8 % above what the table predicts: reported as such (the row
+    # charge_replay judges it), with the fit still made
+    r = charge_readout(charge_run(schedule, held_gain=1.08), 1.2, PER, schedule)
+    assert 0.06 < r["held_deviation"] < 0.10
     flipped = dict(charge_data, **{"v(qi)": -charge_data["v(qi)"]})
     with pytest.raises(MeasureError):
         charge_readout(flipped, 1.2, PER, schedule)
