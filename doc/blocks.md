@@ -45,7 +45,7 @@ Bias outputs and their users: `iref` -> cp, `ib_vco` -> vco_core, `ib_div1` and
 | div8_tspc | vdd vss clk out rstb | three TSPC /2, good to 2.2 GHz at slow (2.4 GHz at fast); rstb low holds it in reset (out low) and restarts it on release; out (fb) drives pfd fb and the tap div4_tspc clk |
 | div4_tspc | vdd vss clk out rstb | two TSPC /2; tap (fvco/128, clocked by fb) and logic clock (ref/4, clocked by ref_buf out) |
 | ref_buf | vdd vss in out | two inverters squaring the 240-250 MHz reference from a 50-ohm source with ~30 ps edges; drives pfd ref and div4_tspc clk |
-| pfd | vdd vss ref fb rstb up upb dn dnb | NAND tri-state PFD on rising edges; a transistor delay (~150 ps) in its reset path removes the dead zone; rstb low forces up = dn = 0 (upb = dnb = 1) |
+| pfd | vdd vss ref fb rstb up upb dn dnb | NAND tri-state PFD on rising edges; the gates of its reset path (~171 ps at tt, no separate delay element) remove the dead zone; rstb low forces up = dn = 0 (upb = dnb = 1) |
 | cp | vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid | current-steering pump, cascoded; Icp = Icp0 (1 + 0.066 b1 + 0.135 b2 + 0.28 b3), Icp0 ~360 uA (6 I_R); replica ota holds the dump node at vctrl so up = dn within 5 % over 0.3 V to vdd - 0.3 V at slow and fast, droop < 5 % at the ends; hold high stops the pump and ties out to vmid through a transmission gate |
 | ota | vdd vss inp inn out ibias | complementary input pair, common mode 0.3 V to vdd - 0.3 V; the pump's replica amplifier and the bias block's V-to-I |
 | lpf | vctrl vss | R ~10 k rppd in series with C1 ~22 pF (cmim, MIM.g caps one device at 5625 um2, so four devices), C2 ~0.75 pF across |

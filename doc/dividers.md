@@ -282,6 +282,10 @@ output stage pMOS 2 um, nMOS 1.5 um in series, as stage 1's); the next three had
 out inverter alone; the others are the first design's 1 um / 2 um out inverter and
 minimum stage 3, kept as its record (not rerun).
 
+The first three rows were run with the earlier pfd as fb's load. With the static NAND pfd
+(8 um of gate on fb) the same deck reads 315.0 / 435.4 / 236.4 ps of delay at tt / slow /
+fast (design runs of 2026-12-23, schematic); the other columns were not re-read.
+
 (7.998 rather than 8: linear interpolation of the crossings at 64 points a clock period
 over 3 out periods; the sweep's reader checks every period against 8 within 0.2.)
 
