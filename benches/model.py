@@ -66,6 +66,8 @@ def loop_bench(ctx, late, plot_path, log, cycles=closed_loop.CYCLES):
     res = closed_loop.judge(data, release, period, ctx.vdd, vpre, cycles)
     f_settled = closed_loop.N / period * (1 + res["freq_err_ppm"] * 1e-6)
     params, walls = own_params(ctx, code, curves[code], vpre, f_settled, log=log)
+    write_params(params.raw, os.path.join(ctx.workdir, "params.json"))
+    log(f"# loop: wrote the model's own fit to {os.path.join(ctx.workdir, 'params.json')}")
     res["model_err"] = closed_loop.model_step(params, code, period, res["err"][0], res["freq_err_ppm"] * 1e-6, cycles)
     res["model_error_pct"] = closed_loop.agreement_pct(res["err"], res["model_err"], res["err"][0])
     res["model_settle_cycles"] = measure.settle_cycles(res["model_err"], closed_loop.TOL)

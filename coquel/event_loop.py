@@ -18,7 +18,8 @@ QUIET_S = 1e-6              # a relock holds within tolerance this long to count
 RELOCK_MAX_S = 10e-6
 PIN_EPS_S = 1e-15           # events at a pin change's instant come before it
 PIECE_MAX_S = 20e-9
-PIECE_MAX_V = 0.02          # vctrl moves at most this much over one quadrature piece
+PIECE_MAX_V = 0.02          # the gates move at most this much over one quadrature piece
+MODE_FLOOR_V = 1e-6         # a filter mode this small no longer shortens the pieces
 NEWTON_STEPS = 12
 PHASE_TOL = 1e-9            # cycles
 
@@ -41,13 +42,87 @@ class Normals:
         return self.block[self.i - 1]
 
 
+class Path:
+    """Every filter voltage over one interval, v_j(s) = a_j + b_j s + sum_k c_jk exp(-s / tau_k)."""
+
+    def __init__(self, a, b, c, taus, current):
+        self.a, self.b, self.c, self.taus, self.current = a, b, c, taus, current
+
+    def at(self, j, s):
+        return self.a[j] + self.b[j] * s + sum(c * math.exp(-s / tau) for c, tau in zip(self.c[j], self.taus))
+
+    def rate(self, j):
+        """The largest slope of v_j over the interval, at most."""
+        return abs(self.b[j]) + sum(abs(c) / tau for c, tau in zip(self.c[j], self.taus))
+
+
+class Filter:
+    """The loop filter with the oscillator's control input on vctrl: C1 behind R, C2, and
+    the gates' Cg behind Rg. The state is v = (v1, v2, vg), with v2 = vctrl and vg the
+    gates' voltage, which the oscillator follows. With Cg = 0 the gate branch is left out
+    and the gates sit at vctrl.
+
+    A constant current i into vctrl gives C dv/dt = i e2 - G v, with C the diagonal of the
+    capacitances and G the branches' conductances. In u = C^(1/2) v the matrix
+    S = C^(-1/2) G C^(-1/2) is symmetric, with eigenvalues 0 (the total charge, which
+    rises by i t) and 1 / tau_k, so every voltage is a + b t + sum_k c_k exp(-t / tau_k)."""
+
+    def __init__(self, r, c1, c2, rg, cg):
+        caps = [c1, c2] + ([cg] if cg > 0 else [])
+        n = len(caps)
+        g = np.zeros((n, n))
+        g[:2, :2] = np.array([[1, -1], [-1, 1]]) / r
+        if n == 3:
+            g[1:, 1:] += np.array([[1, -1], [-1, 1]]) / rg
+        root = np.sqrt(caps)
+        rates, modes = np.linalg.eigh(g / np.outer(root, root))
+
+        # the total charge's mode exactly, the others as found
+        modes[:, 0] = root / np.linalg.norm(root)
+        rates[0] = 0.0
+        if not np.all(rates[1:] > 0):
+            raise ModelError("the loop filter has a mode that does not decay")
+        self.caps = caps
+        self.ct = float(sum(caps))
+        self.gate = n - 1
+        self.taus = (1 / rates[1:]).tolist()
+        self.to_mode = (modes * root[:, None]).T.tolist()          # m = U^T C^(1/2) v
+        self.to_volt = (modes / root[:, None]).tolist()            # v = C^(-1/2) U m
+        self.drive = (modes[1] / root[1]).tolist()                 # U^T C^(-1/2) e2
+        self.gate_tau = rg * cg
+
+    def path(self, v, i):
+        """The voltages from state v with a constant current i into vctrl."""
+        n = len(self.caps)
+        m = [sum(self.to_mode[k][j] * v[j] for j in range(n)) for k in range(n)]
+        a, b, c = [], [], []
+        for j in range(n):
+            w = self.to_volt[j]
+            a.append(w[0] * m[0] + sum(w[k] * self.drive[k] * i * self.taus[k - 1] for k in range(1, n)))
+            b.append(w[0] * self.drive[0] * i)
+            c.append([w[k] * (m[k] - self.drive[k] * i * self.taus[k - 1]) for k in range(1, n)])
+        return Path(a, b, c, self.taus, i)
+
+    def held(self, v, vmid, tau):
+        """The voltages with hold on: C1 and C2 relax to vmid with tau, and the gates
+        follow vctrl through Rg Cg."""
+        a = [vmid] * len(v)
+        b = [0.0] * len(v)
+        if len(v) == 2:
+            return Path(a, b, [[v[0] - vmid], [v[1] - vmid]], [tau], 0.0)
+        tg = self.gate_tau
+        through = (v[1] - vmid) * tau / (tau - tg)
+        c = [[v[0] - vmid, 0.0], [v[1] - vmid, 0.0], [through, v[2] - vmid - through]]
+        return Path(a, b, c, [tau, tg], 0.0)
+
+
 class Loop:
     """The analog loop from the pfd to the dividers, advanced event by event.
 
-    Between events the pump's current is constant, so the filter's state (C1 and C2
-    voltages) is updated in closed form and vctrl(t) = a + b t + c exp(-t / tau). The
-    oscillator's phase integrates f(band, vctrl(t)) by three-point Gauss-Legendre on each
-    interval, and an fb edge is where that phase reaches its next multiple of n_div.
+    Between events the pump's current is constant, so the filter's state (C1, C2 and the
+    gates' voltages) is updated in closed form (Filter). The oscillator's phase integrates
+    f(band, vg(t)) by three-point Gauss-Legendre on each interval, and an fb edge is where
+    that phase reaches its next multiple of n_div.
 
     Each window of the pfd delivers the charge table's charge for its error: the DC
     current of the side that is set first, then, while both are on, whatever current
@@ -62,9 +137,10 @@ class Loop:
         p.icp(band, vctrl)
         self.band = band
         self.t = t0
-        self.v1 = self.v2 = float(vctrl)
-        self.ct = p.c1 + p.c2
-        self.tau_f = p.r * p.c1 * p.c2 / self.ct
+        self.filter = Filter(p.r, p.c1, p.c2, p.rg, p.cg)
+        self.v = [float(vctrl)] * len(self.filter.caps)
+        if p.hold_tau is not None and abs(p.hold_tau / self.filter.gate_tau - 1) < 0.01:
+            raise ModelError("the hold's time constant is the gates' own: the held path has no closed form")
 
         # set up the oscillator and dividers
         self.running = False
@@ -120,12 +196,26 @@ class Loop:
             self.edge_index = 0
         self.div_on = on
 
+    @property
+    def v1(self):
+        return self.v[0]
+
+    @property
+    def v2(self):
+        """vctrl"""
+        return self.v[1]
+
+    @property
+    def vg(self):
+        """The varactors' gates"""
+        return self.v[self.filter.gate]
+
     def frequency(self):
         if not self.running:
             return 0.0
         if self.forced is not None:
             return self.forced
-        return self.p.tuning[self.band](self._clip(self.v2))
+        return self.p.tuning[self.band](self._clip(self.vg))
 
     # ---- reference ----
 
@@ -170,54 +260,45 @@ class Loop:
         return self.i_pfd + self.i_noise
 
     def _shape(self):
-        """vctrl(s) = a + b s + c exp(-s / tau) from now, and the current behind it."""
-        p = self.p
+        """Every filter voltage from now (a Path)."""
         if self.hold:
-            return p.vmid, 0.0, self.v2 - p.vmid, p.hold_tau, 0.0
-        i = self._current()
-        vm = (p.c1 * self.v1 + p.c2 * self.v2) / self.ct
-        d_inf = i * p.r * p.c1 / self.ct
-        k1 = p.c1 / self.ct
-        return vm + k1 * d_inf, i / self.ct, k1 * (self.v2 - self.v1 - d_inf), self.tau_f, i
+            return self.filter.held(self.v, self.p.vmid, self.p.hold_tau)
+        return self.filter.path(self.v, self._current())
 
-    def _commit(self, shape, h, t_new=None):
-        p = self.p
-        a, b, c, tau, i = shape
-        e = math.exp(-h / tau)
-        if self.hold:
-            self.v1 = p.vmid + (self.v1 - p.vmid) * e
-            self.v2 = p.vmid + (self.v2 - p.vmid) * e
-        else:
-            vm = (p.c1 * self.v1 + p.c2 * self.v2) / self.ct + i * h / self.ct
-            d_inf = i * p.r * p.c1 / self.ct
-            d = d_inf + (self.v2 - self.v1 - d_inf) * e
-            self.v2 = vm + p.c1 / self.ct * d
-            self.v1 = vm - p.c2 / self.ct * d
-            if self._delivering():
-                self.q_window += self.i_pfd * h
-        self.v1, self.v2 = self._clip(self.v1), self._clip(self.v2)
+    def _commit(self, path, h, t_new=None):
+        self.v = [self._clip(path.at(j, h)) for j in range(len(self.v))]
+        if not self.hold and self._delivering():
+            self.q_window += self.i_pfd * h
         self.t = self.t + h if t_new is None else t_new
 
-    def _phase(self, shape, h):
+    def _phase(self, path, h):
         """Oscillator cycles over the next h seconds."""
         if not self.running:
             return 0.0
         if self.forced is not None:
             return self.forced * h
-        a, b, c, tau, _ = shape
         curve = self.p.tuning[self.band]
-        clip = self._clip
+        gate = self.filter.gate
         total = 0.0
         for x, w in zip(_GX, _GW):
-            s = x * h
-            total += w * curve(clip(a + b * s + c * math.exp(-s / tau)))
+            total += w * curve(self._clip(path.at(gate, x * h)))
         return total * h
 
-    def _f_at(self, shape, s):
+    def _f_at(self, path, s):
         if self.forced is not None:
             return self.forced
-        a, b, c, tau, _ = shape
-        return self.p.tuning[self.band](self._clip(a + b * s + c * math.exp(-s / tau)))
+        return self.p.tuning[self.band](self._clip(path.at(self.filter.gate, s)))
+
+    def _piece(self, path, h):
+        """h cut so that the gates move at most PIECE_MAX_V and no mode that still
+        counts decays by more than half its time constant over it."""
+        gate = self.filter.gate
+        rate = path.rate(gate)
+        h = min(h, PIECE_MAX_S, PIECE_MAX_V / rate if rate > 0 else math.inf)
+        for c, tau in zip(path.c[gate], path.taus):
+            if abs(c) > MODE_FLOOR_V:
+                h = min(h, tau / 2)
+        return h
 
     def _solve(self, shape, need, h_max):
         """Time within (0, h_max] at which the phase has advanced by `need` cycles."""
@@ -352,9 +433,7 @@ class Loop:
         the pfd's state and schedule a reset."""
         while self.t < t_end:
             shape = self._shape()
-            a, b, c, tau, _ = shape
-            rate = abs(b) + abs(c) / tau
-            h = min(t_end - self.t, PIECE_MAX_S, tau / 2, PIECE_MAX_V / rate if rate > 0 else math.inf)
+            h = self._piece(shape, t_end - self.t)
             if self.div_on and self.running:
                 if not self._edges_wanted():
                     self.edge_index = max(self.edge_index, self._passed())

@@ -21,24 +21,38 @@ class ModelError(ValueError):
 
 @dataclass
 class LoopPoint:
-    """One operating point of the loop: pump current, oscillator gain, filter, division, delay."""
+    """One operating point of the loop: pump current, oscillator gain, filter with the
+    oscillator's control input, division, delay."""
     icp: float      # A, the pump's gain about zero error
-    kvco: float     # Hz/V
+    kvco: float     # Hz/V, against the gates' voltage
     r: float
     c1: float
     c2: float
+    rg: float       # the control input: Rg in series with the gates' Cg
+    cg: float
     n: int
     td: float       # s, the pfd's sampling delay
 
 
-def filter_impedance(s, r, c1, c2):
-    """Z(s) of C2 across R in series with C1."""
-    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+def filter_impedance(s, r, c1, c2, rg, cg):
+    """Z(s) at vctrl: C2, R in series with C1, and Rg in series with Cg, in parallel."""
+    return 1 / (s * c2 + s * c1 / (1 + s * r * c1) + s * cg / (1 + s * rg * cg))
+
+
+def gate_divider(s, rg, cg):
+    """The gates' voltage over vctrl's."""
+    return 1 / (1 + s * rg * cg)
+
+
+def vctrl_to_phase(s, lp):
+    """Output phase (rad) per volt on vctrl: the Rg-Cg divider and 2 pi Kvco / s."""
+    return gate_divider(s, lp.rg, lp.cg) * 2 * np.pi * lp.kvco / s
 
 
 def open_loop(s, lp):
-    """G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N e^(-s Td)."""
-    return lp.icp * filter_impedance(s, lp.r, lp.c1, lp.c2) * lp.kvco / (lp.n * s) * np.exp(-s * lp.td)
+    """G(s) = (Icp / 2 pi) Z(s) D(s) (2 pi Kvco / s) / N e^(-s Td), D the gate divider."""
+    z = filter_impedance(s, lp.r, lp.c1, lp.c2, lp.rg, lp.cg)
+    return lp.icp / (2 * np.pi) * z * vctrl_to_phase(s, lp) / lp.n * np.exp(-s * lp.td)
 
 
 def closed_loop(s, lp):
@@ -53,9 +67,11 @@ def phase_margin_deg(lp):
         return math.log(abs(open_loop(2j * math.pi * 10 ** log_f, lp)))
     fc = 10 ** brentq(log_gain, 0, 12)
     w = 2 * math.pi * fc
-    tau_z = lp.r * lp.c1
-    tau_p = lp.r * lp.c1 * lp.c2 / (lp.c1 + lp.c2)
-    phase = -math.pi + math.atan(w * tau_z) - math.atan(w * tau_p) - w * lp.td
+
+    # Take the phase part by part: a passive impedance lies within -90..0 degrees, so no
+    # part wraps.
+    z = filter_impedance(1j * w, lp.r, lp.c1, lp.c2, lp.rg, lp.cg)
+    phase = -math.pi / 2 + float(np.angle(z)) - math.atan(w * lp.rg * lp.cg) - w * lp.td
     return 180 + math.degrees(phase), fc
 
 
@@ -95,7 +111,7 @@ def loop_point(params, band, v):
     f = float(p.f(band, v))
     fref = f / p.n_div
     return LoopPoint(icp=p.pump_gain(band, v), kvco=float(p.kvco(band, v)), r=p.r, c1=p.c1,
-                     c2=p.c2, n=p.n_div, td=0.5 / fref)
+                     c2=p.c2, rg=p.rg, cg=p.cg, n=p.n_div, td=0.5 / fref)
 
 
 def lock_voltage(params, band, f_target):

@@ -302,6 +302,9 @@ def check(raw, into, partial=False):
     into.r = _number(lpf, "r_ohm", "params.lpf", "+")
     into.c1 = _number(lpf, "c1_f", "params.lpf", "+")
     into.c2 = _number(lpf, "c2_f", "params.lpf", "+")
+    control = _get(raw, "control_input", "params")
+    into.rg = _number(control, "r_ohm", "params.control_input", "+")
+    into.cg = _number(control, "c_f", "params.control_input", "+")
     if partial and "timing" not in raw and "noise" not in raw:
         into.bias_settle = into.vco_start = into.hold_tau = into.ref_floor = into.noise = None
         return into

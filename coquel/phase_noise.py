@@ -4,7 +4,7 @@ import math
 import numpy as np
 
 from coquel.loop_model import (ModelError, band_points, filter_impedance, loop_point,
-                               lock_region, open_loop, worst)
+                               lock_region, open_loop, vctrl_to_phase, worst)
 from coquel.params import load
 
 BOLTZMANN = 1.380649e-23
@@ -39,17 +39,17 @@ def sources(params, band, v, f):
     """Output phase noise of each source at offsets f, as one-sided S_phi (rad^2/Hz).
 
     Each source goes through its own transfer to the output: reference, buffer and divider
-    through H, pump current through Z Kv / (1 + G), the filter resistor's 4 k T R through
-    the filter's divider into vctrl and then the same, the oscillator through 1 / (1 + G).
+    through H, pump current through Z and vctrl's phase gain over (1 + G), the filter
+    resistor's 4 k T R as its Norton current into Z and then the same, the oscillator
+    through 1 / (1 + G).
     """
     p = load(params)
     lp = loop_point(p, band, v)
     s = 2j * np.pi * np.asarray(f, dtype=float)
     g = open_loop(s, lp)
     h = lp.n * g / (1 + g)
-    z = filter_impedance(s, lp.r, lp.c1, lp.c2)
-    vco_gain = 2 * np.pi * lp.kvco / s
-    to_out = np.abs(vco_gain / (1 + g)) ** 2
+    z = filter_impedance(s, lp.r, lp.c1, lp.c2, lp.rg, lp.cg)
+    to_out = np.abs(vctrl_to_phase(s, lp) / (1 + g)) ** 2
     thermal = 4 * BOLTZMANN * (p.temp + 273.15) * p.r
     ref = 2 * 10 ** (p.ref_floor / 10)
     return {

@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.linalg import expm
 
 from cases import linear_params as lin
 from cases import synthetic_params as syn
@@ -12,24 +13,40 @@ from coquel.measure import MeasureError
 from coquel.params import load
 
 R, C1, C2, N = 10e3, 22e-12, 0.75e-12, 32
+RG, CG = 2.2e3, 0.39e-12
+
+
+def state_matrix(r=R, c1=C1, c2=C2, rg=RG, cg=CG):
+    """dv/dt = A v + b i for v = (v1, v2, vg), written node by node."""
+    a = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0],
+                  [1 / (r * c2), -1 / (r * c2) - 1 / (rg * c2), 1 / (rg * c2)],
+                  [0.0, 1 / (rg * cg), -1 / (rg * cg)]])
+    return a, np.array([0.0, 1 / c2, 0.0])
+
+
+def expm_step(v, i, h, with_phase=False):
+    """The filter's voltages h after v with a constant current i, and the time integral
+    of vg over h, by the matrix exponential of the system with i and that integral as
+    extra states."""
+    a, b = state_matrix()
+    big = np.zeros((5, 5))
+    big[:3, :3], big[:3, 3], big[4, 2] = a, b, 1.0
+    x = expm(big * h) @ np.concatenate([v, [i, 0.0]])
+    return (x[:3], x[4]) if with_phase else x[:3]
 
 
 def linear_response(step, cycles, kvco, icp, fref):
     """Discrete-time linear loop: each cycle's error dumps Icp e onto C2, then the filter
-    relaxes in closed form and the oscillator's extra phase moves the next fb edge."""
+    relaxes and the oscillator's extra phase, from the gates' voltage, moves the next fb
+    edge."""
     period, f0 = 1 / fref, N * fref
-    ct = C1 + C2
-    tau = R * C1 * C2 / ct
-    v1 = v2 = 0.0
+    v = np.zeros(3)
     e, out = step, []
     for _ in range(cycles):
         out.append(e)
-        v2 += icp * e / C2
-        vm, d0 = (C1 * v1 + C2 * v2) / ct, v2 - v1
-        extra = kvco * (vm * period + C1 / ct * d0 * tau * (1 - math.exp(-period / tau)))
-        e -= extra / f0
-        d = d0 * math.exp(-period / tau)
-        v2, v1 = vm + C1 / ct * d, vm - C2 / ct * d
+        v[1] += icp * e / C2
+        v, extra = expm_step(v, 0.0, period, with_phase=True)
+        e -= kvco * extra / f0
     return np.array(out)
 
 
@@ -98,17 +115,20 @@ def test_static_offset_is_the_charge_tables_zero():
 
 
 def test_phase_integral_against_closed_form(synthetic):
-    # hold relaxes vctrl to vmid: with a straight curve the phase is f0 t + K dv tau (1 - e^-t/tau)
+    # Hold relaxes vctrl to vmid with tau and the gates follow through tg. With a straight
+    # curve the phase is f0 t + K (A tau (1 - e^-t/tau) + B tg (1 - e^-t/tg)), where
+    # A = dv tau / (tau - tg) and A + B = dv.
     linear = load(lin.params())
     loop = ev.Loop(linear, 245e6, 7, 0.9)
     loop.hold = loop.running = True
     loop.set_div(True)
     loop.run(2e-6)
     f0 = float(linear.f(7, linear.vmid))
-    tau, dv = linear.hold_tau, 0.9 - linear.vmid
+    tau, dv, tg = linear.hold_tau, 0.9 - linear.vmid, linear.rg * linear.cg
+    a = dv * tau / (tau - tg)
 
     def cycles(t):
-        return f0 * t + lin.KVCO * dv * tau * (1 - math.exp(-t / tau))
+        return f0 * t + lin.KVCO * (a * tau * (1 - math.exp(-t / tau)) + (dv - a) * tg * (1 - math.exp(-t / tg)))
 
     taps = np.array(loop.taps)
     want = [16 + 128 * j for j in range(taps.size)]
@@ -125,17 +145,84 @@ def test_stale_up_drives_the_filter_in_closed_form():
     loop.set_pfd(True)
     loop.run(20e-9)
     start = loop.t
-    v1, v2 = loop.v1, loop.v2
+    v = np.array(loop.v)
     loop.run(start + 15e-9)
-    ct, h = C1 + C2, 15e-9
-    tau = R * C1 * C2 / ct
-    d_inf = icp * R * C1 / ct
-    d = d_inf + (v2 - v1 - d_inf) * math.exp(-h / tau)
-    vm = (C1 * v1 + C2 * v2) / ct + icp * h / ct
+    want = expm_step(v, icp, 15e-9)
     assert loop.up and not loop.dn
-    assert loop.v2 - v2 > 1e-3
-    assert loop.v2 == pytest.approx(vm + C1 / ct * d, abs=1e-12)
-    assert loop.v1 == pytest.approx(vm - C2 / ct * d, abs=1e-12)
+    assert loop.v2 - v[1] > 1e-3
+    assert np.allclose(loop.v, want, rtol=0, atol=1e-12)
+
+
+def test_filter_with_a_constant_current_into_three_branches():
+    print("filter: constant current, against the matrix exponential and the settled offsets")
+    f = ev.Filter(R, C1, C2, RG, CG)
+    v0 = np.array([0.52, 0.61, 0.57])
+    for i, h in ((360e-6, 0.3e-9), (-50e-6, 4e-9), (1e-6, 80e-9)):
+        path = f.path(v0.tolist(), i)
+        got = np.array([path.at(j, h) for j in range(3)])
+        want = expm_step(v0, i, h)
+        print(f"  i {i * 1e6:+.0f} uA, {h * 1e9:.1f} ns: vg {got[2]:.9f} V (matrix exponential {want[2]:.9f} V)")
+        assert np.allclose(got, want, rtol=0, atol=1e-12)
+        # the whole charge rises by i h
+        charge = C1 * got[0] + C2 * got[1] + CG * got[2]
+        assert charge == pytest.approx(C1 * v0[0] + C2 * v0[1] + CG * v0[2] + i * h, rel=1e-12)
+
+    # long after, every node rises at i / Ct, with the offsets of the current's split
+    i, h, ct = 100e-6, 2e-6, C1 + C2 + CG
+    path = f.path(v0.tolist(), i)
+    v1, v2, vg = (path.at(j, h) for j in range(3))
+    assert path.b == pytest.approx([i / ct] * 3, rel=1e-12)
+    assert v2 - v1 == pytest.approx(i * R * C1 / ct, rel=1e-9)
+    assert v2 - vg == pytest.approx(i * RG * CG / ct, rel=1e-9)
+    assert not v2 - vg == pytest.approx(2 * i * RG * CG / ct, rel=0.1)
+    assert vg < v2                       # the gates lag vctrl while it rises
+
+    # the modes: the gates' own near Rg (Cg C2 / (Cg + C2)), the filter's near R (C2 + Cg)
+    fast, slow = sorted(f.taus)
+    rates = np.sort(-np.linalg.eigvals(state_matrix()[0]).real)
+    assert [1 / slow, 1 / fast] == pytest.approx(rates[1:].tolist(), rel=1e-9)
+    assert fast == pytest.approx(RG * CG * C2 / (CG + C2), rel=0.2)
+
+
+def test_filter_without_gates_is_the_two_branch_update():
+    print("filter: Cg = 0 is the two-branch filter, vg at vctrl")
+    f = ev.Filter(R, C1, C2, RG, 0.0)
+    assert f.gate == 1 and len(f.taus) == 1
+    v1, v2, i, h = 0.52, 0.61, 360e-6, 3e-9
+    path = f.path([v1, v2], i)
+    ct = C1 + C2
+    tau = R * C1 * C2 / ct
+    d_inf = i * R * C1 / ct
+    d = d_inf + (v2 - v1 - d_inf) * math.exp(-h / tau)
+    vm = (C1 * v1 + C2 * v2) / ct + i * h / ct
+    assert path.at(1, h) == pytest.approx(vm + C1 / ct * d, abs=1e-12)
+    assert path.at(0, h) == pytest.approx(vm - C2 / ct * d, abs=1e-12)
+    assert f.taus[0] == pytest.approx(tau, rel=1e-12)
+
+    # a vanishing gate branch comes to the same
+    small = ev.Filter(R, C1, C2, RG, 1e-20).path([v1, v2, v2], i)
+    assert small.at(2, h) == pytest.approx(path.at(1, h), abs=1e-6)
+
+
+def test_held_filter_gates_follow_vctrl():
+    print("filter: hold relaxes C1 and C2 to vmid, the gates follow through Rg Cg")
+    f = ev.Filter(R, C1, C2, RG, CG)
+    vmid, tau, tg = 0.6, 0.25e-6, RG * CG
+    v = [0.9, 0.8, 0.5]
+    path = f.held(v, vmid, tau)
+    for h in (0.2e-9, 2e-9, 50e-9):
+        v2 = vmid + (v[1] - vmid) * math.exp(-h / tau)
+        assert path.at(1, h) == pytest.approx(v2, abs=1e-12)
+        assert path.at(0, h) == pytest.approx(vmid + (v[0] - vmid) * math.exp(-h / tau), abs=1e-12)
+
+        # tg vg' = v2 - vg, integrated on a fine grid
+        t = np.linspace(0, h, 20001)
+        drive = vmid + (v[1] - vmid) * np.exp(-t / tau)
+        vg = v[2]
+        for k in range(t.size - 1):
+            dt = t[k + 1] - t[k]
+            vg += dt * ((drive[k] + drive[k + 1]) / 2 - vg) / tg / (1 + dt / (2 * tg))
+        assert path.at(2, h) == pytest.approx(vg, abs=1e-6)
 
 
 def test_phase_step_bad_input_fails(synthetic):

@@ -2,6 +2,7 @@
 import copy
 import math
 
+import numpy as np
 import pytest
 
 from cases import synthetic_params as syn
@@ -9,6 +10,7 @@ from coquel import loop_model as lm
 from coquel.params import load
 
 BASE = dict(icp=400e-6, kvco=400e6, r=10e3, c1=22e-12, n=32)
+BARE = dict(BASE, rg=0.0, cg=0.0)
 
 
 @pytest.fixture(scope="module")
@@ -24,7 +26,7 @@ def second_order(icp, kvco, r, c1, n):
 
 def test_type_two_closed_form():
     for icp in (200e-6, 400e-6, 800e-6):
-        lp = lm.LoopPoint(c2=0.0, td=0.0, **{**BASE, "icp": icp})
+        lp = lm.LoopPoint(c2=0.0, td=0.0, **{**BARE, "icp": icp})
         wn, zeta = second_order(icp, lp.kvco, lp.r, lp.c1, lp.n)
         a = 1 + 2 * zeta ** 2
         bw = wn * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
@@ -42,10 +44,10 @@ def test_type_two_closed_form():
 
 
 def test_c2_and_delay_cut_phase_margin_and_raise_peaking():
-    bare = lm.bandwidth_peaking(lm.LoopPoint(c2=0.0, td=0.0, **BASE))
-    c2 = lm.bandwidth_peaking(lm.LoopPoint(c2=0.75e-12, td=0.0, **BASE))
-    delay = lm.bandwidth_peaking(lm.LoopPoint(c2=0.0, td=2e-9, **BASE))
-    both = lm.bandwidth_peaking(lm.LoopPoint(c2=0.75e-12, td=2e-9, **BASE))
+    bare = lm.bandwidth_peaking(lm.LoopPoint(c2=0.0, td=0.0, **BARE))
+    c2 = lm.bandwidth_peaking(lm.LoopPoint(c2=0.75e-12, td=0.0, **BARE))
+    delay = lm.bandwidth_peaking(lm.LoopPoint(c2=0.0, td=2e-9, **BARE))
+    both = lm.bandwidth_peaking(lm.LoopPoint(c2=0.75e-12, td=2e-9, **BARE))
     for name, (bw, peak, pm) in (("bare", bare), ("C2", c2), ("delay", delay), ("both", both)):
         print(f"{name:6s} bw {bw / 1e6:7.3f} MHz  peaking {peak:.3f} dB  pm {pm:.1f} deg")
     for moved in (c2, delay):
@@ -56,13 +58,13 @@ def test_c2_and_delay_cut_phase_margin_and_raise_peaking():
 
 
 def test_loop_gain_sign_and_unstable_loop():
-    lp = lm.LoopPoint(c2=0.75e-12, td=2e-9, **BASE)
+    lp = lm.LoopPoint(c2=0.75e-12, td=2e-9, **BARE)
     # at low offsets the loop gain is large and H/N -> 1
     s = 2j * math.pi * 1e3
     assert abs(lm.closed_loop(s, lp) / lp.n - 1) < 1e-3
     assert lm.open_loop(s, lp).real < 0            # two integrators: G ~ -K / w^2
     # a delay of a quarter microsecond leaves no phase margin
-    bw, peak, pm = lm.bandwidth_peaking(lm.LoopPoint(c2=0.75e-12, td=250e-9, **BASE))
+    bw, peak, pm = lm.bandwidth_peaking(lm.LoopPoint(c2=0.75e-12, td=250e-9, **BARE))
     assert pm < 0 and peak == math.inf
 
 
@@ -171,16 +173,18 @@ def with_pump_scale(raw, code, scale):
 
 def test_figures_pick_the_band_that_is_worst():
     raw = syn.params()
-    # a weak pump in band 1 or in band 12: the smallest bandwidth and the largest peaking move
+    # a weak pump in band 1 or in band 12: the smallest bandwidth moves
     for code in (1, 12):
         fig = lm.loop_figures(with_pump_scale(raw, code, 0.5))
-        print(f"weak pump in band {code}: bw_min at {fig['bw_min_at']}, peaking at {fig['peaking_max_at']}")
+        print(f"weak pump in band {code}: bw_min at {fig['bw_min_at']}")
         assert fig["bw_min_at"] == (code, "mid")
-        assert fig["peaking_max_at"] == (code, "mid")
-    # a strong pump in band 3 or in band 13: the largest bandwidth moves
+    # a strong pump in band 3 or in band 13: the largest bandwidth moves, and with the gates'
+    # pole the largest peaking goes with it
     for code in (3, 13):
         fig = lm.loop_figures(with_pump_scale(raw, code, 1.6))
+        print(f"strong pump in band {code}: bw_max at {fig['bw_max_at']}, peaking at {fig['peaking_max_at']}")
         assert fig["bw_max_at"] == (code, "mid")
+        assert fig["peaking_max_at"] == (code, "mid")
 
 
 def test_band_table_covers_every_band(p):
@@ -194,3 +198,45 @@ def test_band_table_covers_every_band(p):
     assert fig["peaking_max_db"] == pytest.approx(max(r["peaking_db"] for r in rows))
     for r in rows:
         assert 0 < r["peaking_db"] < 3 and 4e6 < r["bw_hz"] < 20e6
+
+
+def nodal(s, r, c1, c2, rg, cg):
+    """vctrl and the gates' voltage for 1 A into vctrl, from the nodes' admittance matrix
+    (vctrl, C1's node, the gates)."""
+    y = np.array([[s * c2 + 1 / r + 1 / rg, -1 / r, -1 / rg],
+                  [-1 / r, 1 / r + s * c1, 0],
+                  [-1 / rg, 0, 1 / rg + s * cg]], dtype=complex)
+    v = np.linalg.solve(y, np.array([1, 0, 0], dtype=complex))
+    return v[0], v[2]
+
+
+def test_filter_impedance_against_the_nodes():
+    print("filter: Z at vctrl and the gate divider against a nodal solution")
+    r, c1, c2, rg, cg = 10e3, 22e-12, 0.75e-12, 2.2e3, 0.39e-12
+    for f in (1e5, 3e6, 10e6, 60e6, 300e6, 3e9):
+        s = 2j * math.pi * f
+        z, vg = nodal(s, r, c1, c2, rg, cg)
+        assert lm.filter_impedance(s, r, c1, c2, rg, cg) == pytest.approx(z, rel=1e-12)
+        assert lm.gate_divider(s, rg, cg) == pytest.approx(vg / z, rel=1e-12)
+        # the two-branch filter's closed form with no gates, and the gates' share seen
+        bare = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+        assert lm.filter_impedance(s, r, c1, c2, rg, 0.0) == pytest.approx(bare, rel=1e-12)
+        if 60e6 <= f <= 300e6:
+            assert abs(z) < 0.9 * abs(bare)
+    assert not lm.filter_impedance(s, r, c1, c2, rg, cg) == pytest.approx(nodal(s, r, c1, c2, 2 * rg, cg)[0],
+                                                                          rel=1e-3)
+
+
+def test_gates_pole_cuts_phase_margin():
+    bare = lm.LoopPoint(c2=0.75e-12, td=2e-9, **BARE)
+    gates = lm.LoopPoint(c2=0.75e-12, td=2e-9, **dict(BASE, rg=2.2e3, cg=0.39e-12))
+    (bw0, peak0, pm0), (bw1, peak1, pm1) = lm.bandwidth_peaking(bare), lm.bandwidth_peaking(gates)
+    print(f"without the gates: pm {pm0:.2f} deg, peaking {peak0:.3f} dB; with them: pm {pm1:.2f} deg, "
+          f"peaking {peak1:.3f} dB")
+    assert pm1 < pm0 - 2 and peak1 > peak0
+
+    # the phase margin is the angle of G at its crossover
+    _, fc = lm.phase_margin_deg(gates)
+    g = lm.open_loop(2j * math.pi * fc, gates)
+    assert abs(g) == pytest.approx(1, rel=1e-9)
+    assert pm1 == pytest.approx(180 + math.degrees(np.angle(g)), abs=1e-6)

@@ -12,7 +12,7 @@ from coquel import measure as M
 from coquel.fit.edges import divider_chain, edge_noises, edge_phase_noise, refbuf_edge
 from coquel.fit.netlist import F_REF, N_DIV, OP_OPTIONS, TAP_DIV, instance
 from coquel.fit.noise import OFFSETS, log_interp, pump_noise, vco_isf, vco_noise
-from coquel.fit.oscillator import kvco, lock_point, oscillator, tuning, vco_start
+from coquel.fit.oscillator import control_input, kvco, lock_point, oscillator, tuning, vco_start
 from coquel.fit.pump import charge_entry, pfd_blind, pump, tail_shares, window_charge, worst_blind
 from coquel.measure import MeasureError
 from coquel.params import load
@@ -21,7 +21,7 @@ from coquel.spice import SpiceError
 
 CELLS = ["bias", "ota", "vco_core", "vco_bank", "coil", "div2_cml", "cml2cmos", "div8_tspc", "div4_tspc",
          "ref_buf", "pfd", "cp", "lpf", "vwin", "out_buf"]
-PARTS = ("passives", "tuning", "pump", "pfd", "bias", "hold", "start", "chain", "isf", "noise")
+PARTS = ("passives", "tuning", "control", "pump", "pfd", "bias", "hold", "start", "chain", "isf", "noise")
 
 
 # ---- the loop filter and the window comparators ------------------------------------------
@@ -311,6 +311,12 @@ def fit_corner(ctx, parts=PARTS, log=print):
         state.update(code=code, v=v)
         fig.update(lock_code=code, lock_vctrl_v=v, tune_scatter_max_pct=100 * max(b["scatter"] for b in bands))
 
+    def control_part():
+        code, v = need("code", "v")
+        r = control_input(ctx, code, v, target)
+        p["control_input"] = control_entry(r)
+        fig.update(control_figures(r))
+
     def pump_part():
         pump_data, _ = pump(ctx)
         p["pump"] = pump_data
@@ -377,16 +383,28 @@ def fit_corner(ctx, parts=PARTS, log=print):
         fig["vco_pn_1mhz_dbc"] = float(I.dbc(log_interp(1e6, r["offsets"], r["l"])))
         state["vco_noise"] = r
 
-    for name, fn in (("passives", passives_part), ("tuning", tuning_part), ("pump", pump_part), ("pfd", pfd_part),
+    for name, fn in (("passives", passives_part), ("tuning", tuning_part), ("control", control_part),
+                     ("pump", pump_part), ("pfd", pfd_part),
                      ("bias", bias_part), ("hold", hold_part), ("start", start_part), ("chain", chain_part),
                      ("isf", isf_part), ("noise", noise_part)):
         part(name, fn)
     if all(k in state for k in ("bias_settle_s", "vco_start_s", "hold_tau_s")):
         p["timing"] = {k: state[k] for k in ("bias_settle_s", "vco_start_s", "hold_tau_s")}
-    keys = ("lpf", "window", "bands", "pump", "pfd", "charge", "vmid", "timing")
+    keys = ("lpf", "control_input", "window", "bands", "pump", "pfd", "charge", "vmid", "timing")
     noise_keys = ("pump_a2_hz", "vco_pn_dbc_hz", "div_rad2_hz", "refbuf_rad2_hz")
     complete = not failures and all(k in p for k in keys) and all(k in p["noise"] for k in noise_keys)
     return (p if complete else None), fig, walls, failures, state
+
+
+def control_entry(r):
+    """The control input as the model takes it: the transient's R and C, with the tank running."""
+    return {"r_ohm": r["r_ohm"], "c_f": r["c_f"]}
+
+
+def control_figures(r):
+    return {"control_r_kohm": r["r_ohm"] / 1e3, "control_c_pf": r["c_f"] * 1e12,
+            "control_residue_pct": 100 * r["residue"], "control_r_ac_kohm": r["r_ac_ohm"] / 1e3,
+            "control_c_ac_pf": r["c_ac_f"] * 1e12}
 
 
 def pfd_entry(charge, blind):
@@ -425,6 +443,9 @@ def own_params(ctx, code, band, vpre, f_settled, log=print):
     lpf, window, _ = passives(ctx)
     walls["passives"] = time.time() - t0
     t0 = time.time()
+    control = control_input(ctx, code, vpre, f_settled)
+    walls["control"] = time.time() - t0
+    t0 = time.time()
     pump_data, _ = pump(ctx, codes=[code & ~1])
     walls["pump"] = time.time() - t0
     t0 = time.time()
@@ -441,9 +462,9 @@ def own_params(ctx, code, band, vpre, f_settled, log=print):
         "bands": [{"code": code, "v": band["v"], "f_hz": [scale * x for x in band["f_hz"]]}],
         "pump": {"v": pump_data["v"], "codes": {str(code): pump_data["codes"][str(code)]}},
         "pfd": pfd_entry(charge, blind), "charge": charge_entry(charge, code, vpre),
-        "lpf": lpf,
+        "lpf": lpf, "control_input": control_entry(control),
     }
     log(f"# model: band {code} scaled by {scale:.5f} to the settled oscillator")
-    for k, v in pfd_figures(charge, blind).items():
+    for k, v in {**control_figures(control), **pfd_figures(charge, blind)}.items():
         log(f"# model: {k} = {v:.4g}")
     return load(raw, partial=True), walls

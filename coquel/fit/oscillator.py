@@ -1,8 +1,11 @@
 """Oscillator fit"""
+import math
 import os
 import re
 
 import numpy as np
+from scipy.optimize import minimize_scalar
+from scipy.signal import lfilter
 
 from coquel import measure as M
 from coquel.fit.netlist import OP_OPTIONS, bits, control_seen, instance, probe_nodes, varactor_probes
@@ -11,12 +14,13 @@ from coquel.measure import MeasureError
 
 # ---- the oscillator on its loads ---------------------------------------------------------
 
-def oscillator(netlist, chain=False, bias_en="en", bias=True):
+def oscillator(netlist, chain=False, bias_en="en", bias=True, control="vctrl"):
     """The oscillator with the bias block, the first /2 and out_buf into 200 fF a side;
     chain adds the rest of the divider to fb. The deck's own lines define en (the
     oscillator's, the dividers' and the buffer's), bias_en, b0-b3 and vctrl; div_rstb too
-    when chain is set, and the bias block's outputs when bias is not."""
-    vco = instance(netlist, "vco_core", "xvco", dict(vdd="vdd", vss="0", outp="tankp", outn="tankn", vctrl="vctrl",
+    when chain is set, and the bias block's outputs when bias is not. control names the
+    net on the oscillator's own control pin (vctrl unless a deck meters that pin)."""
+    vco = instance(netlist, "vco_core", "xvco", dict(vdd="vdd", vss="0", outp="tankp", outn="tankn", vctrl=control,
                                                       ibias="ib_vco", en="en", b0="b0", b1="b1", b2="b2", b3="b3",
                                                       **{"?": ("b0", "b1", "b2", "b3")}))
     lines = [
@@ -254,6 +258,179 @@ def kvco(band, v):
     x, f = np.asarray(band["v"]), np.asarray(band["f_hz"])
     i = np.sort(np.argsort(np.abs(x - v))[:3])
     return float(np.polyfit(x[i] - v, f[i], 2)[1])
+
+
+# ---- the control input -------------------------------------------------------------------
+
+CONTROL_STEP_V = 0.01       # each run steps the control by this much, one up and one down
+CONTROL_AT = 2.5e-9         # the step; the tank's start kick has died out by then
+CONTROL_SPAN = 6e-9         # the fit reads this long after the step, 1.5 reference periods
+CONTROL_RAMP = 20e-12
+CONTROL_RESIDUE = 0.03      # of the step's charge: a larger residue is not one R-C branch
+CONTROL_AC_BAND = (50e6, 1e9)
+TAU_RANGE = (1e-12, 1e-8)
+
+
+def cycle_charge(t, vd, i):
+    """(time, charge) at each rising zero crossing of the tank's vd, the charge being what
+    i has carried since the run's start. Over whole cycles the tank's second-harmonic
+    current into the gates cancels."""
+    t, vd, i = (np.asarray(x, dtype=float) for x in (t, vd, i))
+    if not t.shape == vd.shape == i.shape or t.ndim != 1 or t.size < 3:
+        raise MeasureError("time, tank and current must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vd)) and np.all(np.isfinite(i))):
+        raise MeasureError("NaN in the time, the tank or the current")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time goes backwards")
+    keep = np.concatenate((np.diff(t) > 0, [True]))
+    t, vd, i = t[keep], vd[keep], i[keep]
+    q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
+    x = M.crossings(t, vd, 0.0, "rising")
+    if x.size < 10:
+        raise MeasureError(f"{x.size} tank cycles: the oscillator does not run")
+    return x, np.interp(x, t, q)
+
+
+def lag_response(t, v, tau):
+    """vg(t) of tau vg' = v - vg from vg = 0, exact for v linear between the samples of an
+    even grid t."""
+    h = t[1] - t[0]
+    e = math.exp(-h / tau)
+    k = tau / h * (1 - e)
+    return lfilter([1 - k, k - e], [1, -e], v)
+
+
+def branch_fit(up, down, t_step, span=CONTROL_SPAN):
+    """R and C of the control input from a step up and a step down of the control.
+
+    up and down each hold time, vd (the tank), v (the control) and i (the current into
+    the control pin). Half their difference is the step's own response, free of the drift
+    and of the swing's even-order effect on the gates. Its charge at each tank cycle is
+    fitted by C times the response of a lag tau = R C to the control's own difference.
+    Returns {r_ohm, c_f, tau_s, residue}, the residue as a share of the step's charge."""
+    runs = []
+    for name, run in (("up", up), ("down", down)):
+        for key in ("time", "vd", "v", "i"):
+            if key not in run:
+                raise MeasureError(f"the {name} run has no {key}")
+        x, q = cycle_charge(run["time"], run["vd"], run["i"])
+        runs.append((x, q) + M._check(run["time"], run["v"]))
+    (xu, qu, tu, vu), (xd, qd, td, vdn) = runs
+    t_end = t_step + span
+    if not (max(xu[0], xd[0]) < t_step - 0.5e-9 and min(xu[-1], xd[-1]) >= t_end):
+        raise MeasureError(f"the runs do not cover {t_step:.3g}..{t_end:.3g} s with tank cycles")
+
+    # the step's own charge at the up run's cycles
+    grid = xu[(xu >= t_step - 0.5e-9) & (xu <= t_end)]
+    dq = (np.interp(grid, xu, qu) - np.interp(grid, xd, qd)) / 2
+    dq -= np.mean(dq[grid < t_step])
+    fine = np.linspace(grid[0], grid[-1], 1 + int(round((grid[-1] - grid[0]) / 1e-12)))
+    dv = (np.interp(fine, tu, vu) - np.interp(fine, td, vdn)) / 2
+    dv -= dv[0]
+    step = float(dv[-1])
+    before = np.abs(dv[fine < t_step - 0.1e-9])
+    if not step > 0 or np.max(before, initial=0.0) > 0.01 * step:
+        raise MeasureError("the up run's control does not step above the down run's at the step")
+    read = grid >= t_step
+
+    # fit C for each tau in closed form, tau by a bounded search
+    def fitted(log_tau):
+        g = np.interp(grid, fine, lag_response(fine, dv, math.exp(log_tau)))[read]
+        return float(g @ dq[read] / (g @ g)), g
+
+    def cost(log_tau):
+        c, g = fitted(log_tau)
+        return float(np.sum((dq[read] - c * g) ** 2))
+
+    lo, hi = (math.log(x) for x in TAU_RANGE)
+    best = minimize_scalar(cost, bounds=(lo, hi), method="bounded", options={"xatol": 1e-5})
+    tau = math.exp(best.x)
+    c, g = fitted(best.x)
+    if not c > 0:
+        raise MeasureError(f"the step's charge has the wrong sign (C {c:.3g} F): the meter is reversed")
+    if not 5 * TAU_RANGE[0] < tau < span / 3:
+        raise MeasureError(f"the branch's time constant {tau:.3g} s is not inside the read span")
+    residue = float(np.sqrt(np.mean((dq[read] - c * g) ** 2)) / (c * step))
+    if residue > CONTROL_RESIDUE:
+        raise MeasureError(f"the step's charge departs from one R-C branch by {100 * residue:.1f} %")
+    return {"r_ohm": tau / c, "c_f": c, "tau_s": tau, "residue": residue}
+
+
+def branch_ac(freq, current, band=CONTROL_AC_BAND):
+    """R and C of the control input from its small-signal current per volt at the
+    operating point: Z = R + 1 / (s C), least squares over the band. Fails when a point
+    departs from that by more than 5 %."""
+    freq = np.asarray(freq, dtype=float)
+    current = np.asarray(current, dtype=complex)
+    if freq.ndim != 1 or freq.shape != current.shape or not np.all(np.isfinite(current)):
+        raise MeasureError("the .ac current must be a finite array, one value a frequency")
+    sel = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(sel) < 4 or np.any(current[sel] == 0):
+        raise MeasureError(f"fewer than four non-zero .ac points in {band[0]:g}..{band[1]:g} Hz")
+    z = 1 / current[sel]
+    w = 2 * np.pi * freq[sel]
+    r = float(np.mean(z.real))
+    elastance = float(np.mean(-z.imag * w))
+    if not (r > 0 and elastance > 0):
+        raise MeasureError(f"the .ac impedance is not a resistor and a capacitor (R {r:.3g}, 1/C {elastance:.3g})")
+    spread = float(np.max(np.abs(z / (r - 1j * elastance / w) - 1)))
+    if spread > 0.05:
+        raise MeasureError(f"the .ac impedance departs from R + 1/(s C) by {100 * spread:.1f} %")
+    return r, 1 / elastance
+
+
+def control_input(ctx, code, vctrl, f_expect):
+    """The oscillator's control input at a code and control voltage, an ideal source on
+    vctrl metered into the oscillator's control pin: a .ac at the operating point (the
+    tank at rest), then two transients with the tank running that step the control by
+    CONTROL_STEP_V up and down at CONTROL_AT. Returns {r_ohm, c_f, tau_s, residue,
+    r_ac_ohm, c_ac_f, wall}: the transients' R and C, and the .ac's."""
+    with open(ctx.netlist) as f:
+        net = f.read()
+    vdd = ctx.vdd
+    tstep = 1 / (50 * 1.12 * f_expect)
+    tstop = CONTROL_AT + CONTROL_SPAN + 0.5e-9
+    nodes = ["i(vmeter)", "v(tankp)", "v(tankn)", "v(vctrl)"]
+    runs = []
+    for name, sign in (("up", 1), ("down", -1)):
+        runs += [f"alter @vcs[pwl] = [ 0 {vctrl:.6f} {CONTROL_AT:.4e} {vctrl:.6f} "
+                 f"{CONTROL_AT + CONTROL_RAMP:.4e} {vctrl + sign * CONTROL_STEP_V:.6f} ]",
+                 f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}", f"wrdata {name}.txt {' '.join(nodes)}",
+                 "destroy all", "reset"]
+    body = f"""
+vsup vdd 0 {vdd}
+ven ens 0 {vdd}
+ren ens en 1k
+vcs vctrl 0 PWL(0 {vctrl:.6f} 1 {vctrl:.6f}) ac 1
+vmeter vctrl vgate_in 0
+{chr(10).join(f"vb{k} b{k}s 0 {b * vdd}{chr(10)}rb{k} b{k}s b{k} 1k" for k, b in enumerate(bits(code)))}
+{oscillator(net, control="vgate_in")}
+ikick 0 tankp PULSE(0 10m 20p 10p 10p 80p 1)
+.ic v(xd1.mp)={vdd} v(xd1.mn)={vdd - 0.4:.4g}
+.options method=trap {OP_OPTIONS}
+.save {" ".join(nodes)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1e6 1e10
+wrdata ac.txt real(i(vmeter)) imag(i(vmeter))
+destroy all
+{chr(10).join(runs)}
+.endc
+"""
+    d = ctx.run("fit_control", ctx.deck(f"oscillator control input, code {code}, corner {ctx.corner}", body),
+                outputs=("ac.txt", "up.txt", "down.txt"))
+    ac = M.read_wrdata(os.path.join(d, "ac.txt"), names=["real(i(vmeter))", "imag(i(vmeter))"])
+    r_ac, c_ac = branch_ac(ac["frequency"], ac["real(i(vmeter))"] + 1j * ac["imag(i(vmeter))"])
+    steps = {}
+    for name in ("up", "down"):
+        data = M.read_wrdata(os.path.join(d, f"{name}.txt"), names=nodes)
+        steps[name] = {"time": data["time"], "vd": data["v(tankp)"] - data["v(tankn)"], "v": data["v(vctrl)"],
+                       "i": data["i(vmeter)"]}
+    fit = branch_fit(steps["up"], steps["down"], CONTROL_AT)
+    fit.update(r_ac_ohm=r_ac, c_ac_f=c_ac, wall=ctx.last_wall)
+    return fit
 
 
 # ---- the oscillator's start --------------------------------------------------------------

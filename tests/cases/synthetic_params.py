@@ -1,7 +1,8 @@
 """Synthetic model parameters for tests
 
 Hand-written figures near the typical schematic's (band step ~1 %, Kvco ~394 MHz/V at
-mid-rail, Icp0 360 uA, R 10 kOhm, C1 22 pF, C2 0.75 pF). They are test inputs only and
+mid-rail, Icp0 360 uA, R 10 kOhm, C1 22 pF, C2 0.75 pF, the control input 2.2 kOhm and
+0.39 pF). They are test inputs only and
 come from no fit. The layout of the dictionary is the one that the model's parameter
 loader reads (coquel.params).
 """
@@ -62,6 +63,7 @@ def params(corner="tt", vdd=VDD, shift=1.0):
         "pfd": {"reset_delay_s": 250e-12, "offset_s": 0.0, "blind_ref_s": 300e-12, "blind_fb_s": 300e-12},
         "charge": charge(float(np.mean(pump_current(7, vdd / 2, vdd)))),
         "lpf": {"r_ohm": 10e3, "c1_f": 22e-12, "c2_f": 0.75e-12},
+        "control_input": {"r_ohm": 2.2e3, "c_f": 0.39e-12},
         "timing": {"bias_settle_s": 0.5e-6, "vco_start_s": 50e-9, "hold_tau_s": 0.25e-6},
         "noise": {
             "ref_floor_dbc_hz": -150.0,
