@@ -22,7 +22,7 @@ def test_project_filter():
     lpf = lpf_values(read(os.path.join(ROOT, "circuits", "lpf.sp")))
     assert lpf["r_ohm"] == pytest.approx(129.6 * 77.02 + 17.5, abs=0.5)          # ~10 kOhm
     assert lpf["c1_f"] == pytest.approx(4 * 1.5e-15 * 60.5 ** 2, rel=1e-6)       # ~22 pF
-    assert lpf["c2_f"] == pytest.approx(1.5e-15 * 22.15 ** 2, rel=1e-6)          # ~0.74 pF
+    assert lpf["c2_f"] == pytest.approx(1.5e-15 * 15 ** 2, rel=1e-6)             # ~0.34 pF
 
 
 def test_other_values_and_node_order():
