@@ -20,9 +20,9 @@ def read(path):
 
 def test_project_filter():
     lpf = lpf_values(read(os.path.join(ROOT, "circuits", "lpf.sp")))
-    assert lpf["r_ohm"] == pytest.approx(129.6 * 88.49 + 17.5, abs=0.5)          # ~11.5 kOhm
-    assert lpf["c1_f"] == pytest.approx(4 * 1.5e-15 * 60.5 ** 2, rel=1e-6)       # ~22 pF
-    assert lpf["c2_f"] == pytest.approx(1.5e-15 * 15 ** 2, rel=1e-6)             # ~0.34 pF
+    assert lpf["r_ohm"] == pytest.approx(129.6 * 77.02 + 17.5, abs=0.5)          # ~10 kOhm
+    assert lpf["c1_f"] == pytest.approx(4 * 1.5e-15 * 68.98 ** 2, rel=1e-6)      # ~28.6 pF
+    assert lpf["c2_f"] == pytest.approx(1.5e-15 * 22.15 ** 2, rel=1e-6)          # ~0.74 pF
 
 
 def test_other_values_and_node_order():
@@ -34,7 +34,7 @@ def test_other_values_and_node_order():
 
 def test_filter_among_other_cells():
     text = ".subckt ota a b\n.ends ota\n" + read(os.path.join(ROOT, "circuits", "lpf.sp")) + "\n.subckt vwin a\n.ends vwin\n"
-    assert lpf_values(text)["r_ohm"] == pytest.approx(129.6 * 88.49 + 17.5, abs=0.5)
+    assert lpf_values(text)["r_ohm"] == pytest.approx(10000, abs=1)
 
 
 @pytest.mark.parametrize("name", ["lpf_plain_resistor.sp", "lpf_narrow.sp", "lpf_bridged.sp",
