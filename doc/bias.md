@@ -110,11 +110,14 @@ least 68.9 deg everywhere.
 ## lpf
 
 **Topology.** R (rppd 2 um x 77.02 um, 10 kOhm) from vctrl to z; C1 = four cap_cmim
-60.5 um squares (5.5 pF each; the kit's MIM.g rule caps one device at 5625 um2) from z
-to vss; C2 = one cap_cmim 22.15 um square (0.74 pF, ~C1/30) from vctrl to vss; bottom
+68.98 um squares (7.15 pF each; the kit's MIM.g rule caps one device at 5625 um2) from z
+to vss; C2 = one cap_cmim 22.15 um square (0.74 pF) from vctrl to vss; bottom
 plates on vss. The three sizes are the subcircuit's parameters (`r_len`, `c1_side`,
 `c2_side`) so that they can be retuned from the measured oscillator gain; R stays 2 um
-wide, the width of R_b, so that the two track.
+wide, the width of R_b, so that the two track. vctrl also feeds the oscillator's control
+input (XRG, ~2 kOhm, into ~0.4 pF of varactor gates), which adds ~0.4 pF across C2 at the
+loop's frequencies; C1 was raised from 22 pF to 28.6 pF for the damping that this took
+(design note "the filter re-sized once the oscillator's control input joined the model").
 
 **Measured** (deck `tb_lpf`, schematic: AC impedance through 1 kOhm; C2 from the
 admittance at 5 GHz, then R and C1 from 1/(Y - jwC2) at 3 MHz; C1 + C2 from 1 kHz). C2
@@ -122,11 +125,13 @@ includes the resistor's own capacitance at vctrl (~9 fF).
 
 | run | R (kOhm) | C1 (pF) | C2 (pF) | C1 + C2 (pF) | zero (MHz) | pole (MHz) | phase lead peak (deg) at (MHz) |
 |---|---|---|---|---|---|---|---|
-| tb_lpf tt | 9.988 | 22.01 | 0.748 | 22.76 | 0.724 | 22.0 | 69.4 at 3.98 |
-| tb_lpf slow | 11.20 | 24.21 | 0.822 | 25.04 | 0.587 | 17.9 | 69.4 at 3.31 |
-| tb_lpf fast | 8.909 | 19.81 | 0.675 | 20.48 | 0.902 | 27.4 | 69.4 at 5.01 |
+| tb_lpf tt | 9.988 | 28.60 | 0.748 | 29.35 | 0.557 | 21.8 | 71.9 at 3.47 |
+| tb_lpf slow | 11.20 | 31.47 | 0.822 | 32.29 | 0.451 | 17.7 | 71.9 at 2.88 |
+| tb_lpf fast | 8.909 | 25.74 | 0.675 | 26.42 | 0.694 | 27.2 | 71.8 at 4.37 |
 
-(The phase lead is 90 deg plus the printed impedance phase, -20.6 deg at tt.)
+(`scripts/tb.py tb_lpf --corner CORNER`, design runs of 2026-12-23 with C1 at 28.6 pF. The
+phase lead is 90 deg plus the printed impedance phase, -18.1 deg at tt. The filter alone:
+with the gates' ~0.4 pF the pole sits near 14 MHz at tt.)
 
 ## vwin
 

@@ -48,7 +48,7 @@ Bias outputs and their users: `iref` -> cp, `ib_vco` -> vco_core, `ib_div1` and
 | pfd | vdd vss ref fb rstb up upb dn dnb | NAND tri-state PFD on rising edges; a transistor delay (~150 ps) in its reset path removes the dead zone; rstb low forces up = dn = 0 (upb = dnb = 1) |
 | cp | vdd vss up upb dn dnb out iref b1 b2 b3 hold vmid | current-steering pump, cascoded; Icp = Icp0 (1 + 0.066 b1 + 0.135 b2 + 0.28 b3), Icp0 ~360 uA (6 I_R); replica ota holds the dump node at vctrl so up = dn within 5 % over 0.3 V to vdd - 0.3 V at slow and fast, droop < 5 % at the ends; hold high stops the pump and ties out to vmid through a transmission gate |
 | ota | vdd vss inp inn out ibias | complementary input pair, common mode 0.3 V to vdd - 0.3 V; the pump's replica amplifier and the bias block's V-to-I |
-| lpf | vctrl vss | R ~10 k rppd in series with C1 ~22 pF (cmim, MIM.g caps one device at 5625 um2, so four devices), C2 ~0.75 pF across |
+| lpf | vctrl vss | R ~10 k rppd in series with C1 ~28.6 pF (cmim, MIM.g caps one device at 5625 um2, so four devices), C2 ~0.75 pF across; the oscillator's control input (~2 k into ~0.4 pF) loads vctrl beside it |
 | vwin | vdd vss vctrl vlo vhi | two small comparators: vlo high when vctrl < 0.3 V, vhi high when vctrl > vdd - 0.3 V; gate-only load on vctrl |
 | bias | vdd vss en iref ib_vco ib_div1 ib_div2 ib_c2c ib_buf vmid | beta multiplier with start-up; vmid = vdd/2 from an rppd divider (alive while en is low: standby holds vctrl there); the ota forces vmid across R_b and its current is mirrored to the outputs |
 | out_buf | vdd vss inp inn outp outn ibias en | CML pre-driver and driver into 200 fF per side, ~10-12 mW; light load on the tank (<= ~10 fF a side) |
@@ -58,7 +58,7 @@ Bias outputs and their users: `iref` -> cp, `ib_vco` -> vco_core, `ib_div1` and
 
 fvco = 32 fref = 7.68-8.0 GHz; /2 3.84-4.0 GHz; /4 1.92-2.0 GHz (CMOS after cml2cmos);
 /32 = fb to the pfd; tap = fb/4 = fvco/128. Loop: N = 32, Kvco ~300-375 MHz/V at
-mid-rail, Icp ~400 uA, R ~10 k, C1 ~22 pF, C2 ~C1/30; closed-loop bandwidth ~9 MHz.
+mid-rail, Icp ~400 uA, R ~10 k, C1 ~28.6 pF, C2 ~0.75 pF (with the gates' ~0.4 pF, ~C1/25); closed-loop bandwidth ~7-11 MHz.
 
 ## Held code
 

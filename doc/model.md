@@ -45,6 +45,7 @@ increase, a NaN, a wrong sign or a band table that does not fall with the code r
 | pfd | reset_delay_s (both outputs on at zero error), offset_s (t(fb) - t(ref) at zero net charge), blind_ref_s, blind_fb_s (the blind times after a reset) |
 | charge | code, vctrl, error_s, direct_c, fast_c, slow_c, fast_tau_s, slow_tau_s: the pump's charge per reference window against the error at one code and control |
 | lpf | r_ohm, c1_f, c2_f (C2 from vctrl to vss, R in series with C1) |
+| control_input | r_ohm, c_f: the oscillator's control input, Rg in series with the varactors' gates (Cg), from vctrl to vss, measured with the tank running |
 | timing | bias_settle_s, vco_start_s, hold_tau_s |
 | noise | ref_floor_dbc_hz, pump_a2_hz, vco_pn_dbc_hz, div_rad2_hz, refbuf_rad2_hz |
 
@@ -62,11 +63,14 @@ sign. Its code must have a pump table, and pfd.offset_s must be the table's zero
 
 The open-loop gain is
 
-    G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N exp(-s Td)
-    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+    G(s) = (Icp / 2 pi) Z(s) D(s) (2 pi Kvco / s) / N exp(-s Td)
+    1 / Z(s) = s C2 + s C1 / (1 + s R C1) + s Cg / (1 + s Rg Cg)
+    D(s) = 1 / (1 + s Rg Cg)
 
-with Icp the pump's gain about zero error, Kvco the slope of that band's
-tuning curve there, and Td half a reference period (the pfd samples once a cycle). The
+with Icp the pump's gain about zero error, Z the impedance at vctrl (the filter and the
+oscillator's control input in parallel), D the gates' voltage over vctrl's, Kvco the slope
+of that band's tuning curve there (against the gates' voltage, which equals vctrl's at
+DC), and Td half a reference period (the pfd samples once a cycle). The
 closed loop is H = N G / (1 + G). The bandwidth is the first frequency at which |H/N|
 falls 3 dB below its low-frequency value, and the peaking is the largest |H/N| in dB. Each
 point also carries its phase margin. A point with no phase margin is unstable, and its
@@ -109,8 +113,8 @@ S_phi in rad^2/Hz:
 | reference | 2 x 10^(ref_floor_dbc_hz / 10) | \|H\|^2 |
 | reference buffer | refbuf_rad2_hz | \|H\|^2 |
 | divider | div_rad2_hz | \|H\|^2 |
-| pump | pump_a2_hz | \|Z (2 pi Kvco / s) / (1 + G)\|^2 |
-| filter resistor | 4 k T R, T the corner's temperature in kelvin | \|Z / (R + 1 / s C1)\|^2 \|(2 pi Kvco / s) / (1 + G)\|^2 |
+| pump | pump_a2_hz | \|Z D (2 pi Kvco / s) / (1 + G)\|^2 |
+| filter resistor | 4 k T R, T the corner's temperature in kelvin | \|Z / (R + 1 / s C1)\|^2 \|D (2 pi Kvco / s) / (1 + G)\|^2 |
 | oscillator | 2 x 10^(L_vco / 10) | \|1 / (1 + G)\|^2 |
 
 The SSB density is L = S_phi / 2. The jitter is integrated from 10 kHz to 100 MHz,
@@ -127,21 +131,27 @@ the parameters' source printed beneath it.
 ## Event-driven loop
 
 `Loop` advances the analog loop from event to event: reference edges, fb edges and pfd
-resets. Between two events the pump's current is constant, so the filter's state is
-updated exactly. With Ct = C1 + C2 and tau = R C1 C2 / Ct, the mean voltage
-(C1 v1 + C2 v2) / Ct rises by I t / Ct and the difference v2 - v1 relaxes to I R C1 / Ct
-with tau, so that
+resets. Between two events the pump's current is constant, so the filter's state (the voltages
+v1 on C1, v2 = vctrl on C2 and vg on the gates' Cg) is updated exactly. With C the
+diagonal of the capacitances and G the branches' conductances (1/R between v1 and v2,
+1/Rg between v2 and vg), a current I into vctrl gives C dv/dt = I e2 - G v. The matrix
+C^(-1/2) G C^(-1/2) is symmetric, with one zero eigenvalue (the total charge, which
+rises by I t) and two decay rates 1 / tau_k, so that over each interval every voltage is
 
-    vctrl(t) = a + b t + c exp(-t / tau)
+    v_j(t) = a_j + b_j t + sum_k c_jk exp(-t / tau_k)
 
-over each interval. While hold is high both capacitors relax to vmid with hold_tau_s
-instead.
+While hold is high C1 and C2 relax to vmid with hold_tau_s instead, and the gates follow
+vctrl through Rg Cg.
 
-The oscillator's phase integrates f(band, vctrl(t)) over each interval by three-point
-Gauss-Legendre quadrature, on pieces short enough that vctrl moves at most 20 mV across
-one. An fb edge is where the phase reaches its next multiple of n_div, found by Newton's
-method to 1e-9 cycles. On the synthetic parameters the relock time moves by 0.12 ps and a
-phase step's errors by less than 0.1 fs when that 20 mV is cut to 1 mV (model).
+The oscillator's phase integrates f(band, vg(t)) over each interval by three-point
+Gauss-Legendre quadrature, on pieces short enough that vg moves at most 20 mV across one
+and no mode that still counts decays by more than half its time constant. An fb edge is where the phase reaches its next multiple of n_div, found by Newton's
+method to 1e-9 cycles. On the synthetic parameters (tests/cases, with the gates' branch),
+cutting that 20 mV to 1 mV moves a phase step's errors by less than 1 fs, but a relock's
+fb edges during the pull-in by up to 4.75 ps (1.4 ps without the gates' branch), which
+moves band 7's relock time at 0.43 V by one reference period, from 1.056 to 1.052 us; 5 mV
+agrees with 1 mV within 12 fs (model, design runs of 2026-12-23). At tt's fitted
+parameters relock_us is the same to 1 ps at 20 and 5 mV, so the bench keeps 20 mV.
 
 The time error of each cycle is t(fb) - t(ref) of the nearest reference edge, the same
 pairing as the transistor loop bench's measurement.
@@ -242,7 +252,9 @@ over every band that the search can choose, at both ends of its lock region.
 The model bench measures the pfd and the pump at each corner's lock point, on the static
 NAND pfd, and the parameters carry what it reads. Every figure here is from the design
 runs `.venv/bin/python benches/model.py --local CORNER` of 2026-12-23 (schematic with the
-extracted bank).
+extracted bank, the filter with C1 28.6 pF). The direct charge's slope and the DC currents
+are from the same day's runs with C1 at 22 pF; between those runs and these the table's
+direct and whole charges moved by at most 0.6 %, its tails by up to 1.2 fC (slow).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -250,13 +262,13 @@ extracted bank).
 | reset delay, both outputs on at zero error (ps) | 274.8 | 384.0 | 202.9 |
 | blind time, new ref edge / new fb edge (ps) | 210.4 / 210.0 | 300.0 / 300.0 | 160.0 / 160.0 |
 | static offset, the table's zero (ps) | -0.47 | -2.10 | -0.25 |
-| pump gain about zero, tails included (uA) | 289.6 | 254.6 | 328.0 |
+| pump gain about zero, tails included (uA) | 289.1 | 253.9 | 327.7 |
 | direct charge's slope over +-100 ps (uA) | 298.4 | 250.9 | 354.0 |
 | mean DC current of up and dn at that point (uA) | 328.9 | 273.6 | 407.4 |
-| tail time constants, fast / slow (ns) | 3.02 / 9.87 | 9.65 / 19.30 | 0.77 / 9.18 |
-| whole tail of a +100 / -100 ps window (% of its charge) | -0.4 / -2.6 | +1.4 / +0.6 | -6.3 / -8.1 |
-| of it in the next window (%) | +7.4 / +6.7 | +11.8 / +12.5 | -2.3 / -4.3 |
-| held windows against their replay, largest difference (%) | 1.5 | 2.9 | 1.8 |
+| tail time constants, fast / slow (ns) | 3.02 / 10.00 | 9.69 / 19.38 | 0.77 / 9.37 |
+| whole tail of a +100 / -100 ps window (% of its charge) | -0.6 / -2.8 | +0.9 / +0.1 | -6.5 / -8.2 |
+| of it in the next window (%) | +7.5 / +6.8 | +11.8 / +12.6 | -2.3 / -4.3 |
+| held windows against their replay, largest difference (%) (row charge_replay: at most 5) | 1.5 | 3.0 | 1.8 |
 
 A window delivers 7-19 % less charge for its error than the DC currents give: the direct
 charge alone falls 8-13 % short at tt and fast, and at fast the tails take another
@@ -273,106 +285,105 @@ The charge table, in fC per window (the whole is what a held error of e >= 0 del
 
 | tt: error (ps) | direct D | fast tail F | slow tail S | whole |
 |---|---|---|---|---|
-| -299.7 | -92.30 | -19.52 | +20.15 | -91.66 |
-| -200.1 | -60.20 | -11.60 | +12.85 | -58.95 |
-| -99.8 | -29.82 | -5.52 | +6.28 | -29.06 |
-| -50.3 | -14.85 | -2.80 | +3.35 | -14.30 |
-| -25.6 | -7.42 | -1.44 | +1.71 | -7.15 |
-| -10.0 | -2.88 | -0.66 | +0.86 | -2.67 |
+| -299.7 | -92.32 | -19.43 | +20.26 | -91.49 |
+| -200.1 | -60.21 | -11.57 | +12.94 | -58.84 |
+| -99.8 | -29.83 | -5.50 | +6.33 | -29.01 |
+| -50.3 | -14.86 | -2.79 | +3.37 | -14.27 |
+| -25.6 | -7.43 | -1.44 | +1.72 | -7.14 |
+| -10.0 | -2.88 | -0.65 | +0.87 | -2.66 |
 | -0.0 | +0.13 | +0.00 | +0.00 | +0.13 |
 | +10.0 | +3.10 | +0.49 | -0.42 | +3.17 |
-| +25.2 | +7.54 | +1.31 | -1.34 | +7.51 |
-| +50.0 | +14.95 | +2.62 | -2.70 | +14.88 |
-| +99.8 | +29.74 | +5.58 | -5.70 | +29.62 |
-| +200.2 | +59.17 | +12.14 | -11.37 | +59.94 |
-| +300.0 | +89.68 | +20.20 | -16.80 | +93.08 |
+| +25.2 | +7.54 | +1.31 | -1.35 | +7.50 |
+| +50.0 | +14.95 | +2.62 | -2.72 | +14.85 |
+| +99.8 | +29.74 | +5.57 | -5.74 | +29.57 |
+| +200.2 | +59.17 | +12.13 | -11.46 | +59.83 |
+| +300.0 | +89.68 | +20.19 | -16.97 | +92.91 |
 
 | slow: error (ps) | direct D | fast tail F | slow tail S | whole |
 |---|---|---|---|---|
-| -300.0 | -75.73 | -60.75 | +58.90 | -77.58 |
-| -200.2 | -50.02 | -39.99 | +39.33 | -50.69 |
-| -100.5 | -24.69 | -19.93 | +19.77 | -24.85 |
-| -49.9 | -11.88 | -9.66 | +9.40 | -12.14 |
-| -24.6 | -5.65 | -4.71 | +4.59 | -5.77 |
-| -9.9 | -1.94 | -1.71 | +1.44 | -2.22 |
+| -300.0 | -75.75 | -61.49 | +60.06 | -77.18 |
+| -200.2 | -50.03 | -40.46 | +40.05 | -50.44 |
+| -100.5 | -24.69 | -20.14 | +20.11 | -24.73 |
+| -49.9 | -11.90 | -9.76 | +9.56 | -12.10 |
+| -24.6 | -5.66 | -4.75 | +4.66 | -5.75 |
+| -9.9 | -1.94 | -1.71 | +1.43 | -2.22 |
 | -0.0 | +0.60 | +0.00 | +0.00 | +0.60 |
-| +9.9 | +3.08 | +2.07 | -2.23 | +2.92 |
-| +24.7 | +6.77 | +4.99 | -5.04 | +6.72 |
-| +50.2 | +13.20 | +9.77 | -9.67 | +13.30 |
-| +100.0 | +25.63 | +19.36 | -19.00 | +25.99 |
-| +200.1 | +50.65 | +38.08 | -36.75 | +51.98 |
-| +299.9 | +75.52 | +56.35 | -53.68 | +78.20 |
+| +9.9 | +3.09 | +2.06 | -2.22 | +2.92 |
+| +24.7 | +6.77 | +5.05 | -5.12 | +6.70 |
+| +50.2 | +13.20 | +9.89 | -9.86 | +13.23 |
+| +100.0 | +25.64 | +19.56 | -19.33 | +25.86 |
+| +200.1 | +50.66 | +38.52 | -37.45 | +51.73 |
+| +299.9 | +75.52 | +57.06 | -54.78 | +77.80 |
 
 | fast: error (ps) | direct D | fast tail F | slow tail S | whole |
 |---|---|---|---|---|
-| -299.9 | -113.77 | +0.72 | +6.43 | -106.62 |
-| -199.9 | -72.93 | +1.30 | +4.01 | -67.62 |
-| -99.9 | -35.53 | +0.74 | +1.90 | -32.88 |
-| -50.2 | -17.83 | +0.39 | +0.89 | -16.54 |
-| -25.2 | -8.87 | +0.20 | +0.39 | -8.27 |
-| -10.1 | -3.49 | +0.09 | +0.10 | -3.30 |
-| -0.0 | +0.09 | +0.00 | +0.00 | +0.09 |
+| -299.7 | -113.75 | +0.74 | +6.54 | -106.48 |
+| -199.9 | -72.95 | +1.31 | +4.08 | -67.56 |
+| -99.9 | -35.53 | +0.75 | +1.93 | -32.85 |
+| -50.2 | -17.83 | +0.39 | +0.91 | -16.53 |
+| -25.2 | -8.87 | +0.20 | +0.41 | -8.26 |
+| -10.1 | -3.49 | +0.08 | +0.10 | -3.30 |
+| -0.0 | +0.08 | +0.00 | +0.00 | +0.08 |
 | +10.1 | +3.56 | -0.06 | -0.24 | +3.26 |
-| +25.3 | +8.99 | -0.12 | -0.59 | +8.29 |
-| +50.1 | +17.87 | -0.17 | -1.10 | +16.60 |
-| +100.3 | +35.33 | -0.03 | -2.08 | +33.23 |
-| +199.8 | +70.83 | +2.20 | -4.29 | +68.73 |
-| +300.1 | +107.88 | +7.91 | -6.77 | +109.01 |
+| +25.3 | +8.99 | -0.12 | -0.59 | +8.28 |
+| +50.1 | +17.87 | -0.17 | -1.11 | +16.58 |
+| +100.3 | +35.33 | -0.03 | -2.11 | +33.19 |
+| +199.8 | +70.83 | +2.19 | -4.37 | +68.65 |
+| +300.1 | +107.88 | +7.91 | -6.90 | +108.89 |
 
 ## Agreement with the transistor loop
 
 The loop bench compares the transistor loop after a 100 ps step with the model on its own
 fit at the preset band. Every figure is from the design runs `.venv/bin/python
 benches/model.py --loop --local CORNER` of 2026-12-23 (schematic with the extracted bank,
-static pfd, pump as built). The bench's log holds every cycle's error of both.
+static pfd, pump as built, the filter with C1 28.6 pF), with the model's filter carrying the
+oscillator's control input. The bench's log holds every cycle's error of both.
 
 | figure | tt | slow | fast | ff_wcs |
 |---|---|---|---|---|
 | preset band, control (V) | 5, 0.628 | 2, 0.573 | 9, 0.726 | 1, 0.562 |
-| settle_cycles, transistors / model | 11 / 11 | 10 / 9 | 12 / 12 | 11 / 10 |
-| model_error_pct (row: at most 20) | 9.99 | 12.56 | 8.82 | 11.69 |
-| overshoot_transistor_ps (% of the step) | 10.18 (10.0) | 19.42 (19.4) | 9.74 (9.7) | 10.21 (10.2) |
-| overshoot_model_ps (% of the step) | 9.82 (9.7) | 7.10 (7.1) | 11.67 (11.6) | 7.60 (7.6) |
-| err_final_ps, transistors | -5.31 | -4.91 | -6.85 | -4.06 |
-| the earlier model on the same run: model_error_pct, overshoot (ps) | 12.99, 11.06 | 12.05, 13.11 | 17.06, 11.53 | 22.08, 12.98 |
+| settle_cycles, transistors / model | 11 / 11 | 10 / 10 | 12 / 12 | 11 / 11 |
+| model_error_pct (row: at most 20) | 7.32 | 5.71 | 7.81 | 6.44 |
+| overshoot_transistor_ps (% of the step) | 7.87 (7.8) | 17.88 (17.8) | 7.17 (7.1) | 8.42 (8.4) |
+| overshoot_model_ps (% of the step) | 9.68 (9.6) | 12.18 (12.1) | 10.76 (10.7) | 10.08 (10.1) |
+| err_final_ps, transistors | -3.46 | -3.64 | -4.81 | -2.46 |
+| the same runs with C1 22 pF and the model without the control input: model_error_pct, overshoot transistor / model (ps) | 9.99, 10.18 / 9.82 | 12.56, 19.42 / 7.10 | 8.82, 9.74 / 11.67 | 11.69, 10.21 / 7.60 |
 
-The last row replays each transistor run with the model as it was before the charge table
-and the blind time (`pfd_lock`'s offset and reset delay, the DC currents, no blind time),
-on its own fit at the same preset: design replays of the same day. The blind time does not
-act in these runs, because no edge comes near a reset after a 100 ps step.
+The last row is the loop bench's design runs of the same day on the filter as it was (C1
+22 pF) with the model's filter as the lpf cell alone. With the control input on the
+model's filter and that filter, the same bench read 7.87, 5.68, 8.58 and 6.75 % (design
+runs of the same day; note "the filter re-sized once the oscillator's control input joined
+the model"). The blind time does not act in these runs, because no edge comes near a reset
+after a 100 ps step.
 
 | cycle | 2 | 3 | 5 | 7 | 9 | 12 | 16 | 20 | 28 | 36 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, transistors (ps) | +96.2 | +92.0 | +73.0 | +51.8 | +32.9 | +9.6 | -5.2 | -9.9 | -8.1 | -4.6 |
-| tt, model (ps) | +95.2 | +85.4 | +62.8 | +42.5 | +26.6 | +10.7 | -0.8 | -6.3 | -9.6 | -9.6 |
-| slow, transistors (ps) | +94.7 | +91.3 | +70.2 | +44.5 | +20.5 | -7.8 | -19.4 | -15.9 | -6.8 | -6.3 |
-| slow, model (ps) | +94.2 | +84.1 | +58.1 | +32.7 | +13.3 | -2.5 | -6.8 | -5.5 | -6.0 | -7.1 |
-| fast, transistors (ps) | +95.2 | +90.6 | +73.3 | +54.9 | +38.3 | +17.2 | +1.1 | -7.1 | -9.2 | -5.7 |
-| fast, model (ps) | +93.7 | +84.4 | +64.5 | +46.7 | +32.3 | +16.4 | +3.1 | -4.7 | -11.0 | -11.5 |
-| ff_wcs, transistors (ps) | +95.6 | +91.4 | +73.7 | +53.6 | +34.8 | +11.1 | -5.0 | -10.1 | -7.0 | -2.8 |
-| ff_wcs, model (ps) | +94.1 | +84.7 | +62.6 | +41.9 | +25.5 | +9.1 | -1.7 | -5.9 | -7.6 | -7.2 |
+| tt, transistors (ps) | +96.2 | +92.0 | +73.0 | +52.0 | +33.3 | +10.5 | -3.5 | -7.7 | -5.9 | -3.1 |
+| tt, model (ps) | +97.7 | +90.6 | +71.4 | +50.9 | +32.8 | +12.6 | -2.3 | -8.1 | -9.5 | -8.4 |
+| slow, transistors (ps) | +94.7 | +91.2 | +70.1 | +44.6 | +20.9 | -7.0 | -17.9 | -14.0 | -5.3 | -5.2 |
+| slow, model (ps) | +96.5 | +89.2 | +67.5 | +42.8 | +20.5 | -2.1 | -12.2 | -9.6 | -4.0 | -5.7 |
+| fast, transistors (ps) | +95.2 | +90.6 | +73.3 | +55.0 | +38.7 | +18.0 | +2.9 | -4.6 | -6.8 | -4.1 |
+| fast, model (ps) | +96.3 | +89.5 | +72.0 | +53.8 | +37.6 | +18.8 | +3.2 | -5.1 | -10.5 | -10.4 |
+| ff_wcs, transistors (ps) | +95.6 | +91.4 | +73.8 | +53.7 | +35.1 | +11.8 | -3.8 | -8.4 | -5.2 | -1.4 |
+| ff_wcs, model (ps) | +96.7 | +90.1 | +71.9 | +51.7 | +33.0 | +11.6 | -4.2 | -9.6 | -8.6 | -6.1 |
 
 ### Where the two still differ
 
-In cycles 3-9 the transistor loop lags the model at every corner, by up to 10 ps at tt,
-12 ps at slow, 9 ps at fast and 12 ps at ff_wcs, and at slow it then swings past zero
-almost three times as far (19.4 against 7.1 ps). The earlier model lagged the same way in
-cycles 3 and 4 (8-12 ps). The charge table took away the part that grew after that, up to
-17 ps at fast and 22 ps at ff_wcs, which was the pump's lower charge per window, but not
-the first lag. That comes from the oscillator's control input, which the model's filter
-does not have. The filter's R, C1 and C2 are those of the lpf cell alone, while on
-transistors vctrl also feeds XRG (~2 kOhm) into the gates of the six varactors (~0.5 pF).
-C2's share of each window's charge therefore spreads over more capacitance and decays more
-slowly, and the tank's frequency follows the tuning curve about 1 ns behind vctrl (slow
-run, cycle by cycle). A diagnostic replay of the same runs with 0.5 pF added to C2 (the fit
-decks' stand-in for the gates, not a fit to the transistor runs) reads model_error_pct
-7.99, 6.31, 8.66 and 6.83 % at tt, slow, fast and ff_wcs, with the model's overshoot at
-12.4, 14.0, 13.6 and 11.7 ps. See the design note "the oscillator's control input is not
-on the model's filter".
+The lag of 9-12 ps in cycles 3-9 that the model without the oscillator's control input
+showed at every corner is gone: there the two now differ by at most 2.6 ps, alternating in
+sign from cycle to cycle. Two differences remain.
 
-From about cycle 25 the transistors return towards their offset faster than the model, by
-up to 6 ps at cycle 36 at fast. Their errors also alternate by about +-2 ps between odd and
-even cycles, which the model has no source for.
+- At slow the transistors swing further past zero: 17.9 ps against the model's 12.2 ps at
+  cycle 16, the largest difference of that run (5.7 ps). The slow corner's replica loop
+  rings (tails of 9.7 and 19.4 ns, each about three quarters of a window's charge, of
+  opposite signs), and its held windows depart most from the charge table there (3.0 %
+  against 1.5-1.8 % at tt and fast), which points at the pump's tail as the model's weak
+  part at slow. It was not traced further.
+- From about cycle 25 the transistors return towards their offset faster than the model,
+  by up to 7.4, 7.8 and 6.5 ps at cycle 35 at tt, fast and ff_wcs. The model's final
+  error is the charge table's zero with the tails' slow settling, while the transistor
+  loop's is the pump's static offset in lock. Their errors also alternate by about +-2 ps
+  between odd and even cycles, which the model has no source for.
 
 ## Acquisition on transistors
 
@@ -530,8 +541,8 @@ offset. Past +-300 ps of error the direct charge follows the table's end segment
 stay at their end values, weighted for dn's time no further than -300 ps, while on
 transistors the replica amplifier slews and the tail grows (notes "single windows of
 +-1 ns broke the tail fit" and "a slipped pfd held vctrl at 0 V at fast"). The
-oscillator's control input (XRG and the varactors' gates) is not on the model's filter
-(see "Where the two still differ"). The oscillator's amplitude settling after a band change, supply pushing and
+oscillator's control input is one R-C branch (XRG and the varactors' gates), measured at
+one code and control voltage with the tank running and used at every band and voltage. The oscillator's amplitude settling after a band change, supply pushing and
 any spur are not modelled. vctrl is clipped at the rails rather than limited by the pump's
 compliance, beyond what the pump tables show. The time-domain noise is white (see above),
 and the relock follows the architecture's wake sequence, so the logic's own timing is

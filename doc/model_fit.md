@@ -73,7 +73,9 @@ the fit writes.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| R / C1 / C2 (kOhm / pF / pF) | 9.988 / 22.01 / 0.748 | 11.2 / 24.21 / 0.822 | 8.909 / 19.81 / 0.675 |
+| R / C1 / C2 (kOhm / pF / pF) | 9.988 / 28.60 / 0.748 | 11.20 / 31.47 / 0.822 | 8.909 / 25.74 / 0.675 |
+| control input, transient: Rg / Cg (kOhm / pF), residue (%) | 2.094 / 0.400, 0.17 | 2.316 / 0.381, 0.19 | 1.915 / 0.416, 0.84 |
+| control input, .ac at rest: Rg / Cg (kOhm / pF) | 2.074 / 0.427 | 2.296 / 0.405 | 1.878 / 0.403 |
 | vlo / vhi thresholds (V) | 0.307 / 0.898 | 0.291 / 0.849 | 0.323 / 0.945 |
 | vmid (V) | 0.600 | 0.570 | 0.630 |
 | Kvco at mid-rail, band 0 / 7 / 8 / 15 (MHz/V) | 435 / 371 / 359 / 308 | 460 / 471 / 428 / 457 | 438 / 357 / 353 / 292 |
@@ -85,14 +87,14 @@ the fit writes.
 | reset delay, both outputs on at zero error (ps) | 274.8 | 384.0 | 202.9 |
 | blind time after a reset, new ref / new fb edge (ps) | 210.4 / 210.0 | 300.0 / 300.0 | 160.0 / 160.0 |
 | static offset t(fb) - t(ref), the charge table's zero (ps) | -0.47 | -2.10 | -0.25 |
-| pump gain about zero, the table's slope (uA) | 289.6 | 254.6 | 328.0 |
-| tail time constants, fast / slow (ns) | 3.02 / 9.87 | 9.65 / 19.30 | 0.77 / 9.18 |
-| tails of a +100 / -100 ps window, all (% of its charge) | -0.4 / -2.6 | +1.4 / +0.6 | -6.3 / -8.1 |
-| of it in the next window (%) | +7.4 / +6.7 | +11.8 / +12.5 | -2.3 / -4.3 |
-| held windows against their replay, largest (%) | 1.5 | 2.9 | 1.8 |
+| pump gain about zero, the table's slope (uA) | 289.1 | 253.9 | 327.7 |
+| tail time constants, fast / slow (ns) | 3.02 / 10.00 | 9.69 / 19.38 | 0.77 / 9.37 |
+| tails of a +100 / -100 ps window, all (% of its charge) | -0.6 / -2.8 | +0.9 / +0.1 | -6.5 / -8.2 |
+| of it in the next window (%) | +7.5 / +6.8 | +11.8 / +12.6 | -2.3 / -4.3 |
+| held windows against their replay, largest (%) (row charge_replay: at most 5) | 1.5 | 3.0 | 1.8 |
 | bias settling (ns) | 87 | 98 | 70 |
 | start to 90 % of the swing (ns) | 21.1 | 32.5 | 18.3 |
-| hold time constant (us) | 0.470 | 0.592 | 0.369 |
+| hold time constant (us) | 0.608 | 0.763 | 0.478 |
 | divider ratio (tank cycles a fb period) | 32.00 | 32.03 | 32.00 |
 | edge jitter, first /2, second /2, cml2cmos, /8, ref_buf (fs rms) | 49, 141, 49, 69, 56 | 80, 232, 86, 116, 97 | 35, 96, 31, 20, 34 |
 | ISF rms / mean (rad/fC) | 4.19e-4 / 4.4e-06 | 5.62e-4 / 1.4e-05 | 3.50e-4 / -4.3e-06 |
@@ -103,7 +105,8 @@ the fit writes.
 | ref_buf's L at its output, 1 kHz / 1 MHz (dBc/Hz) | -132.2 / -160.4 | -127.7 / -155.9 | -136.4 / -164.7 |
 
 (Model bench, design runs `--local tt`, `slow`, `fast` of 2026-12-23, schematic with the
-extracted bank and the static pfd. L of a noise density is S/2 in dB.)
+extracted bank, the static pfd and the filter with C1 28.6 pF. L of a noise density is S/2
+in dB.)
 
 ![ISF and phase noise by source at tt](img/vco_pn_tt.png)
 
@@ -214,6 +217,33 @@ R, C1 and C2 come from the impedance of the lpf cell alone from 10 kHz to 10 GHz
 The window's thresholds are where vlo and vhi cross mid-rail as vctrl is swept down from
 and up from mid-rail.
 
+### The oscillator's control input
+
+vctrl also drives the oscillator's control pin: XRG (rppd, ~2 kOhm) into the gates of the
+six varactor segments, whose capacitance depends on the tank's swing. The model takes it
+as one branch, Rg in series with Cg, from vctrl to vss beside the filter, with the tank
+tuned from the gate node. The fit measures it on the oscillator's deck (its loads as for
+the tuning curves) at the lock band and control, with an ideal source on vctrl metered
+into the pin:
+
+- a .ac at the operating point, tank at rest: Z = R + 1/(s C) fitted over 50 MHz-1 GHz,
+  failing where a point departs by more than 5 %; printed for comparison only;
+- two transients with the tank running that step the control 10 mV up and 10 mV down at
+  2.5 ns (20 ps ramps). Half the difference of the two runs is the step's own response,
+  free of the start's drift and of the swing's even-order effect on the gates. Its charge
+  is read at each tank cycle's rising zero crossing (whole cycles, so the tank's
+  second-harmonic current into the gates cancels) over 6 ns after the step, and fitted by
+  C times the response of a lag tau = Rg Cg to the control's own difference: C in closed
+  form for each tau, tau by a bounded search. The fit fails when tau leaves the read span,
+  when C comes out negative (a reversed meter) or when the residue exceeds 3 % of the
+  step's charge.
+
+The transient's Rg and Cg go into the parameters (control_input); tests/test_fit_oscillator.py
+holds the readout to known answers: branches of known R and C within 1 %, with a drift
+and the gates' second-harmonic current, twice R and twice C told apart; a reversed meter,
+swapped runs, no step, a missing or NaN current, a stopped tank, a run that stops inside
+the span and two branches of 0.3 and 3 ns, which fail. The .ac readout is held alike.
+
 ### Timing
 
 `bias_settle_s`: en_bias rises through 1 kOhm with every bias output sourcing into its
@@ -303,21 +333,21 @@ times) and the bias block's, upconverted through the ISF's mean, set L up to ~10
 
 | part | tt | slow | fast |
 |---|---|---|---|
-| passives | 0.4 (0.3) | 0.4 (0.3) | 0.4 (0.3) |
-| tuning | 51.8 (51.3) | 49.7 (49.3) | 59.1 (58.6) |
-| pump | 11.1 (11.0) | 9.5 (9.4) | 11.6 (11.4) |
-| pfd | 172.6 (171.1) | 160.0 (158.6) | 224.1 (222.1) |
-| bias | 1.7 (1.6) | 3.3 (3.3) | 2.5 (2.4) |
-| hold | 1.1 (1.0) | 1.0 (1.0) | 1.2 (1.2) |
-| start | 10.4 (10.3) | 9.0 (8.9) | 21.3 (21.2) |
-| chain | 11.6 (10.7) | 9.9 (9.0) | 11.7 (10.8) |
-| isf | 27.1 (27.0) | 27.0 (26.8) | 28.6 (28.4) |
-| noise | 4.9 (3.0) | 4.7 (2.9) | 5.8 (3.9) |
-| whole bench (`bench_wall_s`) | 309.2 | 289.9 | 385.5 |
+| passives | 0.4 | 0.4 | 0.3 |
+| tuning | 53.2 | 50.2 | 54.7 |
+| control | 12.6 | 12.3 | 12.2 |
+| pump | 10.6 | 10.8 | 11.7 |
+| pfd | 179.9 | 171.8 | 190.3 |
+| bias | 2.1 | 3.5 | 2.6 |
+| hold | 1.2 | 1.2 | 1.2 |
+| start | 10.6 | 9.9 | 18.7 |
+| chain | 12.3 | 11.1 | 12.7 |
+| isf | 28.6 | 27.9 | 30.3 |
+| noise | 5.7 | 5.4 | 5.3 |
+| whole bench (`bench_wall_s`) | 359.3 | 350.8 | 379.7 |
 
-(Seconds of wall time, and in parentheses the user CPU of the part's ngspice runs, which
-the bench logs with each part. Design runs of 2026-12-23 on the extracted bank, two benches
-at a time on a machine loaded by other work. The whole bench includes the model and the
+(Seconds of wall time of each part, as the bench prints them. Design runs of 2026-12-23 on
+the extracted bank, seven benches at a time on the 8-core machine. The whole bench includes the model and the
 logic on the model. The pfd part is now the charge deck (~160 windows at reltol = 1e-4) and
 the two blind-time sweeps, and it takes more than half of the fit's CPU, twice what the
 tuning curves and the ISF run take together. The loop bench's own fit runs the

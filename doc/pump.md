@@ -536,7 +536,7 @@ The whole transistor loop with this pump (loop bench in CI's sign-off run, schem
 div8_tspc's fb edge matched to ref's): settles in 10 / 9 / 12 cycles to +7.6 / +4.0 / +6.9 ps
 (tt / slow / fast, mean of the last 10 of 61 cycles, still falling by ~0.1 ps a cycle on
 the slow tail of the filter's zero). That tail decays with R C1 = 10 kOhm x 22 pF =
-220 ns (54 cycles); a least-squares fit of a constant plus that one exponential to cycles
+220 ns (54 cycles; 286 ns with the present 28.6 pF); a least-squares fit of a constant plus that one exponential to cycles
 30-60 (the loop bench's err_end_est_ps, coquel.measure.tail_end, applied to that run's
 waveforms) puts the error's end value at +1.9 / +1.8 / -0.2 ps: an extrapolation from the
 same run, not a longer run, within what tb_cp_offset reads at the nearest codes.

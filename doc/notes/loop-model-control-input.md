@@ -20,10 +20,16 @@ the same four runs with 0.5 pF added to C2 (the fit decks' stand-in for the gate
 fit) reads 7.99, 6.31, 8.66 and 6.83 %, with the model overshooting by 12.4, 14.0, 13.6
 and 11.7 ps.
 
-**Fix.** None in this change, because the rows pass. A mend gives the model's filter a
-third branch (XRG and the gates' capacitance under oscillation, from the oscillator's own
-deck) with the oscillator tuned from the gate node. It moves the bandwidth, peaking and
-jitter of every band, which then need their own runs.
+**Fix.** The model's filter has a third branch, Rg in series with Cg from vctrl, and the
+oscillator is tuned from the gate node, in the s-domain loop (Z and the gates' divider
+D = 1/(1 + s Rg Cg)) and in the event loop (three filter voltages in closed form). The fit
+measures Rg and Cg on the oscillator's own deck with the tank running (a 10 mV step of the
+control up and down; 2.09 kOhm and 0.400 pF at tt, 2.32 / 0.381 at slow, 1.91 / 0.416 at
+fast). With the branch the filter's high pole falls and peaking rose to 1.456 dB at slow and
+fast, so C1 went from 22 to 28.6 pF (note "the filter re-sized once the oscillator's
+control input joined the model").
 
-**Status.** Open. Until then the model's peaking is read without the gates' capacitance
-on C2.
+**Status.** Closed. The loop bench on the built filter reads model_error_pct 7.32, 5.71,
+7.81 and 6.44 % at tt, slow, fast and ff_wcs, and in cycles 3-9 the two trajectories now
+differ by at most 2.6 ps (design runs of 2026-12-23, extracted bank; the model's page,
+"Where the two still differ", for what remains).
