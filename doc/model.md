@@ -456,12 +456,40 @@ fail.
 
 | corner | reference | band | transistor lock time (us, from release) | model lock time (us: same start / relock from release / relock from wake) | notes |
 |---|---|---|---|---|---|
-| slow | 250 MHz | | | | |
-| fast | 240 MHz | | | | |
+| slow | 250 MHz | 0 (lock at 0.4955 V) | 0.124 (cycle 31) | 0.072 / 0.760 / 0.856 | first error -787 ps, free run +3026 ppm; overshoot 99.6 ps, zero crossing at cycle 17; **vctrl's per-period mean falls to 0.192 V**, below the 0.3 V window, in the pull-in |
+| fast | 240 MHz | 11 (lock at 0.680 V) | 0.725 (cycle 174) | 0.616 / 0.713 / 0.796 | first error -1100 ps, free run -3336 ppm; overshoot 259.7 ps, zero crossing at cycle 16; **vctrl's per-period mean falls to 0.143 V** (0.020 V with the pump's pulses) in the pull-in |
 
-The runs for this table have not been made yet. Each row will name its run (command, date)
-and its sources: the schematic with the extracted bank, and the model fitted at the same
-corner by the model bench.
+Runs: `benches/acquire.py --local slow` and `--local fast` of 2026-12-23 (the whole PLL on
+transistors, schematic with the extracted bank, static pfd, filter with C1 28.6 pF), each
+after `benches/model.py --local CORNER` on the same design for the model's parameters; 3661
+and 3755 s of one core. Both loops lock within the 1.5 us of the relock row, and the
+largest error after the held cycles is 8.6 and 13.0 ps.
+
+What the runs show, and what they do not:
+
+- The run releases the pfd at whatever phase the free-running divider has at 0.5 ns after
+  a reference edge, so the first error (-787 and -1100 ps, fb early) is set by the run's
+  start, not by the logic's handover, which releases the pfd on the logic's edge after the
+  divider's first fb edge. The model's relock starts from its own phase at its own release
+  (+1784 and -1972 ps), which is why its relock from release differs from the transistor
+  lock time by more than the loops do.
+- From the same start the model locks earlier than the transistors: 0.072 against
+  0.124 us at slow, 0.616 against 0.725 us at fast. At fast the two trajectories agree to
+  within the plot's line width after ~200 ns; the difference is in the pull-in, where the
+  pump's pulses are several nanoseconds long and past the charge table's +-300 ps (model
+  "What the model leaves out").
+- At both corners vctrl leaves the control window for tens of nanoseconds during the
+  pull-in: the first error has fb early, so the pump drives vctrl down although the
+  oscillator sits below (fast) or above (slow) its target frequency. The window
+  comparators would show vlo in that time. The logic reads vlo and vhi (through its
+  two-flop synchroniser) only when a count window ends (rtl/pll_seq.sv: a window is clean
+  when its count is within 1 of 256 and neither is high, and check fails on a railed loop
+  only from its second window on), and the first window ends 256 logic cycles, ~4 us,
+  after the handover, long after these excursions end (read from the RTL, not simulated
+  with these transistor runs).
+
+(`build/acquire/acquire_CORNER.png` shows vctrl and both errors against the time from the
+release. The plot is not committed.)
 
 ## Plant
 
