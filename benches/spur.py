@@ -225,7 +225,13 @@ def source_delay(lock, center):
     p0, p1 = lock["phases"]
     if not p1 > p0:
         raise M.MeasureError("the buffered fb edge did not move with its source")
-    return lock["offset_s"] - ((p0 + p1) / 2 - center)
+    return lock["offset_s"] - skew(lock, center)
+
+
+def skew(lock, center):
+    """The buffered fb edge's phase less its source's delay, about pfd_lock's centre."""
+    p0, p1 = lock["phases"]
+    return (p0 + p1) / 2 - center
 
 
 def bracket(points):
@@ -248,22 +254,34 @@ def zero_charge_delay(ctx, code, vlock, fref):
     """fb's source delay for zero net charge: pfd_lock about zero, then about each new
     estimate while the last lies more than PHASE_RERUN from its centre. The charge is
     linear in the phase only near a run's centre, so once the points taken bracket the
-    zero, the next centre comes from the nearest bracket. Returns (delay, last pfd_lock,
-    wall)."""
+    zero, the next centre comes from the nearest bracket. Returns (delay, the static
+    offset t(fb) - t(ref) at the pfd that the delay gives, wall)."""
     center, wall, points = 0.0, 0.0, []
     for _ in range(PHASE_RUNS):
-        lock = pfd_lock(ctx, code, vlock, fref, center=center, cycles=PFD_CYCLES)
+        lock = pfd_lock(ctx, code, vlock, fref, center=center, cycles=PFD_CYCLES, rising=False)
         wall += lock["wall"]
-        delay = source_delay(lock, center)
         points += [(center - PFD_STEP, lock["charges"][0]), (center + PFD_STEP, lock["charges"][1])]
+        if not lock["gain_a"] > 0:
+            # the charge dips between this run's two points (seen under mismatch within
+            # ~10 ps of zero): step two PFD_STEPs towards the side that the charge's sign
+            # asks for, unless the points taken already bracket the zero
+            log(f"# spur: about {center * 1e12:+.1f} ps the net charge falls as fb comes later "
+                f"({lock['charges'][0] * 1e15:+.2f}, {lock['charges'][1] * 1e15:+.2f} fC)")
+            found = bracket(points)
+            if found is not None and found[1] <= 2 * PHASE_RERUN:
+                log(f"# spur: zero net charge bracketed within {found[1] * 1e12:.1f} ps at {found[0] * 1e12:+.2f} ps")
+                return found[0], found[0] + skew(lock, center), wall
+            center += (2 * PFD_STEP) * (1 if sum(lock["charges"]) < 0 else -1)
+            continue
+        delay = source_delay(lock, center)
         log(f"# spur: about {center * 1e12:+.1f} ps, zero net charge with fb {lock['offset_s'] * 1e12:+.2f} ps "
             f"after ref (source {delay * 1e12:+.2f} ps)")
         if abs(delay - center) <= PHASE_RERUN:
-            return delay, lock, wall
+            return delay, lock["offset_s"], wall
         found = bracket(points)
         if found is not None and found[1] <= 2 * PHASE_RERUN:
             log(f"# spur: zero net charge bracketed within {found[1] * 1e12:.1f} ps at {found[0] * 1e12:+.2f} ps")
-            return found[0], lock, wall
+            return found[0], found[0] + skew(lock, center), wall
         center = found[0] if found is not None else delay
     raise M.MeasureError(f"no zero-charge phase after {PHASE_RUNS} runs of the pfd and pump")
 
@@ -299,7 +317,7 @@ def main():
             f"tau {tau * 1e9:.2f} ns")
 
         # find fb's phase for zero net charge
-        delay, lock, wall_lock = zero_charge_delay(ctx, code, vlock, fref)
+        delay, offset, wall_lock = zero_charge_delay(ctx, code, vlock, fref)
 
         # run the loop's lock point with the filter free
         per = 1 / fref
@@ -331,7 +349,7 @@ def main():
         print(f"spur_band = {code}")
         print(f"lock_target_ghz = {target / 1e9:.6g}")
         print(f"lock_vctrl_v = {vlock:.6g}")
-        print(f"static_offset_ps = {lock['offset_s'] * 1e12:.6g}")
+        print(f"static_offset_ps = {offset * 1e12:.6g}")
         print(f"fb_source_delay_ps = {delay * 1e12:.6g}")
         print(f"fb_phase_ps = {phase * 1e12:.6g}")
         print(f"filter_tau_ns = {tau * 1e9:.6g}")

@@ -362,3 +362,30 @@ def test_schedule_roles():
     s = charge_schedule(errors=(10e-12, -10e-12), quiet=3, after=2, held=(50e-12,), held_windows=4, held_after=5)
     assert [r for _, r in s] == ["quiet"] * 3 + ["single", "after", "after"] * 2 + ["held"] * 4 + ["after"] * 5
     assert [e for e, _ in s][3] == 10e-12 and [e for e, _ in s][6] == -10e-12
+
+
+def test_pfd_readout_returns_a_falling_charge_when_asked():
+    # the synthetic run of test_pfd_readout_known_offset_and_reset with its charge reversed:
+    # failed by default, returned with its negative gain for a search that steps past it
+    vdd, per, t0 = 1.2, 1 / 245e6, 1e-9
+    tb = t0 + PFD_FIRST * per
+    t = np.arange(0, tb + PFD_SECOND * per + 0.5e-9, 2e-12)
+    ref, fb, up, dn, q = (np.zeros_like(t) for _ in range(5))
+    acc = 0.0
+    for k in range(int((t[-1] - t0) / per) + 1):
+        tr = t0 + k * per
+        phase = -5e-12 if tr < tb else 5e-12
+        tf = tr + phase
+        ref += vdd * np.clip((t - tr) / 30e-12, 0, 1) * (t < tr + per / 2)
+        fb += vdd * np.clip((t - tf) / 30e-12, 0, 1) * (t < tf + per / 2)
+        end = max(tr, tf) + 250e-12
+        up[(t >= tr) & (t < end)] = vdd
+        dn[(t >= tf) & (t < end)] = vdd
+        acc -= 450e-6 * (phase - 2e-12)
+        q[t >= end] = acc * 1e12
+    data = {"time": t, "v(ref)": ref, "v(fb)": fb, "v(up)": up, "v(dn)": dn, "v(qi)": q}
+    with pytest.raises(MeasureError):
+        pfd_readout(data, vdd, t0, per, tb)
+    r = pfd_readout(data, vdd, t0, per, tb, rising=False)
+    assert r["gain_a"] == pytest.approx(-450e-6, rel=0.05)
+    assert r["charges"][0] > 0 > r["charges"][1]

@@ -177,3 +177,50 @@ def test_bracket_one_sign_is_none_and_a_falling_charge_fails():
     with pytest.raises(MeasureError):
         bench.bracket([(0.0, 1e-15), (5e-12, -1e-15)])
 
+
+
+# ---- the search for zero net charge ----
+
+def fake_pfd_lock(charge, skew_s=1.5e-12):
+    """pfd_lock on a charge curve charge(source delay), the buffered edge skew_s after
+    its source; the readout's line through its two points as pfd_readout gives it."""
+    def lock(ctx, code, vctrl, fref, center=0.0, cycles=None, rising=True):
+        x = [center - bench.PFD_STEP, center + bench.PFD_STEP]
+        q = [charge(v) for v in x]
+        phases = [v + skew_s for v in x]
+        gain = (q[1] - q[0]) / (phases[1] - phases[0])
+        if rising and not gain > 0:
+            raise MeasureError("falls")
+        offset = phases[0] - q[0] * (phases[1] - phases[0]) / (q[1] - q[0])
+        return {"offset_s": offset, "phases": phases, "charges": q, "gain_a": gain, "wall": 1.0}
+    return lock
+
+
+def test_zero_charge_search_on_a_line(monkeypatch):
+    # 300 uA of gain, zero net charge at a source delay of +3 ps: found in the first run
+    monkeypatch.setattr(bench, "pfd_lock", fake_pfd_lock(lambda x: 300e-6 * (x - 3e-12)))
+    delay, offset, wall = bench.zero_charge_delay(None, 3, 0.59, 250e6)
+    assert delay == pytest.approx(3e-12, abs=1e-15) and offset == pytest.approx(4.5e-12, abs=1e-15)
+    assert wall == 1.0
+
+
+def test_zero_charge_search_steps_past_a_dip(monkeypatch):
+    # the charge of tt sample 9 (spur bench, CI run of 2026-12-23): it falls from -0.47 fC at
+    # -5 ps to -1.03 fC at +5 ps, then rises to +5.0 fC at +15 ps; zero at +6.71 ps
+    xs = [-25e-12, -15e-12, -5e-12, 5e-12, 15e-12, 25e-12]
+    qs = [-5.47e-15, -2.9e-15, -0.47e-15, -1.03e-15, 5.0e-15, 7.7e-15]
+    monkeypatch.setattr(bench, "pfd_lock", fake_pfd_lock(lambda x: float(np.interp(x, xs, qs))))
+    delay, offset, wall = bench.zero_charge_delay(None, 3, 0.59, 250e6)
+    assert delay == pytest.approx(5e-12 + 10e-12 * 1.03 / 6.03, abs=1e-15)
+    assert offset == pytest.approx(delay + 1.5e-12, abs=1e-15)
+    assert wall == 2.0
+    # mirrored (positive charge on both points of the first run): it steps earlier
+    monkeypatch.setattr(bench, "pfd_lock", fake_pfd_lock(lambda x: -float(np.interp(-x, xs, qs))))
+    delay, _, _ = bench.zero_charge_delay(None, 3, 0.59, 250e6)
+    assert delay == pytest.approx(-(5e-12 + 10e-12 * 1.03 / 6.03), abs=1e-15)
+
+
+def test_zero_charge_search_that_never_brackets_fails(monkeypatch):
+    monkeypatch.setattr(bench, "pfd_lock", fake_pfd_lock(lambda x: -1e-15 - 1e3 * (x + 1e-12) ** 2))
+    with pytest.raises(MeasureError):
+        bench.zero_charge_delay(None, 3, 0.59, 250e6)

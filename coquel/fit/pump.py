@@ -232,12 +232,14 @@ Cw_vc vc 0 20f                $ wire estimate: top-level vctrl route
 """
 
 
-def pfd_lock(ctx, code, vctrl, fref=F_REF, center=0.0, cycles=(PFD_FIRST, PFD_SECOND, PFD_READ)):
+def pfd_lock(ctx, code, vctrl, fref=F_REF, center=0.0, cycles=(PFD_FIRST, PFD_SECOND, PFD_READ), rising=True):
     """The pfd and pump at one code and control voltage with fb a few ps either side of
     ref (or of `center` after it): the static offset (t(fb) - t(ref) where the pump's net
     charge a cycle is zero) and the time both outputs are on at zero phase error. ref
     and fb each come from a 50 Ohm source with 30 ps edges through a ref_buf. cycles are
-    the reference cycles of each part and those read at its end. Returns a dict."""
+    the reference cycles of each part and those read at its end. With rising false a
+    charge that does not rise from the first part to the second is returned, not failed
+    (a search that steps past a dip). Returns a dict."""
     first, second, read = cycles
     if not (isinstance(read, int) and read >= 2 and first >= read + 1 and second >= read + 1):
         raise MeasureError(f"pfd_lock needs parts longer than the {read!r} cycles read, not {cycles!r}")
@@ -265,12 +267,12 @@ wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(qi)
 """
     d = ctx.run("fit_pfd", ctx.deck(f"pfd and pump in lock, code {code}, corner {ctx.corner}", body), outputs=("pfd.txt",))
     data = M.read_wrdata(os.path.join(d, "pfd.txt"), names=["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(qi)"])
-    res = pfd_readout(data, vdd, t0, per, tb, second, read)
+    res = pfd_readout(data, vdd, t0, per, tb, second, read, rising)
     res["wall"] = ctx.last_wall
     return res
 
 
-def pfd_readout(data, vdd, t0, per, tb, second=PFD_SECOND, read=PFD_READ):
+def pfd_readout(data, vdd, t0, per, tb, second=PFD_SECOND, read=PFD_READ, rising=True):
     t = data["time"]
     half = vdd / 2
     ref = M.crossings(t, data["v(ref)"], half, "rising")
@@ -289,7 +291,7 @@ def pfd_readout(data, vdd, t0, per, tb, second=PFD_SECOND, read=PFD_READ):
         both.append(overlap(t, data["v(up)"], data["v(dn)"], half, r[0] - 0.2e-9, r[-1] + 0.2e-9))
     offset = zero_crossing(phase, charge)
     slope = (charge[1] - charge[0]) / (phase[1] - phase[0])
-    if not slope > 0:
+    if rising and not slope > 0:
         raise MeasureError(f"the pump's charge falls as fb comes later ({slope:.3g} C/s): a later fb must give more up")
     reset = both[0] + (both[1] - both[0]) * (0 - phase[0]) / (phase[1] - phase[0])
     return {"offset_s": float(offset), "reset_delay_s": float(reset), "phases": phase, "charges": charge,

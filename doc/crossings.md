@@ -142,10 +142,17 @@ and the model must agree within 20 % of the step. The power row binds at tt only
 | model_settle_cycles | 8 | 8 | 9 | 8 | | |
 | bench_wall_s | 1495 | 1451 | 1691 | 1670 | | |
 
-At ff_wcs the transistor loop lags the model in cycles 3-11 by up to 21.2 ps, and the
-loop still settles in 10 cycles. The cause, as far as it was traced, is in the design
-note "Loop: the model runs ahead of the transistors at ff_wcs", and the row stands open
-in the pending list (loop_model_ff_wcs).
+These runs were made with the dynamic pfd, the pump before its re-centring and the model
+without the charge table. At ff_wcs the transistor loop lagged the model in cycles 3-11 by
+up to 21.2 ps, and the loop still settled in 10 cycles (design note "Loop: the model runs
+ahead of the transistors at ff_wcs").
+
+Rerun at ff_wcs on the design as built (static pfd, pump as built, filter with C1 28.6 pF,
+the model with the charge table, blind time and the oscillator's control input; design run
+of 2026-12-23): settle_cycles 11 (model 11), model_error_pct 6.44, power_mw 28.87,
+err_final_ps -2.46, preset band 1 at 0.562 V, overshoot 8.42 ps on transistors and
+10.08 ps in the model, bench_wall_s 686 (seven benches at a time). ss_cold, ff_hot and
+ss_bcs were not rerun.
 
 ## What was not run
 
