@@ -66,13 +66,13 @@ def test_overlap_edge_pairs_and_zero_crossing():
         zero_crossing([1e-12, 1e-12], [0.0, 1.0])
 
 
-def test_pfd_readout_known_offset_and_reset():
-    print("pfd readout: zero-charge phase and both-on time from a synthetic run")
+def synthetic_pfd_run(gain=450e-6, offset=2e-12, reset=250e-12):
+    """A pfd_lock run of PFD_FIRST cycles with fb 5 ps early, then fb 5 ps late: ref and
+    fb with 30 ps ramps, up and dn reset together a both-on time after the later edge, and
+    a net charge of gain (phase - offset) a cycle. Returns (data, vdd, t0, per, tb)."""
     vdd, per, t0 = 1.2, 1 / 245e6, 1e-9
     tb = t0 + PFD_FIRST * per
     t = np.arange(0, tb + PFD_SECOND * per + 0.5e-9, 2e-12)
-    offset, reset, gain = 2e-12, 250e-12, 450e-6
-    # ref and fb with 30 ps ramps; up and dn reset together a both-on time after the later edge
     ref, fb, up, dn, q = (np.zeros_like(t) for _ in range(5))
     acc = 0.0
     for k in range(int((t[-1] - t0) / per) + 1):
@@ -88,11 +88,18 @@ def test_pfd_readout_known_offset_and_reset():
         q[t >= end] = acc * 1e12
     data = {"time": t, "v(ref)": ref, "v(fb)": fb, "v(up)": up, "v(dn)": dn, "v(qi)": q,
             "v(rin)": ref.copy()}
+    return data, vdd, t0, per, tb
+
+
+def test_pfd_readout_known_offset_and_reset():
+    print("pfd readout: zero-charge phase and both-on time from a synthetic run")
+    offset, reset, gain = 2e-12, 250e-12, 450e-6
+    data, vdd, t0, per, tb = synthetic_pfd_run(gain, offset, reset)
     r = pfd_readout(data, vdd, t0, per, tb)
     assert r["offset_s"] == pytest.approx(offset, abs=0.2e-12)
     assert r["reset_delay_s"] == pytest.approx(reset, abs=3e-12)
     assert r["gain_a"] == pytest.approx(gain, rel=0.05)
-    data["v(qi)"] = -q
+    data["v(qi)"] = -data["v(qi)"]
     with pytest.raises(MeasureError):
         pfd_readout(data, vdd, t0, per, tb)
 
@@ -365,25 +372,9 @@ def test_schedule_roles():
 
 
 def test_pfd_readout_returns_a_falling_charge_when_asked():
-    # the synthetic run of test_pfd_readout_known_offset_and_reset with its charge reversed:
-    # failed by default, returned with its negative gain for a search that steps past it
-    vdd, per, t0 = 1.2, 1 / 245e6, 1e-9
-    tb = t0 + PFD_FIRST * per
-    t = np.arange(0, tb + PFD_SECOND * per + 0.5e-9, 2e-12)
-    ref, fb, up, dn, q = (np.zeros_like(t) for _ in range(5))
-    acc = 0.0
-    for k in range(int((t[-1] - t0) / per) + 1):
-        tr = t0 + k * per
-        phase = -5e-12 if tr < tb else 5e-12
-        tf = tr + phase
-        ref += vdd * np.clip((t - tr) / 30e-12, 0, 1) * (t < tr + per / 2)
-        fb += vdd * np.clip((t - tf) / 30e-12, 0, 1) * (t < tf + per / 2)
-        end = max(tr, tf) + 250e-12
-        up[(t >= tr) & (t < end)] = vdd
-        dn[(t >= tf) & (t < end)] = vdd
-        acc -= 450e-6 * (phase - 2e-12)
-        q[t >= end] = acc * 1e12
-    data = {"time": t, "v(ref)": ref, "v(fb)": fb, "v(up)": up, "v(dn)": dn, "v(qi)": q}
+    # a synthetic run whose charge falls as fb comes later: failed by default, returned
+    # with its negative gain for a search that steps past it
+    data, vdd, t0, per, tb = synthetic_pfd_run(gain=-450e-6)
     with pytest.raises(MeasureError):
         pfd_readout(data, vdd, t0, per, tb)
     r = pfd_readout(data, vdd, t0, per, tb, rising=False)
