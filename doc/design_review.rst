@@ -5,7 +5,7 @@ Every finding on Coquel's design is in the table below: the findings of the plan
 review (DR-1 to DR-8), the held-code case found in a second reading of that plan (H-1) and the findings of the review of
 the first landing (L-1 to L-12), the findings made while the bank was drawn and the
 spur bench was built (B-1 to B-5), those on the model bench's circuit fault and run
-time (B-6, B-7), the one on the acquisition bench (B-9), those of the logic and its flow (F-1 to F-4), those of the crossing corners (C-1 to C-3), and the local loops' finding of the review of the second round (R-4). Each row gives the failing case, the fix, the test or run that holds it, and its
+time (B-6, B-7), the one on the acquisition bench (B-9), those of the logic and its flow (F-1 to F-4), those of the crossing corners (C-1 to C-3), the layout fault's race (B-8), the spur bench's mismatch sample (B-10), and the findings of the review of the second round (R-1 to R-8). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -71,9 +71,9 @@ notes in ``doc/notes/``.
      - Met; see H-1 below.
    * - L-1
      - On the kit's RF MOS model the oscillator's small-signal loop gain at slow is 0.95 (band 15), 0.97 (band 7), 1.04 (band 0); a kick decays. The bank's low-value bias rppd add loss on purpose.
-     - Loop gain at least 1.5 on the RF model in bands 0, 7, 15 at every corner and crossing, without added loss.
-     - Command bench vco_start, row loop_gain (at least 1.5).
-     - Out of reach with the Q = 10 coil: 1.343 / 0.929 / 1.616 at tt / slow / fast (clean-clone CI run of 2026-12-23). The tank's loss at slow band 15 is 69 % coil. Three recorded redesigns on the present tank reach 1.115 (a constant-gm tail), 1.180 (a wide pair in a re-balanced tank) and 1.510 at slow (a tail that rises at slow), the last with 1.605 V on the pair and drift_reach -0.97 to -1.72 step; the row carries the three records (out_of_reach). An earlier band-switched redesign reached 1.51-2.61 but missed drift_reach at fast and put 1.68 V on the pair.
+     - Loop gain at least 1.5 on the RF model in every band at every corner, without added loss; now the specification's locked row vco_startup, which replaced the project row loop_gain.
+     - Command bench vco_start over all 16 bands, row vco_startup (at least 1.5).
+     - Open: 1.343 / 0.929 / 1.616 at tt / slow / fast (min over the 16 bands; slow: band 15, vco_start design run of 2026-12-23, extracted bank), listed unmet in signoff/pending. The tank's loss at slow band 15 is 69 % coil. Three recorded redesigns on the present tank reached 1.115 (a constant-gm tail), 1.180 (a wide pair in a re-balanced tank) and 1.510 at slow (a tail that rises at slow), the last with 1.605 V on the pair and drift_reach -0.97 to -1.72 step; one tail current sets both start-up and swing. The amplitude loop (R-2) is the next work.
    * - L-2
      - The VCO bench reads frequency only, so a tank that rings down passes.
      - Settled swing and growth per band; a decaying band fails the bench.
@@ -86,9 +86,9 @@ notes in ``doc/notes/``.
      - Met: bw 8.48-10.58 / 9.24-12.66 / 8.42-11.26 MHz and peaking 0.95 / 0.78 / 1.11 dB at tt / slow / fast; the transistor loop settles in 11 / 10 / 12 cycles with the model within 11.7 / 11.3 / 15.5 % (clean-clone CI run of 2026-12-23). See "Loop: bandwidth re-centred on the measured Kvco".
    * - L-4
      - The dynamic pfd lost a ref edge 0.48 ns after an fb edge and gave a wrong-sign dn pulse.
-     - Static NAND-gate tri-state pfd with its dead-zone delay after the reset loop.
-     - benches/pfd_slide.py: fb 1 % fast and slow over 110 cycles against an ideal detector.
-     - Open. The static pfd loses no edge after the reset (worst deviation 14.4 / 16.0 / 5.6 % of a period at tt / slow / fast, inside the reset window; dead zone none), but with it the model disagrees with the transistor loop by 22.9-24.4 % at slow with Icp0 = 5 I_R, and by 20.15 % at slow on the pump as built (loop bench design run, extracted bank; 13.73 % with the dynamic cell), so the dynamic cell stays in the design. Out of reach after three static detectors (see "pfd: the static detector on the pump as built missed the model row by 0.15 % at slow").
+     - Static NAND-gate tri-state pfd (R-1); the model takes its blind time and the pump's charge per window.
+     - benches/pfd_slide.py: fb 1 % fast and slow over more than +-2 pi against an ideal detector; the model bench's blind-time decks.
+     - Met with the static pfd: no edge lost at tt, slow and fast, worst deviation 8.07 / 11.50 / 6.21 % of a period inside the reset window, blind time 209.1 / 291.9 / 151.3 ps (design runs of 2026-12-23, schematic). The dynamic cell left the tree; its notes stay.
    * - L-5
      - At ff_hot with every leg on, Iup drooped 6.8 % at vdd - 0.3 V.
      - Wider pump cascode and up switches, lower cascode bias; Icp0 = 5 I_R with half legs.
@@ -145,10 +145,10 @@ notes in ``doc/notes/``.
      - DRC of the bank configuration in every CI run.
      - Met: no DRC error; see the note bank-inverter-implant-spacing.
    * - B-4
-     - The spur bench's thirteen runs (three corners, ten mismatch samples) took 105-131 s each, ~25 bench-minutes, where CI has ~7 left of its 90.
-     - Ripple run settled for 4 filter time constants and read over 4 periods, shorter pfd_lock parts: 62-93 s a run, within 0.15 dB of the longer runs. A ripple run with larger steps between breakpoints read 1.7 dB low at slow and was dropped.
-     - benches/spur.py as a design run (``make spur``); tests/test_spur.py.
-     - Open: still ~15 bench-minutes, so the bench stays out of CI and ref_spur, ref_spur_mismatch stand in the pending list with -69.3 / -71.6 / -77.6 dBc at tt / slow / fast and -67.9, -65.9 dBc on two samples (design runs, extracted bank). See the note spur-run-time.
+     - The spur bench's thirteen runs (three corners, ten mismatch samples) took 105-131 s each, ~25 bench-minutes, where CI had ~7 left of its 90.
+     - Ripple run settled for 4 filter time constants and read over 4 periods, shorter pfd_lock parts: 62-93 s a run, within 0.15 dB of the longer runs. A ripple run with larger steps between breakpoints read 1.7 dB low at slow and was dropped. With CI's budget at 180 bench-minutes (R-7) the bench joined signoff/coquel.toml.
+     - Command bench spur in every CI run (rows ref_spur at tt, slow, fast and ref_spur_mismatch on ten samples at tt); tests/test_spur.py.
+     - Met: -78.08 / -71.55 / -73.12 dBc at tt / slow / fast and at worst -64.59 dBc over the ten samples (clean-clone CI run of 2026-12-23 on commit 34e85a3, extracted bank). Design runs with the static pfd and the pump as built read -78.08 / -71.53 / -73.11 dBc at tt / slow / fast (extracted bank, C1 22 pF).
    * - B-5
      - The control's ripple grows with the lock point's distance from mid-rail: at fast 447 uV at 0.53 V against 139 uV at 0.68 V (spur bench design runs, 20 ps steps).
      - Not found yet; a leak at the pump's output through the hold gate to vmid would give this.
@@ -188,7 +188,7 @@ notes in ``doc/notes/``.
      - At the ff_wcs crossing (ff, 1.26 V, -40 C, R/C wcs) the model disagreed with the transistor loop by 21.18 % of the step (row model_agreement, at most 20); the transistor loop lags in cycles 3-11.
      - The model takes the pump's charge per reference window against the error (single windows between zero-error stretches, with a fast and a slow tail from the replica loop, checked against held errors) and the pfd's reset delay and blind time, each measured on the pfd and pump in lock at the loop's preset.
      - ``benches/model.py --loop --local ff_wcs`` (design run, extracted bank); tests/test_fit_pump.py and tests/test_event_loop.py hold the measurements and the model's window charge and blind time.
-     - Met with the static pfd: model_error_pct 11.69 %, settle_cycles 11, overshoot 10.21 ps on transistors and 7.60 ps in the model (design run of 2026-12-23, extracted bank); the earlier model on the same run reads 22.08 %. See the notes loop-model-agreement-ff-wcs and loop-model-control-input.
+     - Met: model_error_pct 6.44 %, settle_cycles 11, overshoot 8.42 ps on transistors and 10.08 ps in the model (``benches/model.py --loop --local ff_wcs``, design run of 2026-12-23, extracted bank, static pfd, pump as built, filter with C1 28.6 pF, model with the oscillator's control input). On the filter with C1 22 pF the model read 11.69 % with the charge table and blind time and 22.08 % without them. See the notes loop-model-agreement-ff-wcs, loop-model-control-input and loop-filter-control-input.
    * - C-2
      - At the ff_wcs crossing Kvco changed by up to 26.3 % over mid-rail +-0.9 step (band 15; 14 of 16 bands over 20 %) against the architecture's +-20 %.
      - None yet. Centring the varactor's C-V step on mid-rail at ff and -40 C (bias replica).
@@ -204,16 +204,56 @@ notes in ``doc/notes/``.
      - ``make gds`` runs KLayout with a temporary folder of its own.
      - Both bank faults in every CI run (signoff/bank.toml).
      - Met in the clean-clone CI rerun. See the note bank-layout-temp-file-race.
-   * - R-4
-     - The pump's replica loop and the bias block's V-to-I loop carried phase-margin figures from decks of the single-stage ota. The folded cascode has 20-30 dB more gain, and the replica loop's crossover could sit near the PLL's 10 MHz.
-     - None needed for the margins. Command bench loops: each loop broken at its ota's input by a double injection, the pump between pulses at 0.3 V, vdd/2 and vdd - 0.3 V on its bias block's current.
-     - Command bench loops, rows replica_margin and bias_margin (at least 45 deg); tests/test_loop_gain.py.
-     - Open in part. Replica loop: phase margin at least 70.0 / 73.6 / 61.9 deg, crossover 32.2-58.8 / 14.9-25.0 / 62.8-116.7 MHz at tt / slow / fast; V-to-I loop: 71.6 / 74.1 / 69.1 deg at 37.1 / 27.3 / 47.6 MHz (``benches/loops.py --local CORNER``, design runs of 2026-12-23, schematic; ``signoff sim signoff/coquel.toml loops --corner tt`` printed the same tt figures). The crossings keep at least 63.5 deg. At slow, ss_bcs and ff_hot the replica crossover lies within 3-30 MHz, just above the PLL's bandwidth. The amplitude loop is not built. The model now takes the pump's charge per window with the replica loop's tails, measured at each corner's lock point (model bench) and at the loop bench's preset: a window delivers 7-19 % less charge than the DC currents give, and its tails have time constants of 3.0 / 9.9 ns at tt, 9.6 / 19.3 ns at slow and 0.8 / 9.2 ns at fast (model bench design runs of 2026-12-23); the loop bench reads model_error_pct 9.99 / 12.56 / 8.82 % at tt / slow / fast with the static pfd.
    * - B-9
      - Cutting the acquisition run at lock with ngspice's ``stop when`` and ``resume`` moves the transient: a condition on the time adds a time point, and a resume after a stop on a clock node moved fb by up to 0.2 uV within 3 ns at slow.
      - One transient to 1.5 us after the release plus the 20 cycles that show a lock holding, judged after it ends.
      - Straight and cut runs of the acquisition deck side by side (design runs at slow, band 0, 250 MHz, extracted bank); tests/test_acquisition.py holds the deck to one run with no stop.
-     - Met. The acquisition bench's runs for its results table are not made yet. See the note loop-acquire-stop-resume.
+     - Met. The acquisition runs (``benches/acquire.py --local slow`` and ``fast``, design runs of 2026-12-23, extracted bank, C1 28.6 pF) lock 0.124 us after the release at slow (250 MHz, band 0) and 0.725 us at fast (240 MHz, band 11); the model from the same start locks in 0.072 and 0.616 us, its own relock from its release takes 0.760 and 0.713 us. vctrl leaves the window in the pull-in at both (per-period mean down to 0.192 and 0.143 V). The model's page, "Acquisition on transistors". See the note loop-acquire-stop-resume.
+   * - B-10
+     - In the clean-clone CI run the spur bench gave no value on mismatch sample 9 at tt: there the pfd and pump's net charge falls by 0.6 fC as fb moves from -4 to +7 ps after ref, and the search for zero net charge stopped on pfd_lock's check of a rising charge.
+     - The spur bench's search steps past a falling pair towards the side that the charges' sign asks for; the model's fit keeps the check.
+     - tests/test_spur.py (a line, this sample's dip in both orders, a search that never brackets); the spur bench on that sample's netlist; ref_spur_mismatch in every CI run.
+     - Met for the bench: sample 9 reads -64.6 dBc with zero net charge at +8.43 ps (design run on the CI run's netlist). The dip itself is open (pending pfd_mismatch_dip): one sample of ten, not swept. See the note spur-mismatch-charge-dip.
+   * - R-1
+     - The pfd was the dynamic precharge cell, which loses a ref edge within ~0.5 ns after a reset and gives that cycle a wrong-sign pulse; the event model had no blind time, and the static detector had been left out because the model then missed its agreement row.
+     - circuits/pfd.sp is the NAND tri-state PFD of static gates (set gate, output latch and arm latch a side, a pair NAND, a reset NAND with rstb; the reset path's own gates remove the dead zone, 171 ps at tt). The model takes the pfd's reset delay and blind time and the pump's charge per window against the error (both signs, fast and slow tails of the replica loop, checked against held errors: row charge_replay), and the oscillator's control input on its filter; C1 raised to 28.6 pF for the damping (note loop-filter-control-input).
+     - tb_pfd (dead zone, reset pulse, blind time); benches/pfd_slide.py over more than +-2 pi at tt, slow, fast; tb_cp_offset; loop bench rows model_agreement at tt, slow, fast in CI and the ff_wcs design run; the bench's overshoot figures.
+     - Met. pfd (schematic, design runs of 2026-12-23): reset pulse 276.1 / 385.6 / 204.3 ps, blind time 209.1 / 291.9 / 151.3 ps, dead zone -0.71 / -0.58 / -0.91 ps, slide worst deviation 8.07 / 11.50 / 6.21 %, no edge lost, pfd and pump offset in lock at most 3.14 / 4.08 / 3.47 ps at tt / slow / fast. Loop bench design runs (extracted bank, C1 28.6 pF): model_error_pct 7.32 / 5.71 / 7.81 % and 6.44 % at ff_wcs; overshoot 7.87 / 17.88 / 7.17 / 8.42 ps on transistors against 9.68 / 12.18 / 10.76 / 10.08 ps in the model. Clean-clone CI run of 2026-12-23 on commit 34e85a3: model_error_pct 7.32 / 5.71 / 7.81 %, settle_cycles 11 / 10 / 12, charge_replay 1.50 / 3.03 / 1.79 %. Where the two still differ is in the model's page.
+   * - R-2
+     - The oscillator does not start at slow on the kit's RF model (gm/G 0.93 in band 15, ~1.04 in band 0); one tail current sets both start-up and swing, and the transient benches cannot see a ring-down on the RF model.
+     - Amplitude control (vco_amp): the tail at its largest current until the swing reaches its target, then a loop holds ~0.8 V.
+     - vco_start (locked row vco_startup, every band), the VCO bench's growth check on the RF model at slow.
+     - Open: the next work. vco_startup is listed unmet in signoff/pending with its best figure (L-1).
+   * - R-3
+     - Only \|Vds\| of the oscillator's devices is held; the varactors' gate-to-well voltage may reach ~1.7 V with vctrl at the pump's low rail, and the pair's Vgs at fast is printed but not held.
+     - Every oscillator device within 1.5 V on \|Vgs\|, \|Vgd\| and \|Vds\| with vctrl at both of the pump's rails.
+     - VCO bench rows at three corners.
+     - Open: the next work, with the amplitude loop, which sets the swing behind these voltages.
+   * - R-4
+     - The pump's replica loop and the bias block's V-to-I loop carried phase-margin figures from decks of the single-stage ota. The folded cascode has 20-30 dB more gain, and the replica loop's crossover could sit near the PLL's 10 MHz.
+     - None needed for the margins. Command bench loops: each loop broken at its ota's input by a double injection, the pump between pulses at 0.3 V, vdd/2 and vdd - 0.3 V on its bias block's current.
+     - Command bench loops, rows replica_margin and bias_margin (at least 45 deg); tests/test_loop_gain.py.
+     - Met for the two loops built. Replica loop: phase margin at least 70.0 / 73.6 / 61.9 deg, crossover 32.2-58.8 / 14.9-25.0 / 62.8-116.7 MHz at tt / slow / fast; V-to-I loop: 71.6 / 74.1 / 69.1 deg at 37.1 / 27.3 / 47.6 MHz (``benches/loops.py --local CORNER``, design runs of 2026-12-23, schematic; rows of every CI run, the same figures in the clean-clone CI run of 2026-12-23 on commit 34e85a3). The crossings keep at least 63.5 deg. At slow, ss_bcs and ff_hot the replica crossover lies within 3-30 MHz, just above the PLL's bandwidth. The amplitude loop is not built (next work). The model takes the pump's charge per window with the replica loop's tails, measured at each corner's lock point (model bench) and at the loop bench's preset: a window delivers 7-19 % less charge than the DC currents give, with tails of 3.0 / 10.0 ns at tt, 9.7 / 19.4 ns at slow and 0.8 / 9.4 ns at fast (model bench design runs of 2026-12-23, C1 28.6 pF); the loop bench's overshoots: see R-1.
+   * - R-5
+     - Every current is vdd / (2 R) with vmid from an rppd divider carrying 10 fF, so supply ripple reaches every current up to the V-to-I loop's 30-46 MHz; supply pushing was never run.
+     - vmid filtered with a few pF of cmim; the amplitude loop's target from a voltage that does not follow vdd; supply pushing and a supply-tone spur printed.
+     - VCO bench (pushing at each corner) and a supply-tone design run; datasheet.
+     - Open: the next work. The datasheet gives the estimate (~250 MHz/V) and says that it was not measured.
+   * - R-6
+     - The open list and this table disagreed with the files: the Kvco-flatness row described a varactor that is not built, B-5 was open here but not in signoff/pending, C-1's figure came from the pump before its re-centring and B-4's spur figures differed from the pending row's.
+     - Each corrected: the Kvco-flatness row describes the three segments as built (gates on one node through XRG, wells AC-coupled through cmim, staggered bias), B-5 stands in signoff/pending (spur_ripple_window_ends), C-1 carries the ff_wcs design run on the pump as built, and B-4 the spur bench's figures on the pump as built, now from CI.
+     - Reading of signoff/pending against this table and the circuits; the ff_wcs loop bench design run.
+     - Met: the rows were corrected by reading each against the files; ff_wcs reads 6.44 % (C-1).
+   * - R-7
+     - The CI budget of 90 bench-minutes kept the reference-spur rows out of CI, although this host ran the whole CI in 20.5 minutes.
+     - signoff runs one job a core; CI aims at 30 minutes, and the sum of the benches' wall times that CI prints stays at most 180 bench-minutes on this host. The spur bench is in signoff/coquel.toml; no row of the specification stays out of CI for time.
+     - CI prints each bench's wall time, their sum over both configurations (fault reruns included) and the total.
+     - Met: the clean-clone CI run of 2026-12-23 on commit 34e85a3 took 132.6 bench-minutes over 43 runs (the flow and the fault reruns included; the loop bench 42.9, the model bench 23.6, the fault reruns 22.0, the VCO bench 14.9, the spur bench 12.2, the drift bench 9.9) and 1741 s in all. Every row of the specification is judged in it; the spur bench joined it (B-4). The first clean-clone run of the day (112.3 bench-minutes, 1508 s) stopped on spur's mismatch sample 9 (B-10).
+   * - R-8
+     - The bank's carry step (band 7 to 8) is ~60 % of the others (1.44 counts against 2.1-3.2 at tt), and the bank row (largest step over the mean) cannot show a short step.
+     - Print the smallest step ratio in the VCO bench as well; find whether the MSB's off capacitance or its switch bias makes it.
+     - VCO bench.
+     - Open: the next work.
 
 Cases in detail
 ===============

@@ -4,8 +4,10 @@ Coquel is a forwarded-clock PLL for a die-to-die link on IHP SG13G2. It multipli
 240-250 MHz reference by 32 and drives a differential 7.68-8.0 GHz clock into 200 fF a
 side, from a 1.2 V +-5 % supply over -40 to 125 C. The oscillator is an nMOS
 cross-coupled LC VCO whose tank is mostly fixed MIM capacitance, tuned by a 4-bit bank
-and an AC-coupled inversion-mode pMOS varactor. A charge pump with a passive
-second-order filter closes the loop at about 10 MHz. The calibration logic (pll_ctrl)
+and an AC-coupled inversion-mode pMOS varactor. A NAND tri-state phase detector of static
+gates (its reset path's own gates remove the dead zone: 276 ps of reset pulse at tt, no
+edge lost after a reset) drives a charge pump with a passive second-order filter, which
+closes the loop at 7-11 MHz. The calibration logic (pll_ctrl)
 chooses the band from a count of the feedback tap, hands the control over to the loop,
 flags lock and watches it while it runs.
 
@@ -19,7 +21,7 @@ model fitted to X at the same corner (M), as the source column says. Corners: tt
 best). Jitter and phase noise are estimates from simulated sensitivities and device
 noise, never from a noiseless transient.
 
-Figures of the clean-clone CI runs of 2026-12-23 on commits a4bf4df and 77b5096 (identical figures; `.ci/run`, signoff on
+Figures of the clean-clone CI run of 2026-12-23 on commit 34e85a3 (`.ci/run`, signoff on
 `signoff/coquel.toml` and `signoff/bank.toml`). Rows marked (project) are the project's own
 rows, the others the specification's locked limits. Rows in bold are not met and stand in
 `signoff/pending`.
@@ -29,38 +31,44 @@ rows, the others the specification's locked limits. Rows in bold are not met and
 | range_low: f_low_ghz | at most 7.68 | 7.047 | 6.782 | 7.310 | X, vco bench |
 | range_high: f_high_ghz | at least 8.0 | 8.408 | 8.145 | 8.666 | X, vco bench |
 | band_overlap: overlap_min_pct | at least 30 | 150.5 | 126.4 | 185.2 | X, vco bench |
+| **vco_startup: loop_gain_min, RF model** | at least 1.5 | 1.343 | **0.929** | 1.616 | X, vco_start bench |
 | mim_share: mim_fraction_pct (project) | at least 55 | 59.56 | 62.04 | 56.64 | X, vco bench |
 | swing: swing_min_v, differential peak (project) | at least 0.4 | 0.957 | 0.490 | 1.201 | X, vco bench |
 | device_vds: vds_max_v (project) | at most 1.5 | 1.372 | 1.288 | 1.466 | X, vco bench |
-| **loop_gain: loop_gain_min, RF model (project, out of reach)** | at least 1.5 | 1.343 | 0.929 | 1.616 | X, vco_start bench |
 | drift_reach: margin_min_steps (project) | at least 0 | 0.418 | 0.350 | 0.278 | X, vco_drift bench |
 | bank_steps: step_ratio_max | at most 1.5 | 1.065 | 1.056 | 1.069 | E, bank bench (bank.toml) |
-| bw_low: bw_min_mhz | at least 6 | 8.48 | 9.24 | 8.42 | M, model bench |
-| bw_high: bw_max_mhz | at most 14 | 10.58 | 12.66 | 11.26 | M, model bench |
-| peaking: peaking_max_db | at most 1.5 | 0.95 | 0.78 | 1.11 | M, model bench |
-| jitter: jitter_ps, 10 kHz-100 MHz (estimate) | at most 1.5 | 0.163 | 0.341 | 0.131 | M, model bench |
+| bw_low: bw_min_mhz | at least 6 | 7.63 | 8.59 | 6.94 | M, model bench |
+| bw_high: bw_max_mhz | at most 14 | 9.36 | 11.22 | 9.17 | M, model bench |
+| peaking: peaking_max_db | at most 1.5 | 0.92 | 1.30 | 1.13 | M, model bench |
+| jitter: jitter_ps, 10 kHz-100 MHz (estimate) | at most 1.5 (stretch 1.0) | 0.154 | 0.328 | 0.126 | M, model bench |
 | vco_phase_noise: at 1 MHz, dBc/Hz (estimate, stretch) | at most -104 | -114.7 | -111.7 | -108.8 | M, model bench |
+| charge_replay: held_deviation_pct (project) | at most 5 | 1.50 | 3.03 | 1.79 | X, model bench's pfd part |
+| ref_spur: ref_spur_dbc | at most -42 | -78.08 | -71.55 | -73.12 | X, spur bench |
+| ref_spur_mismatch: ref_spur_dbc, worst of ten samples at tt | at most -42 | -64.59 | | | X, spur bench |
 | lock_time: lock_us | at most 35 | 28.06 | 31.54 | 28.06 | M, RTL on the model |
-| relock: relock_us | at most 1.5 | 0.912 | 0.896 | 0.801 | M, model bench |
+| relock: relock_us | at most 1.5 | 0.936 | 1.080 | 0.905 | M, model bench |
 | monitor_detect: monitor_detect_us | at most 10 | 7.23 | 7.23 | 7.23 | M, RTL on the model |
 | monitor_quiet: monitor_false_flags | at most 0 | 0 | 0 | 0 | M, RTL on the model |
 | lock_typical, lock_corners: settle_cycles | at most 40 | 11 | 10 | 12 | X, loop bench |
-| model_agreement: model_error_pct | at most 20 | 11.7 | 11.3 | 15.5 | X and M, loop bench |
-| power: power_mw | at most 40 at tt | 27.84 | 21.84 | 34.75 | X, loop bench |
+| model_agreement: model_error_pct | at most 20 | 7.32 | 5.71 | 7.81 | X and M, loop bench |
+| power: power_mw | at most 40 at tt | 27.92 | 21.91 | 34.84 | X, loop bench |
+| replica_margin: replica_pm_min_deg (project) | at least 45 | 70.0 | 73.6 | 61.9 | X, loops bench |
+| bias_margin: bias_pm_deg (project) | at least 45 | 71.6 | 74.1 | 69.1 | X, loops bench |
 | logic_bench: failures; logic_reset: unknown outputs | 0; 0 | 0; 0 | | | RTL, logic bench (Icarus) |
 | flow_setup, flow_hold: worst slack at slow and fast, 5 % derate (ns) | at least 0 | 7.447; 0.121 | | | routed logic, flow bench |
 | flow_route: DRC and antenna violations | 0 | 0 | | | routed logic, flow bench |
+| duty_detect, duty_quiet and their mismatch rows | 0 cases | not built | | | |
 
 The bank's own row (bank_steps) is judged in the bank configuration on the extracted bank
-alone. The off bank
-switches see at most 1.35 V from gate to source or drain (fast; vgs/vgd_bank_switch_max_v
-of the VCO bench), with their off-state bias at 0.6 vdd.
+alone. The off bank switches see at most 1.35 V from gate to source or drain (fast;
+vgs/vgd_bank_switch_max_v of the VCO bench), with their off-state bias at 0.6 vdd.
 
-The reference spur is measured by the spur bench (`benches/spur.py`, pump page), which is
-not part of CI: -69.62 / -71.30 / -77.51 dBc at tt / slow / fast with the re-centred pump,
-against at most -42 dBc (design runs, X), and -67.9 and -65.9 dBc on the first two of the
-ten fixed-seed mismatch samples at tt on the pump before its re-centring. The loop bench
-starts from a 100 ps late feedback edge.
+The reference spur is read by the spur bench (`benches/spur.py`, pump page) at the lock
+point of the steepest band, with the filter free after a settled start. On the ten
+fixed-seed mismatch samples at tt it reads from -64.59 to -76.77 dBc. The loop bench
+starts from a 100 ps late feedback edge and also prints the largest overshoot after it:
+7.87 / 17.88 / 7.17 ps on transistors and 9.68 / 12.18 / 10.76 ps in the model at tt /
+slow / fast.
 
 The logic's rows come from its routed, filled layout on the stock OpenROAD flow, timed with
 the layout's extracted parasitics and a 5 % derate, one corner at a time (flow bench in the
@@ -70,23 +78,23 @@ cells on a 36,197 um2 core and draws 0.992 mW at typ, an OpenSTA estimate with e
 clocked input at an activity of 0.1 (the asynchronous register port gets none, so this is
 mostly the clocks and the flops).
 
-Three changes since the clean-clone CI run of 2026-12-22 (commit 09e544b) moved the rows:
-the pump re-centred on the measured Kvco (Icp0 = 5 I_R, band legs at 0.3 of their former
-weight), the off bank switches biased at 0.6 vdd, and the asynchronous register port.
+Three changes since the clean-clone CI runs of 2026-12-23 on commits a4bf4df and 77b5096
+moved the rows: the static NAND tri-state pfd in place of the dynamic cell; the model's
+pump as a charge per reference window with its tails, the pfd's blind time and the
+oscillator's control input on the filter; and the filter's C1 from 22 to 28.6 pF. Rows not
+listed did not move.
 
 | row | tt before, now | slow before, now | fast before, now |
 |---|---|---|---|
-| range_high | 8.418, 8.408 | 8.154, 8.145 | 8.678, 8.666 |
-| drift_reach | 0.418, 0.418 | 0.327, 0.350 | 0.303, 0.278 |
-| bw_low | 11.76, 8.48 | 11.48, 9.24 | 12.73, 8.42 |
-| bw_high | 13.86, 10.58 | 18.24, 12.66 | 14.43, 11.26 |
-| peaking | 0.79, 0.95 | 1.71, 0.78 | 0.87, 1.11 |
-| jitter | 0.182, 0.163 | 0.383, 0.341 | 0.149, 0.131 |
-| vco_phase_noise | -115.5, -114.7 | -112.3, -111.7 | -109.3, -108.8 |
-| relock | 0.853, 0.912 | 0.851, 0.896 | 0.747, 0.801 |
-| settle_cycles | 9, 11 | 17, 10 | 9, 12 |
-| model_agreement | 13.5, 11.7 | 13.4, 11.3 | 17.6, 15.5 |
-| power (mW) | 27.91, 27.84 | 21.87, 21.84 | 34.90, 34.75 |
+| bw_low | 8.48, 7.63 | 9.24, 8.59 | 8.42, 6.94 |
+| bw_high | 10.58, 9.36 | 12.66, 11.22 | 11.26, 9.17 |
+| peaking | 0.95, 0.92 | 0.78, 1.30 | 1.11, 1.13 |
+| jitter | 0.163, 0.154 | 0.341, 0.328 | 0.131, 0.126 |
+| relock | 0.912, 0.936 | 0.896, 1.080 | 0.801, 0.905 |
+| settle_cycles | 11, 11 | 10, 10 | 12, 12 |
+| model_agreement | 11.7, 7.32 | 11.3, 5.71 | 15.5, 7.81 |
+| power (mW) | 27.84, 27.92 | 21.84, 21.91 | 34.75, 34.84 |
+| ref_spur (dBc, design runs before) | -69.62, -78.08 | -71.30, -71.55 | -77.51, -73.12 |
 
 ## Pins
 
@@ -186,13 +194,14 @@ field read while it changes can read as a mix of old and new bits.
 ![Lock transient at tt](img/lock_tt.png)
 
 *The model against the transistors: the closed loop on transistors at tt after a 100 ps
-phase step, with the model on the loop's own fit (loop bench, schematic bank, on the pump
-before its re-centring; `make loop` redraws it).*
+phase step, with the model on the loop's own fit (loop bench, extracted bank, design run of
+2026-12-23; `make lock-plot` redraws it).*
 
 ![Phase noise by source at tt](img/pn_by_source_tt.png)
 
-*Output phase noise by source in the worst band at tt (model bench, schematic bank, on the
-pump before its re-centring; an estimate from device noise).*
+*Output phase noise by source in the worst band at tt (model bench, model fitted to the
+schematic with the extracted bank, design run of 2026-12-23; an estimate from device
+noise).*
 
 ![Layout of the band bank](img/vco_bank_layout.png)
 
@@ -205,33 +214,35 @@ the layout that `make gds` writes).*
 
 ## Exceptions
 
-- loop_gain (project row) is out of reach with the Q = 10 coil: the oscillator's
-  small-signal loop gain on the kit's RF MOS model is 0.929 at slow against 1.5. Three
-  recorded redesigns reached 1.115, 1.180 and 1.510 at slow, the last with 1.605 V on the
-  pair and a negative held-code margin. The transient benches use the standard model, on
-  which every band starts at every corner and crossing.
-- The reference spur rows are not judged in CI, because the spur bench's thirteen runs do
-  not fit CI's bench time. Design runs meet them by 27 dB or more.
-- At the ff_wcs crossing the model disagrees with the transistor loop by 21.2 % against
-  20 (design run, on the pump before its re-centring). The loop still settles there in 10
-  cycles.
+- vco_startup (the specification's locked row) is not met: the oscillator's small-signal
+  loop gain on the kit's RF MOS model is 0.929 at slow (band 15) against 1.5, and 1.343 at
+  tt. Three recorded redesigns reached 1.115, 1.180 and 1.510 at slow, the last with
+  1.605 V on the pair and a negative held-code margin: one tail current sets both the
+  start-up gain and the swing. The amplitude loop that separates them is the next release's
+  work. The transient benches use the standard model, on which every band starts at every
+  corner and crossing.
+- The duty-cycle monitor (four locked rows) is not built.
 - Open design aims, none of them a row of the specification: Kvco changes by up to 26.6 %
-  over mid-rail +- 0.9 step at slow and 26.3 % at ff_wcs (+-20 % aimed); the pump's static
-  offset reaches 5.60 ps at ss_cold and 5.20 ps at ss_bcs (5 ps aimed); the pump's up
-  current droops 6.3-6.8 % at the window's top at ff_hot (5 % aimed); the dynamic pfd
-  loses a reference edge that comes within ~0.5 ns after its reset, which the loop meets
-  only when the phase slides through whole cycles.
-- The duty-cycle monitor on the forwarded clock is later work, beyond this release.
+  over mid-rail +- 0.9 step at slow and 26.3 % at ff_wcs (+-20 % aimed); the pump's up
+  current droops 6.3-6.8 % at the window's top at ff_hot (5 % aimed); the control's ripple
+  grows towards the ends of the window, where the spur bench does not read.
+- During acquisition from an arbitrary phase, vctrl's mean over a reference period leaves
+  the control window for tens of nanoseconds (down to 0.19 V at slow and 0.14 V at fast,
+  acquisition design runs); the logic reads vlo and vhi only at the end of each count
+  window, microseconds later.
 
 ## What was not run
 
 - Only the band bank and the logic are laid out. Every other block is its subcircuit with
   junction areas and estimated wire loads; no full-chip extraction was made.
-- The crossings (ss_cold, ff_hot, ss_bcs, ff_wcs) ran once as design runs on the pump
-  before its re-centring (crossings page); they were not rerun with the re-centred pump.
-- Mismatch: only the spur bench's first two samples and the block decks' own mismatch
+- The crossings (ss_cold, ff_hot, ss_bcs, ff_wcs) ran as design runs on the pump before its
+  re-centring and the earlier pfd (crossings page); since then only the loop bench at
+  ff_wcs, tb_cp_offset at ss_cold and ss_bcs, and the loops bench were rerun there.
+- Mismatch: the spur bench's ten samples at tt (in CI) and the block decks' own mismatch
   figures. No Monte Carlo of the loop or the oscillator.
 - Supply pushing was not measured on this oscillator; an estimate from its varactor bias,
   which follows vdd, is ~250 MHz/V. The loop removes it within its bandwidth.
+- Acquisition on transistors ran once at slow (250 MHz) and once at fast (240 MHz), from an
+  arbitrary release phase rather than the logic's handover.
 - No gate-level or timing-annotated simulation of the logic; its synchronisers are argued
   from the design and constrained in the flow.
