@@ -486,10 +486,13 @@ than CI's bench time allows, so the circuit fault in CI is the bank's (bit 3's c
 the wrong size, caught by the bank row in a second), and the pump slip is not a fault
 entry.
 
-The spur bench is not part of CI's configuration yet. Its thirteen runs (three corners
-and ten mismatch samples at 62-93 s each) come to ~15 bench-minutes, and the other
-benches already use ~83 of CI's 90, so ref_spur and ref_spur_mismatch stand in the
-pending list with the figures above. `make spur CORNER=tt` runs it.
+The spur bench is in CI's configuration (signoff/coquel.toml) since CI's budget became
+180 bench-minutes: in the clean-clone CI run of 2026-12-23 on commit 34e85a3 (extracted
+bank, filter with C1 28.6 pF) it read -78.08 / -71.55 / -73.12 dBc at tt / slow / fast
+and -64.59 to -76.77 dBc over the ten mismatch samples at tt, 12.2 bench-minutes for its
+thirteen runs. On sample 9 the search for zero net charge steps past a dip of the pfd and
+pump's charge near zero (design note "the pfd and pump's charge dips near zero on one
+mismatch sample"). `make spur CORNER=tt` runs it alone.
 
 ## What was run, and what was not
 
