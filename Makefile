@@ -6,7 +6,7 @@
 #   make gds     the band bank's layout (build/gds/vco_bank.gds), drawn with the kit's KLayout PCells
 #   make extracted  the bank's extracted netlist with its fingers merged, for every bench
 #   make flow    the logic through the stock OpenROAD flow to a routed, filled layout (build/flow)
-#   make acquire  the transistor loop from the logic's handover until lock, outside CI (CORNER=slow or fast)
+#   make acquire  the transistor loop from the pfd's release until lock, outside CI (CORNER=slow or fast)
 # Both do all set-up on a fresh machine (apt packages, the Python venv).
 SHELL := /bin/bash
 PY := .venv/bin/python

@@ -81,7 +81,7 @@ def report(res, model, same, code, v_lock, fref, tstop, max_time, corner, vdd):
 
 
 def main():
-    ap = argparse.ArgumentParser(description="The transistor loop from the logic's handover, beside the model.")
+    ap = argparse.ArgumentParser(description="The transistor loop from the pfd's release, beside the model.")
     ap.add_argument("--local", metavar="CORNER", required=True, help="corner of scripts/tb.py")
     ap.add_argument("--fref", type=float, help="reference (Hz); default 250 MHz at slow, 240 MHz at fast")
     ap.add_argument("--params", help="the model bench's parameters at this corner "

@@ -5,7 +5,7 @@ Every finding on Coquel's design is in the table below: the findings of the plan
 review (DR-1 to DR-8), the held-code case found in a second reading of that plan (H-1) and the findings of the review of
 the first landing (L-1 to L-12), the findings made while the bank was drawn and the
 spur bench was built (B-1 to B-5), those on the model bench's circuit fault and run
-time (B-6, B-7), the one on the acquisition bench (B-9), those of the logic and its flow (F-1 to F-4), those of the crossing corners (C-1 to C-3), the layout fault's race (B-8), the spur bench's mismatch sample (B-10), and the findings of the review of the second round (R-1 to R-8). Each row gives the failing case, the fix, the test or run that holds it, and its
+time (B-6, B-7), the one on the acquisition bench (B-9), those of the logic and its flow (F-1 to F-4), those of the crossing corners (C-1 to C-3), the layout fault's race (B-8), the spur bench's mismatch sample (B-10), the findings of the review of the second round (R-1 to R-8) and the datasheet's correction (D-1). Each row gives the failing case, the fix, the test or run that holds it, and its
 status. Figures come from the schematic (transistors with junction areas and estimated
 wire loads), from the schematic with the extracted bank (the bank's layout extracted by
 signoff, every other block as drawn in its subcircuit), or from the model fitted to either,
@@ -238,7 +238,7 @@ notes in ``doc/notes/``.
      - Every current is vdd / (2 R) with vmid from an rppd divider carrying 10 fF, so supply ripple reaches every current up to the V-to-I loop's 30-46 MHz; supply pushing was never run.
      - vmid filtered with a few pF of cmim; the amplitude loop's target from a voltage that does not follow vdd; supply pushing and a supply-tone spur printed.
      - VCO bench (pushing at each corner) and a supply-tone design run; datasheet.
-     - Open: the next work. The datasheet gives the estimate (~250 MHz/V) and says that it was not measured.
+     - Open: the next work. Supply pushing was not measured.
    * - R-6
      - The open list and this table disagreed with the files: the Kvco-flatness row described a varactor that is not built, B-5 was open here but not in signoff/pending, C-1's figure came from the pump before its re-centring and B-4's spur figures differed from the pending row's.
      - Each corrected: the Kvco-flatness row describes the three segments as built (gates on one node through XRG, wells AC-coupled through cmim, staggered bias), B-5 stands in signoff/pending (spur_ripple_window_ends), C-1 carries the ff_wcs design run on the pump as built, and B-4 the spur bench's figures on the pump as built, now from CI.
@@ -254,6 +254,11 @@ notes in ``doc/notes/``.
      - Print the smallest step ratio in the VCO bench as well; find whether the MSB's off capacitance or its switch bias makes it.
      - VCO bench.
      - Open: the next work.
+   * - D-1
+     - Datasheet: settling after the handover quoted the loop bench's 100 ps step (12 cycles); supply pushing quoted an unmeasured ~250 MHz/V.
+     - Settling from the acquisition runs on transistors; estimate withdrawn.
+     - Reading against the model page.
+     - Met.
 
 Cases in detail
 ===============

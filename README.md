@@ -107,7 +107,7 @@ doc/img/lock_tt.png from the same run; `make vco CORNER=tt` the VCO bench alone;
 `make spur CORNER=tt` the reference-spur bench; `make logic` the logic's testbench and
 reset test; `make vco-drift` the held-code drift over tt, ss and ff;
 `make flow` the logic through the stock OpenROAD flow (build/flow);
-`make acquire CORNER=slow` the transistor loop from the logic's handover until lock, beside the model's relock (outside CI, 1-2 hours a corner);
+`make acquire CORNER=slow` the transistor loop from the pfd's release (vctrl at vmid on the search's band) until lock, beside the model's relock (outside CI, 1-2 hours a corner);
 `make tb DECK=tb_cp CORNER=slow` one block deck; `benches/pfd_slide.py --corner slow` the
 phase detector's slide over more than a cycle of phase either way, against the ideal
 detector on the same edges, with its worst deviation and its count of edges lost after

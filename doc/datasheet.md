@@ -149,7 +149,10 @@ where one clk_logic cycle is 16.7 ns, from the logic's cycle counts and the mode
 | reset to lock | 1683.5 | 28.06 us (32.59 us when the search ends at code 0) |
 
 The phase error settles within 20 ps long before the first check window ends: within
-12 reference cycles after the handover on transistors (loop bench, see Performance).
+0.73 us of the pfd's release in the acquisition runs on transistors at slow and fast
+(design runs of 2026-12-23, schematic with the extracted bank; model page, Acquisition on
+transistors). The loop bench's 10-12 cycles (Performance) are for a 100 ps step from the
+lock voltage.
 
 ## Standby and wake
 
@@ -240,8 +243,7 @@ the layout that `make gds` writes).*
   ff_wcs, tb_cp_offset at ss_cold and ss_bcs, and the loops bench were rerun there.
 - Mismatch: the spur bench's ten samples at tt (in CI) and the block decks' own mismatch
   figures. No Monte Carlo of the loop or the oscillator.
-- Supply pushing was not measured on this oscillator; an estimate from its varactor bias,
-  which follows vdd, is ~250 MHz/V. The loop removes it within its bandwidth.
+- Supply pushing was not measured on this oscillator.
 - Acquisition on transistors ran once at slow (250 MHz) and once at fast (240 MHz), from an
   arbitrary release phase rather than the logic's handover.
 - No gate-level or timing-annotated simulation of the logic; its synchronisers are argued

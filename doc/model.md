@@ -388,7 +388,7 @@ sign from cycle to cycle. Two differences remain.
 ## Acquisition on transistors
 
 The loop bench starts the transistor loop at the lock voltage with a pure phase step, so
-acquisition from the logic's handover is run on its own, outside CI:
+acquisition from vmid on the search's band is run on its own, outside CI:
 
     make acquire CORNER=slow     # or fast; another corner needs FREF=245e6
 
